@@ -1,0 +1,176 @@
+# ----------------------------------------------------------------------------
+# oscillator.py : oscillator runs, frequency, gain and vctrl capacitance
+# ----------------------------------------------------------------------------
+import numpy as np
+
+from albiq import measure, spice
+
+CODES = 16
+SETTLE = 4.0e-9
+STOP = 10.0e-9
+STEP = 10.0e-12
+KICK = 0.02
+CLOCK_LOAD = 40e-15
+
+
+class OscillatorError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- deck
+def bits(code):
+    if int(code) != code or not 0 <= code < CODES:
+        raise OscillatorError("bank code %r outside 0..%d" % (code, CODES - 1))
+    return [(int(code) >> k) & 1 for k in range(4)]
+
+
+def body(code, vctrl_source, stop=STOP):
+    """Bias, oscillator, coil and loaded buffer with vctrl from a bench source.
+
+    vctrl_source is the value part of the Vctrl source line (a DC value or
+    a PWL). The core has its own supply source (Vcore) for its power.
+    """
+    vdd = spice.corner()["vdd"]
+    levels = ["%g" % (vdd * bit) for bit in bits(code)]
+    return "\n".join([
+        "* supplies and controls",
+        "Vdd     vdd      0  %g" % vdd,
+        "Vcore   vdd_core 0  %g" % vdd,
+        "Ven     en       0  %g" % vdd,
+        "Vctrl   vctrl    0  %s" % vctrl_source,
+        "Vb0     b0       0  %s" % levels[0],
+        "Vb1     b1       0  %s" % levels[1],
+        "Vb2     b2       0  %s" % levels[2],
+        "Vb3     b3       0  %s" % levels[3],
+        "",
+        "* bias, spare outputs into consumer-like diode loads",
+        "Xbias   en ibias_cp ibias_vco ibias_trim ibias_iq vdd 0  bias",
+        "Xload_cp   ibias_cp   ibias_cp   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Xload_trim ibias_trim ibias_trim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Xload_iq   ibias_iq   ibias_iq   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "",
+        "* oscillator and buffer",
+        "Xvco    tank_p tank_n vctrl b0 b1 b2 b3 ibias_vco en vdd_core 0  vco",
+        "Xcoil   tank_p tank_n 0  coil",
+        "Xvcobuf tank_p tank_n clk clkb en vdd 0  vcobuf",
+        "Cw_clk  clk  0  %g  $ wire, estimate: divq clock input" % CLOCK_LOAD,
+        "Cw_clkb clkb 0  %g  $ wire, estimate: divq clock input" % CLOCK_LOAD,
+        "",
+        "* The coil is a DC short, so 40 mV across it at t = 0 is a 16 mA kick,",
+        "* about 0.4 V of swing at once. A larger kick overshoots and settles slowly.",
+        ".ic v(tank_p)=%g v(tank_n)=%g" % (0.6 * vdd + KICK, 0.6 * vdd - KICK),
+        ".tran %g %g 0 %g" % (STEP, stop, STEP),
+    ])
+
+
+VECTORS = ["v(clk)", "v(tank_p)", "v(tank_n)", "i(Vcore)", "i(Vctrl)"]
+
+
+def simulate(code, vctrl_source, name, stop=STOP):
+    return spice.run(name, body(code, vctrl_source, stop), VECTORS)
+
+
+# ---------------------------------------------------------------- measures
+def clock_edges(waves, start=SETTLE):
+    """Rising clk edges after start-up, checked for a full-swing clock."""
+    vdd = spice.corner()["vdd"]
+    time = waves["time"]
+    clock = waves["v(clk)"]
+    late = time >= start
+    if clock[late].max() - clock[late].min() < 0.8 * vdd:
+        raise OscillatorError("clk does not swing rail to rail after start-up")
+    edges = measure.edges_after(measure.crossings(time, clock, vdd / 2, "rise"), start)
+    if edges.size < 8:
+        raise OscillatorError("only %d clk edges after start-up" % edges.size)
+    return edges
+
+
+def summary(waves, start=SETTLE):
+    """Frequency and core power over whole cycles, swing over their second half."""
+    edges = clock_edges(waves, start)
+    time = waves["time"]
+    first, last = edges[0], edges[-1]
+    inside = (time >= 0.5 * (first + last)) & (time <= last)
+    differential = waves["v(tank_p)"][inside] - waves["v(tank_n)"][inside]
+    vdd = spice.corner()["vdd"]
+    return {
+        "frequency": measure.frequency(edges),
+        "swing": float((differential.max() - differential.min()) / 2),
+        "power": -vdd * measure.mean_over(time, waves["i(Vcore)"], first, last),
+    }
+
+
+# ---------------------------------------------------------------- runs
+def frequency(code, vctrl, name):
+    """Oscillation frequency in Hz on clk at a held vctrl and bank code."""
+    return summary(simulate(code, "%g" % vctrl, name))["frequency"]
+
+
+def operating_point(code, vctrl, name):
+    """Frequency, swing and core power at a held vctrl and bank code."""
+    return summary(simulate(code, "%g" % vctrl, name))
+
+
+def nearest_code(target=2.0e9, vctrl=0.85):
+    """(code, frequency) of the code whose frequency at vctrl is nearest target.
+
+    A higher code adds bank capacitance and lowers the frequency, so the
+    binary search keeps the highest code still at or above the target and
+    then compares it with its lower neighbour.
+    """
+    return search_code(lambda code: frequency(code, vctrl, "nearest_code%02d" % code), target)
+
+
+def search_code(frequency_of, target):
+    """(code, frequency) nearest target, frequency_of(code) asked once a code."""
+    found = {}
+
+    def at(code):
+        if code not in found:
+            found[code] = frequency_of(code)
+        return found[code]
+
+    code = 0
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        if at(trial) >= target:
+            code = trial
+    candidates = [c for c in (code - 1, code, code + 1) if 0 <= c < CODES]
+    best = min(candidates, key=lambda c: abs(at(c) - target))
+    return best, at(best)
+
+
+def vctrl_capacitance(code, vctrl, name, sweep=0.1):
+    """Capacitance of the vctrl node in F with the oscillator running.
+
+    vctrl is ramped slowly through the point, once up and once down, and
+    C = I / (dV/dt) from the mean source current over whole cycles. The
+    difference of the two runs cancels currents that do not follow the ramp.
+    """
+    start, stop = SETTLE, STOP
+    slope = sweep / (stop - start)
+    currents = []
+    for direction, label in ((1, "up"), (-1, "down")):
+        low = vctrl - direction * sweep / 2
+        high = vctrl + direction * sweep / 2
+        source = "pwl(0 %g %g %g %g %g)" % (low, start, low, stop, high)
+        waves = simulate(code, source, "%s_%s" % (name, label))
+        currents.append(ramp_current(waves, start))
+    return ramp_capacitance(currents[0], currents[1], slope)
+
+
+def ramp_current(waves, start=SETTLE):
+    """Mean current into vctrl over whole clk cycles after start."""
+    edges = clock_edges(waves, start)
+    # Current into the circuit from the source is -i(Vctrl).
+    return -measure.mean_over(waves["time"], waves["i(Vctrl)"], edges[0], edges[-1])
+
+
+def ramp_capacitance(rising, falling, slope):
+    """C from the mean currents of a rising and a falling ramp of slope V/s."""
+    if not slope > 0:
+        raise OscillatorError("ramp slope must be positive")
+    capacitance = (rising - falling) / (2 * slope)
+    if not np.isfinite(capacitance) or capacitance <= 0:
+        raise OscillatorError("vctrl capacitance %r is not positive" % capacitance)
+    return capacitance

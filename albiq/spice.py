@@ -1,0 +1,123 @@
+# ----------------------------------------------------------------------------
+# spice.py : ngspice runs for command benches
+# ----------------------------------------------------------------------------
+import os
+import pathlib
+import subprocess
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- corner
+def corner():
+    """Corner of this run, from the environment that signoff sets."""
+    needed = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR",
+              "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run under signoff: %s unset" % ", ".join(missing))
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "process": os.environ.get("SIGNOFF_PROCESS", ""),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+        "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+    }
+
+
+# ---------------------------------------------------------------- deck
+def control(outfile, vectors):
+    """Batch control block that runs the analysis and writes vectors."""
+    return [
+        ".option num_threads=1",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "run",
+        "wrdata %s %s" % (outfile, " ".join(vectors)),
+        ".endc",
+        ".end",
+    ]
+
+
+def deck(title, body, vectors, outfile, extra_includes=()):
+    """Full deck text: corner header, cells, body and a wrdata of vectors."""
+    env = corner()
+    lines = [
+        "* " + title,
+        ".include %s" % env["header"],
+        ".include %s" % env["netlist"],
+    ]
+    lines += [".include %s" % (ROOT / path) for path in extra_includes]
+    lines += [body]
+    lines += control(outfile, vectors)
+    return "\n".join(lines) + "\n"
+
+
+def execute(folder, name, text, vectors):
+    """Write a deck, run ngspice on it in folder and return its vectors.
+
+    Raises SimulationError on any ngspice error, a missing output file or a
+    vector that is absent or not finite.
+    """
+    folder = pathlib.Path(folder)
+    deckfile = folder / ("%s.sp" % name)
+    outfile = folder / ("%s.dat" % name)
+    logfile = folder / ("%s.log" % name)
+    if outfile.exists():
+        outfile.unlink()
+    deckfile.write_text(text)
+    with open(logfile, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deckfile.name], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    log_text = logfile.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError("%s: ngspice exit %d, see %s" % (name, result.returncode, logfile))
+    for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
+        if marker in log_text:
+            raise SimulationError("%s: '%s' in %s" % (name, marker, logfile))
+    if not outfile.exists():
+        raise SimulationError("%s: no output written, see %s" % (name, logfile))
+    return read_wrdata(outfile, vectors)
+
+
+def run(name, body, vectors, extra_includes=()):
+    """Run one transient deck of the current corner in its run folder."""
+    folder = corner()["dir"]
+    text = deck(name, body, vectors, "%s.dat" % name, extra_includes)
+    return execute(folder, name, text, vectors)
+
+
+# ---------------------------------------------------------------- output
+def read_wrdata(path, vectors):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        header = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(header) or len(header) != len(vectors) + 1:
+        raise SimulationError("%s: %d columns for %d vectors" % (path, data.shape[1], len(vectors)))
+    if not np.all(np.isfinite(data)):
+        raise SimulationError("%s: values that are not finite" % path)
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(vectors):
+        columns[name] = data[:, index + 1]
+    return columns
+
+
+def figure(name, value):
+    """Print one figure for signoff, refusing a value that is not finite."""
+    value = float(value)
+    if not np.isfinite(value):
+        raise SimulationError("figure %s is not finite" % name)
+    print("%s = %.6g" % (name, value), flush=True)

@@ -1,0 +1,61 @@
+* ----------------------------------------------------------------------------
+* albiq.spice : Albiq top level, every analog block joined
+* ----------------------------------------------------------------------------
+* The coil stays outside: the bench places it across tank_p and tank_n. The
+* control pins are driven by albiq_ctrl in the product.
+.subckt albiq ref_in i q ib qb tank_p tank_n
++ bias_en vco_en cp_en preset pfd_rst div_rst b0 b1 b2 b3 t0 t1 t2 t3 t4
++ chop strobe ref fb early late cmp vdd vss
+
+* ---------------------------------------------------------------- bias
+Xbias   bias_en ibias_cp ibias_vco ibias_trim ibias_iq vdd vss  bias
+
+* ---------------------------------------------------------------- reference and phase detector
+Xrefbuf ref_in ref vdd vss  refbuf
+Xpfd    ref fb pfd_rst up upb dn dnb early late vdd vss  pfd
+
+* ---------------------------------------------------------------- pump and filter
+Xcp     up upb dn dnb ibias_cp vctrl preset cp_en vdd vss  cp
+Xlf     vctrl vss  lf
+
+* ---------------------------------------------------------------- oscillator
+Xvco    tank_p tank_n vctrl b0 b1 b2 b3 ibias_vco vco_en vdd vss  vco
+Xvcobuf tank_p tank_n clk clkb vco_en vdd vss  vcobuf
+
+* ---------------------------------------------------------------- quadrature divider and trim
+Xtrim   t0 t1 t2 t3 t4 ibias_trim vbp_i vbn_i vbp_q vbn_q vdd vss  trimdac
+Xdivq   clk clkb vbp_i vbn_i vbp_q vbn_q div_rst ri rib rq rqb vdd vss  divq
+
+* ---------------------------------------------------------------- output buffers
+Xbuf_i  ri  i  vdd vss  outbuf
+Xbuf_q  rq  q  vdd vss  outbuf
+Xbuf_ib rib ib vdd vss  outbuf
+Xbuf_qb rqb qb vdd vss  outbuf
+
+* ---------------------------------------------------------------- feedback divider
+Xfbdiv  i div_rst fb vdd vss  fbdiv
+
+* ---------------------------------------------------------------- matching dummies
+* Q, Ib and Qb carry the gate area that the feedback divider's clocked devices
+* put on I (pfet 9.24 um, nfet 6.72 um, about 19 fF).
+Xdum_qp  vdd q  vdd vdd  sky130_fd_pr__pfet_01v8 w=9.24 l=0.15 ad=2.68 as=2.68 pd=19.06 ps=19.06  $ fbdiv clock load on q
+Xdum_qn  vss q  vss vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02    $ fbdiv clock load on q
+Xdum_ibp vdd ib vdd vdd  sky130_fd_pr__pfet_01v8 w=9.24 l=0.15 ad=2.68 as=2.68 pd=19.06 ps=19.06  $ fbdiv clock load on ib
+Xdum_ibn vss ib vss vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02    $ fbdiv clock load on ib
+Xdum_qbp vdd qb vdd vdd  sky130_fd_pr__pfet_01v8 w=9.24 l=0.15 ad=2.68 as=2.68 pd=19.06 ps=19.06  $ fbdiv clock load on qb
+Xdum_qbn vss qb vss vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02    $ fbdiv clock load on qb
+
+* ---------------------------------------------------------------- I/Q sensor
+Xiqs    i q ib qb chop strobe cmp ibias_iq vdd vss  iqsense
+
+* ---------------------------------------------------------------- wire loads
+Cw_clk   clk   vss  15f   $ wire, estimate: vcobuf to divq, 60 um
+Cw_clkb  clkb  vss  15f   $ wire, estimate: vcobuf to divq, 60 um
+Cw_vctrl vctrl vss  30f   $ wire, estimate: pump, filter and varactors, 150 um
+Cw_ref   ref   vss  10f   $ wire, estimate: refbuf to pfd, 40 um
+Cw_fb    fb    vss  20f   $ wire, estimate: fbdiv to pfd and logic, 100 um
+Cw_up    up    vss  5f    $ wire, estimate
+Cw_upb   upb   vss  5f    $ wire, estimate
+Cw_dn    dn    vss  5f    $ wire, estimate
+Cw_dnb   dnb   vss  5f    $ wire, estimate
+.ends albiq

@@ -1,0 +1,112 @@
+# ----------------------------------------------------------------------------
+# test_spice.py : wrdata reading, corner environment and figures
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from albiq import spice
+from albiq.spice import SimulationError
+
+NEEDED = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR",
+          "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+
+
+@pytest.fixture
+def bare(monkeypatch):
+    for name in NEEDED + ["SIGNOFF_PROCESS", "SIGNOFF_SEED"]:
+        monkeypatch.delenv(name, raising=False)
+    return monkeypatch
+
+
+# ---------------------------------------------------------------- wrdata
+def test_read_wrdata_columns(tmp_path):
+    path = tmp_path / "good.dat"
+    path.write_text(" time             v(ref)           v(fb)\n"
+                    " 0.000000000e+00  1.800000000e+00  0.000000000e+00\n"
+                    " 1.000000000e-10  9.000000000e-01  2.500000000e-01\n"
+                    " 2.000000000e-10  0.000000000e+00  1.800000000e+00\n")
+    columns = spice.read_wrdata(path, ["v(ref)", "v(fb)"])
+    assert set(columns) == {"time", "v(ref)", "v(fb)"}
+    assert columns["time"] == pytest.approx([0.0, 1e-10, 2e-10])
+    assert columns["v(ref)"] == pytest.approx([1.8, 0.9, 0.0])
+    assert columns["v(fb)"] == pytest.approx([0.0, 0.25, 1.8])
+
+
+def test_read_wrdata_wrong_column_count(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text(" time  v(ref)\n 0.0  1.8\n 1e-10  0.9\n")
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(path, ["v(ref)", "v(fb)"])
+
+    path = tmp_path / "ragged.dat"
+    path.write_text(" time  v(ref)  v(fb)\n 0.0  1.8\n 1e-10  0.9\n")
+    with pytest.raises((SimulationError, ValueError)):
+        spice.read_wrdata(path, ["v(ref)", "v(fb)"])
+
+
+@pytest.mark.parametrize("bad", ["nan", "inf", "-inf"])
+def test_read_wrdata_not_finite(tmp_path, bad):
+    path = tmp_path / "bad.dat"
+    path.write_text(" time  v(ref)\n 0.0  1.8\n 1e-10  %s\n" % bad)
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(path, ["v(ref)"])
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_read_wrdata_empty_or_missing(tmp_path):
+    path = tmp_path / "empty.dat"
+    path.write_text(" time  v(ref)\n")
+    with pytest.raises((SimulationError, ValueError)):
+        spice.read_wrdata(path, ["v(ref)"])
+    with pytest.raises(OSError):
+        spice.read_wrdata(tmp_path / "absent.dat", ["v(ref)"])
+
+
+# ---------------------------------------------------------------- corner
+def test_corner_unset_raises(bare):
+    with pytest.raises(SimulationError):
+        spice.corner()
+
+
+@pytest.mark.parametrize("missing", NEEDED)
+def test_corner_one_unset_raises(bare, tmp_path, missing):
+    values = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+              "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
+              "SIGNOFF_NETLIST": "netlist.spice"}
+    for name, value in values.items():
+        if name != missing:
+            bare.setenv(name, value)
+    with pytest.raises(SimulationError, match=missing):
+        spice.corner()
+
+
+def test_corner_read(bare, tmp_path):
+    bare.setenv("SIGNOFF_CORNER", "ss")
+    bare.setenv("SIGNOFF_VDD", "1.71")
+    bare.setenv("SIGNOFF_TEMP", "125")
+    bare.setenv("SIGNOFF_DIR", str(tmp_path))
+    bare.setenv("SIGNOFF_HEADER", "header.spice")
+    bare.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    env = spice.corner()
+    assert env["name"] == "ss"
+    assert env["vdd"] == pytest.approx(1.71)
+    assert env["temp"] == pytest.approx(125.0)
+    assert env["dir"] == tmp_path
+
+
+def test_run_outside_signoff_raises(bare):
+    with pytest.raises(SimulationError):
+        spice.run("nothing", "", ["v(a)"])
+
+
+# ---------------------------------------------------------------- figure
+def test_figure_prints(capsys):
+    spice.figure("wander_ps", 1.25)
+    assert capsys.readouterr().out == "wander_ps = 1.25\n"
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, -np.inf, "nan"])
+def test_figure_refuses_not_finite(capsys, bad):
+    with pytest.raises(SimulationError):
+        spice.figure("wander_ps", bad)
+    assert capsys.readouterr().out == ""
