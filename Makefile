@@ -7,7 +7,7 @@ PYTHON   ?= python3
 JOBS     ?= $(shell nproc)
 BLOCKS   := osc divider pump pfd fbdiv
 
-.PHONY: all test pytest signoff loop lock blocks plots model logic layout datasheet \
+.PHONY: all test pytest signoff loop lock swap blocks plots model logic layout datasheet \
         sweep-mismatch sweep-temp pending
 
 all: test
@@ -35,6 +35,10 @@ loop lock:
 	  echo "make loop CORNER=$(CORNER): not built yet, see albiq:spec:lock_settled in signoff/pending" >&2; \
 	  exit 1; fi
 	signoff sim $(CONFIG) lock --corner tt
+
+# behavioural loop with transistor blocks swapped in, stages a to c
+swap:
+	signoff sim $(CONFIG) swap --corner tt
 
 # ---------------------------------------------------------------- blocks
 blocks:

@@ -46,8 +46,9 @@ test yet names its row in the pending list.
      - serious
      - I and Q paths are twins whose high times match within 5 ps, and the trim moves both edges of each
        launching stage from one DAC current.
-     - divider bench (i_high_ps, q_high_ps, high_diff_ps, trim_rise_ps, trim_fall_ps at every corner). The quad
-       bench and its planted 20 ps fault are not built yet (pending: ``albiq:spec:iq_trimmed``).
+     - divider bench, row divider_high_time (I high time less Q high time within 5 ps at every corner), with
+       trim_rise_ps and trim_fall_ps printed. The quad bench and its planted 20 ps fault are not built yet
+       (pending: ``quad``, ``albiq:spec:iq_trimmed``).
    * - R4
      - Two chopped comparator decisions a bit leave up to 0.73 degree of offset, and ripple sampled at a fixed
        phase does not average.
@@ -59,14 +60,15 @@ test yet names its row in the pending list.
      - Lock from two exact 256-cycle window counts takes 5.12 us, and a synchronised count in lock reads 255 or 257.
      - serious
      - Lock is declared on phase from early and late flip-flops in the PFD block, after 32 clean cycles.
-     - pfd bench (late_500ps, early_500ps, clean_100ps at every corner). The logic's use of them is not covered yet
-       (pending: ``albiq:spec:lock_typical_detect``).
+     - pfd bench, rows pfd_late_500ps, pfd_early_500ps and pfd_clean_100ps at every corner. The logic's use of the
+       flags is not covered yet (pending: ``albiq:spec:lock_typical_detect``).
    * - R6
      - The start error's tail decays at the filter zero, so a 2 ns wake error takes 1.6 us to settle to 10 ps.
      - serious
      - The ring and the feedback divider are released together on one reference edge, early by their latency.
-     - fbdiv bench (latency_cycles, latency_ps: hold, then release on a reference edge). The model's relock sweep is
-       not covered yet (pending: ``albiq:spec:relock``).
+     - fbdiv bench, row fbdiv_latency (hold, then release on a reference edge: three clock edges to the first
+       feedback edge at every corner). The model's relock sweep is not covered yet (pending:
+       ``albiq:spec:relock``).
    * - R7
      - Quad runs at the lock run's rate would take about 480 core-minutes.
      - serious
@@ -93,15 +95,16 @@ test yet names its row in the pending list.
      - A beta-multiplier tail current moves -40% to +80% at the crossings, and Kvco follows the swing.
      - minor
      - The tail current is regulated.
-     - osc bench (swing_v, kvco_mhz_per_v at every corner). The crossing runs are not done yet (pending:
-       ``crossings``).
+     - osc bench, row osc_swing (at least 0.8 V at every corner), with kvco_mhz_per_v printed. The crossing runs
+       are not done yet (pending: ``crossings``).
    * - S1
      - The PFD has no reset, so a reference edge while the feedback divider is held leaves up set. A first
        feedback edge 0.4 ns early then reads as 9.6 ns late.
      - serious
      - The PFD has a reset input that holds both state flip-flops clear until half a reference cycle before the
        first aligned edge pair.
-     - pfd bench (wake_early_up_ps, wake_early_dn_ps, wake_late_up_ps, wake_late_dn_ps at every corner).
+     - pfd bench, rows pfd_wake_early_up, pfd_wake_early_dn, pfd_wake_late_up and pfd_wake_late_dn at every
+       corner (a 0.4 ns correction of the right sign in the first cycle).
    * - S2
      - vctrl floats on the filter in standby and leaks, so a long standby wakes 1 to 3% off frequency and relocks
        in about 1.8 us.
@@ -112,9 +115,11 @@ test yet names its row in the pending list.
    * - S3
      - A code searched at one temperature extreme needs 0.58 V of vctrl at the other, beyond the pump's range.
      - serious
-     - Not built yet. The rule: the varactor bias tracks its threshold over temperature, and a row takes the code
-       searched at each extreme and holds vctrl in the pump's range at the other.
-     - Not covered yet (pending: ``temperature-drift``).
+     - The varactor's C-V edge is centred by the tank's common mode, and a row takes the code searched at each
+       extreme and holds vctrl in the pump's range at the other.
+     - drift bench, rows drift_hot and drift_cold at every corner, on the oscillator with an exact frequency
+       search. The logic's count-window search with its one-count residue is not covered yet (pending:
+       ``temperature-drift``).
    * - S4
      - Logic on 10 ns reference edges cannot release the dividers early by a latency of a few ns, so the first
        feedback edge can be up to 2 ns off and relock exceeds 1.5 us.

@@ -153,6 +153,17 @@ The following failures were met while the loop was closed, first on behavioural 
    * - The behavioural phase error moved in 2 ps jumps.
      - adc_bridge sees the oscillator only at accepted time points.
      - A 1 ps step limit in the behavioural deck.
+   * - A swap run stopped with "Timestep too small" at its stop time.
+     - A stop time on the 1 ps step grid left a last step of a rounding residual.
+     - The stop time lies half a step off the grid.
+   * - A swap run stopped with "Timestep too small" in mid-run.
+     - Probably XSPICE event times a few ulps from analog time points once the transistor blocks made the steps
+       uneven (not confirmed).
+     - Maximum steps set off whole picoseconds (0.9973 ps and 1.9973 ps).
+   * - The swap stage with the transistor oscillator overshot to -126 ps and had not settled at 400 ns.
+     - While the PFD is held, the oscillator's start-up lifts vctrl by about 80 mV, and the short oscillator runs put
+       the lock point 70 mV high, so the loop was released 0.44% fast.
+     - The start voltage is corrected from a probe's feedback period, as in the lock bench.
    * - The transistor loop started 0.4% fast and pulled vctrl down by 90 mV.
      - The lock voltage came from oscillator runs without the divider's real load on vcobuf.
      - The lock bench corrects the lock voltage from the feedback period of a whole-loop run with the PFD held.
@@ -162,6 +173,10 @@ The following failures were met while the loop was closed, first on behavioural 
    * - The first feedback edge moved between runs of the same deck.
      - The ring's reset could end inside a clock edge's window.
      - The reset is released halfway between two clk crossings found in a short run.
+   * - The whole-loop run took 27.5 minutes for 1.5 us, close to its 30-minute limit.
+     - About 600 transistors at a 10 ps step cost about 6 ms a time point, and parallel runs slow it further.
+     - The run is 1 us after the first edge pair, by which the phase error has settled within 0.2 ps. It takes
+       17.5 minutes in the sign-off run.
    * - The dummy clock loads stopped ngspice.
      - Eight fingers of 0.84 um fell outside the model's bins.
      - Single-finger devices.

@@ -99,7 +99,8 @@ def test_figures_known_answer():
     assert result["wander_ps"] == pytest.approx(7.0, abs=0.01)
     span = (reference[-1] + offsets[-1]) - (reference[-11] + offsets[-11])
     assert result["freq_error_ppm"] == pytest.approx((10 / span / 100e6 - 1) * 1e6, abs=0.01)
-    assert result["vctrl_final_v"] == pytest.approx(np.interp(reference[-1], time, vctrl), abs=1e-6)
+    middle = 0.5 * (reference[-2] + reference[-1])
+    assert result["vctrl_final_v"] == pytest.approx(np.interp(middle, time, vctrl), abs=1e-6)
 
 
 def test_figures_wander_same_for_either_order():
@@ -130,6 +131,27 @@ def test_figures_raise_on_garbled_waveform():
         swap.figures(time[::-1], ref_wave, fb_wave, vctrl, 0.5e-9, 0.5)
     with pytest.raises(SwapError):
         swap.figures(time, ref_wave, np.zeros_like(fb_wave), vctrl, 0.5e-9, 0.5)
+
+
+# ---------------------------------------------------------------- start vctrl
+def test_corrected_vctrl_known_answer():
+    time = np.arange(0.0, 40e-9, 1e-12)
+    period = 9.96e-9
+    edges = 0.5e-9 + np.arange(4) * period
+    _, fb_wave = clock(edges, 40e-9)
+    probe = {"time": time, "v(fb)": fb_wave}
+    expected = 0.85 + (100e6 - 1.0 / period) * 20 / 80e6
+    assert swap.corrected_vctrl(probe, 0.85, 80e6, 0.5) == pytest.approx(expected, abs=1e-4)
+
+
+def test_corrected_vctrl_refuses_bad_gain_and_few_edges():
+    time = np.arange(0.0, 40e-9, 1e-12)
+    _, fb_wave = clock([0.5e-9, 10.5e-9], 40e-9)
+    probe = {"time": time, "v(fb)": fb_wave}
+    with pytest.raises(SwapError):
+        swap.corrected_vctrl(probe, 0.85, 80e6, 0.5)
+    with pytest.raises(SwapError):
+        swap.corrected_vctrl(probe, 0.85, -80e6, 0.5)
 
 
 # ---------------------------------------------------------------- deck

@@ -107,6 +107,9 @@ def body(stage, vdd, reference_delay, release, stop, vlock=0.85, code=0):
         "* oscillator",
     ]
     if setting["oscillator"]:
+        # clk enters bdiv4 through its own adc_bridge, which sees a crossing
+        # only at an accepted time point. Each feedback edge is therefore up
+        # to one step late, and the phase errors come in whole steps.
         bank = ["%g" % (vdd if (code >> bit) & 1 else 0.0) for bit in range(4)]
         lines += ["Vb%d b%d 0 %s" % (bit, bit, bank[bit]) for bit in range(4)]
         lines += [
@@ -220,39 +223,59 @@ def phase_record(time, ref_wave, fb_wave, start, threshold):
 def figures(time, ref_wave, fb_wave, vctrl_wave, start, threshold):
     """Start error, wander, frequency error and final vctrl of one run."""
     reference, feedback, errors = phase_record(time, ref_wave, fb_wave, start, threshold)
-    last_reference = reference[-1]
+    # vctrl is averaged over the last reference cycle, because a sample at
+    # an edge falls inside a pump pulse and its ripple.
     return {
         "start_error_ps": errors[0] * 1e12,
         "wander_ps": measure.wander(errors, 10) * 1e12,
         "freq_error_ppm": measure.frequency_error_ppm(feedback, REFERENCE_HZ, 10),
-        "vctrl_final_v": float(np.interp(last_reference, time, vctrl_wave)),
+        "vctrl_final_v": measure.mean_over(time, vctrl_wave, reference[-2], reference[-1]),
     }
 
 
 # ---------------------------------------------------------------- stages
 def lock_point(stage):
-    """Bank code and start vctrl of the stage's oscillator."""
+    """Bank code, start vctrl and gain of the stage's oscillator."""
     if not STAGES[stage]["oscillator"]:
-        return 0, 0.85
+        return 0, 0.85, 75e6
     code, f_mid = oscillator.nearest_code(target=2.0e9, vctrl=0.85)
     f_high = oscillator.frequency(code, 0.95, "swap_kvco")
     kvco = (f_high - f_mid) / 0.10
     if kvco <= 0:
         raise SwapError("oscillator gain is not positive: %.3g Hz/V" % kvco)
-    return code, float(np.clip(0.85 + (2.0e9 - f_mid) / kvco, 0.35, 1.35))
+    return code, float(np.clip(0.85 + (2.0e9 - f_mid) / kvco, 0.35, 1.35)), kvco
+
+
+def corrected_vctrl(probe, vlock, kvco, threshold, ratio=20):
+    """Start vctrl moved by the frequency error of the last feedback period."""
+    if not kvco > 0:
+        raise SwapError("oscillator gain must be positive")
+    feedback = measure.crossings(probe["time"], probe["v(fb)"], threshold, "rise")
+    if feedback.size < 3:
+        raise SwapError("fewer than three feedback edges in the probe")
+    error = (REFERENCE_HZ - measure.frequency(feedback[-2:])) * ratio
+    return float(np.clip(vlock + error / kvco, 0.35, 1.35))
 
 
 def run_stage(stage):
     setting = STAGES[stage]
     vdd = spice.corner()["vdd"]
     half = vdd / 2
-    code, vlock = lock_point(stage)
+    code, vlock, kvco = lock_point(stage)
 
     # probe with the PFD held, for the buffer delay and the feedback edges
     probe_delay = setting["hold"] + 3e-9
     probe_stop = setting["hold"] + REFERENCE_PERIOD + 1e-9
     probe = simulate("swap_%s_probe" % stage, stage, vdd, probe_delay, 1.0,
                      probe_stop, vlock, code)
+
+    # The oscillator start-up lifts vctrl by about 80 mV through the
+    # varactors while the PFD is held, so the start vctrl is corrected from
+    # the probe's last feedback period and the probe is repeated.
+    if setting["oscillator"]:
+        vlock = corrected_vctrl(probe, vlock, kvco, half)
+        probe = simulate("swap_%s_probe2" % stage, stage, vdd, probe_delay, 1.0,
+                         probe_stop, vlock, code)
     probe_ref = measure.crossings(probe["time"], probe["v(ref)"], half, "rise")
     probe_fb = measure.crossings(probe["time"], probe["v(fb)"], half, "rise")
     buffer_delay = first_edge_after(probe_ref, 0.0) - (probe_delay + REFERENCE_EDGE / 2)

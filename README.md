@@ -31,13 +31,39 @@ enables, the pump's preset, the PFD's and dividers' resets, chop and strobe). Th
 
 ## 2. Results
 
-The table below gives each figure of the specification that is built, from the sign-off run named in its column.
-Every figure comes from schematics with estimated wire loads; none comes from the model or from an extracted layout.
+The table below gives each figure of the specification that is built. Every figure comes from one whole run of
+`signoff run signoff/albiq.toml` (the run that CI makes) on 2026-12-21, on schematics with estimated wire loads. None
+comes from the model or from an extracted layout. The lock bench runs the whole transistor loop for 1 us from a
+feedback edge 99.3 ps late, with bank code 7 and trim code 16. The loop settles to a static error of -12.5 ps
+within 200 ns (doc/lock.png), and doc/tuning.png shows the 16 tuning curves at tt.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| osc_low (GHz) | at most 1.95 | 1.783 | 1.699 | 1.868 | osc |
+| osc_high (GHz) | at least 2.05 | 2.280 | 2.191 | 2.351 | osc |
+| osc_overlap (%) | at least 20 | 86.9 | 64.0 | 72.1 | osc |
+| divider_fmax (GHz) | at least 2.3 | 3.5 | 2.6 | 3.2 | divider |
+| spur (dBc) | at most -42 | -75.5 | -69.1 | -65.4 | pump |
+| spur_mismatch (dBc, worst of 10 samples) | at most -42 | -49.7 | | | pump |
+| static_phase (ps, stretch) | -20 to 20 | -5.5 | 5.3 | -6.3 | pump |
+| lock_typical (ps) | at most 5 | 0.062 | | | lock |
+| lock_typical_frequency (ppm) | -100 to 100 | -0.66 | | | lock |
+| power (mW) | at most 36 | 11.7 | | | lock |
 
-Rows that are not built yet, and figures that are not met, are printed by CI from `signoff/pending`, with their
-reasons.
+The loop was first closed on behavioural blocks (`python3 -m bench.behavioural.run`: 1.3 ps of wander, 11.8 ps of
+overshoot from a 100 ps step), and the transistor blocks were then swapped in by stages with `make swap`. The table
+below gives the swap stages at tt, from runs of bench/behavioural/swap.py on 2026-12-21 (400 ns each, schematic
+blocks with behavioural ones). Wander there has a floor of one time step, set by the adc_bridge.
+
+| Stage | Transistor blocks | Start (ps) | Wander (ps) | Frequency error (ppm) |
+|---|---|---|---|---|
+| a | cp, lf, bias | 100.6 | 1.0 | -19.9 |
+| b | as a, with refbuf and pfd | 98.0 | 2.0 | -19.9 |
+| c | as b, with vco, coil and vcobuf | 98.2 | 4.0 | 59.9 |
+| d | every block (the lock bench) | 99.3 | 0.062 | -0.66 |
+
+Stage c had not finished settling at 400 ns (24 ps of phase error, falling). Rows that are not built yet, and
+figures that are not met, are printed by CI from `signoff/pending`, with their reasons.
 
 ## 3. Use
 
@@ -70,7 +96,15 @@ The project needs the tools below. `.ci/run` installs the Python packages and th
 
 Each bench's CPU time at tt on one thread is given below beside the plan's budget.
 
-CPU_TABLE
+| Bench | CPU at tt | Plan's budget |
+|---|---|---|
+| osc | 2 min 51 s | 4 min |
+| divider | 2 min 28 s | 1 min |
+| pump | 1 min 26 s | 2 min |
+| pfd | 30 s | none |
+| fbdiv | 26 s | none |
+| drift | 24 s | none |
+| lock (1 us of loop) | 17 min 30 s (wall, in the sign-off run) | 25 min |
 
 ## 6. Files
 
@@ -78,7 +112,7 @@ CPU_TABLE
 |---|---|
 | netlist/ | one subcircuit a block, the coil's pi model and the top level albiq.spice |
 | bench/ | command benches of signoff/albiq.toml (Python modules that write and run ngspice decks) |
-| bench/behavioural/ | the loop closed on behavioural blocks, run with `python3 -m bench.behavioural.run` |
+| bench/behavioural/ | the loop closed on behavioural blocks (`python3 -m bench.behavioural.run`) and the swap stages (`make swap`) |
 | albiq/ | ngspice runs, waveform measurements and oscillator runs shared by the benches |
 | tests/ | pytest tests of the measurement code |
 | signoff/ | the configuration, the locked limits (a copy, never edited) and the pending list |
