@@ -5,7 +5,7 @@ CORNER   ?= tt
 CONFIG   := signoff/albiq.toml
 PYTHON   ?= python3
 JOBS     ?= $(shell nproc)
-BLOCKS   := osc divider pump pfd fbdiv
+BLOCKS   := osc divider pump pfd fbdiv drift
 
 .PHONY: all test pytest signoff loop lock swap blocks plots model logic layout datasheet \
         sweep-mismatch sweep-temp pending

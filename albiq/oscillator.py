@@ -140,6 +140,34 @@ def search_code(frequency_of, target):
     return best, at(best)
 
 
+# ---------------------------------------------------------------- lock point
+PUMP_RANGE = (0.35, 1.35)
+
+
+def lock_estimate(name, target=2.0e9, vctrl=0.85, step=0.10):
+    """(code, vctrl, gain) for the code nearest target and its lock voltage.
+
+    The gain comes from one more run step volts above vctrl. The lock
+    voltage is held inside the pump's range.
+    """
+    code, f_mid = nearest_code(target=target, vctrl=vctrl)
+    f_high = frequency(code, vctrl + step, name)
+    gain = (f_high - f_mid) / step
+    if gain <= 0:
+        raise OscillatorError("oscillator gain is not positive: %.3g Hz/V" % gain)
+    return code, float(np.clip(vctrl + (target - f_mid) / gain, *PUMP_RANGE)), gain
+
+
+def corrected_lock(vctrl, feedback_hz, gain, reference_hz=100e6, ratio=20):
+    """Lock voltage moved by the oscillator's error, seen at the feedback divider."""
+    if not gain > 0:
+        raise OscillatorError("oscillator gain must be positive")
+    if not (np.isfinite(feedback_hz) and feedback_hz > 0):
+        raise OscillatorError("feedback frequency %r is not positive" % feedback_hz)
+    error = (reference_hz - feedback_hz) * ratio
+    return float(np.clip(vctrl + error / gain, *PUMP_RANGE))
+
+
 def vctrl_capacitance(code, vctrl, name, sweep=0.1):
     """Capacitance of the vctrl node in F with the oscillator running.
 

@@ -89,12 +89,7 @@ def main():
     half = vdd / 2
 
     # bank code and lock voltage
-    code, f_mid = oscillator.nearest_code(target=2.0e9, vctrl=0.85)
-    f_high = oscillator.frequency(code, 0.95, "lock_kvco")
-    kvco = (f_high - f_mid) / 0.10
-    if kvco <= 0:
-        raise spice.SimulationError("oscillator gain is not positive: %.3g Hz/V" % kvco)
-    vlock = float(np.clip(0.85 + (2.0e9 - f_mid) / kvco, 0.35, 1.35))
+    code, vlock, kvco = oscillator.lock_estimate("lock_kvco")
 
     # The short oscillator runs miss the divider's load, so the lock voltage
     # is corrected from the feedback period of the whole loop, pfd held reset.
@@ -102,8 +97,7 @@ def main():
     fb_probe = measure.crossings(probe["time"], probe["v(fb)"], half, "rise")
     if fb_probe.size < 3:
         raise spice.SimulationError("fewer than three feedback edges in the probe run")
-    feedback_hz = measure.frequency(fb_probe[-3:])
-    vlock = float(np.clip(vlock + (REFERENCE_HZ - feedback_hz) * 20 / kvco, 0.35, 1.35))
+    vlock = oscillator.corrected_lock(vlock, measure.frequency(fb_probe[-3:]), kvco)
 
     # ring released between clk edges
     start = run("lock_start", code, vlock, 1e-9, 1.0, 1.0, RELEASE + 0.5e-9)

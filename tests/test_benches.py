@@ -481,3 +481,35 @@ def test_drift_lock_voltage_refuses_bad_curves():
         drift.lock_voltage([0.35], [2.0e9])
     with pytest.raises(drift.DriftError):
         drift.lock_voltage([0.35, 0.85], [1.9e9, 2.0e9, 2.1e9])
+
+
+# ---------------------------------------------------------------- lock point
+def test_lock_estimate_known_answer(monkeypatch):
+    # code 7 runs at 1.99 GHz at 0.85 V and 80 MHz/V, so 2.0 GHz needs 0.975 V
+    monkeypatch.setattr(oscillator, "nearest_code", lambda target, vctrl: (7, 1.99e9))
+    monkeypatch.setattr(oscillator, "frequency", lambda code, vctrl, name: 1.99e9 + (vctrl - 0.85) * 80e6)
+    code, vlock, gain = oscillator.lock_estimate("probe")
+    assert code == 7
+    assert gain == pytest.approx(80e6)
+    assert vlock == pytest.approx(0.975)
+
+
+def test_lock_estimate_refuses_negative_gain(monkeypatch):
+    monkeypatch.setattr(oscillator, "nearest_code", lambda target, vctrl: (7, 2.01e9))
+    monkeypatch.setattr(oscillator, "frequency", lambda code, vctrl, name: 2.01e9 - (vctrl - 0.85) * 80e6)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.lock_estimate("probe")
+
+
+def test_corrected_lock_sign_and_size():
+    # feedback 0.4% fast: the oscillator is 8 MHz fast, 0.1 V too high at 80 MHz/V
+    assert oscillator.corrected_lock(0.85, 100.4e6, 80e6) == pytest.approx(0.75)
+    assert oscillator.corrected_lock(0.85, 99.6e6, 80e6) == pytest.approx(0.95)
+    assert oscillator.corrected_lock(0.40, 101e6, 80e6) == pytest.approx(0.35)
+
+
+def test_corrected_lock_refuses_bad_input():
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.corrected_lock(0.85, 100e6, 0.0)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.corrected_lock(0.85, float("nan"), 80e6)

@@ -238,23 +238,19 @@ def lock_point(stage):
     """Bank code, start vctrl and gain of the stage's oscillator."""
     if not STAGES[stage]["oscillator"]:
         return 0, 0.85, 75e6
-    code, f_mid = oscillator.nearest_code(target=2.0e9, vctrl=0.85)
-    f_high = oscillator.frequency(code, 0.95, "swap_kvco")
-    kvco = (f_high - f_mid) / 0.10
-    if kvco <= 0:
-        raise SwapError("oscillator gain is not positive: %.3g Hz/V" % kvco)
-    return code, float(np.clip(0.85 + (2.0e9 - f_mid) / kvco, 0.35, 1.35)), kvco
+    return oscillator.lock_estimate("swap_kvco")
 
 
 def corrected_vctrl(probe, vlock, kvco, threshold, ratio=20):
     """Start vctrl moved by the frequency error of the last feedback period."""
-    if not kvco > 0:
-        raise SwapError("oscillator gain must be positive")
     feedback = measure.crossings(probe["time"], probe["v(fb)"], threshold, "rise")
     if feedback.size < 3:
         raise SwapError("fewer than three feedback edges in the probe")
-    error = (REFERENCE_HZ - measure.frequency(feedback[-2:])) * ratio
-    return float(np.clip(vlock + error / kvco, 0.35, 1.35))
+    try:
+        return oscillator.corrected_lock(vlock, measure.frequency(feedback[-2:]), kvco,
+                                         REFERENCE_HZ, ratio)
+    except oscillator.OscillatorError as error:
+        raise SwapError(str(error)) from error
 
 
 def run_stage(stage):

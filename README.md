@@ -76,7 +76,7 @@ make lock
 make test
 ```
 
-`make blocks CORNER=ss` runs the block benches (osc, divider, pump, pfd, fbdiv) at one corner. Targets of the
+`make blocks CORNER=ss` runs the block benches (osc, divider, pump, pfd, fbdiv, drift) at one corner. Targets of the
 specification that are not built yet (`model`, `logic`, `layout`, `datasheet`, `sweep-mismatch`, `sweep-temp`, and
 `loop` at a corner other than tt) stop with a message that names their pending row.
 
