@@ -106,8 +106,8 @@ Each bench's CPU time at tt on one thread is given below beside the plan's budge
 | drift | 24 s | none |
 | lock (1 us of loop) | 17 min 30 s (wall, in the sign-off run) | 25 min |
 
-A whole `.ci/run` on a clean clone with an empty HOME took 21 min 50 s on 8 cores (62 min of CPU), against the
-40 minutes allowed.
+Whole `.ci/run` runs on a clean clone with an empty HOME took 21 min 50 s (62 min of CPU) and, on a busier
+machine, about 27 minutes, on 8 cores against the 40 minutes allowed. Both gave the same figures.
 
 ## 6. Files
 
