@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 CORNER   ?= tt
 CONFIG   := signoff/albiq.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 JOBS     ?= $(shell nproc)
 BLOCKS   := osc divider pump pfd fbdiv drift
@@ -18,9 +19,11 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# signoff exits 1 on FAIL and 2 on ERROR; the pending list is printed either way
+# Every configuration is run whole. signoff exits 1 on FAIL and 2 on ERROR,
+# and the pending list is printed either way.
 signoff:
-	signoff run $(CONFIG) -j $(JOBS); status=$$?; \
+	status=0; for config in $(CONFIGS); do \
+	  signoff run $$config -j $(JOBS) || status=1; done; \
 	  echo "---------------------------------------------------------------- signoff/pending"; \
 	  cat signoff/pending; exit $$status
 

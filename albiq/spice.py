@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import os
 import pathlib
+import re
 import subprocess
 
 import numpy as np
@@ -90,6 +91,24 @@ def execute(folder, name, text, vectors):
     if not outfile.exists():
         raise SimulationError("%s: no output written, see %s" % (name, logfile))
     return read_wrdata(outfile, vectors)
+
+
+def schematics_missing(cells):
+    """Schematic files of the cells that the signoff netlist does not define.
+
+    A configuration that lists one block alone (divq) still needs the blocks
+    around it in its benches, and those are taken from netlist/.
+    """
+    text = pathlib.Path(corner()["netlist"]).read_text().lower()
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, flags=re.MULTILINE))
+    paths = []
+    for cell in cells:
+        if cell.lower() not in defined:
+            path = pathlib.Path("netlist") / ("%s.spice" % cell)
+            if not (ROOT / path).exists():
+                raise SimulationError("no schematic for cell %s" % cell)
+            paths.append(str(path))
+    return paths
 
 
 def run(name, body, vectors, extra_includes=()):

@@ -4,7 +4,7 @@
 import numpy as np
 
 from albiq import measure
-from albiq.spice import SimulationError, corner, figure, run
+from albiq.spice import SimulationError, corner, figure, run, schematics_missing
 
 SWEEP_GHZ = [0.25, 0.5, 1.0, 2.0, 2.3, 2.6, 2.8, 3.0, 3.2, 3.5, 4.0]
 STARTS = 2
@@ -93,7 +93,7 @@ def simulate(name, frequency, code, start, points):
     text, release, stop = body(frequency, code, start, points)
     vectors = ["v(%s)" % name_ for name_ in OUTPUTS]
     vectors += ["v(clkb)", "v(xdiv.y2)", "v(xdiv.y4)", "i(Vdiv)", "i(Vbuf)"]
-    data = run(name, text, vectors)
+    data = run(name, text, vectors, extra_includes=schematics_missing(["outbuf", "trimdac", "bias"]))
     settle = release + SETTLE_CYCLES * 4.0 / frequency
     return data, settle, stop
 

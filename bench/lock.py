@@ -40,15 +40,20 @@ def body(code, vlock, reference_delay, pfd_release, release, stop):
         "Vdiv_rst div_rst 0 pwl(0 {vdd} %.12e {vdd} %.12e 0)" % (release, release + 50e-12),
         "Vchop chop 0 0",
         "Vstrobe strobe 0 0",
+        "Vmon_en mon_en 0 0",
+        "Rabove above 0 1meg",
     ]
     for bit in range(4):
         lines.append("Vb%d b%d 0 %s" % (bit, bit, bank[bit]))
     for bit in range(5):
         lines.append("Vt%d t%d 0 %s" % (bit, bit, trim[bit]))
+    for bit in range(4):
+        lines.append("Vk%d k%d 0 %s" % (bit, bit, "{vdd}" if bit == 3 else "0"))
     lines += [
         "* device under test, coil and serializer loads",
         "Xdut ref_in i q ib qb tank_p tank_n bias_en vco_en cp_en preset pfd_rst div_rst"
-        " b0 b1 b2 b3 t0 t1 t2 t3 t4 chop strobe ref fb early late cmp vdd vss albiq",
+        " b0 b1 b2 b3 t0 t1 t2 t3 t4 k0 k1 k2 k3 mon_en above"
+        " chop strobe ref fb early late cmp vdd vss albiq",
         "Xcoil tank_p tank_n vss coil",
         "Cload_i i 0 %s" % LOAD,
         "Cload_q q 0 %s" % LOAD,

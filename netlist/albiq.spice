@@ -5,6 +5,7 @@
 * control pins are driven by albiq_ctrl in the product.
 .subckt albiq ref_in i q ib qb tank_p tank_n
 + bias_en vco_en cp_en preset pfd_rst div_rst b0 b1 b2 b3 t0 t1 t2 t3 t4
++ k0 k1 k2 k3 mon_en above
 + chop strobe ref fb early late cmp vdd vss
 
 * ---------------------------------------------------------------- bias
@@ -13,6 +14,10 @@ Xbias   bias_en ibias_cp ibias_vco ibias_trim ibias_iq vdd vss  bias
 * ---------------------------------------------------------------- reference and phase detector
 Xrefbuf ref_in ref vdd vss  refbuf
 Xpfd    ref fb pfd_rst up upb dn dnb early late vdd vss  pfd
+
+* ---------------------------------------------------------------- kept vctrl
+* k0 to k3 (preset DAC code), mon_en and above (vctrl monitor) join the
+* kept-voltage block once it is placed.
 
 * ---------------------------------------------------------------- pump and filter
 Xcp     up upb dn dnb ibias_cp vctrl preset cp_en vdd vss  cp
