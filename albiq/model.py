@@ -1,0 +1,650 @@
+# ----------------------------------------------------------------------------
+# model.py : phase-domain loop model, noise, settling and start-up
+# ----------------------------------------------------------------------------
+import json
+import math
+import numbers
+import pathlib
+from dataclasses import dataclass
+
+import control as ct
+import numpy as np
+from scipy.optimize import brentq
+
+from albiq import control
+
+# ---------------------------------------------------------------- parameters
+# The model bench measures the blocks at one corner and writes them as one
+# JSON object. Every value is in SI units.
+#
+#   corner                 text         tt, ss or ff
+#   temperature_c          C            sets 4kTR of the filter resistor
+#   vdd                    V
+#   reference_hz           Hz           100e6
+#   ratio                  integer      oscillator cycles a reference cycle (20)
+#   r_ohm, c1_f            Ohm, F       filter at the corner
+#   pfd_reset_s            s            up and dn overlap at zero error
+#   latency_s              s            divider and pump delay beyond the PFD's sampling
+#   operating_points       list         at least 5 across the vctrl range in use:
+#       vctrl_v              V
+#       gain_hz_per_v        Hz/V       oscillator gain, must be positive
+#       c2_f                 F          vctrl node capacitance with the oscillator running
+#       icp_up_a, icp_dn_a   A          pump currents at vctrl
+#   noise                  lists of [frequency_hz, psd] covering 10 kHz to 40 MHz:
+#       pump_a2_per_hz       A^2/Hz     pump and PFD, cycle-averaged, at the pump output
+#       bias_a2_per_hz       A^2/Hz     bias noise carried into the pump current
+#       reference_s2_per_hz  s^2/Hz     refbuf timing jitter at the PFD input
+#       feedback_s2_per_hz   s^2/Hz     fbdiv and I buffer timing jitter at the PFD input
+#       divider_s2_per_hz    s^2/Hz     divq timing jitter at I
+#       buffer_s2_per_hz     s^2/Hz     outbuf timing jitter at I
+#       oscillator_dbc_per_hz  dBc/Hz   free-running single-sideband phase noise at 2.0 GHz
+#   relock                 object:
+#       start_error_s        s          first feedback edge less its reference edge after wake
+#       vctrl_error_v        V          vctrl error left by standby, either sign
+#       oscillator_start_s   s          vco_en to a full swing
+#       pump_start_s         s          cp_en to 90% of the pump current
+#   settling               object:
+#       band_s               s          settling band about the final phase
+#   run                    text         optional, names the bench run for plots
+#   stand_ins              list         optional, values that were not measured
+#
+# Every PSD is one-sided.
+
+NOISE_SOURCES = ("pump", "bias", "resistor", "reference", "feedback",
+                 "oscillator", "divider", "buffer")
+NOISE_KEYS = {
+    "pump":       "pump_a2_per_hz",
+    "bias":       "bias_a2_per_hz",
+    "reference":  "reference_s2_per_hz",
+    "feedback":   "feedback_s2_per_hz",
+    "divider":    "divider_s2_per_hz",
+    "buffer":     "buffer_s2_per_hz",
+    "oscillator": "oscillator_dbc_per_hz",
+}
+POINT_KEYS = ("vctrl_v", "gain_hz_per_v", "c2_f", "icp_up_a", "icp_dn_a")
+RELOCK_KEYS = ("start_error_s", "vctrl_error_v", "oscillator_start_s", "pump_start_s")
+TOP_KEYS = ("corner", "temperature_c", "vdd", "reference_hz", "ratio", "r_ohm", "c1_f",
+            "pfd_reset_s", "latency_s", "operating_points", "noise", "relock", "settling")
+OPTIONAL_KEYS = ("run", "stand_ins")
+MIN_POINTS = 5
+
+JITTER_BAND      = (10e3, 40e6)     # Hz, integration band of the jitter row
+JITTER_POINTS    = 4000
+BOLTZMANN        = 1.380649e-23
+LOCK_WINDOW_S    = 300e-12          # early and late flip-flops' delay in the PFD
+RECORD_CYCLES    = 2000             # longest time-domain run, 20 us
+TAIL_CYCLES      = 10               # edges that give the final phase
+STEP_ERROR_S     = 100e-12
+
+
+class ModelError(ValueError):
+    pass
+
+
+class Parameters(dict):
+    """Parameters that check() has read, with each noise spectrum as arrays."""
+
+
+def _number(value, name, low=None, high=None, strict=True):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ModelError("%s is %r, not a number" % (name, value))
+    value = float(value)
+    if not math.isfinite(value):
+        raise ModelError("%s is not finite" % name)
+    if low is not None and (value <= low if strict else value < low):
+        raise ModelError("%s = %g must be %s %g" % (name, value, ">" if strict else ">=", low))
+    if high is not None and value >= high:
+        raise ModelError("%s = %g must be < %g" % (name, value, high))
+    return value
+
+
+def _object(value, name, keys, optional=()):
+    if not isinstance(value, dict):
+        raise ModelError("%s must be an object" % name)
+    missing = [key for key in keys if key not in value]
+    if missing:
+        raise ModelError("%s lacks %s" % (name, ", ".join(missing)))
+    unknown = [key for key in value if key not in keys and key not in optional]
+    if unknown:
+        raise ModelError("%s has unknown keys %s" % (name, ", ".join(sorted(unknown))))
+    return value
+
+
+def _spectrum(pairs, name, decibels=False):
+    if not isinstance(pairs, list) or len(pairs) < 2:
+        raise ModelError("noise %s needs two [frequency, psd] pairs or more" % name)
+    frequency = []
+    density = []
+    for index, pair in enumerate(pairs):
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise ModelError("noise %s entry %d is not a [frequency, psd] pair" % (name, index))
+        frequency.append(_number(pair[0], "noise %s frequency" % name, low=0.0))
+        if decibels:
+            density.append(_number(pair[1], "noise %s level" % name))
+        else:
+            density.append(_number(pair[1], "noise %s psd" % name, low=0.0))
+    frequency = np.array(frequency)
+    if np.any(np.diff(frequency) <= 0):
+        raise ModelError("noise %s frequencies must rise strictly" % name)
+    if frequency[0] > JITTER_BAND[0] or frequency[-1] < JITTER_BAND[1]:
+        raise ModelError("noise %s covers %g to %g Hz, not %g to %g Hz"
+                         % (name, frequency[0], frequency[-1], *JITTER_BAND))
+    return frequency, np.array(density)
+
+
+def check(parameters):
+    """Parameters read and checked, with the noise as arrays and the points sorted by vctrl."""
+    top = _object(parameters, "parameters", TOP_KEYS, OPTIONAL_KEYS)
+    if not isinstance(top["corner"], str) or not top["corner"]:
+        raise ModelError("corner must be a name")
+    ratio = top["ratio"]
+    if isinstance(ratio, bool) or not isinstance(ratio, numbers.Integral) or ratio < 1:
+        raise ModelError("ratio is %r, not a positive integer" % ratio)
+    checked = Parameters({
+        "corner":        top["corner"],
+        "temperature_c": _number(top["temperature_c"], "temperature_c", low=-273.15),
+        "vdd":           _number(top["vdd"], "vdd", low=0.0),
+        "reference_hz":  _number(top["reference_hz"], "reference_hz", low=0.0),
+        "ratio":         int(ratio),
+        "r_ohm":         _number(top["r_ohm"], "r_ohm", low=0.0),
+        "c1_f":          _number(top["c1_f"], "c1_f", low=0.0),
+        "pfd_reset_s":   _number(top["pfd_reset_s"], "pfd_reset_s", low=0.0, strict=False),
+        "latency_s":     _number(top["latency_s"], "latency_s", low=0.0, strict=False),
+        "run":           top.get("run", ""),
+        "stand_ins":     top.get("stand_ins", []),
+    })
+    if not isinstance(checked["run"], str):
+        raise ModelError("run must be text")
+    if not isinstance(checked["stand_ins"], list) or not all(isinstance(item, str) for item in checked["stand_ins"]):
+        raise ModelError("stand_ins must be a list of text")
+    period = 1.0 / checked["reference_hz"]
+    if checked["latency_s"] + checked["pfd_reset_s"] >= period / 2:
+        raise ModelError("latency and reset overlap take half a reference period or more")
+
+    # operating points
+    points = top["operating_points"]
+    if not isinstance(points, list) or len(points) < MIN_POINTS:
+        raise ModelError("operating_points needs at least %d entries" % MIN_POINTS)
+    rows = []
+    for index, point in enumerate(points):
+        label = "operating_points[%d]" % index
+        _object(point, label, POINT_KEYS)
+        row = {key: _number(point[key], "%s.%s" % (label, key)) for key in POINT_KEYS}
+        for key in POINT_KEYS[1:]:
+            if row[key] <= 0:
+                raise ModelError("%s.%s = %g must be positive" % (label, key, row[key]))
+        rows.append(row)
+    rows.sort(key=lambda row: row["vctrl_v"])
+    if np.any(np.diff([row["vctrl_v"] for row in rows]) <= 0):
+        raise ModelError("operating_points repeat a vctrl")
+    checked["operating_points"] = rows
+
+    # noise
+    noise = _object(top["noise"], "noise", tuple(NOISE_KEYS.values()))
+    checked["noise"] = {source: _spectrum(noise[key], key, decibels=(source == "oscillator"))
+                        for source, key in NOISE_KEYS.items()}
+
+    # relock and settling
+    relock = _object(top["relock"], "relock", RELOCK_KEYS)
+    checked["relock"] = {
+        "start_error_s":      _number(relock["start_error_s"], "relock.start_error_s"),
+        "vctrl_error_v":      abs(_number(relock["vctrl_error_v"], "relock.vctrl_error_v")),
+        "oscillator_start_s": _number(relock["oscillator_start_s"], "relock.oscillator_start_s", low=0.0, strict=False),
+        "pump_start_s":       _number(relock["pump_start_s"], "relock.pump_start_s", low=0.0, strict=False),
+    }
+    settling = _object(top["settling"], "settling", ("band_s",))
+    checked["band_s"] = _number(settling["band_s"], "settling.band_s", low=0.0)
+    return checked
+
+
+def load(path):
+    """Checked parameters from a JSON file."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError("can't read %s: %s" % (path, error)) from None
+    try:
+        parameters = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ModelError("%s is not JSON: %s" % (path, error)) from None
+    return check(parameters)
+
+
+def _checked(parameters):
+    if isinstance(parameters, (str, pathlib.Path)):
+        return load(parameters)
+    if isinstance(parameters, Parameters):
+        return parameters
+    return check(parameters)
+
+
+# ---------------------------------------------------------------- loop
+@dataclass(frozen=True)
+class Loop:
+    reference_hz: float
+    ratio: int
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+    gain_hz_per_v: float
+    icp_up_a: float
+    icp_dn_a: float
+    reset_s: float = 0.0
+    latency_s: float = 0.0
+
+    @property
+    def period(self):
+        return 1.0 / self.reference_hz
+
+    @property
+    def oscillator_hz(self):
+        return self.reference_hz * self.ratio
+
+    @property
+    def pump_a(self):
+        return 0.5 * (self.icp_up_a + self.icp_dn_a)
+
+    @property
+    def delay_s(self):
+        """PFD sampling (half a reference period) and latency, as one pure delay."""
+        return 0.5 * self.period + self.latency_s
+
+
+def loops(parameters):
+    """One loop for each operating point, in order of vctrl."""
+    parameters = _checked(parameters)
+    return [Loop(parameters["reference_hz"], parameters["ratio"], parameters["r_ohm"],
+                 parameters["c1_f"], point["c2_f"], point["gain_hz_per_v"],
+                 point["icp_up_a"], point["icp_dn_a"], parameters["pfd_reset_s"],
+                 parameters["latency_s"])
+            for point in parameters["operating_points"]]
+
+
+def loop_at(parameters, vctrl):
+    """Loop at a vctrl inside the operating points, each quantity interpolated linearly."""
+    parameters = _checked(parameters)
+    points = parameters["operating_points"]
+    voltages = [point["vctrl_v"] for point in points]
+    if not voltages[0] <= vctrl <= voltages[-1]:
+        raise ModelError("vctrl %.3f V lies outside the operating points, %.3f to %.3f V"
+                         % (vctrl, voltages[0], voltages[-1]))
+    value = {key: float(np.interp(vctrl, voltages, [point[key] for point in points]))
+             for key in POINT_KEYS[1:]}
+    return Loop(parameters["reference_hz"], parameters["ratio"], parameters["r_ohm"],
+                parameters["c1_f"], value["c2_f"], value["gain_hz_per_v"],
+                value["icp_up_a"], value["icp_dn_a"], parameters["pfd_reset_s"],
+                parameters["latency_s"])
+
+
+S = ct.tf("s")
+
+
+def filter_impedance(loop):
+    """Z(s): R in series with C1, the pair in parallel with C2."""
+    r, c1, c2 = loop.r_ohm, loop.c1_f, loop.c2_f
+    series = c1 * c2 / (c1 + c2)
+    return (1 + S * r * c1) / (S * (c1 + c2) * (1 + S * r * series))
+
+
+def open_loop(loop):
+    """G(s) without its delay: Icp Z(s) Kvco / (N s), pump current the mean of up and dn."""
+    return loop.pump_a * filter_impedance(loop) * loop.gain_hz_per_v / (loop.ratio * S)
+
+
+def resistor_transfer(loop):
+    """vctrl over the filter resistor's noise voltage, pump open."""
+    r, c1, c2 = loop.r_ohm, loop.c1_f, loop.c2_f
+    return c1 / (c1 + c2 + S * r * c1 * c2)
+
+
+def _at(system, frequency):
+    return np.asarray(system(2j * np.pi * np.asarray(frequency, dtype=float)), dtype=complex)
+
+
+def loop_gain(loop, frequency):
+    """G(j 2 pi f), its delay taken as exact phase."""
+    frequency = np.asarray(frequency, dtype=float)
+    return _at(open_loop(loop), frequency) * np.exp(-2j * np.pi * frequency * loop.delay_s)
+
+
+def jitter_transfer(loop, frequency):
+    """Output timing over reference timing: G / (1 + G)."""
+    gain = loop_gain(loop, frequency)
+    return gain / (1 + gain)
+
+
+def error_transfer(loop, frequency):
+    """Output timing over a disturbance inside the loop: 1 / (1 + G)."""
+    return 1 / (1 + loop_gain(loop, frequency))
+
+
+def crossover_hz(loop):
+    """Open-loop unity-gain frequency."""
+    def excess(log_frequency):
+        return np.log(abs(loop_gain(loop, 10.0 ** log_frequency)))
+    low, high = 0.0, math.log10(loop.oscillator_hz)
+    if excess(low) <= 0 or excess(high) >= 0:
+        raise ModelError("open-loop gain does not cross unity between 1 Hz and %g Hz" % 10.0 ** high)
+    return 10.0 ** brentq(excess, low, high, xtol=1e-9)
+
+
+def phase_margin_deg(loop):
+    crossover = crossover_hz(loop)
+    frequency = np.geomspace(crossover * 1e-4, crossover, 2001)
+    phase = np.unwrap(np.angle(loop_gain(loop, frequency)))
+    # A type-2 loop starts at -180 degrees, so the unwrapped phase must too.
+    phase -= 2 * np.pi * np.round((phase[0] + np.pi) / (2 * np.pi))
+    return float(180.0 + np.degrees(phase[-1]))
+
+
+def bandwidth_hz(loop):
+    """-3 dB frequency of the jitter transfer, the first fall through 1/sqrt(2)."""
+    def excess(log_frequency):
+        return abs(jitter_transfer(loop, 10.0 ** log_frequency)) ** 2 - 0.5
+    grid = np.linspace(0.0, math.log10(loop.reference_hz / 2), 4001)
+    level = np.abs(jitter_transfer(loop, 10.0 ** grid)) ** 2 - 0.5
+    below = np.nonzero(level < 0)[0]
+    if level[0] <= 0 or below.size == 0:
+        raise ModelError("jitter transfer has no -3 dB point below half the reference")
+    index = below[0]
+    return 10.0 ** brentq(excess, grid[index - 1], grid[index], xtol=1e-10)
+
+
+def stable(loop):
+    """Closed loop stable with the delay as a 6th-order Pade approximant."""
+    numerator, denominator = ct.pade(loop.delay_s, 6)
+    closed = ct.feedback(open_loop(loop) * ct.tf(numerator, denominator), 1)
+    return bool(np.all(np.real(ct.poles(closed)) < 0))
+
+
+# ---------------------------------------------------------------- noise
+def _density(spectrum, frequency, decibels=False):
+    known, value = spectrum
+    log_frequency = np.log10(frequency)
+    if decibels:
+        return 10.0 ** (np.interp(log_frequency, np.log10(known), value) / 10.0)
+    return 10.0 ** np.interp(log_frequency, np.log10(known), np.log10(value))
+
+
+def noise_at_output(parameters, loop, frequency):
+    """Timing PSD of I in s^2/Hz from each source, one-sided."""
+    parameters = _checked(parameters)
+    noise = parameters["noise"]
+    frequency = np.asarray(frequency, dtype=float)
+    omega = 2 * np.pi * frequency
+    closed = np.abs(jitter_transfer(loop, frequency)) ** 2
+    high_pass = np.abs(error_transfer(loop, frequency)) ** 2
+
+    # A cycle-averaged pump current i stands for a PFD error of i Tref / Icp.
+    pump_scale = (loop.period / loop.pump_a) ** 2
+
+    # The resistor's 4kTR reaches vctrl through the filter, then the
+    # oscillator integrates it as a frequency error.
+    kelvin = parameters["temperature_c"] + 273.15
+    resistor = (4 * BOLTZMANN * kelvin * loop.r_ohm
+                * np.abs(_at(resistor_transfer(loop), frequency)) ** 2
+                * (loop.gain_hz_per_v / (loop.oscillator_hz * omega)) ** 2)
+
+    oscillator = (2 * _density(noise["oscillator"], frequency, decibels=True)
+                  / (2 * np.pi * loop.oscillator_hz) ** 2)
+
+    # divq and outbuf jitter is added unfiltered, so that the figure of I
+    # holds for Q, Ib and Qb, whose paths are outside the loop.
+    return {
+        "pump":       _density(noise["pump"], frequency) * pump_scale * closed,
+        "bias":       _density(noise["bias"], frequency) * pump_scale * closed,
+        "resistor":   resistor * high_pass,
+        "reference":  _density(noise["reference"], frequency) * closed,
+        "feedback":   _density(noise["feedback"], frequency) * closed,
+        "oscillator": oscillator * high_pass,
+        "divider":    _density(noise["divider"], frequency),
+        "buffer":     _density(noise["buffer"], frequency),
+    }
+
+
+def jitter(parameters, loop, band=JITTER_BAND):
+    """RMS timing jitter of I in s over band, in total and by source (model estimate)."""
+    frequency = np.geomspace(band[0], band[1], JITTER_POINTS)
+    densities = noise_at_output(parameters, loop, frequency)
+    variance = {source: float(np.trapezoid(density, frequency)) for source, density in densities.items()}
+    total = math.sqrt(sum(variance.values()))
+    return total, {source: math.sqrt(value) for source, value in variance.items()}
+
+
+def noisiest(parameters):
+    """(loop, total, sources) of the operating point with the most jitter."""
+    parameters = _checked(parameters)
+    estimates = [(loop, *jitter(parameters, loop)) for loop in loops(parameters)]
+    return max(estimates, key=lambda estimate: estimate[1])
+
+
+def phase_noise_dbc(timing_psd, frequency_hz):
+    """Single-sideband phase noise in dBc/Hz of a clock at frequency_hz from its timing PSD."""
+    return 10.0 * np.log10(0.5 * (2 * np.pi * frequency_hz) ** 2 * np.asarray(timing_psd))
+
+
+# ---------------------------------------------------------------- time domain
+def advance(loop, state, span, current):
+    """Filter and feedback timing after span seconds of a constant pump current.
+
+    state is (charge on C1 and C2, vctrl less the C1 voltage, feedback
+    timing), all as deviations from lock. A positive timing is a late edge.
+    """
+    charge, across, timing = state
+    total = loop.c1_f + loop.c2_f
+    pole = loop.r_ohm * loop.c1_f * loop.c2_f / total
+    final = current * pole / loop.c2_f
+    decay = math.exp(-span / pole)
+    vctrl_area = ((charge * span + 0.5 * current * span ** 2) / total
+                  + loop.c1_f / total * (final * span + (across - final) * pole * (1.0 - decay)))
+    return (charge + current * span,
+            final + (across - final) * decay,
+            timing - loop.gain_hz_per_v / loop.oscillator_hz * vctrl_area)
+
+
+def pump_segments(loop, error):
+    """(start, stop, current) of the pump after an edge pair, from the reference edge.
+
+    up runs from the reference edge and dn from the feedback edge until the
+    reset, which follows the later edge by the reset overlap.
+    """
+    reset = max(0.0, error) + loop.reset_s
+    marks = sorted({0.0, min(0.0, error), error, reset})
+    segments = []
+    for start, stop in zip(marks[:-1], marks[1:]):
+        middle = 0.5 * (start + stop)
+        current = loop.icp_up_a * (0.0 <= middle < reset) - loop.icp_dn_a * (error <= middle < reset)
+        if stop > start and current != 0.0:
+            segments.append((start + loop.latency_s, stop + loop.latency_s, current))
+    return segments
+
+
+def step_response(loop, phase_error_s, vctrl_error_v=0.0, cycles=RECORD_CYCLES):
+    """(reference edge times, phase errors) after a start with the given errors.
+
+    The phase error is the feedback edge less its reference edge. The pump
+    pulses of each edge pair are integrated exactly, so the PFD's sampling
+    needs no delay term here.
+    """
+    period = loop.period
+    state = ((loop.c1_f + loop.c2_f) * vctrl_error_v, 0.0, float(phase_error_s))
+    times = period * np.arange(cycles)
+    errors = np.empty(cycles)
+    for cycle in range(cycles):
+        error = state[2]
+        if not -period / 2 < error < period / 2 - loop.latency_s - loop.reset_s:
+            raise ModelError("phase error %.3g s at edge %d leaves the PFD's linear range" % (error, cycle))
+        errors[cycle] = error
+
+        # Feedback earlier than the latency would start the pump before this
+        # edge, so its pulses are moved to start at the edge with their charge kept.
+        segments = pump_segments(loop, error)
+        shift = max(0.0, -segments[0][0]) if segments else 0.0
+        now = 0.0
+        for start, stop, current in segments:
+            start, stop = start + shift, stop + shift
+            state = advance(loop, state, start - now, 0.0)
+            state = advance(loop, state, stop - start, current)
+            now = stop
+        state = advance(loop, state, period - now, 0.0)
+    return times, errors
+
+
+# ---------------------------------------------------------------- settling
+def _record(times, errors, tail):
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape:
+        raise ModelError("edge times and errors must be equal 1-D arrays")
+    if times.size < tail + 1:
+        raise ModelError("a record needs more than %d edges" % tail)
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise ModelError("edge times or errors are not finite")
+    if np.any(np.diff(times) <= 0):
+        raise ModelError("edge times must rise strictly")
+    return times, errors
+
+
+def final_error(errors, tail=TAIL_CYCLES):
+    """Mean of the last tail errors, taken as the settled phase."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < tail:
+        raise ModelError("fewer than %d errors" % tail)
+    return float(np.mean(errors[-tail:]))
+
+
+def settling_time(times, errors, band, final=None, tail=TAIL_CYCLES):
+    """Time from the first edge pair to the first edge after which the error stays in band.
+
+    The band is taken about final, by default the mean of the last tail
+    errors. A record that is still outside the band in its last tail edges
+    has not settled and raises.
+    """
+    times, errors = _record(times, errors, tail)
+    if not (np.isfinite(band) and band > 0):
+        raise ModelError("settling band must be positive")
+    final = final_error(errors, tail) if final is None else float(final)
+    outside = np.nonzero(np.abs(errors - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] >= errors.size - tail:
+        raise ModelError("error still leaves the %.3g s band in the last %d edges" % (band, tail))
+    return float(times[outside[-1] + 1] - times[0])
+
+
+def overshoot_pct(errors, final=None, tail=TAIL_CYCLES):
+    """Largest excursion past final against the initial error, in percent of it."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < tail + 1 or not np.all(np.isfinite(errors)):
+        raise ModelError("overshoot needs more than %d finite errors" % tail)
+    final = final_error(errors, tail) if final is None else float(final)
+    initial = errors[0] - final
+    if initial == 0.0:
+        raise ModelError("initial error equals the final error")
+    excursion = -np.sign(initial) * (errors - final)
+    return float(max(0.0, excursion.max()) / abs(initial) * 100.0)
+
+
+# ---------------------------------------------------------------- start-up
+def worst_settling(loops_in_use, start_errors, vctrl_errors, band, final=None):
+    """(settling time, loop, start error, vctrl error) of the slowest case."""
+    worst = None
+    for loop in loops_in_use:
+        for start in start_errors:
+            for vctrl in vctrl_errors:
+                times, errors = step_response(loop, start, vctrl)
+                settle = settling_time(times, errors, band, final)
+                if worst is None or settle > worst[0]:
+                    worst = (settle, loop, start, vctrl)
+    return worst
+
+
+def relock(parameters):
+    """Relock from standby with kept codes, each term in s.
+
+    The logic waits its own count of cycles for the oscillator and the
+    pump, so each term is the longer of that wait and the measured start.
+    The loop term runs from release: one reference period to the first
+    aligned edge pair, then settling from the first-edge error and the
+    vctrl error of either sign.
+    """
+    parameters = _checked(parameters)
+    period = 1.0 / parameters["reference_hz"]
+    terms = parameters["relock"]
+    start, vctrl = terms["start_error_s"], terms["vctrl_error_v"]
+    settle = worst_settling(loops(parameters), (start, -start), (vctrl, -vctrl), parameters["band_s"])[0]
+    oscillator = max(terms["oscillator_start_s"], control.VCO_WAIT_CYCLES * period)
+    pump = max(terms["pump_start_s"], control.PUMP_WAIT_CYCLES * period)
+    loop = period + settle
+    return {"oscillator": oscillator, "pump": pump, "loop": loop, "total": oscillator + pump + loop}
+
+
+def search_residue_hz(oscillator_hz):
+    """Oscillator error left by the bank search: half a step and one count."""
+    counts = control.STEP_COUNTS / 2 + 1
+    return counts / control.TARGET_COUNT * oscillator_hz
+
+
+def acquisition_cycles(parameters):
+    """Reference cycles from release until every later edge pair is inside the lock window.
+
+    The loop starts from the preset vctrl, off the lock point by the search
+    residue at each point's gain, and from the first-edge error.
+    """
+    parameters = _checked(parameters)
+    start = parameters["relock"]["start_error_s"]
+    worst = 0
+    for loop in loops(parameters):
+        vctrl = search_residue_hz(loop.oscillator_hz) / loop.gain_hz_per_v
+        settle = worst_settling([loop], (start, -start), (vctrl, -vctrl), LOCK_WINDOW_S, final=0.0)[0]
+        worst = max(worst, int(round(settle / loop.period)))
+    return worst + 1
+
+
+def cold_start(parameters):
+    """Cold start in s, from the logic's sequence and the model's acquisition."""
+    parameters = _checked(parameters)
+    sequence = getattr(control, "cold_start_cycles", None)
+    if sequence is None:
+        raise ModelError("albiq.control.cold_start_cycles is missing, so the cold start can't be counted")
+    lock_cycles = acquisition_cycles(parameters)
+    if lock_cycles + control.LOCK_CLEAN_CYCLES > control.LOCK_TIMEOUT_CYCLES:
+        raise ModelError("acquisition takes %d cycles, beyond the logic's lock timeout" % lock_cycles)
+    cycles = sequence(lock_cycles)
+    return {"lock": lock_cycles / parameters["reference_hz"],
+            "total": cycles / parameters["reference_hz"]}
+
+
+# ---------------------------------------------------------------- figures
+def run(parameters):
+    """Every model figure of one corner, as printed by the model bench."""
+    parameters = _checked(parameters)
+    in_use = loops(parameters)
+    for loop in in_use:
+        if not stable(loop):
+            raise ModelError("closed loop unstable at gain %.3g Hz/V, C2 %.3g F" % (loop.gain_hz_per_v, loop.c2_f))
+    bandwidths = [bandwidth_hz(loop) for loop in in_use]
+    crossovers = [crossover_hz(loop) for loop in in_use]
+    margins = [phase_margin_deg(loop) for loop in in_use]
+
+    total, sources = noisiest(parameters)[1:]
+
+    relock_terms = relock(parameters)
+    start_terms = cold_start(parameters)
+
+    figures = {
+        "bandwidth_min_mhz": min(bandwidths) / 1e6,
+        "bandwidth_max_mhz": max(bandwidths) / 1e6,
+        "crossover_min_mhz": min(crossovers) / 1e6,
+        "phase_margin_deg":  min(margins),
+        "jitter_ps":         total * 1e12,
+    }
+    for source in NOISE_SOURCES:
+        figures["jitter_%s_ps" % source] = sources[source] * 1e12
+    figures["relock_us"] = relock_terms["total"] * 1e6
+    for term in ("oscillator", "pump", "loop"):
+        figures["relock_%s_us" % term] = relock_terms[term] * 1e6
+    figures["cold_start_us"] = start_terms["total"] * 1e6
+    figures["cold_start_lock_us"] = start_terms["lock"] * 1e6
+    return figures
