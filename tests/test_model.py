@@ -1,0 +1,436 @@
+# ----------------------------------------------------------------------------
+# test_model.py : known-answer tests of the loop model
+# ----------------------------------------------------------------------------
+import copy
+import json
+import math
+import pathlib
+
+import numpy as np
+import pytest
+from scipy.linalg import expm
+
+from albiq import control, model
+from albiq.model import Loop, ModelError
+
+CASE = pathlib.Path(__file__).resolve().parent / "cases" / "model_parameters.json"
+BAND = model.JITTER_BAND[1] - model.JITTER_BAND[0]
+QUIET = [[1e3, 1e-60], [1e8, 1e-60]]
+
+
+def approx(expected, rel=1e-6, abs=0.0):
+    """pytest.approx without its default 1e-12 absolute tolerance, which would pass any time in s."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
+def case():
+    return json.loads(CASE.read_text())
+
+
+def quiet_case(**noise):
+    """The test case with every source silent except those given."""
+    parameters = case()
+    for key in parameters["noise"]:
+        parameters["noise"][key] = [[1e3, -400.0], [1e8, -400.0]] if key.startswith("oscillator") else QUIET
+    parameters["noise"].update(noise)
+    return parameters
+
+
+def second_order(natural_hz, damping, reference_hz=1e15, ratio=20):
+    """Loop with C2 negligible and no delay worth the name, from wn and zeta."""
+    c1, r_scale = 40e-12, 1.0
+    omega = 2 * np.pi * natural_hz
+    pump = 500e-6
+    gain = omega ** 2 * ratio * c1 / pump
+    r = 2 * damping / (omega * c1) * r_scale
+    return Loop(reference_hz, ratio, r, c1, 1e-18, gain, pump, pump)
+
+
+@pytest.fixture
+def sequence(monkeypatch):
+    """Stand-in for the logic's cold-start count: a fixed 1000 cycles and the lock."""
+    calls = []
+
+    def cycles(lock_cycles):
+        calls.append(lock_cycles)
+        return 1000 + lock_cycles
+
+    monkeypatch.setattr(control, "cold_start_cycles", cycles, raising=False)
+    return calls
+
+
+# ---------------------------------------------------------------- loop
+@pytest.mark.parametrize("damping", [0.5, 0.7071, 1.0, 2.0])
+def test_second_order_bandwidth_closed_form(damping):
+    natural = 1e6
+    factor = 1 + 2 * damping ** 2
+    expected = natural * math.sqrt(factor + math.sqrt(factor ** 2 + 1))
+    assert model.bandwidth_hz(second_order(natural, damping)) == approx(expected, rel=0.01)
+
+
+def test_third_order_margin_by_hand():
+    # C1/C2 = 15 puts the pole 16 times above the zero. Crossover at the
+    # geometric mean, four times the zero, makes |G| = 4 Icp K / (N wc^2 Ct).
+    r, c1, c2, ratio, pump = 9e3, 30e-12, 2e-12, 20, 500e-6
+    zero = 1 / (r * c1)
+    crossover = 4 * zero
+    gain = ratio * crossover ** 2 * (c1 + c2) / (4 * pump)
+    for latency in (0.0, 3e-9):
+        loop = Loop(100e6, ratio, r, c1, c2, gain, pump, pump, 0.0, latency)
+        delay = 5e-9 + latency
+        expected = math.degrees(math.atan(4) - math.atan(0.25) - crossover * delay)
+        assert model.crossover_hz(loop) == approx(crossover / (2 * np.pi), rel=1e-6)
+        assert model.phase_margin_deg(loop) == approx(expected, abs=0.01)
+
+
+def test_margin_falls_with_delay_and_unstable_loop_is_caught():
+    loop = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 476e-6, 476e-6, 2.3e-10, 1.3e-9)
+    slower = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 476e-6, 476e-6, 2.3e-10, 3.3e-9)
+    assert model.phase_margin_deg(slower) < model.phase_margin_deg(loop)
+    assert model.stable(loop)
+    # 85 ns of delay costs 82 degrees at 2.7 MHz, more than the margin.
+    unstable = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 476e-6, 476e-6, 0.0, 80e-9)
+    assert not model.stable(unstable)
+
+
+def test_bandwidth_rises_with_gain_and_crossover_lies_below():
+    low = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 60e6, 476e-6, 476e-6, 2.3e-10, 1.3e-9)
+    high = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 95e6, 476e-6, 476e-6, 2.3e-10, 1.3e-9)
+    assert model.bandwidth_hz(low) < model.bandwidth_hz(high)
+    for loop in (low, high):
+        assert 0.5 < model.crossover_hz(loop) / model.bandwidth_hz(loop) < 0.8
+
+
+def test_pump_current_is_mean_of_up_and_down():
+    both = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 400e-6, 500e-6)
+    swapped = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 500e-6, 400e-6)
+    assert both.pump_a == swapped.pump_a == approx(450e-6)
+    assert model.bandwidth_hz(both) == approx(model.bandwidth_hz(swapped))
+
+
+# ---------------------------------------------------------------- noise
+def test_outside_sources_integrate_flat():
+    parameters = quiet_case(divider_s2_per_hz=[[1e3, 2e-33], [1e8, 2e-33]],
+                            buffer_s2_per_hz=[[1e3, 8e-33], [1e8, 8e-33]])
+    loop = model.loops(parameters)[0]
+    total, sources = model.jitter(model.check(parameters), loop)
+    assert sources["divider"] == approx(math.sqrt(2e-33 * BAND), rel=1e-4)
+    assert sources["buffer"] == approx(math.sqrt(8e-33 * BAND), rel=1e-4)
+    # The filter resistor can't be silenced.
+    assert total == approx(math.sqrt(10e-33 * BAND + sources["resistor"] ** 2), rel=1e-4)
+
+
+def test_reference_noise_bandwidth_of_second_order_loop():
+    # Noise bandwidth (wn/2)(zeta + 1/(4 zeta)) from 0 to infinity, less
+    # the 10 kHz below the band and the (2 zeta fn)^2/f^2 tail above it.
+    natural, damping = 1e6, 0.7
+    loop = second_order(natural, damping)
+    parameters = model.check(quiet_case(reference_s2_per_hz=[[1e3, 1e-33], [1e8, 1e-33]]))
+    omega = 2 * np.pi * natural
+    noise_bandwidth = omega / 2 * (damping + 1 / (4 * damping))
+    tail = (2 * damping * natural) ** 2 / model.JITTER_BAND[1]
+    expected = 1e-33 * (noise_bandwidth - model.JITTER_BAND[0] - tail)
+    assert model.jitter(parameters, loop)[1]["reference"] ** 2 == approx(expected, rel=0.005)
+
+
+def test_oscillator_floor_with_loop_open():
+    parameters = model.check(quiet_case(oscillator_dbc_per_hz=[[1e3, -140.0], [1e8, -140.0]]))
+    open_loop = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 1e-12, 1e-12)
+    expected = math.sqrt(2 * 1e-14 * BAND) / (2 * np.pi * 2e9)
+    assert model.jitter(parameters, open_loop)[1]["oscillator"] == approx(expected, rel=1e-3)
+
+
+def test_phase_noise_round_trip_and_divide_by_four():
+    parameters = model.check(quiet_case(oscillator_dbc_per_hz=[[1e3, -60.0], [1e7, -140.0], [1e8, -140.0]]))
+    open_loop = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 1e-12, 1e-12)
+    timing = model.noise_at_output(parameters, open_loop, [1e5, 1e6])["oscillator"]
+    assert model.phase_noise_dbc(timing, 2e9) == approx([-100.0, -120.0], abs=0.01)
+    assert model.phase_noise_dbc(timing, 500e6) == approx([-112.04, -132.04], abs=0.01)
+
+
+def test_resistor_noise_with_loop_open():
+    # 4kTR through C1 / (Ct + s R C1 C2), then K / (f_osc w) to timing.
+    parameters = model.check(quiet_case())
+    r, c1, c2, gain = 9e3, 40e-12, 1e-12, 80e6
+    open_loop = Loop(100e6, 20, r, c1, c2, gain, 1e-12, 1e-12)
+    scale = 4 * model.BOLTZMANN * 300.15 * r * (gain * c1 / (2e9 * (c1 + c2))) ** 2
+    pole = (c1 + c2) / (r * c1 * c2)
+    low, high = (2 * np.pi * f for f in model.JITTER_BAND)
+    area = (1 / low - 1 / high) - (math.atan(high / pole) - math.atan(low / pole)) / pole
+    expected = math.sqrt(scale * area / (2 * np.pi))
+    assert model.jitter(parameters, open_loop)[1]["resistor"] == approx(expected, rel=1e-3)
+
+
+def test_pump_and_bias_noise_in_band():
+    # Inside the bandwidth a pump current i stands for a PFD error i Tref / Icp.
+    parameters = model.check(quiet_case(pump_a2_per_hz=[[1e3, 4e-23], [1e8, 4e-23]],
+                                        bias_a2_per_hz=[[1e3, 1e-23], [1e8, 1e-23]]))
+    loop = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 400e-6, 600e-6, 2.3e-10, 1.3e-9)
+    density = model.noise_at_output(parameters, loop, [1e4])
+    assert density["pump"][0] == approx(4e-23 * (1e-8 / 500e-6) ** 2, rel=0.01)
+    assert density["bias"][0] == approx(1e-23 * (1e-8 / 500e-6) ** 2, rel=0.01)
+
+
+def test_noisiest_point_is_picked_in_either_order():
+    parameters = case()
+    noisy = model.noisiest(parameters)
+    parameters["operating_points"].reverse()
+    again = model.noisiest(parameters)
+    totals = [model.jitter(model.check(case()), loop)[0] for loop in model.loops(case())]
+    assert noisy[1] == again[1] == approx(max(totals))
+
+
+# ---------------------------------------------------------------- time domain
+def test_advance_matches_state_space():
+    loop = Loop(100e6, 20, 9e3, 40e-12, 1.2e-12, 80e6, 476e-6, 476e-6)
+    c1, c2, r = loop.c1_f, loop.c2_f, loop.r_ohm
+    scale = loop.gain_hz_per_v / loop.oscillator_hz
+    matrix = np.array([[-1 / (r * c1), 1 / (r * c1), 0, 0],
+                       [1 / (r * c2), -1 / (r * c2), 0, 1 / c2],
+                       [0, -scale, 0, 0],
+                       [0, 0, 0, 0]])
+    v1, v2, timing, current, span = 0.03, -0.02, 50e-12, -476e-6, 2e-9
+    exact = expm(matrix * span) @ np.array([v1, v2, timing, current])
+    state = model.advance(loop, (c1 * v1 + c2 * v2, v2 - v1, timing), span, current)
+    vctrl = state[0] / (c1 + c2) + c1 / (c1 + c2) * state[1]
+    assert vctrl == approx(exact[1], rel=1e-9)
+    assert state[2] == approx(exact[2], rel=1e-9)
+
+
+def test_pump_segments_late_and_early():
+    loop = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 500e-6, 400e-6, 200e-12, 1e-9)
+    late = np.array(model.pump_segments(loop, 100e-12))
+    assert late == approx(np.array([[1e-9, 1.1e-9, 500e-6], [1.1e-9, 1.3e-9, 100e-6]]))
+    early = np.array(model.pump_segments(loop, -100e-12))
+    assert early == approx(np.array([[0.9e-9, 1e-9, -400e-6], [1e-9, 1.2e-9, 100e-6]]))
+
+
+@pytest.mark.parametrize("up, down", [(500e-6, 450e-6), (450e-6, 500e-6)])
+def test_static_error_from_pump_mismatch(up, down):
+    # Net charge per cycle is zero: up (e + tr) = down tr when dn is
+    # stronger, up tr = down (tr - e) when up is.
+    reset = 230e-12
+    loop = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, up, down, reset, 1.3e-9)
+    times, errors = model.step_response(loop, 100e-12, cycles=1500)
+    expected = reset * (down - up) / (up if down > up else down)
+    assert model.final_error(errors) == approx(expected, rel=1e-3)
+
+
+def test_step_matches_continuous_second_order():
+    # A loop far below the reference follows the phase-step error response
+    # e(t) = e0 exp(-zeta wn t) (cos wd t - zeta / sqrt(1 - zeta^2) sin wd t).
+    natural, damping, start = 200e3, 0.7, 100e-12
+    loop = second_order(natural, damping, reference_hz=100e6)
+    times, errors = model.step_response(loop, start, cycles=1000)
+    omega = 2 * np.pi * natural
+    damped = omega * math.sqrt(1 - damping ** 2)
+    expected = start * np.exp(-damping * omega * times) * (
+        np.cos(damped * times) - damping / math.sqrt(1 - damping ** 2) * np.sin(damped * times))
+    assert np.max(np.abs(errors - expected)) < 0.01 * start
+
+
+def test_late_feedback_is_pulled_in_and_vctrl_error_is_removed():
+    loop = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 476e-6, 476e-6, 2.3e-10, 1.3e-9)
+    errors = model.step_response(loop, 100e-12, cycles=50)[1]
+    assert errors[1] < errors[0]
+    errors = model.step_response(loop, -100e-12, cycles=50)[1]
+    assert errors[1] > errors[0]
+    # vctrl high runs the oscillator fast, so the feedback edges come early.
+    errors = model.step_response(loop, 0.0, 0.02, cycles=1500)[1]
+    assert errors[5] < 0
+    assert abs(model.final_error(errors)) < 1e-15
+
+
+def test_step_outside_pfd_range_raises():
+    loop = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 476e-6, 476e-6, 2.3e-10, 1.3e-9)
+    with pytest.raises(ModelError):
+        model.step_response(loop, 4.5e-9, cycles=10)
+
+
+# ---------------------------------------------------------------- settling
+def edges(count):
+    return 10e-9 * np.arange(count)
+
+
+def test_settling_of_exponential_decay():
+    errors = 100e-12 * 0.8 ** np.arange(60)
+    # 100 * 0.8^10 = 10.7 ps is the last edge outside 10 ps.
+    assert model.settling_time(edges(60), errors, 10e-12) == approx(110e-9)
+    assert model.overshoot_pct(errors) == approx(0.0, abs=1e-3)
+    shifted = errors + 5e-12
+    assert model.settling_time(edges(60), shifted, 10e-12) == approx(110e-9)
+    assert model.overshoot_pct(shifted) == approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("ringing", [[100, 40, -30, 20, -12, 8, -5, 3],
+                                     [100, 40, -12, 20, -30, 8, -5, 3]])
+def test_settling_and_overshoot_of_ringing(ringing):
+    errors = np.array(ringing + [0] * 20) * 1e-12
+    assert model.settling_time(edges(28), errors, 10e-12) == approx(50e-9)
+    assert model.overshoot_pct(errors) == approx(30.0)
+    assert model.settling_time(edges(28), -errors, 10e-12) == approx(50e-9)
+    assert model.overshoot_pct(-errors) == approx(30.0)
+
+
+def test_overshoot_is_taken_about_final_value():
+    errors = np.array([100, 60, 10, 18, 22] + [20] * 15) * 1e-12
+    assert model.overshoot_pct(errors) == approx(12.5)
+    assert model.settling_time(edges(20), errors, 10e-12) == approx(30e-9)
+
+
+def test_settling_about_zero_when_told():
+    errors = np.array([100, 40, 15, 12, 12] + [12] * 15) * 1e-12
+    assert model.settling_time(edges(20), errors, 10e-12) == approx(20e-9)
+    with pytest.raises(ModelError):
+        model.settling_time(edges(20), errors, 10e-12, final=0.0)
+    assert model.settling_time(edges(20), errors - 5e-12, 10e-12, final=0.0) == approx(30e-9)
+
+
+def test_settling_refuses_bad_records():
+    errors = 100e-12 * 0.8 ** np.arange(30)
+    with pytest.raises(ModelError):
+        model.settling_time(edges(30), 100e-12 * 0.95 ** np.arange(30) * np.cos(np.arange(30)), 1e-12)
+    with pytest.raises(ModelError):
+        model.settling_time(edges(29), errors, 10e-12)
+    with pytest.raises(ModelError):
+        model.settling_time(edges(30)[::-1], errors, 10e-12)
+    with pytest.raises(ModelError):
+        model.settling_time(edges(30), np.where(errors > 50e-12, np.nan, errors), 10e-12)
+    with pytest.raises(ModelError):
+        model.settling_time(edges(30), errors, 0.0)
+    with pytest.raises(ModelError):
+        model.settling_time(edges(5), errors[:5], 10e-12)
+    with pytest.raises(ModelError):
+        model.overshoot_pct(np.zeros(30))
+    with pytest.raises(ModelError):
+        model.overshoot_pct(errors[:5])
+
+
+# ---------------------------------------------------------------- start-up
+def test_relock_terms_take_the_longer_of_wait_and_start():
+    parameters = case()
+    waits = (control.VCO_WAIT_CYCLES * 1e-8, control.PUMP_WAIT_CYCLES * 1e-8)
+    parameters["relock"].update(oscillator_start_s=waits[0] + 40e-9, pump_start_s=waits[1] - 40e-9)
+    terms = model.relock(parameters)
+    assert terms["oscillator"] == approx(waits[0] + 40e-9)
+    assert terms["pump"] == approx(waits[1])
+    parameters["relock"].update(oscillator_start_s=waits[0] - 40e-9, pump_start_s=waits[1] + 40e-9)
+    terms = model.relock(parameters)
+    assert terms["oscillator"] == approx(waits[0])
+    assert terms["pump"] == approx(waits[1] + 40e-9)
+    assert terms["total"] == approx(terms["oscillator"] + terms["pump"] + terms["loop"])
+
+
+def test_relock_loop_is_worst_sign_and_point():
+    parameters = case()
+    start, vctrl, band = 5e-10, 0.05, 1e-11
+    slowest = 0.0
+    for loop in model.loops(parameters):
+        for sign_start in (1, -1):
+            for sign_vctrl in (1, -1):
+                times, errors = model.step_response(loop, sign_start * start, sign_vctrl * vctrl)
+                slowest = max(slowest, model.settling_time(times, errors, band))
+    assert model.relock(parameters)["loop"] == approx(1e-8 + slowest)
+
+
+def test_search_residue():
+    assert model.search_residue_hz(2e9) == approx(3 / 256 * 2e9)
+
+
+def test_cold_start_uses_the_logic_count(sequence):
+    parameters = case()
+    terms = model.cold_start(parameters)
+    lock_cycles = model.acquisition_cycles(parameters)
+    assert sequence == [lock_cycles]
+    assert terms["total"] == approx((1000 + lock_cycles) * 1e-8)
+    assert terms["lock"] == approx(lock_cycles * 1e-8)
+    assert 10 < lock_cycles < control.LOCK_TIMEOUT_CYCLES
+
+
+def test_cold_start_without_the_logic_count_raises(monkeypatch):
+    monkeypatch.delattr(control, "cold_start_cycles", raising=False)
+    with pytest.raises(ModelError):
+        model.cold_start(case())
+
+
+# ---------------------------------------------------------------- figures
+def test_run_gives_every_figure(sequence):
+    figures = model.run(str(CASE))
+    names = ["bandwidth_min_mhz", "bandwidth_max_mhz", "crossover_min_mhz", "phase_margin_deg",
+             "jitter_ps", "relock_us", "cold_start_us"]
+    names += ["jitter_%s_ps" % source for source in model.NOISE_SOURCES]
+    names += ["relock_oscillator_us", "relock_pump_us", "relock_loop_us", "cold_start_lock_us"]
+    assert sorted(figures) == sorted(names)
+    assert all(math.isfinite(value) for value in figures.values())
+    assert figures["bandwidth_min_mhz"] < figures["bandwidth_max_mhz"]
+    parts = sum(figures["jitter_%s_ps" % source] ** 2 for source in model.NOISE_SOURCES)
+    assert figures["jitter_ps"] == approx(math.sqrt(parts))
+
+
+def test_run_refuses_an_unstable_point(sequence):
+    parameters = case()
+    parameters["latency_s"] = 4.5e-9
+    parameters["operating_points"][0]["gain_hz_per_v"] = 4e9
+    with pytest.raises(ModelError):
+        model.run(parameters)
+
+
+def test_loop_at_interpolates_inside_the_points():
+    parameters = case()
+    loop = model.loop_at(parameters, 0.625)
+    assert loop.gain_hz_per_v == approx(6.5e7)
+    assert loop.c2_f == approx(0.7e-12)
+    with pytest.raises(ModelError):
+        model.loop_at(parameters, 1.3)
+
+
+# ---------------------------------------------------------------- parameters
+def garble(change):
+    parameters = case()
+    change(parameters)
+    return parameters
+
+
+GARBLED = {
+    "missing key":           lambda p: p.pop("r_ohm"),
+    "unknown key":           lambda p: p.update(r_ohms=9e3),
+    "text for number":       lambda p: p.update(c1_f="40p"),
+    "bool for number":       lambda p: p.update(latency_s=True),
+    "not finite":            lambda p: p.update(reference_hz=float("nan")),
+    "negative resistor":     lambda p: p.update(r_ohm=-9e3),
+    "ratio not integer":     lambda p: p.update(ratio=20.5),
+    "too few points":        lambda p: p["operating_points"].pop(),
+    "negative gain":         lambda p: p["operating_points"][2].update(gain_hz_per_v=-1e7),
+    "zero c2":               lambda p: p["operating_points"][2].update(c2_f=0.0),
+    "point lacks current":   lambda p: p["operating_points"][1].pop("icp_dn_a"),
+    "repeated vctrl":        lambda p: p["operating_points"][1].update(vctrl_v=0.55),
+    "noise source missing":  lambda p: p["noise"].pop("bias_a2_per_hz"),
+    "noise short of band":   lambda p: p["noise"].update(pump_a2_per_hz=[[1e3, 1e-22], [3e7, 1e-22]]),
+    "noise starts late":     lambda p: p["noise"].update(pump_a2_per_hz=[[2e4, 1e-22], [1e8, 1e-22]]),
+    "noise out of order":    lambda p: p["noise"].update(buffer_s2_per_hz=[[1e8, 1e-33], [1e3, 1e-33]]),
+    "noise not pairs":       lambda p: p["noise"].update(feedback_s2_per_hz=[1e3, 1e-33, 1e8, 1e-33]),
+    "negative psd":          lambda p: p["noise"].update(divider_s2_per_hz=[[1e3, -1e-33], [1e8, 1e-33]]),
+    "relock lacks term":     lambda p: p["relock"].pop("pump_start_s"),
+    "zero band":             lambda p: p["settling"].update(band_s=0.0),
+    "latency too long":      lambda p: p.update(latency_s=5e-9),
+    "run not text":          lambda p: p.update(run=3),
+    "not an object":         lambda p: p.update(relock=[3e-10, 0.04]),
+}
+
+
+@pytest.mark.parametrize("name", sorted(GARBLED))
+def test_garbled_parameters_raise(name):
+    with pytest.raises(ModelError):
+        model.check(garble(GARBLED[name]))
+
+
+def test_case_file_reads_and_bad_files_raise(tmp_path):
+    assert len(model.load(CASE)["operating_points"]) == 5
+    with pytest.raises(ModelError):
+        model.load(tmp_path / "missing.json")
+    bad = tmp_path / "bad.json"
+    bad.write_text(CASE.read_text()[:-20])
+    with pytest.raises(ModelError):
+        model.load(bad)
+    with pytest.raises(ModelError):
+        model.check([copy.deepcopy(case())])
