@@ -2,6 +2,7 @@
 # test_model.py : known-answer tests of the loop model
 # ----------------------------------------------------------------------------
 import copy
+import importlib.util
 import json
 import math
 import pathlib
@@ -434,3 +435,16 @@ def test_case_file_reads_and_bad_files_raise(tmp_path):
         model.load(bad)
     with pytest.raises(ModelError):
         model.check([copy.deepcopy(case())])
+
+
+# ---------------------------------------------------------------- plot
+def test_phase_noise_plot_writes_and_refuses_bad_input(tmp_path):
+    path = pathlib.Path(__file__).resolve().parent.parent / "doc" / "phase_noise.py"
+    spec = importlib.util.spec_from_file_location("phase_noise", path)
+    plot = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plot)
+    target = tmp_path / "phase_noise.png"
+    plot.draw(CASE, target)
+    assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    with pytest.raises(ModelError):
+        plot.draw(tmp_path / "missing.json", tmp_path / "other.png")
