@@ -74,7 +74,6 @@ BOLTZMANN        = 1.380649e-23
 LOCK_WINDOW_S    = 300e-12          # early and late flip-flops' delay in the PFD
 RECORD_CYCLES    = 2000             # longest time-domain run, 20 us
 TAIL_CYCLES      = 10               # edges that give the final phase
-STEP_ERROR_S     = 100e-12
 
 
 class ModelError(ValueError):
@@ -85,7 +84,7 @@ class Parameters(dict):
     """Parameters that check() has read, with each noise spectrum as arrays."""
 
 
-def _number(value, name, low=None, high=None, strict=True):
+def _number(value, name, low=None, strict=True):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise ModelError("%s is %r, not a number" % (name, value))
     value = float(value)
@@ -93,8 +92,6 @@ def _number(value, name, low=None, high=None, strict=True):
         raise ModelError("%s is not finite" % name)
     if low is not None and (value <= low if strict else value < low):
         raise ModelError("%s = %g must be %s %g" % (name, value, ">" if strict else ">=", low))
-    if high is not None and value >= high:
-        raise ModelError("%s = %g must be < %g" % (name, value, high))
     return value
 
 
@@ -251,14 +248,17 @@ class Loop:
         return 0.5 * self.period + self.latency_s
 
 
+def _loop(parameters, point):
+    return Loop(parameters["reference_hz"], parameters["ratio"], parameters["r_ohm"],
+                parameters["c1_f"], point["c2_f"], point["gain_hz_per_v"],
+                point["icp_up_a"], point["icp_dn_a"], parameters["pfd_reset_s"],
+                parameters["latency_s"])
+
+
 def loops(parameters):
     """One loop for each operating point, in order of vctrl."""
     parameters = _checked(parameters)
-    return [Loop(parameters["reference_hz"], parameters["ratio"], parameters["r_ohm"],
-                 parameters["c1_f"], point["c2_f"], point["gain_hz_per_v"],
-                 point["icp_up_a"], point["icp_dn_a"], parameters["pfd_reset_s"],
-                 parameters["latency_s"])
-            for point in parameters["operating_points"]]
+    return [_loop(parameters, point) for point in parameters["operating_points"]]
 
 
 def loop_at(parameters, vctrl):
@@ -269,12 +269,9 @@ def loop_at(parameters, vctrl):
     if not voltages[0] <= vctrl <= voltages[-1]:
         raise ModelError("vctrl %.3f V lies outside the operating points, %.3f to %.3f V"
                          % (vctrl, voltages[0], voltages[-1]))
-    value = {key: float(np.interp(vctrl, voltages, [point[key] for point in points]))
-             for key in POINT_KEYS[1:]}
-    return Loop(parameters["reference_hz"], parameters["ratio"], parameters["r_ohm"],
-                parameters["c1_f"], value["c2_f"], value["gain_hz_per_v"],
-                value["icp_up_a"], value["icp_dn_a"], parameters["pfd_reset_s"],
-                parameters["latency_s"])
+    point = {key: float(np.interp(vctrl, voltages, [point[key] for point in points]))
+             for key in POINT_KEYS}
+    return _loop(parameters, point)
 
 
 S = ct.tf("s")
