@@ -34,9 +34,9 @@ from albiq import control
 #       pump_a2_per_hz       A^2/Hz     pump and PFD, cycle-averaged, at the pump output
 #       bias_a2_per_hz       A^2/Hz     bias noise carried into the pump current
 #       reference_s2_per_hz  s^2/Hz     refbuf timing jitter at the PFD input
-#       feedback_s2_per_hz   s^2/Hz     fbdiv and I buffer timing jitter at the PFD input
-#       divider_s2_per_hz    s^2/Hz     divq timing jitter at I
-#       buffer_s2_per_hz     s^2/Hz     outbuf timing jitter at I
+#       feedback_s2_per_hz   s^2/Hz     fbdiv timing jitter at the PFD input
+#       divider_s2_per_hz    s^2/Hz     divq timing jitter at its output
+#       buffer_s2_per_hz     s^2/Hz     outbuf timing jitter at its output
 #       oscillator_dbc_per_hz  dBc/Hz   free-running single-sideband phase noise at 2.0 GHz
 #   relock                 object:
 #       start_error_s        s          first feedback edge less its reference edge after wake
@@ -386,8 +386,11 @@ def noise_at_output(parameters, loop, frequency):
     oscillator = (2 * _density(noise["oscillator"], frequency, decibels=True)
                   / (2 * np.pi * loop.oscillator_hz) ** 2)
 
-    # divq and outbuf jitter is added unfiltered, so that the figure of I
-    # holds for Q, Ib and Qb, whose paths are outside the loop.
+    # divq and outbuf jitter is inside the loop for I, which clocks fbdiv,
+    # but outside it for the buffers of Q, Ib and Qb. The larger of the two
+    # transfers is taken at each frequency, so the figure bounds every phase.
+    either = np.maximum(1.0, high_pass)
+
     return {
         "pump":       _density(noise["pump"], frequency) * pump_scale * closed,
         "bias":       _density(noise["bias"], frequency) * pump_scale * closed,
@@ -395,8 +398,8 @@ def noise_at_output(parameters, loop, frequency):
         "reference":  _density(noise["reference"], frequency) * closed,
         "feedback":   _density(noise["feedback"], frequency) * closed,
         "oscillator": oscillator * high_pass,
-        "divider":    _density(noise["divider"], frequency),
-        "buffer":     _density(noise["buffer"], frequency),
+        "divider":    _density(noise["divider"], frequency) * either,
+        "buffer":     _density(noise["buffer"], frequency) * either,
     }
 
 

@@ -113,12 +113,26 @@ def test_pump_current_is_mean_of_up_and_down():
 def test_outside_sources_integrate_flat():
     parameters = quiet_case(divider_s2_per_hz=[[1e3, 2e-33], [1e8, 2e-33]],
                             buffer_s2_per_hz=[[1e3, 8e-33], [1e8, 8e-33]])
-    loop = model.loops(parameters)[0]
-    total, sources = model.jitter(model.check(parameters), loop)
+    open_loop = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 1e-12, 1e-12)
+    total, sources = model.jitter(model.check(parameters), open_loop)
     assert sources["divider"] == approx(math.sqrt(2e-33 * BAND), rel=1e-4)
     assert sources["buffer"] == approx(math.sqrt(8e-33 * BAND), rel=1e-4)
     # The filter resistor can't be silenced.
     assert total == approx(math.sqrt(10e-33 * BAND + sources["resistor"] ** 2), rel=1e-4)
+
+
+def test_divider_and_buffer_take_the_larger_transfer():
+    # Below the bandwidth the loop would suppress I's own path, but not the
+    # other phases' buffers. Near the bandwidth I's path sees the peaking.
+    parameters = model.check(quiet_case(divider_s2_per_hz=[[1e3, 2e-33], [1e8, 2e-33]],
+                                        buffer_s2_per_hz=[[1e3, 8e-33], [1e8, 8e-33]]))
+    loop = model.loops(parameters)[2]
+    frequency = np.array([1e4, model.bandwidth_hz(loop)])
+    peaking = np.abs(model.error_transfer(loop, frequency[1])) ** 2
+    assert peaking > 1.05
+    density = model.noise_at_output(parameters, loop, frequency)
+    assert density["divider"] == approx([2e-33, 2e-33 * peaking])
+    assert density["buffer"] == approx([8e-33, 8e-33 * peaking])
 
 
 def test_reference_noise_bandwidth_of_second_order_loop():
