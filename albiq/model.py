@@ -5,7 +5,7 @@ import json
 import math
 import numbers
 import pathlib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import control as ct
 import numpy as np
@@ -350,8 +350,14 @@ def bandwidth_hz(loop):
 
 def stable(loop):
     """Closed loop stable with the delay as a 6th-order Pade approximant."""
-    numerator, denominator = ct.pade(loop.delay_s, 6)
-    closed = ct.feedback(open_loop(loop) * ct.tf(numerator, denominator), 1)
+    # Poles are found with time in reference periods, because polynomial
+    # roots in seconds lose their precision to coefficients 1e50 apart.
+    unit = loop.period
+    scaled = replace(loop, reference_hz=loop.reference_hz * unit, c1_f=loop.c1_f / unit,
+                     c2_f=loop.c2_f / unit, gain_hz_per_v=loop.gain_hz_per_v * unit,
+                     latency_s=loop.latency_s / unit, reset_s=loop.reset_s / unit)
+    numerator, denominator = ct.pade(scaled.delay_s, 6)
+    closed = ct.feedback(open_loop(scaled) * ct.tf(numerator, denominator), 1)
     return bool(np.all(np.real(ct.poles(closed)) < 0))
 
 

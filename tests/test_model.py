@@ -10,6 +10,7 @@ import pathlib
 import numpy as np
 import pytest
 from scipy.linalg import expm
+from scipy.optimize import brentq
 
 from albiq import control, model
 from albiq.model import Loop, ModelError
@@ -89,9 +90,14 @@ def test_margin_falls_with_delay_and_unstable_loop_is_caught():
     slower = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 476e-6, 476e-6, 2.3e-10, 3.3e-9)
     assert model.phase_margin_deg(slower) < model.phase_margin_deg(loop)
     assert model.stable(loop)
-    # 85 ns of delay costs 82 degrees at 2.7 MHz, more than the margin.
-    unstable = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 476e-6, 476e-6, 0.0, 80e-9)
-    assert not model.stable(unstable)
+
+
+def test_stability_agrees_with_the_sign_of_the_margin():
+    def loop(latency):
+        return Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 476e-6, 476e-6, 0.0, latency)
+    edge = brentq(lambda latency: model.phase_margin_deg(loop(latency)), 1e-9, 100e-9)
+    assert model.stable(loop(0.97 * edge))
+    assert not model.stable(loop(1.03 * edge))
 
 
 def test_bandwidth_rises_with_gain_and_crossover_lies_below():
