@@ -40,11 +40,10 @@ def quiet_case(**noise):
 
 def second_order(natural_hz, damping, reference_hz=1e15, ratio=20):
     """Loop with C2 negligible and no delay worth the name, from wn and zeta."""
-    c1, r_scale = 40e-12, 1.0
+    c1, pump = 40e-12, 500e-6
     omega = 2 * np.pi * natural_hz
-    pump = 500e-6
     gain = omega ** 2 * ratio * c1 / pump
-    r = 2 * damping / (omega * c1) * r_scale
+    r = 2 * damping / (omega * c1)
     return Loop(reference_hz, ratio, r, c1, 1e-18, gain, pump, pump)
 
 
@@ -85,7 +84,7 @@ def test_third_order_margin_by_hand():
         assert model.phase_margin_deg(loop) == approx(expected, abs=0.01)
 
 
-def test_margin_falls_with_delay_and_unstable_loop_is_caught():
+def test_margin_falls_with_delay():
     loop = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 476e-6, 476e-6, 2.3e-10, 1.3e-9)
     slower = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 476e-6, 476e-6, 2.3e-10, 3.3e-9)
     assert model.phase_margin_deg(slower) < model.phase_margin_deg(loop)
