@@ -36,3 +36,42 @@ KEEP_BITS             = 4             # kept vctrl code, preset DAC
 KEEP_MID              = 8             # preset code for the bank search
 MONITOR_WAIT_CYCLES   = 4             # vctrl monitor settling a decision
 WAKE_TIMEOUT_CYCLES   = 400           # a wake without lock falls back to a cold start
+
+# ---------------------------------------------------------------- logic timing
+SYNC_STAGES           = 2             # flip-flops on each asynchronous input
+COUNT_STOP_CYCLES     = 4             # window closed to count read; fb above 55 MHz settles
+WINDOW_EXTRA_CYCLES   = 3             # arm, capture and decision around each window
+
+# Constants that albiq_ctrl carries as parameters or port widths
+RTL_PARAMETERS = (
+    "BIAS_WAIT_CYCLES", "VCO_WAIT_CYCLES", "PUMP_WAIT_CYCLES", "STEP_WAIT_CYCLES",
+    "WINDOW_CYCLES", "TARGET_COUNT", "STEP_COUNTS", "LOCK_TIMEOUT_CYCLES",
+    "LOCK_CLEAN_CYCLES", "UNLOCK_UNCLEAN_CYCLES", "COUNT_TOLERANCE", "IQ_SETTLE_CYCLES",
+    "KEEP_MID", "MONITOR_WAIT_CYCLES", "WAKE_TIMEOUT_CYCLES", "SYNC_STAGES",
+    "COUNT_STOP_CYCLES",
+)
+RTL_WIDTHS = ("BANK_BITS", "TRIM_BITS", "KEEP_BITS")
+
+
+# ---------------------------------------------------------------- cold start
+def search_cycles():
+    """Reference cycles of the bank search, four windows with their settling."""
+    return BANK_BITS * (STEP_WAIT_CYCLES + WINDOW_CYCLES + COUNT_STOP_CYCLES + WINDOW_EXTRA_CYCLES)
+
+
+def trim_cycles():
+    """Reference cycles of the I/Q search, straight and chopped."""
+    return 2 * TRIM_BITS * (IQ_SETTLE_CYCLES + 1 + SYNC_STAGES)
+
+
+def cold_start_cycles(lock_cycles):
+    """Reference cycles from bias_en asserted to the ready state.
+
+    lock_cycles counts reference edges from the release of the dividers to
+    the first edge whose early and late flags are clean for good, so it is at
+    least 1. The lock flag follows after the synchroniser and the clean run.
+    """
+    if isinstance(lock_cycles, bool) or int(lock_cycles) != lock_cycles or lock_cycles < 1:
+        raise ValueError("lock_cycles must be a whole number of cycles, at least 1: %r" % (lock_cycles,))
+    return (BIAS_WAIT_CYCLES + VCO_WAIT_CYCLES + search_cycles() + PUMP_WAIT_CYCLES
+            + int(lock_cycles) + SYNC_STAGES + LOCK_CLEAN_CYCLES + trim_cycles())

@@ -1,0 +1,304 @@
+# ----------------------------------------------------------------------------
+# plant.py : analog plant around albiq_ctrl for the logic bench
+# ----------------------------------------------------------------------------
+import math
+import random
+
+from albiq import control
+
+# ---------------------------------------------------------------- loop constants
+PERIOD_PS      = round(1e12 / control.REFERENCE_HZ)
+TARGET_HZ      = control.REFERENCE_HZ * control.RATIO
+ICP            = 480e-6
+R_ZERO         = 9e3
+C_ONE          = 40e-12
+C_TWO          = 1e-12
+V_LOW          = 0.35
+V_HIGH         = 1.35
+V_MID          = 0.85
+LOCK_SENSE_PS  = 300
+PRESET_TAU_PS  = 20e3
+FB_HIGH_PS     = 5000
+SUBSTEP_PS     = 250
+START_ERROR_PS = 200
+
+# ---------------------------------------------------------------- sensor constants
+SENSOR_MV_PER_DEG = 20.0
+TRIM_DEG_PER_CODE = 0.25
+SENSOR_POLES_PS   = (50e3, 20e3)
+CMP_DELAY_PS      = 2000
+TRIM_MID          = 1 << (control.TRIM_BITS - 1)
+KEEP_TAPS         = 1 << control.KEEP_BITS
+
+
+def tap(code):
+    """Preset DAC tap; code KEEP_MID sits at mid-range."""
+    return V_LOW + code * (V_HIGH - V_LOW) / KEEP_TAPS
+
+
+# ---------------------------------------------------------------- oscillator
+class Oscillator:
+    """Bank of 1.5% steps, higher code slower, and a varactor range of
+    (1 + overlap) steps centred on V_MID.
+
+    position is the fractional code that runs at the target with vctrl at
+    V_MID, so a target 0.05 step above code 5 is position 4.95.
+    """
+
+    def __init__(self, position=7.4, overlap=1.0, gain=75e6, step=0.015, drift=0.0, stiff_codes=()):
+        self.position = position
+        self.overlap = overlap
+        self.gain = gain
+        self.step = step
+        self.drift = drift
+        self.stiff_codes = set(stiff_codes)
+
+    def centre(self, code):
+        return TARGET_HZ * (1.0 + self.step) ** (self.position - code) * (1.0 + self.drift)
+
+    def frequency(self, code, vctrl):
+        centre = self.centre(code)
+        if code in self.stiff_codes:
+            return centre
+        half = (1.0 + self.overlap) / 2.0 * self.step * centre / self.gain
+        return centre + self.gain * min(max(vctrl - V_MID, -half), half)
+
+    def nearest_codes(self):
+        """Codes whose range holds the target, nearest first."""
+        codes = [code for code in range(1 << control.BANK_BITS)
+                 if abs(self.centre(code) - TARGET_HZ) <= (1.0 + self.overlap) / 2.0 * self.step * self.centre(code)]
+        return sorted(codes, key=lambda code: abs(self.centre(code) - TARGET_HZ))
+
+
+# ---------------------------------------------------------------- I/Q sensor
+class Sensor:
+    """XOR and XNOR sensor after its two-pole filter, with a comparator
+    whose inputs swap when chop is high."""
+
+    def __init__(self, error_deg=1.3, offset_mv=0.0, stuck=None):
+        self.error_deg = error_deg
+        self.offset_mv = offset_mv
+        self.stuck = stuck
+        self.first = 0.0
+        self.second = 0.0
+
+    def spacing_error(self, trim):
+        return self.error_deg + TRIM_DEG_PER_CODE * (trim - TRIM_MID)
+
+    def balance(self):
+        """Trim code, as a real number, that nulls the spacing error."""
+        return TRIM_MID - self.error_deg / TRIM_DEG_PER_CODE
+
+    def settle(self, trim, duration_ps):
+        target = SENSOR_MV_PER_DEG * self.spacing_error(trim)
+        self.first += (target - self.first) * (1.0 - math.exp(-duration_ps / SENSOR_POLES_PS[0]))
+        self.second += (self.first - self.second) * (1.0 - math.exp(-duration_ps / SENSOR_POLES_PS[1]))
+
+    def decide(self, chop):
+        if self.stuck is not None:
+            return int(self.stuck)
+        signal = -self.second if chop else self.second
+        return int(signal + self.offset_mv > 0.0)
+
+
+# ---------------------------------------------------------------- loop
+class Plant:
+    """Phase-domain loop driven one reference period at a time.
+
+    interval() takes the logic's outputs just after a reference edge and
+    returns the pin changes until the next edge as (offset_ps, pin, value).
+    """
+
+    def __init__(self, oscillator=None, sensor=None, seed=1):
+        self.oscillator = oscillator or Oscillator()
+        self.sensor = sensor or Sensor()
+        self.random = random.Random(seed)
+        self.v_one = V_MID
+        self.v_two = V_MID
+        self.phase = 0.0
+        self.pfd = 0
+        self.pfd_from = None
+        self.running = False
+        self.first_edge = None
+        self.samples = []
+        self.flags = {"early": 0, "late": 0}
+        self.carry = []
+        self.cmp = 0
+        self.above = 0
+        self.last_strobe = 0
+        self.count_error = 0
+        self.window_cycle = 0
+        self.extra_pulses = 0
+        self.dither = False
+        self.dither_next = 1
+        self.fb_edges = 0
+
+    # ------------------------------------------------------------ one period
+    def interval(self, pins, window_open=False):
+        shifted = [(time - PERIOD_PS, pin, value) for time, pin, value in self.carry]
+        events = [event for event in shifted if event[0] < PERIOD_PS]
+        self.carry = [event for event in shifted if event[0] >= PERIOD_PS]
+        self.samples = [(time - PERIOD_PS, kind) for time, kind in self.samples]
+
+        code = pins["bank"]
+        vco_on = bool(pins["vco_en"])
+        if pins["div_rst"]:
+            self.running = False
+            self.first_edge = None
+        elif not self.running:
+            self.running = True
+            self.first_edge = PERIOD_PS + START_ERROR_PS
+        if pins["pfd_rst"]:
+            self.pfd = 0
+            self.pfd_from = None
+        elif self.pfd_from is None:
+            self.pfd_from = PERIOD_PS // 2
+        pfd_active = self.pfd_from is not None and self.pfd_from <= 0
+        pump_on = bool(pins["cp_en"]) and not pins["preset"] and pfd_active
+
+        if self.dither:
+            pulses = self._dither(events)
+        else:
+            pulses = self._loop(pins, code, vco_on, pfd_active, pump_on, events)
+
+        if self.pfd_from is not None:
+            self.pfd_from -= PERIOD_PS
+        if self.first_edge is not None:
+            self.first_edge -= PERIOD_PS
+        pulses = self._count_error(pulses, window_open and pins["pfd_rst"])
+        for rise, width in pulses:
+            events.append((rise, "fb", 1))
+            events.append((rise + width, "fb", 0))
+        self._sensor_and_monitor(pins, events)
+        return self._finish(events)
+
+    def _loop(self, pins, code, vco_on, pfd_active, pump_on, events):
+        # reference edge
+        if pfd_active:
+            self.pfd = 0 if self.pfd == -1 else 1
+        self.samples.append((LOCK_SENSE_PS, "late"))
+
+        pulses = []
+        time = 0.0
+        while time < PERIOD_PS:
+            frequency = self.oscillator.frequency(code, self.v_two) if vco_on else 0.0
+            fb_rate = frequency / control.RATIO / 1e12
+            if not self.running or fb_rate <= 0.0:
+                to_edge = math.inf
+            elif self.first_edge is not None:
+                to_edge = max(self.first_edge - time, 0.0)
+            else:
+                to_edge = (1.0 - self.phase) / fb_rate
+            to_sample = min([sample - time for sample, _ in self.samples] + [math.inf])
+            busy = pins["preset"] or self.pfd != 0 or abs(self.v_two - self.v_one) > 1e-6
+            step = min(to_edge, max(to_sample, 0.0), PERIOD_PS - time, SUBSTEP_PS if busy else math.inf)
+
+            self._filter(step, pins, pump_on)
+            if self.running and self.first_edge is None:
+                self.phase += fb_rate * step
+            time += step
+
+            if step == to_edge:
+                pulses.append((time, FB_HIGH_PS))
+                self.phase = 0.0
+                self.first_edge = None
+                self.fb_edges += 1
+                if pfd_active:
+                    self.pfd = 0 if self.pfd == 1 else -1
+                self.samples.append((time + LOCK_SENSE_PS, "early"))
+            if self.pfd_from is not None and not pfd_active and time >= self.pfd_from:
+                pfd_active = True
+            self._take_samples(time, pfd_active, events)
+        return pulses
+
+    # ------------------------------------------------------------ filter and pump
+    def _filter(self, step, pins, pump_on):
+        if step <= 0.0:
+            return
+        if pins["preset"]:
+            target = tap(pins["keep"])
+            weight = 1.0 - math.exp(-step / PRESET_TAU_PS)
+            self.v_one += (target - self.v_one) * weight
+            self.v_two += (target - self.v_two) * weight
+            return
+        current = ICP * self.pfd if pump_on else 0.0
+        if (current > 0 and self.v_two >= V_HIGH) or (current < 0 and self.v_two <= V_LOW):
+            current = 0.0
+        remaining = step
+        while remaining > 0.0:
+            dt = min(remaining, SUBSTEP_PS) * 1e-12
+            through = (self.v_two - self.v_one) / R_ZERO
+            self.v_two += (current - through) / C_TWO * dt
+            self.v_one += through / C_ONE * dt
+            remaining -= SUBSTEP_PS
+        self.v_two = min(max(self.v_two, V_LOW - 0.05), V_HIGH + 0.05)
+
+    # ------------------------------------------------------------ lock-sense flip-flops
+    def _take_samples(self, time, pfd_active, events):
+        due = [sample for sample in self.samples if sample[0] <= time]
+        self.samples = [sample for sample in self.samples if sample[0] > time]
+        for sample_time, kind in due:
+            if kind == "late":
+                value = int(pfd_active and self.pfd == 1)
+            else:
+                value = int(pfd_active and self.pfd == -1)
+            if value != self.flags[kind]:
+                self.flags[kind] = value
+                events.append((sample_time, kind, value))
+
+    # ------------------------------------------------------------ forced count errors
+    # A swallowed or added fb pulse mid-window stands for the synchroniser
+    # resolving the other way. Added pulses are 1 ns wide and sit 1 ns after
+    # a feedback pulse falls, where the PFD model does not see them.
+    def _count_error(self, pulses, searching):
+        self.window_cycle = self.window_cycle + 1 if searching else 0
+        if self.count_error and self.window_cycle == control.WINDOW_CYCLES // 2 and pulses:
+            if self.count_error < 0:
+                pulses = pulses[1:]
+            else:
+                self.extra_pulses += self.count_error
+        if self.extra_pulses and pulses:
+            self.extra_pulses -= 1
+            pulses = pulses + [(pulses[0][0] + FB_HIGH_PS + 1000, 1000)]
+        return pulses
+
+    # ------------------------------------------------------------ dithered feedback
+    def _dither(self, events):
+        """fb edges 1 ps either side of each reference edge, flags clean."""
+        pulses = []
+        if self.dither_next > 0:
+            pulses.append((1, FB_HIGH_PS))
+        self.dither_next = self.random.choice((-1, 1))
+        if self.dither_next < 0:
+            pulses.append((PERIOD_PS - 1, FB_HIGH_PS))
+        for kind in ("early", "late"):
+            if self.flags[kind]:
+                self.flags[kind] = 0
+                events.append((LOCK_SENSE_PS, kind, 0))
+        self.samples = []
+        return pulses
+
+    # ------------------------------------------------------------ sensor and monitor
+    def _sensor_and_monitor(self, pins, events):
+        self.sensor.settle(pins["trim"], PERIOD_PS)
+        if pins["strobe"] and not self.last_strobe:
+            value = self.sensor.decide(pins["chop"])
+            if value != self.cmp:
+                self.cmp = value
+                events.append((CMP_DELAY_PS, "cmp", value))
+        self.last_strobe = pins["strobe"]
+        above = int(bool(pins["mon_en"]) and self.v_two > tap(pins["keep"]))
+        if above != self.above:
+            self.above = above
+            events.append((CMP_DELAY_PS, "above", above))
+
+    def _finish(self, events):
+        now = []
+        for time, pin, value in events:
+            time = int(round(time))
+            if time >= PERIOD_PS:
+                self.carry.append((time, pin, value))
+            else:
+                now.append((max(time, 1), pin, value))
+        now.sort(key=lambda event: event[0])
+        return now

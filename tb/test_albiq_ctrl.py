@@ -1,0 +1,550 @@
+# ----------------------------------------------------------------------------
+# test_albiq_ctrl.py : albiq_ctrl cases closed around the plant model
+# ----------------------------------------------------------------------------
+import functools
+import json
+import os
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
+
+import plant
+import record
+from albiq import control
+
+# ---------------------------------------------------------------- register map
+CTRL, BANK, TRIM, STATUS, COUNT_LOW, COUNT_HIGH = range(6)
+ENABLE, STANDBY, RESTART, BANK_OVERRIDE, TRIM_OVERRIDE = 0x01, 0x02, 0x04, 0x08, 0x10
+LOCKED, LOST_LOCK, SEARCH_FAIL, CAL_FAIL, WAKE_FALLBACK = 0x01, 0x02, 0x04, 0x08, 0x10
+
+STATES = ["OFF", "BIAS", "VCO", "SEARCH", "PUMP", "LOCK", "RETRY", "TRIM", "READY",
+          "KEEP", "STANDBY", "WAKE_VCO", "WAKE_PUMP", "WAKE_LOCK", "FAIL"]
+STATE = {name: code for code, name in enumerate(STATES)}
+PHASE = {"OFF": 0, "READY": 5, "FAIL": 7}
+
+OUTPUTS = ["bias_en", "vco_en", "cp_en", "preset", "pfd_rst", "div_rst", "bank", "trim", "keep",
+           "mon_en", "chop", "strobe", "locked", "irq"]
+COLD_LIMIT = 6000
+WINDOW_SPAN = control.WINDOW_CYCLES + control.COUNT_STOP_CYCLES + control.WINDOW_EXTRA_CYCLES
+TRIM_MID = 1 << (control.TRIM_BITS - 1)
+
+
+class CaseAbort(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- bench
+class Bench:
+    def __init__(self, dut, name, oscillator=None, sensor=None):
+        self.dut = dut
+        self.name = name
+        self.plant = plant.Plant(oscillator, sensor)
+        self.trace = []
+        self.checks = 0
+        self.misses = []
+        self.notes = []
+        self.tick = Event()
+        self.outputs = [getattr(dut, name) for name in OUTPUTS]
+
+    # ------------------------------------------------------------ bookkeeping
+    def check(self, condition, message):
+        self.checks += 1
+        if not condition:
+            self.misses.append(message)
+            self.dut._log.error("%s: %s", self.name, message)
+        return bool(condition)
+
+    def note(self, message):
+        self.notes.append(message)
+        self.dut._log.info("%s: %s", self.name, message)
+
+    def report(self):
+        path = os.environ.get("ALBIQ_LOGIC_RESULTS")
+        if path:
+            with open(path, "a") as handle:
+                handle.write(json.dumps({"case": self.name, "checks": self.checks,
+                                         "misses": self.misses, "notes": self.notes}) + "\n")
+        if self.misses:
+            raise AssertionError("%s: %d failed checks" % (self.name, len(self.misses)))
+
+    # ------------------------------------------------------------ clock, reset, plant
+    async def start(self):
+        dut = self.dut
+        for pin in ("rst_n", "standby", "fb", "early", "late", "cmp", "above",
+                    "psel", "penable", "pwrite", "paddr", "pwdata"):
+            getattr(dut, pin).value = 0
+        Clock(dut.clk, plant.PERIOD_PS, unit="ps").start()
+        for _ in range(3):
+            await RisingEdge(dut.clk)
+        await FallingEdge(dut.clk)
+        dut.rst_n.value = 1
+        cocotb.start_soon(self.drive())
+        await self.cycles(4)
+
+    async def drive(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            entry = {name: int(handle.value) for name, handle in zip(OUTPUTS, self.outputs)}
+            entry["state"] = int(dut.state.value)
+            entry["flag"] = int(dut.early.value) | int(dut.late.value)
+            entry["window_done"] = int(dut.window_done.value)
+            entry["count"] = int(dut.count_last.value)
+            entry["vctrl"] = self.plant.v_two
+            self.trace.append(entry)
+            events = self.plant.interval(entry, bool(int(dut.window_open.value)))
+            waiting, self.tick = self.tick, Event()
+            waiting.set()
+            elapsed = 0
+            for time, pin, level in events:
+                if time > elapsed:
+                    await Timer(time - elapsed, unit="ps")
+                    elapsed = time
+                getattr(dut, pin).value = level
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await self.tick.wait()
+        return self.trace[-1]
+
+    async def until(self, predicate, limit, what):
+        for _ in range(limit):
+            entry = await self.cycles(1)
+            if predicate(entry):
+                return len(self.trace) - 1
+        self.check(False, "no %s within %d cycles (state %s)" % (what, limit, STATES[self.trace[-1]["state"]]))
+        raise CaseAbort(what)
+
+    async def until_state(self, names, limit):
+        codes = [STATE[name] for name in names]
+        return await self.until(lambda entry: entry["state"] in codes, limit, "/".join(names))
+
+    async def set_pin(self, pin, level):
+        await FallingEdge(self.dut.clk)
+        getattr(self.dut, pin).value = level
+
+    # ------------------------------------------------------------ APB
+    async def access(self, address, data=None):
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.psel.value = 1
+        dut.penable.value = 0
+        dut.pwrite.value = int(data is not None)
+        dut.paddr.value = address
+        dut.pwdata.value = data or 0
+        await FallingEdge(dut.clk)
+        dut.penable.value = 1
+        await Timer(1, unit="ns")
+        read, error = int(dut.prdata.value), int(dut.pslverr.value)
+        await FallingEdge(dut.clk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        return read, error
+
+    async def write(self, address, data):
+        _, error = await self.access(address, data)
+        return error
+
+    async def read(self, address):
+        return await self.access(address)
+
+    async def registers(self):
+        values = []
+        for address in (CTRL, BANK, TRIM, STATUS, COUNT_LOW, COUNT_HIGH):
+            data, error = await self.read(address)
+            self.check(error == 0, "read of 0x%x answered pslverr" % address)
+            values.append(data)
+        return values
+
+    async def status(self):
+        data, _ = await self.read(STATUS)
+        return data
+
+    # ------------------------------------------------------------ common sequences
+    async def cold_start(self, ctrl=ENABLE):
+        start = len(self.trace)
+        self.check(await self.write(CTRL, ctrl) == 0, "write of CTRL answered pslverr")
+        end = await self.until_state(["READY", "FAIL"], COLD_LIMIT)
+        return start, end
+
+    async def quick_start(self, code, trim=TRIM_MID):
+        await self.write(BANK, code)
+        await self.write(TRIM, trim)
+        return await self.cold_start(ENABLE | BANK_OVERRIDE | TRIM_OVERRIDE)
+
+    def check_ready(self, status, expect_flags=0):
+        self.check(status & 0xE0 == PHASE["READY"] << 5, "STATUS.state %d, expected ready" % (status >> 5))
+        self.check(status & LOCKED, "not locked when ready")
+        self.check(status & 0x1E == expect_flags,
+                   "flags 0x%02x, expected 0x%02x" % (status & 0x1E, expect_flags))
+
+    def check_vctrl(self):
+        offset = self.plant.v_two - plant.V_MID
+        self.check(abs(offset) <= 0.3, "lock point %.3f V from mid-range" % offset)
+        self.note("lock point %+.3f V from mid-range" % offset)
+
+    def visited(self, start, stop=None):
+        return [STATES[code] for code in record.states_after(self.trace, start, stop)]
+
+
+def case(**options):
+    """Run body as a cocotb test on a fresh bench; every miss is recorded."""
+    def wrap(body):
+        @functools.wraps(body)
+        async def run(dut):
+            made = {name: factory() for name, factory in options.items()}
+            bench = Bench(dut, body.__name__, **made)
+            try:
+                await bench.start()
+                await body(bench)
+            except CaseAbort:
+                pass
+            except Exception as error:
+                bench.check(False, "bench error %s: %s" % (type(error).__name__, error))
+            bench.report()
+        return cocotb.test()(run)
+    return wrap
+
+
+# ---------------------------------------------------------------- parameters
+@case()
+async def parameters(bench):
+    for name in control.RTL_PARAMETERS + control.RTL_WIDTHS:
+        try:
+            actual = int(getattr(bench.dut, name).value)
+        except AttributeError:
+            bench.check(False, "albiq_ctrl has no parameter %s" % name)
+            continue
+        expected = getattr(control, name)
+        bench.check(actual == expected, "%s is %d in albiq_ctrl and %d in control.py" % (name, actual, expected))
+
+
+# ---------------------------------------------------------------- cold start
+@case(oscillator=lambda: plant.Oscillator(position=7.4))
+async def cold_start(bench):
+    start, end = await bench.cold_start()
+    trace = bench.trace
+    measured = record.cold_start(trace[start:], STATE["READY"], control.SYNC_STAGES)
+    expected = control.cold_start_cycles(measured["lock_cycles"])
+    bench.check(measured["cycles"] == expected,
+                "cold start %d cycles, cold_start_cycles gives %d" % (measured["cycles"], expected))
+    bench.check(measured["clean_run"] == control.LOCK_CLEAN_CYCLES,
+                "lock after %d clean samples" % measured["clean_run"])
+    bench.note("cold start %d cycles (%.2f us), plant lock %d cycles"
+               % (measured["cycles"], measured["cycles"] / control.REFERENCE_HZ * 1e6, measured["lock_cycles"]))
+
+    # order and length of each step
+    stays = dict()
+    for state, length in record.durations(trace, start + measured["bias"]):
+        stays.setdefault(STATES[state], length)
+    for name, expected_length in (("BIAS", control.BIAS_WAIT_CYCLES), ("VCO", control.VCO_WAIT_CYCLES),
+                                  ("SEARCH", control.search_cycles()), ("PUMP", control.PUMP_WAIT_CYCLES),
+                                  ("TRIM", control.trim_cycles())):
+        bench.check(stays.get(name) == expected_length,
+                    "%s lasted %s cycles, expected %d" % (name, stays.get(name), expected_length))
+    bench.check(bench.visited(start + measured["bias"], end + 1)
+                == ["BIAS", "VCO", "SEARCH", "PUMP", "LOCK", "TRIM", "READY"],
+                "sequence %s" % bench.visited(start + measured["bias"], end + 1))
+
+    # outputs in each step
+    expected_levels = {
+        "BIAS":   dict(bias_en=1, vco_en=0, preset=0, cp_en=0, div_rst=1, pfd_rst=1),
+        "VCO":    dict(bias_en=1, vco_en=1, preset=1, cp_en=0, div_rst=1, pfd_rst=1, keep=control.KEEP_MID),
+        "SEARCH": dict(bias_en=1, vco_en=1, preset=1, cp_en=0, div_rst=0, pfd_rst=1, keep=control.KEEP_MID),
+        "PUMP":   dict(bias_en=1, vco_en=1, preset=0, cp_en=1, div_rst=1, pfd_rst=1),
+        "LOCK":   dict(bias_en=1, vco_en=1, preset=0, cp_en=1, div_rst=0, pfd_rst=0),
+        "READY":  dict(bias_en=1, vco_en=1, preset=0, cp_en=1, div_rst=0, pfd_rst=0, mon_en=0),
+    }
+    wrong = set()
+    for entry in trace[start + measured["bias"]:end + 1]:
+        levels = expected_levels.get(STATES[entry["state"]], {})
+        for pin, level in levels.items():
+            if entry[pin] != level:
+                wrong.add("%s %s=%d" % (STATES[entry["state"]], pin, entry[pin]))
+    bench.check(not wrong, "outputs: %s" % ", ".join(sorted(wrong)))
+
+    # result
+    nearest = bench.plant.oscillator.nearest_codes()[0]
+    bench.check(trace[end]["bank"] == nearest, "bank %d, nearest %d" % (trace[end]["bank"], nearest))
+    balance = bench.plant.sensor.balance()
+    bench.check(abs(trace[end]["trim"] - balance) <= 1.0, "trim %d, balance %.2f" % (trace[end]["trim"], balance))
+    bench.check_vctrl()
+    bench.check_ready(await bench.status())
+    await bench.cycles(WINDOW_SPAN + 2)
+    low, _ = await bench.read(COUNT_LOW)
+    high, _ = await bench.read(COUNT_HIGH)
+    count = low | high << 8
+    bench.check(abs(count - control.TARGET_COUNT) <= 1, "COUNT %d in lock" % count)
+
+
+# ---------------------------------------------------------------- search failure
+@case(oscillator=lambda: plant.Oscillator(position=19.0))
+async def every_code_fast(bench):
+    _, end = await bench.cold_start()
+    status = await bench.status()
+    bench.check(status >> 5 == PHASE["FAIL"], "STATUS.state %d, expected fail" % (status >> 5))
+    bench.check(status & SEARCH_FAIL, "search_fail low")
+    bench.check(not status & LOCKED, "locked")
+    entry = await bench.cycles(2)
+    bench.check(entry["irq"] == 1, "irq low after search_fail")
+    bench.check(entry["cp_en"] == 0 and entry["div_rst"] == 1, "pump or dividers running after search_fail")
+    bench.check(entry["bank"] == (1 << control.BANK_BITS) - 1, "bank %d" % entry["bank"])
+
+
+# ---------------------------------------------------------------- target between codes (R2)
+def target_case(code, fraction, count_error):
+    async def body(bench):
+        bench.plant.count_error = count_error
+        start, end = await bench.cold_start()
+        entry = bench.trace[end]
+        status = await bench.status()
+        nearest = {0.05: [code], 0.95: [code - 1], 0.5: [code - 1, code]}[fraction]
+        bench.check(entry["state"] == STATE["READY"], "ended in %s" % STATES[entry["state"]])
+        bench.check(entry["bank"] in nearest, "bank %d, expected %s" % (entry["bank"], nearest))
+        bench.check(not status & SEARCH_FAIL, "search_fail set")
+        bench.check(status & LOCKED, "not locked")
+        bench.check_vctrl()
+        bench.note("sequence %s" % " ".join(bench.visited(start, end + 1)))
+    name = "target_%03d_above_%d_count%+d" % (round(fraction * 100), code, count_error)
+    body.__name__ = name
+    body.__qualname__ = name
+    return name, case(oscillator=lambda: plant.Oscillator(position=code - fraction, overlap=0.2))(body)
+
+
+for _code, _fraction in ((5, 0.05), (12, 0.5), (9, 0.95)):
+    for _error in (-1, 0, 1):
+        _name, _test = target_case(_code, _fraction, _error)
+        globals()[_name] = _test
+del _code, _fraction, _error, _name, _test
+
+
+# ---------------------------------------------------------------- I/Q search
+@case(sensor=lambda: plant.Sensor(stuck=1))
+async def sensor_stuck(bench):
+    _, end = await bench.cold_start()
+    status = await bench.status()
+    bench.check(status & CAL_FAIL, "cal_fail low")
+    bench.check(status >> 5 == PHASE["READY"], "STATUS.state %d" % (status >> 5))
+    bench.check(bench.trace[end]["trim"] == TRIM_MID, "trim %d, expected mid-range" % bench.trace[end]["trim"])
+    entry = await bench.cycles(2)
+    bench.check(entry["irq"] == 1, "irq low after cal_fail")
+
+
+def offset_case(offset_mv):
+    async def body(bench):
+        _, end = await bench.cold_start()
+        trim = bench.trace[end]["trim"]
+        balance = bench.plant.sensor.balance()
+        first = int(bench.dut.trim_first.value)
+        bench.check(abs(trim - balance) <= 1.0, "trim %d, balance %.2f" % (trim, balance))
+        bench.check(not (await bench.status()) & CAL_FAIL, "cal_fail set")
+        bench.note("straight run %d, mean %d, balance %.2f" % (first, trim, balance))
+    name = "sensor_offset_%s15mv" % ("plus" if offset_mv > 0 else "minus")
+    body.__name__ = name
+    body.__qualname__ = name
+    return case(sensor=lambda: plant.Sensor(error_deg=1.3, offset_mv=offset_mv))(body)
+
+
+sensor_offset_plus15mv = offset_case(15.0)
+sensor_offset_minus15mv = offset_case(-15.0)
+
+
+# ---------------------------------------------------------------- lock detect (R5, R10)
+@case(oscillator=lambda: plant.Oscillator(position=7.0))
+async def dither_in_lock(bench):
+    await bench.quick_start(7)
+    await bench.until(lambda entry: entry["locked"], 2000, "lock")
+    await bench.cycles(WINDOW_SPAN + 2)
+    bench.plant.dither = True
+    start = len(bench.trace)
+    counts = []
+    while len(counts) < 20:
+        entry = await bench.cycles(1)
+        if entry["window_done"]:
+            counts.append(entry["count"])
+        if len(bench.trace) - start > 25 * WINDOW_SPAN:
+            bench.check(False, "only %d windows" % len(counts))
+            break
+    lost = [entry for entry in bench.trace[start:] if not entry["locked"]]
+    bench.check(not lost, "lock dropped in %d cycles of dither" % len(lost))
+    bench.check(not (await bench.status()) & LOST_LOCK, "lost_lock set by dither")
+    bench.note("counts %s" % sorted(set(counts)))
+
+
+@case(oscillator=lambda: plant.Oscillator(position=7.0))
+async def lost_lock_cleared(bench):
+    await bench.quick_start(7)
+    await bench.until(lambda entry: entry["locked"], 2000, "lock")
+
+    # phase loss
+    bench.plant.oscillator.drift = 0.03
+    await bench.until(lambda entry: not entry["locked"], 200, "loss of lock")
+    entry = await bench.cycles(2)
+    bench.check(entry["irq"] == 1, "irq low after loss of lock")
+    bench.plant.oscillator.drift = 0.0
+    await bench.until(lambda entry: entry["locked"], 2000, "relock")
+    status = await bench.status()
+    bench.check(status & LOST_LOCK, "lost_lock not sticky")
+
+    # read-only bits and a write of 0 leave it
+    await bench.write(STATUS, 0x00)
+    await bench.write(STATUS, 0xFD)
+    after = await bench.status()
+    bench.check(after == status, "STATUS 0x%02x after writes without bit 1, was 0x%02x" % (after, status))
+    error = await bench.write(STATUS, LOST_LOCK)
+    bench.check(error == 0, "write of STATUS answered pslverr")
+    after = await bench.status()
+    bench.check(not after & LOST_LOCK, "lost_lock not cleared by a write of 1")
+    bench.check(after & LOCKED and after >> 5 == PHASE["READY"], "STATUS 0x%02x after the clear" % after)
+    entry = await bench.cycles(2)
+    bench.check(entry["irq"] == 0, "irq high after the clear")
+
+    # count loss with clean flags, in a window that opened while locked
+    await bench.until(lambda entry: entry["window_done"], WINDOW_SPAN + 2, "end of a window")
+    await bench.cycles(10)
+    start = len(bench.trace)
+    bench.plant.extra_pulses = 2 * control.COUNT_TOLERANCE
+    await bench.until(lambda entry: not entry["locked"], 2 * WINDOW_SPAN, "loss by count")
+    flags = [entry["flag"] for entry in bench.trace[start:]]
+    bench.check(not any(flags), "flags unclean during the count loss")
+    bench.check((await bench.status()) & LOST_LOCK, "lost_lock low after a count loss")
+
+
+# ---------------------------------------------------------------- registers
+@case(oscillator=lambda: plant.Oscillator(position=7.0))
+async def apb_errors(bench):
+    await bench.quick_start(7, 21)
+    before = await bench.registers()
+    bench.check(before[BANK] == 7 and before[TRIM] == 21, "BANK %d, TRIM %d read back" % (before[BANK], before[TRIM]))
+    start = len(bench.trace)
+    for address, data in ((COUNT_LOW, 0xA5), (COUNT_HIGH, 0x5A), (6, 0xFF), (7, 0x00)):
+        bench.check(await bench.write(address, data) == 1, "write of 0x%x without pslverr" % address)
+    for address in (6, 7):
+        data, error = await bench.read(address)
+        bench.check(error == 1 and data == 0, "read of 0x%x gave 0x%02x, pslverr %d" % (address, data, error))
+    after = await bench.registers()
+    windows = sum(entry["window_done"] for entry in bench.trace[start:])
+    compared = 4 if windows else 6
+    bench.check(after[:compared] == before[:compared],
+                "registers %s after refused writes, were %s" % (after, before))
+    entry = bench.trace[-1]
+    bench.check(entry["bank"] == 7 and entry["trim"] == 21 and entry["state"] == STATE["READY"],
+                "pins changed by refused writes")
+
+
+@case(oscillator=lambda: plant.Oscillator(position=3.2))
+async def overrides(bench):
+    start, end = await bench.quick_start(3, 9)
+    visited = bench.visited(start, end + 1)
+    bench.check("SEARCH" not in visited and "TRIM" not in visited, "sequence %s" % visited)
+    entry = bench.trace[end]
+    bench.check(entry["bank"] == 3 and entry["trim"] == 9, "pins bank %d trim %d" % (entry["bank"], entry["trim"]))
+    bench.check_ready(await bench.status())
+
+
+# ---------------------------------------------------------------- standby (R8)
+@case(oscillator=lambda: plant.Oscillator(position=9.3))
+async def standby_and_wake(bench):
+    _, end = await bench.cold_start()
+    ready = dict(bench.trace[end])
+    vctrl = bench.plant.v_two
+
+    await bench.set_pin("standby", 1)
+    entered = await bench.until_state(["STANDBY"], 200)
+    keep = bench.trace[entered]["keep"]
+    expected = max(code for code in range(1 << control.KEEP_BITS) if plant.tap(code) < vctrl)
+    bench.check(keep == expected, "kept code %d for vctrl %.3f V, expected %d" % (keep, vctrl, expected))
+    monitor = [entry["mon_en"] for entry in bench.trace[end + 1:entered + 1]]
+    bench.check(any(monitor) and monitor[-1] == 0, "mon_en not asserted during the kept-code search only")
+    entry = await bench.cycles(50)
+    bench.check((entry["vco_en"], entry["cp_en"], entry["preset"], entry["div_rst"], entry["pfd_rst"])
+                == (0, 0, 1, 1, 1), "standby outputs %s" % entry)
+    bench.check(entry["bank"] == ready["bank"] and entry["trim"] == ready["trim"], "codes lost in standby")
+    bench.check(abs(bench.plant.v_two - plant.tap(keep)) < 0.01, "vctrl %.3f V not at the kept tap" % bench.plant.v_two)
+
+    # a little drift while asleep, then wake
+    bench.plant.oscillator.drift = -0.003
+    await bench.cycles(200)
+    await bench.set_pin("standby", 0)
+    woke = len(bench.trace)
+    back = await bench.until_state(["READY", "FAIL"], COLD_LIMIT)
+    visited = bench.visited(woke, back + 1)
+    bench.check(visited[-5:] == ["STANDBY", "WAKE_VCO", "WAKE_PUMP", "WAKE_LOCK", "READY"]
+                or visited[-4:] == ["WAKE_VCO", "WAKE_PUMP", "WAKE_LOCK", "READY"], "wake sequence %s" % visited)
+    entry = bench.trace[back]
+    bench.check(entry["bank"] == ready["bank"] and entry["trim"] == ready["trim"], "codes changed by the wake")
+    bench.check_ready(await bench.status())
+    bench.note("relock %d cycles from the standby pin's fall" % (back - woke))
+
+
+@case(oscillator=lambda: plant.Oscillator(position=9.3))
+async def wake_hot_falls_back(bench):
+    _, end = await bench.cold_start()
+    cold_code = bench.trace[end]["bank"]
+    await bench.write(CTRL, ENABLE | STANDBY)
+    await bench.until_state(["STANDBY"], 200)
+
+    # 125 C after a search at -40 C: two steps slower
+    bench.plant.oscillator.drift = -0.03
+    await bench.cycles(100)
+    woke = len(bench.trace)
+    await bench.write(CTRL, ENABLE)
+    back = await bench.until_state(["READY", "FAIL"], COLD_LIMIT + control.WAKE_TIMEOUT_CYCLES)
+    visited = bench.visited(woke, back + 1)
+    bench.check("WAKE_LOCK" in visited and visited[visited.index("WAKE_LOCK") + 1] == "BIAS",
+                "sequence %s" % visited)
+    stays = dict(record.durations(bench.trace, woke, back + 1))
+    bench.check(stays.get(STATE["WAKE_LOCK"]) == control.WAKE_TIMEOUT_CYCLES,
+                "wake waited %s cycles for lock" % stays.get(STATE["WAKE_LOCK"]))
+    hot_code = bench.trace[back]["bank"]
+    nearest = bench.plant.oscillator.nearest_codes()[0]
+    bench.check(hot_code == nearest, "bank %d after the fall-back, nearest %d" % (hot_code, nearest))
+    bench.check_ready(await bench.status(), WAKE_FALLBACK)
+    bench.note("code %d cold, %d hot" % (cold_code, hot_code))
+
+
+# ---------------------------------------------------------------- restart
+@case(oscillator=lambda: plant.Oscillator(position=6.6))
+async def restart_in_search(bench):
+    await bench.write(CTRL, ENABLE)
+    await bench.until_state(["SEARCH"], 500)
+    await bench.cycles(400)
+    restart = len(bench.trace)
+    await bench.write(CTRL, ENABLE | RESTART)
+    end = await bench.until_state(["READY", "FAIL"], COLD_LIMIT)
+    off = record.first(bench.trace, lambda entry: entry["state"] == STATE["OFF"], restart, "off state")
+    entry = bench.trace[off]
+    bench.check((entry["bias_en"], entry["vco_en"], entry["cp_en"], entry["preset"], entry["div_rst"],
+                 entry["pfd_rst"], entry["chop"], entry["strobe"]) == (0, 0, 0, 0, 1, 1, 0, 0),
+                "outputs in the off state %s" % entry)
+    visited = bench.visited(off, end + 1)
+    bench.check(visited == ["OFF", "BIAS", "VCO", "SEARCH", "PUMP", "LOCK", "TRIM", "READY"],
+                "sequence after restart %s" % visited)
+    stays = dict(record.durations(bench.trace, off, end + 1))
+    bench.check(stays.get(STATE["SEARCH"]) == control.search_cycles(),
+                "search after restart lasted %s cycles" % stays.get(STATE["SEARCH"]))
+    nearest = bench.plant.oscillator.nearest_codes()[0]
+    bench.check(bench.trace[end]["bank"] == nearest, "bank %d, nearest %d" % (bench.trace[end]["bank"], nearest))
+    bench.check_ready(await bench.status())
+
+
+# ---------------------------------------------------------------- lock time-out (R2)
+@case(oscillator=lambda: plant.Oscillator(position=7.3, stiff_codes=[7]))
+async def retry_other_code(bench):
+    start, end = await bench.cold_start()
+    visited = bench.visited(start, end + 1)
+    bench.check(visited.count("RETRY") == 1, "sequence %s" % visited)
+    bench.check(bench.trace[end]["bank"] == 8, "bank %d, expected 8" % bench.trace[end]["bank"])
+    bench.check_ready(await bench.status())
+
+
+@case(oscillator=lambda: plant.Oscillator(position=7.3, stiff_codes=[7, 8]))
+async def retry_fails(bench):
+    start, end = await bench.cold_start()
+    visited = bench.visited(start, end + 1)
+    bench.check(visited.count("RETRY") == 1 and visited[-1] == "FAIL", "sequence %s" % visited)
+    status = await bench.status()
+    bench.check(status & SEARCH_FAIL and not status & LOCKED, "STATUS 0x%02x" % status)
