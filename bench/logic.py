@@ -203,9 +203,16 @@ def build_cosim(folder, parameters=None):
     parameters are the wrapper's start-up waits (BIAS_WAIT_CYCLES,
     VCO_WAIT_CYCLES, PUMP_WAIT_CYCLES) for a run from preset operating points.
     """
+    allowed = {"BIAS_WAIT_CYCLES", "VCO_WAIT_CYCLES", "PUMP_WAIT_CYCLES"}
+    overrides = []
+    for name, value in sorted((parameters or {}).items()):
+        if name not in allowed or int(value) != value or value < 1:
+            raise BenchError("albiq_cosim has no setting %s=%r" % (name, value))
+        overrides.append("-G%s=%d" % (name, value))
+
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    vlnggen = pathlib.Path(shutil.which("ngspice") or "ngspice").resolve().parent.parent \
+    vlnggen = pathlib.Path(shutil.which("ngspice") or "ngspice").parent.parent \
         / "share" / "ngspice" / "scripts" / "vlnggen"
     if not vlnggen.exists():
         raise BenchError("no vlnggen at %s" % vlnggen)
@@ -213,13 +220,6 @@ def build_cosim(folder, parameters=None):
     for path in [library] + list(folder.glob("*.h")):
         path.unlink(missing_ok=True)
     shutil.rmtree(folder / "albiq_cosim_obj_dir", ignore_errors=True)
-
-    allowed = {"BIAS_WAIT_CYCLES", "VCO_WAIT_CYCLES", "PUMP_WAIT_CYCLES"}
-    overrides = []
-    for name, value in sorted((parameters or {}).items()):
-        if name not in allowed or int(value) != value or value < 1:
-            raise BenchError("albiq_cosim has no setting %s=%r" % (name, value))
-        overrides.append("-G%s=%d" % (name, value))
     command = ["ngspice", str(vlnggen)] + (["--"] + overrides if overrides else []) + [str(RTL), str(WRAPPER)]
     code, text = run(command, folder, "cosim_build.log")
 
