@@ -186,6 +186,10 @@ class Bench:
         self.check(abs(offset) <= 0.3, "lock point %.3f V from mid-range" % offset)
         self.note("lock point %+.3f V from mid-range" % offset)
 
+    def search_counts(self, start):
+        return [entry["count"] for entry in self.trace[start:]
+                if entry["window_done"] and entry["state"] == STATE["SEARCH"]]
+
     def visited(self, start, stop=None):
         return [STATES[code] for code in record.states_after(self.trace, start, stop)]
 
@@ -307,7 +311,7 @@ def target_case(code, fraction, count_error):
         bench.check(not status & SEARCH_FAIL, "search_fail set")
         bench.check(status & LOCKED, "not locked")
         bench.check_vctrl()
-        bench.note("sequence %s" % " ".join(bench.visited(start, end + 1)))
+        bench.note("search counts %s, sequence %s" % (bench.search_counts(start), " ".join(bench.visited(start, end + 1))))
     name = "target_%03d_above_%d_count%+d" % (round(fraction * 100), code, count_error)
     body.__name__ = name
     body.__qualname__ = name
