@@ -66,9 +66,9 @@ module albiq_ctrl #(
   localparam int COUNT_BITS = 10;
   localparam int TIMER_BITS = 16;
 
-  localparam logic [TRIM_BITS-1:0]  TRIM_MID  = 1 << (TRIM_BITS - 1);
-  localparam logic [BANK_BITS-1:0]  BANK_MID  = 1 << (BANK_BITS - 1);
-  localparam logic [KEEP_BITS-1:0]  KEEP_HALF = 1 << (KEEP_BITS - 1);
+  localparam logic [TRIM_BITS-1:0]  TRIM_MID   = 1 << (TRIM_BITS - 1);
+  localparam logic [BANK_BITS-1:0]  BANK_MID   = 1 << (BANK_BITS - 1);
+  localparam logic [KEEP_BITS-1:0]  KEEP_HALF  = 1 << (KEEP_BITS - 1);
   localparam logic [KEEP_BITS-1:0]  KEEP_START = KEEP_BITS'(KEEP_MID);
   localparam logic [COUNT_BITS-1:0] COUNT_FULL = '1;
 
@@ -235,7 +235,7 @@ module albiq_ctrl #(
                        int'(count_last) < TARGET_COUNT - COUNT_TOLERANCE);
 
   // ---------------------------------------------------------------- lock detect
-  localparam int CLEAN_BITS = $clog2(LOCK_CLEAN_CYCLES + 1);
+  localparam int CLEAN_BITS   = $clog2(LOCK_CLEAN_CYCLES + 1);
   localparam int UNCLEAN_BITS = $clog2(UNLOCK_UNCLEAN_CYCLES + 1);
 
   logic [CLEAN_BITS-1:0]   clean_count;
@@ -504,14 +504,14 @@ module albiq_ctrl #(
 
       // cold start
       if (target == S_BIAS && target != state) begin
-        bank_code   <= BANK_MID;
-        keep        <= KEEP_START;
-        trim_code   <= TRIM_MID;
-        chop        <= 1'b0;
-        retried     <= 1'b0;
-        other_valid <= 1'b0;
-        search_fail <= 1'b0;
-        cal_fail    <= 1'b0;
+        bank_code     <= BANK_MID;
+        keep          <= KEEP_START;
+        trim_code     <= TRIM_MID;
+        chop          <= 1'b0;
+        retried       <= 1'b0;
+        other_valid   <= 1'b0;
+        search_fail   <= 1'b0;
+        cal_fail      <= 1'b0;
         wake_fallback <= state == S_WAKE_LOCK;
       end
 
