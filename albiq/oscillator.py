@@ -24,11 +24,12 @@ def bits(code):
     return [(int(code) >> k) & 1 for k in range(4)]
 
 
-def body(code, vctrl_source, stop=STOP):
+def body(code, vctrl_source, stop=STOP, temperature=None):
     """Bias, oscillator, coil and loaded buffer with vctrl from a bench source.
 
     vctrl_source is the value part of the Vctrl source line (a DC value or
-    a PWL). The core has its own supply source (Vcore) for its power.
+    a PWL). The core has its own supply source (Vcore) for its power. A
+    temperature other than the corner's is set with .temp.
     """
     vdd = spice.corner()["vdd"]
     levels = ["%g" % (vdd * bit) for bit in bits(code)]
@@ -60,14 +61,14 @@ def body(code, vctrl_source, stop=STOP):
         "* about 0.4 V of swing at once. A larger kick overshoots and settles slowly.",
         ".ic v(tank_p)=%g v(tank_n)=%g" % (0.6 * vdd + KICK, 0.6 * vdd - KICK),
         ".tran %g %g 0 %g" % (STEP, stop, STEP),
-    ])
+    ] + ([] if temperature is None else [".temp %g" % temperature]))
 
 
 VECTORS = ["v(clk)", "v(tank_p)", "v(tank_n)", "i(Vcore)", "i(Vctrl)"]
 
 
-def simulate(code, vctrl_source, name, stop=STOP):
-    return spice.run(name, body(code, vctrl_source, stop), VECTORS)
+def simulate(code, vctrl_source, name, stop=STOP, temperature=None):
+    return spice.run(name, body(code, vctrl_source, stop, temperature), VECTORS)
 
 
 # ---------------------------------------------------------------- measures
@@ -101,9 +102,9 @@ def summary(waves, start=SETTLE):
 
 
 # ---------------------------------------------------------------- runs
-def frequency(code, vctrl, name):
+def frequency(code, vctrl, name, temperature=None):
     """Oscillation frequency in Hz on clk at a held vctrl and bank code."""
-    return summary(simulate(code, "%g" % vctrl, name))["frequency"]
+    return summary(simulate(code, "%g" % vctrl, name, temperature=temperature))["frequency"]
 
 
 def operating_point(code, vctrl, name):
@@ -111,13 +112,14 @@ def operating_point(code, vctrl, name):
     return summary(simulate(code, "%g" % vctrl, name))
 
 
-def nearest_code(target=2.0e9, vctrl=0.85):
+def nearest_code(target=2.0e9, vctrl=None):
     """(code, frequency) of the code whose frequency at vctrl is nearest target.
 
     A higher code adds bank capacitance and lowers the frequency, so the
     binary search keeps the highest code still at or above the target and
-    then compares it with its lower neighbour.
+    then compares it with its lower neighbour. vctrl defaults to the preset.
     """
+    vctrl = preset_voltage() if vctrl is None else vctrl
     return search_code(lambda code: frequency(code, vctrl, "nearest_code%02d" % code), target)
 
 
@@ -144,12 +146,13 @@ def search_code(frequency_of, target):
 PUMP_RANGE = (0.35, 1.35)
 
 
-def lock_estimate(name, target=2.0e9, vctrl=0.85, step=0.10):
+def lock_estimate(name, target=2.0e9, vctrl=None, step=0.10):
     """(code, vctrl, gain) for the code nearest target and its lock voltage.
 
-    The gain comes from one more run step volts above vctrl. The lock
-    voltage is held inside the pump's range.
+    The gain comes from one more run step volts above vctrl, which defaults
+    to the preset. The lock voltage is held inside the pump's range.
     """
+    vctrl = preset_voltage() if vctrl is None else vctrl
     code, f_mid = nearest_code(target=target, vctrl=vctrl)
     f_high = frequency(code, vctrl + step, name)
     gain = (f_high - f_mid) / step
@@ -202,3 +205,157 @@ def ramp_capacitance(rising, falling, slope):
     if not np.isfinite(capacitance) or capacitance <= 0:
         raise OscillatorError("vctrl capacitance %r is not positive" % capacitance)
     return capacitance
+
+
+# ---------------------------------------------------------------- gain window
+# Bandwidth and phase margin hold in the loop model only for gains in this window.
+GAIN_MIN = 60e6
+GAIN_MAX = 95e6
+
+COUNT = 2.0e9 / 256
+COLD = -40.0
+HOT = 125.0
+FINE = 0.05
+DRIFT_STEP = 0.10
+
+
+def preset_voltage():
+    """vctrl held by the preset during the bank search."""
+    return 0.85
+
+
+def points(step, extra=(), low=PUMP_RANGE[0], high=PUMP_RANGE[1]):
+    """vctrl points from low to high in steps, with extra points added."""
+    count = int(round((high - low) / step))
+    grid = [round(low + k * (high - low) / count, 6) for k in range(count + 1)]
+    return sorted(set(grid) | {round(float(value), 6) for value in extra})
+
+
+# ---------------------------------------------------------------- curve measures
+def checked_curve(vctrl, frequencies):
+    vctrl = np.asarray(vctrl, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != frequencies.shape or vctrl.size < 2:
+        raise OscillatorError("a tuning curve needs two or more points of equal length")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequencies))):
+        raise OscillatorError("tuning curve holds values that are not finite")
+    if np.any(np.diff(vctrl) <= 0):
+        raise OscillatorError("vctrl points must rise strictly")
+    return vctrl, frequencies
+
+
+def local_gains(vctrl, frequencies):
+    """Gain in Hz/V between each pair of adjacent points."""
+    vctrl, frequencies = checked_curve(vctrl, frequencies)
+    return np.diff(frequencies) / np.diff(vctrl)
+
+
+def gain_between(vctrl, frequencies, low, high):
+    """(least, greatest) local gain of the steps that reach into low..high."""
+    vctrl, frequencies = checked_curve(vctrl, frequencies)
+    if not high > low:
+        raise OscillatorError("range %.3f to %.3f V is empty" % (low, high))
+    gains = local_gains(vctrl, frequencies)
+    inside = (vctrl[1:] > low) & (vctrl[:-1] < high)
+    if not inside.any():
+        raise OscillatorError("no measured step inside %.3f to %.3f V" % (low, high))
+    return float(gains[inside].min()), float(gains[inside].max())
+
+
+def crossing_voltage(vctrl, frequencies, target):
+    """vctrl at which a rising tuning curve meets target.
+
+    Beyond the measured points the end step's slope is extended, so a
+    crossing outside the pump's range is reported where it would lie.
+    """
+    vctrl, frequencies = checked_curve(vctrl, frequencies)
+    if np.any(np.diff(frequencies) <= 0):
+        raise OscillatorError("tuning curve does not rise with vctrl")
+    if target < frequencies[0]:
+        slope = (frequencies[1] - frequencies[0]) / (vctrl[1] - vctrl[0])
+        return float(vctrl[0] + (target - frequencies[0]) / slope)
+    if target > frequencies[-1]:
+        slope = (frequencies[-1] - frequencies[-2]) / (vctrl[-1] - vctrl[-2])
+        return float(vctrl[-1] + (target - frequencies[-1]) / slope)
+    return float(np.interp(target, frequencies, vctrl))
+
+
+# ---------------------------------------------------------------- range in use
+def use_window(centre, slower, faster):
+    """(low, high) frequency that the search can leave for the loop to reach.
+
+    centre is the picked code's frequency at the preset voltage, and slower
+    and faster are its neighbours there (None past the end of the bank).
+    The target lies within half the spacing to either neighbour, and the
+    count's resolution adds one count on each side.
+    """
+    down = None if slower is None else centre - slower
+    up = None if faster is None else faster - centre
+    if down is None and up is None:
+        raise OscillatorError("a code needs one neighbour or more")
+    down = up if down is None else down
+    up = down if up is None else up
+    if not (down > 0 and up > 0):
+        raise OscillatorError("neighbours at %r and %r do not bracket %r" % (slower, faster, centre))
+    return centre - down / 2 - COUNT, centre + up / 2 + COUNT
+
+
+def use_range(vctrl, frequencies, slower, faster, ends=(), target=2.0e9, preset=None):
+    """Range of vctrl in use for the picked code.
+
+    vctrl and frequencies are the code's curve at the corner, and ends holds
+    (vctrl, frequencies) of the same code at the other temperature ends. The
+    span of the search window is widened by the lock voltage's drift to each
+    end.
+    """
+    preset = preset_voltage() if preset is None else preset
+    vctrl, frequencies = checked_curve(vctrl, frequencies)
+    if not vctrl[0] <= preset <= vctrl[-1]:
+        raise OscillatorError("preset voltage %.3f V lies outside the curve" % preset)
+    centre = float(np.interp(preset, vctrl, frequencies))
+    bottom, top = use_window(centre, slower, faster)
+    lock = crossing_voltage(vctrl, frequencies, target)
+    drift = [crossing_voltage(end_vctrl, end_frequencies, target) - lock
+             for end_vctrl, end_frequencies in ends]
+    return {
+        "low": crossing_voltage(vctrl, frequencies, bottom) + min([0.0] + drift),
+        "high": crossing_voltage(vctrl, frequencies, top) + max([0.0] + drift),
+        "lock": lock,
+        "drift": drift,
+        "window": (bottom, top),
+    }
+
+
+def temperature_ends():
+    """Ends of the temperature range other than the corner's own."""
+    own = spice.corner()["temp"]
+    return [end for end in (COLD, HOT) if end != own]
+
+
+def range_in_use(name, step=FINE, drift_step=DRIFT_STEP, frequency_of=None):
+    """Picked code and its range in use at this corner, from its own runs.
+
+    frequency_of(code, vctrl, temperature) may stand in for the runs, so a
+    bench can share points that it has simulated already.
+    """
+    if frequency_of is None:
+        def frequency_of(code, vctrl, temperature):
+            label = "%s_c%02d_v%03d_t%+04d" % (name, code, round(vctrl * 100), round(temperature))
+            return frequency(code, vctrl, label, temperature)
+
+    own = spice.corner()["temp"]
+    preset = preset_voltage()
+    code, centre = search_code(lambda c: frequency_of(c, preset, own), 2.0e9)
+    slower = frequency_of(code + 1, preset, own) if code + 1 < CODES else None
+    faster = frequency_of(code - 1, preset, own) if code > 0 else None
+
+    grid = points(step, [preset])
+    curve = [frequency_of(code, v, own) for v in grid]
+    end_grid = points(drift_step, [preset])
+    ends = {end: [frequency_of(code, v, end) for v in end_grid] for end in temperature_ends()}
+
+    result = use_range(grid, curve, slower, faster,
+                       [(end_grid, values) for values in ends.values()], preset=preset)
+    result.update({"code": code, "vctrl": grid, "frequencies": curve,
+                   "end_vctrl": end_grid, "ends": ends})
+    return result

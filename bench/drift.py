@@ -1,15 +1,13 @@
 # ----------------------------------------------------------------------------
-# drift.py : lock voltage after a bank search at the other temperature
+# drift.py : lock voltage and gain across the temperature range
 # ----------------------------------------------------------------------------
 import numpy as np
 
 from albiq import oscillator, spice
 
-COLD = -40.0
-HOT = 125.0
+COLD = oscillator.COLD
+HOT = oscillator.HOT
 TARGET = 2.0e9
-MIDDLE = 0.85
-RANGE = (0.35, 1.35)
 
 
 class DriftError(RuntimeError):
@@ -17,49 +15,55 @@ class DriftError(RuntimeError):
 
 
 # ---------------------------------------------------------------- runs
-def frequency(code, vctrl, temperature, name):
-    """Frequency at a held vctrl and bank code, at a temperature of its own."""
-    text = oscillator.body(code, "%g" % vctrl) + "\n.temp %g" % temperature
-    return oscillator.summary(spice.run(name, text, oscillator.VECTORS))["frequency"]
+class Frequencies:
+    """Frequency at a held vctrl, code and temperature, each run once."""
 
+    def __init__(self):
+        self.known = {}
 
-def search(temperature, label):
-    """Code nearest the target at mid-range, by the same search as nearest_code."""
-    def frequency_of(code):
-        return frequency(code, MIDDLE, temperature, "%s_code%02d" % (label, code))
+    def __call__(self, code, vctrl, temperature):
+        key = (code, round(vctrl, 6), float(temperature))
+        if key not in self.known:
+            name = "c%02d_v%03d_t%+04d" % (code, round(vctrl * 100), round(temperature))
+            self.known[key] = oscillator.frequency(code, vctrl, name, temperature)
+        return self.known[key]
 
-    return oscillator.search_code(frequency_of, TARGET)[0]
+    def search(self, temperature):
+        """Code nearest the target at the preset voltage, by the bank search."""
+        preset = oscillator.preset_voltage()
+        return oscillator.search_code(lambda code: self(code, preset, temperature), TARGET)[0]
+
+    def curve(self, code, grid, temperature):
+        return np.array([self(code, v, temperature) for v in grid])
 
 
 # ---------------------------------------------------------------- measure
-def lock_voltage(vctrl, frequencies, target=TARGET):
-    """vctrl at which a tuning curve meets target.
-
-    Outside the measured points the end slope is extended, so a lock point
-    beyond the pump's range is reported as a voltage and not clipped.
-    """
-    vctrl = np.asarray(vctrl, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if vctrl.size < 2 or vctrl.shape != frequencies.shape:
-        raise DriftError("need two or more points of equal length")
-    if np.any(np.diff(frequencies) <= 0):
-        raise DriftError("tuning curve does not rise with vctrl: %s" % frequencies)
-    if target < frequencies[0]:
-        slope = (frequencies[1] - frequencies[0]) / (vctrl[1] - vctrl[0])
-        return float(vctrl[0] + (target - frequencies[0]) / slope)
-    if target > frequencies[-1]:
-        slope = (frequencies[-1] - frequencies[-2]) / (vctrl[-1] - vctrl[-2])
-        return float(vctrl[-1] + (target - frequencies[-1]) / slope)
-    return float(np.interp(target, frequencies, vctrl))
+def end_gains(grid, ends, low, high):
+    """Least and greatest local gain over low..high of every end's curve."""
+    if not ends:
+        raise DriftError("no curve at a temperature end")
+    bounds = [oscillator.gain_between(grid, curve, low, high) for curve in ends]
+    return min(b[0] for b in bounds), max(b[1] for b in bounds)
 
 
 def main():
-    points = [RANGE[0], MIDDLE, RANGE[1]]
+    runs = Frequencies()
+    grid = oscillator.points(oscillator.DRIFT_STEP, [oscillator.preset_voltage()])
+
+    # code searched at one end, used at the other
     for searched, used, label in ((COLD, HOT, "hot"), (HOT, COLD, "cold")):
-        code = search(searched, "search_%s" % label)
-        curve = [frequency(code, v, used, "curve_%s_%03d" % (label, round(v * 100))) for v in points]
+        code = runs.search(searched)
         spice.figure("code_%s" % label, code)
-        spice.figure("vctrl_%s_v" % label, lock_voltage(points, curve))
+        spice.figure("vctrl_%s_v" % label,
+                     oscillator.crossing_voltage(grid, runs.curve(code, grid, used), TARGET))
+
+    # gain at both ends over the corner's range in use
+    use = oscillator.range_in_use("use", step=oscillator.DRIFT_STEP, frequency_of=runs)
+    print("range in use %.3f to %.3f V, code %d" % (use["low"], use["high"], use["code"]))
+    ends = [runs.curve(use["code"], grid, end) for end in (COLD, HOT)]
+    least, greatest = end_gains(grid, ends, use["low"], use["high"])
+    spice.figure("gain_min_mhz_per_v", least / 1e6)
+    spice.figure("gain_max_mhz_per_v", greatest / 1e6)
 
 
 if __name__ == "__main__":

@@ -7,93 +7,152 @@ import numpy as np
 
 from albiq import oscillator, spice
 
-VCTRL = [0.35, 0.6, 0.85, 1.1, 1.35]
-MIDDLE = 0.85
 TARGET = 2.0e9
-SLOPE_STEP = 0.05
 
 
 class BenchError(RuntimeError):
     pass
 
 
-# ---------------------------------------------------------------- tuning curves
-def tuning_curves():
-    table = np.zeros((oscillator.CODES, len(VCTRL)))
-    for code in range(oscillator.CODES):
-        for column, vctrl in enumerate(VCTRL):
-            table[code, column] = oscillator.frequency(code, vctrl, "tune_c%02d_v%03d" % (code, round(vctrl * 100)))
-    return table
-
-
-def write_csv(table, path):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["code", "vctrl_v", "frequency_hz"])
-        for code in range(table.shape[0]):
-            for column, vctrl in enumerate(VCTRL):
-                writer.writerow([code, vctrl, "%.6e" % table[code, column]])
-
-
 # ---------------------------------------------------------------- overlap
-def overlap_percent(table, middle_column):
+def usable_span(vctrl, frequencies, gain_min=oscillator.GAIN_MIN):
+    """(bottom, top) frequency of the widest stretch with gain of gain_min or more."""
+    gains = oscillator.local_gains(vctrl, frequencies)
+    frequencies = np.asarray(frequencies, dtype=float)
+    best = None
+    start = None
+    for index, good in enumerate(list(gains >= gain_min) + [False]):
+        if good and start is None:
+            start = index
+        if not good and start is not None:
+            span = (frequencies[start], frequencies[index])
+            if best is None or span[1] - span[0] > best[1] - best[0]:
+                best = span
+            start = None
+    if best is None:
+        raise BenchError("no step of the curve reaches %.0f MHz/V" % (gain_min / 1e6))
+    return float(best[0]), float(best[1])
+
+
+def overlap_percent(curves, preset, gain_min=oscillator.GAIN_MIN):
     """Least overlap of adjacent codes in percent of their step.
 
-    For each pair the code that is lower at mid-range is called low. The
-    overlap is the top of low's range less the bottom of high's range, over
-    the difference of their mid-range frequencies. The gain's sign does not
-    matter because each range is taken from its own minimum and maximum.
+    curves holds (vctrl, frequencies) for each code in order. For each pair
+    the code that is slower at the preset voltage is called low. Only the
+    stretch of each curve whose gain is at least gain_min counts, and the
+    overlap is the top of low's stretch less the bottom of high's, over the
+    difference of their frequencies at the preset voltage.
     """
-    table = np.asarray(table, dtype=float)
-    if table.ndim != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table)):
-        raise BenchError("tuning table needs two codes or more of finite frequencies")
+    if len(curves) < 2:
+        raise BenchError("overlap needs two codes or more")
+    spans = [usable_span(vctrl, frequencies, gain_min) for vctrl, frequencies in curves]
+    centres = [float(np.interp(preset, *oscillator.checked_curve(vctrl, frequencies)))
+               for vctrl, frequencies in curves]
     worst = None
-    for code in range(table.shape[0] - 1):
-        pair = (code, code + 1)
-        low, high = sorted(pair, key=lambda c: table[c, middle_column])
-        step = table[high, middle_column] - table[low, middle_column]
+    for code in range(len(curves) - 1):
+        low, high = sorted((code, code + 1), key=lambda c: centres[c])
+        step = centres[high] - centres[low]
         if step <= 0:
-            raise BenchError("codes %d and %d share one frequency at mid-range" % pair)
-        overlap = 100.0 * (table[low].max() - table[high].min()) / step
+            raise BenchError("codes %d and %d share one frequency at the preset" % (code, code + 1))
+        overlap = 100.0 * (spans[low][1] - spans[high][0]) / step
         worst = overlap if worst is None else min(worst, overlap)
     return worst
 
 
-# ---------------------------------------------------------------- lock point
-def lock_point(curve):
-    """vctrl at which a tuning curve crosses the target, held inside the range."""
-    if np.all(np.diff(curve) > 0):
-        return float(np.clip(np.interp(TARGET, curve, VCTRL), VCTRL[0] + SLOPE_STEP, VCTRL[-1] - SLOPE_STEP))
-    raise BenchError("tuning curve does not rise with vctrl: %s" % curve)
+def lock_gain(vctrl, frequencies, lock):
+    """Gain of the measured step that holds the lock voltage."""
+    vctrl, frequencies = oscillator.checked_curve(vctrl, frequencies)
+    if not vctrl[0] <= lock <= vctrl[-1]:
+        raise BenchError("lock voltage %.3f V lies outside the curve" % lock)
+    index = min(int(np.searchsorted(vctrl, lock, side="right")) - 1, vctrl.size - 2)
+    return float(oscillator.local_gains(vctrl, frequencies)[index])
+
+
+# ---------------------------------------------------------------- runs
+class Curves:
+    """Frequencies run once each and kept by code, vctrl and temperature."""
+
+    def __init__(self):
+        self.known = {}
+        self.own = spice.corner()["temp"]
+
+    def __call__(self, code, vctrl, temperature=None):
+        temperature = self.own if temperature is None else temperature
+        key = (code, round(vctrl, 6), temperature)
+        if key not in self.known:
+            label = "tune_c%02d_v%03d" % (code, round(vctrl * 100))
+            if temperature != self.own:
+                label += "_t%+04d" % round(temperature)
+            self.known[key] = oscillator.frequency(
+                code, vctrl, label, None if temperature == self.own else temperature)
+        return self.known[key]
+
+    def curve(self, code, grid, temperature=None):
+        return np.array([self(code, v, temperature) for v in grid])
+
+    def write_csv(self, path):
+        with open(path, "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["code", "vctrl_v", "temperature_c", "frequency_hz"])
+            for (code, vctrl, temperature), value in sorted(self.known.items()):
+                writer.writerow([code, vctrl, temperature, "%.6e" % value])
 
 
 def main():
     env = spice.corner()
+    preset = oscillator.preset_voltage()
+    runs = Curves()
 
-    # curves
-    table = tuning_curves()
-    write_csv(table, env["dir"] / "osc_tuning.csv")
-    middle = VCTRL.index(MIDDLE)
-    spice.figure("f_low_ghz", table.min() / 1e9)
-    spice.figure("f_high_ghz", table.max() / 1e9)
-    spice.figure("overlap_min_pct", overlap_percent(table, middle))
+    # every code on coarse points
+    coarse = oscillator.points(0.25, [preset])
+    centres = [runs(code, preset) for code in range(oscillator.CODES)]
+    code, _ = oscillator.search_code(lambda c: centres[c], TARGET)
+    nearest = int(np.argmin(np.abs(np.array(centres) - TARGET)))
+    if code != nearest:
+        raise BenchError("the search picks code %d, the curves %d" % (code, nearest))
 
-    # gain and swing at lock
-    code = int(np.argmin(np.abs(table[:, middle] - TARGET)))
-    searched, _ = oscillator.nearest_code(TARGET, MIDDLE)
-    if searched != code:
-        raise BenchError("nearest_code gives %d, the tuning curves %d" % (searched, code))
-    vlock = lock_point(table[code])
-    below = oscillator.frequency(code, vlock - SLOPE_STEP, "kvco_below")
-    above = oscillator.frequency(code, vlock + SLOPE_STEP, "kvco_above")
-    point = oscillator.operating_point(code, vlock, "lock_point")
-    print("lock code %d at vctrl %.3f V, %.4f GHz" % (code, vlock, point["frequency"] / 1e9))
-    spice.figure("kvco_mhz_per_v", (above - below) / (2 * SLOPE_STEP) / 1e6)
+    # the picked code and its neighbours on fine points
+    fine = oscillator.points(oscillator.FINE, [preset])
+    grids = {}
+    for c in range(oscillator.CODES):
+        grids[c] = fine if abs(c - code) <= 1 else coarse
+    curves = [(grids[c], runs.curve(c, grids[c])) for c in range(oscillator.CODES)]
+    runs.write_csv(env["dir"] / "osc_tuning.csv")
+
+    everything = np.concatenate([frequencies for _, frequencies in curves])
+    spice.figure("f_low_ghz", everything.min() / 1e9)
+    spice.figure("f_high_ghz", everything.max() / 1e9)
+    spice.figure("overlap_min_pct", overlap_percent(curves, preset))
+    neighbours = [c for c in (code - 1, code, code + 1) if 0 <= c < oscillator.CODES]
+    spice.figure("gain_local_min_mhz_per_v",
+                 min(oscillator.local_gains(*curves[c]).min() for c in neighbours) / 1e6)
+
+    # range in use
+    use = oscillator.range_in_use("use", frequency_of=runs)
+    runs.write_csv(env["dir"] / "osc_tuning.csv")
+    if use["code"] != code:
+        raise BenchError("range_in_use picks code %d, the bench %d" % (use["code"], code))
+    spice.figure("use_low_v", use["low"])
+    spice.figure("use_high_v", use["high"])
+    least, greatest = oscillator.gain_between(fine, curves[code][1], use["low"], use["high"])
+    spice.figure("gain_use_min_mhz_per_v", least / 1e6)
+    spice.figure("gain_use_max_mhz_per_v", greatest / 1e6)
+
+    # lock point
+    lock = use["lock"]
+    if not oscillator.PUMP_RANGE[0] <= lock <= oscillator.PUMP_RANGE[1]:
+        raise BenchError("code %d reaches the target only at %.3f V" % (code, lock))
+    point = oscillator.operating_point(code, lock, "lock_point")
+    print("lock code %d at vctrl %.3f V, %.4f GHz" % (code, lock, point["frequency"] / 1e9))
+    spice.figure("code", code)
+    spice.figure("lock_v", lock)
+    spice.figure("kvco_mhz_per_v", lock_gain(fine, curves[code][1], lock) / 1e6)
     spice.figure("swing_v", point["swing"])
     spice.figure("power_mw", point["power"] * 1e3)
 
     # vctrl load
-    for label, vctrl in (("low", 0.35), ("mid", 0.85), ("high", 1.35)):
+    for label, vctrl in (("low", oscillator.PUMP_RANGE[0]), ("mid", preset),
+                         ("high", oscillator.PUMP_RANGE[1])):
         capacitance = oscillator.vctrl_capacitance(code, vctrl, "cvctrl_%s" % label)
         spice.figure("cvctrl_%s_pf" % label, capacitance * 1e12)
 

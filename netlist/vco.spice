@@ -8,29 +8,52 @@ Xen_p       enb       en        vdd       vdd    sky130_fd_pr__pfet_01v8 w=2 l=0
 Xen_n       enb       en        vss       vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static control only
 
 * ---------------------------------------------------------------- tail reference
-* Most of the reference is a V/R current on a res_high_po, so the tail does not
-* follow the beta multiplier's spread. The ibias share is 50 of the 120 uA.
+* The tail copies ibias alone. Across the corners ibias stays within 4%, so the
+* ss swing is kept while tt and ff no longer run a third above it.
 Xbias_load  ibias     ibias     vdd       vdd    sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 100 uA with 0.5 V left for the bias output
-Xbias_copy  bias_sw   ibias     vdd       vdd    sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half of ibias, 50 uA
-Xbias_sw    tail_gate enb       bias_sw   vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch only
-Xres_sw     res_top   enb       vdd       vdd    sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ switch only, about 30 mV drop
-Xres        res_top   tail_gate vss       sky130_fd_pr__res_high_po w=1 l=40  $ about 13 kOhm, 70 uA from vdd less one vgs
+Xbias_copy  bias_sw   ibias     vdd       vdd    sky130_fd_pr__pfet_01v8 w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58  $ 106 uA, 3.4 mA in the tail
+Xbias_sw    tail_gate enb       bias_sw   vdd    sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch only
 Xref        tail_gate tail_gate vss       vss    sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ tail is 32 of these
 Xtail_off   tail_gate enb       vss       vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch only
 
 * ---------------------------------------------------------------- core
-Xtail       tail      tail_gate vss       vss    sky130_fd_pr__nfet_01v8 w=384 l=0.5 nf=16 ad=55.68 as=55.68 pd=388.64 ps=388.64  $ 3.9 mA, saturated down to 0.2 V
+Xtail       tail      tail_gate vss       vss    sky130_fd_pr__nfet_01v8 w=384 l=0.5 nf=16 ad=55.68 as=55.68 pd=388.64 ps=388.64  $ 3.4 mA, saturated down to 0.2 V
 Xpos_n      tank_p    tank_n    tail      vss    sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=8 ad=13.92 as=13.92 pd=98.32 ps=98.32  $ low vt, keeps the tail in saturation at ss
 Xneg_n      tank_n    tank_p    tail      vss    sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=8 ad=13.92 as=13.92 pd=98.32 ps=98.32  $ twin of Xpos_n
 Xpos_p      tank_p    tank_n    vdd       vdd    sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=8 ad=23.2 as=23.2 pd=162.32 ps=162.32  $ vsg sets the tank common mode near 1.1 V
 Xneg_p      tank_n    tank_p    vdd       vdd    sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=8 ad=23.2 as=23.2 pd=162.32 ps=162.32  $ twin of Xpos_p
 
+* ---------------------------------------------------------------- varactor bias
+* A third of each tap voltage comes from vdd and the rest from a copy of ibias in the
+* ladder, so the taps rise about 1.6 mV/K and follow the varactor's C-V edge.
+Xvb_copy    vb_high   ibias     vdd       vdd    sky130_fd_pr__pfet_01v8 w=1.45 l=0.5 ad=0.42 as=0.42 pd=3.48 ps=3.48  $ 9 uA copy of ibias
+Xvb_sw      vb_top    enb       vdd       vdd    sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch only
+Xvb_rtop    vb_top    vb_high   vss       sky130_fd_pr__res_high_po w=0.35 l=297  $ vdd share of the taps
+Xvb_rmid    vb_high   vb_low    vss       sky130_fd_pr__res_high_po w=0.35 l=37.2  $ sets the 0.5 V stagger
+Xvb_rbot    vb_low    vss       vss       sky130_fd_pr__res_high_po w=0.35 l=53  $ low tap near 0.71 V at tt
+Xvb_high_c  vb_high   vss       sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ tap decoupling
+Xvb_low_c   vb_low    vss       sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ tap decoupling
+
 * ---------------------------------------------------------------- varactor
-Xvar_p      vctrl     tank_p    vctrl     vctrl  sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=40 ad=29 as=29 pd=211.6 ps=211.6  $ two code steps over the pump's range, C-V edge centred by the common mode
-Xvar_n      vctrl     tank_n    vctrl     vctrl  sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=40 ad=29 as=29 pd=211.6 ps=211.6  $ twin of Xvar_p
+* Each slice is a pfet with its body on vctrl and its gate coupled to the tank by
+* a MIM. Source and drain sit on vss, so the channel can never invert and the
+* C-V falls monotonically as vctrl rises. The gate resistors are large because
+* their noise reaches the tank through the varactor's gain.
+Xcc_high_p  tank_p    gate_high_p  sky130_fd_pr__cap_mim_m3_1 w=26 l=26  $ about 1.4 pF, keeps most of the varactor's swing
+Xcc_high_n  tank_n    gate_high_n  sky130_fd_pr__cap_mim_m3_1 w=26 l=26  $ twin of Xcc_high_p
+Xcc_low_p   tank_p    gate_low_p   sky130_fd_pr__cap_mim_m3_1 w=26 l=26  $ as Xcc_high_p
+Xcc_low_n   tank_n    gate_low_n   sky130_fd_pr__cap_mim_m3_1 w=26 l=26  $ as Xcc_high_p
+Xrg_high_p  gate_high_p  vb_high   vss    sky130_fd_pr__res_high_po w=0.35 l=500  $ about 500 kOhm, noise corner near 130 kHz
+Xrg_high_n  gate_high_n  vb_high   vss    sky130_fd_pr__res_high_po w=0.35 l=500  $ twin of Xrg_high_p
+Xrg_low_p   gate_low_p   vb_low    vss    sky130_fd_pr__res_high_po w=0.35 l=500  $ as Xrg_high_p
+Xrg_low_n   gate_low_n   vb_low    vss    sky130_fd_pr__res_high_po w=0.35 l=500  $ as Xrg_high_p
+Xvar_high_p vss  gate_high_p  vss  vctrl  sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=11.6 pd=84.6 ps=84.6  $ slice edge near vctrl 1.1 V
+Xvar_high_n vss  gate_high_n  vss  vctrl  sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=11.6 pd=84.6 ps=84.6  $ twin of Xvar_high_p
+Xvar_low_p  vss  gate_low_p   vss  vctrl  sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=11.6 pd=84.6 ps=84.6  $ slice edge near vctrl 0.6 V
+Xvar_low_n  vss  gate_low_n   vss  vctrl  sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=11.6 pd=84.6 ps=84.6  $ twin of Xvar_low_p
 
 * ---------------------------------------------------------------- fixed capacitance
-Xfix        tank_p    tank_n    sky130_fd_pr__cap_mim_m3_1 w=29.1 l=29.1  $ puts code 0 at 2.25 GHz
+Xfix        tank_p    tank_n    sky130_fd_pr__cap_mim_m3_1 w=27 l=27  $ puts code 0 near 2.25 GHz
 
 * ---------------------------------------------------------------- bank
 * Each bit has a MIM on each side and a differential switch between the bottom

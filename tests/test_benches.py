@@ -6,7 +6,7 @@ import pytest
 
 from albiq import measure, oscillator, stimulus
 from albiq.measure import MeasureError
-from bench import bias, divider, drift, fbdiv, lock, osc, pfd, pump
+from bench import bias, divider, fbdiv, lock, pfd, pump
 
 VDD = 1.8
 
@@ -65,57 +65,6 @@ def test_clock_pwl_points():
     text = stimulus.clock_pwl([1e-9, 3e-9], 1.8, 0.5e-9, 60e-12)
     assert text == ("pwl(0 0 1e-09 0 1.06e-09 1.8 1.5e-09 1.8 1.56e-09 0"
                     " 3e-09 0 3.06e-09 1.8 3.5e-09 1.8 3.56e-09 0)")
-
-
-# ---------------------------------------------------------------- osc
-def tuning_table():
-    columns = np.array(osc.VCTRL) - osc.MIDDLE
-    middles = [2.2e9, 2.0e9, 1.8e9]
-    widths = [1.0e9, 0.8e9, 0.4e9]
-    return np.array([middle + width * columns / 2 for middle, width in zip(middles, widths)])
-
-
-def test_overlap_percent_least_pair():
-    # pairs overlap by 0.25 GHz and by 0.1 GHz on 0.2 GHz steps
-    table = tuning_table()
-    middle = osc.VCTRL.index(osc.MIDDLE)
-    assert osc.overlap_percent(table, middle) == pytest.approx(50.0)
-    assert osc.overlap_percent(table[::-1], middle) == pytest.approx(50.0)
-    assert osc.overlap_percent(table[:, ::-1], middle) == pytest.approx(50.0)
-    assert osc.overlap_percent(table[:2], middle) == pytest.approx(125.0)
-
-
-def test_overlap_percent_gap_is_negative():
-    table = np.array([[2.0e9, 2.1e9, 2.2e9], [1.75e9, 1.85e9, 1.95e9]])
-    assert osc.overlap_percent(table, 1) == pytest.approx(-20.0)
-
-
-def test_overlap_percent_refuses_bad_input():
-    table = tuning_table()
-    with pytest.raises(osc.BenchError):
-        osc.overlap_percent(np.array([table[0], table[0]]), 2)
-    with pytest.raises(osc.BenchError):
-        osc.overlap_percent(table[:1], 2)
-    garbled = table.copy()
-    garbled[1, 3] = np.nan
-    with pytest.raises(osc.BenchError):
-        osc.overlap_percent(garbled, 2)
-
-
-def test_lock_point_interpolates_and_clips():
-    curve = 2.0e9 + 0.4e9 * (np.array(osc.VCTRL) - 0.6)
-    assert osc.lock_point(curve) == pytest.approx(0.6)
-    assert osc.lock_point(curve + 0.05e9) == pytest.approx(0.475)
-    assert osc.lock_point(curve + 1e9) == pytest.approx(osc.VCTRL[0] + osc.SLOPE_STEP)
-    assert osc.lock_point(curve - 1e9) == pytest.approx(osc.VCTRL[-1] - osc.SLOPE_STEP)
-
-
-def test_lock_point_refuses_falling_or_garbled_curve():
-    curve = 2.0e9 + 0.4e9 * (np.array(osc.VCTRL) - 0.6)
-    with pytest.raises(osc.BenchError):
-        osc.lock_point(curve[::-1])
-    with pytest.raises(osc.BenchError):
-        osc.lock_point(np.where(curve > 2.1e9, np.nan, curve))
 
 
 # ---------------------------------------------------------------- oscillator
@@ -460,27 +409,6 @@ def test_quiet_release_needs_a_running_clock(corner):
         lock.quiet_release({"time": time, "v(xdut.clk)": np.zeros(time.size)}, 12e-9)
     with pytest.raises(KeyError):
         lock.quiet_release({"time": time}, 12e-9)
-
-
-# ---------------------------------------------------------------- drift
-def test_drift_lock_voltage_inside():
-    assert drift.lock_voltage([0.35, 0.85, 1.35], [1.9e9, 2.0e9, 2.1e9]) == pytest.approx(0.85)
-    assert drift.lock_voltage([0.35, 0.85, 1.35], [1.9e9, 1.95e9, 2.1e9]) == pytest.approx(1.0167, abs=1e-3)
-
-
-def test_drift_lock_voltage_extends_beyond_range():
-    # 100 MHz/V at both ends: 2.0 GHz lies 0.5 V beyond either end
-    assert drift.lock_voltage([0.35, 0.85, 1.35], [2.05e9, 2.10e9, 2.15e9]) == pytest.approx(-0.15)
-    assert drift.lock_voltage([0.35, 0.85, 1.35], [1.85e9, 1.90e9, 1.95e9]) == pytest.approx(1.85)
-
-
-def test_drift_lock_voltage_refuses_bad_curves():
-    with pytest.raises(drift.DriftError):
-        drift.lock_voltage([0.35, 0.85, 1.35], [2.1e9, 2.0e9, 1.9e9])
-    with pytest.raises(drift.DriftError):
-        drift.lock_voltage([0.35], [2.0e9])
-    with pytest.raises(drift.DriftError):
-        drift.lock_voltage([0.35, 0.85], [1.9e9, 2.0e9, 2.1e9])
 
 
 # ---------------------------------------------------------------- lock point

@@ -1,0 +1,221 @@
+# ----------------------------------------------------------------------------
+# test_osc.py : known-answer tests of the tuning-curve measures
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from albiq import oscillator
+from albiq.oscillator import OscillatorError
+from bench import drift, osc
+
+FINE = np.round(np.arange(0.35, 1.3501, 0.05), 6)
+
+
+def line(centre, gain=80e6, grid=FINE, preset=0.85):
+    return centre + gain * (np.asarray(grid) - preset)
+
+
+def bank(count=4, spacing=40e6, gain=80e6):
+    return [(FINE, line(2.1e9 - spacing * code, gain)) for code in range(count)]
+
+
+# ---------------------------------------------------------------- points and gains
+def test_points_grid_and_extra():
+    assert oscillator.points(0.25) == [0.35, 0.6, 0.85, 1.1, 1.35]
+    assert oscillator.points(0.25, [0.81]) == [0.35, 0.6, 0.81, 0.85, 1.1, 1.35]
+    assert len(oscillator.points(0.05)) == 21
+
+
+def test_local_gains_known_slopes():
+    gains = oscillator.local_gains([0.35, 0.4, 0.5], [2.0e9, 2.004e9, 2.005e9])
+    assert gains == pytest.approx([80e6, 10e6])
+
+
+def test_local_gains_refuse_bad_curves():
+    with pytest.raises(OscillatorError):
+        oscillator.local_gains([0.4, 0.35], [2.0e9, 2.1e9])
+    with pytest.raises(OscillatorError):
+        oscillator.local_gains([0.35, 0.4], [2.0e9, np.nan])
+    with pytest.raises(OscillatorError):
+        oscillator.local_gains([0.35], [2.0e9])
+    with pytest.raises(OscillatorError):
+        oscillator.local_gains([0.35, 0.4, 0.45], [2.0e9, 2.1e9])
+
+
+def test_gain_between_takes_steps_reaching_the_range():
+    grid = [0.35, 0.45, 0.55, 0.65]
+    curve = [2.0e9, 2.007e9, 2.016e9, 2.021e9]
+    assert oscillator.gain_between(grid, curve, 0.46, 0.54) == pytest.approx((90e6, 90e6))
+    assert oscillator.gain_between(grid, curve, 0.40, 0.60) == pytest.approx((50e6, 90e6))
+    assert oscillator.gain_between(grid, curve[::-1], 0.40, 0.60)[0] == pytest.approx(-90e6)
+    with pytest.raises(OscillatorError):
+        oscillator.gain_between(grid, curve, 0.70, 0.80)
+    with pytest.raises(OscillatorError):
+        oscillator.gain_between(grid, curve, 0.50, 0.50)
+
+
+# ---------------------------------------------------------------- crossing
+def test_crossing_inside():
+    assert oscillator.crossing_voltage([0.35, 0.85, 1.35], [1.9e9, 2.0e9, 2.1e9], 2.0e9) == pytest.approx(0.85)
+    assert oscillator.crossing_voltage([0.35, 0.85, 1.35], [1.9e9, 1.95e9, 2.1e9], 2.0e9) == pytest.approx(1.0167, abs=1e-3)
+
+
+def test_crossing_extends_beyond_range():
+    # 100 MHz/V at both ends: 2.0 GHz lies 0.5 V beyond either end
+    assert oscillator.crossing_voltage([0.35, 0.85, 1.35], [2.05e9, 2.10e9, 2.15e9], 2.0e9) == pytest.approx(-0.15)
+    assert oscillator.crossing_voltage([0.35, 0.85, 1.35], [1.85e9, 1.90e9, 1.95e9], 2.0e9) == pytest.approx(1.85)
+
+
+def test_crossing_refuses_falling_or_flat_curve():
+    with pytest.raises(OscillatorError):
+        oscillator.crossing_voltage([0.35, 0.85, 1.35], [2.1e9, 2.0e9, 1.9e9], 2.0e9)
+    with pytest.raises(OscillatorError):
+        oscillator.crossing_voltage([0.35, 0.85, 1.35], [1.9e9, 2.0e9, 2.0e9], 2.0e9)
+    with pytest.raises(OscillatorError):
+        oscillator.crossing_voltage([0.35, 0.85], [1.9e9, 2.0e9, 2.1e9], 2.0e9)
+
+
+# ---------------------------------------------------------------- range in use
+def test_use_window_uneven_neighbours():
+    count = 2.0e9 / 256
+    bottom, top = oscillator.use_window(2.0e9, 1.97e9, 2.05e9)
+    assert bottom == pytest.approx(2.0e9 - 15e6 - count)
+    assert top == pytest.approx(2.0e9 + 25e6 + count)
+
+
+def test_use_window_at_the_end_of_the_bank():
+    count = 2.0e9 / 256
+    assert oscillator.use_window(2.0e9, None, 2.04e9) == pytest.approx((2.0e9 - 20e6 - count, 2.0e9 + 20e6 + count))
+    assert oscillator.use_window(2.0e9, 1.97e9, None) == pytest.approx((2.0e9 - 15e6 - count, 2.0e9 + 15e6 + count))
+    with pytest.raises(OscillatorError):
+        oscillator.use_window(2.0e9, None, None)
+    with pytest.raises(OscillatorError):
+        oscillator.use_window(2.0e9, 2.04e9, 1.97e9)
+
+
+def test_use_range_known_answer():
+    # 100 MHz/V through 2.0 GHz at 0.85 V, neighbours 30 MHz either side
+    curve = line(2.0e9, 100e6)
+    count = 2.0e9 / 256
+    result = oscillator.use_range(FINE, curve, 1.97e9, 2.03e9, preset=0.85)
+    assert result["lock"] == pytest.approx(0.85)
+    assert result["low"] == pytest.approx(0.85 - (15e6 + count) / 100e6)
+    assert result["high"] == pytest.approx(0.85 + (15e6 + count) / 100e6)
+    assert result["drift"] == []
+
+
+def test_use_range_widened_by_drift_each_way():
+    curve = line(2.0e9, 100e6)
+    plain = oscillator.use_range(FINE, curve, 1.97e9, 2.03e9, preset=0.85)
+    # 10 MHz slower when hot: lock 0.1 V higher; 20 MHz faster when cold: 0.2 V lower
+    hot = (FINE, curve - 10e6)
+    cold = (FINE, curve + 20e6)
+    for ends in ([hot, cold], [cold, hot]):
+        result = oscillator.use_range(FINE, curve, 1.97e9, 2.03e9, ends, preset=0.85)
+        assert sorted(result["drift"]) == pytest.approx([-0.2, 0.1])
+        assert result["low"] == pytest.approx(plain["low"] - 0.2)
+        assert result["high"] == pytest.approx(plain["high"] + 0.1)
+
+
+def test_use_range_refuses_bad_input():
+    curve = line(2.0e9, 100e6)
+    with pytest.raises(OscillatorError):
+        oscillator.use_range(FINE, curve, 1.97e9, 2.03e9, preset=1.5)
+    with pytest.raises(OscillatorError):
+        oscillator.use_range(FINE, curve[::-1], 1.97e9, 2.03e9, preset=0.85)
+    garbled = curve.copy()
+    garbled[4] = np.nan
+    with pytest.raises(OscillatorError):
+        oscillator.use_range(FINE, garbled, 1.97e9, 2.03e9, preset=0.85)
+
+
+def test_preset_voltage():
+    assert oscillator.preset_voltage() == pytest.approx(0.85)
+
+
+def test_gain_window_order():
+    assert 0 < oscillator.GAIN_MIN < oscillator.GAIN_MAX
+
+
+# ---------------------------------------------------------------- overlap
+def test_usable_span_skips_flat_stretch():
+    curve = line(2.0e9)
+    flat = np.where(FINE > 1.1, line(2.0e9)[FINE <= 1.1][-1], curve)
+    assert osc.usable_span(FINE, curve) == pytest.approx((2.0e9 - 40e6, 2.0e9 + 40e6))
+    assert osc.usable_span(FINE, flat) == pytest.approx((2.0e9 - 40e6, 2.0e9 + 20e6))
+
+
+def test_usable_span_takes_the_widest_stretch():
+    gains = np.full(FINE.size - 1, 80e6)
+    gains[3] = 10e6
+    curve = 2.0e9 + np.concatenate([[0.0], np.cumsum(gains * 0.05)])
+    bottom, top = osc.usable_span(FINE, curve)
+    assert bottom == pytest.approx(curve[4])
+    assert top == pytest.approx(curve[-1])
+
+
+def test_usable_span_refuses_curve_below_window():
+    with pytest.raises(osc.BenchError):
+        osc.usable_span(FINE, line(2.0e9, 30e6))
+
+
+def test_overlap_even_bank():
+    # every code spans 80 MHz, steps are 40 MHz: overlap 100%
+    assert osc.overlap_percent(bank(), 0.85) == pytest.approx(100.0)
+    assert osc.overlap_percent(bank()[::-1], 0.85) == pytest.approx(100.0)
+
+
+def test_overlap_least_pair_in_both_orders():
+    curves = bank()
+    curves[3] = (FINE, line(2.1e9 - 40e6 * 2 - 60e6))
+    assert osc.overlap_percent(curves, 0.85) == pytest.approx(100.0 * 20 / 60)
+    assert osc.overlap_percent(curves[::-1], 0.85) == pytest.approx(100.0 * 20 / 60)
+
+
+def test_overlap_lowered_by_flat_stretch():
+    curves = bank()
+    vctrl, curve = curves[2]
+    top = curve[FINE <= 1.1][-1]
+    curves[2] = (vctrl, np.where(FINE > 1.1, top + 1e5 * (FINE - 1.1), curve))
+    # code 2 now tops out 20 MHz lower, so its pair with code 1 overlaps by 20 of 40 MHz
+    assert osc.overlap_percent(curves, 0.85) == pytest.approx(50.0)
+
+
+def test_overlap_counts_gain_below_window_as_unusable():
+    curves = bank()
+    assert osc.overlap_percent(curves, 0.85, gain_min=79e6) == pytest.approx(100.0)
+    with pytest.raises(osc.BenchError):
+        osc.overlap_percent(curves, 0.85, gain_min=81e6)
+
+
+def test_overlap_refuses_bad_input():
+    curves = bank()
+    with pytest.raises(osc.BenchError):
+        osc.overlap_percent(curves[:1], 0.85)
+    with pytest.raises(osc.BenchError):
+        osc.overlap_percent([curves[0], curves[0]], 0.85)
+    garbled = curves[1][1].copy()
+    garbled[5] = np.nan
+    with pytest.raises(OscillatorError):
+        osc.overlap_percent([curves[0], (FINE, garbled)], 0.85)
+
+
+def test_lock_gain_picks_the_step_holding_the_lock():
+    grid = [0.35, 0.45, 0.55]
+    curve = [2.0e9, 2.007e9, 2.016e9]
+    assert osc.lock_gain(grid, curve, 0.40) == pytest.approx(70e6)
+    assert osc.lock_gain(grid, curve, 0.50) == pytest.approx(90e6)
+    assert osc.lock_gain(grid, curve, 0.55) == pytest.approx(90e6)
+    with pytest.raises(osc.BenchError):
+        osc.lock_gain(grid, curve, 0.6)
+
+
+# ---------------------------------------------------------------- drift
+def test_end_gains_over_both_ends():
+    grid = [0.35, 0.45, 0.55, 0.65]
+    cold = [2.0e9, 2.007e9, 2.015e9, 2.024e9]
+    hot = [1.99e9, 1.996e9, 2.006e9, 2.0155e9]
+    assert drift.end_gains(grid, [cold, hot], 0.36, 0.64) == pytest.approx((60e6, 100e6))
+    assert drift.end_gains(grid, [hot, cold], 0.36, 0.64) == pytest.approx((60e6, 100e6))
+    with pytest.raises(drift.DriftError):
+        drift.end_gains(grid, [], 0.36, 0.64)
