@@ -16,7 +16,10 @@ class BenchError(RuntimeError):
 
 # ---------------------------------------------------------------- overlap
 def usable_span(vctrl, frequencies, gain_min=oscillator.GAIN_MIN):
-    """(bottom, top) frequency of the widest stretch with gain of gain_min or more."""
+    """(bottom, top) frequency of the widest stretch with gain of gain_min or more.
+
+    None when no step of the curve reaches gain_min.
+    """
     gains = oscillator.local_gains(vctrl, frequencies)
     frequencies = np.asarray(frequencies, dtype=float)
     best = None
@@ -30,7 +33,7 @@ def usable_span(vctrl, frequencies, gain_min=oscillator.GAIN_MIN):
                 best = span
             start = None
     if best is None:
-        raise BenchError("no step of the curve reaches %.0f MHz/V" % (gain_min / 1e6))
+        return None
     return float(best[0]), float(best[1])
 
 
@@ -41,13 +44,15 @@ def overlap_percent(curves, preset, gain_min=oscillator.GAIN_MIN):
     the code that is slower at the preset voltage is called low. Only the
     stretch of each curve whose gain is at least gain_min counts, and the
     overlap is the top of low's stretch less the bottom of high's, over the
-    difference of their frequencies at the preset voltage.
+    difference of their frequencies at the preset voltage. A code with no
+    such stretch counts as a point at its preset frequency.
     """
     if len(curves) < 2:
         raise BenchError("overlap needs two codes or more")
-    spans = [usable_span(vctrl, frequencies, gain_min) for vctrl, frequencies in curves]
     centres = [float(np.interp(preset, *oscillator.checked_curve(vctrl, frequencies)))
                for vctrl, frequencies in curves]
+    spans = [usable_span(vctrl, frequencies, gain_min) or (centre, centre)
+             for (vctrl, frequencies), centre in zip(curves, centres)]
     worst = None
     for code in range(len(curves) - 1):
         low, high = sorted((code, code + 1), key=lambda c: centres[c])

@@ -154,9 +154,8 @@ def test_usable_span_takes_the_widest_stretch():
     assert top == pytest.approx(curve[-1])
 
 
-def test_usable_span_refuses_curve_below_window():
-    with pytest.raises(osc.BenchError):
-        osc.usable_span(FINE, line(2.0e9, 30e6))
+def test_usable_span_none_below_window():
+    assert osc.usable_span(FINE, line(2.0e9, 30e6)) is None
 
 
 def test_overlap_even_bank():
@@ -184,8 +183,11 @@ def test_overlap_lowered_by_flat_stretch():
 def test_overlap_counts_gain_below_window_as_unusable():
     curves = bank()
     assert osc.overlap_percent(curves, 0.85, gain_min=79e6) == pytest.approx(100.0)
-    with pytest.raises(osc.BenchError):
-        osc.overlap_percent(curves, 0.85, gain_min=81e6)
+    # no code reaches the window, so each counts as a point one step from the next
+    assert osc.overlap_percent(curves, 0.85, gain_min=81e6) == pytest.approx(-100.0)
+    curves[1] = (FINE, line(2.1e9 - 40e6, 30e6))
+    # code 1 shrinks to its preset point: code 0 reaches down 40 MHz to it, code 2 up 40 MHz
+    assert osc.overlap_percent(curves, 0.85) == pytest.approx(0.0)
 
 
 def test_overlap_refuses_bad_input():
