@@ -36,6 +36,9 @@ class Frequencies:
     def curve(self, code, grid, temperature):
         return np.array([self(code, v, temperature) for v in grid])
 
+    def has(self, code, grid, temperature):
+        return all((code, round(v, 6), float(temperature)) in self.known for v in grid)
+
 
 # ---------------------------------------------------------------- measure
 def end_gains(grid, ends, low, high):
@@ -48,14 +51,9 @@ def end_gains(grid, ends, low, high):
 
 def main():
     runs = Frequencies()
-    grid = oscillator.points(oscillator.DRIFT_STEP, [oscillator.preset_voltage()])
-
-    # code searched at one end, used at the other
-    for searched, used, label in ((COLD, HOT, "hot"), (HOT, COLD, "cold")):
-        code = runs.search(searched)
-        spice.figure("code_%s" % label, code)
-        spice.figure("vctrl_%s_v" % label,
-                     oscillator.crossing_voltage(grid, runs.curve(code, grid, used), TARGET))
+    preset = oscillator.preset_voltage()
+    grid = oscillator.points(oscillator.DRIFT_STEP, [preset])
+    coarse = oscillator.points(0.25, [preset])
 
     # gain at both ends over the corner's range in use
     use = oscillator.range_in_use("use", step=oscillator.DRIFT_STEP, frequency_of=runs)
@@ -64,6 +62,15 @@ def main():
     least, greatest = end_gains(grid, ends, use["low"], use["high"])
     spice.figure("gain_min_mhz_per_v", least / 1e6)
     spice.figure("gain_max_mhz_per_v", greatest / 1e6)
+
+    # code searched at one end, used at the other
+    for searched, used, label in ((COLD, HOT, "hot"), (HOT, COLD, "cold")):
+        code = runs.search(searched)
+        # A curve not run already for the range in use takes 0.25 V points to save time.
+        points = grid if runs.has(code, grid, used) else coarse
+        spice.figure("code_%s" % label, code)
+        spice.figure("vctrl_%s_v" % label,
+                     oscillator.crossing_voltage(points, runs.curve(code, points, used), TARGET))
 
 
 if __name__ == "__main__":

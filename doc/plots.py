@@ -21,15 +21,28 @@ def stamp(source):
 # ---------------------------------------------------------------- tuning curves
 def tuning(source, target):
     data = np.genfromtxt(source, delimiter=",", names=True)
-    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    own = data["temperature_c"][data["code"] == 0][0]
+    data = data[data["temperature_c"] == own]
+    figure, (curves, gains) = plt.subplots(2, 1, figsize=(5.0, 5.6), dpi=100, sharex=True,
+                                           gridspec_kw={"height_ratios": [3, 2]})
     for code in np.unique(data["code"]):
         rows = data["code"] == code
-        axes.plot(data["vctrl_v"][rows], data["frequency_hz"][rows] / 1e9, marker=".", linewidth=1)
-    axes.axhspan(1.95, 2.05, color="0.85", zorder=0)
-    axes.set_xlabel("vctrl (V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Oscillator tuning, 16 bank codes, tt", fontsize=10)
-    axes.grid(True, linewidth=0.3)
+        vctrl = data["vctrl_v"][rows]
+        frequency = data["frequency_hz"][rows]
+        curves.plot(vctrl, frequency / 1e9, marker=".", linewidth=1)
+        if vctrl.size > 5:
+            middle = 0.5 * (vctrl[1:] + vctrl[:-1])
+            gains.plot(middle, np.diff(frequency) / np.diff(vctrl) / 1e6, marker=".", linewidth=1,
+                       label="code %d" % code)
+    curves.axhspan(1.95, 2.05, color="0.85", zorder=0)
+    curves.set_ylabel("frequency (GHz)")
+    curves.set_title("Oscillator tuning, 16 bank codes, tt", fontsize=10)
+    gains.axhspan(60, 95, color="0.85", zorder=0)
+    gains.set_xlabel("vctrl (V)")
+    gains.set_ylabel("local gain (MHz/V)")
+    gains.legend(fontsize=7)
+    for axes in (curves, gains):
+        axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(target, metadata=stamp(source))
     plt.close(figure)

@@ -221,3 +221,19 @@ def test_end_gains_over_both_ends():
     assert drift.end_gains(grid, [hot, cold], 0.36, 0.64) == pytest.approx((60e6, 100e6))
     with pytest.raises(drift.DriftError):
         drift.end_gains(grid, [], 0.36, 0.64)
+
+
+def test_drift_runs_each_point_once(monkeypatch):
+    asked = []
+
+    def fake(code, vctrl, name, temperature=None):
+        asked.append((code, vctrl, temperature))
+        return 2.4e9 - 0.05e9 * code + 80e6 * vctrl
+
+    monkeypatch.setattr(oscillator, "frequency", fake)
+    runs = drift.Frequencies()
+    assert runs.search(-40.0) == 9
+    assert not runs.has(8, [0.35, 0.85], -40.0)
+    runs.curve(8, [0.35, 0.85], -40.0)
+    assert runs.has(8, [0.35, 0.85], -40.0)
+    assert len(asked) == len(set(asked))
