@@ -27,13 +27,13 @@ Xneg_p      tank_n    tank_p    vdd       vdd    sky130_fd_pr__pfet_01v8_lvt w=1
 
 * ---------------------------------------------------------------- varactor bias
 * Two thirds of each tap voltage come from vdd and a third from a copy of ibias,
-* so the taps rise about 1 mV/K, half the drift of the varactor's C-V edge. The
-* other half is left to offset the core's own capacitance, which grows when hot.
-Xvb_copy    vb_high   ibias     vdd       vdd    sky130_fd_pr__pfet_01v8 w=1.45 l=0.5 ad=0.42 as=0.42 pd=3.48 ps=3.48  $ 9 uA copy of ibias
+* so the taps rise about 1.2 mV/K, two thirds of the drift of the varactor's C-V
+* edge. The rest offsets part of the core's own capacitance, which grows when hot.
+Xvb_copy    vb_high   ibias     vdd       vdd    sky130_fd_pr__pfet_01v8 w=1.45 l=0.5 ad=0.42 as=0.42 pd=3.48 ps=3.48  $ about 10 uA copy of ibias
 Xvb_sw      vb_top    enb       vdd       vdd    sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch only
 Xvb_rtop    vb_top    vb_high   vss       sky130_fd_pr__res_high_po w=0.35 l=91  $ vdd share of the taps
 Xvb_rmid    vb_high   vb_low    vss       sky130_fd_pr__res_high_po w=0.35 l=31  $ sets the 0.5 V stagger
-Xvb_rbot    vb_low    vss       vss       sky130_fd_pr__res_high_po w=0.35 l=44  $ low tap near 0.71 V at tt
+Xvb_rbot    vb_low    vss       vss       sky130_fd_pr__res_high_po w=0.35 l=44  $ low tap near 0.73 V at tt
 Xvb_high_c  vb_high   vss       sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ tap decoupling
 Xvb_low_c   vb_low    vss       sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ tap decoupling
 
