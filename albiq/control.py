@@ -19,7 +19,7 @@ BANK_BITS             = 4
 STEP_WAIT_CYCLES      = 16            # settling after each trial code
 WINDOW_CYCLES         = 256           # reference cycles a count
 TARGET_COUNT          = 256           # feedback cycles in a window at lock
-STEP_COUNTS           = 4             # nominal bank step in counts (1.5% of 256)
+STEP_COUNTS           = 2             # nominal bank step in counts (16 MHz, 0.8% of 256)
 LOCK_TIMEOUT_CYCLES   = 400           # 4 us without lock tries the other code once
 
 # ---------------------------------------------------------------- lock detect

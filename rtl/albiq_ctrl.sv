@@ -14,7 +14,7 @@ package albiq_ctrl_defaults;
   localparam int STEP_WAIT_CYCLES      = 16;
   localparam int WINDOW_CYCLES         = 256;
   localparam int TARGET_COUNT          = 256;
-  localparam int STEP_COUNTS           = 4;
+  localparam int STEP_COUNTS           = 2;
   localparam int LOCK_TIMEOUT_CYCLES   = 400;
   localparam int LOCK_CLEAN_CYCLES     = 32;
   localparam int UNLOCK_UNCLEAN_CYCLES = 4;

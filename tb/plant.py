@@ -38,14 +38,15 @@ def tap(code):
 
 # ---------------------------------------------------------------- oscillator
 class Oscillator:
-    """Bank of 1.5% steps, higher code slower, and a varactor range of
+    """Bank of STEP_COUNTS-count steps, higher code slower, and a varactor range of
     (1 + overlap) steps centred on V_MID.
 
     position is the fractional code that runs at the target with vctrl at
     V_MID, so a target 0.05 step above code 5 is position 4.95.
     """
 
-    def __init__(self, position=7.4, overlap=1.0, gain=75e6, step=0.015, drift=0.0, stiff_codes=()):
+    def __init__(self, position=7.4, overlap=1.0, gain=75e6, step=control.STEP_COUNTS / control.TARGET_COUNT,
+                 drift=0.0, stiff_codes=()):
         self.position = position
         self.overlap = overlap
         self.gain = gain
