@@ -112,7 +112,7 @@ def test_rise_fall_and_durations():
 def test_oscillator_steps_and_gain_sign():
     oscillator = plant.Oscillator(position=4.95, overlap=0.2)
     assert oscillator.centre(5) > oscillator.centre(6)
-    assert oscillator.centre(5) / oscillator.centre(6) == pytest.approx(1.015)
+    assert oscillator.centre(5) / oscillator.centre(6) == pytest.approx(1 + 2 / 256)
     assert oscillator.centre(4.95) == pytest.approx(plant.TARGET_HZ)
     assert oscillator.frequency(5, plant.V_MID + 0.1) - oscillator.frequency(5, plant.V_MID) \
         == pytest.approx(7.5e6)
@@ -123,7 +123,7 @@ def test_oscillator_range_follows_overlap():
     for overlap in (0.2, 1.0):
         oscillator = plant.Oscillator(position=7.0, overlap=overlap)
         span = oscillator.frequency(7, 5.0) - oscillator.frequency(7, -5.0)
-        assert span == pytest.approx((1.0 + overlap) * 0.015 * oscillator.centre(7))
+        assert span == pytest.approx((1.0 + overlap) * (2 / 256) * oscillator.centre(7))
     stiff = plant.Oscillator(position=7.0, stiff_codes=[7])
     assert stiff.frequency(7, 1.2) == stiff.frequency(7, 0.5)
 

@@ -354,7 +354,7 @@ def test_relock_loop_is_worst_sign_and_point():
 
 
 def test_search_residue():
-    assert model.search_residue_hz(2e9) == approx(3 / 256 * 2e9)
+    assert model.search_residue_hz(2e9) == approx(2 / 256 * 2e9)
 
 
 def test_cold_start_uses_the_logic_count(sequence):
