@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
-from albiq import measure, spice
+from albiq import control, measure, spice
 
 CODES = 16
 SETTLE = 4.0e-9
@@ -140,6 +140,59 @@ def search_code(frequency_of, target):
     candidates = [c for c in (code - 1, code, code + 1) if 0 <= c < CODES]
     best = min(candidates, key=lambda c: abs(at(c) - target))
     return best, at(best)
+
+
+def window_count(frequency, error=0):
+    """Feedback cycles that albiq_ctrl counts in one window, off by error.
+
+    The count of a window is the oscillator's cycles over RATIO reference
+    cycles' worth of WINDOW_CYCLES, rounded, and the synchroniser may add or
+    drop one, which error stands for.
+    """
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise OscillatorError("frequency %r is not positive" % frequency)
+    if error not in (-1, 0, 1):
+        raise OscillatorError("count error %r is not -1, 0 or 1" % error)
+    cycles = frequency * control.WINDOW_CYCLES / (control.REFERENCE_HZ * control.RATIO)
+    return int(round(cycles)) + error
+
+
+def count_search(count_of):
+    """Bank code that albiq_ctrl's search ends on, given count_of(code).
+
+    The same rule as the logic: a binary search from the middle code that
+    keeps a bit while the count is above the target, then a move to the
+    neighbour on the target's side when the last count is off by more than
+    half a nominal step. Returns (code, failed), failed as search_fail.
+    """
+    target = control.TARGET_COUNT
+    step = control.STEP_COUNTS
+    code = 1 << (control.BANK_BITS - 1)
+    for bit in range(control.BANK_BITS - 1, -1, -1):
+        count = count_of(code)
+        fast = count > target
+        if bit:
+            code = (code if fast else code & ~(1 << bit)) | (1 << (bit - 1))
+    offset = abs(count - target)
+    neighbour_valid = code != (CODES - 1 if fast else 0)
+    move = neighbour_valid and 2 * offset > step
+    if move:
+        code = code + 1 if fast else code - 1
+        residue = abs(offset - step)
+    else:
+        residue = offset
+    return code, 5 * residue > 3 * step
+
+
+def count_search_codes(frequency_of):
+    """Every code the count search can end on, a count off either way."""
+    codes = set()
+    for error in (-1, 0, 1):
+        code, failed = count_search(lambda c: window_count(frequency_of(c), error))
+        if failed:
+            raise OscillatorError("bank search fails with a count error of %+d" % error)
+        codes.add(code)
+    return sorted(codes)
 
 
 # ---------------------------------------------------------------- lock point

@@ -29,9 +29,9 @@ class Frequencies:
         return self.known[key]
 
     def search(self, temperature):
-        """Code nearest the target at the preset voltage, by the bank search."""
+        """Codes the logic's count search can end on at the preset voltage."""
         preset = oscillator.preset_voltage()
-        return oscillator.search_code(lambda code: self(code, preset, temperature), TARGET)[0]
+        return oscillator.count_search_codes(lambda code: self(code, preset, temperature))
 
     def curve(self, code, grid, temperature):
         return np.array([self(code, v, temperature) for v in grid])
@@ -64,13 +64,19 @@ def main():
     spice.figure("gain_max_mhz_per_v", greatest / 1e6)
 
     # code searched at one end, used at the other
+    # Each code that a count off by one either way can pick is tried, and the
+    # lock voltage furthest from the preset is kept.
     for searched, used, label in ((COLD, HOT, "hot"), (HOT, COLD, "cold")):
-        code = runs.search(searched)
-        # A curve not run already for the range in use takes 0.25 V points to save time.
-        points = grid if runs.has(code, grid, used) else coarse
-        spice.figure("code_%s" % label, code)
-        spice.figure("vctrl_%s_v" % label,
-                     oscillator.crossing_voltage(points, runs.curve(code, points, used), TARGET))
+        worst = None
+        for code in runs.search(searched):
+            # A curve not run already for the range in use takes 0.25 V points to save time.
+            points = grid if runs.has(code, grid, used) else coarse
+            vlock = oscillator.crossing_voltage(points, runs.curve(code, points, used), TARGET)
+            print("searched at %+.0f C: code %d locks at %.3f V at %+.0f C" % (searched, code, vlock, used))
+            if worst is None or abs(vlock - preset) > abs(worst[1] - preset):
+                worst = (code, vlock)
+        spice.figure("code_%s" % label, worst[0])
+        spice.figure("vctrl_%s_v" % label, worst[1])
 
 
 if __name__ == "__main__":

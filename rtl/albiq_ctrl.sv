@@ -407,7 +407,7 @@ module albiq_ctrl #(
   assign search_last     = state == S_SEARCH && search_measure && window_done && search_bit == 0;
   assign fast            = int'(count_last) > TARGET_COUNT;
   assign offset          = fast ? int'(count_last) - TARGET_COUNT : TARGET_COUNT - int'(count_last);
-  assign neighbour_valid = !fast || bank_code != '1;
+  assign neighbour_valid = fast ? bank_code != '1 : bank_code != '0;
   assign neighbour       = fast ? bank_code + 1'b1 : bank_code - 1'b1;
   assign move            = neighbour_valid && 2 * offset > STEP_COUNTS;
   assign residue         = !move ? offset :

@@ -232,8 +232,62 @@ def test_drift_runs_each_point_once(monkeypatch):
 
     monkeypatch.setattr(oscillator, "frequency", fake)
     runs = drift.Frequencies()
-    assert runs.search(-40.0) == 9
+    assert runs.search(-40.0) == [9, 10]
     assert not runs.has(8, [0.35, 0.85], -40.0)
     runs.curve(8, [0.35, 0.85], -40.0)
     assert runs.has(8, [0.35, 0.85], -40.0)
     assert len(asked) == len(set(asked))
+
+
+# ---------------------------------------------------------------- count search
+def falling_bank(step=2.0e9 * 0.0078, top=2.06e9):
+    """Frequencies of a bank that falls by step a code from top."""
+    return lambda code: top - code * step
+
+
+def test_window_count_known_answer():
+    assert oscillator.window_count(2.0e9) == 256
+    assert oscillator.window_count(2.0e9 * 1.01) == 259
+    assert oscillator.window_count(2.0e9, -1) == 255
+    assert oscillator.window_count(2.0e9, 1) == 257
+
+
+def test_window_count_refuses_bad_input():
+    for frequency in (0.0, -1.0, float("nan")):
+        with pytest.raises(oscillator.OscillatorError):
+            oscillator.window_count(frequency)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.window_count(2.0e9, 2)
+
+
+def test_count_search_picks_the_code_nearest_the_target():
+    frequency_of = falling_bank()
+    code, failed = oscillator.count_search(lambda c: oscillator.window_count(frequency_of(c)))
+    exact = min(range(16), key=lambda c: abs(frequency_of(c) - 2.0e9))
+    assert not failed
+    assert abs(code - exact) <= 1
+    assert abs(frequency_of(code) - 2.0e9) < 2.0e9 * 0.0078 * 1.5
+
+
+def test_count_search_follows_the_bank_both_ways():
+    low = oscillator.count_search(lambda c: oscillator.window_count(falling_bank(top=2.02e9)(c)))[0]
+    high = oscillator.count_search(lambda c: oscillator.window_count(falling_bank(top=2.10e9)(c)))[0]
+    assert low < high
+
+
+def test_count_search_fails_when_every_code_is_fast():
+    code, failed = oscillator.count_search(lambda c: oscillator.window_count(falling_bank(top=2.5e9)(c)))
+    assert failed and code == 15
+
+
+def test_count_search_fails_when_every_code_is_slow():
+    code, failed = oscillator.count_search(lambda c: oscillator.window_count(falling_bank(top=1.7e9)(c)))
+    assert failed and code == 0
+
+
+def test_count_search_codes_cover_a_count_either_way():
+    codes = oscillator.count_search_codes(falling_bank(top=2.0e9 + 7.5 * 2.0e9 * 0.0078 + 4e6))
+    assert 1 <= len(codes) <= 3
+    assert codes == sorted(codes)
+    with pytest.raises(oscillator.OscillatorError):
+        oscillator.count_search_codes(falling_bank(top=2.5e9))
