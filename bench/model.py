@@ -1,0 +1,181 @@
+# ----------------------------------------------------------------------------
+# model.py : block measurements at the corner, then the loop model
+# ----------------------------------------------------------------------------
+import json
+import resource
+import time
+
+import numpy as np
+
+from albiq import blocks, control, measure, oscillator, spice
+from bench import pfd, pump
+
+RANGE = (0.45, 1.25)
+POINT_STEP = 0.1
+LOAD_POINTS = [0.45, 0.65, 0.85, 1.05, 1.25]
+PRESET = 0.85
+
+# Stand-ins until the benches that measure them land. Each is printed as a
+# figure of its own so that none passes unseen.
+STANDIN_START_ERROR = 0.5e-9      # first feedback edge against the reference after wake
+STANDIN_VCTRL_ERROR = 0.050       # vctrl left off its kept voltage by standby
+STANDIN_PUMP_START = 205e-9       # pump enable to 90% current, worst of the first review at ss
+SETTLING_BAND = 10e-12
+
+MODEL_FIGURES = ["bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg", "crossover_min_mhz",
+                 "jitter_ps", "relock_us", "cold_start_us"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# ---------------------------------------------------------------- PFD
+def reset_pulse(waves, edges, vdd):
+    """Overlap of up and dn in the chain run's cycle, by the pfd bench's measures."""
+    half = vdd / 2
+    time = waves["time"]
+    up_width, up_rise = pfd.pulse_after(time, waves["v(xdut.up)"], half,
+                                        edges["reference"] - 0.5e-9, edges["reference"] + 2e-9)
+    dn_width, dn_rise = pfd.pulse_after(time, waves["v(xdut.dn)"], half,
+                                        edges["fb"] - 0.5e-9, edges["fb"] + 2e-9)
+    return pfd.overlap(up_rise, up_width, dn_rise, dn_width)
+
+
+# ---------------------------------------------------------------- main
+def main():
+    started = time.monotonic()
+    env = spice.corner()
+    vdd = env["vdd"]
+    library = blocks.cells()
+    grid = blocks.model_grid()
+
+    # operating points over the range in use
+    print("range in use %.2f to %.2f V, a stand-in for the oscillator's own range" % RANGE)
+    spice.figure("standin_range", 1)
+    code, _ = oscillator.nearest_code(blocks.TARGET_HZ, PRESET)
+    levels, up, down = pump.pump_current(vdd)
+    points, voltages, frequencies = blocks.operating_points(
+        code, RANGE[0], RANGE[1], POINT_STEP, LOAD_POINTS, levels, up, down)
+    vlock = blocks.lock_voltage(voltages, frequencies)
+    gains = np.array([point["gain_hz_per_v"] for point in points])
+    loads = np.array([point["c2_f"] for point in points])
+    icp = 0.5 * (np.interp(vlock, levels, up) + np.interp(vlock, levels, down))
+    spice.figure("bank_code", code)
+    spice.figure("vctrl_lock_v", vlock)
+    spice.figure("gain_min_mhz_per_v", gains.min() / 1e6)
+    spice.figure("gain_max_mhz_per_v", gains.max() / 1e6)
+    spice.figure("c2_min_pf", loads.min() * 1e12)
+    spice.figure("c2_max_pf", loads.max() * 1e12)
+    spice.figure("icp_lock_ua", icp * 1e6)
+
+    # filter
+    resistance, capacitance = blocks.loop_filter(vlock)
+    spice.figure("r_kohm", resistance / 1e3)
+    spice.figure("c1_pf", capacitance * 1e12)
+
+    # chain from the tank to fb, reference to the PFD
+    waves = blocks.chain_run(code, vlock, vdd, library)
+    edges = blocks.chain_edges(waves, vdd, library)
+    pulse = reset_pulse(waves, edges, vdd)
+    divider_delay = edges["fb"] - edges["launch"]
+    pfd_delay = edges["dn"] - edges["fb"]
+    spice.figure("reset_pulse_ps", pulse * 1e12)
+    spice.figure("latency_divider_ps", divider_delay * 1e12)
+    spice.figure("latency_pfd_ps", pfd_delay * 1e12)
+    spice.figure("latency_ns", (divider_delay + pfd_delay) * 1e9)
+
+    # edge noise, estimates from .noise at each node's crossing
+    timing = blocks.path_noise(waves, edges, library, vdd)
+    for path, (_, per_edge) in timing.items():
+        spice.figure("edge_%s_fs" % path, per_edge * 1e15)
+    reference = timing["refbuf"][0]
+    feedback = timing["fbdiv"][0]
+    divider = timing["vcobuf"][0] + timing["divq"][0]
+    buffer = timing["outbuf"][0]
+    pfd_current = (icp * control.REFERENCE_HZ) ** 2 * (timing["pfd_up"][0] + timing["pfd_dn"][0])
+
+    # pump and bias noise, estimates gated by the reset pulse
+    pump_psd, bias_psd = blocks.pump_noise(vlock, vdd, pump.bias("bias", "ibias_cp"), pulse,
+                                           control.REFERENCE_HZ)
+    pump_psd = pump_psd + pfd_current
+    at_1mhz = int(np.argmin(np.abs(grid - 1e6)))
+    spice.figure("pump_noise_1mhz_pa", np.sqrt(pump_psd[at_1mhz]) * 1e12)
+    spice.figure("bias_noise_1mhz_pa", np.sqrt(bias_psd[at_1mhz]) * 1e12)
+
+    # oscillator phase noise, estimate from kicks and .noise over the cycle
+    noise = blocks.oscillator_noise(code, vlock, vdd, library)
+    spice.figure("osc_noise_1mhz_dbc", noise["dbc"][at_1mhz])
+    spice.figure("osc_noise_tail_1mhz_dbc", noise["tail_dbc"][at_1mhz])
+    spice.figure("osc_sensitivity_rms_grad_per_c", noise["sensitivity_rms"] / 1e9)
+    spice.figure("osc_tail_mhz_per_ma", noise["tail_hz_per_a"] / 1e9)
+
+    # relock inputs
+    start, rate = blocks.oscillator_start(code, vlock, vdd, library, env["temp"])
+    spice.figure("osc_start_ns", start * 1e9)
+    print("stand-ins: first-edge error %.2f ns, standby vctrl error %.0f mV, pump start %.0f ns"
+          % (STANDIN_START_ERROR * 1e9, STANDIN_VCTRL_ERROR * 1e3, STANDIN_PUMP_START * 1e9))
+    spice.figure("standin_start_error", 1)
+    spice.figure("standin_vctrl_error", 1)
+    spice.figure("standin_pump_start", 1)
+
+    parameters = {
+        "corner": env["name"],
+        "temperature_c": env["temp"],
+        "vdd": vdd,
+        "reference_hz": control.REFERENCE_HZ,
+        "ratio": control.RATIO,
+        "r_ohm": resistance,
+        "c1_f": capacitance,
+        "pfd_reset_s": pulse,
+        "latency_s": divider_delay + pfd_delay,
+        "operating_points": points,
+        "noise": {
+            "pump_a2_per_hz": blocks.pairs(grid, pump_psd),
+            "bias_a2_per_hz": blocks.pairs(grid, bias_psd),
+            "reference_s2_per_hz": blocks.pairs(grid, reference),
+            "feedback_s2_per_hz": blocks.pairs(grid, feedback),
+            "divider_s2_per_hz": blocks.pairs(grid, divider),
+            "buffer_s2_per_hz": blocks.pairs(grid, buffer),
+            "oscillator_dbc_per_hz": blocks.pairs(grid, noise["dbc"]),
+        },
+        "relock": {
+            "start_error_s": STANDIN_START_ERROR,
+            "vctrl_error_v": STANDIN_VCTRL_ERROR,
+            "oscillator_start_s": start,
+            "pump_start_s": STANDIN_PUMP_START,
+        },
+        "settling": {"band_s": SETTLING_BAND},
+    }
+    path = env["dir"] / "model_parameters.json"
+    path.write_text(json.dumps(parameters, indent=2) + "\n")
+    print("parameters written to %s" % path)
+    spice.figure("measure_cpu_s", cpu_seconds())
+    print("measurements took %.0f s of wall time" % (time.monotonic() - started))
+
+    # loop model
+    try:
+        from albiq import model
+    except ImportError as error:
+        raise SystemExit("model: the loop model is not there yet (%s); parameters are in %s" % (error, path))
+    results = model.run(path)
+    missing = [name for name in MODEL_FIGURES if name not in results]
+    if missing:
+        raise SystemExit("model: run() gave no %s" % ", ".join(missing))
+    for name, value in sorted(results.items()):
+        spice.figure(name, value)
+    spice.figure("cpu_s", cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, oscillator.OscillatorError,
+            blocks.BlockError, pump.PumpError, pfd.PfdError, BenchError) as error:
+        raise SystemExit("model: %s" % error)
