@@ -264,7 +264,7 @@ def last_before(edges, at):
     earlier = edges[edges < at]
     if earlier.size == 0:
         raise BlockError("no edge before %.4g s" % at)
-    return float(earlier[-1])
+    return float(earlier.max())
 
 
 def values_at(waves, names, at):
@@ -397,7 +397,7 @@ def start_time(centres, peaks, enable, floor, share=0.9):
     """Time from enable to share of the final amplitude, started from floor.
 
     The run starts from a kick larger than the tank's thermal noise, so the
-    exponential growth fitted between 3 and 30% of the final amplitude is
+    exponential growth fitted between 1 and 10% of the final amplitude is
     carried back from the kick's amplitude down to floor.
     """
     centres = np.asarray(centres, dtype=float)
@@ -408,7 +408,7 @@ def start_time(centres, peaks, enable, floor, share=0.9):
     reached = np.nonzero(peaks >= share * final)[0]
     if reached.size == 0 or reached[0] == 0:
         raise BlockError("oscillator does not reach %.0f%% of its amplitude" % (100 * share))
-    growing = np.nonzero((peaks > 0.03 * final) & (peaks < 0.3 * final)
+    growing = np.nonzero((peaks > 0.01 * final) & (peaks < 0.1 * final)
                          & (np.arange(peaks.size) < reached[0]))[0]
     if growing.size < 3:
         raise BlockError("too few periods of exponential growth to fit")

@@ -1,0 +1,408 @@
+# ----------------------------------------------------------------------------
+# test_blocks.py : known-answer tests of the model bench's measures
+# ----------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from albiq import blocks
+from albiq.blocks import BlockError
+from bench import model
+
+NETLIST = """
+* two cells
+.subckt inv a y vdd vss
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cw y vss 2f $ wire, estimate
+.ends inv
+.subckt pair in out vdd vss
+Xfirst in mid vdd vss inv
+Xsecond mid out vdd vss inv
+Rtie mid spare 1k
+.ends pair
+"""
+
+
+# ---------------------------------------------------------------- netlists
+def test_subcircuits_ports_and_nodes():
+    cells = blocks.subcircuits(NETLIST)
+    assert set(cells) == {"inv", "pair"}
+    assert cells["inv"][0] == ["a", "y", "vdd", "vss"]
+    ports, inner = blocks.block_nodes(cells, "pair")
+    assert ports == ["in", "out", "vdd", "vss"]
+    assert inner == ["mid", "spare"]
+    assert blocks.block_nodes(cells, "inv")[1] == []
+
+
+def test_instance_nets_maps_ports():
+    cells = blocks.subcircuits(NETLIST)
+    child, nets = blocks.instance_nets(cells, "pair", "Xsecond")
+    assert child == "inv"
+    assert nets == {"a": "mid", "y": "out", "vdd": "vdd", "vss": "vss"}
+    with pytest.raises(BlockError):
+        blocks.instance_nets(cells, "pair", "Xthird")
+
+
+def test_netlist_reader_refuses_unknown():
+    cells = blocks.subcircuits(NETLIST)
+    with pytest.raises(BlockError):
+        blocks.element_nodes(["Q1", "c", "b", "e", "npn"], cells)
+    with pytest.raises(BlockError):
+        blocks.block_nodes(cells, "nokit_cell")
+
+
+def test_spice_number():
+    assert blocks.spice_number("2.0n") == pytest.approx(2.0e-9)
+    assert blocks.spice_number("40f") == pytest.approx(40e-15)
+    assert blocks.spice_number("1meg") == pytest.approx(1e6)
+    assert blocks.spice_number("2.513") == pytest.approx(2.513)
+    with pytest.raises(BlockError):
+        blocks.spice_number("two")
+
+
+def test_without_analysis():
+    text = "Vdd vdd 0 1.8\n.ic v(a)=1\n.TRAN 1p 1n\nXdut a vdd dut"
+    assert blocks.without_analysis(text) == "Vdd vdd 0 1.8\nXdut a vdd dut"
+
+
+# ---------------------------------------------------------------- tables
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_read_table_keeps_first_of_repeated_names(tmp_path):
+    path = write(tmp_path, "t.dat", " frequency frequency onoise_spectrum\n 1e3 1e3 2e-9\n 1e4 1e4 1e-9\n")
+    table = blocks.read_table(path)
+    assert table["frequency"] == pytest.approx([1e3, 1e4])
+    assert table["onoise_spectrum"] == pytest.approx([2e-9, 1e-9])
+
+
+def test_read_table_refuses_bad_files(tmp_path):
+    with pytest.raises(BlockError):
+        blocks.read_table(tmp_path / "missing.dat")
+    with pytest.raises(BlockError):
+        blocks.read_table(write(tmp_path, "nan.dat", " frequency x\n 1e3 nan\n"))
+    with pytest.raises((BlockError, ValueError)):
+        blocks.read_table(write(tmp_path, "short.dat", " frequency x y\n 1e3 1\n"))
+
+
+def noise_table(first=3e-10, second=4e-10, total=5e-10):
+    ones = np.ones(2)
+    return {
+        "frequency": np.array([1e3, 1e4]),
+        "onoise_spectrum": total * ones,
+        "onoise.m.xcp.xsink.msky130_fd_pr__nfet_01v8": first * ones,
+        "onoise.m.xcp.xsink.msky130_fd_pr__nfet_01v8.1overf": 0.2e-10 * ones,
+        "onoise.m.xcp.xsink.msky130_fd_pr__nfet_01v8.id": 0.3e-10 * ones,
+        "onoise_r.xbias.xrdegen.rbody": second * ones,
+        "onoise_r.xbias.xrdegen.rbody_thermal": second * ones,
+    }
+
+
+def test_contributions_keeps_device_totals():
+    devices = blocks.contributions(noise_table())
+    assert len(devices) == 2
+    assert blocks.group_sum(devices, ["xbias"]) == pytest.approx(16e-20 * np.ones(2))
+    assert blocks.group_sum(devices, ["xcp"]) == pytest.approx(9e-20 * np.ones(2))
+    with pytest.raises(BlockError):
+        blocks.group_sum(devices, ["xvco"])
+
+
+def test_contributions_must_add_up():
+    with pytest.raises(BlockError):
+        blocks.contributions(noise_table(total=7e-10))
+    table = noise_table()
+    del table["onoise_spectrum"]
+    with pytest.raises(BlockError):
+        blocks.contributions(table)
+
+
+def test_device_path():
+    assert blocks.device_path("onoise.m.xbias.xcopy.msky130_fd_pr__pfet_01v8") == ["xbias", "xcopy"]
+    assert blocks.device_path("onoise_r.xcoil.rloss") == ["xcoil"]
+    with pytest.raises(BlockError):
+        blocks.device_path("onoise_r1")
+
+
+# ---------------------------------------------------------------- spectra
+def test_psd_at_log_log():
+    frequency = np.array([1e3, 1e6])
+    spectrum = np.array([1e-18, 1e-21])
+    assert blocks.psd_at(frequency, spectrum, [1e4, 1e5]) == pytest.approx([1e-19, 1e-20])
+    assert blocks.psd_at(frequency, spectrum, [10.0])[0] == pytest.approx(1e-18)
+    assert blocks.psd_at(frequency, spectrum, [2e6])[0] == 0.0
+    with pytest.raises(BlockError):
+        blocks.psd_at(frequency, -spectrum, [1e4])
+    with pytest.raises(BlockError):
+        blocks.psd_at(frequency[::-1], spectrum, [1e4])
+
+
+def test_sampled_psd_white_and_narrow():
+    frequency = np.logspace(3, 12, 91)
+    white = np.full(frequency.size, 1e-20)
+    window, rate = 200e-12, 100e6
+    found = blocks.sampled_psd([1e5, 1e6], frequency, white, window, rate)
+    assert found == pytest.approx(1e-20 / (window * rate), rel=0.03)
+
+    # a spectrum that ends far below the rate passes unchanged
+    narrow = np.logspace(3, 6, 31)
+    found = blocks.sampled_psd([1e4], narrow, np.full(narrow.size, 1e-20), window, rate)
+    assert found[0] == pytest.approx(1e-20, rel=1e-3)
+
+
+def test_gated_current_duty_and_square():
+    frequency = np.logspace(3, 12, 91)
+    window, rate = 250e-12, 100e6
+    duty = window * rate
+    white = blocks.gated_current_psd([1e5], frequency, np.full(frequency.size, 1e-20), window, rate)
+    assert white[0] == pytest.approx(duty * 1e-20, rel=0.03)
+    narrow = np.logspace(3, 6, 31)
+    slow = blocks.gated_current_psd([1e4], narrow, np.full(narrow.size, 1e-20), window, rate)
+    assert slow[0] == pytest.approx(duty ** 2 * 1e-20, rel=1e-3)
+    with pytest.raises(BlockError):
+        blocks.gated_current_psd([1e4], narrow, np.full(narrow.size, 1e-20), 0.0, rate)
+
+
+def test_edge_timing_from_white_current():
+    # variance of the crossing is S window / (2 I^2), spread over half the rate
+    frequency = np.logspace(3, 13, 101)
+    spectrum = np.full(frequency.size, 4e-23)
+    window, current, rate = 30e-12, 200e-6, 500e6
+    variance = 4e-23 * window / (2 * current ** 2)
+    found = blocks.edge_timing_psd([1e6], frequency, spectrum, window, current, rate)
+    assert found[0] == pytest.approx(variance / (rate / 2), rel=0.05)
+    charge = blocks.spectrum_variance(frequency, spectrum, window)
+    assert charge / current ** 2 == pytest.approx(variance, rel=0.05)
+    with pytest.raises(BlockError):
+        blocks.edge_timing_psd([1e6], frequency, spectrum, window, -current, rate)
+
+
+def test_integrated_rms_white():
+    frequency = np.array([1e3, 1e9])
+    spectrum = np.array([1e-30, 1e-30])
+    assert blocks.integrated_rms(frequency, spectrum, 1e4, 4e7) == pytest.approx(math.sqrt(1e-30 * (4e7 - 1e4)),
+                                                                                 rel=1e-3)
+    with pytest.raises(BlockError):
+        blocks.integrated_rms(frequency, spectrum, 4e7, 1e4)
+
+
+def test_model_grid_and_pairs():
+    grid = blocks.model_grid()
+    assert grid[0] == pytest.approx(1e3)
+    assert grid[-1] == pytest.approx(100e6)
+    assert blocks.pairs([1.0, 2.0], [3.0, 4.0]) == [[1.0, 3.0], [2.0, 4.0]]
+
+
+# ---------------------------------------------------------------- edges
+def ramps():
+    time = np.linspace(0, 10e-9, 1001)
+    value = 1.8 * np.clip(np.abs(((time - 0.5e-9) % 4e-9) - 2e-9) / 0.5e-9 - 1.0, 0, 1)
+    return time, value
+
+
+def test_edge_state_last_crossing_and_slope():
+    time = np.linspace(0.0, 1e-9, 101)
+    rising = 1.8 * time / 1e-9
+    at, slew = blocks.edge_state(time, rising, 0.9, "rise", 0.0, 1e-9)
+    assert at == pytest.approx(0.5e-9)
+    assert slew == pytest.approx(1.8e9)
+    at, slew = blocks.edge_state(time, 1.8 - rising, 0.9, "fall", 0.0, 1e-9)
+    assert at == pytest.approx(0.5e-9)
+    assert slew == pytest.approx(1.8e9)
+    with pytest.raises(BlockError):
+        blocks.edge_state(time, rising, 0.9, "fall", 0.0, 1e-9)
+    with pytest.raises(BlockError):
+        blocks.edge_state(time, rising, 0.9, "rise", 0.6e-9, 1e-9)
+
+
+def test_edge_state_picks_latest_in_window():
+    time, value = ramps()
+    rises = blocks.measure.crossings(time, value, 0.9, "rise")
+    at, _ = blocks.edge_state(time, value, 0.9, "rise", 0.0, 9e-9)
+    assert at == pytest.approx(rises[rises <= 9e-9][-1])
+    at, _ = blocks.edge_state(time, value, 0.9, "rise", 0.0, rises[1] - 1e-12)
+    assert at == pytest.approx(rises[0])
+
+
+def test_last_before():
+    assert blocks.last_before([1.0, 2.0, 3.0], 2.5) == 2.0
+    assert blocks.last_before([3.0, 1.0, 2.0][::-1], 2.5) == 2.0
+    with pytest.raises(BlockError):
+        blocks.last_before([1.0, 2.0], 0.5)
+
+
+def test_walk_path_back_from_the_end():
+    time = np.linspace(0.0, 2e-9, 2001)
+    waves = {"time": time,
+             "a": np.where(time > 0.3e-9, 0.0, 1.8),
+             "b": np.where(time > 0.5e-9, 1.8, 0.0),
+             "c": np.where((time > 0.7e-9) & (time < 1.5e-9), 0.0, 1.8)}
+    states = blocks.walk_path(waves, [("a", "fall"), ("b", "rise"), ("c", "rise")], 1.4e-9, 1.6e-9, 0.9)
+    assert [at for at, _ in states] == pytest.approx([300e-12, 500e-12, 1500e-12], abs=1e-12)
+    with pytest.raises(BlockError):
+        blocks.walk_path(waves, [("a", "rise"), ("c", "rise")], 1.4e-9, 1.6e-9, 0.9)
+
+
+# ---------------------------------------------------------------- kicks
+def kicked(steps, tail=2e-9, settle_share=0.3, period=0.5e-9, count=400):
+    crossings = np.arange(count) * period + 1e-9
+    kicks = 5e-9 + np.arange(len(steps)) * (8.05 * period)
+    shifted = crossings.copy()
+    for kick, step in zip(kicks, steps):
+        after = crossings > kick
+        shifted += np.where(after, step * (1 - settle_share * np.exp(-(crossings - kick) / tail)), 0.0)
+    return shifted, kicks
+
+
+def test_kick_shifts_recovers_steps_both_signs():
+    steps = np.array([0.6e-12, -0.3e-12, 0.1e-12, -0.5e-12, 0.4e-12, 0.0, 0.2e-12, -0.1e-12])
+    crossings, kicks = kicked(steps)
+    found, period = blocks.kick_shifts(crossings, kicks)
+    assert period == pytest.approx(0.5e-9, rel=1e-6)
+    assert found == pytest.approx(steps, abs=0.01e-12)
+    found, _ = blocks.kick_shifts(*kicked(steps[::-1]))
+    assert found == pytest.approx(steps[::-1], abs=0.01e-12)
+
+
+def test_kick_shifts_refuses_bad_input():
+    crossings, kicks = kicked([0.1e-12, 0.2e-12])
+    with pytest.raises(BlockError):
+        blocks.kick_shifts(crossings[:8], kicks)
+    with pytest.raises(BlockError):
+        blocks.kick_shifts(crossings, kicks[::-1])
+    with pytest.raises(BlockError):
+        blocks.kick_shifts(crossings, np.array([0.0, 1e-9]))
+
+
+def test_kick_phases():
+    crossings = np.arange(10) * 0.5e-9
+    kicks = np.array([1.125e-9, 2.4e-9])
+    assert blocks.kick_phases(crossings, kicks, 0.5e-9) == pytest.approx([0.5 * np.pi, 1.6 * np.pi])
+
+
+def test_fourier_fit_known_series():
+    phases = np.linspace(0, 2 * np.pi, 20, endpoint=False)
+    values = 1.0 + 2.0 * np.cos(phases) - 0.5 * np.sin(2 * phases)
+    coefficients = blocks.fourier_fit(phases, values)
+    assert coefficients[:5] == pytest.approx([1.0, 2.0, 0.0, 0.0, -0.5], abs=1e-9)
+    assert blocks.fourier_value(coefficients, [0.0, np.pi]) == pytest.approx([3.0, -1.0])
+    with pytest.raises(BlockError):
+        blocks.fourier_fit(phases[:6], values[:6])
+
+
+def test_phase_noise_dc_and_spread():
+    count = 16
+    phases = 2 * np.pi * np.arange(count) / count
+    frequency = np.logspace(3, 10, 8)
+    white = [(frequency, np.full(frequency.size, 1e-22))] * count
+    at = np.array([1e6])
+
+    # constant sensitivity: all of it acts at low frequency
+    found = blocks.phase_noise(at, 2e9, np.full(count, 1e11), {"d": white}, {})
+    assert found[0] == pytest.approx(1e22 * 1e-22 / (2 * np.pi * 1e6) ** 2)
+
+    # cosine sensitivity: no DC part, half its square acts through the carrier
+    cosine = 1e11 * np.cos(phases)
+    found = blocks.phase_noise(at, 2e9, cosine, {"d": white}, {})
+    assert found[0] == pytest.approx(0.5 * 1e22 * 1e-22 / (2 * np.pi * 1e6) ** 2)
+
+    # a source steered with the cosine's sign gets a DC part of 2/pi
+    signs = np.sign(np.cos(phases + 1e-9))
+    found = blocks.phase_noise(at, 2e9, cosine, {"d": white}, {"d": signs})
+    expected = ((2 / np.pi) ** 2 + 0.5 - (2 / np.pi) ** 2) * 1e22 * 1e-22 / (2 * np.pi * 1e6) ** 2
+    assert found[0] == pytest.approx(expected, rel=0.02)
+    with pytest.raises(BlockError):
+        blocks.phase_noise(at, 2e9, cosine, {"d": white[:3]}, {})
+
+
+def test_dbc():
+    assert blocks.dbc([2e-10]) == pytest.approx([-100.0])
+
+
+# ---------------------------------------------------------------- start-up
+def growth(final=1.0, first=1e-3, rate=1e9, enable=1e-9, stop=40e-9, period=0.5e-9):
+    time = np.arange(0.0, stop, period / 40)
+    grow = np.minimum(final, first * np.exp(rate * np.clip(time - enable, 0, None)))
+    amplitude = np.where(time < enable, 0.0, grow)
+    return time, amplitude * np.sin(2 * np.pi * time / period)
+
+
+def test_start_time_from_floor():
+    rate, final, first, floor = 1e9, 1.0, 1e-3, 1e-5
+    time, value = growth(final, first, rate)
+    centres, peaks = blocks.envelope(time, value, 0.5e-9)
+    found, fitted = blocks.start_time(centres, peaks, 1e-9, floor)
+    assert fitted == pytest.approx(rate, rel=0.01)
+    expected = math.log(0.9 * final / floor) / rate
+    assert found == pytest.approx(expected, abs=0.5e-9)
+
+
+def test_start_time_refuses_dead_or_short_runs():
+    time, value = growth(stop=3e-9)
+    centres, peaks = blocks.envelope(time, value, 0.5e-9)
+    with pytest.raises(BlockError):
+        blocks.start_time(centres, peaks, 1e-9, 1e-5)
+    time, value = growth(rate=1e7)
+    centres, peaks = blocks.envelope(time, value, 0.5e-9)
+    with pytest.raises(BlockError):
+        blocks.start_time(centres, peaks, 1e-9, 1e-5)
+
+
+# ---------------------------------------------------------------- filter
+def test_series_rc_both_orders():
+    frequency = np.array([1e4, 1e6])
+    impedance = 9e3 + 1 / (2j * np.pi * frequency * 40e-12)
+    assert blocks.series_rc(frequency, impedance) == pytest.approx((9e3, 40e-12))
+    assert blocks.series_rc(frequency[::-1], impedance[::-1]) == pytest.approx((9e3, 40e-12))
+
+
+def test_series_rc_refuses_other_networks():
+    frequency = np.array([1e4, 1e6])
+    parallel = 1 / (1 / 9e3 + 2j * np.pi * frequency * 40e-12)
+    with pytest.raises(BlockError):
+        blocks.series_rc(frequency, parallel)
+    with pytest.raises(BlockError):
+        blocks.series_rc(frequency[:1], parallel[:1])
+    with pytest.raises(BlockError):
+        blocks.series_rc(frequency, np.array([9e3 + 1j, np.nan]))
+
+
+# ---------------------------------------------------------------- operating points
+def test_lock_voltage_interpolates():
+    voltages = np.array([0.4, 0.5, 0.6, 0.7])
+    frequencies = np.array([1.97e9, 1.99e9, 2.01e9, 2.03e9])
+    assert blocks.lock_voltage(voltages, frequencies) == pytest.approx(0.55)
+    with pytest.raises(BlockError):
+        blocks.lock_voltage(voltages, frequencies + 0.1e9)
+    with pytest.raises(BlockError):
+        blocks.lock_voltage(voltages, np.array([1.99e9, 2.01e9, 1.99e9, 2.01e9]))
+    with pytest.raises(BlockError):
+        blocks.lock_voltage(voltages, np.array([1.99e9, np.nan, 2.01e9, 2.03e9]))
+
+
+# ---------------------------------------------------------------- reset pulse
+def pulses(up_start, up_width, dn_start, dn_width):
+    time = np.linspace(0.0, 4e-9, 4001)
+    up = np.where((time >= up_start) & (time < up_start + up_width), 1.8, 0.0)
+    dn = np.where((time >= dn_start) & (time < dn_start + dn_width), 1.8, 0.0)
+    return {"time": time, "v(xdut.up)": up, "v(xdut.dn)": dn}
+
+
+def test_reset_pulse_either_edge_first():
+    waves = pulses(1.0e-9, 0.5e-9, 1.3e-9, 0.2e-9)
+    found = model.reset_pulse(waves, {"reference": 1.0e-9, "fb": 1.3e-9}, 1.8)
+    assert found == pytest.approx(0.2e-9, abs=2e-12)
+    waves = pulses(1.3e-9, 0.2e-9, 1.0e-9, 0.5e-9)
+    found = model.reset_pulse(waves, {"reference": 1.3e-9, "fb": 1.0e-9}, 1.8)
+    assert found == pytest.approx(0.2e-9, abs=2e-12)
+
+
+def test_reset_pulse_needs_both_pulses():
+    waves = pulses(1.0e-9, 0.5e-9, 3.9e-9, 0.05e-9)
+    with pytest.raises(Exception):
+        model.reset_pulse(waves, {"reference": 1.0e-9, "fb": 1.3e-9}, 1.8)
