@@ -826,7 +826,9 @@ def pump_noise(vctrl, vdd, bias_lines, window, rate):
     Both switches conduct for the reset pulse (window) and neither for the
     rest of the period. Each state's spectrum passes only while that state
     lasts, so noise slower than the reference counts by the square of its
-    share of the period and wideband noise by the share itself.
+    share of the period and wideband noise by the share itself. The plain
+    average of the states' spectra by their time is returned as well, for
+    comparison, since it overstates the slow noise.
     """
     period = 1.0 / rate
     if not 0 < window < period:
@@ -834,6 +836,7 @@ def pump_noise(vctrl, vdd, bias_lines, window, rate):
     grid = model_grid()
     pump_psd = np.zeros(grid.size)
     bias_psd = np.zeros(grid.size)
+    averaged = np.zeros(grid.size)
     for state, (up, upb, dn, dnb) in PUMP_STATES.items():
         body = "\n".join([
             "Vdd  vdd  0  %g" % vdd,
@@ -850,7 +853,8 @@ def pump_noise(vctrl, vdd, bias_lines, window, rate):
         share = window if state == "on" else period - window
         pump_psd += gated_current_psd(grid, frequency, total - bias, share, rate)
         bias_psd += gated_current_psd(grid, frequency, bias, share, rate)
-    return pump_psd, bias_psd
+        averaged += share * rate * psd_at(frequency, total, grid)
+    return pump_psd, bias_psd, averaged
 
 
 # ---------------------------------------------------------------- oscillator noise

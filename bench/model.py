@@ -23,7 +23,9 @@ STANDIN_PUMP_START = 205e-9       # pump enable to 90% current, worst of the fir
 SETTLING_BAND = 10e-12
 
 MODEL_FIGURES = ["bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg", "crossover_min_mhz",
-                 "jitter_ps", "relock_us", "cold_start_us"]
+                 "jitter_ps", "relock_us", "cold_start_us",
+                 "jitter_oscillator_ps", "jitter_pump_ps", "jitter_bias_ps", "jitter_filter_ps",
+                 "jitter_reference_ps", "jitter_feedback_ps", "jitter_divider_ps", "jitter_buffer_ps"]
 
 
 class BenchError(RuntimeError):
@@ -102,11 +104,13 @@ def main():
     pfd_current = (icp * control.REFERENCE_HZ) ** 2 * (timing["pfd_up"][0] + timing["pfd_dn"][0])
 
     # pump and bias noise, estimates gated by the reset pulse
-    pump_psd, bias_psd = blocks.pump_noise(vlock, vdd, pump.bias("bias", "ibias_cp"), pulse,
-                                           control.REFERENCE_HZ)
+    pump_psd, bias_psd, averaged = blocks.pump_noise(vlock, vdd, pump.bias("bias", "ibias_cp"), pulse,
+                                                     control.REFERENCE_HZ)
     pump_psd = pump_psd + pfd_current
     at_1mhz = int(np.argmin(np.abs(grid - 1e6)))
     spice.figure("pump_noise_1mhz_pa", np.sqrt(pump_psd[at_1mhz]) * 1e12)
+    spice.figure("pump_noise_average_1mhz_pa", np.sqrt(averaged[at_1mhz]) * 1e12)
+    spice.figure("pfd_noise_1mhz_pa", np.sqrt(pfd_current[at_1mhz]) * 1e12)
     spice.figure("bias_noise_1mhz_pa", np.sqrt(bias_psd[at_1mhz]) * 1e12)
 
     # oscillator phase noise, estimate from kicks and .noise over the cycle
