@@ -638,9 +638,9 @@ LOAD = 100e-15
 SOURCE_OHMS = 50
 REFERENCE_EDGE = 100e-12
 CHAIN_STEP = 2.5e-12
-CHAIN_RELEASE = 6e-9
-CHAIN_SAVE = 15e-9
-CHAIN_STOP = 34e-9
+CHAIN_RELEASE = 8e-9
+CHAIN_SAVE = 17e-9
+CHAIN_STOP = 36e-9
 
 # Each path is walked back from its last node, one crossing at a time.
 PATHS = {
@@ -690,7 +690,9 @@ def chain_body(code, vctrl, vdd, reference_rises):
         "",
         "* control levels, pump off so vctrl keeps its start value",
         "Vbias_en bias_en  0  %g" % vdd,
-        "Vvco_en  vco_en   0  %g" % vdd,
+        "* The oscillator is enabled just after the operating point, which fails",
+        "* to converge with it running at ff.",
+        "Vvco_en  vco_en   0  pwl(0 0 0.1n %g)" % vdd,
         "Vcp_en   cp_en    0  0",
         "Vpreset  preset   0  0",
         "Vpfd_rst pfd_rst  0  pwl(0 %g %.6g %g %.6g 0)" % (vdd, pfd_release, vdd, pfd_release + 50e-12),
