@@ -224,14 +224,6 @@ def edge_timing_psd(at, frequency, spectrum, window, current, rate):
     return (window / current) ** 2 * sampled_psd(at, frequency, spectrum, window, rate)
 
 
-def integrated_rms(frequency, spectrum, low, high, points=400):
-    """Root of the PSD's integral from low to high, log-log interpolated."""
-    if not 0 < low < high:
-        raise BlockError("integration band must be positive and rising")
-    grid = np.logspace(math.log10(low), math.log10(high), points)
-    return float(math.sqrt(np.trapezoid(psd_at(frequency, spectrum, grid), grid)))
-
-
 def pairs(frequency, spectrum):
     return [[float(f), float(s)] for f, s in zip(frequency, spectrum)]
 
@@ -474,7 +466,7 @@ def noise_run(name, body, output, source, op_vectors, devices=False,
     """Operating point and .noise of one deck body.
 
     Returns (frequency, output PSD, device PSDs or None, op values). The
-    default sparse solver is kept, because KLU gives wrong .noise results.
+    sparse solver is set, because .noise does not work with KLU.
     """
     env = spice.corner()
     folder = env["dir"]
@@ -485,6 +477,7 @@ def noise_run(name, body, output, source, op_vectors, devices=False,
     summary = " 1" if devices else ""
     control = [
         ".option num_threads=1",
+        ".options sparse",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -808,8 +801,9 @@ def path_noise(waves, edges, library, vdd):
         total = np.zeros(model_grid().size)
         variance = 0.0
         for (label, direction), (at, slew) in zip(nodes, edges["paths"][path]):
-            values = {name: float(np.interp(at, waves["time"], waves[top_vector(library, instance, name)]))
-                      for name in ports + inner}
+            vectors = {name: top_vector(library, instance, name) for name in ports + inner}
+            found = values_at(waves, list(vectors.values()), at)
+            values = {name: found[vector] for name, vector in vectors.items()}
             timing, per_edge = frozen_edge("frozen_%s_%s" % (path, label), library, child, values,
                                            label, direction, slew, rate, vdd)
             total += timing

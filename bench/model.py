@@ -22,6 +22,10 @@ STANDIN_VCTRL_ERROR = 0.050       # vctrl left off its kept voltage by standby
 STANDIN_PUMP_START = 205e-9       # pump enable to 90% current, worst of the first review at ss
 SETTLING_BAND = 10e-12
 
+NOISE_BASIS = ("estimate: .noise at the cycle's bias points, gated by the time in each state;"
+               " edge timing from each switching node's noise current over its edge;"
+               " oscillator from 20 charge kicks in one transient and .noise at 16 points of its cycle")
+
 MODEL_FIGURES = ["bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg", "crossover_min_mhz",
                  "jitter_ps", "relock_us", "cold_start_us",
                  "jitter_oscillator_ps", "jitter_pump_ps", "jitter_bias_ps", "jitter_filter_ps",
@@ -94,6 +98,8 @@ def main():
     spice.figure("latency_ns", (divider_delay + pfd_delay) * 1e9)
 
     # edge noise, estimates from .noise at each node's crossing
+    print("noise figures are estimates from .noise at the cycle's bias points and from charge kicks,"
+          " since ngspice has no periodic noise analysis")
     timing = blocks.path_noise(waves, edges, library, vdd)
     for path, (_, per_edge) in timing.items():
         spice.figure("edge_%s_fs" % path, per_edge * 1e15)
@@ -156,6 +162,7 @@ def main():
             "pump_start_s": STANDIN_PUMP_START,
         },
         "settling": {"band_s": SETTLING_BAND},
+        "noise_basis": NOISE_BASIS,
     }
     path = env["dir"] / "model_parameters.json"
     path.write_text(json.dumps(parameters, indent=2) + "\n")

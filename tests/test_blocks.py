@@ -182,15 +182,6 @@ def test_edge_timing_from_white_current():
         blocks.edge_timing_psd([1e6], frequency, spectrum, window, -current, rate)
 
 
-def test_integrated_rms_white():
-    frequency = np.array([1e3, 1e9])
-    spectrum = np.array([1e-30, 1e-30])
-    assert blocks.integrated_rms(frequency, spectrum, 1e4, 4e7) == pytest.approx(math.sqrt(1e-30 * (4e7 - 1e4)),
-                                                                                 rel=1e-3)
-    with pytest.raises(BlockError):
-        blocks.integrated_rms(frequency, spectrum, 4e7, 1e4)
-
-
 def test_model_grid_and_pairs():
     grid = blocks.model_grid()
     assert grid[0] == pytest.approx(1e3)
@@ -227,6 +218,11 @@ def test_edge_state_picks_latest_in_window():
     assert at == pytest.approx(rises[rises <= 9e-9][-1])
     at, _ = blocks.edge_state(time, value, 0.9, "rise", 0.0, rises[1] - 1e-12)
     assert at == pytest.approx(rises[0])
+
+
+def test_values_at():
+    waves = {"time": np.array([0.0, 1.0, 2.0]), "v(a)": np.array([0.0, 1.0, 3.0])}
+    assert blocks.values_at(waves, ["v(a)"], 1.5) == {"v(a)": pytest.approx(2.0)}
 
 
 def test_last_before():
