@@ -907,6 +907,24 @@ def sensitivity_run(code, vctrl, vdd):
     return phases, sensitivity, crossings, measured, waves
 
 
+def noise_core(code, vctrl):
+    """Oscillator deck for .noise, without vcobuf and its clock loads.
+
+    vcobuf's noise is counted with the divider path's edges, and its fully-on
+    foot switches read NaN thermal noise at ff and -40 C, the kit's trap.
+    """
+    kept, dropped = [], 0
+    for line in without_analysis(oscillator.body(code, "%g" % vctrl)).splitlines():
+        words = line.split()
+        if words and words[0].lower() in ("xvcobuf", "cw_clk", "cw_clkb"):
+            dropped += 1
+            continue
+        kept.append(line)
+    if dropped != 3:
+        raise BlockError("oscillator deck has %d of vcobuf's three lines" % dropped)
+    return "\n".join(kept)
+
+
 def tank_hold(vp, vn):
     return "\n".join([
         "Vsense_p tank_p held_p 0",
@@ -942,7 +960,7 @@ def oscillator_noise(code, vctrl, vdd, library):
     first = last_before(crossings, ISF_SETTLE - period)
     points = first + np.arange(BIAS_POINTS) * period / BIAS_POINTS
     at_points = fourier_value(coefficients, 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS)
-    base = without_analysis(oscillator.body(code, "%g" % vctrl))
+    base = noise_core(code, vctrl)
     devices, signs = {}, []
     tail_value = None
     for j, at in enumerate(points):
