@@ -462,7 +462,7 @@ def without_analysis(text):
 
 
 def noise_run(name, body, output, source, op_vectors, devices=False,
-              start=GRID_START, stop=NOISE_STOP, extra_includes=()):
+              start=GRID_START, stop=NOISE_STOP):
     """Operating point and .noise of one deck body.
 
     Returns (frequency, output PSD, device PSDs or None, op values). The
@@ -492,7 +492,6 @@ def noise_run(name, body, output, source, op_vectors, devices=False,
         control.append("wrdata %s all" % extras[1].name)
     control += ["wrdata %s.dat onoise_spectrum" % name, ".endc", ".end"]
     lines = ["* " + name, ".include %s" % env["header"], ".include %s" % env["netlist"]]
-    lines += [".include %s" % (spice.ROOT / path) for path in extra_includes]
     text = "\n".join(lines + [body] + control) + "\n"
     columns = spice.execute(folder, name, text, ["onoise_spectrum"])
     frequency = columns["time"]
@@ -864,9 +863,9 @@ BIAS_POINTS = 16
 TAIL_STEP = 100e-6
 
 
-def differential_crossings(waves, direction="rise"):
+def differential_crossings(waves):
     tank = waves["v(tank_p)"] - waves["v(tank_n)"]
-    return measure.crossings(waves["time"], tank, 0.0, direction)
+    return measure.crossings(waves["time"], tank, 0.0, "rise")
 
 
 def kick_source(times):

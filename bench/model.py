@@ -32,10 +32,6 @@ MODEL_FIGURES = ["bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg", "
                  "jitter_reference_ps", "jitter_feedback_ps", "jitter_divider_ps", "jitter_buffer_ps"]
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -188,5 +184,5 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, measure.MeasureError, oscillator.OscillatorError,
-            blocks.BlockError, pump.PumpError, pfd.PfdError, BenchError) as error:
+            blocks.BlockError, pump.PumpError, pfd.PfdError) as error:
         raise SystemExit("model: %s" % error)
