@@ -22,13 +22,19 @@ STANDIN_VCTRL_ERROR = 0.050       # vctrl left off its kept voltage by standby
 STANDIN_PUMP_START = 205e-9       # pump enable to 90% current, worst of the first review at ss
 SETTLING_BAND = 10e-12
 
-NOISE_BASIS = ("estimate: .noise at the cycle's bias points, gated by the time in each state;"
-               " edge timing from each switching node's noise current over its edge;"
-               " oscillator from 20 charge kicks in one transient and .noise at 16 points of its cycle")
+RUN = ("model bench at %s on schematic blocks; noise is an estimate from .noise at the cycle's bias"
+       " points, edge noise from each switching node's current over its edge, and the oscillator"
+       " from 20 charge kicks in one transient with .noise at 16 points of its cycle")
+STAND_INS = [
+    "vctrl range in use 0.45 to 1.25 V, until the oscillator's own range is used",
+    "relock.start_error_s 0.5 ns, until the release retimer's measure lands",
+    "relock.vctrl_error_v 50 mV, until the standby bench's kept error lands",
+    "relock.pump_start_s 205 ns, the first review's worst at ss, until the pump bench's start lands",
+]
 
 MODEL_FIGURES = ["bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg", "crossover_min_mhz",
                  "jitter_ps", "relock_us", "cold_start_us",
-                 "jitter_oscillator_ps", "jitter_pump_ps", "jitter_bias_ps", "jitter_filter_ps",
+                 "jitter_oscillator_ps", "jitter_pump_ps", "jitter_bias_ps", "jitter_resistor_ps",
                  "jitter_reference_ps", "jitter_feedback_ps", "jitter_divider_ps", "jitter_buffer_ps"]
 
 
@@ -158,7 +164,8 @@ def main():
             "pump_start_s": STANDIN_PUMP_START,
         },
         "settling": {"band_s": SETTLING_BAND},
-        "noise_basis": NOISE_BASIS,
+        "run": RUN % env["name"],
+        "stand_ins": STAND_INS,
     }
     path = env["dir"] / "model_parameters.json"
     path.write_text(json.dumps(parameters, indent=2) + "\n")
