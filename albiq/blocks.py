@@ -572,16 +572,28 @@ def lock_voltage(voltages, frequencies, target=TARGET_HZ):
     return float(voltages[k] + share * (voltages[k + 1] - voltages[k]))
 
 
-def operating_points(code, low, high, step, capacitance_points, pump_levels, pump_up, pump_down):
+def operating_points(code, low, high, step, capacitance_points, pump_levels, pump_up, pump_down, curve=None):
     """Gain, vctrl load and pump currents at the midpoints of a vctrl sweep.
 
     The gain at each midpoint is the slope between its two neighbours, so a
-    flat or falling stretch shows as it is.
+    flat or falling stretch shows as it is. curve, a (vctrl, frequency) pair
+    already run on a finer grid, takes the place of new runs; its points that
+    reach into low..high are used.
     """
-    voltages = np.round(np.arange(low - step / 2, high + step / 2 + 1e-9, step), 4)
-    frequencies = np.array([oscillator.frequency(code, v, "point_f%03d" % round(v * 100)) for v in voltages])
+    if curve is None:
+        voltages = np.round(np.arange(low - step / 2, high + step / 2 + 1e-9, step), 4)
+        frequencies = np.array([oscillator.frequency(code, v, "point_f%03d" % round(v * 100)) for v in voltages])
+    else:
+        voltages, frequencies = (np.asarray(values, dtype=float) for values in curve)
+        if voltages.shape != frequencies.shape or voltages.size < 2 or np.any(np.diff(voltages) <= 0):
+            raise BlockError("curve needs rising vctrl points, one frequency each")
+        inside = np.nonzero((voltages[1:] > low - 1e-9) & (voltages[:-1] < high + 1e-9))[0]
+        if inside.size == 0:
+            raise BlockError("curve does not reach %.2f to %.2f V" % (low, high))
+        keep = np.arange(inside[0], inside[-1] + 2)
+        voltages, frequencies = voltages[keep], frequencies[keep]
     middles = 0.5 * (voltages[1:] + voltages[:-1])
-    gains = np.diff(frequencies) / step
+    gains = np.diff(frequencies) / np.diff(voltages)
     loads = np.array([oscillator.vctrl_capacitance(code, v, "point_c%03d" % round(v * 100))
                       for v in capacitance_points])
     c2 = np.interp(middles, capacitance_points, loads)

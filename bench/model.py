@@ -10,10 +10,8 @@ import numpy as np
 from albiq import blocks, control, measure, oscillator, spice
 from bench import pfd, pump
 
-RANGE = (0.45, 1.25)
 POINT_STEP = 0.1
-LOAD_POINTS = [0.45, 0.65, 0.85, 1.05, 1.25]
-PRESET = 0.85
+LOAD_COUNT = 5
 
 # Stand-ins until the benches that measure them land. Each is printed as a
 # figure of its own so that none passes unseen.
@@ -26,7 +24,6 @@ RUN = ("model bench at %s on schematic blocks; noise is an estimate from .noise 
        " points, edge noise from each switching node's current over its edge, and the oscillator"
        " from 20 charge kicks in one transient with .noise at 16 points of its cycle")
 STAND_INS = [
-    "vctrl range in use 0.45 to 1.25 V, until the oscillator's own range is used",
     "relock.start_error_s 0.5 ns, until the release retimer's measure lands",
     "relock.vctrl_error_v 50 mV, until the standby bench's kept error lands",
     "relock.pump_start_s 205 ns, the first review's worst at ss, until the pump bench's start lands",
@@ -65,12 +62,15 @@ def main():
     grid = blocks.model_grid()
 
     # operating points over the range in use
-    print("range in use %.2f to %.2f V, a stand-in for the oscillator's own range" % RANGE)
-    spice.figure("standin_range", 1)
-    code, _ = oscillator.nearest_code(blocks.TARGET_HZ, PRESET)
+    use = oscillator.range_in_use("use")
+    code, low, high = use["code"], use["low"], use["high"]
+    print("range in use %.3f to %.3f V on code %d" % (low, high, code))
+    spice.figure("use_low_v", low)
+    spice.figure("use_high_v", high)
+    loads = np.round(np.linspace(low, high, LOAD_COUNT), 3)
     levels, up, down = pump.pump_current(vdd)
     points, voltages, frequencies = blocks.operating_points(
-        code, RANGE[0], RANGE[1], POINT_STEP, LOAD_POINTS, levels, up, down)
+        code, low, high, POINT_STEP, loads, levels, up, down, curve=(use["vctrl"], use["frequencies"]))
     vlock = blocks.lock_voltage(voltages, frequencies)
     gains = np.array([point["gain_hz_per_v"] for point in points])
     loads = np.array([point["c2_f"] for point in points])

@@ -402,3 +402,36 @@ def test_reset_pulse_needs_both_pulses():
     waves = pulses(1.0e-9, 0.5e-9, 3.9e-9, 0.05e-9)
     with pytest.raises(Exception):
         model.reset_pulse(waves, {"reference": 1.0e-9, "fb": 1.3e-9}, 1.8)
+
+
+# ---------------------------------------------------------------- operating points
+def fake_capacitance(code, vctrl, name):
+    return 1e-12 + 0.5e-12 * vctrl
+
+
+def test_operating_points_from_a_finer_curve(monkeypatch):
+    monkeypatch.setattr(blocks.oscillator, "vctrl_capacitance", fake_capacitance)
+    voltages = np.round(np.arange(0.35, 1.351, 0.05), 3)
+    frequencies = 1.95e9 + 80e6 * voltages + 20e6 * voltages ** 2
+    levels = np.array([0.25, 1.45])
+    points, used, _ = blocks.operating_points(3, 0.52, 0.88, 0.1, [0.52, 0.7, 0.88], levels,
+                                              [480e-6, 480e-6], [470e-6, 470e-6],
+                                              curve=(voltages, frequencies))
+    assert used[0] == 0.5 and used[-1] == 0.9
+    middles = [point["vctrl_v"] for point in points]
+    assert middles[0] == pytest.approx(0.525, abs=1e-9) and middles[-1] == pytest.approx(0.875, abs=1e-9)
+    for point in points:
+        assert point["gain_hz_per_v"] == pytest.approx(80e6 + 40e6 * point["vctrl_v"], rel=1e-6)
+        assert point["c2_f"] == pytest.approx(fake_capacitance(3, point["vctrl_v"], ""), rel=1e-6)
+        assert point["icp_up_a"] == 480e-6 and point["icp_dn_a"] == 470e-6
+
+
+def test_operating_points_refuse_a_curve_that_misses_the_range(monkeypatch):
+    monkeypatch.setattr(blocks.oscillator, "vctrl_capacitance", fake_capacitance)
+    voltages = np.array([0.35, 0.4, 0.45])
+    with pytest.raises(blocks.BlockError):
+        blocks.operating_points(3, 0.8, 1.0, 0.1, [0.8, 1.0], [0.25, 1.45], [1, 1], [1, 1],
+                                curve=(voltages, 2e9 + 1e8 * voltages))
+    with pytest.raises(blocks.BlockError):
+        blocks.operating_points(3, 0.35, 0.45, 0.1, [0.4], [0.25, 1.45], [1, 1], [1, 1],
+                                curve=(voltages[::-1], 2e9 + 1e8 * voltages))
