@@ -571,6 +571,7 @@ def relock(parameters):
 
     The logic waits its own count of cycles for the oscillator and the
     pump, so each term is the longer of that wait and the measured start.
+    Both start together on wake, so only the longer of the two counts.
     The loop term runs from release: one reference period to the first
     aligned edge pair, then settling from the first-edge error and the
     vctrl error of either sign.
@@ -583,7 +584,7 @@ def relock(parameters):
     oscillator = max(terms["oscillator_start_s"], control.VCO_WAIT_CYCLES * period)
     pump = max(terms["pump_start_s"], control.PUMP_WAIT_CYCLES * period)
     loop = period + settle
-    return {"oscillator": oscillator, "pump": pump, "loop": loop, "total": oscillator + pump + loop}
+    return {"oscillator": oscillator, "pump": pump, "loop": loop, "total": max(oscillator, pump) + loop}
 
 
 def search_residue_hz(oscillator_hz):

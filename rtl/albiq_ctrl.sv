@@ -93,9 +93,8 @@ module albiq_ctrl #(
     S_KEEP      = 4'd9,
     S_STANDBY   = 4'd10,
     S_WAKE_VCO  = 4'd11,
-    S_WAKE_PUMP = 4'd12,
-    S_WAKE_LOCK = 4'd13,
-    S_FAIL      = 4'd14
+    S_WAKE_LOCK = 4'd12,
+    S_FAIL      = 4'd13
   } state_t;
 
   typedef enum logic [2:0] {
@@ -347,7 +346,7 @@ module albiq_ctrl #(
       S_TRIM:                              return 3'd4;
       S_READY:                             return 3'd5;
       S_KEEP, S_STANDBY, S_WAKE_VCO,
-      S_WAKE_PUMP, S_WAKE_LOCK:            return 3'd6;
+      S_WAKE_LOCK:                         return 3'd6;
       default:                             return 3'd7;
     endcase
   endfunction
@@ -365,8 +364,7 @@ module albiq_ctrl #(
       S_READY:     return 7'b1101000;
       S_KEEP:      return 7'b1101001;
       S_STANDBY:   return 7'b1010110;
-      S_WAKE_VCO:  return 7'b1110110;
-      S_WAKE_PUMP: return 7'b1111110;
+      S_WAKE_VCO:  return 7'b1111110;
       S_WAKE_LOCK: return 7'b1101000;
       S_FAIL:      return 7'b1110110;
       default:     return 7'b0000110;
@@ -376,9 +374,11 @@ module albiq_ctrl #(
   function automatic int wait_of(input state_t s);
     case (s)
       S_BIAS:                          return BIAS_WAIT_CYCLES;
-      S_VCO, S_RETRY, S_WAKE_VCO:      return VCO_WAIT_CYCLES;
+      S_VCO, S_RETRY:                  return VCO_WAIT_CYCLES;
+      S_WAKE_VCO:                      return VCO_WAIT_CYCLES > PUMP_WAIT_CYCLES ?
+                                              VCO_WAIT_CYCLES : PUMP_WAIT_CYCLES;
       S_SEARCH:                        return STEP_WAIT_CYCLES;
-      S_PUMP, S_WAKE_PUMP:             return PUMP_WAIT_CYCLES;
+      S_PUMP:                          return PUMP_WAIT_CYCLES;
       S_LOCK:                          return LOCK_TIMEOUT_CYCLES;
       S_TRIM:                          return IQ_SETTLE_CYCLES;
       S_KEEP:                          return MONITOR_WAIT_CYCLES + SYNC_STAGES;
@@ -461,8 +461,7 @@ module albiq_ctrl #(
       S_READY:     if (standby_request) target = S_KEEP;
       S_KEEP:      if (keep_last) target = S_STANDBY;
       S_STANDBY:   if (!standby_request) target = S_WAKE_VCO;
-      S_WAKE_VCO:  if (timer_done) target = S_WAKE_PUMP;
-      S_WAKE_PUMP: if (timer_done) target = S_WAKE_LOCK;
+      S_WAKE_VCO:  if (timer_done) target = S_WAKE_LOCK;
       S_WAKE_LOCK:
         if (locked)                       target = S_READY;
         else if (timer_done)              target = S_BIAS;

@@ -19,7 +19,7 @@ ENABLE, STANDBY, RESTART, BANK_OVERRIDE, TRIM_OVERRIDE = 0x01, 0x02, 0x04, 0x08,
 LOCKED, LOST_LOCK, SEARCH_FAIL, CAL_FAIL, WAKE_FALLBACK = 0x01, 0x02, 0x04, 0x08, 0x10
 
 STATES = ["OFF", "BIAS", "VCO", "SEARCH", "PUMP", "LOCK", "RETRY", "TRIM", "READY",
-          "KEEP", "STANDBY", "WAKE_VCO", "WAKE_PUMP", "WAKE_LOCK", "FAIL"]
+          "KEEP", "STANDBY", "WAKE_VCO", "WAKE_LOCK", "FAIL"]
 STATE = {name: code for code, name in enumerate(STATES)}
 PHASE = {"OFF": 0, "READY": 5, "FAIL": 7}
 
@@ -476,8 +476,8 @@ async def standby_and_wake(bench):
     woke = len(bench.trace)
     back = await bench.until_state(["READY", "FAIL"], COLD_LIMIT)
     visited = bench.visited(woke, back + 1)
-    bench.check(visited[-5:] == ["STANDBY", "WAKE_VCO", "WAKE_PUMP", "WAKE_LOCK", "READY"]
-                or visited[-4:] == ["WAKE_VCO", "WAKE_PUMP", "WAKE_LOCK", "READY"], "wake sequence %s" % visited)
+    bench.check(visited[-4:] == ["STANDBY", "WAKE_VCO", "WAKE_LOCK", "READY"]
+                or visited[-3:] == ["WAKE_VCO", "WAKE_LOCK", "READY"], "wake sequence %s" % visited)
     entry = bench.trace[back]
     bench.check(entry["bank"] == ready["bank"] and entry["trim"] == ready["trim"], "codes changed by the wake")
     bench.check_ready(await bench.status())

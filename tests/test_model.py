@@ -338,7 +338,10 @@ def test_relock_terms_take_the_longer_of_wait_and_start():
     terms = model.relock(parameters)
     assert terms["oscillator"] == approx(waits[0])
     assert terms["pump"] == approx(waits[1] + 40e-9)
-    assert terms["total"] == approx(terms["oscillator"] + terms["pump"] + terms["loop"])
+    assert terms["total"] == approx(terms["pump"] + terms["loop"])
+    parameters["relock"].update(oscillator_start_s=waits[1] + 90e-9, pump_start_s=waits[1] + 40e-9)
+    terms = model.relock(parameters)
+    assert terms["total"] == approx(waits[1] + 90e-9 + terms["loop"])
 
 
 def test_relock_loop_is_worst_sign_and_point():
