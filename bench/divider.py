@@ -6,21 +6,28 @@ import numpy as np
 from albiq import measure
 from albiq.spice import SimulationError, corner, figure, run, schematics_missing
 
-SWEEP_GHZ = [0.25, 0.5, 1.0, 2.0, 2.3, 2.6, 2.8, 3.0, 3.2, 3.5, 4.0]
-STARTS = 2
+SWEEP_GHZ = [0.5, 1.0, 2.0, 2.3, 2.8, 3.2, 3.6, 4.0]
+STARTS = 2                # from TIMING_GHZ up, one start below
 SEED = 20261
 TIMING_GHZ = 2.0
 
 SOURCE_OHM = 150.0       # stands in for the vcobuf output resistance
 EDGE_PS = 40.0
 LOAD_FF = 100.0
-FBDIV_FF = 5.0           # feedback divider clock input, estimate
+FB_WIRE_FF = 20.0        # fbdiv output to the pfd and logic, as in albiq.spice
 
 SETTLE_CYCLES = 4        # output cycles after reset release
 MEASURE_CYCLES = 5
+TRIM_SETTLE_CYCLES = 2   # the trim sits outside the ring, so its runs can be short
+TRIM_MEASURE_CYCLES = 6
+TRIM_POINTS = 100
+FBDIV_RATIO = 5          # the feedback divider's load on I repeats every five cycles
 PERIOD_TOLERANCE = 0.02
 SPACING_TOLERANCE_DEG = 10.0
-TRIM_TOLERANCE_DEG = 25.0   # trim ends move Q on purpose
+
+TRIM_CODES = [0, 1, 7, 8, 15, 16, 23, 24, 30, 31]   # both ends and the major carries
+MID_CODE = 16
+LAST_CODE = 31
 
 RING_NODES = ["x1", "x2", "x3", "x4", "y1", "y2", "y3", "y4", "n1", "n3a", "n3b"]
 OUTPUTS = ["i", "q", "ib", "qb"]
@@ -32,12 +39,12 @@ class DividerError(RuntimeError):
 
 
 # ---------------------------------------------------------------- deck
-def body(frequency, code, start, points):
+def body(frequency, code, start, points, settle_cycles=SETTLE_CYCLES, measure_cycles=MEASURE_CYCLES):
     env = corner()
     vdd = env["vdd"]
     period = 1.0 / frequency
     release = max(4.0 * period, 2e-9)
-    stop = release + (SETTLE_CYCLES + MEASURE_CYCLES) * 4.0 * period
+    stop = release + (settle_cycles + measure_cycles) * 4.0 * period
     edge = EDGE_PS * 1e-12
     high = 0.5 * period - edge
     bits = [(code >> k) & 1 for k in range(5)]
@@ -54,7 +61,6 @@ def body(frequency, code, start, points):
         "Xbias en ibias_cp ibias_vco ibias_trim ibias_iq vdd vss bias",
         "Vcp ibias_cp 0 %g" % (vdd / 2),
         "Vvco ibias_vco 0 %g" % (vdd / 2),
-        "Viq ibias_iq 0 %g" % (vdd / 2),
         "",
         "* trim code",
     ]
@@ -74,14 +80,27 @@ def body(frequency, code, start, points):
         "Vrst rst 0 pwl(0 %g %g %g %g 0)" % (vdd, release, vdd, release + 50e-12),
         "Xdiv clk clkb vbp_i vbn_i vbp_q vbn_q rst ri rib rq rqb vdd_div vss divq",
         "",
-        "* output buffers, 100 fF each and the feedback divider input on I",
+        "* output buffers into 100 fF",
     ]
     for name in OUTPUTS:
         lines.append("Xbuf_%s r%s %s vdd_buf vss outbuf" % (name, name, name))
         lines.append("Cload_%s %s 0 %gf" % (name, name, LOAD_FF))
-    lines.append("Cfbdiv i 0 %gf" % FBDIV_FF)
-    lines += ["Cdummy_%s %s 0 %gf" % (name, name, FBDIV_FF) for name in OUTPUTS[1:]]
-
+    lines += [
+        "",
+        "* top-level loads: feedback divider on I, its matching dummies, the I/Q sensor",
+        "Xfbdiv i rst fb vdd vss fbdiv",
+        "Cwfb fb 0 %gf" % FB_WIRE_FF,
+    ]
+    for name in OUTPUTS[1:]:
+        lines.append("Xdum_%sp vdd %s vdd vdd sky130_fd_pr__pfet_01v8 w=9.24 l=0.15 ad=2.68 as=2.68 pd=19.06 ps=19.06"
+                     % (name, name))
+        lines.append("Xdum_%sn vss %s vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02"
+                     % (name, name))
+    lines += [
+        "Vchop chop 0 0",
+        "Vstrobe strobe 0 0",
+        "Xiqs i q ib qb chop strobe cmp ibias_iq vdd vss iqsense",
+    ]
     lines += ["", "* random start of the ring"]
     lines += [".ic " + " ".join("v(xdiv.%s)=%.4f" % (node, value)
                                 for node, value in zip(RING_NODES, start))]
@@ -89,12 +108,12 @@ def body(frequency, code, start, points):
     return "\n".join(lines), release, stop
 
 
-def simulate(name, frequency, code, start, points):
-    text, release, stop = body(frequency, code, start, points)
+def simulate(name, frequency, code, start, points, settle_cycles=SETTLE_CYCLES, measure_cycles=MEASURE_CYCLES):
+    text, release, stop = body(frequency, code, start, points, settle_cycles, measure_cycles)
     vectors = ["v(%s)" % name_ for name_ in OUTPUTS]
     vectors += ["v(clkb)", "v(xdiv.y2)", "v(xdiv.y4)", "i(Vdiv)", "i(Vbuf)"]
-    data = run(name, text, vectors, extra_includes=schematics_missing(["outbuf", "trimdac", "bias"]))
-    settle = release + SETTLE_CYCLES * 4.0 / frequency
+    data = run(name, text, vectors, extra_includes=schematics_missing(["outbuf", "trimdac", "bias", "fbdiv", "iqsense"]))
+    settle = release + settle_cycles * 4.0 / frequency
     return data, settle, stop
 
 
@@ -103,13 +122,13 @@ def rising(data, name, level, start):
     return measure.edges_after(measure.crossings(data["time"], data["v(%s)" % name], level, "rise"), start)
 
 
-def divides(data, frequency, level, start, tolerance=SPACING_TOLERANCE_DEG):
+def divides(data, frequency, level, start, tolerance=SPACING_TOLERANCE_DEG, cycles=MEASURE_CYCLES):
     """True when all four phases run at a quarter of the input in order."""
     output_period = 4.0 / frequency
     edges = {}
     for name in OUTPUTS:
         edges[name] = rising(data, name, level, start)
-        if edges[name].size < MEASURE_CYCLES - 1:
+        if edges[name].size < cycles - 1:
             return False, "%s has %d edges" % (name, edges[name].size)
         error = np.abs(np.diff(edges[name]) / output_period - 1.0)
         if np.any(error > PERIOD_TOLERANCE):
@@ -123,8 +142,11 @@ def divides(data, frequency, level, start, tolerance=SPACING_TOLERANCE_DEG):
     return True, "ok"
 
 
-def spacing(data, first, second, level, start, direction):
-    """Mean delay from each first edge to the next second edge, seconds."""
+def spacing(data, first, second, level, start, direction, count=None):
+    """Mean delay from each first edge to the next second edge, seconds.
+
+    With count, exactly the first count delays are averaged.
+    """
     a = measure.edges_after(measure.crossings(data["time"], data["v(%s)" % first], level, direction), start)
     b = measure.edges_after(measure.crossings(data["time"], data["v(%s)" % second], level, direction), start)
     if a.size < 2 or b.size < 2:
@@ -136,6 +158,10 @@ def spacing(data, first, second, level, start, direction):
             delays.append(later[0] - edge)
     if len(delays) < 2:
         raise DividerError("no %s to %s pairs" % (first, second))
+    if count is not None:
+        if len(delays) < count:
+            raise DividerError("%d %s to %s pairs, %d needed" % (len(delays), first, second, count))
+        delays = delays[:count]
     return float(np.mean(delays))
 
 
@@ -153,6 +179,43 @@ def stage_delay(data, level, start):
                 if before.size:
                     worst = max(worst, edge - before[-1])
     return worst
+
+
+def figure_spacing(data, first, second, level, start, output_period, count=None):
+    return 360.0 * spacing(data, first, second, level, start, "rise", count) / output_period
+
+
+def trim_figures(spacings):
+    """Slopes, ratio, reach and largest step of the trim, in degrees.
+
+    spacings maps a code to its (I-to-Q, Ib-to-Qb) rising-edge spacings. The
+    reach is the smaller move either side of mid-code on either spacing, and
+    the step is the largest move between adjacent measured codes.
+    """
+    for code in (0, MID_CODE, LAST_CODE):
+        if code not in spacings:
+            raise DividerError("trim code %d was not measured" % code)
+    table = {}
+    for code, pair in spacings.items():
+        values = np.asarray(pair, dtype=float)
+        if values.shape != (2,) or not np.all(np.isfinite(values)):
+            raise DividerError("trim code %d has no finite pair of spacings" % code)
+        table[int(code)] = values
+    slopes = (table[LAST_CODE] - table[0]) / LAST_CODE
+    if slopes[0] == 0.0:
+        raise DividerError("I-to-Q spacing does not move with the code")
+    reach = np.minimum(table[LAST_CODE] - table[MID_CODE], table[MID_CODE] - table[0])
+    codes = sorted(table)
+    steps = [np.abs(table[high] - table[low]).max() for low, high in zip(codes, codes[1:]) if high - low == 1]
+    if not steps:
+        raise DividerError("no adjacent codes were measured")
+    return {
+        "trim_iq_slope_deg": slopes[0],
+        "trim_ibqb_slope_deg": slopes[1],
+        "trim_slope_ratio": slopes[1] / slopes[0],
+        "trim_range_deg": reach.min(),
+        "trim_step_deg": max(steps),
+    }
 
 
 def passing_range(results, anchor_ghz):
@@ -181,10 +244,10 @@ def main():
     for frequency_ghz in SWEEP_GHZ:
         frequency = frequency_ghz * 1e9
         passed = True
-        for index in range(STARTS):
+        for index in range(STARTS if frequency_ghz >= TIMING_GHZ else 1):
             start = rng.uniform(0.0, vdd, len(RING_NODES))
             name = "sweep_%03.0f_%d" % (frequency_ghz * 100, index)
-            data, settle, _ = simulate(name, frequency, 16, start, 50)
+            data, settle, _ = simulate(name, frequency, MID_CODE, start, 50)
             ok, reason = divides(data, frequency, level, settle)
             print("%-14s %5.2f GHz start %d: %s" % (name, frequency_ghz, index, reason), flush=True)
             passed = passed and ok
@@ -194,13 +257,13 @@ def main():
     figure("f_max_ghz", f_max)
     figure("f_min_ghz", f_min)
 
-    # timing at 2.0 GHz, mid-scale trim
+    # timing at 2.0 GHz, mid-code trim
     frequency = TIMING_GHZ * 1e9
     start = rng.uniform(0.0, vdd, len(RING_NODES))
-    data, settle, stop = simulate("timing_16", frequency, 16, start, 200)
+    data, settle, stop = simulate("timing_16", frequency, MID_CODE, start, 200)
     ok, reason = divides(data, frequency, level, settle)
     if not ok:
-        raise DividerError("timing run at mid-scale does not divide: %s" % reason)
+        raise DividerError("timing run at mid-code does not divide: %s" % reason)
     output_period = 4.0 / frequency
     time = data["time"]
     high = {name: measure.high_times(time, data["v(%s)" % name], level, settle) for name in ("i", "q")}
@@ -214,24 +277,34 @@ def main():
     figure("high_diff_ps", 1e12 * (np.mean(high["i"]) - np.mean(high["q"])))
     figure("duty_min_pct", min(duties))
     figure("duty_max_pct", max(duties))
-    figure("iq_spacing_deg", 360.0 * spacing(data, "i", "q", level, settle, "rise") / output_period)
-    figure("ibqb_spacing_deg", 360.0 * spacing(data, "ib", "qb", level, settle, "rise") / output_period)
+    figure("iq_spacing_deg", figure_spacing(data, "i", "q", level, settle, output_period))
+    figure("ibqb_spacing_deg", figure_spacing(data, "ib", "qb", level, settle, output_period))
     figure("stage_delay_ps", 1e12 * stage_delay(data, level, settle))
     figure("divq_power_mw", divq_mw)
     figure("outbuf_power_mw", outbuf_mw)
 
-    # trim ends
-    shifts = {}
-    for code in (0, 31):
+    # trim steps, ends and major carries
+    spacings = {}
+    edges = {}
+    for code in TRIM_CODES:
         start = rng.uniform(0.0, vdd, len(RING_NODES))
-        data, settle, _ = simulate("timing_%02d" % code, frequency, code, start, 200)
-        ok, reason = divides(data, frequency, level, settle, TRIM_TOLERANCE_DEG)
+        data, settle, _ = simulate("trim_%02d" % code, frequency, code, start, TRIM_POINTS,
+                                   TRIM_SETTLE_CYCLES, TRIM_MEASURE_CYCLES)
+        ok, reason = divides(data, frequency, level, settle, cycles=TRIM_MEASURE_CYCLES)
         if not ok:
             raise DividerError("trim code %d does not divide: %s" % (code, reason))
-        shifts[code] = (spacing(data, "i", "q", level, settle, "rise"),
-                        spacing(data, "i", "q", level, settle, "fall"))
-    figure("trim_rise_ps", 1e12 * (shifts[31][0] - shifts[0][0]))
-    figure("trim_fall_ps", 1e12 * (shifts[31][1] - shifts[0][1]))
+        spacings[code] = (figure_spacing(data, "i", "q", level, settle, output_period, FBDIV_RATIO),
+                          figure_spacing(data, "ib", "qb", level, settle, output_period, FBDIV_RATIO))
+        if code in (0, LAST_CODE):
+            edges[code] = (spacing(data, "i", "q", level, settle, "rise", FBDIV_RATIO),
+                           spacing(data, "i", "q", level, settle, "fall", FBDIV_RATIO))
+    for code in sorted(spacings):
+        print("trim code %2d: I-to-Q %.3f deg, Ib-to-Qb %.3f deg" % ((code,) + spacings[code]), flush=True)
+
+    for name, value in trim_figures(spacings).items():
+        figure(name, value)
+    figure("trim_rise_ps", 1e12 * (edges[LAST_CODE][0] - edges[0][0]))
+    figure("trim_fall_ps", 1e12 * (edges[LAST_CODE][1] - edges[0][1]))
 
 
 if __name__ == "__main__":

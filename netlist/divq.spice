@@ -1,14 +1,17 @@
 * ----------------------------------------------------------------------------
-* divq.spice : transmission-gate ring divide-by-4 with skew block
+* divq.spice : transmission-gate ring divide-by-4 with trimmed outputs
 * ----------------------------------------------------------------------------
 * The ring is a two-bit Johnson counter of four latches (a transmission gate
 * and an inverting stage each), after Three Microwave Frequency Dividers Using
 * Current Source/Sink and Modified Current Source Inverters, sections 2 and 4.
-* Stages 2 and 4 launch I and Q on the same clkb edge one input period apart.
-* They are current-source/sink inverters biased by the trim DAC, and the
-* stages that feed them are identical NOR gates driven from static inverters.
+* Stages 2 and 4 take I and Q on the same clkb edge one input period apart.
 * rst loads y2 = y4 = 1 and must be held for one input period or more with
 * the clock running.
+*
+* The trim sits outside the ring, so the ring's timing does not move with the
+* code. Each true and complement output is launched by its own current-source
+* inverter, and every measured spacing is a rising edge of one of them, so the
+* I-to-Q and Ib-to-Qb spacings see the same pull-up current.
 .subckt divq clk clkb vbp_i vbn_i vbp_q vbn_q rst i ib q qb vdd vss
 
 * ---------------------------------------------------------------- stage 1 (clk)
@@ -24,10 +27,26 @@ Xnor1nb  y1   rst   vss  vss  sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as
 * ---------------------------------------------------------------- stage 2 (clkb), launches I
 Xtg2n    y1   clkb  x2   vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ twin of TG1
 Xtg2p    y1   clk   x2   vdd  sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98  $ twin of TG1
-Xsrc2p   sp2  vbp_i vdd  vdd  sky130_fd_pr__pfet_01v8 w=16.0 l=0.3  ad=4.64  as=4.64  pd=32.58 ps=32.58  $ 16x the DAC pfet diode, 500 uA sets the rise
-Xsw2p    y2   x2    sp2  vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58  $ twice the nfet switch, mid-rail trip point
-Xsw2n    y2   x2    sn2  vss  sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ well above the sink current
-Xsrc2n   sn2  vbn_i vss  vss  sky130_fd_pr__nfet_01v8 w=8.0  l=0.3  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 16x the DAC nfet diode, 500 uA sets the fall
+Xring2p   y2    x2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ drives the next TG and one inverter only
+Xring2n   y2    x2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ half the pfet for a mid-rail trip point
+
+* output taps
+Xtap2ap   r2    y2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ sharp edge into the true launcher
+Xtap2an   r2    y2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ half the pfet
+Xtap2bp   s2    r2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ same edge for the complement launcher
+Xtap2bn   s2    r2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ half the pfet
+
+* true launcher
+Xt2sp     t2p   vbp_i  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.3  m=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ four units of the DAC pfet diode set the rise
+Xt2wp     t2    r2     t2p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ switch far stronger than the source
+Xt2wn     t2    r2     t2n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ switch far stronger than the sink
+Xt2sn     t2n   vbn_i  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.3  m=5 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ five units of the DAC nfet diode, rise and fall delays equal
+
+* complement launcher
+Xu2sp     u2p   vbp_i  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.3  m=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ four units of the DAC pfet diode set the rise
+Xu2wp     u2    s2     u2p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ switch far stronger than the source
+Xu2wn     u2    s2     u2n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ switch far stronger than the sink
+Xu2sn     u2n   vbn_i  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.3  m=5 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ five units of the DAC nfet diode, rise and fall delays equal
 
 * ---------------------------------------------------------------- stage 3 (clk)
 * Two inverters ahead of the NOR give the ring its odd inversion and drive
@@ -46,37 +65,51 @@ Xnor3nb  y3   rst   vss  vss  sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as
 * ---------------------------------------------------------------- stage 4 (clkb), launches Q
 Xtg4n    y3   clkb  x4   vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ twin of TG1
 Xtg4p    y3   clk   x4   vdd  sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98  $ twin of TG1
-Xsrc4p   sp4  vbp_q vdd  vdd  sky130_fd_pr__pfet_01v8 w=16.0 l=0.3  ad=4.64  as=4.64  pd=32.58 ps=32.58  $ twin of stage 2
-Xsw4p    y4   x4    sp4  vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58  $ twin of stage 2
-Xsw4n    y4   x4    sn4  vss  sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ twin of stage 2
-Xsrc4n   sn4  vbn_q vss  vss  sky130_fd_pr__nfet_01v8 w=8.0  l=0.3  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ twin of stage 2
+Xring4p   y4    x4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
+Xring4n   y4    x4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of stage 2
+
+Xtap4ap   r4    y4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
+Xtap4an   r4    y4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of stage 2
+Xtap4bp   s4    r4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
+Xtap4bn   s4    r4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of stage 2
+
+Xt4sp     t4p   vbp_q  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.3  m=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of stage 2
+Xt4wp     t4    r4     t4p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of stage 2
+Xt4wn     t4    r4     t4n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ twin of stage 2
+Xt4sn     t4n   vbn_q  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.3  m=5 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ twin of stage 2
+
+Xu4sp     u4p   vbp_q  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.3  m=4 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of stage 2
+Xu4wp     u4    s4     u4p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of stage 2
+Xu4wn     u4    s4     u4n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ twin of stage 2
+Xu4sn     u4n   vbn_q  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.3  m=5 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ twin of stage 2
 
 * ---------------------------------------------------------------- skew block, I
-* The true phase goes through two small inverters and the complement through
-* one weak inverter, so both arrive together. The weak cross-coupled pair
-* pulls the two crossings into line.
-Xia1p    ia   y2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ small first inverter
-Xia1n    ia   y2    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ half the pfet for a mid-rail trip point
-Xia2p    i    ia    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ drives the output buffer
-Xia2n    i    ia    vss  vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ half the pfet for a mid-rail trip point
-Xibp     ib   y2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98   $ weak, one stage as slow as the two of the true path
-Xibn     ib   y2    vss  vss  sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62  ps=1.62   $ sized with the pfet for equal rise and fall
-Xilp     ib   i     vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak latch, loses to every driver
-Xiln     ib   i     vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak latch, twin of Xilp
-Xirp     i    ib    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak latch, twin of Xilp
-Xirn     i    ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak latch, twin of Xilp
+Xia1p     ia    t2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ small load on the launcher
+Xia1n     ia    t2     vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ half the pfet
+Xia2p     i     ia     vdd   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ drives the output buffer, sets 50% duty
+Xia2n     i     ia     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ drives the output buffer
+Xib1p     ic    u2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of the true path
+Xib1n     ic    u2     vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ twin of the true path
+Xib2p     ib    ic     vdd   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of the true path
+Xib2n     ib    ic     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of the true path
+Xilp      ib    i      vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak latch, loses to every driver
+Xiln      ib    i      vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak latch
+Xirp      i     ib     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak latch
+Xirn      i     ib     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak latch
 
 * ---------------------------------------------------------------- skew block, Q
-Xqa1p    qa   y4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ twin of the I block
-Xqa1n    qa   y4    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ twin of the I block
-Xqa2p    q    qa    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ twin of the I block
-Xqa2n    q    qa    vss  vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ twin of the I block
-Xqbp     qb   y4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98  $ twin of the I block
-Xqbn     qb   y4    vss  vss  sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62  ps=1.62  $ twin of the I block
-Xqlp     qb   q     vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I block
-Xqln     qb   q     vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I block
-Xqrp     q    qb    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I block
-Xqrn     q    qb    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I block
+Xqa1p     qa    t4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of the I block
+Xqa1n     qa    t4     vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ twin of the I block
+Xqa2p     q     qa     vdd   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of the I block
+Xqa2n     q     qa     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of the I block
+Xqb1p     qc    u4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of the I block
+Xqb1n     qc    u4     vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ twin of the I block
+Xqb2p     qb    qc     vdd   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of the I block
+Xqb2n     qb    qc     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of the I block
+Xqlp      qb    q      vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I block
+Xqln      qb    q      vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I block
+Xqrp      q     qb     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I block
+Xqrn      q     qb     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I block
 
 * ---------------------------------------------------------------- wiring
 Cwy2     y2   vss  3f    $ wire, estimate
@@ -85,4 +118,8 @@ Cwi      i    vss  2f    $ wire, estimate
 Cwib     ib   vss  2f    $ wire, estimate
 Cwq      q    vss  2f    $ wire, estimate
 Cwqb     qb   vss  2f    $ wire, estimate
+Cwt2     t2   vss  2f    $ wire, estimate
+Cwu2     u2   vss  2f    $ wire, estimate
+Cwt4     t4   vss  2f    $ wire, estimate
+Cwu4     u4   vss  2f    $ wire, estimate
 .ends divq

@@ -1,62 +1,62 @@
 * ----------------------------------------------------------------------------
 * trimdac.spice : differential current DAC biasing the I and Q launchers
 * ----------------------------------------------------------------------------
-* Each side current sets both the nfet gate bias (vbn) and, through a 1:1
-* copy, the pfet gate bias (vbp) of its launching stage, so rising and
-* falling edges move by the same fraction. Raising the code adds current to
-* the I side and takes it from the Q side, so I moves earlier against Q.
-* The Q side carries one extra LSB so that code 16 balances the two sides.
+* Raising the code moves current from the Q side to the I side, so I is
+* launched earlier and the I-to-Q spacing widens. The Q side carries one
+* extra unit so that code 16 balances the two sides.
 .subckt trimdac t0 t1 t2 t3 t4 ibias vbp_i vbn_i vbp_q vbn_q vdd vss
 
 * ---------------------------------------------------------------- reference
-Xref    ibias ibias vdd vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=80 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 80 units of 0.25 uA from the 20 uA input
+Xref       ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=160 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 160 units of 0.125 uA from the 20 uA input
 
 * ---------------------------------------------------------------- base currents
-Xbase_i vbn_i ibias vdd vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=60 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 15 uA, the 31 uA trim span is centred on 31 uA
-Xbase_q vbn_q ibias vdd vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one extra LSB balances code 16
+* A base of 130 units keeps each side within 11% of its mid-code current, so
+* the 1/I delay law bends the steps by under 3%.
+Xbase_i    vbn_i  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=130 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ unit width matches the reference, no narrow-width error
+Xbase_q    vbn_q  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=131 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ one extra unit balances code 16
 
 * ---------------------------------------------------------------- bit inverters
-Xinv0p  t0b t0 vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static levels only
-Xinv0n  t0b t0 vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ static levels only
-Xinv1p  t1b t1 vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ static levels only
-Xinv1n  t1b t1 vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ static levels only
-Xinv2p  t2b t2 vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ static levels only
-Xinv2n  t2b t2 vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ static levels only
-Xinv3p  t3b t3 vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ static levels only
-Xinv3n  t3b t3 vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ static levels only
-Xinv4p  t4b t4 vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ static levels only
-Xinv4n  t4b t4 vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ static levels only
+Xinv0p     t0b    t0     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ static levels only
+Xinv0n     t0b    t0     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ static levels only
+Xinv1p     t1b    t1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ static levels only
+Xinv1n     t1b    t1     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ static levels only
+Xinv2p     t2b    t2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ static levels only
+Xinv2n     t2b    t2     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ static levels only
+Xinv3p     t3b    t3     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ static levels only
+Xinv3n     t3b    t3     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ static levels only
+Xinv4p     t4b    t4     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ static levels only
+Xinv4n     t4b    t4     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ static levels only
 
 * ---------------------------------------------------------------- binary cells
-Xcell0  tail0 ibias vdd vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=4  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ LSB, 1 uA
-Xcell1  tail1 ibias vdd vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=8  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ binary weight
-Xcell2  tail2 ibias vdd vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ binary weight
-Xcell3  tail3 ibias vdd vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ binary weight
-Xcell4  tail4 ibias vdd vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ MSB, 16 uA
+Xcell0     tail0  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=1   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ LSB, 0.125 uA
+Xcell1     tail1  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=2   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ binary weight
+Xcell2     tail2  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=4   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ binary weight
+Xcell3     tail3  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=8   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ binary weight
+Xcell4     tail4  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=16  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ MSB, 2 uA
 
 * ---------------------------------------------------------------- steering
-Xsteer0i vbn_i t0b tail0 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch only
-Xsteer0q vbn_q t0  tail0 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch only
-Xsteer1i vbn_i t1b tail1 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch only
-Xsteer1q vbn_q t1  tail1 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch only
-Xsteer2i vbn_i t2b tail2 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch only
-Xsteer2q vbn_q t2  tail2 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch only
-Xsteer3i vbn_i t3b tail3 vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ wider for 2 uA
-Xsteer3q vbn_q t3  tail3 vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ twin of the I switch
-Xsteer4i vbn_i t4b tail4 vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ wider for 4 uA
-Xsteer4q vbn_q t4  tail4 vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ twin of the I switch
+Xsteer0i   vbn_i  t0b    tail0  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ switch only, bit high steers to I
+Xsteer0q   vbn_q  t0     tail0  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I switch
+Xsteer1i   vbn_i  t1b    tail1  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ switch only, bit high steers to I
+Xsteer1q   vbn_q  t1     tail1  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I switch
+Xsteer2i   vbn_i  t2b    tail2  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ switch only, bit high steers to I
+Xsteer2q   vbn_q  t2     tail2  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I switch
+Xsteer3i   vbn_i  t3b    tail3  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ switch only, bit high steers to I
+Xsteer3q   vbn_q  t3     tail3  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I switch
+Xsteer4i   vbn_i  t4b    tail4  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ switch only, bit high steers to I
+Xsteer4q   vbn_q  t4     tail4  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I switch
 
 * ---------------------------------------------------------------- I side bias
-Xdiode_ni vbn_i vbn_i vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/8 of the launcher's sink
-Xcopy_i   vbp_i vbn_i vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:1 copy into the pfet diode
-Xdiode_pi vbp_i vbp_i vdd vdd  sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1/8 of the launcher's source
-Xdec_ni   vbn_i vss  sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 0.4 pF holds vbn against the launcher's kickback
-Xdec_pi   vbp_i vdd  sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 0.4 pF holds vbp against the launcher's kickback
+Xdiode_ni  vbn_i  vbn_i  vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.3        ad=0.145  as=0.145  pd=1.58  ps=1.58  $ one unit of the launcher sink
+Xcopy_i    vbp_i  vbn_i  vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.3        ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 1:1 copy into the pfet diode
+Xdiode_pi  vbp_i  vbp_i  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.3        ad=0.29   as=0.29   pd=2.58  ps=2.58  $ one unit of the launcher source
+Xdec_ni    vbn_i  vss    sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 0.4 pF holds vbn against the launchers' kickback
+Xdec_pi    vbp_i  vdd    sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 0.4 pF holds vbp against the launchers' kickback
 
 * ---------------------------------------------------------------- Q side bias
-Xdiode_nq vbn_q vbn_q vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ twin of the I side
-Xcopy_q   vbp_q vbn_q vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ twin of the I side
-Xdiode_pq vbp_q vbp_q vdd vdd  sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ twin of the I side
-Xdec_nq   vbn_q vss  sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ twin of the I side
-Xdec_pq   vbp_q vdd  sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ twin of the I side
+Xdiode_nq  vbn_q  vbn_q  vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.3        ad=0.145  as=0.145  pd=1.58  ps=1.58  $ twin of the I side
+Xcopy_q    vbp_q  vbn_q  vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.3        ad=0.145  as=0.145  pd=1.58  ps=1.58  $ twin of the I side
+Xdiode_pq  vbp_q  vbp_q  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.3        ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of the I side
+Xdec_nq    vbn_q  vss    sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ twin of the I side
+Xdec_pq    vbp_q  vdd    sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ twin of the I side
 .ends trimdac
