@@ -30,6 +30,7 @@ MID_CODE = 16
 LAST_CODE = 31
 
 RING_NODES = ["x1", "x2", "x3", "x4", "y1", "y2", "y3", "y4", "n1", "n3a", "n3b"]
+SENSOR_NODES = ["xor_f1", "xor_f", "xnor_f1", "xnor_f"]
 OUTPUTS = ["i", "q", "ib", "qb"]
 PHASE_DEG = {"i": 0.0, "q": 90.0, "ib": 180.0, "qb": 270.0}
 
@@ -104,6 +105,13 @@ def body(frequency, code, start, points, settle_cycles=SETTLE_CYCLES, measure_cy
     lines += ["", "* random start of the ring"]
     lines += [".ic " + " ".join("v(xdiv.%s)=%.4f" % (node, value)
                                 for node, value in zip(RING_NODES, start))]
+    lines += [
+        "",
+        "* The sensor filter starts at its settled level. Left to the operating",
+        "* point it starts at a rail set by the random start, and the XOR gates'",
+        "* load on the phases then differs from run to run by up to 1 ps.",
+        ".ic " + " ".join("v(xiqs.%s)=%.4f" % (node, vdd / 2) for node in SENSOR_NODES),
+    ]
     lines += [".tran %g %g 0 %g" % (period / points, stop, period / points)]
     return "\n".join(lines), release, stop
 
@@ -283,11 +291,11 @@ def main():
     figure("divq_power_mw", divq_mw)
     figure("outbuf_power_mw", outbuf_mw)
 
-    # trim steps, ends and major carries
+    # trim steps, ends and major carries, all from one start
     spacings = {}
     edges = {}
+    start = rng.uniform(0.0, vdd, len(RING_NODES))
     for code in TRIM_CODES:
-        start = rng.uniform(0.0, vdd, len(RING_NODES))
         data, settle, _ = simulate("trim_%02d" % code, frequency, code, start, TRIM_POINTS,
                                    TRIM_SETTLE_CYCLES, TRIM_MEASURE_CYCLES)
         ok, reason = divides(data, frequency, level, settle, cycles=TRIM_MEASURE_CYCLES)
