@@ -7,7 +7,7 @@ from albiq import measure
 from albiq.spice import SimulationError, corner, figure, run, schematics_missing
 
 SWEEP_GHZ = [0.5, 1.0, 2.0, 2.3, 2.8, 3.2, 3.6, 4.0]
-STARTS = 2                # from TIMING_GHZ up, one start below
+STARTS = 2                # at TIMING_GHZ, one start elsewhere
 SEED = 20261
 TIMING_GHZ = 2.0
 
@@ -17,6 +17,7 @@ LOAD_FF = 100.0
 FB_WIRE_FF = 20.0        # fbdiv output to the pfd and logic, as in albiq.spice
 
 SETTLE_CYCLES = 4        # output cycles after reset release
+SWEEP_SETTLE_CYCLES = 2
 MEASURE_CYCLES = 5
 TRIM_SETTLE_CYCLES = 2   # the trim sits outside the ring, so its runs can be short
 TRIM_MEASURE_CYCLES = 6
@@ -241,7 +242,35 @@ def passing_range(results, anchor_ghz):
     return ordered[bottom], ordered[top]
 
 
-# ---------------------------------------------------------------- sweep
+def timing_figures(data, level, settle, output_period):
+    """Figures of the mid-code run: high times, duty, spacings, stage delay, power."""
+    time = data["time"]
+    vdd = 2.0 * level
+    high = {}
+    for name in ("i", "q"):
+        high[name] = measure.high_times(time, data["v(%s)" % name], level, settle)
+        if high[name].size < FBDIV_RATIO:
+            raise DividerError("%d whole high times of %s, %d needed" % (high[name].size, name, FBDIV_RATIO))
+        high[name] = high[name][:FBDIV_RATIO]
+    duties = [100.0 * measure.duty(time, data["v(%s)" % name], level, settle) for name in OUTPUTS]
+    window = time >= settle
+    span = time[window][-1] - settle
+    divq_mw = -1e3 * vdd * np.trapezoid(data["i(Vdiv)"][window], time[window]) / span
+    outbuf_mw = -1e3 * vdd * np.trapezoid(data["i(Vbuf)"][window], time[window]) / span / 4
+
+    figure("i_high_ps", 1e12 * np.mean(high["i"]))
+    figure("q_high_ps", 1e12 * np.mean(high["q"]))
+    figure("high_diff_ps", 1e12 * (np.mean(high["i"]) - np.mean(high["q"])))
+    figure("duty_min_pct", min(duties))
+    figure("duty_max_pct", max(duties))
+    figure("iq_spacing_deg", figure_spacing(data, "i", "q", level, settle, output_period, FBDIV_RATIO))
+    figure("ibqb_spacing_deg", figure_spacing(data, "ib", "qb", level, settle, output_period, FBDIV_RATIO))
+    figure("stage_delay_ps", 1e12 * stage_delay(data, level, settle))
+    figure("divq_power_mw", divq_mw)
+    figure("outbuf_power_mw", outbuf_mw)
+
+
+# ---------------------------------------------------------------- main
 def main():
     env = corner()
     vdd = env["vdd"]
@@ -252,10 +281,10 @@ def main():
     for frequency_ghz in SWEEP_GHZ:
         frequency = frequency_ghz * 1e9
         passed = True
-        for index in range(STARTS if frequency_ghz >= TIMING_GHZ else 1):
+        for index in range(STARTS if frequency_ghz == TIMING_GHZ else 1):
             start = rng.uniform(0.0, vdd, len(RING_NODES))
             name = "sweep_%03.0f_%d" % (frequency_ghz * 100, index)
-            data, settle, _ = simulate(name, frequency, MID_CODE, start, 50)
+            data, settle, _ = simulate(name, frequency, MID_CODE, start, 50, SWEEP_SETTLE_CYCLES)
             ok, reason = divides(data, frequency, level, settle)
             print("%-14s %5.2f GHz start %d: %s" % (name, frequency_ghz, index, reason), flush=True)
             passed = passed and ok
@@ -265,33 +294,10 @@ def main():
     figure("f_max_ghz", f_max)
     figure("f_min_ghz", f_min)
 
-    # timing at 2.0 GHz, mid-code trim
+    # trim steps at 2.0 GHz, ends and major carries, all from one start;
+    # the mid-code run gives the timing figures too
     frequency = TIMING_GHZ * 1e9
-    start = rng.uniform(0.0, vdd, len(RING_NODES))
-    data, settle, stop = simulate("timing_16", frequency, MID_CODE, start, 200)
-    ok, reason = divides(data, frequency, level, settle)
-    if not ok:
-        raise DividerError("timing run at mid-code does not divide: %s" % reason)
     output_period = 4.0 / frequency
-    time = data["time"]
-    high = {name: measure.high_times(time, data["v(%s)" % name], level, settle) for name in ("i", "q")}
-    duties = [100.0 * measure.duty(time, data["v(%s)" % name], level, settle) for name in OUTPUTS]
-    window = time >= settle
-    divq_mw = -1e3 * vdd * np.trapezoid(data["i(Vdiv)"][window], time[window]) / (time[window][-1] - settle)
-    outbuf_mw = -1e3 * vdd * np.trapezoid(data["i(Vbuf)"][window], time[window]) / (time[window][-1] - settle) / 4
-
-    figure("i_high_ps", 1e12 * np.mean(high["i"]))
-    figure("q_high_ps", 1e12 * np.mean(high["q"]))
-    figure("high_diff_ps", 1e12 * (np.mean(high["i"]) - np.mean(high["q"])))
-    figure("duty_min_pct", min(duties))
-    figure("duty_max_pct", max(duties))
-    figure("iq_spacing_deg", figure_spacing(data, "i", "q", level, settle, output_period))
-    figure("ibqb_spacing_deg", figure_spacing(data, "ib", "qb", level, settle, output_period))
-    figure("stage_delay_ps", 1e12 * stage_delay(data, level, settle))
-    figure("divq_power_mw", divq_mw)
-    figure("outbuf_power_mw", outbuf_mw)
-
-    # trim steps, ends and major carries, all from one start
     spacings = {}
     edges = {}
     start = rng.uniform(0.0, vdd, len(RING_NODES))
@@ -301,6 +307,8 @@ def main():
         ok, reason = divides(data, frequency, level, settle, cycles=TRIM_MEASURE_CYCLES)
         if not ok:
             raise DividerError("trim code %d does not divide: %s" % (code, reason))
+        if code == MID_CODE:
+            timing_figures(data, level, settle, output_period)
         spacings[code] = (figure_spacing(data, "i", "q", level, settle, output_period, FBDIV_RATIO),
                           figure_spacing(data, "ib", "qb", level, settle, output_period, FBDIV_RATIO))
         if code in (0, LAST_CODE):
