@@ -6,7 +6,7 @@ import numpy as np
 from albiq import measure
 from albiq.spice import SimulationError, corner, figure, run, schematics_missing
 
-SWEEP_GHZ = [0.5, 1.0, 2.0, 2.3, 2.8, 3.2, 3.6, 4.0]
+SWEEP_GHZ = [0.5, 1.0, 2.0, 2.3, 2.6, 2.8, 3.2, 3.6, 4.0]
 STARTS = 2                # at TIMING_GHZ, one start elsewhere
 SEED = 20261
 TIMING_GHZ = 2.0

@@ -27,8 +27,8 @@ Xnor1nb  y1   rst   vss  vss  sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as
 * ---------------------------------------------------------------- stage 2 (clkb), launches I
 Xtg2n    y1   clkb  x2   vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ twin of TG1
 Xtg2p    y1   clk   x2   vdd  sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98  $ twin of TG1
-Xring2p   y2    x2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ drives the next TG and one inverter only
-Xring2n   y2    x2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ half the pfet for a mid-rail trip point
+Xring2p   y2    x2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ sharp edge into stage 3, which limits f_max at ss
+Xring2n   y2    x2     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ half the pfet for a mid-rail trip point
 
 * output taps
 Xtap2ap   r2    y2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ sharp edge into the true launcher
@@ -65,8 +65,8 @@ Xnor3nb  y3   rst   vss  vss  sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as
 * ---------------------------------------------------------------- stage 4 (clkb), launches Q
 Xtg4n    y3   clkb  x4   vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ twin of TG1
 Xtg4p    y3   clk   x4   vdd  sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98  $ twin of TG1
-Xring4p   y4    x4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
-Xring4n   y4    x4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of stage 2
+Xring4p   y4    x4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ twin of stage 2
+Xring4n   y4    x4     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
 
 Xtap4ap   r4    y4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
 Xtap4an   r4    y4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of stage 2
