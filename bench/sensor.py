@@ -122,6 +122,16 @@ def settle_time(means, final, band):
     return (outside[-1] + 1) * PERIOD
 
 
+def peak_to_peak(time, value, start, stop):
+    """Largest minus smallest value from start to stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10 or not np.all(np.isfinite(value[inside])):
+        raise SensorError("too few finite points for the ripple")
+    return float(value[inside].max() - value[inside].min())
+
+
 def gain_mv_per_deg(narrow_v, wide_v):
     """Difference voltage change per degree of I-to-Q spacing."""
     gain = 1e3 * (wide_v - narrow_v) / (WIDE_DEG - NARROW_DEG)
@@ -161,7 +171,9 @@ def main():
     if high[0] == high[1] or high[1] == high[2]:
         raise SensorError("comparator does not follow the 8 degree step")
 
+    ripple = max(peak_to_peak(time, difference, strobe - 20e-9, strobe) for strobe in strobes)
     figure("gain_mv_per_deg", gain)
+    figure("ripple_deg", 1e3 * ripple / gain)
     figure("settle_ns", 1e9 * max(settles))
     figure("cmp_high_when_wide", 1.0 if high[1] else 0.0)
     figure("wide_mv", 1e3 * finals[1])

@@ -158,3 +158,11 @@ def test_period_means_of_a_square_wave():
     assert means == pytest.approx(np.full(5, 0.25), abs=2e-3)
     with pytest.raises(sensor.SensorError):
         sensor.period_means(time, value, 2e-9, 2.5e-9)
+
+
+def test_peak_to_peak_of_a_sine_and_refusal():
+    time = np.linspace(0.0, 10e-9, 5001)
+    value = 0.3 + 2e-3 * np.sin(2 * np.pi * 1e9 * time)
+    assert sensor.peak_to_peak(time, value, 2e-9, 8e-9) == pytest.approx(4e-3, rel=1e-3)
+    with pytest.raises(sensor.SensorError):
+        sensor.peak_to_peak(time, value, 20e-9, 30e-9)
