@@ -92,10 +92,10 @@ Xib1p     ic    u2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 
 Xib1n     ic    u2     vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ twin of the true path
 Xib2p     ib    ic     vdd   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of the true path
 Xib2n     ib    ic     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of the true path
-Xilp      ib    i      vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak latch, loses to every driver
-Xiln      ib    i      vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak latch
-Xirp      i     ib     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak latch
-Xirn      i     ib     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak latch
+Xilp      ib    i      vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ cross-coupled pair ties each fall to the complement rise
+Xiln      ib    i      vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ twin of Xilp
+Xirp      i     ib     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ twin of Xilp
+Xirn      i     ib     vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ twin of Xilp
 
 * ---------------------------------------------------------------- skew block, Q
 Xqa1p     qa    t4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of the I block
@@ -106,10 +106,10 @@ Xqb1p     qc    u4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 
 Xqb1n     qc    u4     vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ twin of the I block
 Xqb2p     qb    qc     vdd   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of the I block
 Xqb2n     qb    qc     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of the I block
-Xqlp      qb    q      vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I block
-Xqln      qb    q      vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I block
-Xqrp      q     qb     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I block
-Xqrn      q     qb     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I block
+Xqlp      qb    q      vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ twin of the I block
+Xqln      qb    q      vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ twin of the I block
+Xqrp      q     qb     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ twin of the I block
+Xqrn      q     qb     vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ twin of the I block
 
 * ---------------------------------------------------------------- wiring
 Cwy2     y2   vss  3f    $ wire, estimate
