@@ -10,10 +10,10 @@
 Xref       ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=160 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 160 units of 0.125 uA from the 20 uA input
 
 * ---------------------------------------------------------------- base currents
-* A base of 130 units keeps each side within 11% of its mid-code current, so
+* A base of 133 units keeps each side within 11% of its mid-code current, so
 * the 1/I delay law bends the steps by under 3%.
-Xbase_i    vbn_i  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=130 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ unit width matches the reference, no narrow-width error
-Xbase_q    vbn_q  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=131 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ one extra unit balances code 16
+Xbase_i    vbn_i  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=133 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ unit width matches the reference, no narrow-width error
+Xbase_q    vbn_q  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=134 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ one extra unit balances code 16
 
 * ---------------------------------------------------------------- bit inverters
 Xinv0p     t0b    t0     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ static levels only
