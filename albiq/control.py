@@ -29,7 +29,7 @@ COUNT_TOLERANCE       = 2             # a window count off by more loses lock
 
 # ---------------------------------------------------------------- I/Q trim
 TRIM_BITS             = 5
-IQ_SETTLE_CYCLES      = 30            # sensor settling, 225 ns measured at ss
+IQ_SETTLE_CYCLES      = 40            # sensor settling, 322 ns measured at ss
 
 # ---------------------------------------------------------------- standby
 KEEP_BITS             = 4             # kept vctrl code, preset DAC

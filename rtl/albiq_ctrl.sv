@@ -19,7 +19,7 @@ package albiq_ctrl_defaults;
   localparam int LOCK_CLEAN_CYCLES     = 32;
   localparam int UNLOCK_UNCLEAN_CYCLES = 4;
   localparam int COUNT_TOLERANCE       = 2;
-  localparam int IQ_SETTLE_CYCLES      = 30;
+  localparam int IQ_SETTLE_CYCLES      = 40;
   localparam int KEEP_MID              = 8;
   localparam int MONITOR_WAIT_CYCLES   = 4;
   localparam int WAKE_TIMEOUT_CYCLES   = 400;

@@ -22,10 +22,10 @@ READY = 8
 # ---------------------------------------------------------------- cold-start count
 def test_cold_start_cycles_known_answer():
     # bias 100, oscillator 20, four windows of 279, pump 25, lock 23,
-    # synchroniser 2, clean run 32, ten I/Q decisions of 33
+    # synchroniser 2, clean run 32, ten I/Q decisions of 43
     assert control.search_cycles() == 1116
-    assert control.trim_cycles() == 330
-    assert control.cold_start_cycles(23) == 1648
+    assert control.trim_cycles() == 430
+    assert control.cold_start_cycles(23) == 1748
     assert control.cold_start_cycles(24) - control.cold_start_cycles(23) == 1
 
 
