@@ -922,7 +922,9 @@ def noise_core(code, vctrl):
     """Oscillator deck for .noise, without vcobuf and its clock loads.
 
     vcobuf's noise is counted with the divider path's edges, and its fully-on
-    foot switches read NaN thermal noise at ff and -40 C, the kit's trap.
+    foot switches read NaN thermal noise at ff and -40 C, the kit's trap. The
+    bank's fully-on switches fall into the same trap, so the deck takes its
+    oscillator from switch_noise_vco() (see there).
     """
     kept, dropped = [], 0
     for line in without_analysis(oscillator.body(code, "%g" % vctrl)).splitlines():
@@ -930,10 +932,78 @@ def noise_core(code, vctrl):
         if words and words[0].lower() in ("xvcobuf", "cw_clk", "cw_clkb"):
             dropped += 1
             continue
+        if words and words[0].lower() == "xvco":
+            if words[-1].lower() != "vco":
+                raise BlockError("oscillator instance does not end in its cell name")
+            line = " ".join(words[:-1] + [NOISE_VCO])
         kept.append(line)
     if dropped != 3:
         raise BlockError("oscillator deck has %d of vcobuf's three lines" % dropped)
     return "\n".join(kept)
+
+
+# ---------------------------------------------------------------- bank switches in .noise
+# A fully-on bank switch sits at exactly zero drain-source voltage, where the
+# kit's model gives NaN channel noise at ff and -40 C. Its channel noise there
+# is 4kT times its own conductance (gamma = 1 at vds = 0), so the noise decks
+# turn each on switch off, keeping its junction and overlap capacitance, and
+# shunt it by a resistor of that conductance, read from the operating point.
+NOISE_VCO = "vco_noise"
+SWITCH_DEVICE = "m.xvco.xb%d_switch.msky130_fd_pr__nfet_01v8"
+
+
+def switch_conductances(code, vctrl):
+    """Zero-bias conductance (S) of each bank switch that the code turns on."""
+    on = [bit for bit in range(4) if (code >> bit) & 1]
+    if not on:
+        return {}
+    name = "bank_switch_op"
+    vectors = ["@%s[gds]" % (SWITCH_DEVICE % bit) for bit in on]
+    probes = ["@%s[vds]" % (SWITCH_DEVICE % bit) for bit in on]
+    lines = ["* " + name, ".include %s" % spice.corner()["header"], ".include %s" % spice.corner()["netlist"],
+             without_analysis(oscillator.body(code, "%g" % vctrl)),
+             ".option num_threads=1", ".control", "set num_threads=1", "set wr_singlescale",
+             "set wr_vecnames", "option numdgt=12", "op"]
+    lines += ["let g%d = %s" % (bit, vector) for bit, vector in zip(on, vectors)]
+    lines += ["let v%d = %s" % (bit, probe) for bit, probe in zip(on, probes)]
+    names = ["g%d" % bit for bit in on] + ["v%d" % bit for bit in on]
+    lines += ["wrdata %s.dat %s" % (name, " ".join(names)), ".endc", ".end"]
+    columns = spice.execute(spice.corner()["dir"], name, "\n".join(lines) + "\n", names)
+    found = {}
+    for bit in on:
+        conductance = float(columns["g%d" % bit][0])
+        if abs(float(columns["v%d" % bit][0])) > 1e-3:
+            raise BlockError("bank switch %d is not at zero drain-source voltage" % bit)
+        if not conductance > 0:
+            raise BlockError("bank switch %d has no on-conductance" % bit)
+        found[bit] = conductance
+    return found
+
+
+def switch_noise_vco(netlist_text, conductances):
+    """vco_noise: vco with each on switch off and shunted by its conductance."""
+    match = re.search(r"(?ims)^\.subckt\s+vco\s.*?^\.ends\b[^\n]*", netlist_text)
+    if not match:
+        raise BlockError("netlist has no vco subcircuit")
+    lines = match.group(0).splitlines()
+    lines[0] = re.sub(r"(?i)^\.subckt\s+vco\b", ".subckt %s" % NOISE_VCO, lines[0])
+    lines[-1] = ".ends %s" % NOISE_VCO
+    replaced = set()
+    out = []
+    for line in lines:
+        words = line.split()
+        found = re.match(r"(?i)^xb(\d)_switch$", words[0]) if words else None
+        if found and int(found.group(1)) in conductances:
+            bit = int(found.group(1))
+            drain, source, bulk = words[1], words[3], words[4]
+            out.append(" ".join([words[0], drain, bulk, source] + words[4:]))
+            out.append("Rb%d_channel %s %s %.6g" % (bit, drain, source, 1.0 / conductances[bit]))
+            replaced.add(bit)
+        else:
+            out.append(line)
+    if replaced != set(conductances):
+        raise BlockError("vco has no switch line for bits %s" % sorted(set(conductances) - replaced))
+    return "\n".join(out)
 
 
 def tank_hold(vp, vn):
@@ -971,7 +1041,8 @@ def oscillator_noise(code, vctrl, vdd, library):
     first = last_before(crossings, ISF_SETTLE - period)
     points = first + np.arange(BIAS_POINTS) * period / BIAS_POINTS
     at_points = fourier_value(coefficients, 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS)
-    base = noise_core(code, vctrl)
+    netlist = pathlib.Path(spice.corner()["netlist"]).read_text()
+    base = switch_noise_vco(netlist, switch_conductances(code, vctrl)) + "\n" + noise_core(code, vctrl)
     devices, signs = {}, []
     tail_value = None
     for j, at in enumerate(points):

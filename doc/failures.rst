@@ -5,8 +5,10 @@ Albiq design failures
 1. Use
 ======
 
-Each failure met while the first cut was built is kept below with its cause and its fix. The runs were the block
-benches under ``signoff sim`` and scratch decks on the same netlists, all on schematics with estimated wire loads.
+Each failure met while the first cut was built, and while the review of the first transistor loop was repaired, is
+kept below with its cause and its fix. The runs were the block benches under ``signoff sim`` and scratch decks on the
+same netlists, all on schematics with estimated wire loads. Sections 2 to 6 are the first cut, and sections 7 to 11
+the repairs.
 
 2. Oscillator
 =============
@@ -181,27 +183,147 @@ The following failures were met while the loop was closed, first on behavioural 
      - Eight fingers of 0.84 um fell outside the model's bins.
      - Single-finger devices.
 
-7. Open
-=======
+7. Oscillator gain
+=================
 
-The following shortfalls against the plan's first-cut budgets are not yet mended. None of them misses a binding row
-that is run.
+The following failures were met while the varactor was redesigned for a positive gain inside the loop's window
+(review findings L1 to L3).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 30 35 35
 
-   * - Shortfall
-     - Cause and next step
-   * - Oscillator core power 7.2 mW at tt against 5.4 mW.
-     - 3.9 mA keeps 0.88 V of swing at ss. An amplitude loop would let the current fall at the fast corners.
-   * - vctrl capacitance 1.62 pF at ff and 0.35 V, above the 0.6 to 1.4 pF planned.
-     - The varactor is larger than planned. C1/C2 is 24.7 there against 28, and the model must take it from the osc bench.
-   * - Pump up/down match 3.0 to 4.0% at the range ends against 3%.
-     - The replica amplifier holds the dump node but does no current matching. A replica branch that trims the down current is the next step.
-   * - Trim rising and falling shifts 46% apart at ff against 10%.
-     - The heavily starved end of the range. A narrower span with a less starved launcher, or cascoded mirrors.
-   * - divq f_max 2.6 GHz at ss against the 2.8 GHz target.
-     - Stage 3 does not settle within half a period at 2.8 GHz. A NAND pull-down reset would shorten it.
-   * - I/Q sensor settling 225 ns at ss against the 200 ns wait.
-     - The logic's wait or the filter poles must move. The ripple has margin (0.021 degree worst case).
+   * - Failure
+     - Cause
+     - Fix
+   * - Gain fell to zero at 1.28 V and to -10 MHz/V at 1.35 V at ss.
+     - A pfet with source, drain and body on vctrl and its gate on the tank is a U-shaped MOS varactor, whose
+       inversion branch entered the pump's range at 125 C.
+     - Source and drain on vss and body on vctrl, so the device cannot invert. The gate is coupled to the tank through
+       a MIM and biased through 500 kOhm.
+   * - A single slice with a fixed bias gave 14 to 68 MHz/V (first attempt at the gain rows).
+     - One C-V edge is narrower than the range in use.
+     - Two slices with staggered gate biases.
+   * - With taps that followed the C-V edge fully, the range in use grew to 0.33 to 1.50 V and the least gain to
+       50 MHz/V at tt (second attempt).
+     - The core itself drifts -27 MHz from -40 to 125 C, and a bias that holds the varactor's curve in place moves
+       all of that drift into the lock voltage.
+     - The taps follow two thirds of the edge (+1.17 mV/K), from a ladder fed two thirds from vdd and one third from
+       a copy of ibias.
+   * - The search window alone spanned about ±0.3 V.
+     - A 30 MHz bank step with a count of 7.8 MHz leaves up to 23 MHz for the varactor.
+     - Bank capacitors at 0.6 of their area, a step of about 16 MHz.
+   * - The swing fell to 0.70 V at tt and -40 C with a tail fed from ibias alone.
+     - ibias follows the beta multiplier, 80 to 126 uA from -40 to 125 C.
+     - The V/R tail reference is kept.
+   * - Three slices at a 0.33 V stagger still peaked at 107.5 MHz/V at ss and -40 C (third attempt).
+     - The C-V is steeper cold.
+     - Reverted to two slices. The gain rows at the temperature ends stay open (section 12).
+   * - Decks with a bank bit on at -40 C needed source stepping for their operating point (130 of 146 at ff).
+     - Not found. It needs an on switch with the plate pull-downs, all at 0 V, and it shows at tt and -40 C with an
+       ideal ibias as well. Every deck converges by source stepping.
+     - Open. The top-level decks enable the oscillator just after the operating point.
+
+8. Quadrature trim and sensor
+=============================
+
+The following failures were met while the trim was made symmetric and the comparator's memory was removed (review
+findings L4 to L6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Trim slopes were 1.66 times apart at ff (first attempt at the trim rows).
+     - I-to-Q was set by pull-up edges and Ib-to-Qb by pull-down edges, seen through inverters whose trip points move
+       with the corner.
+     - Both spacings are timed by pull-up edges of twin starved launchers placed outside the ring.
+   * - Current sources beside the output gave a third of their mirrored current.
+     - The off side's source node dumped charge against each edge, and the switch drop starved the pfet.
+     - Sources stay at the rails.
+   * - A DAC cell of w 1.5 gave 1.44 times a cell of w 0.5, not 3 times.
+     - The narrow-width threshold shift.
+     - Every DAC and mirror device is a multiple of one unit width.
+   * - A trimmed launcher inside the ring made the stage delay 150 ps at ss and put Q late.
+     - The starved stage set the ring's own timing.
+     - The ring keeps a plain 4/2 inverter, and the trim moved outside it.
+   * - f_max at ss was 2.3 GHz with a 2/1 ring inverter.
+     - Q was 11 degrees late at 2.8 GHz.
+     - A 4/2 inverter, giving 2.8 GHz.
+   * - The complement launcher fed from y2 was 9% less sensitive than the true one.
+     - Unequal drive into the two launchers.
+     - Both launchers are fed from inverter taps.
+   * - Trim steps jumped between 0.06 and 0.48 degree in the bench.
+     - The feedback divider loads I in a five-cycle pattern, and the sensor filter started at a rail.
+     - Spacings are averaged over exactly five cycles, the filter starts at mid-supply, and one start serves every
+       trim code.
+   * - Rising and falling trim shifts were 12% apart at ff, and Ib rose about 10 degrees after I fell at ss and -40 C.
+     - The skew block's latch was too weak.
+     - Latch of 0.84/0.15.
+   * - The trim range reached 3.56, 3.37 and 3.32 degrees at base 130 (second attempt), and 3.66 degrees at tt with a
+       0.253 degree step with the stronger latch (third attempt).
+     - 31 steps of at most 0.25 degree span at most 7.75 degrees.
+     - Base 133 keeps every step under 0.25 degree. The range row stays open (section 12).
+   * - The comparator showed 1.5 mV of memory with its latch disconnected.
+     - ngspice's default reltol of 1e-3 and a 1 ns step.
+     - The comparator bench runs at reltol 1e-5, vntol 1e-8 and a 0.1 ns maximum step. Under these the first-cut
+       latch still gave no reversal up to 6 mV at tt, and the buffered latch reverses at 0.25 to 0.5 mV.
+   * - The sensor appeared to settle in 652 ns.
+     - PWL times written with six significant digits round to 10 ps after 1 us.
+     - The sensor bench writes its times with eight digits.
+   * - The sensor settled in 322 ns at ss against the logic's 300 ns wait.
+     - The two-pole filter at the slow corner.
+     - IQ_SETTLE_CYCLES is 40 (400 ns).
+   * - The divider bench ran past 10 minutes at tt with the top-level loads.
+     - Two random starts at every sweep frequency and long trim runs.
+     - One start off the timing frequency, short trim runs, and timing figures from the mid-code run.
+
+9. Logic, model and model bench
+===============================
+
+The following failures were met on albiq_ctrl, its co-simulation, the loop model and the model bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Ports wider than 32 bits came through d_cosim wrong.
+     - The d_cosim shim shifts an int.
+     - out_vec is 32 bits, with pready and pslverr kept inside the wrapper.
+   * - A broken co-simulation build passed.
+     - vlnggen exits 0 when Verilator or the compiler fails.
+     - The build checks for the library and for %Error in its log.
+   * - Icarus refused the first RTL.
+     - Icarus 13 refuses a ternary between enum values and unpacked array parameters.
+     - if/else in the RTL and per-port masks in the reset test.
+   * - A slow count at code 0 would have moved the search to code 15.
+     - The neighbour check guarded only the top code.
+     - Both ends are guarded.
+   * - The wake waited 450 ns before the loop closed.
+     - The oscillator's and the pump's waits ran one after the other.
+     - Both start together, since the PFD is still held and preset still holds vctrl.
+   * - Time comparisons in seconds passed in the tests whatever their value.
+     - pytest.approx's default absolute tolerance of 1e-12.
+     - The model's tests compare with abs=0.
+   * - Closed-loop poles lost precision.
+     - Polynomial coefficients in SI seconds span about 1e50.
+     - Poles are found with time in reference periods.
+   * - divq and outbuf jitter added outside the loop read 12 to 18% low in variance.
+     - They sit inside the loop, since I clocks fbdiv, and the loop's peaking raises them.
+     - The larger of the in-loop and outside transfers is taken.
+   * - The model bench's top-level operating point failed at ff (code 10, vctrl 0.87 V).
+     - gmin and source stepping failed with the oscillator enabled.
+     - The chain run enables the oscillator 0.1 ns after the operating point.
+   * - Noise tables read NaN at ff and -40 C.
+     - vcobuf's fully-on foot nfets give NaN channel noise in .noise.
+     - vcobuf is counted at its own switching nodes, and any NaN or device total more than 2% off fails the run.
+   * - The pump's noise read 4 times high in amplitude at 1 MHz.
+     - A plain time average counts wideband noise at full weight outside the reset pulse.
+     - Gated by the reset pulse, with the plain average printed beside it.
+

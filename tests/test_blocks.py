@@ -435,3 +435,42 @@ def test_operating_points_refuse_a_curve_that_misses_the_range(monkeypatch):
     with pytest.raises(blocks.BlockError):
         blocks.operating_points(3, 0.35, 0.45, 0.1, [0.4], [0.25, 1.45], [1, 1], [1, 1],
                                 curve=(voltages[::-1], 2e9 + 1e8 * voltages))
+
+
+# ---------------------------------------------------------------- bank switches in .noise
+VCO_TEXT = """
+.subckt other a b
+R1 a b 1k
+.ends other
+.subckt vco tank_p tank_n vctrl b0 b1 b2 b3 ibias en vdd vss
+Xb0_switch  plate0_p  b0  plate0_n  vss  sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=8 $ bit 0
+Xb2_switch  plate2_p  b2  plate2_n  vss  sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=32 $ bit 2
+Xb2_down_p  plate2_p  b2  vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends vco
+"""
+
+
+def test_switch_noise_vco_turns_on_switches_off_and_shunts_them():
+    text = blocks.switch_noise_vco(VCO_TEXT, {2: 0.5})
+    lines = text.splitlines()
+    assert lines[0].startswith(".subckt vco_noise tank_p")
+    assert lines[-1] == ".ends vco_noise"
+    switch = next(line for line in lines if line.lower().startswith("xb2_switch"))
+    assert switch.split()[1:5] == ["plate2_p", "vss", "plate2_n", "vss"]
+    assert "Rb2_channel plate2_p plate2_n 2" in lines
+    untouched = next(line for line in lines if line.lower().startswith("xb0_switch"))
+    assert untouched.split()[2] == "b0"
+    assert "other" not in text and "Rb0_channel" not in text
+
+
+def test_switch_noise_vco_with_no_switch_on_is_the_cell():
+    text = blocks.switch_noise_vco(VCO_TEXT, {})
+    assert "_channel" not in text
+    assert text.count("_switch") == 2
+
+
+def test_switch_noise_vco_refuses_missing_parts():
+    with pytest.raises(BlockError):
+        blocks.switch_noise_vco(VCO_TEXT, {3: 1.0})
+    with pytest.raises(BlockError):
+        blocks.switch_noise_vco(".subckt other a b\n.ends other\n", {})
