@@ -645,6 +645,7 @@ CHAIN_STEP = 2.5e-12
 CHAIN_RELEASE = 8e-9
 CHAIN_SAVE = 17e-9
 CHAIN_STOP = 36e-9
+CHAIN_KICK = 0.3e-9        # after vco_en rises at 0.1 ns
 
 # Each path is walked back from its last node, one crossing at a time.
 PATHS = {
@@ -717,8 +718,8 @@ def chain_body(code, vctrl, vdd, reference_rises):
     ]
     lines += ["Cload_%s %s 0 %g" % (name, name, LOAD) for name in ("i", "q", "ib", "qb")]
     lines += [
-        ".ic v(xdut.vctrl)=%.4f v(xdut.xlf.zero)=%.4f v(tank_p)=%.3f v(tank_n)=%.3f"
-        % (vctrl, vctrl, 0.6 * vdd + 0.02, 0.6 * vdd - 0.02),
+        oscillator.start_kick(CHAIN_KICK),
+        ".ic v(xdut.vctrl)=%.4f v(xdut.xlf.zero)=%.4f" % (vctrl, vctrl),
         ".tran %g %g %g %g" % (CHAIN_STEP, CHAIN_STOP, CHAIN_SAVE, CHAIN_STEP),
     ]
     return "\n".join(lines)
@@ -890,7 +891,7 @@ def kick_source(times):
 
 
 def start_ic(vdd):
-    return ".ic v(tank_p)=%g v(tank_n)=%g" % (0.6 * vdd + oscillator.KICK, 0.6 * vdd - oscillator.KICK)
+    return oscillator.start_kick()
 
 
 def sensitivity_run(code, vctrl, vdd):

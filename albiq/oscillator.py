@@ -9,7 +9,9 @@ CODES = 16
 SETTLE = 4.0e-9
 STOP = 10.0e-9
 STEP = 10.0e-12
-KICK = 0.02
+KICK_CURRENT = 2e-3         # 0.6 pC, about 0.2 V across the tank
+KICK_WIDTH = 0.3e-9
+KICK_DELAY = 50e-12
 CLOCK_LOAD = 40e-15
 
 
@@ -57,11 +59,21 @@ def body(code, vctrl_source, stop=STOP, temperature=None):
         "Cw_clk  clk  0  %g  $ wire, estimate: divq clock input" % CLOCK_LOAD,
         "Cw_clkb clkb 0  %g  $ wire, estimate: divq clock input" % CLOCK_LOAD,
         "",
-        "* The coil is a DC short, so 40 mV across it at t = 0 is a 16 mA kick,",
-        "* about 0.4 V of swing at once. A larger kick overshoots and settles slowly.",
-        ".ic v(tank_p)=%g v(tank_n)=%g" % (0.6 * vdd + KICK, 0.6 * vdd - KICK),
+        "* start-up kick",
+        start_kick(),
         ".tran %g %g 0 %g" % (STEP, stop, STEP),
     ] + ([] if temperature is None else [".temp %g" % temperature]))
+
+
+def start_kick(delay=KICK_DELAY, name="Istart"):
+    """One-shot current across the tank that starts the oscillator.
+
+    A transient has no noise to start it. An .ic across the coil, a DC short,
+    made the operating point fail at -40 C and left ff decks in their
+    transient operating point, so the tank is kicked by a bench source after
+    the operating point instead.
+    """
+    return "%s tank_n tank_p pulse(0 %g %.6g 20p 20p %g 1)" % (name, KICK_CURRENT, delay, KICK_WIDTH)
 
 
 VECTORS = ["v(clk)", "v(tank_p)", "v(tank_n)", "i(Vcore)", "i(Vctrl)"]

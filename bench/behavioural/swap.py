@@ -120,8 +120,8 @@ def body(stage, vdd, reference_delay, release, stop, vlock=0.85, code=0):
             "Cload_clkb clkb 0 %g  $ divq clock input, estimate" % oscillator.CLOCK_LOAD,
             "Xdiv4    clk i q  bdiv4",
         ]
-        start = ["v(tank_p)=%g v(tank_n)=%g" % (0.6 * vdd + oscillator.KICK,
-                                                 0.6 * vdd - oscillator.KICK)]
+        lines.append(oscillator.start_kick())
+        start = []
     else:
         # The bvco model has no input load, so the varactors' share of vctrl
         # is placed here at the plan's C2.
