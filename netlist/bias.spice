@@ -61,7 +61,7 @@ xrep5 rep4 vss vss sky130_fd_pr__res_high_po w=1.41 l=37         $ 9 kOhm unit
 * ---------------------------------------------------------------- pump output
 xcopy cpmirror drive vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ two units of xpass, 40 uA
 xcpdiode cpmirror cpmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 40 uA at moderate overdrive
-xcp ibias_cp cpmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ twin of xcpdiode
+xcp ibias_cp cpmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two of xcpdiode, 80 uA, halves the pump's start
 xcpoff cpmirror enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch only
 
 .ends bias

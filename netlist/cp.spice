@@ -2,57 +2,114 @@
 * cp.spice : current-steering charge pump with replica amplifier
 * ----------------------------------------------------------------------------
 
-.subckt cp up upb dn dnb ibias vctrl preset en vdd vss
+.subckt cp up upb dn dnb ibias vctrl preset tap en vdd vss
 
-* ------------------------------------------------------ enable
-Xenable_inv_p en_b     en       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static control
-Xenable_inv_n en_b     en       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static control
-Xenable_pass bias_p   en       ibias    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ passes 40 uA with a small drop
-Xenable_offp bias_p   en       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the pmos mirror off
-Xenable_offn bias_n   en_b     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the nmos mirror off
+* ---------------------------------------------------------------- enable
+Xen_inv_p        en_b        en          vdd         vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.15          ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static control
+Xen_inv_n        en_b        en          vss         vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15          ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static control
+Xen_pass         bias_p      en          ibias       vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15             ad=0.58 as=0.58 pd=4.58 ps=4.58  $ passes 80 uA with a small drop
+Xen_park_p       bias_p      en          vdd         vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.15          ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ parks the pmos mirror off
+Xen_park_n       bias_n      en_b        vss         vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15          ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ parks the nmos mirror off
+Xen_park_x       amp_x       en_b        vss         vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15          ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the output device off
 
-* ------------------------------------------------- pmos mirror
-* Unit device carries 10 uA, so every ratio below is a count of units.
-Xmirror_p_diode bias_p   bias_p   vdd      vdd  sky130_fd_pr__pfet_01v8 w=15 l=1.6 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=4 $ 4 units take the 40 uA input, Vdsat about 0.2 V
-Xmirror_p_copy bias_n   bias_p   vdd      vdd  sky130_fd_pr__pfet_01v8 w=15 l=1.6 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=4 $ 4 units feed the nmos mirror
-Xsource_up  up_tail  bias_p   vdd      vdd  sky130_fd_pr__pfet_01v8 w=15 l=1.6 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=48  $ 48 units give 480 uA, long channel for output resistance
-Xamp_p_tail amp_p_src bias_p   vdd      vdd  sky130_fd_pr__pfet_01v8 w=15 l=1.6 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=2  $ 2 units, 20 uA tail of the pmos pair
+* ---------------------------------------------------------------- pmos mirror
+* One unit carries 10 uA, so every count below is a current in tens of uA.
+Xmirror_p        bias_p      bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=8         ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 8 units take the 80 uA input
+Xmirror_p_copy   bias_n      bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=4         ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 4 units feed the nmos mirror
+Xsource_up       up_tail     bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=48        ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 480 uA, wide for headroom at 1.35 V and 1.71 V
+Xamp_p_tail      amp_ps      bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=2         ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 20 uA tail of the pmos pair
+Xamp_out_p       dump        bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=15        ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 150 uA class-A pull-up, sets the output pole
+Xmatch_p_tail    match_ps    bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6             ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 10 uA tail of the pmos pair
+Xreplica_up      replica_p   bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=4         ad=4.35 as=4.35 pd=30.58 ps=30.58  $ a twelfth of Xsource_up
 
-* ------------------------------------------------- nmos mirror
-Xmirror_n_diode bias_n   bias_n   vss      vss  sky130_fd_pr__nfet_01v8 w=6 l=1.6 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 $ 4 units take 40 uA, Vdsat about 0.18 V
-Xsink_dn    dn_tail  bias_n   vss      vss  sky130_fd_pr__nfet_01v8 w=6 l=1.6 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=48   $ 48 units sink 480 uA
-Xamp_n_tail amp_n_src bias_n   vss      vss  sky130_fd_pr__nfet_01v8 w=6 l=1.6 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2   $ 2 units, 20 uA tail of the nmos pair
+* ---------------------------------------------------------------- nmos mirror
+Xmirror_n        bias_n      bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=4          ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 4 units take 40 uA
+Xsink_dn         dn_tail     bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=48         ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 480 uA
+Xamp_n_tail      amp_ns      bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=2          ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 20 uA tail of the nmos pair
+Xmatch_n_tail    match_ns    bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6              ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 10 uA tail of the nmos pair
+Xreplica_dn      replica_n   bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=4          ad=1.74 as=1.74 pd=12.58 ps=12.58  $ a twelfth of Xsink_dn
 
-* ------------------------------------------- steering switches
-Xswitch_up  vctrl    upb      up_tail  vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ about 60 mV drop at 480 uA, keeps headroom at 1.35 V
-Xswitch_up_dump dump     up       up_tail  vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ twin of switch_up so the tail sees the same drop
-Xswitch_dn  vctrl    dn       dn_tail  vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ about 60 mV drop at 480 uA, keeps headroom at 0.35 V
-Xswitch_dn_dump dump     dnb      dn_tail  vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ twin of switch_dn so the tail sees the same drop
+* ---------------------------------------------------------------- steering switches
+Xswitch_up       vctrl       upb         up_tail     vdd   sky130_fd_pr__pfet_01v8      w=16 l=0.15            ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 60 mV drop at 480 uA
+Xswitch_up_dump  dump        up          up_tail     vdd   sky130_fd_pr__pfet_01v8      w=16 l=0.15            ad=4.64 as=4.64 pd=32.58 ps=32.58  $ twin of Xswitch_up
+Xswitch_dn       vctrl       dn          dn_tail     vss   sky130_fd_pr__nfet_01v8      w=8 l=0.15             ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 60 mV drop at 480 uA
+Xswitch_dn_dump  dump        dnb         dn_tail     vss   sky130_fd_pr__nfet_01v8      w=8 l=0.15             ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twin of Xswitch_dn
 
-* ------------------------------------------- replica amplifier
-* Unity-gain follower from vctrl to the dump node. An nmos pair and a pmos pair feed the
-* same output, so one of them works at each end of the 0.35 to 1.35 V range.
-Xamp_n_in   amp_n_diode vctrl    amp_n_src vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt pair reaches down to about 0.55 V
-Xamp_n_fb   dump     dump     amp_n_src vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ lvt pair reaches down to about 0.55 V
-Xamp_n_load_d amp_n_diode amp_n_diode vdd      vdd  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ long mirror load for gain
-Xamp_n_load dump     amp_n_diode vdd      vdd  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ long mirror load for gain
-Xamp_p_in   amp_p_diode vctrl    amp_p_src vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt pair reaches up to about 1.0 V
-Xamp_p_fb   dump     dump     amp_p_src vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ lvt pair reaches up to about 1.0 V
-Xamp_p_load_d amp_p_diode amp_p_diode vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ long mirror load for gain
-Xamp_p_load dump     amp_p_diode vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ long mirror load for gain
-* The dump capacitor absorbs each steered pulse, so the amplifier only has to follow slowly.
-Xdump_c    dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, dominant pole of the follower
+* Half-size dummies, shorted and driven in antiphase, take back the channel
+* charge that each switch gives its drain. Without them the charge flips sign
+* across the range and moves the static phase by about 20 ps at the ends.
+Xdummy_up        vctrl       up          vctrl       vdd   sky130_fd_pr__pfet_01v8      w=8 l=0.15             ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half of Xswitch_up
+Xdummy_up_dump   dump        upb         dump        vdd   sky130_fd_pr__pfet_01v8      w=8 l=0.15             ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half of Xswitch_up_dump, evens the load on up and upb
+Xdummy_dn        vctrl       dnb         vctrl       vss   sky130_fd_pr__nfet_01v8      w=4 l=0.15             ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half of Xswitch_dn
+Xdummy_dn_dump   dump        dn          dump        vss   sky130_fd_pr__nfet_01v8      w=4 l=0.15             ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half of Xswitch_dn_dump, evens the load on dn and dnb
 
-* ------------------------------------------------------ preset
-Xpreset_inv_p preset_b preset   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static control
-Xpreset_inv_n preset_b preset   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static control
-* Divider draws about 90 uA and only while preset is high.
-Xdivider_top divider_t preset_b vdd      vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ switch, small next to 10 kOhm
-Xdivider_rt divider_t divider_mid vss sky130_fd_pr__res_high_po w=1 l=31.1 $ 10.5 kOhm, mid about 0.85 V
-Xdivider_rb divider_mid divider_b vss sky130_fd_pr__res_high_po w=1 l=28 $ 9.5 kOhm, mid about 0.85 V
-Xdivider_bot divider_b preset   vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ switch, small next to 9.5 kOhm
-Xpreset_n   vctrl    preset   divider_mid vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ transmission gate, small next to 5 kOhm
-Xpreset_p   vctrl    preset_b divider_mid vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ transmission gate, small next to 5 kOhm
-Cwvctrl    vctrl vss 10f $ wire, estimate
+* ---------------------------------------------------------------- replica amplifier
+* Two-stage follower from vctrl to dump. The nmos pair covers the top of the
+* range and the pmos pair the bottom, and mirrors sum both into amp_x.
+
+* input pairs
+Xamp_n_in        amp_na      vctrl       amp_ns      vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low vt, works up from about 0.6 V
+Xamp_n_fb        amp_nb      dump        amp_ns      vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twin of Xamp_n_in
+Xamp_p_in        amp_pa      vctrl       amp_ps      vdd   sky130_fd_pr__pfet_01v8_lvt  w=8 l=1                ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low vt, works down to 0.35 V
+Xamp_p_fb        amp_pb      dump        amp_ps      vdd   sky130_fd_pr__pfet_01v8_lvt  w=8 l=1                ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twin of Xamp_p_in
+
+* nmos pair loads and their copies
+Xamp_na_load     amp_na      amp_na      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low vt keeps the nmos pair saturated at 1.35 V
+Xamp_nb_load     amp_nb      amp_nb      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twin of Xamp_na_load
+Xamp_na_copy     amp_nx      amp_na      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ turned into a pull-down by Xamp_nx
+Xamp_nb_copy     amp_x       amp_nb      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pull-up of amp_x
+Xamp_nx          amp_nx      amp_nx      vss         vss   sky130_fd_pr__nfet_01v8      w=4 l=2                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode of the turned copy
+Xamp_nx_copy     amp_x       amp_nx      vss         vss   sky130_fd_pr__nfet_01v8      w=4 l=2                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pull-down of amp_x
+
+* pmos pair loads and their copies
+Xamp_pa_load     amp_pa      amp_pa      vss         vss   sky130_fd_pr__nfet_01v8      w=4 l=2                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ keeps the pmos pair saturated at 0.35 V
+Xamp_pb_load     amp_pb      amp_pb      vss         vss   sky130_fd_pr__nfet_01v8      w=4 l=2                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twin of Xamp_pa_load
+Xamp_pa_copy     amp_px      amp_pa      vss         vss   sky130_fd_pr__nfet_01v8      w=4 l=2                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ turned into a pull-up by Xamp_px
+Xamp_pb_copy     amp_x       amp_pb      vss         vss   sky130_fd_pr__nfet_01v8      w=4 l=2                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pull-down of amp_x
+Xamp_px          amp_px      amp_px      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode of the turned copy
+Xamp_px_copy     amp_x       amp_px      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pull-up of amp_x
+
+* output stage and compensation
+Xamp_out_n       dump        amp_x       vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=0.5              ad=1.74 as=1.74 pd=12.58 ps=12.58  $ narrow, so amp_x sits near 0.9 V where the mirror copies balance
+Xamp_zero        amp_x       amp_rc      vss         sky130_fd_pr__res_high_po          w=1 l=2                $ 1 kOhm, near 1/gm of Xamp_out_n
+Xamp_comp        amp_rc      dump                    sky130_fd_pr__cap_mim_m3_1         w=22 l=22              $ 1 pF Miller capacitor
+Xdump_c          dump        vss                     sky130_fd_pr__cap_mim_m3_1         w=22 l=22              $ 1 pF, takes each steered edge
+
+* ---------------------------------------------------------------- current matching
+* The replica branch sits at vctrl like the output, and the amplifier steers
+* bias_n until the replica's middle node matches vctrl, so the sink equals
+* the source at every vctrl.
+Xreplica_sw_p    replica     vss         replica_p   vdd   sky130_fd_pr__pfet_01v8      w=2 l=0.15             ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a twelfth of Xswitch_up, always on
+Xreplica_sw_n    replica     vdd         replica_n   vss   sky130_fd_pr__nfet_01v8      w=0.67 l=0.15          ad=0.1943 as=0.1943 pd=1.92 ps=1.92  $ a twelfth of Xswitch_dn, always on
+Xreplica_c       replica     vss                     sky130_fd_pr__cap_mim_m3_1         w=31 l=31              $ 2 pF, dominant pole of the matching loop
+
+* input pairs
+Xmatch_n_in      match_na    vctrl       match_ns    vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as Xamp_n_in
+Xmatch_n_fb      match_nb    replica     match_ns    vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twin of Xmatch_n_in
+Xmatch_p_in      match_pa    vctrl       match_ps    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8 l=1                ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as Xamp_p_in
+Xmatch_p_fb      match_pb    replica     match_ps    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8 l=1                ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twin of Xmatch_p_in
+
+* loads, and copies summed into bias_n
+Xmatch_na_load   match_na    match_na    vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as Xamp_na_load
+Xmatch_nb_load   match_nb    match_nb    vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twin of Xmatch_na_load
+Xmatch_na_copy   match_nx    match_na    vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ turned into a pull-down by Xmatch_nx
+Xmatch_nb_copy   bias_n      match_nb    vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pushes into bias_n
+Xmatch_nx        match_nx    match_nx    vss         vss   sky130_fd_pr__nfet_01v8      w=4 l=2                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode of the turned copy
+Xmatch_nx_copy   bias_n      match_nx    vss         vss   sky130_fd_pr__nfet_01v8      w=4 l=2                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pulls from bias_n
+Xmatch_pa_load   match_pa    match_pa    vss         vss   sky130_fd_pr__nfet_01v8      w=4 l=2                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as Xamp_pa_load
+Xmatch_pb_load   match_pb    match_pb    vss         vss   sky130_fd_pr__nfet_01v8      w=4 l=2                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twin of Xmatch_pa_load
+Xmatch_pa_copy   match_px    match_pa    vss         vss   sky130_fd_pr__nfet_01v8      w=4 l=2                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ turned into a pull-up by Xmatch_px
+Xmatch_pb_copy   bias_n      match_pb    vss         vss   sky130_fd_pr__nfet_01v8      w=4 l=2                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pulls from bias_n
+Xmatch_px        match_px    match_px    vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode of the turned copy
+Xmatch_px_copy   bias_n      match_px    vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pushes into bias_n
+
+* ---------------------------------------------------------------- preset
+Xpreset_inv_p    preset_b    preset      vdd         vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.15          ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static control
+Xpreset_inv_n    preset_b    preset      vss         vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15          ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static control
+Xpreset_n        vctrl       preset      tap         vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15             ad=0.58 as=0.58 pd=4.58 ps=4.58  $ with Xpreset_p, about 1 kOhm over the range
+Xpreset_p        vctrl       preset_b    tap         vdd   sky130_fd_pr__pfet_01v8      w=4 l=0.15             ad=1.16 as=1.16 pd=8.58 ps=8.58  $ with Xpreset_n, about 1 kOhm over the range
+
+Cw_vctrl       vctrl       vss         10f  $ wire, estimate
+Cw_dump        dump        vss         5f   $ wire, estimate
 
 .ends cp
