@@ -16,11 +16,10 @@ Xrefbuf ref_in ref vdd vss  refbuf
 Xpfd    ref fb pfd_rst up upb dn dnb early late vdd vss  pfd
 
 * ---------------------------------------------------------------- kept vctrl
-* k0 to k3 (preset DAC code), mon_en and above (vctrl monitor) join the
-* kept-voltage block once it is placed.
+Xvkeep  k0 k1 k2 k3 preset mon_en vctrl tap above vdd vss  vkeep
 
 * ---------------------------------------------------------------- pump and filter
-Xcp     up upb dn dnb ibias_cp vctrl preset cp_en vdd vss  cp
+Xcp     up upb dn dnb ibias_cp vctrl preset tap cp_en vdd vss  cp
 Xlf     vctrl vss  lf
 
 * ---------------------------------------------------------------- oscillator
@@ -57,6 +56,7 @@ Xiqs    i q ib qb chop strobe cmp ibias_iq vdd vss  iqsense
 Cw_clk   clk   vss  15f   $ wire, estimate: vcobuf to divq, 60 um
 Cw_clkb  clkb  vss  15f   $ wire, estimate: vcobuf to divq, 60 um
 Cw_vctrl vctrl vss  30f   $ wire, estimate: pump, filter and varactors, 150 um
+Cw_tap   tap   vss  10f   $ wire, estimate: vkeep to pump, 50 um
 Cw_ref   ref   vss  10f   $ wire, estimate: refbuf to pfd, 40 um
 Cw_fb    fb    vss  20f   $ wire, estimate: fbdiv to pfd and logic, 100 um
 Cw_up    up    vss  5f    $ wire, estimate
