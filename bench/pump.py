@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# pump.py : pump current, static phase error and reference spur
+# pump.py : pump current, dump node, static phase error and reference spur
 # ----------------------------------------------------------------------------
 import numpy as np
 
@@ -11,6 +11,13 @@ SOURCE_OHMS = 50
 START = 1.2e-6
 MID = 0.85
 NOMINAL_CURRENT = 480e-6
+TARGET = 2.0e9
+HOLD = 300e-9
+ENABLE_AT = 1.5e-6
+
+# Both ends of the pump's range and its middle, where static phase and spur are run.
+POINTS = (("low", 0.35), ("mid", 0.85), ("high", 1.35))
+KVCO_STEP = 0.05
 
 
 class PumpError(RuntimeError):
@@ -43,32 +50,40 @@ def bias(name, consumer, oscillator_load=True):
     return "\n".join(lines)
 
 
+def staircase(levels, hold, start=START, ramp=20e-9):
+    """PWL text holding each level until start + (k + 1) * hold, then ramping to the next.
+
+    The ramps are slow next to the reference period so that the pump's
+    current-matching loop follows them.
+    """
+    points = ["0 %g" % levels[0]]
+    for k, level in enumerate(levels):
+        points += ["%.6g %g" % (start + k * hold + (ramp if k else 0.0), level),
+                   "%.6g %g" % (start + (k + 1) * hold, level)]
+    return "pwl(%s)" % " ".join(points)
+
+
 # ---------------------------------------------------------------- pump current
 def pump_current(vdd):
     """Up and down current into a held vctrl, one pump held in each state."""
     levels = np.round(np.arange(0.25, 1.451, 0.1), 3)
-    hold = 40e-9
-    points = ["0 %g" % levels[0]]
-    for k, level in enumerate(levels):
-        points += ["%.6g %g" % (START + k * hold, level),
-                   "%.6g %g" % (START + (k + 1) * hold - 0.2e-9, level)]
     body = "\n".join([
         supplies(vdd),
-        "Vvctrl  vctrl 0  pwl(%s)" % " ".join(points),
+        "Vvctrl  vctrl 0  %s" % staircase(levels, HOLD),
         "Vsense_up vctrl vctrl_up 0",
         "Vsense_dn vctrl vctrl_dn 0",
         "",
         "* pump held up",
         bias("bias_up", "ibias_up"),
-        "Xpump_up high low low high ibias_up vctrl_up low en vdd vss cp",
+        "Xpump_up high low low high ibias_up vctrl_up low low en vdd vss cp",
         "",
         "* pump held down",
         bias("bias_dn", "ibias_dn"),
-        "Xpump_dn low high high low ibias_dn vctrl_dn low en vdd vss cp",
-        ".tran 0.5n %.6g" % (START + len(levels) * hold + 0.37e-9),
+        "Xpump_dn low high high low ibias_dn vctrl_dn low low en vdd vss cp",
+        ".tran 0.5n %.6g" % (START + len(levels) * HOLD + 0.37e-9),
     ])
     waves = spice.run("pump_current", body, ["i(Vsense_up)", "i(Vsense_dn)"])
-    up, down = held_currents(waves, len(levels), hold)
+    up, down = held_currents(waves, len(levels), HOLD)
     return levels, up, down
 
 
@@ -113,6 +128,47 @@ def current_range(levels, up, down, centre):
     return levels[low], levels[high]
 
 
+# ---------------------------------------------------------------- dump node
+def idle_dump(vdd):
+    """dump less vctrl in volts at each level from 0.35 to 1.35 V, pump idle."""
+    levels = np.round(np.arange(0.35, 1.351, 0.1), 3)
+    body = "\n".join([
+        supplies(vdd),
+        "Vvctrl  vctrl 0  %s" % staircase(levels, HOLD),
+        "Vtap    tap   0  %g" % MID,
+        bias("bias", "ibias_cp"),
+        "Xcp     low high low high ibias_cp vctrl low tap en vdd vss cp",
+        ".tran 0.5n %.6g" % (START + len(levels) * HOLD + 0.37e-9),
+    ])
+    waves = spice.run("idle_dump", body, ["v(vctrl)", "v(xcp.dump)"])
+    return levels, held_difference(waves, len(levels), HOLD)
+
+
+def held_difference(waves, count, hold):
+    """Mean of v(xcp.dump) less v(vctrl) over the last 9 ns of each held level."""
+    time = waves["time"]
+    difference = waves["v(xcp.dump)"] - waves["v(vctrl)"]
+    return np.array([measure.mean_over(time, difference, START + (k + 1) * hold - 10e-9,
+                                       START + (k + 1) * hold - 1e-9) for k in range(count)])
+
+
+def before_edges(time, value, edges, window=2e-9, guard=0.3e-9):
+    """Mean of value over the window that ends guard before each edge."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 1:
+        raise PumpError("no edges to measure before")
+    return np.array([measure.mean_over(time, value, edge - guard - window, edge - guard)
+                     for edge in edges])
+
+
+def largest(values):
+    """The value of largest magnitude, refusing an empty or garbled list."""
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size < 1 or not np.all(np.isfinite(values)):
+        raise PumpError("no finite values to choose from")
+    return float(values[np.argmax(np.abs(values))])
+
+
 # ---------------------------------------------------------------- phase detector and pump
 def loop_front(vdd, reference_rises, feedback_rises, preset="low", oscillator_load=True):
     """Reference through refbuf, feedback as a real edge, PFD and pump."""
@@ -129,12 +185,12 @@ def loop_front(vdd, reference_rises, feedback_rises, preset="low", oscillator_lo
         "Cwflags early vss 5f $ wire, estimate: logic input",
         "Cwflag2 late  vss 5f $ wire, estimate: logic input",
         bias("bias", "ibias_cp", oscillator_load),
-        "Xcp     up upb dn dnb ibias_cp vctrl %s en vdd vss cp" % preset,
+        "Xcp     up upb dn dnb ibias_cp vctrl %s tap en vdd vss cp" % preset,
     ])
 
 
-def static_phase(vdd):
-    """Offset of fb after ref at the PFD inputs where the mean pump current is zero."""
+def static_phase(vdd, vctrl, label):
+    """fb offset after ref at the PFD inputs at zero mean pump current, and source skew."""
     offsets = [-90e-12, -45e-12, 0.0, 45e-12, 90e-12]
     per_offset = 4
     count = per_offset * len(offsets)
@@ -145,10 +201,11 @@ def static_phase(vdd):
     feedback = feedback + 0.16e-9
     body = "\n".join([
         loop_front(vdd, reference, feedback),
-        "Vhold   vctrl 0  %g" % MID,
+        "Vhold   vctrl 0  %g" % vctrl,
+        "Vtap    tap   0  %g" % vctrl,
         ".tran 10p %.6g 0 0.2n" % (START + (count + 0.5) * PERIOD + 0.37e-9),
     ])
-    waves = spice.run("static_phase", body, ["v(ref)", "v(fb)", "i(Vhold)"])
+    waves = spice.run("static_phase_%s" % label, body, ["v(ref)", "v(fb)", "i(Vhold)"])
     time = waves["time"]
     ref_edges = measure.edges_after(measure.crossings(time, waves["v(ref)"], vdd / 2, "rise"), START)
     fb_edges = measure.edges_after(measure.crossings(time, waves["v(fb)"], vdd / 2, "rise"), START)
@@ -194,9 +251,79 @@ def zero_current_offset(offsets, currents):
     return float(zero)
 
 
+# ---------------------------------------------------------------- start
+def pump_start(vdd):
+    """Time from the pump's enable to 90% of its up and down current, the slower."""
+    stop = ENABLE_AT + 1.5e-6
+    body = "\n".join([
+        supplies(vdd),
+        "Vcp_en  cp_en 0  pwl(0 0 %.6g 0 %.6g %g)" % (ENABLE_AT, ENABLE_AT + 0.1e-9, vdd),
+        "Vvctrl  vctrl 0  %g" % MID,
+        "Vsense_up vctrl vctrl_up 0",
+        "Vsense_dn vctrl vctrl_dn 0",
+        "",
+        "* bias running, then each pump enabled in a held state",
+        bias("bias_up", "ibias_up"),
+        "Xpump_up high low low high ibias_up vctrl_up low low cp_en vdd vss cp",
+        bias("bias_dn", "ibias_dn"),
+        "Xpump_dn low high high low ibias_dn vctrl_dn low low cp_en vdd vss cp",
+        ".tran 0.5n %.6g 0 1n" % stop,
+    ])
+    waves = spice.run("pump_start", body, ["i(Vsense_up)", "i(Vsense_dn)"])
+    time = waves["time"]
+    up = settle_time(time, -waves["i(Vsense_up)"], ENABLE_AT)
+    down = settle_time(time, waves["i(Vsense_dn)"], ENABLE_AT)
+    return max(up, down)
+
+
+def settle_time(time, current, enable, share=0.9):
+    """Time from enable until current first reaches share of its final value."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2 or not np.all(np.isfinite(current)):
+        raise PumpError("current waveform is empty or garbled")
+    final = measure.mean_over(time, current, time[-1] - 20e-9, time[-1])
+    if not final > 0:
+        raise PumpError("pump current does not start")
+    after = (time >= enable) & (current >= share * final)
+    if not np.any(after):
+        raise PumpError("pump current never reaches %.0f%% of its final value" % (100 * share))
+    return float(time[np.argmax(after)] - enable)
+
+
+# ---------------------------------------------------------------- oscillator gain
+def code_estimate(low_frequency, high_frequency, target=TARGET, codes=oscillator.CODES):
+    """Code nearest target from the frequencies of codes 0 and 15 at one vctrl.
+
+    The bank adds equal steps of capacitance, so 1/f^2 is taken as linear in
+    the code.
+    """
+    if not (np.isfinite(low_frequency) and np.isfinite(high_frequency)):
+        raise PumpError("code frequencies are not finite")
+    if not low_frequency > high_frequency > 0:
+        raise PumpError("code 0 must run faster than code %d" % (codes - 1))
+    share = (target ** -2 - low_frequency ** -2) / (high_frequency ** -2 - low_frequency ** -2)
+    return int(np.clip(np.rint(share * (codes - 1)), 0, codes - 1))
+
+
+def oscillator_gain(vctrl, label):
+    """(code, gain in Hz/V) of the code nearest 2.0 GHz at vctrl, from short runs."""
+    first = oscillator.frequency(0, vctrl, "osc_%s_code00" % label)
+    last = oscillator.frequency(oscillator.CODES - 1, vctrl, "osc_%s_code%02d" % (label, oscillator.CODES - 1))
+    code = code_estimate(first, last)
+    below = oscillator.frequency(code, vctrl - KVCO_STEP, "osc_%s_below" % label)
+    above = oscillator.frequency(code, vctrl + KVCO_STEP, "osc_%s_above" % label)
+    return code, (above - below) / (2 * KVCO_STEP)
+
+
 # ---------------------------------------------------------------- spur
-def spur(vdd, offset, skew, code):
-    """Ripple of vctrl at the reference with the filter and the running oscillator."""
+def spur(vdd, vctrl, offset, skew, code, label):
+    """Ripple of vctrl at the reference and the dump error, pump at its zero-current offset.
+
+    The ripple is taken from vctrl averaged over one oscillator period, since
+    the varactors put a large tank-frequency ripple on vctrl that leaks into
+    a five-cycle transform. The dump error is the largest mean of dump less
+    vctrl in the 2 ns before a reference edge.
+    """
     cycles = 10
     start = START
     reference = start + np.arange(cycles) * PERIOD
@@ -204,6 +331,7 @@ def spur(vdd, offset, skew, code):
     levels = oscillator.bits(code)
     body = "\n".join([
         loop_front(vdd, reference, feedback, preset="preset", oscillator_load=False),
+        "Vtap    tap 0  %g" % vctrl,
         "Xlf     vctrl vss lf",
         "Vcore   vdd_core 0  %g" % vdd,
         "Vb0     b0 0  %g" % (vdd * levels[0]),
@@ -216,22 +344,39 @@ def spur(vdd, offset, skew, code):
         "Xcoil   tank_p tank_n vss coil",
         "Cwtank_p tank_p vss 60f $ wire, estimate: vcobuf input",
         "Cwtank_n tank_n vss 60f $ wire, estimate: vcobuf input",
-        "* Preset holds vctrl at mid-range while the bias starts, then lets go before the first edge.",
+        "* Preset holds vctrl at the point while the bias starts, then lets go before the first edge.",
         "Vpreset preset 0  pwl(0 %g %.6g %g %.6g 0)" % (vdd, start - 20e-9, vdd, start - 20e-9 + 0.2e-9),
         "* A one-shot current kick starts the oscillator once its bias is up, since the",
         "* simulation has no noise to start it.",
         "Ikick   tank_n tank_p pulse(0 2m %.6g 50p 50p 0.3n 1)" % (start - 40e-9),
-        ".ic v(vctrl)=%g v(xlf.zero)=%g" % (MID, MID),
+        ".ic v(vctrl)=%g v(xlf.zero)=%g" % (vctrl, vctrl),
         ".tran 10p %.6g 0 0.1n" % (start + cycles * PERIOD + 0.37e-9),
     ])
-    waves = spice.run("spur", body, ["v(vctrl)", "v(tank_p)", "v(tank_n)"])
+    waves = spice.run("spur_%s" % label, body, ["v(vctrl)", "v(tank_p)", "v(tank_n)", "v(ref)", "v(xcp.dump)"])
     time = waves["time"]
     first = start + 4 * PERIOD
-    amplitude = measure.tone_amplitude(time, waves["v(vctrl)"], 1 / PERIOD, first, cycles - 5)
-    swing = waves["v(tank_p)"][time > first] - waves["v(tank_n)"][time > first]
-    if swing.max() - swing.min() < 0.4:
+    swing = waves["v(tank_p)"] - waves["v(tank_n)"]
+    if np.ptp(swing[time > first]) < 0.4:
         raise PumpError("oscillator is not running in the spur run")
-    return amplitude
+    tank_edges = measure.edges_after(measure.crossings(time, swing, 0.0, "rise"), first - PERIOD)
+    smooth = period_average(time, waves["v(vctrl)"], float(np.mean(np.diff(tank_edges))))
+    amplitude = measure.tone_amplitude(time, smooth, 1 / PERIOD, first, cycles - 5)
+
+    ref_edges = measure.edges_after(measure.crossings(time, waves["v(ref)"], vdd / 2, "rise"), first)
+    dump = largest(before_edges(time, waves["v(xcp.dump)"] - smooth, ref_edges))
+    return amplitude, dump
+
+
+def period_average(time, value, period):
+    """Mean of value over the period that ends at each time point (zero before a period)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not period > 0 or time.shape != value.shape or time.size < 2:
+        raise PumpError("averaging needs a positive period and matching arrays")
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
+    earlier = np.interp(time - period, time, area, left=np.nan)
+    average = (area - earlier) / period
+    return np.where(np.isfinite(average), average, value)
 
 
 # ---------------------------------------------------------------- main
@@ -239,6 +384,7 @@ def main():
     env = spice.corner()
     vdd = env["vdd"]
 
+    # held currents
     levels, up, down = pump_current(vdd)
     centre = int(np.argmin(np.abs(levels - MID)))
     spice.figure("icp_up_ua", up[centre] * 1e6)
@@ -247,20 +393,31 @@ def main():
     low, high = current_range(levels, up, down, MID)
     spice.figure("range_low_v", low)
     spice.figure("range_high_v", high)
+    spice.figure("start_ns", pump_start(vdd) * 1e9)
 
-    offset, skew = static_phase(vdd)
-    spice.figure("static_phase_ps", offset * 1e12)
+    # dump node idle and switching, static phase and spur at each point
+    _, idle = idle_dump(vdd)
+    spice.figure("dump_idle_mv", largest(idle) * 1e3)
+    dumps = [largest(idle)]
+    phases, spurs = [], []
+    for label, vctrl in POINTS:
+        offset, skew = static_phase(vdd, vctrl, label)
+        code, gain = oscillator_gain(vctrl, label)
+        amplitude, dump = spur(vdd, vctrl, offset, skew, code, label)
+        level = measure.fm_spur_dbc(amplitude, gain, 1 / PERIOD)
+        spice.figure("static_phase_%s_ps" % label, offset * 1e12)
+        spice.figure("dump_switching_%s_mv" % label, dump * 1e3)
+        spice.figure("bank_code_%s" % label, code)
+        spice.figure("kvco_%s_mhz_per_v" % label, gain / 1e6)
+        spice.figure("ripple_%s_uv" % label, amplitude * 1e6)
+        spice.figure("spur_%s_dbc" % label, level)
+        dumps.append(dump)
+        phases.append(offset)
+        spurs.append(level)
 
-    code, _ = oscillator.nearest_code(2.0e9, MID)
-    low_frequency = oscillator.frequency(code, MID - 0.05, "kvco_low")
-    high_frequency = oscillator.frequency(code, MID + 0.05, "kvco_high")
-    kvco = (high_frequency - low_frequency) / 0.1
-    spice.figure("kvco_mhz_per_v", kvco / 1e6)
-
-    spice.figure("bank_code", code)
-    amplitude = spur(vdd, offset, skew, code)
-    spice.figure("ripple_uv", amplitude * 1e6)
-    spice.figure("spur_dbc", measure.fm_spur_dbc(amplitude, kvco, 1 / PERIOD))
+    spice.figure("dump_error_mv", abs(largest(dumps)) * 1e3)
+    spice.figure("static_phase_ps", largest(phases) * 1e12)
+    spice.figure("spur_dbc", max(spurs))
 
 
 if __name__ == "__main__":
