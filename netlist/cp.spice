@@ -17,7 +17,7 @@ Xen_park_x       amp_x       en_b        vss         vss   sky130_fd_pr__nfet_01
 Xmirror_p        bias_p      bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=8         ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 8 units take the 80 uA input
 Xmirror_p_copy   bias_n      bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=4         ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 4 units feed the nmos mirror
 Xsource_up       up_tail     bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=48        ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 480 uA, wide for headroom at 1.35 V and 1.71 V
-Xamp_p_tail      amp_ps      bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=2         ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 20 uA tail of the pmos pair
+Xamp_p_tail      amp_ps      bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=4         ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 40 uA tail, the pmos pair works alone below 0.6 V
 Xamp_out_p       dump        bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=15        ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 150 uA class-A pull-up, sets the output pole
 Xmatch_p_tail    match_ps    bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6             ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 10 uA tail of the pmos pair
 Xreplica_up      replica_p   bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=4         ad=4.35 as=4.35 pd=30.58 ps=30.58  $ a twelfth of Xsource_up
@@ -54,10 +54,10 @@ Xamp_p_in        amp_pa      vctrl       amp_ps      vdd   sky130_fd_pr__pfet_01
 Xamp_p_fb        amp_pb      dump        amp_ps      vdd   sky130_fd_pr__pfet_01v8_lvt  w=8 l=1                ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twin of Xamp_p_in
 
 * nmos pair loads and their copies
-Xamp_na_load     amp_na      amp_na      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low vt keeps the nmos pair saturated at 1.35 V
-Xamp_nb_load     amp_nb      amp_nb      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twin of Xamp_na_load
-Xamp_na_copy     amp_nx      amp_na      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ turned into a pull-down by Xamp_nx
-Xamp_nb_copy     amp_x       amp_nb      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pull-up of amp_x
+Xamp_na_load     amp_na      amp_na      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=6 l=1.5              ad=1.74 as=1.74 pd=12.58 ps=12.58  $ low vt keeps the nmos pair saturated at 1.35 V
+Xamp_nb_load     amp_nb      amp_nb      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=6 l=1.5              ad=1.74 as=1.74 pd=12.58 ps=12.58  $ twin of Xamp_na_load
+Xamp_na_copy     amp_nx      amp_na      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=6 l=1.5              ad=1.74 as=1.74 pd=12.58 ps=12.58  $ turned into a pull-down by Xamp_nx
+Xamp_nb_copy     amp_x       amp_nb      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=6 l=1.5              ad=1.74 as=1.74 pd=12.58 ps=12.58  $ pull-up of amp_x
 Xamp_nx          amp_nx      amp_nx      vss         vss   sky130_fd_pr__nfet_01v8      w=4 l=2                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode of the turned copy
 Xamp_nx_copy     amp_x       amp_nx      vss         vss   sky130_fd_pr__nfet_01v8      w=4 l=2                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pull-down of amp_x
 
@@ -66,11 +66,11 @@ Xamp_pa_load     amp_pa      amp_pa      vss         vss   sky130_fd_pr__nfet_01
 Xamp_pb_load     amp_pb      amp_pb      vss         vss   sky130_fd_pr__nfet_01v8      w=4 l=2                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twin of Xamp_pa_load
 Xamp_pa_copy     amp_px      amp_pa      vss         vss   sky130_fd_pr__nfet_01v8      w=4 l=2                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ turned into a pull-up by Xamp_px
 Xamp_pb_copy     amp_x       amp_pb      vss         vss   sky130_fd_pr__nfet_01v8      w=4 l=2                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pull-down of amp_x
-Xamp_px          amp_px      amp_px      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode of the turned copy
-Xamp_px_copy     amp_x       amp_px      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pull-up of amp_x
+Xamp_px          amp_px      amp_px      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=6 l=1.5              ad=1.74 as=1.74 pd=12.58 ps=12.58  $ diode of the turned copy
+Xamp_px_copy     amp_x       amp_px      vdd         vdd   sky130_fd_pr__pfet_01v8_lvt  w=6 l=1.5              ad=1.74 as=1.74 pd=12.58 ps=12.58  $ pull-up of amp_x
 
 * output stage and compensation
-Xamp_out_n       dump        amp_x       vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=0.5              ad=1.74 as=1.74 pd=12.58 ps=12.58  $ narrow, so amp_x sits near 0.9 V where the mirror copies balance
+Xamp_out_n       dump        amp_x       vss         vss   sky130_fd_pr__nfet_01v8      w=16 l=0.5             ad=4.64 as=4.64 pd=32.58 ps=32.58  $ stays saturated with dump at 0.35 V
 Xamp_zero        amp_x       amp_rc      vss         sky130_fd_pr__res_high_po          w=1 l=2                $ 1 kOhm, near 1/gm of Xamp_out_n
 Xamp_comp        amp_rc      dump                    sky130_fd_pr__cap_mim_m3_1         w=22 l=22              $ 1 pF Miller capacitor
 Xdump_c          dump        vss                     sky130_fd_pr__cap_mim_m3_1         w=22 l=22              $ 1 pF, takes each steered edge
@@ -81,12 +81,17 @@ Xdump_c          dump        vss                     sky130_fd_pr__cap_mim_m3_1 
 * the source at every vctrl.
 Xreplica_sw_p    replica     vss         replica_p   vdd   sky130_fd_pr__pfet_01v8      w=2 l=0.15             ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a twelfth of Xswitch_up, always on
 Xreplica_sw_n    replica     vdd         replica_n   vss   sky130_fd_pr__nfet_01v8      w=0.67 l=0.15          ad=0.1943 as=0.1943 pd=1.92 ps=1.92  $ a twelfth of Xswitch_dn, always on
-Xreplica_c       replica     vss                     sky130_fd_pr__cap_mim_m3_1         w=31 l=31              $ 2 pF, dominant pole of the matching loop
+Xreplica_c       replica     vss                     sky130_fd_pr__cap_mim_m3_1         w=63 l=63              $ 8 pF, dominant pole of the matching loop
+
+* The amplifier sees vctrl through a 0.2 us low-pass, so the reference ripple
+* on vctrl does not reach bias_n and the sink.
+Xmatch_rin       vctrl       match_in    vss         sky130_fd_pr__res_high_po          w=0.35 l=105           $ 100 kOhm
+Xmatch_cin       match_in    vss                     sky130_fd_pr__cap_mim_m3_1         w=31 l=31              $ 2 pF
 
 * input pairs
-Xmatch_n_in      match_na    vctrl       match_ns    vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as Xamp_n_in
+Xmatch_n_in      match_na    match_in    match_ns    vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as Xamp_n_in
 Xmatch_n_fb      match_nb    replica     match_ns    vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twin of Xmatch_n_in
-Xmatch_p_in      match_pa    vctrl       match_ps    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8 l=1                ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as Xamp_p_in
+Xmatch_p_in      match_pa    match_in    match_ps    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8 l=1                ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as Xamp_p_in
 Xmatch_p_fb      match_pb    replica     match_ps    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8 l=1                ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twin of Xmatch_p_in
 
 * loads, and copies summed into bias_n
