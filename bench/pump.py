@@ -1,6 +1,9 @@
 # ----------------------------------------------------------------------------
 # pump.py : pump current, dump node, static phase error and reference spur
 # ----------------------------------------------------------------------------
+import contextlib
+import os
+
 import numpy as np
 
 from albiq import measure, oscillator, spice, stimulus
@@ -12,12 +15,18 @@ START = 1.2e-6
 MID = 0.85
 NOMINAL_CURRENT = 480e-6
 TARGET = 2.0e9
-HOLD = 300e-9
+HOLD = 1.0e-6
+RAMP = 100e-9
 ENABLE_AT = 1.5e-6
 
 # Both ends of the pump's range and its middle, where static phase and spur are run.
 POINTS = (("low", 0.35), ("mid", 0.85), ("high", 1.35))
 KVCO_STEP = 0.05
+
+# Fixed gmin and source ladders bound every operating point by an iteration
+# count. The default dynamic stepping ran for over 9 minutes on two ff
+# mismatch samples, and a deck that fails to converge must stop with an error.
+BOUNDED = ".option itl1=200 gminsteps=40 srcsteps=40"
 
 
 class PumpError(RuntimeError):
@@ -50,11 +59,11 @@ def bias(name, consumer, oscillator_load=True):
     return "\n".join(lines)
 
 
-def staircase(levels, hold, start=START, ramp=20e-9):
+def staircase(levels, hold, start=START, ramp=RAMP):
     """PWL text holding each level until start + (k + 1) * hold, then ramping to the next.
 
-    The ramps are slow next to the reference period so that the pump's
-    current-matching loop follows them.
+    The pump's current-matching loop has a dominant pole of about 1 us, so
+    the ramps are slow and each level is held for a microsecond.
     """
     points = ["0 %g" % levels[0]]
     for k, level in enumerate(levels):
@@ -380,9 +389,26 @@ def period_average(time, value, period):
 
 
 # ---------------------------------------------------------------- main
-def main():
+@contextlib.contextmanager
+def bounded_header():
+    """Runs inside the block use this corner's header with BOUNDED added."""
     env = spice.corner()
-    vdd = env["vdd"]
+    path = env["dir"] / "header_bounded.spice"
+    path.write_text(open(env["header"]).read().rstrip("\n") + "\n" + BOUNDED + "\n")
+    os.environ["SIGNOFF_HEADER"] = str(path)
+    try:
+        yield
+    finally:
+        os.environ["SIGNOFF_HEADER"] = env["header"]
+
+
+def main():
+    with bounded_header():
+        run()
+
+
+def run():
+    vdd = spice.corner()["vdd"]
 
     # held currents
     levels, up, down = pump_current(vdd)
