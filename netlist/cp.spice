@@ -39,8 +39,8 @@ Xswitch_dn       vctrl       dn          dn_tail     vss   sky130_fd_pr__nfet_01
 Xswitch_dn_dump  dump        dnb         dn_tail     vss   sky130_fd_pr__nfet_01v8      w=8 l=0.15 nf=2        ad=1.74 as=1.74 pd=12.87 ps=12.87  $ twin of Xswitch_dn
 
 * Half-size dummies, shorted and driven in antiphase, take back the channel
-* charge that each switch gives its drain. Without them the charge flips sign
-* across the range and moves the static phase by about 20 ps at the ends.
+* charge that each switch gives vctrl or dump at its edges. That charge
+* changes sign across the range, so it would move the static phase there.
 Xdummy_up        vctrl       up          vctrl       vdd   sky130_fd_pr__pfet_01v8      w=8 l=0.15             ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half of Xswitch_up
 Xdummy_up_dump   dump        upb         dump        vdd   sky130_fd_pr__pfet_01v8      w=8 l=0.15             ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half of Xswitch_up_dump, evens the load on up and upb
 Xdummy_dn        vctrl       dnb         vctrl       vss   sky130_fd_pr__nfet_01v8      w=4 l=0.15             ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half of Xswitch_dn
@@ -114,8 +114,8 @@ Xmatch_px_copy   bias_n      match_px    vdd         vdd   sky130_fd_pr__pfet_01
 * ---------------------------------------------------------------- preset
 Xpreset_inv_p    preset_b    preset      vdd         vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.15          ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static control
 Xpreset_inv_n    preset_b    preset      vss         vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15          ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static control
-Xpreset_n        vctrl       preset      tap         vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15             ad=0.58 as=0.58 pd=4.58 ps=4.58  $ with Xpreset_p, about 1 kOhm over the range
-Xpreset_p        vctrl       preset_b    tap         vdd   sky130_fd_pr__pfet_01v8      w=4 l=0.15             ad=1.16 as=1.16 pd=8.58 ps=8.58  $ with Xpreset_n, about 1 kOhm over the range
+Xpreset_n        vctrl       preset      tap         vss   sky130_fd_pr__nfet_01v8      w=2 l=0.15             ad=0.58 as=0.58 pd=4.58 ps=4.58  $ with Xpreset_p, a few kOhm, small next to the tap
+Xpreset_p        vctrl       preset_b    tap         vdd   sky130_fd_pr__pfet_01v8      w=4 l=0.15             ad=1.16 as=1.16 pd=8.58 ps=8.58  $ with Xpreset_n, a few kOhm, small next to the tap
 
 Cw_vctrl       vctrl       vss         10f  $ wire, estimate
 Cw_dump        dump        vss         5f   $ wire, estimate
