@@ -23,10 +23,15 @@ ENABLE_AT = 1.5e-6
 POINTS = (("low", 0.35), ("mid", 0.85), ("high", 1.35))
 KVCO_STEP = 0.05
 
-# Fixed gmin and source ladders bound every operating point by an iteration
-# count. The default dynamic stepping ran for over 9 minutes on two ff
-# mismatch samples, and a deck that fails to converge must stop with an error.
-BOUNDED = ".option itl1=200 gminsteps=40 srcsteps=40"
+# ngspice's last fallback for an operating point, a transient from zero, is
+# cut to 100 steps of 10 ps. At its default length it ran for over 9 minutes
+# on ff decks whose gmin and source stepping fail. A point found that way is
+# not trusted, because the bias block has not started within 1 ns, so the
+# deck is run again with fixed gmin and source ladders, which converge the ff
+# decks that defeat the default stepping (and fail on some ss decks that it
+# converges). A deck that needs the fallback both times stops the bench.
+STEPPING = ("optran 1 1 1 10p 1n 0", "optran 1 40 40 10p 1n 0")
+FALLBACK = "Transient op started"
 
 
 class PumpError(RuntimeError):
@@ -91,7 +96,7 @@ def pump_current(vdd):
         "Xpump_dn low high high low ibias_dn vctrl_dn low low en vdd vss cp",
         ".tran 0.5n %.6g" % (START + len(levels) * HOLD + 0.37e-9),
     ])
-    waves = spice.run("pump_current", body, ["i(Vsense_up)", "i(Vsense_dn)"])
+    waves = simulate("pump_current", body, ["i(Vsense_up)", "i(Vsense_dn)"])
     up, down = held_currents(waves, len(levels), HOLD)
     return levels, up, down
 
@@ -149,7 +154,7 @@ def idle_dump(vdd):
         "Xcp     low high low high ibias_cp vctrl low tap en vdd vss cp",
         ".tran 0.5n %.6g" % (START + len(levels) * HOLD + 0.37e-9),
     ])
-    waves = spice.run("idle_dump", body, ["v(vctrl)", "v(xcp.dump)"])
+    waves = simulate("idle_dump", body, ["v(vctrl)", "v(xcp.dump)"])
     return levels, held_difference(waves, len(levels), HOLD)
 
 
@@ -214,7 +219,7 @@ def static_phase(vdd, vctrl, label):
         "Vtap    tap   0  %g" % vctrl,
         ".tran 10p %.6g 0 0.2n" % (START + (count + 0.5) * PERIOD + 0.37e-9),
     ])
-    waves = spice.run("static_phase_%s" % label, body, ["v(ref)", "v(fb)", "i(Vhold)"])
+    waves = simulate("static_phase_%s" % label, body, ["v(ref)", "v(fb)", "i(Vhold)"])
     time = waves["time"]
     ref_edges = measure.edges_after(measure.crossings(time, waves["v(ref)"], vdd / 2, "rise"), START)
     fb_edges = measure.edges_after(measure.crossings(time, waves["v(fb)"], vdd / 2, "rise"), START)
@@ -278,7 +283,7 @@ def pump_start(vdd):
         "Xpump_dn low high high low ibias_dn vctrl_dn low low cp_en vdd vss cp",
         ".tran 0.5n %.6g 0 1n" % stop,
     ])
-    waves = spice.run("pump_start", body, ["i(Vsense_up)", "i(Vsense_dn)"])
+    waves = simulate("pump_start", body, ["i(Vsense_up)", "i(Vsense_dn)"])
     time = waves["time"]
     up = settle_time(time, -waves["i(Vsense_up)"], ENABLE_AT)
     down = settle_time(time, waves["i(Vsense_dn)"], ENABLE_AT)
@@ -316,11 +321,11 @@ def code_estimate(low_frequency, high_frequency, target=TARGET, codes=oscillator
 
 def oscillator_gain(vctrl, label):
     """(code, gain in Hz/V) of the code nearest 2.0 GHz at vctrl, from short runs."""
-    first = oscillator.frequency(0, vctrl, "osc_%s_code00" % label)
-    last = oscillator.frequency(oscillator.CODES - 1, vctrl, "osc_%s_code%02d" % (label, oscillator.CODES - 1))
+    first = frequency(0, vctrl, "osc_%s_code00" % label)
+    last = frequency(oscillator.CODES - 1, vctrl, "osc_%s_code%02d" % (label, oscillator.CODES - 1))
     code = code_estimate(first, last)
-    below = oscillator.frequency(code, vctrl - KVCO_STEP, "osc_%s_below" % label)
-    above = oscillator.frequency(code, vctrl + KVCO_STEP, "osc_%s_above" % label)
+    below = frequency(code, vctrl - KVCO_STEP, "osc_%s_below" % label)
+    above = frequency(code, vctrl + KVCO_STEP, "osc_%s_above" % label)
     return code, (above - below) / (2 * KVCO_STEP)
 
 
@@ -361,7 +366,7 @@ def spur(vdd, vctrl, offset, skew, code, label):
         ".ic v(vctrl)=%g v(xlf.zero)=%g" % (vctrl, vctrl),
         ".tran 10p %.6g 0 0.1n" % (start + cycles * PERIOD + 0.37e-9),
     ])
-    waves = spice.run("spur_%s" % label, body, ["v(vctrl)", "v(tank_p)", "v(tank_n)", "v(ref)", "v(xcp.dump)"])
+    waves = simulate("spur_%s" % label, body, ["v(vctrl)", "v(tank_p)", "v(tank_n)", "v(ref)", "v(xcp.dump)"])
     time = waves["time"]
     first = start + 4 * PERIOD
     swing = waves["v(tank_p)"] - waves["v(tank_n)"]
@@ -390,11 +395,11 @@ def period_average(time, value, period):
 
 # ---------------------------------------------------------------- main
 @contextlib.contextmanager
-def bounded_header():
-    """Runs inside the block use this corner's header with BOUNDED added."""
+def stepping(control):
+    """Runs inside the block use this corner's header with control run first."""
     env = spice.corner()
-    path = env["dir"] / "header_bounded.spice"
-    path.write_text(open(env["header"]).read().rstrip("\n") + "\n" + BOUNDED + "\n")
+    path = env["dir"] / "header_stepping.spice"
+    path.write_text(open(env["header"]).read().rstrip("\n") + "\n.control\n%s\n.endc\n" % control)
     os.environ["SIGNOFF_HEADER"] = str(path)
     try:
         yield
@@ -402,9 +407,26 @@ def bounded_header():
         os.environ["SIGNOFF_HEADER"] = env["header"]
 
 
+def converged(name, call):
+    """call() run with each stepping in turn until deck name needs no transient fallback."""
+    for control in STEPPING:
+        with stepping(control):
+            result = call()
+        if FALLBACK not in (spice.corner()["dir"] / ("%s.log" % name)).read_text(errors="replace"):
+            return result
+    raise PumpError("%s: operating point found only by the transient fallback" % name)
+
+
+def simulate(name, body, vectors):
+    return converged(name, lambda: spice.run(name, body, vectors))
+
+
+def frequency(code, vctrl, name):
+    return converged(name, lambda: oscillator.frequency(code, vctrl, name))
+
+
 def main():
-    with bounded_header():
-        run()
+    run()
 
 
 def run():

@@ -91,6 +91,13 @@ Xreplica_c       replica     vss                     sky130_fd_pr__cap_mim_m3_1 
 Xmatch_rin       vctrl       match_in    vss         sky130_fd_pr__res_high_po          w=0.35 l=105           $ 100 kOhm
 Xmatch_cin       match_in    vss                     sky130_fd_pr__cap_mim_m3_1         w=31 l=31              $ 2 pF
 
+* While the pump is off, both slow nodes are held at vctrl, so the loop
+* starts balanced and the sink reaches its current with the source.
+Xhold_rep_n      replica     en_b        vctrl       vss   sky130_fd_pr__nfet_01v8      w=1 l=0.15             ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch only
+Xhold_rep_p      replica     en          vctrl       vdd   sky130_fd_pr__pfet_01v8      w=2 l=0.15             ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch only
+Xhold_in_n       match_in    en_b        vctrl       vss   sky130_fd_pr__nfet_01v8      w=1 l=0.15             ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch only
+Xhold_in_p       match_in    en          vctrl       vdd   sky130_fd_pr__pfet_01v8      w=2 l=0.15             ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch only
+
 * input pairs
 Xmatch_n_in      match_na    match_in    match_ns    vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as Xamp_n_in
 Xmatch_n_fb      match_nb    replica     match_ns    vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twin of Xmatch_n_in

@@ -105,3 +105,47 @@ def test_period_average_removes_the_tank_tone_only():
         pump.period_average(time, slow, 0.0)
     with pytest.raises(pump.PumpError):
         pump.period_average(time, slow[:-1], 0.5e-9)
+
+
+# ---------------------------------------------------------------- convergence
+@pytest.fixture
+def corner(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n")
+    values = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+              "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+              "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    return tmp_path
+
+
+def fake_runs(folder, logs):
+    """A run that writes the next log text and returns the stepping it saw."""
+    seen = []
+
+    def call():
+        header = open(pump.os.environ["SIGNOFF_HEADER"]).read()
+        seen.append(header)
+        (folder / "deck.log").write_text(logs[len(seen) - 1])
+        return len(seen)
+    return call, seen
+
+
+def test_converged_retries_after_the_transient_fallback(corner):
+    call, seen = fake_runs(corner, ["Note: Transient op started\n", "Note: spice3 gmin stepping completed\n"])
+    assert pump.converged("deck", call) == 2
+    assert pump.STEPPING[0] in seen[0] and pump.STEPPING[1] in seen[1]
+    assert pump.os.environ["SIGNOFF_HEADER"] == str(corner / "header.spice")
+
+
+def test_converged_takes_the_first_clean_run(corner):
+    call, seen = fake_runs(corner, ["Note: Dynamic gmin stepping completed\n", "unused"])
+    assert pump.converged("deck", call) == 1
+    assert len(seen) == 1
+
+
+def test_converged_refuses_two_fallbacks(corner):
+    call, _ = fake_runs(corner, ["Note: Transient op started\n"] * 2)
+    with pytest.raises(pump.PumpError):
+        pump.converged("deck", call)
