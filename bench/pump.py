@@ -13,7 +13,6 @@ EDGE = 60e-12
 SOURCE_OHMS = 50
 START = 1.2e-6
 MID = 0.85
-NOMINAL_CURRENT = 480e-6
 TARGET = 2.0e9
 HOLD = 1.0e-6
 RAMP = 100e-9
@@ -75,6 +74,38 @@ def staircase(levels, hold, start=START, ramp=RAMP):
         points += ["%.6g %g" % (start + k * hold + (ramp if k else 0.0), level),
                    "%.6g %g" % (start + (k + 1) * hold, level)]
     return "pwl(%s)" % " ".join(points)
+
+
+# ---------------------------------------------------------------- convergence
+@contextlib.contextmanager
+def stepping(control):
+    """Runs inside the block use this corner's header with control run first."""
+    env = spice.corner()
+    path = env["dir"] / "header_stepping.spice"
+    path.write_text(open(env["header"]).read().rstrip("\n") + "\n.control\n%s\n.endc\n" % control)
+    os.environ["SIGNOFF_HEADER"] = str(path)
+    try:
+        yield
+    finally:
+        os.environ["SIGNOFF_HEADER"] = env["header"]
+
+
+def converged(name, call):
+    """call() run with each stepping in turn until deck name needs no transient fallback."""
+    for control in STEPPING:
+        with stepping(control):
+            result = call()
+        if FALLBACK not in (spice.corner()["dir"] / ("%s.log" % name)).read_text(errors="replace"):
+            return result
+    raise PumpError("%s: operating point found only by the transient fallback" % name)
+
+
+def simulate(name, body, vectors):
+    return converged(name, lambda: spice.run(name, body, vectors))
+
+
+def frequency(code, vctrl, name):
+    return converged(name, lambda: oscillator.frequency(code, vctrl, name))
 
 
 # ---------------------------------------------------------------- pump current
@@ -382,7 +413,7 @@ def spur(vdd, vctrl, offset, skew, code, label):
 
 
 def period_average(time, value, period):
-    """Mean of value over the period that ends at each time point (zero before a period)."""
+    """Mean of value over the period that ends at each time point, value itself in the first period."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if not period > 0 or time.shape != value.shape or time.size < 2:
@@ -394,42 +425,7 @@ def period_average(time, value, period):
 
 
 # ---------------------------------------------------------------- main
-@contextlib.contextmanager
-def stepping(control):
-    """Runs inside the block use this corner's header with control run first."""
-    env = spice.corner()
-    path = env["dir"] / "header_stepping.spice"
-    path.write_text(open(env["header"]).read().rstrip("\n") + "\n.control\n%s\n.endc\n" % control)
-    os.environ["SIGNOFF_HEADER"] = str(path)
-    try:
-        yield
-    finally:
-        os.environ["SIGNOFF_HEADER"] = env["header"]
-
-
-def converged(name, call):
-    """call() run with each stepping in turn until deck name needs no transient fallback."""
-    for control in STEPPING:
-        with stepping(control):
-            result = call()
-        if FALLBACK not in (spice.corner()["dir"] / ("%s.log" % name)).read_text(errors="replace"):
-            return result
-    raise PumpError("%s: operating point found only by the transient fallback" % name)
-
-
-def simulate(name, body, vectors):
-    return converged(name, lambda: spice.run(name, body, vectors))
-
-
-def frequency(code, vctrl, name):
-    return converged(name, lambda: oscillator.frequency(code, vctrl, name))
-
-
 def main():
-    run()
-
-
-def run():
     vdd = spice.corner()["vdd"]
 
     # held currents
