@@ -179,8 +179,8 @@ Xmon_n_tail      mon_ns      ref_n       vss         vss   sky130_fd_pr__nfet_01
 Xmon_p_tail      mon_ps      ref_p       vdd         vdd   sky130_fd_pr__pfet_01v8      w=8 l=2                ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 10 uA tail
 
 * input pairs
-* The series resistors slow the charge that the pairs' source nodes pull
-* through the gates at enable and at each decision, so vctrl sees no sharp kick.
+* The series resistors slow the charge that the pairs' source nodes draw
+* through the gates at enable and at each decision.
 Xmon_rin         vctrl       mon_in      vss         sky130_fd_pr__res_high_po          w=0.35 l=52            $ 50 kOhm
 Xmon_rref        tap         mon_ref     vss         sky130_fd_pr__res_high_po          w=0.35 l=52            $ 50 kOhm, twin of Xmon_rin
 Xmon_n_in        mon_na      mon_in      mon_ns      vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=1                ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low vt, works up from about 0.6 V
