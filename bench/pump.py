@@ -110,38 +110,53 @@ def frequency(code, vctrl, name):
 
 # ---------------------------------------------------------------- pump current
 def pump_current(vdd):
-    """Up and down current into a held vctrl, one pump held in each state."""
+    """Up and down current into a held vctrl, one pump held in each state in turn.
+
+    Each level is held for HOLD, pump up in its first half and pump down in
+    its second, so both currents come from the same devices.
+    """
     levels = np.round(np.arange(0.25, 1.451, 0.1), 3)
+    controls = held_states(len(levels), HOLD, vdd)
     body = "\n".join([
         supplies(vdd),
         "Vvctrl  vctrl 0  %s" % staircase(levels, HOLD),
-        "Vsense_up vctrl vctrl_up 0",
-        "Vsense_dn vctrl vctrl_dn 0",
-        "",
-        "* pump held up",
-        bias("bias_up", "ibias_up"),
-        "Xpump_up high low low high ibias_up vctrl_up low low en vdd vss cp",
-        "",
-        "* pump held down",
-        bias("bias_dn", "ibias_dn"),
-        "Xpump_dn low high high low ibias_dn vctrl_dn low low en vdd vss cp",
+        "Vsense  vctrl vctrl_pump 0",
+    ] + ["V%-6s %-4s 0  %s" % (name, name, controls[name]) for name in ("up", "upb", "dn", "dnb")] + [
+        bias("bias", "ibias_cp"),
+        "Xpump   up upb dn dnb ibias_cp vctrl_pump low low en vdd vss cp",
         ".tran 0.5n %.6g" % (START + len(levels) * HOLD + 0.37e-9),
     ])
-    waves = simulate("pump_current", body, ["i(Vsense_up)", "i(Vsense_dn)"])
+    waves = simulate("pump_current", body, ["i(Vsense)"])
     up, down = held_currents(waves, len(levels), HOLD)
     return levels, up, down
 
 
+def held_states(count, hold, vdd, edge=0.1e-9):
+    """PWL text of up, upb, dn and dnb: up held in each first half-hold, dn in each second."""
+    times, ups = [0.0], [1]
+    for k in range(count):
+        middle = START + (k + 0.5) * hold
+        end = START + (k + 1) * hold
+        times += [middle, middle + edge, end, end + edge]
+        ups += [1, 0, 0, 1]
+    waves = {}
+    for name, level in (("up", ups), ("upb", [1 - u for u in ups]),
+                        ("dn", [1 - u for u in ups]), ("dnb", ups)):
+        waves[name] = "pwl(%s)" % " ".join("%.6g %g" % (t, vdd * v) for t, v in zip(times, level))
+    return waves
+
+
 def held_currents(waves, count, hold):
-    """Up and down pump current over the last 9 ns of each held level."""
+    """Up current over the last 9 ns of each first half-hold, down current over those of each second."""
     time = waves["time"]
+    # Current into the pump from the sense source is i(Vsense) with ngspice's sign flipped.
+    current = waves["i(Vsense)"]
     up, down = [], []
     for k in range(count):
-        first = START + (k + 1) * hold - 10e-9
-        last = START + (k + 1) * hold - 1e-9
-        # Current into vctrl_up from the sense source is i(Vsense_up) with ngspice's sign flipped.
-        up.append(-measure.mean_over(time, waves["i(Vsense_up)"], first, last))
-        down.append(measure.mean_over(time, waves["i(Vsense_dn)"], first, last))
+        middle = START + (k + 0.5) * hold
+        end = START + (k + 1) * hold
+        up.append(-measure.mean_over(time, current, middle - 10e-9, middle - 1e-9))
+        down.append(measure.mean_over(time, current, end - 10e-9, end - 1e-9))
     return np.array(up), np.array(down)
 
 

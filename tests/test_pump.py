@@ -149,3 +149,14 @@ def test_converged_refuses_two_fallbacks(corner):
     call, _ = fake_runs(corner, ["Note: Transient op started\n"] * 2)
     with pytest.raises(pump.PumpError):
         pump.converged("deck", call)
+
+
+def test_held_states_alternate_up_then_down():
+    states = pump.held_states(2, 1e-6, 1.8)
+    start = pump.START
+    assert states["up"] == "pwl(0 1.8 %g 1.8 %g 0 %g 0 %g 1.8 %g 1.8 %g 0 %g 0 %g 1.8)" % (
+        start + 0.5e-6, start + 0.5e-6 + 0.1e-9, start + 1e-6, start + 1e-6 + 0.1e-9,
+        start + 1.5e-6, start + 1.5e-6 + 0.1e-9, start + 2e-6, start + 2e-6 + 0.1e-9)
+    assert states["dnb"] == states["up"]
+    assert states["dn"] == states["upb"]
+    assert states["dn"].startswith("pwl(0 0 ")
