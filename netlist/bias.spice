@@ -14,7 +14,7 @@ xmp2 gaten gatep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.5
 
 * core
 xmn1 gaten gaten vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ unit reference device, every nfet mirror copies it
-xmn2 gatep gaten degen vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ four units, K = 4
+xmn2 gatep gaten degen vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ four units, K = 4
 xrdegen degen vss vss sky130_fd_pr__res_high_po w=1.41 l=32  $ about 8 kOhm sets 10 uA with K = 4
 
 * start-up
@@ -29,9 +29,9 @@ xpoff gatep en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xnoff gaten enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ switch only
 
 * ---------------------------------------------------------------- mirrored outputs
-xvco ibias_vco gaten vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ten units, 100 uA
-xtrim ibias_trim gaten vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two units, 20 uA
-xiq ibias_iq gaten vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58     $ two units, 20 uA
+xvco ibias_vco gaten vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=10 mult=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ten units, 100 uA
+xtrim ibias_trim gaten vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two units, 20 uA
+xiq ibias_iq gaten vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58     $ two units, 20 uA
 
 * ---------------------------------------------------------------- reference voltage
 * Half of vdd, so the pump current times the filter resistor moves only with vdd.
@@ -59,9 +59,9 @@ xrep4 rep3 rep4 vss sky130_fd_pr__res_high_po w=1.41 l=37        $ 9 kOhm unit
 xrep5 rep4 vss vss sky130_fd_pr__res_high_po w=1.41 l=37         $ 9 kOhm unit
 
 * ---------------------------------------------------------------- pump output
-xcopy cpmirror drive vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ two units of xpass, 40 uA
+xcopy cpmirror drive vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ two units of xpass, 40 uA
 xcpdiode cpmirror cpmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 40 uA at moderate overdrive
-xcp ibias_cp cpmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two of xcpdiode, 80 uA, halves the pump's start
+xcp ibias_cp cpmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two of xcpdiode, 80 uA, halves the pump's start
 xcpoff cpmirror enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch only
 
 .ends bias

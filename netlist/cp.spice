@@ -14,23 +14,23 @@ Xen_park_x       amp_x       en_b        vss         vss   sky130_fd_pr__nfet_01
 
 * ---------------------------------------------------------------- pmos mirror
 * One unit carries 10 uA, so every count below is a current in tens of uA.
-Xmirror_p        bias_p      bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=8         ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 8 units take the 80 uA input
-Xmirror_p_copy   bias_n      bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=4         ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 4 units feed the nmos mirror
+Xmirror_p        bias_p      bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=8 mult=8  ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 8 units take the 80 uA input
+Xmirror_p_copy   bias_n      bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=4 mult=4  ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 4 units feed the nmos mirror
 * The source and sink are drawn as fingers that share their diffusions, so
 * their junction areas are half of a lone unit's, which keeps the tail
 * capacitance and the charge it trades at each switching small.
-Xsource_up       up_tail     bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=48        ad=2.175 as=2.175 pd=15.29 ps=15.29  $ 480 uA, wide for headroom at 1.35 V and 1.71 V
-Xamp_p_tail      amp_ps      bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=4         ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 40 uA tail, the pmos pair works alone below 0.6 V
-Xamp_out_p       dump        bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=15        ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 150 uA class-A pull-up, sets the output pole
+Xsource_up       up_tail     bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=48 mult=48 ad=2.175 as=2.175 pd=15.29 ps=15.29  $ 480 uA, wide for headroom at 1.35 V and 1.71 V
+Xamp_p_tail      amp_ps      bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=4 mult=4  ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 40 uA tail, the pmos pair works alone below 0.6 V
+Xamp_out_p       dump        bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=15 mult=15 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 150 uA class-A pull-up, sets the output pole
 Xmatch_p_tail    match_ps    bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6             ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 10 uA tail of the pmos pair
-Xreplica_up      replica_p   bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=4         ad=2.175 as=2.175 pd=15.29 ps=15.29  $ a twelfth of Xsource_up
+Xreplica_up      replica_p   bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=4 mult=4  ad=2.175 as=2.175 pd=15.29 ps=15.29  $ a twelfth of Xsource_up
 
 * ---------------------------------------------------------------- nmos mirror
-Xmirror_n        bias_n      bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=4          ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 4 units take 40 uA
-Xsink_dn         dn_tail     bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=48         ad=0.87 as=0.87 pd=6.29 ps=6.29  $ 480 uA
-Xamp_n_tail      amp_ns      bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=2          ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 20 uA tail of the nmos pair
+Xmirror_n        bias_n      bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=4 mult=4   ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 4 units take 40 uA
+Xsink_dn         dn_tail     bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=48 mult=48 ad=0.87 as=0.87 pd=6.29 ps=6.29  $ 480 uA
+Xamp_n_tail      amp_ns      bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=2 mult=2   ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 20 uA tail of the nmos pair
 Xmatch_n_tail    match_ns    bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6              ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 10 uA tail of the nmos pair
-Xreplica_dn      replica_n   bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=4          ad=0.87 as=0.87 pd=6.29 ps=6.29  $ a twelfth of Xsink_dn
+Xreplica_dn      replica_n   bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=4 mult=4   ad=0.87 as=0.87 pd=6.29 ps=6.29  $ a twelfth of Xsink_dn
 
 * ---------------------------------------------------------------- steering switches
 Xswitch_up       vctrl       upb         up_tail     vdd   sky130_fd_pr__pfet_01v8      w=16 l=0.15 nf=4       ad=2.9 as=2.9 pd=21.45 ps=21.45  $ 60 mV drop at 480 uA
