@@ -852,7 +852,7 @@ def pump_noise(vctrl, vdd, bias_lines, window, rate):
             "Ven  en   0  %g" % vdd,
             "Vlow low  0  0",
             bias_lines,
-            "Xcp  %s %s %s %s ibias_cp vctrl low en vdd vss cp" % (up, upb, dn, dnb),
+            "Xcp  %s %s %s %s ibias_cp vctrl low low en vdd vss cp" % (up, upb, dn, dnb),
             held_node("vctrl", vctrl),
         ])
         frequency, total, devices, _ = noise_run("pump_%s" % state, body, "v(out)", "Vhold",
@@ -890,10 +890,6 @@ def kick_source(times):
     return "Ikick tank_n tank_p pwl(%s)" % " ".join(points)
 
 
-def start_ic(vdd):
-    return oscillator.start_kick()
-
-
 def sensitivity_run(code, vctrl, vdd):
     """Phase shift per charge against the phase of the kick, from one run.
 
@@ -908,7 +904,6 @@ def sensitivity_run(code, vctrl, vdd):
     text = "\n".join([
         without_analysis(oscillator.body(code, "%g" % vctrl)),
         kick_source(times),
-        start_ic(vdd),
         ".tran %g %g %g %g" % (ISF_STEP, stop, ISF_SETTLE - 4e-9, ISF_STEP),
     ])
     waves = spice.run("isf", text, ["v(tank_p)", "v(tank_n)"])
@@ -1108,7 +1103,7 @@ def coil_inductance(library):
 
 def oscillator_start(code, vctrl, vdd, library, temperature):
     """Time from vco_en to 90% of the tank's final swing, from thermal noise."""
-    text = oscillator.body(code, "%g" % vctrl, START_STOP)
+    text = oscillator.body(code, "%g" % vctrl, START_STOP, kick=False)
     lines = []
     for line in without_analysis(text).splitlines():
         if line.lower().startswith("xvco "):

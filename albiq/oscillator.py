@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
-from albiq import control, measure, spice
+from albiq import control, measure, preset, spice
 
 CODES = 16
 SETTLE = 4.0e-9
@@ -26,12 +26,13 @@ def bits(code):
     return [(int(code) >> k) & 1 for k in range(4)]
 
 
-def body(code, vctrl_source, stop=STOP, temperature=None):
+def body(code, vctrl_source, stop=STOP, temperature=None, kick=True):
     """Bias, oscillator, coil and loaded buffer with vctrl from a bench source.
 
     vctrl_source is the value part of the Vctrl source line (a DC value or
     a PWL). The core has its own supply source (Vcore) for its power. A
-    temperature other than the corner's is set with .temp.
+    temperature other than the corner's is set with .temp. kick False leaves
+    the start to the caller.
     """
     vdd = spice.corner()["vdd"]
     levels = ["%g" % (vdd * bit) for bit in bits(code)]
@@ -60,7 +61,7 @@ def body(code, vctrl_source, stop=STOP, temperature=None):
         "Cw_clkb clkb 0  %g  $ wire, estimate: divq clock input" % CLOCK_LOAD,
         "",
         "* start-up kick",
-        start_kick(),
+        start_kick() if kick else "",
         ".tran %g %g 0 %g" % (STEP, stop, STEP),
     ] + ([] if temperature is None else [".temp %g" % temperature]))
 
@@ -284,9 +285,19 @@ FINE = 0.05
 DRIFT_STEP = 0.10
 
 
+_preset = {}
+
+
 def preset_voltage():
-    """vctrl held by the preset during the bank search."""
-    return 0.85
+    """vctrl held by the preset during the bank search, from a run of the DAC.
+
+    The search holds the kept-voltage DAC at its middle code. The run takes a
+    few seconds, so it is made once a corner and process.
+    """
+    corner = spice.corner()["name"]
+    if corner not in _preset:
+        _preset[corner] = preset.preset_voltage(control.KEEP_MID)
+    return _preset[corner]
 
 
 def points(step, extra=(), low=PUMP_RANGE[0], high=PUMP_RANGE[1]):

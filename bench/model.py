@@ -8,16 +8,14 @@ import time
 import numpy as np
 
 from albiq import blocks, control, measure, oscillator, spice
-from bench import pfd, pump
+from bench import pfd, pump, standby
 
 POINT_STEP = 0.1
 LOAD_COUNT = 5
 
-# Stand-ins until the benches that measure them land. Each is printed as a
-# figure of its own so that none passes unseen.
+# Stand-in until the bench that measures it lands. It is printed as a
+# figure of its own, so that it never passes unseen.
 STANDIN_START_ERROR = 0.5e-9      # first feedback edge against the reference after wake
-STANDIN_VCTRL_ERROR = 0.050       # vctrl left off its kept voltage by standby
-STANDIN_PUMP_START = 205e-9       # pump enable to 90% current, worst of the first review at ss
 SETTLING_BAND = 10e-12
 
 RUN = ("model bench at %s on schematic blocks; noise is an estimate from .noise at the cycle's bias"
@@ -25,8 +23,6 @@ RUN = ("model bench at %s on schematic blocks; noise is an estimate from .noise 
        " from 20 charge kicks in one transient with .noise at 16 points of its cycle")
 STAND_INS = [
     "relock.start_error_s 0.5 ns, until the release retimer's measure lands",
-    "relock.vctrl_error_v 50 mV, until the standby bench's kept error lands",
-    "relock.pump_start_s 205 ns, the first review's worst at ss, until the pump bench's start lands",
 ]
 
 MODEL_FIGURES = ["bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg", "crossover_min_mhz",
@@ -131,11 +127,12 @@ def main():
     # relock inputs
     start, rate = blocks.oscillator_start(code, vlock, vdd, library, env["temp"])
     spice.figure("osc_start_ns", start * 1e9)
-    print("stand-ins: first-edge error %.2f ns, standby vctrl error %.0f mV, pump start %.0f ns"
-          % (STANDIN_START_ERROR * 1e9, STANDIN_VCTRL_ERROR * 1e3, STANDIN_PUMP_START * 1e9))
+    pump_start = pump.pump_start(vdd)
+    spice.figure("pump_start_ns", pump_start * 1e9)
+    kept_error = dict(standby.figures(vdd, env["temp"]))["kept_error_mv"] * 1e-3
+    spice.figure("kept_error_mv", kept_error * 1e3)
+    print("stand-in: first-edge error %.2f ns" % (STANDIN_START_ERROR * 1e9))
     spice.figure("standin_start_error", 1)
-    spice.figure("standin_vctrl_error", 1)
-    spice.figure("standin_pump_start", 1)
 
     parameters = {
         "corner": env["name"],
@@ -159,9 +156,9 @@ def main():
         },
         "relock": {
             "start_error_s": STANDIN_START_ERROR,
-            "vctrl_error_v": STANDIN_VCTRL_ERROR,
+            "vctrl_error_v": kept_error,
             "oscillator_start_s": start,
-            "pump_start_s": STANDIN_PUMP_START,
+            "pump_start_s": pump_start,
         },
         "settling": {"band_s": SETTLING_BAND},
         "run": RUN % env["name"],

@@ -83,7 +83,7 @@ def deck(vdd):
         "Xload_vco  bias_vco  bias_vco  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "Xload_trim bias_trim bias_trim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "Xload_iq   bias_iq   bias_iq   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "Xcp     up upb dn dnb ibias_cp vctrl low en vdd vss cp",
+        "Xcp     up upb dn dnb ibias_cp vctrl low low en vdd vss cp",
         "Xlf     vctrl vss lf",
         "Cvaractor vctrl vss 1p $ oscillator varactor load, estimate",
         ".ic v(vctrl)=%g v(xlf.zero)=%g" % (MID, MID),

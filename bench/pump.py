@@ -1,6 +1,9 @@
 # ----------------------------------------------------------------------------
-# pump.py : pump current, static phase error and reference spur
+# pump.py : pump current, dump node, static phase error and reference spur
 # ----------------------------------------------------------------------------
+import contextlib
+import os
+
 import numpy as np
 
 from albiq import measure, oscillator, spice, stimulus
@@ -10,7 +13,24 @@ EDGE = 60e-12
 SOURCE_OHMS = 50
 START = 1.2e-6
 MID = 0.85
-NOMINAL_CURRENT = 480e-6
+TARGET = 2.0e9
+HOLD = 1.0e-6
+RAMP = 100e-9
+ENABLE_AT = 1.5e-6
+
+# Both ends of the pump's range and its middle, where static phase and spur are run.
+POINTS = (("low", 0.35), ("mid", 0.85), ("high", 1.35))
+KVCO_STEP = 0.05
+
+# ngspice's last fallback for an operating point, a transient from zero, is
+# cut to 100 steps of 10 ps. At its default length it ran for over 9 minutes
+# on ff decks whose gmin and source stepping fail. A point found that way is
+# not trusted, because the bias block has not started within 1 ns, so the
+# deck is run again with fixed gmin and source ladders, which converge the ff
+# decks that defeat the default stepping (and fail on some ss decks that it
+# converges). A deck that needs the fallback both times stops the bench.
+STEPPING = ("optran 1 1 1 10p 1n 0", "optran 1 40 40 10p 1n 0")
+FALLBACK = "Transient op started"
 
 
 class PumpError(RuntimeError):
@@ -43,45 +63,100 @@ def bias(name, consumer, oscillator_load=True):
     return "\n".join(lines)
 
 
-# ---------------------------------------------------------------- pump current
-def pump_current(vdd):
-    """Up and down current into a held vctrl, one pump held in each state."""
-    levels = np.round(np.arange(0.25, 1.451, 0.1), 3)
-    hold = 40e-9
+def staircase(levels, hold, start=START, ramp=RAMP):
+    """PWL text holding each level until start + (k + 1) * hold, then ramping to the next.
+
+    The pump's current-matching loop has a dominant pole of about 1 us, so
+    the ramps are slow and each level is held for a microsecond.
+    """
     points = ["0 %g" % levels[0]]
     for k, level in enumerate(levels):
-        points += ["%.6g %g" % (START + k * hold, level),
-                   "%.6g %g" % (START + (k + 1) * hold - 0.2e-9, level)]
+        points += ["%.6g %g" % (start + k * hold + (ramp if k else 0.0), level),
+                   "%.6g %g" % (start + (k + 1) * hold, level)]
+    return "pwl(%s)" % " ".join(points)
+
+
+# ---------------------------------------------------------------- convergence
+@contextlib.contextmanager
+def stepping(control):
+    """Runs inside the block use this corner's header with control run first."""
+    env = spice.corner()
+    path = env["dir"] / "header_stepping.spice"
+    path.write_text(open(env["header"]).read().rstrip("\n") + "\n.control\n%s\n.endc\n" % control)
+    os.environ["SIGNOFF_HEADER"] = str(path)
+    try:
+        yield
+    finally:
+        os.environ["SIGNOFF_HEADER"] = env["header"]
+
+
+def converged(name, call):
+    """call() run with each stepping in turn until deck name needs no transient fallback."""
+    for control in STEPPING:
+        with stepping(control):
+            result = call()
+        if FALLBACK not in (spice.corner()["dir"] / ("%s.log" % name)).read_text(errors="replace"):
+            return result
+    raise PumpError("%s: operating point found only by the transient fallback" % name)
+
+
+def simulate(name, body, vectors):
+    return converged(name, lambda: spice.run(name, body, vectors))
+
+
+def frequency(code, vctrl, name):
+    return converged(name, lambda: oscillator.frequency(code, vctrl, name))
+
+
+# ---------------------------------------------------------------- pump current
+def pump_current(vdd):
+    """Up and down current into a held vctrl, one pump held in each state in turn.
+
+    Each level is held for HOLD, pump up in its first half and pump down in
+    its second, so both currents come from the same devices.
+    """
+    levels = np.round(np.arange(0.25, 1.451, 0.1), 3)
+    controls = held_states(len(levels), HOLD, vdd)
     body = "\n".join([
         supplies(vdd),
-        "Vvctrl  vctrl 0  pwl(%s)" % " ".join(points),
-        "Vsense_up vctrl vctrl_up 0",
-        "Vsense_dn vctrl vctrl_dn 0",
-        "",
-        "* pump held up",
-        bias("bias_up", "ibias_up"),
-        "Xpump_up high low low high ibias_up vctrl_up low en vdd vss cp",
-        "",
-        "* pump held down",
-        bias("bias_dn", "ibias_dn"),
-        "Xpump_dn low high high low ibias_dn vctrl_dn low en vdd vss cp",
-        ".tran 0.5n %.6g" % (START + len(levels) * hold + 0.37e-9),
+        "Vvctrl  vctrl 0  %s" % staircase(levels, HOLD),
+        "Vsense  vctrl vctrl_pump 0",
+    ] + ["V%-6s %-4s 0  %s" % (name, name, controls[name]) for name in ("up", "upb", "dn", "dnb")] + [
+        bias("bias", "ibias_cp"),
+        "Xpump   up upb dn dnb ibias_cp vctrl_pump low low en vdd vss cp",
+        ".tran 0.5n %.6g" % (START + len(levels) * HOLD + 0.37e-9),
     ])
-    waves = spice.run("pump_current", body, ["i(Vsense_up)", "i(Vsense_dn)"])
-    up, down = held_currents(waves, len(levels), hold)
+    waves = simulate("pump_current", body, ["i(Vsense)"])
+    up, down = held_currents(waves, len(levels), HOLD)
     return levels, up, down
 
 
+def held_states(count, hold, vdd, edge=0.1e-9):
+    """PWL text of up, upb, dn and dnb: up held in each first half-hold, dn in each second."""
+    times, ups = [0.0], [1]
+    for k in range(count):
+        middle = START + (k + 0.5) * hold
+        end = START + (k + 1) * hold
+        times += [middle, middle + edge, end, end + edge]
+        ups += [1, 0, 0, 1]
+    waves = {}
+    for name, level in (("up", ups), ("upb", [1 - u for u in ups]),
+                        ("dn", [1 - u for u in ups]), ("dnb", ups)):
+        waves[name] = "pwl(%s)" % " ".join("%.6g %g" % (t, vdd * v) for t, v in zip(times, level))
+    return waves
+
+
 def held_currents(waves, count, hold):
-    """Up and down pump current over the last 9 ns of each held level."""
+    """Up current over the last 9 ns of each first half-hold, down current over those of each second."""
     time = waves["time"]
+    # Current into the pump from the sense source is i(Vsense) with ngspice's sign flipped.
+    current = waves["i(Vsense)"]
     up, down = [], []
     for k in range(count):
-        first = START + (k + 1) * hold - 10e-9
-        last = START + (k + 1) * hold - 1e-9
-        # Current into vctrl_up from the sense source is i(Vsense_up) with ngspice's sign flipped.
-        up.append(-measure.mean_over(time, waves["i(Vsense_up)"], first, last))
-        down.append(measure.mean_over(time, waves["i(Vsense_dn)"], first, last))
+        middle = START + (k + 0.5) * hold
+        end = START + (k + 1) * hold
+        up.append(-measure.mean_over(time, current, middle - 10e-9, middle - 1e-9))
+        down.append(measure.mean_over(time, current, end - 10e-9, end - 1e-9))
     return np.array(up), np.array(down)
 
 
@@ -113,6 +188,47 @@ def current_range(levels, up, down, centre):
     return levels[low], levels[high]
 
 
+# ---------------------------------------------------------------- dump node
+def idle_dump(vdd):
+    """dump less vctrl in volts at each level from 0.35 to 1.35 V, pump idle."""
+    levels = np.round(np.arange(0.35, 1.351, 0.1), 3)
+    body = "\n".join([
+        supplies(vdd),
+        "Vvctrl  vctrl 0  %s" % staircase(levels, HOLD),
+        "Vtap    tap   0  %g" % MID,
+        bias("bias", "ibias_cp"),
+        "Xcp     low high low high ibias_cp vctrl low tap en vdd vss cp",
+        ".tran 0.5n %.6g" % (START + len(levels) * HOLD + 0.37e-9),
+    ])
+    waves = simulate("idle_dump", body, ["v(vctrl)", "v(xcp.dump)"])
+    return levels, held_difference(waves, len(levels), HOLD)
+
+
+def held_difference(waves, count, hold):
+    """Mean of v(xcp.dump) less v(vctrl) over the last 9 ns of each held level."""
+    time = waves["time"]
+    difference = waves["v(xcp.dump)"] - waves["v(vctrl)"]
+    return np.array([measure.mean_over(time, difference, START + (k + 1) * hold - 10e-9,
+                                       START + (k + 1) * hold - 1e-9) for k in range(count)])
+
+
+def before_edges(time, value, edges, window=2e-9, guard=0.3e-9):
+    """Mean of value over the window that ends guard before each edge."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 1:
+        raise PumpError("no edges to measure before")
+    return np.array([measure.mean_over(time, value, edge - guard - window, edge - guard)
+                     for edge in edges])
+
+
+def largest(values):
+    """The value of largest magnitude, refusing an empty or garbled list."""
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size < 1 or not np.all(np.isfinite(values)):
+        raise PumpError("no finite values to choose from")
+    return float(values[np.argmax(np.abs(values))])
+
+
 # ---------------------------------------------------------------- phase detector and pump
 def loop_front(vdd, reference_rises, feedback_rises, preset="low", oscillator_load=True):
     """Reference through refbuf, feedback as a real edge, PFD and pump."""
@@ -129,12 +245,12 @@ def loop_front(vdd, reference_rises, feedback_rises, preset="low", oscillator_lo
         "Cwflags early vss 5f $ wire, estimate: logic input",
         "Cwflag2 late  vss 5f $ wire, estimate: logic input",
         bias("bias", "ibias_cp", oscillator_load),
-        "Xcp     up upb dn dnb ibias_cp vctrl %s en vdd vss cp" % preset,
+        "Xcp     up upb dn dnb ibias_cp vctrl %s tap en vdd vss cp" % preset,
     ])
 
 
-def static_phase(vdd):
-    """Offset of fb after ref at the PFD inputs where the mean pump current is zero."""
+def static_phase(vdd, vctrl, label):
+    """fb offset after ref at the PFD inputs at zero mean pump current, and source skew."""
     offsets = [-90e-12, -45e-12, 0.0, 45e-12, 90e-12]
     per_offset = 4
     count = per_offset * len(offsets)
@@ -145,10 +261,11 @@ def static_phase(vdd):
     feedback = feedback + 0.16e-9
     body = "\n".join([
         loop_front(vdd, reference, feedback),
-        "Vhold   vctrl 0  %g" % MID,
+        "Vhold   vctrl 0  %g" % vctrl,
+        "Vtap    tap   0  %g" % vctrl,
         ".tran 10p %.6g 0 0.2n" % (START + (count + 0.5) * PERIOD + 0.37e-9),
     ])
-    waves = spice.run("static_phase", body, ["v(ref)", "v(fb)", "i(Vhold)"])
+    waves = simulate("static_phase_%s" % label, body, ["v(ref)", "v(fb)", "i(Vhold)"])
     time = waves["time"]
     ref_edges = measure.edges_after(measure.crossings(time, waves["v(ref)"], vdd / 2, "rise"), START)
     fb_edges = measure.edges_after(measure.crossings(time, waves["v(fb)"], vdd / 2, "rise"), START)
@@ -194,9 +311,79 @@ def zero_current_offset(offsets, currents):
     return float(zero)
 
 
+# ---------------------------------------------------------------- start
+def pump_start(vdd):
+    """Time from the pump's enable to 90% of its up and down current, the slower."""
+    stop = ENABLE_AT + 1.5e-6
+    body = "\n".join([
+        supplies(vdd),
+        "Vcp_en  cp_en 0  pwl(0 0 %.6g 0 %.6g %g)" % (ENABLE_AT, ENABLE_AT + 0.1e-9, vdd),
+        "Vvctrl  vctrl 0  %g" % MID,
+        "Vsense_up vctrl vctrl_up 0",
+        "Vsense_dn vctrl vctrl_dn 0",
+        "",
+        "* bias running, then each pump enabled in a held state",
+        bias("bias_up", "ibias_up"),
+        "Xpump_up high low low high ibias_up vctrl_up low low cp_en vdd vss cp",
+        bias("bias_dn", "ibias_dn"),
+        "Xpump_dn low high high low ibias_dn vctrl_dn low low cp_en vdd vss cp",
+        ".tran 0.5n %.6g 0 1n" % stop,
+    ])
+    waves = simulate("pump_start", body, ["i(Vsense_up)", "i(Vsense_dn)"])
+    time = waves["time"]
+    up = settle_time(time, -waves["i(Vsense_up)"], ENABLE_AT)
+    down = settle_time(time, waves["i(Vsense_dn)"], ENABLE_AT)
+    return max(up, down)
+
+
+def settle_time(time, current, enable, share=0.9):
+    """Time from enable until current first reaches share of its final value."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2 or not np.all(np.isfinite(current)):
+        raise PumpError("current waveform is empty or garbled")
+    final = measure.mean_over(time, current, time[-1] - 20e-9, time[-1])
+    if not final > 0:
+        raise PumpError("pump current does not start")
+    after = (time >= enable) & (current >= share * final)
+    if not np.any(after):
+        raise PumpError("pump current never reaches %.0f%% of its final value" % (100 * share))
+    return float(time[np.argmax(after)] - enable)
+
+
+# ---------------------------------------------------------------- oscillator gain
+def code_estimate(low_frequency, high_frequency, target=TARGET, codes=oscillator.CODES):
+    """Code nearest target from the frequencies of codes 0 and 15 at one vctrl.
+
+    The bank adds equal steps of capacitance, so 1/f^2 is taken as linear in
+    the code.
+    """
+    if not (np.isfinite(low_frequency) and np.isfinite(high_frequency)):
+        raise PumpError("code frequencies are not finite")
+    if not low_frequency > high_frequency > 0:
+        raise PumpError("code 0 must run faster than code %d" % (codes - 1))
+    share = (target ** -2 - low_frequency ** -2) / (high_frequency ** -2 - low_frequency ** -2)
+    return int(np.clip(np.rint(share * (codes - 1)), 0, codes - 1))
+
+
+def oscillator_gain(vctrl, label):
+    """(code, gain in Hz/V) of the code nearest 2.0 GHz at vctrl, from short runs."""
+    first = frequency(0, vctrl, "osc_%s_code00" % label)
+    last = frequency(oscillator.CODES - 1, vctrl, "osc_%s_code%02d" % (label, oscillator.CODES - 1))
+    code = code_estimate(first, last)
+    below = frequency(code, vctrl - KVCO_STEP, "osc_%s_below" % label)
+    above = frequency(code, vctrl + KVCO_STEP, "osc_%s_above" % label)
+    return code, (above - below) / (2 * KVCO_STEP)
+
+
 # ---------------------------------------------------------------- spur
-def spur(vdd, offset, skew, code):
-    """Ripple of vctrl at the reference with the filter and the running oscillator."""
+def spur(vdd, vctrl, offset, skew, code, label):
+    """Ripple of vctrl at the reference and the dump error, pump at its zero-current offset.
+
+    The ripple is taken from vctrl averaged over one oscillator period, since
+    the varactors put a large tank-frequency ripple on vctrl that leaks into
+    a five-cycle transform. The dump error is the largest mean of dump less
+    vctrl in the 2 ns before a reference edge.
+    """
     cycles = 10
     start = START
     reference = start + np.arange(cycles) * PERIOD
@@ -204,6 +391,7 @@ def spur(vdd, offset, skew, code):
     levels = oscillator.bits(code)
     body = "\n".join([
         loop_front(vdd, reference, feedback, preset="preset", oscillator_load=False),
+        "Vtap    tap 0  %g" % vctrl,
         "Xlf     vctrl vss lf",
         "Vcore   vdd_core 0  %g" % vdd,
         "Vb0     b0 0  %g" % (vdd * levels[0]),
@@ -216,29 +404,46 @@ def spur(vdd, offset, skew, code):
         "Xcoil   tank_p tank_n vss coil",
         "Cwtank_p tank_p vss 60f $ wire, estimate: vcobuf input",
         "Cwtank_n tank_n vss 60f $ wire, estimate: vcobuf input",
-        "* Preset holds vctrl at mid-range while the bias starts, then lets go before the first edge.",
+        "* Preset holds vctrl at the point while the bias starts, then lets go before the first edge.",
         "Vpreset preset 0  pwl(0 %g %.6g %g %.6g 0)" % (vdd, start - 20e-9, vdd, start - 20e-9 + 0.2e-9),
         "* A one-shot current kick starts the oscillator once its bias is up, since the",
         "* simulation has no noise to start it.",
         "Ikick   tank_n tank_p pulse(0 2m %.6g 50p 50p 0.3n 1)" % (start - 40e-9),
-        ".ic v(vctrl)=%g v(xlf.zero)=%g" % (MID, MID),
+        ".ic v(vctrl)=%g v(xlf.zero)=%g" % (vctrl, vctrl),
         ".tran 10p %.6g 0 0.1n" % (start + cycles * PERIOD + 0.37e-9),
     ])
-    waves = spice.run("spur", body, ["v(vctrl)", "v(tank_p)", "v(tank_n)"])
+    waves = simulate("spur_%s" % label, body, ["v(vctrl)", "v(tank_p)", "v(tank_n)", "v(ref)", "v(xcp.dump)"])
     time = waves["time"]
     first = start + 4 * PERIOD
-    amplitude = measure.tone_amplitude(time, waves["v(vctrl)"], 1 / PERIOD, first, cycles - 5)
-    swing = waves["v(tank_p)"][time > first] - waves["v(tank_n)"][time > first]
-    if swing.max() - swing.min() < 0.4:
+    swing = waves["v(tank_p)"] - waves["v(tank_n)"]
+    if np.ptp(swing[time > first]) < 0.4:
         raise PumpError("oscillator is not running in the spur run")
-    return amplitude
+    tank_edges = measure.edges_after(measure.crossings(time, swing, 0.0, "rise"), first - PERIOD)
+    smooth = period_average(time, waves["v(vctrl)"], float(np.mean(np.diff(tank_edges))))
+    amplitude = measure.tone_amplitude(time, smooth, 1 / PERIOD, first, cycles - 5)
+
+    ref_edges = measure.edges_after(measure.crossings(time, waves["v(ref)"], vdd / 2, "rise"), first)
+    dump = largest(before_edges(time, waves["v(xcp.dump)"] - smooth, ref_edges))
+    return amplitude, dump
+
+
+def period_average(time, value, period):
+    """Mean of value over the period that ends at each time point, value itself in the first period."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not period > 0 or time.shape != value.shape or time.size < 2:
+        raise PumpError("averaging needs a positive period and matching arrays")
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
+    earlier = np.interp(time - period, time, area, left=np.nan)
+    average = (area - earlier) / period
+    return np.where(np.isfinite(average), average, value)
 
 
 # ---------------------------------------------------------------- main
 def main():
-    env = spice.corner()
-    vdd = env["vdd"]
+    vdd = spice.corner()["vdd"]
 
+    # held currents
     levels, up, down = pump_current(vdd)
     centre = int(np.argmin(np.abs(levels - MID)))
     spice.figure("icp_up_ua", up[centre] * 1e6)
@@ -247,20 +452,31 @@ def main():
     low, high = current_range(levels, up, down, MID)
     spice.figure("range_low_v", low)
     spice.figure("range_high_v", high)
+    spice.figure("start_ns", pump_start(vdd) * 1e9)
 
-    offset, skew = static_phase(vdd)
-    spice.figure("static_phase_ps", offset * 1e12)
+    # dump node idle and switching, static phase and spur at each point
+    _, idle = idle_dump(vdd)
+    spice.figure("dump_idle_mv", largest(idle) * 1e3)
+    dumps = [largest(idle)]
+    phases, spurs = [], []
+    for label, vctrl in POINTS:
+        offset, skew = static_phase(vdd, vctrl, label)
+        code, gain = oscillator_gain(vctrl, label)
+        amplitude, dump = spur(vdd, vctrl, offset, skew, code, label)
+        level = measure.fm_spur_dbc(amplitude, gain, 1 / PERIOD)
+        spice.figure("static_phase_%s_ps" % label, offset * 1e12)
+        spice.figure("dump_switching_%s_mv" % label, dump * 1e3)
+        spice.figure("bank_code_%s" % label, code)
+        spice.figure("kvco_%s_mhz_per_v" % label, gain / 1e6)
+        spice.figure("ripple_%s_uv" % label, amplitude * 1e6)
+        spice.figure("spur_%s_dbc" % label, level)
+        dumps.append(dump)
+        phases.append(offset)
+        spurs.append(level)
 
-    code, _ = oscillator.nearest_code(2.0e9, MID)
-    low_frequency = oscillator.frequency(code, MID - 0.05, "kvco_low")
-    high_frequency = oscillator.frequency(code, MID + 0.05, "kvco_high")
-    kvco = (high_frequency - low_frequency) / 0.1
-    spice.figure("kvco_mhz_per_v", kvco / 1e6)
-
-    spice.figure("bank_code", code)
-    amplitude = spur(vdd, offset, skew, code)
-    spice.figure("ripple_uv", amplitude * 1e6)
-    spice.figure("spur_dbc", measure.fm_spur_dbc(amplitude, kvco, 1 / PERIOD))
+    spice.figure("dump_error_mv", abs(largest(dumps)) * 1e3)
+    spice.figure("static_phase_ps", largest(phases) * 1e12)
+    spice.figure("spur_dbc", max(spurs))
 
 
 if __name__ == "__main__":

@@ -197,12 +197,14 @@ def test_held_currents_windows_and_signs():
     hold = 40e-9
     time = np.linspace(0.0, pump.START + 3 * hold, 200001)
     level = np.clip(np.floor((time - pump.START) / hold), 0, 2)
-    waves = {"time": time, "i(Vsense_up)": -(level + 1) * 100e-6, "i(Vsense_dn)": (level + 1) * 200e-6}
-    up, down = pump.held_currents(waves, 3, hold)
+    second = np.mod(time - pump.START, hold) >= hold / 2
+    # up flows into the pump (negative sense current), down out of it
+    current = np.where(second, (level + 1) * 200e-6, -(level + 1) * 100e-6)
+    up, down = pump.held_currents({"time": time, "i(Vsense)": current}, 3, hold)
     assert up == pytest.approx([100e-6, 200e-6, 300e-6], rel=1e-6)
     assert down == pytest.approx([200e-6, 400e-6, 600e-6], rel=1e-6)
     with pytest.raises(MeasureError):
-        pump.held_currents(waves, 4, hold)
+        pump.held_currents({"time": time, "i(Vsense)": current}, 4, hold)
 
 
 # ---------------------------------------------------------------- pfd
@@ -413,6 +415,7 @@ def test_quiet_release_needs_a_running_clock(corner):
 
 # ---------------------------------------------------------------- lock point
 def test_lock_estimate_known_answer(monkeypatch):
+    monkeypatch.setattr(oscillator, "preset_voltage", lambda: 0.85)
     # code 7 runs at 1.99 GHz at 0.85 V and 80 MHz/V, so 2.0 GHz needs 0.975 V
     monkeypatch.setattr(oscillator, "nearest_code", lambda target, vctrl: (7, 1.99e9))
     monkeypatch.setattr(oscillator, "frequency", lambda code, vctrl, name: 1.99e9 + (vctrl - 0.85) * 80e6)
@@ -423,6 +426,7 @@ def test_lock_estimate_known_answer(monkeypatch):
 
 
 def test_lock_estimate_refuses_negative_gain(monkeypatch):
+    monkeypatch.setattr(oscillator, "preset_voltage", lambda: 0.85)
     monkeypatch.setattr(oscillator, "nearest_code", lambda target, vctrl: (7, 2.01e9))
     monkeypatch.setattr(oscillator, "frequency", lambda code, vctrl, name: 2.01e9 - (vctrl - 0.85) * 80e6)
     with pytest.raises(oscillator.OscillatorError):

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from albiq import oscillator
+from albiq import control, oscillator
 from albiq.oscillator import OscillatorError
 from bench import drift, osc
 
@@ -129,8 +129,19 @@ def test_use_range_refuses_bad_input():
         oscillator.use_range(FINE, garbled, 1.97e9, 2.03e9, preset=0.85)
 
 
-def test_preset_voltage():
-    assert oscillator.preset_voltage() == pytest.approx(0.85)
+def test_preset_voltage_runs_the_dac_once_at_the_search_code(monkeypatch):
+    asked = []
+
+    def fake(code, temperature=None):
+        asked.append(code)
+        return 0.868
+
+    monkeypatch.setattr(oscillator.preset, "preset_voltage", fake)
+    monkeypatch.setattr(oscillator.spice, "corner", lambda: {"name": "test_corner"})
+    monkeypatch.setattr(oscillator, "_preset", {})
+    assert oscillator.preset_voltage() == 0.868
+    assert oscillator.preset_voltage() == 0.868
+    assert asked == [control.KEEP_MID]
 
 
 def test_gain_window_order():
@@ -224,6 +235,7 @@ def test_end_gains_over_both_ends():
 
 
 def test_drift_runs_each_point_once(monkeypatch):
+    monkeypatch.setattr(oscillator, "preset_voltage", lambda: 0.85)
     asked = []
 
     def fake(code, vctrl, name, temperature=None):

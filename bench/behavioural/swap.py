@@ -96,7 +96,7 @@ def body(stage, vdd, reference_delay, release, stop, vlock=0.85, code=0):
     lines += [
         "",
         "* pump and filter",
-        "Xcp      up upb dn dnb ibias_cp vctrl preset cp_en vdd vss  cp",
+        "Xcp      up upb dn dnb ibias_cp vctrl preset vss cp_en vdd vss  cp",
         "Xlf      vctrl vss  lf",
         "Cw_vctrl vctrl 0 30f  $ wire, estimate: pump, filter and varactors",
         "Cw_up    up    0 5f   $ wire, estimate",
