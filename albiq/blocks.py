@@ -389,8 +389,9 @@ def start_time(centres, peaks, enable, floor, share=0.9):
     """Time from enable to share of the final amplitude, started from floor.
 
     The run starts from a kick larger than the tank's thermal noise, so the
-    exponential growth fitted between 1 and 10% of the final amplitude is
-    carried back from the kick's amplitude down to floor.
+    exponential growth fitted between 0.1 and 10% of the final amplitude is
+    carried back from the kick's amplitude down to floor. At ff the swing
+    grows about threefold a period, so a narrower window holds too few.
     """
     centres = np.asarray(centres, dtype=float)
     peaks = np.asarray(peaks, dtype=float)
@@ -400,7 +401,7 @@ def start_time(centres, peaks, enable, floor, share=0.9):
     reached = np.nonzero(peaks >= share * final)[0]
     if reached.size == 0 or reached[0] == 0:
         raise BlockError("oscillator does not reach %.0f%% of its amplitude" % (100 * share))
-    growing = np.nonzero((peaks > 0.01 * final) & (peaks < 0.1 * final)
+    growing = np.nonzero((peaks > 0.001 * final) & (peaks < 0.1 * final)
                          & (np.arange(peaks.size) < reached[0]))[0]
     if growing.size < 3:
         raise BlockError("too few periods of exponential growth to fit")

@@ -93,6 +93,15 @@ def execute(folder, name, text, vectors):
     return read_wrdata(outfile, vectors)
 
 
+def mismatch_sample():
+    """True when this run is a mismatch sample, from the corner header."""
+    text = pathlib.Path(corner()["header"]).read_text()
+    found = re.findall(r"(?im)^\.param\s+mc_mm_switch\s*=\s*(\S+)", text)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise SimulationError("corner header does not say whether mismatch is on")
+    return found[0] == "1"
+
+
 def schematics_missing(cells):
     """Schematic files of the cells that the signoff netlist does not define.
 

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # divider.py : quadrature divider speed, duty and trim testbench
 # ----------------------------------------------------------------------------
+import sys
+
 import numpy as np
 
 from albiq import measure
@@ -271,7 +273,7 @@ def timing_figures(data, level, settle, output_period):
 
 
 # ---------------------------------------------------------------- main
-def main():
+def main(speed_only=False):
     env = corner()
     vdd = env["vdd"]
     level = vdd / 2.0
@@ -293,6 +295,9 @@ def main():
     f_min, f_max = passing_range(results, TIMING_GHZ)
     figure("f_max_ghz", f_max)
     figure("f_min_ghz", f_min)
+    if speed_only:
+        print("speed only: the trim, duty and timing runs belong to the albiq configuration's divider bench")
+        return
 
     # trim steps at 2.0 GHz, ends and major carries, all from one start;
     # the mid-code run gives the timing figures too
@@ -325,6 +330,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(speed_only=sys.argv[1:] == ["--speed-only"])
     except (SimulationError, measure.MeasureError, DividerError) as error:
         raise SystemExit("divider: %s" % error)

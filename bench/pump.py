@@ -442,22 +442,28 @@ def period_average(time, value, period):
 # ---------------------------------------------------------------- main
 def main():
     vdd = spice.corner()["vdd"]
+    sample = spice.mismatch_sample()
 
-    # held currents
-    levels, up, down = pump_current(vdd)
-    centre = int(np.argmin(np.abs(levels - MID)))
-    spice.figure("icp_up_ua", up[centre] * 1e6)
-    spice.figure("icp_dn_ua", down[centre] * 1e6)
-    spice.figure("mismatch_pct", worst_mismatch(levels, up, down))
-    low, high = current_range(levels, up, down, MID)
-    spice.figure("range_low_v", low)
-    spice.figure("range_high_v", high)
-    spice.figure("start_ns", pump_start(vdd) * 1e9)
+    # held currents, start and idle dump
+    # A mismatch sample is judged on its spur alone, so these run at the corners only.
+    dumps = []
+    if sample:
+        print("mismatch sample: held currents, pump start and idle dump are not run, since no sampled row reads them")
+    else:
+        levels, up, down = pump_current(vdd)
+        centre = int(np.argmin(np.abs(levels - MID)))
+        spice.figure("icp_up_ua", up[centre] * 1e6)
+        spice.figure("icp_dn_ua", down[centre] * 1e6)
+        spice.figure("mismatch_pct", worst_mismatch(levels, up, down))
+        low, high = current_range(levels, up, down, MID)
+        spice.figure("range_low_v", low)
+        spice.figure("range_high_v", high)
+        spice.figure("start_ns", pump_start(vdd) * 1e9)
+        _, idle = idle_dump(vdd)
+        spice.figure("dump_idle_mv", largest(idle) * 1e3)
+        dumps.append(largest(idle))
 
-    # dump node idle and switching, static phase and spur at each point
-    _, idle = idle_dump(vdd)
-    spice.figure("dump_idle_mv", largest(idle) * 1e3)
-    dumps = [largest(idle)]
+    # dump node switching, static phase and spur at each point
     phases, spurs = [], []
     for label, vctrl in POINTS:
         offset, skew = static_phase(vdd, vctrl, label)

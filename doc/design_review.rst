@@ -31,15 +31,17 @@ test yet names its row in the pending list.
      - serious
      - C2 is taken as the measured capacitance of the vctrl node with the oscillator running. The filter is R
        9 kOhm, C1 40 pF, Icp 480 uA, with C1/C2 of 28 or more.
-     - osc bench (cvctrl_low_pf, cvctrl_mid_pf, cvctrl_high_pf at every corner). The model's use of it and the
-       overshoot comparison are not covered yet (pending: ``model``, ``albiq:spec:model_overshoot``).
+     - osc bench (cvctrl_low_pf, cvctrl_mid_pf, cvctrl_high_pf at every corner). The model bench measures C2 at five
+       points over the range in use and the model takes it (rows bandwidth_low, bandwidth_high, phase_margin). The
+       overshoot comparison is in the loop bench (row model_overshoot).
    * - R2
      - A binary bank search can stop up to 1.26 steps from the target, which puts the lock point at the pump's
        rail, where the current is low and the bandwidth falls under 2.5 MHz.
      - serious
      - After the fourth bit the last count picks the nearer neighbour. search_fail is set beyond 0.6 step, and a
        lock time-out of 4 us tries the other bracketing code once.
-     - Not covered yet: the logic is not written (pending: ``logic``, ``albiq:spec:logic_failures``).
+     - Logic bench cases target_005_above_5, target_050_above_12 and target_095_above_9, each with a count of -1, 0
+       and +1 on a 20% overlap plant, and every_code_fast (row logic_failures).
    * - R3
      - The XOR and XNOR sensor nulls the mean of the I-to-Q and Ib-to-Qb spacings, so a difference of the I and Q
        high times stays in the trimmed error. 1% of duty difference leaves 1.8 degrees.
@@ -55,13 +57,15 @@ test yet names its row in the pending list.
      - serious
      - The whole 5-bit search runs once straight and once chopped, and the trim is set to the mean. The filter has
        two poles, with ripple under 0.05 degree.
-     - Not covered yet (pending: ``logic``, ``albiq:spec:iq_trimmed``).
+     - Logic bench cases sensor_offset_plus15mv and sensor_offset_minus15mv (averaged code within one step). The
+       quad bench's printout of both codes is not built yet (pending: ``quad``, ``albiq:spec:iq_trimmed``).
    * - R5
      - Lock from two exact 256-cycle window counts takes 5.12 us, and a synchronised count in lock reads 255 or 257.
      - serious
      - Lock is declared on phase from early and late flip-flops in the PFD block, after 32 clean cycles.
-     - pfd bench, rows pfd_late_500ps, pfd_early_500ps and pfd_clean_100ps at every corner. The logic's use of the
-       flags is not covered yet (pending: ``albiq:spec:lock_typical_detect``).
+     - pfd bench, rows pfd_late_500ps, pfd_early_500ps and pfd_clean_100ps at every corner. Logic bench case
+       dither_in_lock (20 windows, no lost_lock). The lock bench reads the co-simulated logic's flag (rows lock_typical_detect
+       and lock_corner_detect).
    * - R6
      - The start error's tail decays at the filter zero, so a 2 ns wake error takes 1.6 us to settle to 10 ps.
      - serious
@@ -80,17 +84,19 @@ test yet names its row in the pending list.
      - serious
      - A wake that does not lock in 4 us falls back to a cold start, and the varactor bias centres its C-V curve in
        the pump's range.
-     - Not covered yet (pending: ``logic``, ``sweep-temp``).
+     - Logic bench case wake_hot_falls_back (relock or fall back, flagged by wake_fallback), and drift bench rows
+       drift_hot and drift_cold with the logic's count search. The temperature sweep is not built yet (pending:
+       ``sweep-temp``).
    * - R9
      - A loop centred on a 3.9 MHz unity gain has a -3 dB bandwidth of 6.5 MHz.
      - minor
      - The rows use the closed-loop -3 dB bandwidth of the jitter transfer, centred at 3.9 MHz.
-     - Not covered yet (pending: ``model``).
+     - Model unit test test_second_order_bandwidth_closed_form (four damping factors, within 1%).
    * - R10
      - Without byte strobes, a write of 1 to lost_lock also writes read-only bits and was refused.
      - minor
      - Read-only bits ignore writes, and pslverr is kept for unmapped addresses and COUNT.
-     - Not covered yet (pending: ``logic``).
+     - Logic bench cases lost_lock_cleared and apb_errors (row logic_failures).
    * - R11
      - A beta-multiplier tail current moves -40% to +80% at the crossings, and Kvco follows the swing.
      - minor
@@ -109,17 +115,18 @@ test yet names its row in the pending list.
      - vctrl floats on the filter in standby and leaks, so a long standby wakes 1 to 3% off frequency and relocks
        in about 1.8 us.
      - serious
-     - Not built yet. The rule for the logic and the model: the lock voltage is kept as a code and driven back
-       through the preset switch in standby, and the model's relock starts from the worst remaining voltage error.
-     - Not covered yet (pending: ``standby-leakage``).
+     - The preset path is a 16-tap resistor-string DAC (vkeep) with a vctrl monitor. Before standby the logic finds
+       the tap nearest vctrl by successive approximation, and preset holds vctrl there for all of standby.
+     - standby bench, row standby_drift (under 0.1 uV in 100 us at 125 C at every corner) and kept_error_mv (32 to
+       38 mV); logic bench case standby_and_wake; the model's relock starts from the kept error (row relock).
    * - S3
      - A code searched at one temperature extreme needs 0.58 V of vctrl at the other, beyond the pump's range.
      - serious
      - The varactor's C-V edge is centred by the tank's common mode, and a row takes the code searched at each
        extreme and holds vctrl in the pump's range at the other.
-     - drift bench, rows drift_hot and drift_cold at every corner, on the oscillator with an exact frequency
-       search. The logic's count-window search with its one-count residue is not covered yet (pending:
-       ``temperature-drift``).
+     - drift bench, rows drift_hot and drift_cold at every corner. Each code that the logic's count search can end
+       on with a count off by one either way is tried (albiq/oscillator.py mirrors the search of albiq_ctrl), and the
+       lock voltage furthest from the preset is held to the pump's range.
    * - S4
      - Logic on 10 ns reference edges cannot release the dividers early by a latency of a few ns, so the first
        feedback edge can be up to 2 ns off and relock exceeds 1.5 us.
@@ -135,3 +142,89 @@ test yet names its row in the pending list.
      - Not built yet. The rule: the quad bench runs the extracted divq for every I/Q and duty row, at three corners
        and ten mismatch samples, labelled as extracted.
      - Not covered yet (pending: ``layout``, ``albiq:spec:iq_trimmed``).
+
+3. Review of the first transistor loop
+======================================
+
+The landed first cut was reviewed by reading its netlists and benches and by rerunning its decks at the corners with
+finer steps. The table below lists each finding with the fix that was chosen and the rows that cover it. Figures are
+from ``signoff sim`` runs on schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss the gain fell to zero at 1.28 V and to -10 MHz/V at 1.35 V, because the varactor (source, drain and
+       body on vctrl) entered inversion.
+     - serious
+     - The varactor's source and drain go to vss and its body to vctrl, so it cannot invert. Its gate is coupled to
+       the tank through a MIM and biased through 500 kOhm. A threshold-tracking bias alone was tried and rejected,
+       because it moved the core's own -27 MHz temperature drift into the lock voltage.
+     - osc bench, row osc_gain_local (lowest local gain over 0.35 to 1.35 V of the searched code and both
+       neighbours: 51.0, 50.2 and 39.8 MHz/V at tt, ss and ff).
+   * - L2
+     - The gain at the reachable lock points was 19 to 46 MHz/V, under the model's window.
+     - serious
+     - Two varactor slices with staggered gate taps that follow two thirds of the C-V edge's temperature shift, and a
+       bank step halved to about 16 MHz, which narrows the range in use. A pump current set from a measured gain was
+       not chosen, since a 256-cycle count resolves the gain to about 20% only.
+     - Rows osc_gain_use_low and osc_gain_use_high (64.2 to 89.5, 76.2 to 90.3 and 58.5 to 83.7 MHz/V over the range
+       in use at tt, ss and ff), drift_gain_low and drift_gain_high, and the model's rows bandwidth_low,
+       bandwidth_high and phase_margin over every operating point in use. osc_gain_use_low at ff and both drift gain
+       rows stay open after three attempts (signoff/pending).
+   * - L3
+     - Five vctrl points and one gain figure could not see L1 or L2, and overlap counted flat stretches.
+     - serious
+     - 50 mV steps over the pump's range for the searched code and both neighbours, a range in use (the search's
+       residue of half a step and one count, widened by the drift from -40 to 125 C), and overlap counted only where
+       the gain reaches the model's minimum of 60 MHz/V.
+     - osc and drift benches at every corner; the osc tests include a curve with a flat stretch.
+   * - L4
+     - One trim code moved I-to-Q by 0.45 degree and Ib-to-Qb by 0.74 degree at ff, and the range was ±3.8 degrees
+       at ss.
+     - serious
+     - The trim moved out of the ring into twin starved launchers whose pull-up edges time both spacings.
+     - divider bench rows divider_trim_slope_ratio (0.978, 1.001, 0.967) and divider_trim_step (0.245, 0.219 and
+       0.238 degree). divider_trim_range (3.51, 3.22 and 3.38 degrees) stays open, since a 5-bit code at 0.25 degree
+       a step reaches at most 3.75 degrees either side.
+   * - L5
+     - The divider bench loaded each phase with 5 fF, Ib's duty at ff was 48.44%, benches assumed a 0.85 V preset,
+       and ff decks failed their operating point.
+     - minor
+     - The divider bench loads each phase as the top level does (fbdiv on I, dummies on Q, Ib and Qb). Every bench
+       takes the preset from a run of the preset DAC. The tank is started by a current kick after the operating
+       point, since an .ic across the coil made the operating point fail at -40 C.
+     - divider bench at every corner (duty 49.4 to 50.2%); osc bench at ff runs every code and point.
+   * - L6
+     - The sensor's comparator repeated its last decision for inputs up to 5 mV.
+     - serious
+     - Two matched minimum inverters between the StrongARM's outputs and the set-reset latch.
+     - comparator bench, rows comparator_reverse_up and comparator_reverse_down (0.25, 0.5 and 0.25 mV at tt, ss and
+       ff).
+   * - L7
+     - The dump node strayed from vctrl by up to -214 mV at the range ends, and the pump bench ran only at 0.85 V.
+     - serious
+     - A two-stage rail-to-rail replica follower, a current-matching loop for the sink, and switch dummies.
+     - pump bench row pump_dump (3.2, 2.7 and 3.9 mV), with spur and static phase at 0.35, 0.85 and 1.35 V, nominal
+       and in ten mismatch samples (rows spur, spur_mismatch, static_phase).
+   * - L8
+     - With preset off the divider's middle node floated and leaked 8.9 nA into vctrl at ff and 125 C.
+     - serious
+     - The preset path is a resistor-string DAC that never floats, and preset holds vctrl at a kept tap for all of
+       standby (see S2).
+     - standby bench, row standby_drift.
+   * - L9
+     - Mismatch samples hung at ff, C1/C2 used a nominal C1, the relock budget had no pump start, and the trim
+       reference's spread moved the trim step.
+     - minor
+     - The pump bench bounds every operating point by iteration counts and runs one pump in both states. The model
+       takes C1 and C2 from the corner's runs and the pump's start from the pump bench. The trim step at the
+       crossings is recorded for the crossing runs (0.417 degree at ss and -40 C).
+     - pump bench samples at ff finish; model bench rows relock and phase_margin; the trim at the crossings is still
+       open (pending: ``crossings``).

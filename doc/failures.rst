@@ -327,3 +327,52 @@ The following failures were met on albiq_ctrl, its co-simulation, the loop model
      - A plain time average counts wideband noise at full weight outside the reset pulse.
      - Gated by the reset pulse, with the plain average printed beside it.
 
+10. Pump, preset and standby
+============================
+
+The following failures were met while the pump's replica amplifier was rebuilt and the preset path was made to keep
+vctrl in standby (review findings L7 to L9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The dump node strayed from vctrl by +119 to -214 mV away from mid-range at ss.
+     - The first cut's replica amplifier could not source or sink the pump's up and down mismatch current at the ends
+       of the range.
+     - A two-stage rail-to-rail follower with a 150 uA class-A output.
+   * - The follower rang to ±8 mV while switching (first attempt at the dump row).
+     - Its loop and the matching loop interacted.
+     - vctrl is low-passed (0.2 us) into the matching amplifier, with 8 pF on the replica node (second attempt,
+       3.9 mV worst), and the output device and pmos tail are larger (third attempt, at most 3.9 mV at every corner).
+   * - The sink lost 3.5% of its current below 0.85 V.
+     - Its knee.
+     - A replica branch at vctrl and a matching amplifier trim the sink's bias, so up and down match at every vctrl
+       (at most 1.4% nominal, against 3.0 to 4.0% in the first cut).
+   * - The slow matching loop delayed the sink's start to 663 ns at ss.
+     - Its nodes started from a rail at enable.
+     - The replica and filter nodes are held at vctrl while the pump is off (147 ns at ss).
+   * - Switch charge injection changed sign across the range.
+     - Unbalanced channel charge of the steering switches.
+     - Half-size dummies switched in antiphase.
+   * - Mismatch samples gave 9.2% up/down mismatch.
+     - m= on a kit device gives the mismatch of one unit, since the kit scales mismatch by its own mult.
+     - mult= is passed beside m= in cp and bias.
+   * - ngspice's default transient fallback for the operating point ran for over 9 minutes on ff decks.
+     - The fallback's default length.
+     - The pump bench cuts the fallback short, rejects a point found that way (the bias has not started) and reruns
+       with fixed gmin and source ladders.
+   * - vctrl drifted +25 mV in 100 us in standby at ff, 125 C and 1.89 V.
+     - The preset divider's middle node floated to 1.65 to 1.80 V and leaked into vctrl through the preset gate.
+     - A 16-tap resistor-string DAC (vkeep) whose bottom is always tied to vss, with preset on for all of standby.
+       The drift is now under 0.1 uV in 100 us.
+   * - The monitor kicked vctrl by about 4 mV at enable.
+     - Its floating pair sources.
+     - A 0.3 us soft start of its bias (1.0 to 1.6 mV now).
+   * - The spur read high.
+     - The 2 GHz ripple that the varactors put on vctrl entered the spur's transform.
+     - vctrl is averaged over one tank period first.
+

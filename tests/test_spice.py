@@ -110,3 +110,22 @@ def test_figure_refuses_not_finite(capsys, bad):
     with pytest.raises(SimulationError):
         spice.figure("wander_ps", bad)
     assert capsys.readouterr().out == ""
+
+
+# ---------------------------------------------------------------- mismatch sample
+def test_mismatch_sample_read_from_the_header(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    monkeypatch.setattr(spice, "corner", lambda: {"header": str(header)})
+    header.write_text("* corner\n.param MC_MM_SWITCH=1\n.param mismatch_factor=1\n")
+    assert spice.mismatch_sample() is True
+    header.write_text("* corner\n.param MC_MM_SWITCH=0\n")
+    assert spice.mismatch_sample() is False
+
+
+def test_mismatch_sample_refuses_an_unclear_header(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    monkeypatch.setattr(spice, "corner", lambda: {"header": str(header)})
+    for text in ("* corner\n", ".param MC_MM_SWITCH=2\n", ".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n"):
+        header.write_text(text)
+        with pytest.raises(spice.SimulationError):
+            spice.mismatch_sample()
