@@ -6,7 +6,7 @@ CONFIG   := signoff/albiq.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 JOBS     ?= $(shell nproc)
-BLOCKS   := osc divider pump pfd fbdiv drift
+BLOCKS   := osc drift divider comparator sensor pump standby pfd fbdiv bias
 
 .PHONY: all test pytest signoff loop lock swap blocks plots model logic layout datasheet \
         sweep-mismatch sweep-temp pending
@@ -31,23 +31,33 @@ pending:
 	@cat signoff/pending
 
 # ---------------------------------------------------------------- loop
-# The whole transistor loop runs at tt. The loop bench of the other corners
-# (settling run and ten transistor cycles) is not built yet.
-loop lock:
-	@if [ "$(CORNER)" != "tt" ]; then \
-	  echo "make loop CORNER=$(CORNER): not built yet, see albiq:spec:lock_settled in signoff/pending" >&2; \
-	  exit 1; fi
-	signoff sim $(CONFIG) lock --corner tt
+# loop: model, settling run and ten transistor cycles at one corner
+# lock: the whole transistor loop with the logic co-simulated
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+lock:
+	signoff sim $(CONFIG) lock --corner $(CORNER)
 
 # behavioural loop with transistor blocks swapped in, stages a to c
 swap:
 	signoff sim $(CONFIG) swap --corner tt
 
-# ---------------------------------------------------------------- blocks
+# ---------------------------------------------------------------- blocks and model
+# blocks ends with the model bench, which writes the model's parameters to
+# build/signoff/albiq.sim.model/spec/model/CORNER/model_parameters.json.
 blocks:
-	@for bench in $(BLOCKS); do \
+	@for bench in $(BLOCKS) model; do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
-	@echo "model parameters are not written yet: see 'model' in signoff/pending" >&2
+
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(PYTHON) doc/phase_noise.py build/signoff/albiq.sim.model/spec/model/$(CORNER)/model_parameters.json
+
+# ---------------------------------------------------------------- logic
+# The logic bench now; the OpenROAD flow is not built yet.
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 # ---------------------------------------------------------------- plots
 # doc/tuning.png and doc/lock.png, from the tt runs of the osc and lock benches
@@ -57,10 +67,6 @@ plots:
 	$(PYTHON) doc/plots.py
 
 # ---------------------------------------------------------------- not built yet
-model:
-	@echo "make model: not built yet, see 'model' and albiq:spec:bandwidth_low in signoff/pending" >&2; exit 1
-logic:
-	@echo "make logic: not built yet, see 'logic' and albiq:spec:logic_failures in signoff/pending" >&2; exit 1
 layout:
 	@echo "make layout: not built yet, see 'layout' in signoff/pending" >&2; exit 1
 datasheet:
