@@ -5,7 +5,7 @@ import numpy as np
 
 from albiq import measure, spice
 
-LATENCY_CYCLES = 3
+LATENCY_CYCLES = 5
 RELEASE = 20e-9
 CLOCK_DELAY = 0.3e-9
 CLOCK_EDGE = 60e-12

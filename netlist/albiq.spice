@@ -13,7 +13,7 @@ Xbias   bias_en ibias_cp ibias_vco ibias_trim ibias_iq vdd vss  bias
 
 * ---------------------------------------------------------------- reference and phase detector
 Xrefbuf ref_in ref vdd vss  refbuf
-Xpfd    ref fb pfd_rst up upb dn dnb early late vdd vss  pfd
+Xpfd    ref fb pfd_hold up upb dn dnb early late vdd vss  pfd
 
 * ---------------------------------------------------------------- kept vctrl
 * k0 to k3 (preset DAC code), mon_en and above (vctrl monitor) join the
@@ -29,7 +29,7 @@ Xvcobuf tank_p tank_n clk clkb vco_en vdd vss  vcobuf
 
 * ---------------------------------------------------------------- quadrature divider and trim
 Xtrim   t0 t1 t2 t3 t4 ibias_trim vbp_i vbn_i vbp_q vbn_q vdd vss  trimdac
-Xdivq   clk clkb vbp_i vbn_i vbp_q vbn_q div_rst ri rib rq rqb vdd vss  divq
+Xdivq   clk clkb vbp_i vbn_i vbp_q vbn_q div_hold ri rib rq rqb vdd vss  divq
 
 * ---------------------------------------------------------------- output buffers
 Xbuf_i  ri  i  vdd vss  outbuf
@@ -38,7 +38,12 @@ Xbuf_ib rib ib vdd vss  outbuf
 Xbuf_qb rqb qb vdd vss  outbuf
 
 * ---------------------------------------------------------------- feedback divider
-Xfbdiv  i div_rst fb vdd vss  fbdiv
+Xfbdiv  i div_hold fb vdd vss  fbdiv
+
+* ---------------------------------------------------------------- release retimer
+* Placed beside the dividers. The logic's div_rst and pfd_rst reach the
+* dividers and the PFD only through it.
+Xretime ref div_rst pfd_rst div_hold pfd_hold vdd vss  retime
 
 * ---------------------------------------------------------------- matching dummies
 * Q, Ib and Qb carry the gate area that the feedback divider's clocked devices
@@ -59,6 +64,9 @@ Cw_clkb  clkb  vss  15f   $ wire, estimate: vcobuf to divq, 60 um
 Cw_vctrl vctrl vss  30f   $ wire, estimate: pump, filter and varactors, 150 um
 Cw_ref   ref   vss  10f   $ wire, estimate: refbuf to pfd, 40 um
 Cw_fb    fb    vss  20f   $ wire, estimate: fbdiv to pfd and logic, 100 um
+Cw_refr  ref   vss  15f   $ wire, estimate: refbuf to retimer, 80 um
+Cw_hold  div_hold vss 10f   $ wire, estimate: retimer to divq and fbdiv, 50 um
+Cw_pfdh  pfd_hold vss 15f   $ wire, estimate: retimer to pfd, 80 um
 Cw_up    up    vss  5f    $ wire, estimate
 Cw_upb   upb   vss  5f    $ wire, estimate
 Cw_dn    dn    vss  5f    $ wire, estimate

@@ -25,10 +25,12 @@ xpholdn   holdn   holdb   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 xnholdn   holdn   holdb   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ drives one reset gate
 
 * ---------------------------------------------------------------- stage a
-* a takes not b, and is held low
+* a takes not b, and is held high
 xpas      a_s     b       vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1         $ input pull-up
 xpax      a_x     clk     a_s     vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1         $ clocked pull-up
-xnax      a_x     b       vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ input pull-down
+xpaset    a_x     holdb   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ static set of the first stage
+xnax      a_x     b       a_r     vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1         $ series pair, wider
+xnar      a_r     holdb   vss     vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1         $ series pair, off while held
 * sampling stages
 xpay      a_y     clk     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1         $ precharge, twin of every stage
 xnay      a_y     a_x     a_m     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ evaluate
@@ -36,15 +38,13 @@ xnayc     a_m     clk     vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=
 xpao      a       a_y     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1         $ output latch pull-up
 xnao      a       clk     a_o     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ output latch clock
 xnaoy     a_o     a_y     vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ output latch pull-down
-xnareset  a       holdn   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ holds a low, only against leakage
+xpareset  a       holdb   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ holds a high, only against leakage
 
 * ---------------------------------------------------------------- stage b
 * b takes not c, and is held high
 xpbs      b_s     c       vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1         $ input pull-up
 xpbx      b_x     clk     b_s     vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1         $ clocked pull-up
-xpbset    b_x     holdb   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ static set of the first stage
-xnbx      b_x     c       b_r     vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1         $ series pair, wider
-xnbr      b_r     holdb   vss     vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1         $ series pair, off while held
+xnbx      b_x     c       vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ input pull-down
 * sampling stages
 xpby      b_y     clk     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1         $ precharge, twin of every stage
 xnby      b_y     b_x     b_m     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ evaluate
@@ -55,7 +55,7 @@ xnboy     b_o     b_y     vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=
 xpbreset  b       holdb   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ holds b high, only against leakage
 
 * ---------------------------------------------------------------- stage c
-* c takes a nor not b, and is held high
+* c takes a nor not b, and is held low
 xpbinv    bn      b       vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ small, one gate pair of load
 xnbinv    bn      b       vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ small, one gate pair of load
 xpcs1     c_s1    a       vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94       $ three pfets in series, wider
@@ -70,7 +70,7 @@ xncyc     c_m     clk     vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=
 xpco      c       c_y     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1         $ output latch pull-up
 xnco      c       clk     c_o     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ output latch clock
 xncoy     c_o     c_y     vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ output latch pull-down
-xpcreset  c       holdb   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ holds c high, only against leakage
+xncreset  c       holdn   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ holds c low, only against leakage
 
 * ---------------------------------------------------------------- output
 xpfbb     fbb     a       vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ light load on the dynamic a

@@ -14,8 +14,8 @@ Xtrig_n2    trig     ref_in   trig_ns  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 Xtrig_nf    trig_ns  trig     vdd      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ feedback, sets the rising threshold
 
 * ----------------------------------------------- output buffer
-Xbuffer_p   ref      trig     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ under 100 ps edges into about 15 fF of PFD input
-Xbuffer_n   ref      trig     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ under 100 ps edges into about 15 fF of PFD input
+Xbuffer_p   ref      trig     vdd      vdd  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3    $ under 100 ps edges into about 45 fF of PFD, retimer and wire
+Xbuffer_n   ref      trig     vss      vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ under 100 ps edges into about 45 fF of PFD, retimer and wire
 Cwref      ref vss 3f $ wire, estimate
 
 .ends refbuf

@@ -296,7 +296,7 @@ def test_overlap_in_both_orders():
 
 
 # ---------------------------------------------------------------- fbdiv
-def fbdiv_edges(period=2e-9, release=20.5e-9, first=26.1e-9, count=6):
+def fbdiv_edges(period=2e-9, release=20.5e-9, first=30.1e-9, count=5):
     clock = np.arange(40) * period
     rises = first + np.arange(count) * 5 * period
     return clock, release, rises, rises + 0.4 * 5 * period
@@ -304,11 +304,13 @@ def fbdiv_edges(period=2e-9, release=20.5e-9, first=26.1e-9, count=6):
 
 def test_latency_and_ratio():
     clock, release, rises, falls = fbdiv_edges()
-    assert fbdiv.latency(clock, release, rises) == 3
+    assert fbdiv.latency(clock, release, rises) == 5
     assert fbdiv.divide_ratio(clock, rises) == pytest.approx(5.0)
     assert fbdiv.divide_ratio(clock, rises[::2]) == pytest.approx(10.0)
     with pytest.raises(MeasureError):
         fbdiv.latency(*fbdiv_edges(first=28.1e-9)[:3])
+    with pytest.raises(MeasureError):
+        fbdiv.latency(*fbdiv_edges(first=32.1e-9)[:3])
     with pytest.raises(MeasureError):
         fbdiv.latency(clock, release, np.array([]))
     with pytest.raises(MeasureError):
@@ -325,7 +327,7 @@ def test_fb_duty_edge_order():
 
 def test_edges_per_cycle():
     clock, _, rises, _ = fbdiv_edges()
-    assert list(fbdiv.edges_per_cycle(clock, rises)) == [5] * 5
+    assert list(fbdiv.edges_per_cycle(clock, rises)) == [5] * 4
     assert list(fbdiv.edges_per_cycle(clock, rises[::2])) == [10] * 2
 
 
