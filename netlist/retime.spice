@@ -9,10 +9,10 @@
 .subckt retime ref div_rst pfd_rst div_hold pfd_hold vdd vss
 
 * ---------------------------------------------------------------- local clock
-Xclkb_p   clkb      ref       vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ fast local clock, about 4 fF on the PFD's ref
-Xclkb_n   clkb      ref       vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast local clock, about 4 fF on the PFD's ref
-Xclk_p    clk       clkb      vdd       vdd  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ drives eight latch gates, fanout 3
-Xclk_n    clk       clkb      vss       vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives eight latch gates, fanout 3
+Xclkb_p   clkb      ref       vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ fast local clock, about 4 fF on the PFD's ref
+Xclkb_n   clkb      ref       vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ fast local clock, about 4 fF on the PFD's ref
+Xclk_p    clk       clkb      vdd       vdd  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ drives eight latch gates, fanout 2
+Xclk_n    clk       clkb      vss       vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives eight latch gates, fanout 2
 
 * ---------------------------------------------------------------- latch 1, open while ref is high
 Xin1_n    d1        clk       div_rst   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 100 MHz data, minimum
@@ -33,16 +33,16 @@ Xnor2_pa  nor2_s    d2        vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.
 Xnor2_pb  y2        div_rst   nor2_s    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ series pair at twice the inverter pfet
 Xnor2_na  y2        d2        vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 Xnor2_nb  y2        div_rst   vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ set, minimum
-Xq2_p     q2        y2        vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum
-Xq2_n     q2        y2        vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+Xq2_p     q2        y2        vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives the wide NOR of latch 3
+Xq2_n     q2        y2        vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives the wide NOR of latch 3
 Xkeep2_n  d2        clk       q2        vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ feedback gate, minimum
 Xkeep2_p  d2        clkb      q2        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ feedback gate, minimum
 
 * ---------------------------------------------------------------- latch 3, open while ref is high
 Xin3_n    d3        clk       q2        vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice minimum, the release edge passes here
 Xin3_p    d3        clkb      q2        vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ twice minimum, the release edge passes here
-Xnor3_pa  nor3_s    d3        vdd       vdd  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ wide series pair, fast rise of y3 releases the dividers
-Xnor3_pb  y3        div_rst   nor3_s    vdd  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ wide series pair, fast rise of y3 releases the dividers
+Xnor3_pa  nor3_s    d3        vdd       vdd  sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ wide series pair, fast rise of y3 releases the dividers
+Xnor3_pb  y3        div_rst   nor3_s    vdd  sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ wide series pair, fast rise of y3 releases the dividers
 Xnor3_na  y3        d3        vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ ratioed with the series pfets
 Xnor3_nb  y3        div_rst   vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ set, ratioed with the series pfets
 Xq3_p     q3        y3        vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum

@@ -1,0 +1,243 @@
+# ----------------------------------------------------------------------------
+# release.py : first-edge error and oscillator start on transistors
+# ----------------------------------------------------------------------------
+import numpy as np
+
+from albiq import measure, oscillator, spice, toplevel
+
+SOURCE_DELAY = 1.0e-9
+LOGIC_DELAY = 0.3e-9           # logic's div_rst after its reference edge
+PHASES = 4                     # reference phases over one oscillator period
+PHASE_STEP = 0.5e-9 / PHASES
+EDGE_STOP = 24e-9
+FBDIV_PERIOD = 2e-9
+FBDIV_EDGE = 60e-12
+FBDIV_RELEASE = 5e-9
+START_STEP = 10e-12
+START_STOP = 150e-9
+START_ENABLE = 2e-9
+START_SHARE = 0.9              # start is the tank swing at 90% of its final value
+COIL_IMBALANCE = "1f"
+
+
+class ReleaseError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- first edge
+def first_edge_body(code, vctrl, source_delay, vdd, stop=EDGE_STOP):
+    """Top level with the PFD held, dividers released by the retimer."""
+    levels = toplevel.static_levels(code)
+    levels["div_rst"] = toplevel.falling(vdd, source_delay + toplevel.REFERENCE_EDGE + LOGIC_DELAY)
+    lines = toplevel.device_lines(vdd, vctrl)
+    lines += toplevel.reference_lines(source_delay, vdd)
+    lines += toplevel.logic_lines(levels, vdd)
+    lines += [".save v(ref) v(fb) v(i) v(xdut.div_hold)",
+              ".tran %.3e %.6e 0 %.3e" % (toplevel.STEP, stop, toplevel.STEP)]
+    return "\n".join(lines)
+
+
+FIRST_EDGE_VECTORS = ["v(ref)", "v(fb)", "v(i)", "v(xdut.div_hold)"]
+
+
+def first_edge(waves, level):
+    """First feedback edge less the reference edge one period after release.
+
+    Also returns the delay from the I rise that clocked that feedback edge,
+    and the oscillator period from the I edges.
+    """
+    time = waves["time"]
+    released = measure.crossings(time, waves["v(xdut.div_hold)"], level, "fall")
+    if released.size != 1:
+        raise ReleaseError("%d divider releases, one expected" % released.size)
+    reference = measure.crossings(time, waves["v(ref)"], level, "rise")
+    feedback = measure.crossings(time, waves["v(fb)"], level, "rise")
+    rises = measure.crossings(time, waves["v(i)"], level, "rise")
+    before = reference[reference < released[0]]
+    after = reference[reference > released[0]]
+    feedback = feedback[feedback > released[0]]
+    if before.size < 1 or after.size < 1 or feedback.size < 1:
+        raise ReleaseError("no release edge, next reference edge or feedback edge")
+    period = after[0] - before[-1]
+    if abs(period - toplevel.REFERENCE_PERIOD) > 0.05 * toplevel.REFERENCE_PERIOD:
+        raise ReleaseError("reference edges %.4g s apart around the release" % period)
+    clocked = rises[(rises > released[0]) & (rises < feedback[0])]
+    if clocked.size < 2:
+        raise ReleaseError("fewer than two I edges ahead of the first feedback edge")
+    return (float(feedback[0] - after[0]), float(feedback[0] - clocked[-1]),
+            float(np.mean(np.diff(clocked))) / 4)
+
+
+def first_edge_errors(code, vctrl, phases=PHASES, name="first_edge"):
+    """First-edge errors at reference phases PHASE_STEP apart, the feedback
+    divider's delay from its I edge and the oscillator period."""
+    vdd = spice.corner()["vdd"]
+    errors, delays, periods = [], [], []
+    for index in range(phases):
+        delay = SOURCE_DELAY + index * PHASE_STEP
+        body = first_edge_body(code, vctrl, delay, vdd)
+        waves = spice.run("%s%d" % (name, index), body, FIRST_EDGE_VECTORS,
+                          extra_includes=toplevel_includes())
+        error, fbdiv_delay, period = first_edge(waves, vdd / 2)
+        errors.append(error)
+        delays.append(fbdiv_delay)
+        periods.append(period)
+    return np.array(errors), float(np.mean(delays)), float(np.mean(periods))
+
+
+def error_bound(errors, spacing, period):
+    """Least and greatest first-edge error over every oscillator phase.
+
+    The error is a sawtooth of the release phase that spans one oscillator
+    period, and the samples are spacing apart in phase, so the true ends
+    lie within one spacing outside the samples.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise ReleaseError("two finite first-edge errors or more are needed")
+    if not (spacing > 0 and period > 0):
+        raise ReleaseError("phase spacing and oscillator period must be positive")
+    if np.ptp(errors) > period:
+        raise ReleaseError("first-edge errors spread %.4g s, over one oscillator period" % np.ptp(errors))
+    return float(errors.min() - spacing), float(errors.max() + spacing)
+
+
+def toplevel_includes():
+    return ["netlist/albiq.spice"] + spice.schematics_missing(["retime"])
+
+
+# ---------------------------------------------------------------- fbdiv delay
+def fbdiv_delay_body(vdd):
+    high = FBDIV_PERIOD / 2 - FBDIV_EDGE
+    stop = FBDIV_RELEASE + 9 * 5 * FBDIV_PERIOD
+    return "\n".join([
+        "Vdd vdd 0 %g" % vdd,
+        "* I from a clock source through the output buffer into 100 fF",
+        "Vclock source 0 pulse(0 %g 0.3n %g %g %g %g)" % (vdd, FBDIV_EDGE, FBDIV_EDGE, high, FBDIV_PERIOD),
+        "Rclock source a 50",
+        "Xbuffer a i vdd 0 outbuf",
+        "Cload i 0 100f",
+        "Vreset reset_source 0 %s" % toplevel.falling(vdd, FBDIV_RELEASE),
+        "Rreset reset_source rst 200",
+        "Xdivider i rst fb vdd 0 fbdiv",
+        "Cfb fb 0 30f  $ wire and PFD input, estimate",
+        ".tran %g %g 0 %g" % (FBDIV_PERIOD / 200, stop, FBDIV_PERIOD / 200),
+    ])
+
+
+def fbdiv_delay(name="fbdiv_delay"):
+    """Delay from an I rise to the feedback rise it clocks, mean of the run."""
+    vdd = spice.corner()["vdd"]
+    waves = spice.run(name, fbdiv_delay_body(vdd), ["v(i)", "v(fb)"])
+    return clocked_delay(waves["time"], waves["v(i)"], waves["v(fb)"], vdd / 2)
+
+
+def clocked_delay(time, clock, output, level):
+    """Mean delay from each output rise back to the clock rise before it."""
+    clock_rises = measure.crossings(time, clock, level, "rise")
+    output_rises = measure.crossings(time, output, level, "rise")
+    if output_rises.size < 2:
+        raise ReleaseError("fewer than two output rises")
+    delays = []
+    for rise in output_rises:
+        before = clock_rises[clock_rises < rise]
+        if before.size < 1:
+            raise ReleaseError("an output rise with no clock rise before it")
+        delays.append(rise - before[-1])
+    delays = np.array(delays)
+    if np.ptp(delays) > 0.1 * np.median(np.diff(clock_rises)):
+        raise ReleaseError("output delays vary by %.3g s" % np.ptp(delays))
+    return float(np.mean(delays))
+
+
+# ---------------------------------------------------------------- oscillator start
+def start_body(code, vctrl, vdd, stop=START_STOP):
+    """Bias, oscillator, coil and buffer, vco_en rising at START_ENABLE.
+
+    A symmetric tank in ngspice never leaves its balanced state, so the coil's
+    ends carry 1 fF of imbalance, which the enable's common-mode step turns
+    into a differential kick of about 0.1 mV, the size of the tank's own
+    thermal noise.
+    """
+    levels = ["%g" % (vdd * bit) for bit in oscillator.bits(code)]
+    return "\n".join([
+        "Vdd   vdd   0  %g" % vdd,
+        "Vbias bias_en 0 %g" % vdd,
+        "Ven   en    0  %s" % "pwl(0 0 %.4e 0 %.4e %g)" % (START_ENABLE, START_ENABLE + toplevel.LOGIC_EDGE, vdd),
+        "Vctrl vctrl 0  %g" % vctrl,
+        "Vb0   b0    0  %s" % levels[0],
+        "Vb1   b1    0  %s" % levels[1],
+        "Vb2   b2    0  %s" % levels[2],
+        "Vb3   b3    0  %s" % levels[3],
+        "Xbias bias_en ibias_cp ibias_vco ibias_trim ibias_iq vdd 0  bias",
+        "Xload_cp   ibias_cp   ibias_cp   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Xload_trim ibias_trim ibias_trim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Xload_iq   ibias_iq   ibias_iq   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Xvco  tank_p tank_n vctrl b0 b1 b2 b3 ibias_vco en vdd 0  vco",
+        "Xcoil tank_p tank_n 0  coil",
+        "Cimbalance tank_p 0 %s  $ coil end mismatch, starts the tank" % COIL_IMBALANCE,
+        "Xvcobuf tank_p tank_n clk clkb en vdd 0  vcobuf",
+        "Cw_clk  clk  0 %g  $ wire, estimate: divq clock input" % oscillator.CLOCK_LOAD,
+        "Cw_clkb clkb 0 %g  $ wire, estimate: divq clock input" % oscillator.CLOCK_LOAD,
+        ".tran %g %g 0 %g" % (START_STEP, stop, START_STEP),
+    ])
+
+
+def start_time(time, tank_p, tank_n, enable_at):
+    """Time from enable to the tank's swing reaching START_SHARE of its end value.
+
+    The swing is the peak of |tank_p - tank_n| in each window of 0.5 ns,
+    and the end value is the mean over the last tenth of the run.
+    """
+    time = np.asarray(time, dtype=float)
+    tank_p = np.asarray(tank_p, dtype=float)
+    tank_n = np.asarray(tank_n, dtype=float)
+    if time.size < 2 or tank_p.shape != time.shape or tank_n.shape != time.shape:
+        raise ReleaseError("tank waveforms are garbled")
+    differential = np.abs(tank_p - tank_n)
+    if not np.all(np.isfinite(differential)):
+        raise ReleaseError("tank waveforms hold values that are not finite")
+    edges = np.arange(time[0], time[-1], 0.5e-9)
+    if edges.size < 20:
+        raise ReleaseError("run too short for a start time")
+    slot = np.searchsorted(edges, time, side="right") - 1
+    peaks = np.zeros(edges.size)
+    np.maximum.at(peaks, slot, differential)
+    final = np.mean(peaks[-max(2, edges.size // 10):-1])
+    if final < 0.1:
+        raise ReleaseError("the oscillator has not started, swing %.3g V" % final)
+    reached = np.nonzero((peaks >= START_SHARE * final) & (edges >= enable_at))[0]
+    if reached.size < 1:
+        raise ReleaseError("the swing never reached %.0f%% of its end value" % (100 * START_SHARE))
+    return float(edges[reached[0]] + 0.5e-9 - enable_at)
+
+
+def oscillator_start(code, vctrl, name="vco_start"):
+    vdd = spice.corner()["vdd"]
+    waves = spice.run(name, start_body(code, vctrl, vdd), ["v(tank_p)", "v(tank_n)"])
+    return start_time(waves["time"], waves["v(tank_p)"], waves["v(tank_n)"],
+                      START_ENABLE + toplevel.LOGIC_EDGE / 2)
+
+
+# ---------------------------------------------------------------- model bench entries
+def operating_point(code=None, vctrl=None):
+    """The searched code at the preset voltage, unless both are given."""
+    if vctrl is None:
+        vctrl = toplevel.preset_voltage()
+    if code is None:
+        code, _ = oscillator.nearest_code(vctrl=vctrl)
+    return code, vctrl
+
+
+def first_edge_error_s(code=None, vctrl=None):
+    """Worst first-edge error magnitude in seconds at this corner."""
+    code, vctrl = operating_point(code, vctrl)
+    errors, _, period = first_edge_errors(code, vctrl)
+    low, high = error_bound(errors, PHASE_STEP, period)
+    return max(abs(low), abs(high))
+
+
+def oscillator_start_s(code=None, vctrl=None):
+    """Oscillator start from vco_en in seconds at this corner."""
+    code, vctrl = operating_point(code, vctrl)
+    return oscillator_start(code, vctrl)

@@ -1,0 +1,238 @@
+# ----------------------------------------------------------------------------
+# toplevel.py : decks of the whole albiq top level
+# ----------------------------------------------------------------------------
+import numpy as np
+
+from albiq import measure, oscillator, spice
+
+REFERENCE_HZ = 100e6
+REFERENCE_PERIOD = 1.0 / REFERENCE_HZ
+REFERENCE_EDGE = 100e-12
+REFERENCE_OHMS = 50
+LOGIC_OHMS = 1000              # standard-cell output driving an IP pin
+LOGIC_EDGE = 100e-12
+LOAD = "100f"                  # serializer input on each phase
+STEP = 10e-12                  # 50 points an oscillator cycle
+TRIM_MID = 16
+
+LOGIC_OUTPUTS = (["bias_en", "vco_en", "cp_en", "preset", "pfd_rst", "div_rst"]
+                 + ["b%d" % bit for bit in range(4)]
+                 + ["t%d" % bit for bit in range(5)]
+                 + ["k%d" % bit for bit in range(4)]
+                 + ["mon_en", "chop", "strobe"])
+LOGIC_INPUTS = ["ref", "fb", "early", "late", "cmp", "above"]
+
+PINS = ("ref_in i q ib qb tank_p tank_n bias_en vco_en cp_en preset pfd_rst div_rst"
+        " b0 b1 b2 b3 t0 t1 t2 t3 t4 k0 k1 k2 k3 mon_en above"
+        " chop strobe ref fb early late cmp vdd vss").split()
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- levels
+def code_bits(prefix, code, count):
+    """Pin name and 0 or 1 for each bit of code, least significant first."""
+    if int(code) != code or not 0 <= code < (1 << count):
+        raise DeckError("code %r does not fit %d bits" % (code, count))
+    return [("%s%d" % (prefix, bit), (int(code) >> bit) & 1) for bit in range(count)]
+
+
+def static_levels(code, trim=TRIM_MID, keep=8):
+    """Logic output levels (0 or 1) for a running loop at one bank code."""
+    levels = {"bias_en": 1, "vco_en": 1, "cp_en": 1, "preset": 0, "pfd_rst": 1,
+              "div_rst": 1, "mon_en": 0, "chop": 0, "strobe": 0}
+    for name, bit in code_bits("b", code, 4) + code_bits("t", trim, 5) + code_bits("k", keep, 4):
+        levels[name] = bit
+    return levels
+
+
+def falling(vdd, at, edge=LOGIC_EDGE):
+    return "pwl(0 %g %.12e %g %.12e 0)" % (vdd, at, vdd, at + edge)
+
+
+# ---------------------------------------------------------------- preset voltage
+def preset_voltage():
+    """vctrl preset of the bank search at this corner.
+
+    albiq.oscillator.preset_voltage() gives it once the preset DAC is
+    simulated there. Until then the plan's 0.85 V stands in, and a note
+    says so on every run that uses it.
+    """
+    if hasattr(oscillator, "preset_voltage"):
+        return float(oscillator.preset_voltage())
+    print("note: preset voltage 0.85 V is a stand-in, albiq.oscillator.preset_voltage() is missing",
+          flush=True)
+    return 0.85
+
+
+# ---------------------------------------------------------------- deck lines
+def logic_lines(levels, vdd):
+    """Bench sources in place of the logic's outputs, each through its own
+    output resistance. A value is a level (0 or 1) or a source text."""
+    missing = [name for name in LOGIC_OUTPUTS if name not in levels]
+    unknown = [name for name in levels if name not in LOGIC_OUTPUTS]
+    if missing or unknown:
+        raise DeckError("logic levels missing %s, unknown %s" % (missing, unknown))
+    lines = ["* logic outputs from bench sources"]
+    for name in LOGIC_OUTPUTS:
+        value = levels[name]
+        if value in (0, 1):
+            value = "%g" % (vdd * value)
+        lines.append("Vl_%-8s l_%-8s 0  %s" % (name, name, value))
+        lines.append("Rl_%-8s l_%-8s %-8s %d" % (name, name, name, LOGIC_OHMS))
+    return lines
+
+
+def reference_lines(delay, vdd, period=REFERENCE_PERIOD):
+    """Reference pulse through its 50 ohm source, first edge starting at delay."""
+    high = period / 2 - REFERENCE_EDGE
+    return ["* reference through its 50 ohm source",
+            "Vref ref_src 0 pulse(0 %g %.12e %.4e %.4e %.12e %.12e)"
+            % (vdd, delay, REFERENCE_EDGE, REFERENCE_EDGE, high, period),
+            "Rref ref_src ref_in %d" % REFERENCE_OHMS]
+
+
+def device_lines(vdd, vctrl, load=LOAD):
+    """albiq, its coil and the serializer loads, started near lock."""
+    return [
+        "Vdd vdd 0 %g" % vdd,
+        "Vss vss 0 0",
+        "* device under test, coil and serializer loads",
+        "Xdut %s albiq" % " ".join(PINS),
+        "Xcoil tank_p tank_n vss coil",
+        "Cload_i  i  0 %s" % load,
+        "Cload_q  q  0 %s" % load,
+        "Cload_ib ib 0 %s" % load,
+        "Cload_qb qb 0 %s" % load,
+        "Cw_early early 0 5f  $ wire, estimate: logic input",
+        "Cw_late  late  0 5f  $ wire, estimate: logic input",
+        "Cw_cmp   cmp   0 5f  $ wire, estimate: logic input",
+        "Cw_above above 0 5f  $ wire, estimate: logic input",
+        "Rabove   above 0 1meg  $ keeps the monitor output defined while nothing drives it",
+        "* tank kicked so the oscillator starts at once",
+        ".ic v(xdut.vctrl)=%.4f v(xdut.xlf.zero)=%.4f v(tank_p)=%.4f v(tank_n)=%.4f"
+        % (vctrl, vctrl, 0.6 * vdd + 0.02, 0.6 * vdd - 0.02),
+    ]
+
+
+# ---------------------------------------------------------------- placed release
+def placed_control(outfile, vectors, vdd, source_delay, fbdiv_delay, start_error,
+                   settle, match_reference=False):
+    """Control block that places the loop's first edge pair while it runs.
+
+    The run stops when the retimer lets go of the PFD, and again 3.7 ns later,
+    after the fourth I edge from the release. The fifth I edge and the first
+    feedback edge are predicted from the I period and fbdiv_delay, and the
+    reference source is moved once so that its next edge reaches the PFD
+    start_error ahead of that feedback edge (negative for an early feedback).
+    With match_reference the reference period is also set to 20 oscillator
+    periods as measured after the release, so the loop starts in lock. The
+    run ends settle after that edge.
+    """
+    half = vdd / 2
+    period = "%.12e" % REFERENCE_PERIOD
+    if match_reference:
+        period = "5 * (i_fourth - i_first) / 3"
+    return [
+        ".option num_threads=1",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+
+        "* PFD let go, half a period before the first edge pair",
+        "stop when v(xdut.pfd_hold) < %g" % half,
+        "run",
+        "let pfd_release = time[length(time) - 1]",
+        "if pfd_release < 1e-12",
+        "  echo \"placement failed: the PFD was never held\"",
+        "  quit 1",
+        "end",
+        "let stop_at = pfd_release + 3.7e-9",
+        "delete all",
+        "stop when time > $&stop_at",
+        "resume",
+
+        "* release edge and I edges so far",
+        "let since = pfd_release - 6e-9",
+        "meas tran ref_release when v(ref)=%g rise=last" % half,
+        "meas tran i_first when v(i)=%g rise=1 td=$&since" % half,
+        "meas tran i_third when v(i)=%g rise=3 td=$&since" % half,
+        "meas tran i_fourth when v(i)=%g rise=4 td=$&since" % half,
+
+        "* reference moved once",
+        "let release_index = floor((ref_release - %.12e) / %.12e + 0.5)" % (source_delay, REFERENCE_PERIOD),
+        "let buffer_delay = ref_release - (%.12e + release_index * %.12e + %.4e)"
+        % (source_delay, REFERENCE_PERIOD, REFERENCE_EDGE / 2),
+        "let feedback_first = i_fourth + (i_fourth - i_third) + %.12e" % fbdiv_delay,
+        "let source_edge = feedback_first - (%.12e) - buffer_delay - %.4e" % (start_error, REFERENCE_EDGE / 2),
+        "let new_period = %s" % period,
+        "let new_high = new_period / 2 - %.4e" % REFERENCE_EDGE,
+        "let now = time[length(time) - 1]",
+        "if source_edge < now + 10e-12",
+        "  echo \"placement failed: the reference edge would lie in the past\"",
+        "  quit 1",
+        "end",
+        "alter @vref[pulse] = [ 0 %g $&source_edge %.4e %.4e $&new_high $&new_period ]"
+        % (vdd, REFERENCE_EDGE, REFERENCE_EDGE),
+        "echo \"placement: release $&ref_release buffer $&buffer_delay feedback $&feedback_first"
+        " source $&source_edge period $&new_period\"",
+
+        "* settling",
+        "let stop_at = source_edge + %.12e" % settle,
+        "delete all",
+        "stop when time > $&stop_at",
+        "resume",
+        "wrdata %s %s" % (outfile, " ".join(vectors)),
+        ".endc",
+        ".end",
+    ]
+
+
+def deck(name, body, control, extra_includes=()):
+    """Header, cells, top level, body and a control block."""
+    env = spice.corner()
+    lines = ["* " + name,
+             ".include %s" % env["header"],
+             ".include %s" % env["netlist"]]
+    lines += [".include %s" % (spice.ROOT / path) for path in extra_includes]
+    lines += [".include %s" % (spice.ROOT / path) for path in spice.schematics_missing(["retime"])]
+    lines += [".include %s" % (spice.ROOT / "netlist/albiq.spice"), body]
+    return "\n".join(lines + control) + "\n"
+
+
+def run_placed(name, body, vectors, settle, source_delay, fbdiv_delay, start_error,
+               match_reference=False):
+    vdd = spice.corner()["vdd"]
+    control = placed_control("%s.dat" % name, vectors, vdd, source_delay, fbdiv_delay,
+                             start_error, settle, match_reference)
+    # A stop condition only sees saved vectors.
+    body += "\n.save v(xdut.pfd_hold) v(ref) v(i)"
+    text = deck(name, body, control)
+    return spice.execute(spice.corner()["dir"], name, text, vectors)
+
+
+# ---------------------------------------------------------------- phase record
+def phase_record(time, ref_wave, fb_wave, start, level):
+    """Reference edges from start, the feedback edge beside each, and the errors.
+
+    Every reference edge from start must have exactly one feedback edge
+    within half a period of it, so a missing edge or a slipped cycle fails.
+    """
+    reference = measure.edges_after(measure.crossings(time, ref_wave, level, "rise"), start)
+    feedback = measure.crossings(time, fb_wave, level, "rise")
+    if reference.size < 2:
+        raise measure.MeasureError("only %d reference edges after %.4g s" % (reference.size, start))
+    period = float(np.median(np.diff(reference)))
+    feedback = feedback[(feedback >= reference[0] - period / 2)
+                        & (feedback < reference[-1] + period / 2)]
+    slots = np.searchsorted(reference - period / 2, feedback, side="right") - 1
+    counts = np.bincount(slots, minlength=reference.size)
+    if np.any(counts != 1):
+        slot = int(np.nonzero(counts != 1)[0][0])
+        raise measure.MeasureError("%d feedback edges beside reference edge %d at %.4g s"
+                                   % (counts[slot], slot, reference[slot]))
+    return reference, feedback, feedback - reference

@@ -1,0 +1,313 @@
+# ----------------------------------------------------------------------------
+# loop.py : settling run, ten transistor cycles and the model
+# ----------------------------------------------------------------------------
+import numpy as np
+
+from albiq import measure, oscillator, release, spice, toplevel
+from bench.behavioural import fitted
+
+TARGET_HZ = 2.0e9
+RATIO = 20
+GRID = np.round(np.arange(0.35, 1.351, 0.1), 3)
+LOCAL_STEP = 0.025             # points each side of the lock voltage
+START_ERROR = 100e-12
+CYCLES = 10
+SETTLE = 400e-9                # settling run after its first edge pair
+SETTLE_STEP = 10e-12
+FB_OHMS = 1000                 # fbdiv's output stage
+SOURCE_DELAY = 1.0e-9
+TEN_VECTORS = ["v(ref)", "v(fb)", "v(i)", "v(xdut.ri)", "v(xdut.clk)", "v(xdut.pfd_hold)"]
+SETTLE_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)"]
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- tuning table
+def tuning_table(code, name="loop_table"):
+    """Frequency of one code over the pump's range, with two points beside
+    the lock voltage, and the rising stretch that holds 2.0 GHz."""
+    points = {float(v): oscillator.frequency(code, v, "%s_%03d" % (name, round(v * 1000)))
+              for v in GRID}
+    vctrl = np.array(sorted(points))
+    frequency = np.array([points[v] for v in vctrl])
+    vctrl, frequency = rising_stretch(vctrl, frequency, TARGET_HZ)
+    centre = fitted.lock_voltage(vctrl, frequency, TARGET_HZ)
+    for v in (centre - LOCAL_STEP, centre + LOCAL_STEP):
+        v = float(np.round(v, 4))
+        if vctrl[0] < v < vctrl[-1] and v not in points:
+            points[v] = oscillator.frequency(code, v, "%s_%04d" % (name, round(v * 10000)))
+    vctrl = np.array(sorted(points))
+    frequency = np.array([points[v] for v in vctrl])
+    return rising_stretch(vctrl, frequency, TARGET_HZ)
+
+
+def rising_stretch(vctrl, frequency, target):
+    """The longest run of points around target over which frequency rises."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if vctrl.size != frequency.size or vctrl.size < 2:
+        raise LoopError("tuning table needs two points or more")
+    crossing = np.nonzero((frequency[:-1] <= target) & (frequency[1:] >= target))[0]
+    if crossing.size < 1:
+        raise LoopError("no rising segment of the tuning table holds %.4g Hz" % target)
+    low = high = int(crossing[0])
+    while low > 0 and frequency[low - 1] < frequency[low]:
+        low -= 1
+    while high + 1 < frequency.size and frequency[high + 1] > frequency[high]:
+        high += 1
+    return vctrl[low:high + 1], frequency[low:high + 1]
+
+
+# ---------------------------------------------------------------- ten transistor cycles
+def ten_cycle_body(code, vctrl, vdd):
+    levels = toplevel.static_levels(code)
+    released = SOURCE_DELAY + toplevel.REFERENCE_EDGE + release.LOGIC_DELAY
+    levels["div_rst"] = toplevel.falling(vdd, released)
+    levels["pfd_rst"] = toplevel.falling(vdd, released)
+    lines = toplevel.device_lines(vdd, vctrl)
+    lines += toplevel.reference_lines(SOURCE_DELAY, vdd)
+    lines += toplevel.logic_lines(levels, vdd)
+    lines += [".save %s" % " ".join(TEN_VECTORS),
+              ".tran %.3e %.6e 0 %.3e" % (toplevel.STEP, 200e-9, toplevel.STEP)]
+    return "\n".join(lines)
+
+
+def ten_cycles(name, code, vctrl, start_error, fbdiv_delay):
+    """Phase errors of the first edge pair and ten more, and the waves."""
+    vdd = spice.corner()["vdd"]
+    settle = (CYCLES + 0.5) * toplevel.REFERENCE_PERIOD
+    waves = toplevel.run_placed(name, ten_cycle_body(code, vctrl, vdd), TEN_VECTORS, settle,
+                                SOURCE_DELAY, fbdiv_delay, start_error, match_reference=True)
+    half = vdd / 2
+    time = waves["time"]
+    pfd_release = measure.crossings(time, waves["v(xdut.pfd_hold)"], half, "fall")
+    if pfd_release.size != 1:
+        raise LoopError("%s: %d PFD releases" % (name, pfd_release.size))
+    reference, feedback, errors = toplevel.phase_record(time, waves["v(ref)"], waves["v(fb)"],
+                                                        pfd_release[0], half)
+    if errors.size < CYCLES + 1:
+        raise LoopError("%s: only %d edge pairs" % (name, errors.size))
+    early_reference = measure.crossings(time, waves["v(ref)"], half, "rise")
+    buffer = buffer_delay(early_reference[early_reference < pfd_release[0]])
+    return reference, feedback, errors, waves, buffer
+
+
+def buffer_delay(reference):
+    """Reference buffer delay from the last edge of the unmoved source."""
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < 1:
+        raise LoopError("no reference edge ahead of the PFD release")
+    period = toplevel.REFERENCE_PERIOD
+    index = np.round((reference[-1] - SOURCE_DELAY) / period)
+    delay = reference[-1] - (SOURCE_DELAY + index * period + toplevel.REFERENCE_EDGE / 2)
+    if not 0 < delay < period / 4:
+        raise LoopError("reference buffer delay %.4g s is out of range" % delay)
+    return float(delay)
+
+
+def correction(errors, cycles=CYCLES):
+    """Phase error removed over cycles, positive when it shrank toward zero."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles + 1 or not np.all(np.isfinite(errors[:cycles + 1])):
+        raise LoopError("fewer than %d finite phase errors" % (cycles + 1))
+    if errors[0] == 0:
+        raise LoopError("a start with no phase error has no right sign")
+    return float(np.sign(errors[0]) * (errors[0] - errors[cycles]))
+
+
+def cycles_per_feedback(clock_rises, feedback_rises):
+    """Clock rises per feedback period, over the whole feedback periods given."""
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    feedback_rises = np.asarray(feedback_rises, dtype=float)
+    if feedback_rises.size < 2:
+        raise LoopError("fewer than two feedback edges")
+    inside = (clock_rises > feedback_rises[0]) & (clock_rises <= feedback_rises[-1])
+    return float(np.count_nonzero(inside)) / (feedback_rises.size - 1)
+
+
+def worst_ratio(ratios, nominal=RATIO):
+    """The ratio furthest from nominal."""
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.size < 1 or not np.all(np.isfinite(ratios)):
+        raise LoopError("no finite divide ratio")
+    return float(ratios[np.argmax(np.abs(ratios - nominal))])
+
+
+def edge_delay(launch, output):
+    """Mean delay from each output edge back to the launch edge before it."""
+    launch = np.asarray(launch, dtype=float)
+    output = np.asarray(output, dtype=float)
+    delays = []
+    for edge in output:
+        before = launch[launch < edge]
+        if before.size:
+            delays.append(edge - before[-1])
+    if len(delays) < 2:
+        raise LoopError("fewer than two output edges with a launch edge before them")
+    return float(np.mean(delays))
+
+
+def divider_latency(waves, level, start):
+    """clk fall to ring output, ring output to I, and I to feedback, summed."""
+    time = waves["time"]
+
+    def edges(vector, direction="rise"):
+        return measure.edges_after(measure.crossings(time, waves[vector], level, direction), start)
+
+    ring = edge_delay(edges("v(xdut.clk)", "fall"), edges("v(xdut.ri)"))
+    buffer = edge_delay(edges("v(xdut.ri)"), edges("v(i)"))
+    divider = edge_delay(edges("v(i)"), edges("v(fb)"))
+    return ring + buffer + divider
+
+
+# ---------------------------------------------------------------- settling run
+def settle_body(block, vdd, vctrl, phase, pfd_release, stop):
+    """Transistor refbuf, PFD, pump, filter and bias around the fitted block."""
+    high = toplevel.REFERENCE_PERIOD / 2 - toplevel.REFERENCE_EDGE
+    return "\n".join([
+        block,
+        "Vdd vdd 0 %g" % vdd,
+        "Vss vss 0 0",
+        "* logic outputs through their own output resistance",
+        "Vl_bias_en l_bias_en 0 %g" % vdd,
+        "Rl_bias_en l_bias_en bias_en %d" % toplevel.LOGIC_OHMS,
+        "Vl_cp_en   l_cp_en   0 %g" % vdd,
+        "Rl_cp_en   l_cp_en   cp_en %d" % toplevel.LOGIC_OHMS,
+        "Vl_preset  l_preset  0 0",
+        "Rl_preset  l_preset  preset %d" % toplevel.LOGIC_OHMS,
+        "Vl_pfd_rst l_pfd_rst 0 %s" % toplevel.falling(vdd, pfd_release),
+        "Rl_pfd_rst l_pfd_rst pfd_rst %d" % toplevel.LOGIC_OHMS,
+        "* reference through its 50 ohm source and the transistor buffer",
+        "Vref ref_src 0 pulse(0 %g %.12e %.4e %.4e %.12e %.12e)"
+        % (vdd, SOURCE_DELAY, toplevel.REFERENCE_EDGE, toplevel.REFERENCE_EDGE, high,
+           toplevel.REFERENCE_PERIOD),
+        "Rref ref_src ref_in %d" % toplevel.REFERENCE_OHMS,
+        "Xrefbuf ref_in ref vdd vss  refbuf",
+        "Cw_ref  ref 0 25f  $ wire, estimate: refbuf to pfd and retimer",
+        "* bias, outputs without a consumer into diode loads",
+        "Xbias bias_en ibias_cp ibias_vco ibias_trim ibias_iq vdd vss  bias",
+        "Xload_vco  ibias_vco  ibias_vco  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58",
+        "Xload_trim ibias_trim ibias_trim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Xload_iq   ibias_iq   ibias_iq   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "* phase detector, pump and filter",
+        "Xpfd ref fb pfd_rst up upb dn dnb early late vdd vss  pfd",
+        "Cw_early early 0 5f  $ wire, estimate: logic input",
+        "Cw_late  late  0 5f  $ wire, estimate: logic input",
+        "Xcp  up upb dn dnb ibias_cp vctrl preset cp_en vdd vss  cp",
+        "Xlf  vctrl vss  lf",
+        "Cw_vctrl vctrl 0 30f  $ wire, estimate: pump, filter and varactors",
+        "Cw_up  up  0 5f  $ wire, estimate",
+        "Cw_upb upb 0 5f  $ wire, estimate",
+        "Cw_dn  dn  0 5f  $ wire, estimate",
+        "Cw_dnb dnb 0 5f  $ wire, estimate",
+        "* behavioural oscillator and dividers",
+        "Xfit vctrl fb_drive vdd vss  bfitted",
+        "Rfb  fb_drive fb %d  $ fbdiv output stage" % FB_OHMS,
+        "Cw_fb fb 0 20f  $ wire, estimate: fbdiv to pfd and logic",
+        ".ic v(vctrl)=%.5f v(xlf.zero)=%.5f v(xfit.phase)=%.9f" % (vctrl, vctrl, phase),
+        ".save %s" % " ".join(SETTLE_VECTORS),
+        ".tran %.3e %.6e 0 %.3e" % (SETTLE_STEP, stop, SETTLE_STEP),
+    ])
+
+
+def settling_run(table, latency, capacitance, buffer_delay):
+    """Behavioural oscillator and dividers, first feedback edge START_ERROR late."""
+    env = spice.corner()
+    vdd = env["vdd"]
+    vctrl, frequency = table
+    vlock = fitted.lock_voltage(vctrl, frequency, TARGET_HZ)
+    block = fitted.subcircuit(env["name"], vctrl, frequency, latency, capacitance)
+    first_reference = SOURCE_DELAY + toplevel.REFERENCE_EDGE / 2 + buffer_delay + toplevel.REFERENCE_PERIOD
+    first_edge = first_reference + START_ERROR
+    phase = fitted.start_phase(first_edge, TARGET_HZ, latency)
+    pfd_release = first_reference - toplevel.REFERENCE_PERIOD / 2
+    stop = first_reference + SETTLE + toplevel.REFERENCE_PERIOD / 4
+    waves = spice.run("loop_settle", settle_body(block, vdd, vlock, phase, pfd_release, stop),
+                      SETTLE_VECTORS)
+    reference, feedback, errors = toplevel.phase_record(
+        waves["time"], waves["v(ref)"], waves["v(fb)"], pfd_release, vdd / 2)
+    return vlock, reference, feedback, errors
+
+
+# ---------------------------------------------------------------- model
+def model_comparison(errors, start_error, vctrl_error):
+    """Model's settling time and overshoot against the settling run's, in %.
+
+    The model bench's parameters and the model itself are other parts of
+    the project, so this fails clearly while either is missing.
+    """
+    try:
+        from albiq import blocks, model
+    except ImportError as error:
+        raise LoopError("the model is not there yet: %s" % error) from error
+    parameters = blocks.parameters()
+    model.run(parameters)
+    predicted = model.step_response(parameters, start_error, vctrl_error, errors.size)
+    band = parameters["settling"]["band_s"]
+    figures = {
+        "run_settling_ns": model.settling_time(errors, band, toplevel.REFERENCE_PERIOD) * 1e9,
+        "model_settling_ns": model.settling_time(predicted, band, toplevel.REFERENCE_PERIOD) * 1e9,
+        "run_overshoot_pct": model.overshoot_pct(errors),
+        "model_overshoot_pct": model.overshoot_pct(predicted),
+    }
+    figures["settling_error_pct"] = percent_error(figures["model_settling_ns"], figures["run_settling_ns"])
+    figures["overshoot_error_pct"] = percent_error(figures["model_overshoot_pct"], figures["run_overshoot_pct"])
+    return figures
+
+
+def percent_error(model_value, run_value):
+    """100 (model - run) / run."""
+    if not (np.isfinite(model_value) and np.isfinite(run_value)) or run_value == 0:
+        raise LoopError("no percent error against a run value of %r" % run_value)
+    return float(100.0 * (model_value - run_value) / run_value)
+
+
+# ---------------------------------------------------------------- bench
+def main():
+    env = spice.corner()
+    half = env["vdd"] / 2
+
+    # searched code, its tuning table and vctrl load
+    preset = toplevel.preset_voltage()
+    code, _ = oscillator.nearest_code(TARGET_HZ, preset)
+    table = tuning_table(code)
+    vlock = fitted.lock_voltage(*table, TARGET_HZ)
+    capacitance = oscillator.vctrl_capacitance(code, vlock, "loop_cvctrl")
+    spice.figure("bank_code", code)
+    spice.figure("vctrl_lock_v", vlock)
+    spice.figure("kvco_mhz_per_v", fitted.local_gain(*table, vlock) / 1e6)
+    spice.figure("cvctrl_pf", capacitance * 1e12)
+
+    # ten transistor cycles, late and early
+    fbdiv_delay = release.fbdiv_delay("loop_fbdiv")
+    ratios = []
+    for label, sign in (("late", 1), ("early", -1)):
+        reference, feedback, errors, waves, buffer = ten_cycles("loop_%s" % label, code, vlock,
+                                                        sign * START_ERROR, fbdiv_delay)
+        clock = measure.crossings(waves["time"], waves["v(xdut.clk)"], half, "rise")
+        ratios.append(cycles_per_feedback(clock, feedback[:CYCLES + 1]))
+        spice.figure("%s_start_ps" % label, errors[0] * 1e12)
+        spice.figure("%s_correction_ps" % label, correction(errors) * 1e12)
+        spice.figure("%s_reference_mhz" % label, 1e-6 / np.mean(np.diff(reference[:CYCLES + 1])))
+    spice.figure("divide_ratio", worst_ratio(ratios))
+
+    # settling run on the fitted block
+    latency = divider_latency(waves, half, reference[0])
+    vlock_fit, _, feedback, errors = settling_run(table, latency, capacitance, buffer)
+    spice.figure("latency_ns", latency * 1e9)
+    spice.figure("settle_start_ps", errors[0] * 1e12)
+    spice.figure("settle_wander_ps", measure.wander(errors, CYCLES) * 1e12)
+    spice.figure("settle_freq_error_ppm",
+                 measure.frequency_error_ppm(feedback, toplevel.REFERENCE_HZ, CYCLES))
+    np.savetxt(env["dir"] / "loop_settle_phase.csv", np.column_stack([feedback, errors]),
+               delimiter=",", header="fb_edge_s,phase_error_s", comments="")
+
+    # model against the settling run
+    for name, value in model_comparison(errors, errors[0], 0.0).items():
+        spice.figure(name, value)
+
+
+if __name__ == "__main__":
+    main()

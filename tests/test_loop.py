@@ -1,0 +1,309 @@
+# ----------------------------------------------------------------------------
+# test_loop.py : release, top-level deck and loop bench measures
+# ----------------------------------------------------------------------------
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from albiq import release, toplevel
+from albiq.measure import MeasureError
+from bench import loop
+from bench.behavioural import fitted
+
+VDD = 1.8
+PERIOD = 10e-9
+
+
+def pulses(rises, stop, width=4.9e-9, edge=50e-12, step=5e-12):
+    """0 to VDD pulses with linear edges, each rising at a time of rises."""
+    time = np.arange(0.0, stop, step)
+    value = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise + edge / 2) / edge, 0.0, 1.0)
+        down = np.clip((time - rise - width + edge / 2) / edge, 0.0, 1.0)
+        value += up - down
+    return time, VDD * value
+
+
+# ---------------------------------------------------------------- levels
+def test_code_bits_least_significant_first():
+    assert toplevel.code_bits("b", 6, 4) == [("b0", 0), ("b1", 1), ("b2", 1), ("b3", 0)]
+    assert toplevel.code_bits("t", 1, 5)[0] == ("t0", 1)
+    for bad in (16, -1, 2.5):
+        with pytest.raises(toplevel.DeckError):
+            toplevel.code_bits("b", bad, 4)
+
+
+def test_static_levels_cover_every_output():
+    levels = toplevel.static_levels(9, trim=3)
+    assert set(levels) == set(toplevel.LOGIC_OUTPUTS)
+    assert [levels["b%d" % bit] for bit in range(4)] == [1, 0, 0, 1]
+    assert [levels["t%d" % bit] for bit in range(5)] == [1, 1, 0, 0, 0]
+    assert levels["div_rst"] == 1 and levels["pfd_rst"] == 1 and levels["preset"] == 0
+
+
+def test_logic_lines_refuse_missing_and_unknown():
+    levels = toplevel.static_levels(7)
+    lines = toplevel.logic_lines(levels, VDD)
+    assert any(line.split()[:2] == ["Vl_b0", "l_b0"] and line.endswith("1.8") for line in lines)
+    assert any(line.split() == ["Rl_b3", "l_b3", "b3", "1000"] for line in lines)
+    del levels["chop"]
+    with pytest.raises(toplevel.DeckError):
+        toplevel.logic_lines(levels, VDD)
+    levels = toplevel.static_levels(7)
+    levels["clk"] = 1
+    with pytest.raises(toplevel.DeckError):
+        toplevel.logic_lines(levels, VDD)
+
+
+def test_placed_control_moves_the_reference_once():
+    lines = toplevel.placed_control("x.dat", ["v(fb)"], VDD, 1e-9, 0.25e-9, 100e-12, 50e-9)
+    text = "\n".join(lines)
+    assert text.count("alter @vref[pulse]") == 1
+    assert "stop when v(xdut.pfd_hold) < 0.9" in text
+    assert "feedback_first - (1.000000000000e-10)" in text
+    early = "\n".join(toplevel.placed_control("x.dat", ["v(fb)"], VDD, 1e-9, 0.25e-9, -100e-12, 50e-9))
+    assert "feedback_first - (-1.000000000000e-10)" in early
+    matched = "\n".join(toplevel.placed_control("x.dat", ["v(fb)"], VDD, 1e-9, 0.25e-9, 0, 50e-9, True))
+    assert "5 * (i_fourth - i_first) / 3" in matched
+
+
+# ---------------------------------------------------------------- phase record
+def test_phase_record_known_errors():
+    reference = 1e-9 + np.arange(12) * PERIOD
+    offsets = np.linspace(100e-12, -20e-12, 12)
+    time, ref_wave = pulses(reference, 125e-9)
+    _, fb_wave = pulses(reference + offsets, 125e-9)
+    kept, feedback, errors = toplevel.phase_record(time, ref_wave, fb_wave, 0.5e-9, VDD / 2)
+    assert kept == pytest.approx(reference, abs=1e-14)
+    assert errors == pytest.approx(offsets, abs=1e-14)
+    _, swapped, negative = toplevel.phase_record(time, fb_wave, ref_wave, 0.5e-9, VDD / 2)
+    assert negative == pytest.approx(-offsets, abs=1e-14)
+
+
+def test_phase_record_refuses_missing_and_extra_edges():
+    reference = 1e-9 + np.arange(12) * PERIOD
+    time, ref_wave = pulses(reference, 125e-9)
+    _, missing = pulses(np.delete(reference, 5) + 50e-12, 125e-9)
+    with pytest.raises(MeasureError):
+        toplevel.phase_record(time, ref_wave, missing, 0.5e-9, VDD / 2)
+    _, extra = pulses(np.sort(np.append(reference, reference[5] + 3e-9)) + 50e-12, 125e-9, width=1e-9)
+    with pytest.raises(MeasureError):
+        toplevel.phase_record(time, ref_wave, extra, 0.5e-9, VDD / 2)
+
+
+# ---------------------------------------------------------------- first edge
+def release_waves(release_at, first_feedback, stop=30e-9):
+    reference = 1e-9 + np.arange(3) * PERIOD
+    time, ref_wave = pulses(reference, stop)
+    _, fb_wave = pulses([first_feedback], stop, width=4e-9)
+    _, i_wave = pulses(first_feedback - 0.25e-9 - np.arange(5)[::-1] * 2e-9, stop, width=1e-9)
+    hold = np.where(time < release_at, VDD, 0.0)
+    return {"time": time, "v(ref)": ref_wave, "v(fb)": fb_wave, "v(i)": i_wave,
+            "v(xdut.div_hold)": hold}
+
+
+def test_first_edge_late_and_early():
+    error, delay, period = release.first_edge(release_waves(11.3e-9, 21.14e-9), VDD / 2)
+    assert error == pytest.approx(140e-12, abs=1e-13)
+    assert delay == pytest.approx(0.25e-9, abs=1e-13)
+    assert period == pytest.approx(0.5e-9, abs=1e-13)
+    error, _, _ = release.first_edge(release_waves(11.3e-9, 20.7e-9), VDD / 2)
+    assert error == pytest.approx(-300e-12, abs=1e-13)
+
+
+def test_first_edge_refuses_a_missing_release():
+    waves = release_waves(11.3e-9, 21.14e-9)
+    waves["v(xdut.div_hold)"] = np.full(waves["time"].size, VDD)
+    with pytest.raises(release.ReleaseError):
+        release.first_edge(waves, VDD / 2)
+    waves = release_waves(11.3e-9, 21.14e-9)
+    waves["v(fb)"] = np.zeros(waves["time"].size)
+    with pytest.raises(release.ReleaseError):
+        release.first_edge(waves, VDD / 2)
+
+
+def test_error_bound_widens_by_one_spacing():
+    errors = [-107e-12, -232e-12, 141e-12, 16e-12]
+    low, high = release.error_bound(errors, 125e-12, 498e-12)
+    assert low == pytest.approx(-357e-12, abs=1e-16)
+    assert high == pytest.approx(266e-12, abs=1e-16)
+    assert release.error_bound(errors[::-1], 125e-12, 498e-12) == pytest.approx((low, high))
+
+
+def test_error_bound_refuses_bad_input():
+    with pytest.raises(release.ReleaseError):
+        release.error_bound([0.0, 600e-12], 125e-12, 500e-12)
+    with pytest.raises(release.ReleaseError):
+        release.error_bound([0.0, np.nan], 125e-12, 500e-12)
+    with pytest.raises(release.ReleaseError):
+        release.error_bound([1e-12], 125e-12, 500e-12)
+    with pytest.raises(release.ReleaseError):
+        release.error_bound([0.0, 1e-12], 0.0, 500e-12)
+
+
+def test_clocked_delay_known_answer():
+    clock_rises = 1e-9 + np.arange(20) * 2e-9
+    time, clock = pulses(clock_rises, 42e-9, width=1e-9)
+    _, output = pulses(clock_rises[2::5] + 0.3e-9, 42e-9, width=4e-9)
+    assert release.clocked_delay(time, clock, output, VDD / 2) == pytest.approx(0.3e-9, abs=1e-13)
+    with pytest.raises(release.ReleaseError):
+        release.clocked_delay(time, clock, np.zeros(time.size), VDD / 2)
+
+
+def growing_tank(tau, final=0.8, enable=2e-9, stop=150e-9, step=10e-12):
+    time = np.arange(0.0, stop, step)
+    envelope = final * np.clip(1 - np.exp(-(time - enable) / tau), 0.0, None)
+    swing = envelope * np.sin(2 * np.pi * 2e9 * time)
+    return time, 1.1 + swing / 2, 1.1 - swing / 2
+
+
+def test_start_time_tracks_the_envelope():
+    time, tank_p, tank_n = growing_tank(10e-9)
+    expected = 10e-9 * np.log(10)
+    assert release.start_time(time, tank_p, tank_n, 2e-9) == pytest.approx(expected, abs=0.6e-9)
+    time, tank_p, tank_n = growing_tank(20e-9)
+    assert release.start_time(time, tank_p, tank_n, 2e-9) == pytest.approx(2 * expected, abs=0.6e-9)
+
+
+def test_start_time_refuses_a_dead_tank():
+    time = np.arange(0.0, 150e-9, 10e-12)
+    flat = np.full(time.size, 1.1)
+    with pytest.raises(release.ReleaseError):
+        release.start_time(time, flat, flat, 2e-9)
+    with pytest.raises(release.ReleaseError):
+        release.start_time(time, flat, flat[:-1], 2e-9)
+
+
+# ---------------------------------------------------------------- fitted block
+TABLE = ([0.45, 0.65, 0.85, 1.05], [1.97e9, 1.985e9, 2.0e9, 2.02e9])
+
+
+def test_lock_voltage_and_gain():
+    assert fitted.lock_voltage(*TABLE, 2.0e9) == pytest.approx(0.85)
+    assert fitted.lock_voltage(*TABLE, 2.01e9) == pytest.approx(0.95)
+    assert fitted.local_gain(*TABLE, 0.9) == pytest.approx(100e6)
+    assert fitted.local_gain(*TABLE, 0.5) == pytest.approx(75e6)
+    with pytest.raises(fitted.FitError):
+        fitted.lock_voltage(*TABLE, 2.1e9)
+    with pytest.raises(fitted.FitError):
+        fitted.lock_voltage(TABLE[0], TABLE[1][::-1], 2.0e9)
+    with pytest.raises(fitted.FitError):
+        fitted.lock_voltage(TABLE[0][:1], TABLE[1][:1], 2.0e9)
+
+
+def test_start_phase_places_the_edge():
+    phase = fitted.start_phase(11e-9, 2.0e9, 1e-9)
+    assert 0 <= phase < fitted.RATIO
+    count = (phase + 2.0e9 * 11e-9 - 1e-9 * 2.0e9) / fitted.RATIO
+    assert count - np.floor(count) == pytest.approx(fitted.FB_RAMP / 2, abs=1e-9)
+    with pytest.raises(fitted.FitError):
+        fitted.start_phase(1e-9, 2.0e9, 2e-9)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_fitted_block_divides_by_twenty(tmp_path):
+    block = fitted.subcircuit("tt", TABLE[0], TABLE[1], 1e-9, 1e-12)
+    phase = fitted.start_phase(11e-9, 2.0e9, 1e-9)
+    deck = "\n".join([
+        "* fitted block alone",
+        block,
+        "Vdd vdd 0 1.8",
+        "Vctrl vctrl 0 0.85",
+        "Xfit vctrl fb vdd 0 bfitted",
+        ".ic v(xfit.phase)=%.9f" % phase,
+        ".tran 10p 52n 0 10p",
+        ".control",
+        "run",
+        "meas tran first when v(fb)=0.9 rise=2",
+        "meas tran last when v(fb)=0.9 rise=5",
+        "print first last",
+        ".endc",
+        ".end",
+    ])
+    (tmp_path / "fit.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "fit.sp"], cwd=tmp_path, capture_output=True, text=True)
+    values = {}
+    for line in result.stdout.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[1] == "=" and parts[0] in ("first", "last"):
+            values[parts[0]] = float(parts[2])
+    assert values["first"] == pytest.approx(11e-9, abs=0.5e-12)
+    assert (values["last"] - values["first"]) / 3 == pytest.approx(10e-9, abs=0.5e-12)
+
+
+def test_subcircuit_refuses_a_bad_fit():
+    with pytest.raises(fitted.FitError):
+        fitted.subcircuit("tt", TABLE[0], TABLE[1], -1e-9, 1e-12)
+    with pytest.raises(fitted.FitError):
+        fitted.subcircuit("tt", TABLE[0], TABLE[1], 1e-9, 0.0)
+    with pytest.raises(fitted.FitError):
+        fitted.subcircuit("tt", TABLE[0], [2.0e9, 1.99e9, 2.0e9, 2.02e9], 1e-9, 1e-12)
+
+
+# ---------------------------------------------------------------- loop bench
+def test_rising_stretch_keeps_the_monotonic_part():
+    vctrl = [0.35, 0.45, 0.55, 0.65, 0.75, 0.85]
+    frequency = [1.99e9, 1.98e9, 1.99e9, 2.0e9, 2.01e9, 2.005e9]
+    kept_v, kept_f = loop.rising_stretch(vctrl, frequency, 2.0e9)
+    assert list(kept_v) == [0.45, 0.55, 0.65, 0.75]
+    assert list(kept_f) == [1.98e9, 1.99e9, 2.0e9, 2.01e9]
+    with pytest.raises(loop.LoopError):
+        loop.rising_stretch(vctrl, frequency, 2.1e9)
+
+
+def test_correction_sign_both_ways():
+    assert loop.correction([100e-12] + [80e-12] * 9 + [40e-12]) == pytest.approx(60e-12)
+    assert loop.correction([-100e-12] + [-80e-12] * 9 + [-30e-12]) == pytest.approx(70e-12)
+    assert loop.correction([100e-12] + [0.0] * 9 + [130e-12]) == pytest.approx(-30e-12)
+    assert loop.correction([-100e-12] + [0.0] * 9 + [-130e-12]) == pytest.approx(-30e-12)
+    with pytest.raises(loop.LoopError):
+        loop.correction([100e-12] * 5)
+    with pytest.raises(loop.LoopError):
+        loop.correction([0.0] * 11)
+
+
+def test_cycles_per_feedback_counts_clock_edges():
+    clock = np.arange(0, 400) * 0.5e-9 + 0.1e-9
+    feedback = np.arange(0, 11) * 10e-9 + 0.3e-9
+    assert loop.cycles_per_feedback(clock, feedback) == pytest.approx(20.0)
+    assert loop.cycles_per_feedback(clock[::2], feedback) == pytest.approx(10.0)
+    assert loop.cycles_per_feedback(np.delete(clock, 50), feedback) == pytest.approx(19.9)
+    with pytest.raises(loop.LoopError):
+        loop.cycles_per_feedback(clock, feedback[:1])
+
+
+def test_worst_ratio_both_orders():
+    assert loop.worst_ratio([20.0, 19.9]) == pytest.approx(19.9)
+    assert loop.worst_ratio([19.9, 20.0]) == pytest.approx(19.9)
+    assert loop.worst_ratio([20.05, 19.99]) == pytest.approx(20.05)
+    with pytest.raises(loop.LoopError):
+        loop.worst_ratio([])
+
+
+def test_edge_delay_takes_the_launch_before():
+    launch = np.arange(10) * 1e-9
+    assert loop.edge_delay(launch, launch[1:] + 0.3e-9) == pytest.approx(0.3e-9)
+    assert loop.edge_delay(launch, launch[::2] + 0.7e-9) == pytest.approx(0.7e-9)
+    with pytest.raises(loop.LoopError):
+        loop.edge_delay(launch + 5e-9, launch[:2])
+
+
+def test_buffer_delay_from_the_unmoved_source():
+    edges = loop.SOURCE_DELAY + np.arange(2) * PERIOD + 50e-12 + 0.22e-9
+    assert loop.buffer_delay(edges) == pytest.approx(0.22e-9, abs=1e-15)
+    with pytest.raises(loop.LoopError):
+        loop.buffer_delay([])
+    with pytest.raises(loop.LoopError):
+        loop.buffer_delay(edges - 0.5e-9)
+
+
+def test_percent_error_model_against_run():
+    assert loop.percent_error(120.0, 100.0) == pytest.approx(20.0)
+    assert loop.percent_error(100.0, 120.0) == pytest.approx(-16.6667, abs=1e-3)
+    with pytest.raises(loop.LoopError):
+        loop.percent_error(1.0, 0.0)
+    with pytest.raises(loop.LoopError):
+        loop.percent_error(np.nan, 1.0)
