@@ -12,7 +12,7 @@ GRID = np.round(np.arange(0.35, 1.351, 0.1), 3)
 LOCAL_STEP = 0.025             # points each side of the lock voltage
 START_ERROR = 100e-12
 CYCLES = 10
-SETTLE = 400e-9                # settling run after its first edge pair
+SETTLE = 600e-9                # settling run after its first edge pair
 SETTLE_STEP = 10e-12
 FB_OHMS = 1000                 # fbdiv's output stage
 SOURCE_DELAY = 1.0e-9
@@ -213,16 +213,28 @@ def settle_body(block, vdd, vctrl, phase, pfd_release, stop):
 
 
 def settling_run(table, latency, capacitance, buffer_delay):
-    """Behavioural oscillator and dividers, first feedback edge START_ERROR late."""
+    """Behavioural oscillator and dividers, first feedback edge START_ERROR late.
+
+    A short probe finds where the first feedback edge lands behind its
+    source resistance and the PFD's input, and the start phase is moved by
+    that before the whole run.
+    """
     env = spice.corner()
     vdd = env["vdd"]
     vctrl, frequency = table
     vlock = fitted.lock_voltage(vctrl, frequency, TARGET_HZ)
     block = fitted.subcircuit(env["name"], vctrl, frequency, latency, capacitance)
     first_reference = SOURCE_DELAY + toplevel.REFERENCE_EDGE / 2 + buffer_delay + toplevel.REFERENCE_PERIOD
-    first_edge = first_reference + START_ERROR
-    phase = fitted.start_phase(first_edge, TARGET_HZ, latency)
+    phase = fitted.start_phase(first_reference + START_ERROR, TARGET_HZ, latency)
     pfd_release = first_reference - toplevel.REFERENCE_PERIOD / 2
+
+    probe = spice.run("loop_settle_probe", settle_body(block, vdd, vlock, phase, pfd_release,
+                                                        first_reference + toplevel.REFERENCE_PERIOD + 1e-9),
+                      SETTLE_VECTORS)
+    _, _, errors = toplevel.phase_record(probe["time"], probe["v(ref)"], probe["v(fb)"],
+                                         pfd_release, vdd / 2)
+    phase += (errors[0] - START_ERROR) * TARGET_HZ
+
     stop = first_reference + SETTLE + toplevel.REFERENCE_PERIOD / 4
     waves = spice.run("loop_settle", settle_body(block, vdd, vlock, phase, pfd_release, stop),
                       SETTLE_VECTORS)

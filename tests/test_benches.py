@@ -6,7 +6,7 @@ import pytest
 
 from albiq import measure, oscillator, stimulus
 from albiq.measure import MeasureError
-from bench import bias, divider, drift, fbdiv, lock, osc, pfd, pump
+from bench import bias, divider, drift, fbdiv, osc, pfd, pump
 
 VDD = 1.8
 
@@ -446,22 +446,6 @@ def test_readings():
     data["i(vmeter_ibias_iq)"] = np.zeros(time.size)
     with pytest.raises(MeasureError):
         bias.readings(data, VDD)
-
-
-# ---------------------------------------------------------------- lock
-def test_quiet_release_midway(corner):
-    time, clock = square(0.5e-9, 30, delay=0.1e-9)
-    wave = {"time": time, "v(xdut.clk)": clock}
-    assert lock.quiet_release(wave, 12e-9) == pytest.approx(12.1e-9 - 0.125e-9, abs=1e-13)
-    assert lock.quiet_release(wave, 12.2e-9) == pytest.approx(12.1e-9 + 0.125e-9, abs=1e-13)
-
-
-def test_quiet_release_needs_a_running_clock(corner):
-    time = np.linspace(0.0, 15e-9, 1501)
-    with pytest.raises(Exception):
-        lock.quiet_release({"time": time, "v(xdut.clk)": np.zeros(time.size)}, 12e-9)
-    with pytest.raises(KeyError):
-        lock.quiet_release({"time": time}, 12e-9)
 
 
 # ---------------------------------------------------------------- drift

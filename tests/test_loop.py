@@ -9,7 +9,7 @@ import pytest
 
 from albiq import release, toplevel
 from albiq.measure import MeasureError
-from bench import loop
+from bench import lock, loop
 from bench.behavioural import fitted
 
 VDD = 1.8
@@ -307,3 +307,45 @@ def test_percent_error_model_against_run():
         loop.percent_error(1.0, 0.0)
     with pytest.raises(loop.LoopError):
         loop.percent_error(np.nan, 1.0)
+
+
+# ---------------------------------------------------------------- lock bench
+def lock_waves(offsets, current=-6e-3, vctrl=0.8, released=6.3e-9):
+    reference = 11.3e-9 + np.arange(offsets.size) * PERIOD
+    stop = reference[-1] + 6e-9
+    time, ref_wave = pulses(reference, stop)
+    _, fb_wave = pulses(reference + offsets, stop)
+    return {"time": time, "v(ref)": ref_wave, "v(fb)": fb_wave,
+            "v(xdut.vctrl)": np.full(time.size, vctrl),
+            "v(xdut.pfd_hold)": np.where(time < released, VDD, 0.0),
+            "i(vdd)": np.full(time.size, current)}
+
+
+def test_lock_figures_known_answer():
+    offsets = np.concatenate([np.linspace(100e-12, 10e-12, 10), 2e-12 + 1e-12 * (np.arange(12) % 2)])
+    _, _, errors, figures = lock.settled_figures(lock_waves(offsets), VDD)
+    assert errors == pytest.approx(offsets, abs=1e-14)
+    assert figures["start_error_ps"] == pytest.approx(100.0, abs=1e-3)
+    assert figures["wander_ps"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["freq_error_ppm"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["power_mw"] == pytest.approx(10.8, abs=1e-6)
+    assert figures["vctrl_end_v"] == pytest.approx(0.8)
+
+
+def test_lock_figures_refuse_a_missing_release_or_a_short_run():
+    offsets = np.full(22, 5e-12)
+    waves = lock_waves(offsets)
+    waves["v(xdut.pfd_hold)"] = np.full(waves["time"].size, VDD)
+    with pytest.raises(lock.LockError):
+        lock.settled_figures(waves, VDD)
+    with pytest.raises(lock.LockError):
+        lock.settled_figures(lock_waves(np.full(8, 5e-12)), VDD)
+
+
+def test_relative_frequency_both_ways():
+    reference = np.arange(12) * 10e-9
+    assert lock.relative_frequency_ppm(reference * (1 - 100e-6), reference) == pytest.approx(100.0, rel=1e-3)
+    assert lock.relative_frequency_ppm(reference * (1 + 50e-6), reference) == pytest.approx(-50.0, rel=1e-3)
+    assert lock.relative_frequency_ppm(reference + 3e-12, reference) == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(lock.LockError):
+        lock.relative_frequency_ppm(reference[:5], reference)
