@@ -6,7 +6,6 @@ import numpy as np
 from albiq import measure, oscillator, spice, toplevel
 
 SOURCE_DELAY = 1.0e-9
-LOGIC_DELAY = 0.3e-9           # logic's div_rst after its reference edge
 PHASES = 4                     # reference phases over one oscillator period
 PHASE_STEP = 0.5e-9 / PHASES
 EDGE_STOP = 24e-9
@@ -28,7 +27,7 @@ class ReleaseError(RuntimeError):
 def first_edge_body(code, vctrl, source_delay, vdd, stop=EDGE_STOP):
     """Top level with the PFD held, dividers released by the retimer."""
     levels = toplevel.static_levels(code)
-    levels["div_rst"] = toplevel.falling(vdd, source_delay + toplevel.REFERENCE_EDGE + LOGIC_DELAY)
+    levels["div_rst"] = toplevel.falling(vdd, source_delay + toplevel.REFERENCE_EDGE + toplevel.LOGIC_DELAY)
     lines = toplevel.device_lines(vdd, vctrl)
     lines += toplevel.reference_lines(source_delay, vdd)
     lines += toplevel.logic_lines(levels, vdd)

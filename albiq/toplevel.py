@@ -14,6 +14,8 @@ LOGIC_EDGE = 100e-12
 LOAD = "100f"                  # serializer input on each phase
 STEP = 10e-12                  # 50 points an oscillator cycle
 TRIM_MID = 16
+LOGIC_DELAY = 0.3e-9           # logic's outputs after its reference edge
+HOLD_CYCLES = 4                # reference cycles before bench sources let go
 
 LOGIC_OUTPUTS = (["bias_en", "vco_en", "cp_en", "preset", "pfd_rst", "div_rst"]
                  + ["b%d" % bit for bit in range(4)]
@@ -50,6 +52,18 @@ def static_levels(code, trim=TRIM_MID, keep=8):
 
 def falling(vdd, at, edge=LOGIC_EDGE):
     return "pwl(0 %g %.12e %g %.12e 0)" % (vdd, at, vdd, at + edge)
+
+
+def let_go(source_delay):
+    """When bench sources drop div_rst and pfd_rst, just after a reference edge.
+
+    The oscillator's start moves vctrl by tens of millivolts through the
+    varactors, and that charge spreads into C1 through R in about 9 ns
+    (R times C2), so the loop is let go HOLD_CYCLES periods in, once vctrl
+    has settled. Otherwise the reference that is matched at the release
+    would be off by the rest of that relaxation.
+    """
+    return source_delay + HOLD_CYCLES * REFERENCE_PERIOD + REFERENCE_EDGE + LOGIC_DELAY
 
 
 # ---------------------------------------------------------------- preset voltage
@@ -102,6 +116,7 @@ def device_lines(vdd, vctrl, load=LOAD):
         "* device under test, coil and serializer loads",
         "Xdut %s albiq" % " ".join(PINS),
         "Xcoil tank_p tank_n vss coil",
+        "Cimbalance tank_p 0 1f  $ coil end mismatch, starts the tank when vco_en rises",
         "Cload_i  i  0 %s" % load,
         "Cload_q  q  0 %s" % load,
         "Cload_ib ib 0 %s" % load,

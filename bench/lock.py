@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
-from albiq import measure, oscillator, release, spice, toplevel
+from albiq import control, measure, oscillator, release, spice, toplevel
 
 TARGET_HZ = 2.0e9
 START_ERROR = 100e-12          # feedback late at the first edge pair
@@ -11,6 +11,10 @@ CYCLES = 10
 SETTLE = 380e-9                # after the first edge pair: lock takes 32 clean cycles and two to sync
 SOURCE_DELAY = 1.0e-9
 VECTORS = ["v(ref)", "v(fb)", "v(xdut.vctrl)", "v(xdut.pfd_hold)", "i(vdd)"]
+RESET_NS = 41                  # rst_n low, from the logic's smoke run
+CTRL_START = 0x19              # enable, bank_override, trim_override
+MAX_STEP = 1e-9                # while the oscillator is off; 10 ps pacing while it runs
+LOGIC_LOADS = ["locked", "irq"] + ["prdata%d" % bit for bit in range(8)]
 
 
 class LockError(RuntimeError):
@@ -19,11 +23,10 @@ class LockError(RuntimeError):
 
 # ---------------------------------------------------------------- deck
 def static_body(code, vctrl, vdd):
-    """Bench sources in place of the logic: everything on, vctrl preset until
-    the logic's div_rst and pfd_rst fall after the first reference edge."""
-    released = SOURCE_DELAY + toplevel.REFERENCE_EDGE + release.LOGIC_DELAY
+    """Bench sources in place of the logic: everything on from the start with
+    vctrl at the preset voltage, the dividers and PFD let go a few periods in."""
+    released = toplevel.let_go(SOURCE_DELAY)
     levels = toplevel.static_levels(code)
-    levels["preset"] = "pwl(0 %g %.12e %g %.12e 0)" % (vdd, released, vdd, released + toplevel.LOGIC_EDGE)
     levels["div_rst"] = toplevel.falling(vdd, released)
     levels["pfd_rst"] = toplevel.falling(vdd, released)
     lines = toplevel.device_lines(vdd, vctrl)
@@ -31,6 +34,78 @@ def static_body(code, vctrl, vdd):
     lines += toplevel.logic_lines(levels, vdd)
     lines += [".save %s" % " ".join(VECTORS),
               ".tran %.3e %.6e 0 %.3e" % (toplevel.STEP, 2 * SETTLE, toplevel.STEP)]
+    return "\n".join(lines)
+
+
+def logic_bench():
+    """The logic's bench module, which builds and places the co-simulation,
+    or None while the logic is not in the project."""
+    try:
+        from bench import logic
+    except ImportError:
+        return None
+    return logic
+
+
+def cosim_lines(logic, library, vdd):
+    """Bridges and albiq_ctrl as the logic bench gives them, with each output
+    that drives an IP pin taken through its own output resistance."""
+    block = logic.cosim_block(str(library), "%g" % vdd).splitlines()
+    outputs = list(logic.COSIM_OUTPUTS)
+    driven = [name for name in outputs if name in toplevel.LOGIC_OUTPUTS]
+    if sorted(driven) != sorted(toplevel.LOGIC_OUTPUTS):
+        raise LockError("the logic's outputs do not match the top level's pins")
+    expected = ["Aalbiq_out [%s]" % " ".join(name + "_d" for name in outputs),
+                "+ [%s] albiq_dac" % " ".join(outputs)]
+    if block[-2:] != expected:
+        raise LockError("the logic's output bridge is not the one this bench rewires")
+    nodes = ["l_" + name if name in toplevel.LOGIC_OUTPUTS else name for name in outputs]
+    lines = ["* albiq_ctrl, co-simulated"] + block[:-2]
+    lines += [expected[0], "+ [%s] albiq_dac" % " ".join(nodes)]
+    lines += ["Rl_%-8s l_%-8s %-8s %d" % (name, name, name, toplevel.LOGIC_OHMS)
+              for name in toplevel.LOGIC_OUTPUTS]
+    lines += ["Cl_%-8s %-8s 0 5f  $ bench load on a logic output" % (name, name) for name in LOGIC_LOADS]
+    return lines
+
+
+def register_lines(logic, code, vdd):
+    """Reset, then APB writes of BANK, TRIM and CTRL from bench sources."""
+    lines = ["* reset and register writes from bench sources",
+             "Vrst_n rst_n 0 %s" % logic.pwl([(0, 0), (RESET_NS, 1)], vdd),
+             "Vstandby standby 0 0"]
+    writes = [(1, code), (2, toplevel.TRIM_MID), (0, CTRL_START)]
+    for name, wave in logic.apb_writes(writes).items():
+        lines.append("V%s %s 0 %s" % (name, name, logic.pwl(wave, vdd)))
+    return lines, (logic.FIRST_TRANSFER_NS + len(writes) * logic.TRANSFER_NS) * 1e-9
+
+
+def pacing_lines(vdd):
+    """A digital clock of 10 ps half periods while vco_en is high.
+
+    Its events force a time point every 10 ps, the 50 points an oscillator
+    cycle that the frequency needs, while the long bias wait with the
+    oscillator off runs on the simulator's own steps.
+    """
+    return ["* time step pacing while the oscillator runs",
+            "Apace vco_en pace_d pace",
+            ".model pace d_osc (cntl_array=[0 %g %g %g] freq_array=[1e6 1e6 50e9 50e9]"
+            " duty_cycle=0.5 init_phase=0 rise_delay=1e-15 fall_delay=1e-15)"
+            % (0.4 * vdd, 0.6 * vdd, vdd)]
+
+
+def cosim_body(logic, library, code, vctrl, vdd):
+    """The logic's own sequence from reset: bias, oscillator with vctrl
+    preset, pump, then the release."""
+    registers, enabled = register_lines(logic, code, vdd)
+    waits = control.BIAS_WAIT_CYCLES + control.VCO_WAIT_CYCLES + control.PUMP_WAIT_CYCLES
+    stop = enabled + (waits + 10) * toplevel.REFERENCE_PERIOD + 2 * SETTLE
+    lines = toplevel.device_lines(vdd, vctrl)
+    lines += toplevel.reference_lines(SOURCE_DELAY, vdd)
+    lines += cosim_lines(logic, library, vdd)
+    lines += registers
+    lines += pacing_lines(vdd)
+    lines += [".save %s v(locked)" % " ".join(VECTORS),
+              ".tran %.3e %.6e 0 %.3e" % (toplevel.STEP, stop, MAX_STEP)]
     return "\n".join(lines)
 
 
@@ -88,10 +163,20 @@ def main():
     # matched to the oscillator at the preset voltage when the PFD is let go,
     # so the start is a phase step alone and not the frequency step that the
     # bank search's residue would add.
-    print("logic: bench sources stand in for albiq_ctrl, so no lock flag is read", flush=True)
-    waves = toplevel.run_placed("lock_loop", static_body(code, preset, vdd), VECTORS, SETTLE,
-                                SOURCE_DELAY, fbdiv_delay, START_ERROR, match_reference=True)
+    logic = logic_bench()
+    vectors = list(VECTORS)
+    if logic is None:
+        print("logic: bench sources stand in for albiq_ctrl, so no lock flag is read", flush=True)
+        body = static_body(code, preset, vdd)
+    else:
+        library = logic.build_cosim(env["dir"] / "cosim")
+        body = cosim_body(logic, library, code, preset, vdd)
+        vectors.append("v(locked)")
+    waves = toplevel.run_placed("lock_loop", body, vectors, SETTLE, SOURCE_DELAY, fbdiv_delay,
+                                START_ERROR, match_reference=True)
     reference, feedback, errors, figures = settled_figures(waves, vdd)
+    if logic is not None:
+        figures["lock_detect"] = 1 if waves["v(locked)"][-1] > vdd / 2 else 0
     for name, value in figures.items():
         spice.figure(name, value)
     np.savetxt(env["dir"] / "lock_phase.csv", np.column_stack([feedback, errors]),

@@ -63,14 +63,14 @@ def rising_stretch(vctrl, frequency, target):
 # ---------------------------------------------------------------- ten transistor cycles
 def ten_cycle_body(code, vctrl, vdd):
     levels = toplevel.static_levels(code)
-    released = SOURCE_DELAY + toplevel.REFERENCE_EDGE + release.LOGIC_DELAY
+    released = toplevel.let_go(SOURCE_DELAY)
     levels["div_rst"] = toplevel.falling(vdd, released)
     levels["pfd_rst"] = toplevel.falling(vdd, released)
     lines = toplevel.device_lines(vdd, vctrl)
     lines += toplevel.reference_lines(SOURCE_DELAY, vdd)
     lines += toplevel.logic_lines(levels, vdd)
     lines += [".save %s" % " ".join(TEN_VECTORS),
-              ".tran %.3e %.6e 0 %.3e" % (toplevel.STEP, 200e-9, toplevel.STEP)]
+              ".tran %.3e %.6e 0 %.3e" % (toplevel.STEP, 250e-9, toplevel.STEP)]
     return "\n".join(lines)
 
 
@@ -244,23 +244,36 @@ def settling_run(table, latency, capacitance, buffer_delay):
 
 
 # ---------------------------------------------------------------- model
-def model_comparison(errors, start_error, vctrl_error):
-    """Model's settling time and overshoot against the settling run's, in %.
+def model_parameters():
+    """The model bench's measured parameters at this corner.
 
-    The model bench's parameters and the model itself are other parts of
-    the project, so this fails clearly while either is missing.
+    bench.model and albiq.model are other parts of the project, so this
+    fails clearly while either is missing.
     """
     try:
-        from albiq import blocks, model
-    except ImportError as error:
+        from albiq import model
+        from bench import model as model_bench
+        measure_parameters = model_bench.parameters
+    except (ImportError, AttributeError) as error:
         raise LoopError("the model is not there yet: %s" % error) from error
-    parameters = blocks.parameters()
+    parameters = measure_parameters()
     model.run(parameters)
-    predicted = model.step_response(parameters, start_error, vctrl_error, errors.size)
+    return model, parameters
+
+
+def model_comparison(errors, vctrl, vctrl_error=0.0):
+    """The model's settling time and overshoot on the run's own start, and
+    the run's, each by the model's definitions, with their errors in %."""
+    model, parameters = model_parameters()
+    errors = np.asarray(errors, dtype=float)
+    period = 1.0 / parameters["reference_hz"]
+    times = period * np.arange(errors.size)
+    loop = model.loop_at(parameters, vctrl)
+    model_times, predicted = model.step_response(loop, errors[0], vctrl_error, errors.size)
     band = parameters["settling"]["band_s"]
     figures = {
-        "run_settling_ns": model.settling_time(errors, band, toplevel.REFERENCE_PERIOD) * 1e9,
-        "model_settling_ns": model.settling_time(predicted, band, toplevel.REFERENCE_PERIOD) * 1e9,
+        "run_settling_ns": model.settling_time(times, errors, band) * 1e9,
+        "model_settling_ns": model.settling_time(model_times, predicted, band) * 1e9,
         "run_overshoot_pct": model.overshoot_pct(errors),
         "model_overshoot_pct": model.overshoot_pct(predicted),
     }
@@ -292,11 +305,12 @@ def main():
     spice.figure("kvco_mhz_per_v", fitted.local_gain(*table, vlock) / 1e6)
     spice.figure("cvctrl_pf", capacitance * 1e12)
 
-    # ten transistor cycles, late and early
+    # Ten transistor cycles, late and early, from the preset voltage with
+    # the reference matched to the oscillator there, so each starts in lock.
     fbdiv_delay = release.fbdiv_delay("loop_fbdiv")
     ratios = []
     for label, sign in (("late", 1), ("early", -1)):
-        reference, feedback, errors, waves, buffer = ten_cycles("loop_%s" % label, code, vlock,
+        reference, feedback, errors, waves, buffer = ten_cycles("loop_%s" % label, code, preset,
                                                         sign * START_ERROR, fbdiv_delay)
         clock = measure.crossings(waves["time"], waves["v(xdut.clk)"], half, "rise")
         ratios.append(cycles_per_feedback(clock, feedback[:CYCLES + 1]))
@@ -307,7 +321,7 @@ def main():
 
     # settling run on the fitted block
     latency = divider_latency(waves, half, reference[0])
-    vlock_fit, _, feedback, errors = settling_run(table, latency, capacitance, buffer)
+    _, _, feedback, errors = settling_run(table, latency, capacitance, buffer)
     spice.figure("latency_ns", latency * 1e9)
     spice.figure("settle_start_ps", errors[0] * 1e12)
     spice.figure("settle_wander_ps", measure.wander(errors, CYCLES) * 1e12)
@@ -317,7 +331,7 @@ def main():
                delimiter=",", header="fb_edge_s,phase_error_s", comments="")
 
     # model against the settling run
-    for name, value in model_comparison(errors, errors[0], 0.0).items():
+    for name, value in model_comparison(errors, vlock).items():
         spice.figure(name, value)
 
 

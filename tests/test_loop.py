@@ -349,3 +349,48 @@ def test_relative_frequency_both_ways():
     assert lock.relative_frequency_ppm(reference + 3e-12, reference) == pytest.approx(0.0, abs=1e-6)
     with pytest.raises(lock.LockError):
         lock.relative_frequency_ppm(reference[:5], reference)
+
+
+# ---------------------------------------------------------------- co-simulated logic
+def fake_logic():
+    outputs = (["bias_en", "vco_en", "cp_en", "preset", "pfd_rst", "div_rst"]
+               + ["b%d" % bit for bit in range(3, -1, -1)]
+               + ["t%d" % bit for bit in range(4, -1, -1)]
+               + ["k%d" % bit for bit in range(3, -1, -1)]
+               + ["mon_en", "chop", "strobe", "locked", "irq"]
+               + ["prdata%d" % bit for bit in range(7, -1, -1)])
+
+    def cosim_block(library, vdd):
+        return "\n".join([".model albiq_dac dac_bridge()",
+                          "Aalbiq_ctrl [a_d] [%s] albiq_logic" % " ".join(n + "_d" for n in outputs),
+                          "Aalbiq_out [%s]" % " ".join(n + "_d" for n in outputs),
+                          "+ [%s] albiq_dac" % " ".join(outputs)])
+
+    return type("Logic", (), {"COSIM_OUTPUTS": outputs, "cosim_block": staticmethod(cosim_block)})
+
+
+def test_cosim_lines_take_ip_pins_through_resistors():
+    lines = lock.cosim_lines(fake_logic(), "lib.so", VDD)
+    bridge = lines[lines.index(next(line for line in lines if line.startswith("Aalbiq_out"))) + 1]
+    nodes = bridge.strip("+ ").split("]")[0].strip("[").split()
+    assert nodes[0] == "l_bias_en" and nodes[5] == "l_div_rst"
+    assert "locked" in nodes and "l_locked" not in nodes
+    assert any(line.split() == ["Rl_div_rst", "l_div_rst", "div_rst", "1000"] for line in lines)
+    assert sum(line.startswith("Rl_") for line in lines) == len(toplevel.LOGIC_OUTPUTS)
+
+
+def test_cosim_lines_refuse_another_interface():
+    logic = fake_logic()
+    logic.COSIM_OUTPUTS = [name for name in logic.COSIM_OUTPUTS if name != "chop"]
+    with pytest.raises(lock.LockError):
+        lock.cosim_lines(logic, "lib.so", VDD)
+    logic = fake_logic()
+    logic.cosim_block = staticmethod(lambda library, vdd: "Aalbiq_out [x_d]\n+ [x] albiq_dac")
+    with pytest.raises(lock.LockError):
+        lock.cosim_lines(logic, "lib.so", VDD)
+
+
+def test_pacing_follows_vco_en():
+    text = "\n".join(lock.pacing_lines(VDD))
+    assert "Apace vco_en pace_d pace" in text
+    assert "cntl_array=[0 0.72 1.08 1.8] freq_array=[1e6 1e6 50e9 50e9]" in text
