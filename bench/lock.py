@@ -4,12 +4,14 @@
 import numpy as np
 
 from albiq import control, measure, oscillator, release, spice, toplevel
+from bench import loop
 
 TARGET_HZ = 2.0e9
 START_ERROR = 100e-12          # feedback late at the first edge pair
 CYCLES = 10
 SETTLE = 380e-9                # after the first edge pair: lock takes 32 clean cycles and two to sync
 SOURCE_DELAY = 1.0e-9
+MODEL_CORNER = "tt"
 VECTORS = ["v(ref)", "v(fb)", "v(xdut.vctrl)", "v(xdut.pfd_hold)", "i(vdd)"]
 RESET_NS = 41                  # rst_n low, from the logic's smoke run
 CTRL_START = 0x19              # enable, bank_override, trim_override
@@ -181,6 +183,11 @@ def main():
         spice.figure(name, value)
     np.savetxt(env["dir"] / "lock_phase.csv", np.column_stack([feedback, errors]),
                delimiter=",", header="fb_edge_s,phase_error_s", comments="")
+
+    # model on the same start, at the typical corner
+    if env["name"] == MODEL_CORNER:
+        for name, value in loop.model_comparison(errors, figures["vctrl_end_v"]).items():
+            spice.figure(name, value)
 
 
 if __name__ == "__main__":
