@@ -394,3 +394,74 @@ def test_pacing_follows_vco_en():
     text = "\n".join(lock.pacing_lines(VDD))
     assert "Apace vco_en pace_d pace" in text
     assert "cntl_array=[0 0.72 1.08 1.8] freq_array=[1e6 1e6 50e9 50e9]" in text
+
+
+def test_tuning_table_adds_points_beside_the_lock_voltage(monkeypatch):
+    asked = []
+
+    def frequency(code, vctrl, name):
+        asked.append(round(vctrl, 4))
+        return 1.96e9 + 80e6 * (vctrl - 0.35) - 40e6 * max(0.0, vctrl - 1.1)
+
+    monkeypatch.setattr(loop.oscillator, "frequency", frequency)
+    vctrl, table = loop.tuning_table(7)
+    lock_voltage = 0.35 + 40e6 / 80e6
+    assert round(lock_voltage - loop.LOCAL_STEP, 4) in asked
+    assert round(lock_voltage + loop.LOCAL_STEP, 4) in asked
+    assert fitted.lock_voltage(vctrl, table, 2.0e9) == pytest.approx(lock_voltage)
+    assert np.all(np.diff(table) > 0)
+
+
+def test_divider_latency_sums_the_chain():
+    period = 0.5e-9
+    clock_falls = 0.3e-9 + np.arange(120) * period
+    ring = clock_falls[3::4] + 0.2e-9
+    buffer = ring + 0.1e-9
+    feedback = buffer[4::5] + 0.3e-9
+    stop = 62e-9
+    time, clk = pulses(clock_falls - period / 2, stop, width=period / 2, edge=20e-12, step=2e-12)
+    _, ri = pulses(ring, stop, width=1e-9, edge=20e-12, step=2e-12)
+    _, i = pulses(buffer, stop, width=1e-9, edge=20e-12, step=2e-12)
+    _, fb = pulses(feedback, stop, width=4e-9, edge=20e-12, step=2e-12)
+    waves = {"time": time, "v(xdut.clk)": clk, "v(xdut.ri)": ri, "v(i)": i, "v(fb)": fb}
+    assert loop.divider_latency(waves, VDD / 2, 1e-9) == pytest.approx(0.6e-9, abs=1e-12)
+
+
+class FakeModel:
+    class ModelError(ValueError):
+        pass
+
+    def __init__(self, settle_scale=1.0, overshoot=10.0):
+        self.settle_scale = settle_scale
+        self.overshoot = overshoot
+
+    def loop_at(self, parameters, vctrl):
+        return ("loop", vctrl)
+
+    def step_response(self, loop_, phase_error, vctrl_error, cycles):
+        return 10e-9 * np.arange(cycles), np.full(cycles, -1.0)
+
+    def settling_time(self, times, errors, band):
+        return 100e-9 * (self.settle_scale if errors[0] == -1.0 else 1.0)
+
+    def overshoot_pct(self, errors):
+        return self.overshoot if errors[0] == -1.0 else 8.0
+
+
+def test_model_comparison_in_percent(monkeypatch):
+    parameters = {"reference_hz": 100e6, "settling": {"band_s": 10e-12}}
+    monkeypatch.setattr(loop, "model_parameters", lambda: (FakeModel(1.1, 10.0), parameters))
+    figures = loop.model_comparison(np.linspace(100e-12, 0, 40), 0.85)
+    assert figures["settling_error_pct"] == pytest.approx(10.0)
+    assert figures["overshoot_error_pct"] == pytest.approx(25.0)
+    monkeypatch.setattr(loop, "model_parameters", lambda: (FakeModel(0.5, 4.0), parameters))
+    figures = loop.model_comparison(np.linspace(100e-12, 0, 40), 0.85)
+    assert figures["settling_error_pct"] == pytest.approx(-50.0)
+    assert figures["overshoot_error_pct"] == pytest.approx(-50.0)
+
+
+def test_model_parameters_fail_while_the_model_is_missing(monkeypatch):
+    import sys
+    monkeypatch.setitem(sys.modules, "albiq.model", None)
+    with pytest.raises(loop.LoopError):
+        loop.model_parameters()
