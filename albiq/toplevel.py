@@ -16,6 +16,7 @@ STEP = 10e-12                  # 50 points an oscillator cycle
 TRIM_MID = 16
 LOGIC_DELAY = 0.3e-9           # logic's outputs after its reference edge
 HOLD_CYCLES = 4                # reference cycles before bench sources let go
+HELD_BY = 5e-9                 # the logic's reset values reach the pins by then
 
 LOGIC_OUTPUTS = (["bias_en", "vco_en", "cp_en", "preset", "pfd_rst", "div_rst"]
                  + ["b%d" % bit for bit in range(4)]
@@ -137,8 +138,10 @@ def placed_control(outfile, vectors, vdd, source_delay, fbdiv_delay, start_error
                    settle, match_reference=False):
     """Control block that places the loop's first edge pair while it runs.
 
-    The run stops when the retimer lets go of the PFD, and again 3.7 ns later,
-    after the fourth I edge from the release. The fifth I edge and the first
+    The run stops when the retimer lets go of the PFD, and again 3.7 ns
+    later, after the fourth I edge from the release. The PFD is watched only
+    from HELD_BY on, because co-simulated logic drives its reset values from
+    its first evaluation and not from t = 0. The fifth I edge and the first
     feedback edge are predicted from the I period and fbdiv_delay, and the
     reference source is moved once so that its next edge reaches the PFD
     start_error ahead of that feedback edge (negative for an early feedback).
@@ -159,11 +162,14 @@ def placed_control(outfile, vectors, vdd, source_delay, fbdiv_delay, start_error
         "option numdgt=12",
 
         "* PFD let go, half a period before the first edge pair",
-        "stop when v(xdut.pfd_hold) < %g" % half,
+        "stop when time > %.4e" % HELD_BY,
         "run",
+        "delete all",
+        "stop when v(xdut.pfd_hold) < %g" % half,
+        "resume",
         "let pfd_release = time[length(time) - 1]",
-        "if pfd_release < 1e-12",
-        "  echo \"placement failed: the PFD was never held\"",
+        "if pfd_release < %.4e" % (HELD_BY + 0.1e-9),
+        "  echo \"placement failed: the PFD was not held\"",
         "  quit 1",
         "end",
         "let stop_at = pfd_release + 3.7e-9",

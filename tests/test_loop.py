@@ -62,7 +62,7 @@ def test_placed_control_moves_the_reference_once():
     lines = toplevel.placed_control("x.dat", ["v(fb)"], VDD, 1e-9, 0.25e-9, 100e-12, 50e-9)
     text = "\n".join(lines)
     assert text.count("alter @vref[pulse]") == 1
-    assert "stop when v(xdut.pfd_hold) < 0.9" in text
+    assert "stop when time > 5.0000e-09" in text and "stop when v(xdut.pfd_hold) < 0.9" in text
     assert "feedback_first - (1.000000000000e-10)" in text
     early = "\n".join(toplevel.placed_control("x.dat", ["v(fb)"], VDD, 1e-9, 0.25e-9, -100e-12, 50e-9))
     assert "feedback_first - (-1.000000000000e-10)" in early
