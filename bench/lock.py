@@ -82,17 +82,21 @@ def register_lines(logic, code, vdd):
 
 
 def pacing_lines(vdd):
-    """A digital clock of 10 ps half periods while vco_en is high.
+    """A digital clock whose events force the simulator's time points.
 
-    Its events force a time point every 10 ps, the 50 points an oscillator
-    cycle that the frequency needs, while the long bias wait with the
-    oscillator off runs on the simulator's own steps.
+    Its half period is 10 ps once the dividers run, the 50 points an
+    oscillator cycle that the loop's frequency needs, 20 ps while the
+    oscillator runs with the dividers held (nothing is measured then, and
+    the logic keeps that state for 450 ns), and it is idle while the
+    oscillator is off, so the long bias wait runs on the simulator's own
+    steps.
     """
-    return ["* time step pacing while the oscillator runs",
-            "Apace vco_en pace_d pace",
-            ".model pace d_osc (cntl_array=[0 %g %g %g] freq_array=[1e6 1e6 50e9 50e9]"
-            " duty_cycle=0.5 init_phase=0 rise_delay=1e-15 fall_delay=1e-15)"
-            % (0.4 * vdd, 0.6 * vdd, vdd)]
+    return ["* time step pacing",
+            "Bpace pace_ctrl 0 V = V(vco_en)/%g + 1 - V(xdut.div_hold)/%g" % (vdd, vdd),
+            "Apace pace_ctrl pace_d pace",
+            ".model pace d_osc (cntl_array=[0 0.4 0.6 1.4 1.6 2.2]"
+            " freq_array=[1e6 1e6 25e9 25e9 50e9 50e9]"
+            " duty_cycle=0.5 init_phase=0 rise_delay=1e-15 fall_delay=1e-15)"]
 
 
 def cosim_body(logic, library, code, vctrl, vdd):

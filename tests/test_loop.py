@@ -390,10 +390,10 @@ def test_cosim_lines_refuse_another_interface():
         lock.cosim_lines(logic, "lib.so", VDD)
 
 
-def test_pacing_follows_vco_en():
+def test_pacing_follows_vco_en_and_the_release():
     text = "\n".join(lock.pacing_lines(VDD))
-    assert "Apace vco_en pace_d pace" in text
-    assert "cntl_array=[0 0.72 1.08 1.8] freq_array=[1e6 1e6 50e9 50e9]" in text
+    assert "V = V(vco_en)/1.8 + 1 - V(xdut.div_hold)/1.8" in text
+    assert "cntl_array=[0 0.4 0.6 1.4 1.6 2.2] freq_array=[1e6 1e6 25e9 25e9 50e9 50e9]" in text
 
 
 def test_tuning_table_adds_points_beside_the_lock_voltage(monkeypatch):
