@@ -190,8 +190,7 @@ def main():
 
     # model on the same start, at the typical corner
     if env["name"] == MODEL_CORNER:
-        for name, value in loop.model_comparison(errors, figures["vctrl_end_v"]).items():
-            spice.figure(name, value)
+        loop.report_model(loop.model_comparison, errors, figures["vctrl_end_v"])
 
 
 if __name__ == "__main__":

@@ -24,6 +24,10 @@ class LoopError(RuntimeError):
     pass
 
 
+class ModelMissing(LoopError):
+    pass
+
+
 # ---------------------------------------------------------------- tuning table
 def tuning_table(code, name="loop_table"):
     """Frequency of one code over the pump's range, with two points beside
@@ -247,15 +251,17 @@ def settling_run(table, latency, capacitance, buffer_delay):
 def model_parameters():
     """The model bench's measured parameters at this corner.
 
-    bench.model and albiq.model are other parts of the project, so this
-    fails clearly while either is missing.
+    bench.model and albiq.model are other parts of the project. While either
+    is missing this raises ModelMissing, and the bench leaves the model's
+    figures out, so their rows fail as not measured and the transistor rows
+    still count.
     """
     try:
         from albiq import model
         from bench import model as model_bench
         measure_parameters = model_bench.parameters
     except (ImportError, AttributeError) as error:
-        raise LoopError("the model is not there yet: %s" % error) from error
+        raise ModelMissing("the model is not there yet: %s" % error) from error
     parameters = measure_parameters()
     model.run(parameters)
     return model, parameters
@@ -331,7 +337,18 @@ def main():
                delimiter=",", header="fb_edge_s,phase_error_s", comments="")
 
     # model against the settling run
-    for name, value in model_comparison(errors, vlock).items():
+    report_model(model_comparison, errors, vlock)
+
+
+def report_model(compare, *arguments):
+    """Print the model's figures, or say plainly that the model is missing."""
+    try:
+        figures = compare(*arguments)
+    except ModelMissing as error:
+        print("model: %s, so settling_error_pct and overshoot_error_pct are not printed" % error,
+              flush=True)
+        return
+    for name, value in figures.items():
         spice.figure(name, value)
 
 

@@ -463,5 +463,19 @@ def test_model_comparison_in_percent(monkeypatch):
 def test_model_parameters_fail_while_the_model_is_missing(monkeypatch):
     import sys
     monkeypatch.setitem(sys.modules, "albiq.model", None)
-    with pytest.raises(loop.LoopError):
+    with pytest.raises(loop.ModelMissing):
         loop.model_parameters()
+
+
+def test_report_model_says_when_the_model_is_missing(capsys):
+    def missing(*arguments):
+        raise loop.ModelMissing("the model is not there yet: no module")
+
+    loop.report_model(missing, [1.0])
+    assert "not printed" in capsys.readouterr().out
+
+    def broken(*arguments):
+        raise loop.LoopError("settling run never settled")
+
+    with pytest.raises(loop.LoopError):
+        loop.report_model(broken, [1.0])
