@@ -189,8 +189,10 @@ def main():
                delimiter=",", header="fb_edge_s,phase_error_s", comments="")
 
     # model on the same start, at the typical corner
+    # The noise part of the model bench is left out, since it adds minutes
+    # to the longest run and the comparison does not use it.
     if env["name"] == MODEL_CORNER:
-        loop.report_model(loop.model_comparison, errors, figures["vctrl_end_v"])
+        loop.report_model(loop.model_comparison, errors, figures["vctrl_end_v"], 0.0, False)
 
 
 if __name__ == "__main__":

@@ -248,13 +248,14 @@ def settling_run(table, latency, capacitance, buffer_delay):
 
 
 # ---------------------------------------------------------------- model
-def model_parameters():
+def model_parameters(noise=True):
     """The model bench's measured parameters at this corner.
 
     bench.model and albiq.model are other parts of the project. While either
     is missing this raises ModelMissing, and the bench leaves the model's
     figures out, so their rows fail as not measured and the transistor rows
-    still count.
+    still count. Without noise only the loop's own quantities are measured,
+    which the settling comparison needs, and the model's figures are not run.
     """
     try:
         from albiq import model
@@ -262,15 +263,16 @@ def model_parameters():
         measure_parameters = model_bench.parameters
     except (ImportError, AttributeError) as error:
         raise ModelMissing("the model is not there yet: %s" % error) from error
-    parameters = measure_parameters()
-    model.run(parameters)
+    parameters = measure_parameters(noise=noise)
+    if noise:
+        model.run(parameters)
     return model, parameters
 
 
-def model_comparison(errors, vctrl, vctrl_error=0.0):
+def model_comparison(errors, vctrl, vctrl_error=0.0, noise=True):
     """The model's settling time and overshoot on the run's own start, and
     the run's, each by the model's definitions, with their errors in %."""
-    model, parameters = model_parameters()
+    model, parameters = model_parameters(noise)
     errors = np.asarray(errors, dtype=float)
     period = 1.0 / parameters["reference_hz"]
     times = period * np.arange(errors.size)

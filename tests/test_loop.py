@@ -450,11 +450,11 @@ class FakeModel:
 
 def test_model_comparison_in_percent(monkeypatch):
     parameters = {"reference_hz": 100e6, "settling": {"band_s": 10e-12}}
-    monkeypatch.setattr(loop, "model_parameters", lambda: (FakeModel(1.1, 10.0), parameters))
+    monkeypatch.setattr(loop, "model_parameters", lambda noise: (FakeModel(1.1, 10.0), parameters))
     figures = loop.model_comparison(np.linspace(100e-12, 0, 40), 0.85)
     assert figures["settling_error_pct"] == pytest.approx(10.0)
     assert figures["overshoot_error_pct"] == pytest.approx(25.0)
-    monkeypatch.setattr(loop, "model_parameters", lambda: (FakeModel(0.5, 4.0), parameters))
+    monkeypatch.setattr(loop, "model_parameters", lambda noise: (FakeModel(0.5, 4.0), parameters))
     figures = loop.model_comparison(np.linspace(100e-12, 0, 40), 0.85)
     assert figures["settling_error_pct"] == pytest.approx(-50.0)
     assert figures["overshoot_error_pct"] == pytest.approx(-50.0)
