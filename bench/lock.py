@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # lock.py : whole transistor loop from preset codes and voltages
 # ----------------------------------------------------------------------------
+import re
+
 import numpy as np
 
 from albiq import control, measure, oscillator, release, spice, toplevel
@@ -51,8 +53,17 @@ def logic_bench():
 
 def cosim_lines(logic, library, vdd):
     """Bridges and albiq_ctrl as the logic bench gives them, with each output
-    that drives an IP pin taken through its own output resistance."""
+    that drives an IP pin taken through its own output resistance.
+
+    The output bridges read 0 until the logic's first evaluation, instead of
+    half the supply. Every block then starts off in the operating point,
+    which at ff did not converge with every enable at mid-rail.
+    """
     block = logic.cosim_block(str(library), "%g" % vdd).splitlines()
+    models = [index for index, line in enumerate(block) if line.startswith(".model albiq_dac ")]
+    if len(models) != 1 or not re.search(r"out_undef=\S+", block[models[0]]):
+        raise LockError("the logic's output bridge model is not the one this bench sets")
+    block[models[0]] = re.sub(r"out_undef=\S+", "out_undef=0", block[models[0]])
     outputs = list(logic.COSIM_OUTPUTS)
     driven = [name for name in outputs if name in toplevel.LOGIC_OUTPUTS]
     if sorted(driven) != sorted(toplevel.LOGIC_OUTPUTS):

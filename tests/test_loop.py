@@ -361,7 +361,7 @@ def fake_logic():
                + ["prdata%d" % bit for bit in range(7, -1, -1)])
 
     def cosim_block(library, vdd):
-        return "\n".join([".model albiq_dac dac_bridge()",
+        return "\n".join([".model albiq_dac dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=100p)",
                           "Aalbiq_ctrl [a_d] [%s] albiq_logic" % " ".join(n + "_d" for n in outputs),
                           "Aalbiq_out [%s]" % " ".join(n + "_d" for n in outputs),
                           "+ [%s] albiq_dac" % " ".join(outputs)])
@@ -377,6 +377,7 @@ def test_cosim_lines_take_ip_pins_through_resistors():
     assert "locked" in nodes and "l_locked" not in nodes
     assert any(line.split() == ["Rl_div_rst", "l_div_rst", "div_rst", "1000"] for line in lines)
     assert sum(line.startswith("Rl_") for line in lines) == len(toplevel.LOGIC_OUTPUTS)
+    assert ".model albiq_dac dac_bridge(out_low=0 out_high=1.8 out_undef=0 t_rise=100p)" in lines
 
 
 def test_cosim_lines_refuse_another_interface():
