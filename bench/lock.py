@@ -19,6 +19,7 @@ RESET_NS = 41                  # rst_n low, from the logic's smoke run
 CTRL_START = 0x19              # enable, bank_override, trim_override
 MAX_STEP = 1e-9                # while the oscillator is off; 10 ps pacing while it runs
 LOGIC_LOADS = ["locked", "irq"] + ["prdata%d" % bit for bit in range(8)]
+RESET_HIGH = ["div_rst", "pfd_rst"]
 
 
 class LockError(RuntimeError):
@@ -55,26 +56,36 @@ def cosim_lines(logic, library, vdd):
     """Bridges and albiq_ctrl as the logic bench gives them, with each output
     that drives an IP pin taken through its own output resistance.
 
-    The output bridges read 0 until the logic's first evaluation, instead of
-    half the supply. Every block then starts off in the operating point,
-    which at ff did not converge with every enable at mid-rail.
+    Until the logic's first evaluation the output bridges give the logic's
+    reset levels (div_rst and pfd_rst high, every other output low) instead
+    of half the supply. The operating point did not converge at ff with every
+    enable at mid-rail, nor with the dividers' dynamic nodes let go.
     """
     block = logic.cosim_block(str(library), "%g" % vdd).splitlines()
-    models = [index for index, line in enumerate(block) if line.startswith(".model albiq_dac ")]
-    if len(models) != 1 or not re.search(r"out_undef=\S+", block[models[0]]):
-        raise LockError("the logic's output bridge model is not the one this bench sets")
-    block[models[0]] = re.sub(r"out_undef=\S+", "out_undef=0", block[models[0]])
     outputs = list(logic.COSIM_OUTPUTS)
     driven = [name for name in outputs if name in toplevel.LOGIC_OUTPUTS]
     if sorted(driven) != sorted(toplevel.LOGIC_OUTPUTS):
         raise LockError("the logic's outputs do not match the top level's pins")
     expected = ["Aalbiq_out [%s]" % " ".join(name + "_d" for name in outputs),
                 "+ [%s] albiq_dac" % " ".join(outputs)]
-    if block[-2:] != expected:
+    models = [index for index, line in enumerate(block) if line.startswith(".model albiq_dac ")]
+    if block[-2:] != expected or len(models) != 1 or not re.search(r"out_undef=\S+", block[models[0]]):
         raise LockError("the logic's output bridge is not the one this bench rewires")
-    nodes = ["l_" + name if name in toplevel.LOGIC_OUTPUTS else name for name in outputs]
-    lines = ["* albiq_ctrl, co-simulated"] + block[:-2]
-    lines += [expected[0], "+ [%s] albiq_dac" % " ".join(nodes)]
+
+    low = re.sub(r"out_undef=\S+", "out_undef=0", block[models[0]])
+    high = re.sub(r"out_undef=\S+", "out_undef=%g" % vdd, block[models[0]]).replace("albiq_dac", "albiq_dac_held", 1)
+    block[models[0]] = low
+    held = [name for name in outputs if name in RESET_HIGH]
+    rest = [name for name in outputs if name not in RESET_HIGH]
+
+    def node(name):
+        return "l_" + name if name in toplevel.LOGIC_OUTPUTS else name
+
+    lines = ["* albiq_ctrl, co-simulated"] + block[:-2] + [high]
+    lines += ["Aalbiq_out [%s]" % " ".join(name + "_d" for name in rest),
+              "+ [%s] albiq_dac" % " ".join(node(name) for name in rest),
+              "Aalbiq_held [%s]" % " ".join(name + "_d" for name in held),
+              "+ [%s] albiq_dac_held" % " ".join(node(name) for name in held)]
     lines += ["Rl_%-8s l_%-8s %-8s %d" % (name, name, name, toplevel.LOGIC_OHMS)
               for name in toplevel.LOGIC_OUTPUTS]
     lines += ["Cl_%-8s %-8s 0 5f  $ bench load on a logic output" % (name, name) for name in LOGIC_LOADS]

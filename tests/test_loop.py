@@ -369,15 +369,21 @@ def fake_logic():
     return type("Logic", (), {"COSIM_OUTPUTS": outputs, "cosim_block": staticmethod(cosim_block)})
 
 
+def bridge_nodes(lines, instance):
+    line = lines[lines.index(next(line for line in lines if line.startswith(instance + " "))) + 1]
+    return line.strip("+ ").split("]")[0].strip("[").split()
+
+
 def test_cosim_lines_take_ip_pins_through_resistors():
     lines = lock.cosim_lines(fake_logic(), "lib.so", VDD)
-    bridge = lines[lines.index(next(line for line in lines if line.startswith("Aalbiq_out"))) + 1]
-    nodes = bridge.strip("+ ").split("]")[0].strip("[").split()
-    assert nodes[0] == "l_bias_en" and nodes[5] == "l_div_rst"
-    assert "locked" in nodes and "l_locked" not in nodes
+    nodes = bridge_nodes(lines, "Aalbiq_out")
+    assert nodes[:4] == ["l_bias_en", "l_vco_en", "l_cp_en", "l_preset"]
+    assert "locked" in nodes and "l_locked" not in nodes and "l_div_rst" not in nodes
+    assert bridge_nodes(lines, "Aalbiq_held") == ["l_pfd_rst", "l_div_rst"]
     assert any(line.split() == ["Rl_div_rst", "l_div_rst", "div_rst", "1000"] for line in lines)
     assert sum(line.startswith("Rl_") for line in lines) == len(toplevel.LOGIC_OUTPUTS)
     assert ".model albiq_dac dac_bridge(out_low=0 out_high=1.8 out_undef=0 t_rise=100p)" in lines
+    assert ".model albiq_dac_held dac_bridge(out_low=0 out_high=1.8 out_undef=1.8 t_rise=100p)" in lines
 
 
 def test_cosim_lines_refuse_another_interface():
