@@ -58,8 +58,7 @@ def cosim_lines(logic, library, vdd):
 
     Until the logic's first evaluation the output bridges give the logic's
     reset levels (div_rst and pfd_rst high, every other output low) instead
-    of half the supply. The operating point did not converge at ff with every
-    enable at mid-rail, nor with the dividers' dynamic nodes let go.
+    of half the supply, so the start holds no enable at mid-rail.
     """
     block = logic.cosim_block(str(library), "%g" % vdd).splitlines()
     outputs = list(logic.COSIM_OUTPUTS)
@@ -132,8 +131,11 @@ def cosim_body(logic, library, code, vctrl, vdd):
     lines += cosim_lines(logic, library, vdd)
     lines += registers
     lines += pacing_lines(vdd)
+    # The operating point with the co-simulated logic in it did not converge
+    # at ff, so the run starts from the .ic values with every other node at
+    # 0, a power-up in which the bridges hold the logic's reset levels.
     lines += [".save %s v(locked)" % " ".join(VECTORS),
-              ".tran %.3e %.6e 0 %.3e" % (toplevel.STEP, stop, MAX_STEP)]
+              ".tran %.3e %.6e 0 %.3e uic" % (toplevel.STEP, stop, MAX_STEP)]
     return "\n".join(lines)
 
 
