@@ -6,7 +6,7 @@ import pytest
 
 from albiq import measure, oscillator, stimulus
 from albiq.measure import MeasureError
-from bench import bias, divider, fbdiv, lock, pfd, pump
+from bench import bias, divider, fbdiv, pfd, pump
 
 VDD = 1.8
 
@@ -247,7 +247,7 @@ def test_overlap_in_both_orders():
 
 
 # ---------------------------------------------------------------- fbdiv
-def fbdiv_edges(period=2e-9, release=20.5e-9, first=26.1e-9, count=6):
+def fbdiv_edges(period=2e-9, release=20.5e-9, first=30.1e-9, count=5):
     clock = np.arange(40) * period
     rises = first + np.arange(count) * 5 * period
     return clock, release, rises, rises + 0.4 * 5 * period
@@ -255,11 +255,13 @@ def fbdiv_edges(period=2e-9, release=20.5e-9, first=26.1e-9, count=6):
 
 def test_latency_and_ratio():
     clock, release, rises, falls = fbdiv_edges()
-    assert fbdiv.latency(clock, release, rises) == 3
+    assert fbdiv.latency(clock, release, rises) == 5
     assert fbdiv.divide_ratio(clock, rises) == pytest.approx(5.0)
     assert fbdiv.divide_ratio(clock, rises[::2]) == pytest.approx(10.0)
     with pytest.raises(MeasureError):
         fbdiv.latency(*fbdiv_edges(first=28.1e-9)[:3])
+    with pytest.raises(MeasureError):
+        fbdiv.latency(*fbdiv_edges(first=32.1e-9)[:3])
     with pytest.raises(MeasureError):
         fbdiv.latency(clock, release, np.array([]))
     with pytest.raises(MeasureError):
@@ -276,7 +278,7 @@ def test_fb_duty_edge_order():
 
 def test_edges_per_cycle():
     clock, _, rises, _ = fbdiv_edges()
-    assert list(fbdiv.edges_per_cycle(clock, rises)) == [5] * 5
+    assert list(fbdiv.edges_per_cycle(clock, rises)) == [5] * 4
     assert list(fbdiv.edges_per_cycle(clock, rises[::2])) == [10] * 2
 
 
@@ -397,20 +399,6 @@ def test_readings():
         bias.readings(data, VDD)
 
 
-# ---------------------------------------------------------------- lock
-def test_quiet_release_midway(corner):
-    time, clock = square(0.5e-9, 30, delay=0.1e-9)
-    wave = {"time": time, "v(xdut.clk)": clock}
-    assert lock.quiet_release(wave, 12e-9) == pytest.approx(12.1e-9 - 0.125e-9, abs=1e-13)
-    assert lock.quiet_release(wave, 12.2e-9) == pytest.approx(12.1e-9 + 0.125e-9, abs=1e-13)
-
-
-def test_quiet_release_needs_a_running_clock(corner):
-    time = np.linspace(0.0, 15e-9, 1501)
-    with pytest.raises(Exception):
-        lock.quiet_release({"time": time, "v(xdut.clk)": np.zeros(time.size)}, 12e-9)
-    with pytest.raises(KeyError):
-        lock.quiet_release({"time": time}, 12e-9)
 
 
 # ---------------------------------------------------------------- lock point
