@@ -129,9 +129,17 @@ def _spectrum(pairs, name, decibels=False):
     return frequency, np.array(density)
 
 
-def check(parameters):
-    """Parameters read and checked, with the noise as arrays and the points sorted by vctrl."""
-    top = _object(parameters, "parameters", TOP_KEYS, OPTIONAL_KEYS)
+LOOP_ONLY_OMITS = ("noise", "relock")
+
+
+def check(parameters, loop_only=False):
+    """Parameters read and checked, with the noise as arrays and the points sorted by vctrl.
+
+    loop_only accepts a set without noise and relock, which serves the step
+    response and the loop's own figures but not run().
+    """
+    keys = tuple(key for key in TOP_KEYS if not (loop_only and key in LOOP_ONLY_OMITS))
+    top = _object(parameters, "parameters", keys, OPTIONAL_KEYS)
     if not isinstance(top["corner"], str) or not top["corner"]:
         raise ModelError("corner must be a name")
     ratio = top["ratio"]
@@ -176,6 +184,11 @@ def check(parameters):
         raise ModelError("operating_points repeat a vctrl")
     checked["operating_points"] = rows
 
+    settling = _object(top["settling"], "settling", ("band_s",))
+    checked["band_s"] = _number(settling["band_s"], "settling.band_s", low=0.0)
+    if loop_only:
+        return checked
+
     # noise
     noise = _object(top["noise"], "noise", tuple(NOISE_KEYS.values()))
     checked["noise"] = {source: _spectrum(noise[key], key, decibels=(source == "oscillator"))
@@ -189,8 +202,6 @@ def check(parameters):
         "oscillator_start_s": _number(relock["oscillator_start_s"], "relock.oscillator_start_s", low=0.0, strict=False),
         "pump_start_s":       _number(relock["pump_start_s"], "relock.pump_start_s", low=0.0, strict=False),
     }
-    settling = _object(top["settling"], "settling", ("band_s",))
-    checked["band_s"] = _number(settling["band_s"], "settling.band_s", low=0.0)
     return checked
 
 

@@ -248,6 +248,11 @@ def settling_run(table, latency, capacitance, buffer_delay):
 
 
 # ---------------------------------------------------------------- model
+def model_report(name, value):
+    """The model bench's own figures, printed under model_ names."""
+    spice.figure("model_%s" % name, value)
+
+
 def model_parameters(noise=True):
     """The model bench's measured parameters at this corner.
 
@@ -263,10 +268,10 @@ def model_parameters(noise=True):
         measure_parameters = model_bench.parameters
     except (ImportError, AttributeError) as error:
         raise ModelMissing("the model is not there yet: %s" % error) from error
-    parameters = measure_parameters(noise=noise)
+    measured = measure_parameters(noise=noise, report=model_report)
     if noise:
-        model.run(parameters)
-    return model, parameters
+        model.run(measured)
+    return model, model.check(measured, loop_only=not noise)
 
 
 def model_comparison(errors, vctrl, vctrl_error=0.0, noise=True):

@@ -50,8 +50,13 @@ def reset_pulse(waves, edges, vdd):
 
 
 # ---------------------------------------------------------------- main
-def main():
-    started = time.monotonic()
+def parameters(noise=True, report=spice.figure):
+    """The model's parameters measured at this corner, each figure reported.
+
+    noise False measures the loop's own quantities alone (operating points,
+    filter, reset pulse and latency), for the step response, and leaves out
+    noise and relock.
+    """
     env = spice.corner()
     vdd = env["vdd"]
     library = blocks.cells()
@@ -61,8 +66,8 @@ def main():
     use = oscillator.range_in_use("use")
     code, low, high = use["code"], use["low"], use["high"]
     print("range in use %.3f to %.3f V on code %d" % (low, high, code))
-    spice.figure("use_low_v", low)
-    spice.figure("use_high_v", high)
+    report("use_low_v", low)
+    report("use_high_v", high)
     loads = np.round(np.linspace(low, high, LOAD_COUNT), 3)
     levels, up, down = pump.pump_current(vdd)
     points, voltages, frequencies = blocks.operating_points(
@@ -71,18 +76,18 @@ def main():
     gains = np.array([point["gain_hz_per_v"] for point in points])
     loads = np.array([point["c2_f"] for point in points])
     icp = 0.5 * (np.interp(vlock, levels, up) + np.interp(vlock, levels, down))
-    spice.figure("bank_code", code)
-    spice.figure("vctrl_lock_v", vlock)
-    spice.figure("gain_min_mhz_per_v", gains.min() / 1e6)
-    spice.figure("gain_max_mhz_per_v", gains.max() / 1e6)
-    spice.figure("c2_min_pf", loads.min() * 1e12)
-    spice.figure("c2_max_pf", loads.max() * 1e12)
-    spice.figure("icp_lock_ua", icp * 1e6)
+    report("bank_code", code)
+    report("vctrl_lock_v", vlock)
+    report("gain_min_mhz_per_v", gains.min() / 1e6)
+    report("gain_max_mhz_per_v", gains.max() / 1e6)
+    report("c2_min_pf", loads.min() * 1e12)
+    report("c2_max_pf", loads.max() * 1e12)
+    report("icp_lock_ua", icp * 1e6)
 
     # filter
     resistance, capacitance = blocks.loop_filter(vlock)
-    spice.figure("r_kohm", resistance / 1e3)
-    spice.figure("c1_pf", capacitance * 1e12)
+    report("r_kohm", resistance / 1e3)
+    report("c1_pf", capacitance * 1e12)
 
     # chain from the tank to fb, reference to the PFD
     waves = blocks.chain_run(code, vlock, vdd, library)
@@ -90,17 +95,20 @@ def main():
     pulse = reset_pulse(waves, edges, vdd)
     divider_delay = edges["fb"] - edges["launch"]
     pfd_delay = edges["dn"] - edges["fb"]
-    spice.figure("reset_pulse_ps", pulse * 1e12)
-    spice.figure("latency_divider_ps", divider_delay * 1e12)
-    spice.figure("latency_pfd_ps", pfd_delay * 1e12)
-    spice.figure("latency_ns", (divider_delay + pfd_delay) * 1e9)
+    report("reset_pulse_ps", pulse * 1e12)
+    report("latency_divider_ps", divider_delay * 1e12)
+    report("latency_pfd_ps", pfd_delay * 1e12)
+    report("latency_ns", (divider_delay + pfd_delay) * 1e9)
+
+    if not noise:
+        return loop_parameters(env, resistance, capacitance, pulse, divider_delay, pfd_delay, points)
 
     # edge noise, estimates from .noise at each node's crossing
     print("noise figures are estimates from .noise at the cycle's bias points and from charge kicks,"
           " since ngspice has no periodic noise analysis")
     timing = blocks.path_noise(waves, edges, library, vdd)
     for path, (_, per_edge) in timing.items():
-        spice.figure("edge_%s_fs" % path, per_edge * 1e15)
+        report("edge_%s_fs" % path, per_edge * 1e15)
     reference = timing["refbuf"][0]
     feedback = timing["fbdiv"][0]
     divider = timing["vcobuf"][0] + timing["divq"][0]
@@ -112,29 +120,29 @@ def main():
                                                      control.REFERENCE_HZ)
     pump_psd = pump_psd + pfd_current
     at_1mhz = int(np.argmin(np.abs(grid - 1e6)))
-    spice.figure("pump_noise_1mhz_pa", np.sqrt(pump_psd[at_1mhz]) * 1e12)
-    spice.figure("pump_noise_average_1mhz_pa", np.sqrt(averaged[at_1mhz]) * 1e12)
-    spice.figure("pfd_noise_1mhz_pa", np.sqrt(pfd_current[at_1mhz]) * 1e12)
-    spice.figure("bias_noise_1mhz_pa", np.sqrt(bias_psd[at_1mhz]) * 1e12)
+    report("pump_noise_1mhz_pa", np.sqrt(pump_psd[at_1mhz]) * 1e12)
+    report("pump_noise_average_1mhz_pa", np.sqrt(averaged[at_1mhz]) * 1e12)
+    report("pfd_noise_1mhz_pa", np.sqrt(pfd_current[at_1mhz]) * 1e12)
+    report("bias_noise_1mhz_pa", np.sqrt(bias_psd[at_1mhz]) * 1e12)
 
     # oscillator phase noise, estimate from kicks and .noise over the cycle
     noise = blocks.oscillator_noise(code, vlock, vdd, library)
-    spice.figure("osc_noise_1mhz_dbc", noise["dbc"][at_1mhz])
-    spice.figure("osc_noise_tail_1mhz_dbc", noise["tail_dbc"][at_1mhz])
-    spice.figure("osc_sensitivity_rms_grad_per_c", noise["sensitivity_rms"] / 1e9)
-    spice.figure("osc_tail_mhz_per_ma", noise["tail_hz_per_a"] / 1e9)
+    report("osc_noise_1mhz_dbc", noise["dbc"][at_1mhz])
+    report("osc_noise_tail_1mhz_dbc", noise["tail_dbc"][at_1mhz])
+    report("osc_sensitivity_rms_grad_per_c", noise["sensitivity_rms"] / 1e9)
+    report("osc_tail_mhz_per_ma", noise["tail_hz_per_a"] / 1e9)
 
     # relock inputs
     start, rate = blocks.oscillator_start(code, vlock, vdd, library, env["temp"])
-    spice.figure("osc_start_ns", start * 1e9)
+    report("osc_start_ns", start * 1e9)
     pump_start = pump.pump_start(vdd)
-    spice.figure("pump_start_ns", pump_start * 1e9)
+    report("pump_start_ns", pump_start * 1e9)
     kept_error = dict(standby.figures(vdd, env["temp"]))["kept_error_mv"] * 1e-3
-    spice.figure("kept_error_mv", kept_error * 1e3)
+    report("kept_error_mv", kept_error * 1e3)
     print("stand-in: first-edge error %.2f ns" % (STANDIN_START_ERROR * 1e9))
-    spice.figure("standin_start_error", 1)
+    report("standin_start_error", 1)
 
-    parameters = {
+    found = {
         "corner": env["name"],
         "temperature_c": env["temp"],
         "vdd": vdd,
@@ -164,8 +172,33 @@ def main():
         "run": RUN % env["name"],
         "stand_ins": STAND_INS,
     }
+    return found
+
+
+def loop_parameters(env, resistance, capacitance, pulse, divider_delay, pfd_delay, points):
+    """The loop-only parameter set (albiq.model.check with loop_only)."""
+    return {
+        "corner": env["name"],
+        "temperature_c": env["temp"],
+        "vdd": env["vdd"],
+        "reference_hz": control.REFERENCE_HZ,
+        "ratio": control.RATIO,
+        "r_ohm": resistance,
+        "c1_f": capacitance,
+        "pfd_reset_s": pulse,
+        "latency_s": divider_delay + pfd_delay,
+        "operating_points": points,
+        "settling": {"band_s": SETTLING_BAND},
+        "run": RUN % env["name"],
+    }
+
+
+def main():
+    started = time.monotonic()
+    env = spice.corner()
+    measured = parameters()
     path = env["dir"] / "model_parameters.json"
-    path.write_text(json.dumps(parameters, indent=2) + "\n")
+    path.write_text(json.dumps(measured, indent=2) + "\n")
     print("parameters written to %s" % path)
     spice.figure("measure_cpu_s", cpu_seconds())
     print("measurements took %.0f s of wall time" % (time.monotonic() - started))

@@ -469,7 +469,10 @@ def test_model_comparison_in_percent(monkeypatch):
 
 def test_model_parameters_fail_while_the_model_is_missing(monkeypatch):
     import sys
+
+    import albiq
     monkeypatch.setitem(sys.modules, "albiq.model", None)
+    monkeypatch.delattr(albiq, "model", raising=False)
     with pytest.raises(loop.ModelMissing):
         loop.model_parameters()
 

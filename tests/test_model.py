@@ -470,3 +470,20 @@ def test_phase_noise_plot_writes_and_refuses_bad_input(tmp_path):
     assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     with pytest.raises(ModelError):
         plot.draw(tmp_path / "missing.json", tmp_path / "other.png")
+
+
+# ---------------------------------------------------------------- loop-only parameters
+def test_loop_only_parameters_serve_the_step_response():
+    parameters = case()
+    for key in ("noise", "relock"):
+        parameters.pop(key)
+    with pytest.raises(ModelError):
+        model.check(parameters)
+    checked = model.check(parameters, loop_only=True)
+    full = model.check(case())
+    vctrl = full["operating_points"][2]["vctrl_v"]
+    times, errors = model.step_response(model.loop_at(checked, vctrl), 100e-12, 0.0, 200)
+    reference = model.step_response(model.loop_at(full, vctrl), 100e-12, 0.0, 200)[1]
+    assert np.array_equal(errors, reference)
+    with pytest.raises(ModelError):
+        model.check(dict(parameters, settling={}), loop_only=True)
