@@ -109,9 +109,14 @@ def reference_lines(delay, vdd, period=REFERENCE_PERIOD):
             "Rref ref_src ref_in %d" % REFERENCE_OHMS]
 
 
-def device_lines(vdd, vctrl, load=LOAD):
-    """albiq, its coil and the serializer loads, started near lock."""
-    return [
+def device_lines(vdd, vctrl, load=LOAD, tank_ic=True):
+    """albiq, its coil and the serializer loads, started near lock.
+
+    tank_ic False leaves the tank to start from Cimbalance once vco_en
+    rises: a run from initial conditions (uic) with the tank set apart and
+    every other node at 0 stopped at its first step at ss.
+    """
+    lines = [
         "Vdd vdd 0 %g" % vdd,
         "Vss vss 0 0",
         "* device under test, coil and serializer loads",
@@ -127,10 +132,14 @@ def device_lines(vdd, vctrl, load=LOAD):
         "Cw_cmp   cmp   0 5f  $ wire, estimate: logic input",
         "Cw_above above 0 5f  $ wire, estimate: logic input",
         "Rabove   above 0 1meg  $ keeps the monitor output defined while nothing drives it",
-        "* tank kicked so the oscillator starts at once",
-        ".ic v(xdut.vctrl)=%.4f v(xdut.xlf.zero)=%.4f v(tank_p)=%.4f v(tank_n)=%.4f"
-        % (vctrl, vctrl, 0.6 * vdd + 0.02, 0.6 * vdd - 0.02),
     ]
+    if tank_ic:
+        lines += ["* tank kicked so the oscillator starts at once",
+                  ".ic v(xdut.vctrl)=%.4f v(xdut.xlf.zero)=%.4f v(tank_p)=%.4f v(tank_n)=%.4f"
+                  % (vctrl, vctrl, 0.6 * vdd + 0.02, 0.6 * vdd - 0.02)]
+    else:
+        lines += [".ic v(xdut.vctrl)=%.4f v(xdut.xlf.zero)=%.4f" % (vctrl, vctrl)]
+    return lines
 
 
 # ---------------------------------------------------------------- placed release

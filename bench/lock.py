@@ -126,7 +126,7 @@ def cosim_body(logic, library, code, vctrl, vdd):
     registers, enabled = register_lines(logic, code, vdd)
     waits = control.BIAS_WAIT_CYCLES + control.VCO_WAIT_CYCLES + control.PUMP_WAIT_CYCLES
     stop = enabled + (waits + 10) * toplevel.REFERENCE_PERIOD + 2 * SETTLE
-    lines = toplevel.device_lines(vdd, vctrl)
+    lines = toplevel.device_lines(vdd, vctrl, tank_ic=False)
     lines += toplevel.reference_lines(SOURCE_DELAY, vdd)
     lines += cosim_lines(logic, library, vdd)
     lines += registers

@@ -7,23 +7,18 @@ import time
 
 import numpy as np
 
-from albiq import blocks, control, measure, oscillator, spice
+from albiq import blocks, control, measure, oscillator, release, spice
 from bench import pfd, pump, standby
 
 POINT_STEP = 0.1
 LOAD_COUNT = 5
 
-# Stand-in until the bench that measures it lands. It is printed as a
-# figure of its own, so that it never passes unseen.
-STANDIN_START_ERROR = 0.5e-9      # first feedback edge against the reference after wake
 SETTLING_BAND = 10e-12
 
 RUN = ("model bench at %s on schematic blocks; noise is an estimate from .noise at the cycle's bias"
        " points, edge noise from each switching node's current over its edge, and the oscillator"
        " from 20 charge kicks in one transient with .noise at 16 points of its cycle")
-STAND_INS = [
-    "relock.start_error_s 0.5 ns, until the release retimer's measure lands",
-]
+STAND_INS = []
 
 MODEL_FIGURES = ["bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg", "crossover_min_mhz",
                  "jitter_ps", "relock_us", "cold_start_us",
@@ -139,8 +134,10 @@ def parameters(noise=True, report=spice.figure):
     report("pump_start_ns", pump_start * 1e9)
     kept_error = dict(standby.figures(vdd, env["temp"]))["kept_error_mv"] * 1e-3
     report("kept_error_mv", kept_error * 1e3)
-    print("stand-in: first-edge error %.2f ns" % (STANDIN_START_ERROR * 1e9))
-    report("standin_start_error", 1)
+    # first feedback edge against the reference after the retimed release,
+    # top level with the PFD held, at four reference phases over one period
+    start_error = release.first_edge_error_s(code, vlock)
+    report("start_error_ps", start_error * 1e12)
 
     found = {
         "corner": env["name"],
@@ -163,7 +160,7 @@ def parameters(noise=True, report=spice.figure):
             "oscillator_dbc_per_hz": blocks.pairs(grid, noise["dbc"]),
         },
         "relock": {
-            "start_error_s": STANDIN_START_ERROR,
+            "start_error_s": start_error,
             "vctrl_error_v": kept_error,
             "oscillator_start_s": start,
             "pump_start_s": pump_start,
@@ -221,5 +218,5 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, measure.MeasureError, oscillator.OscillatorError,
-            blocks.BlockError, pump.PumpError, pfd.PfdError) as error:
+            blocks.BlockError, pump.PumpError, pfd.PfdError, release.ReleaseError) as error:
         raise SystemExit("model: %s" % error)
