@@ -112,9 +112,9 @@ def reference_lines(delay, vdd, period=REFERENCE_PERIOD):
 def device_lines(vdd, vctrl, load=LOAD, tank_ic=True):
     """albiq, its coil and the serializer loads, started near lock.
 
-    tank_ic False leaves the tank to start from Cimbalance once vco_en
-    rises: a run from initial conditions (uic) with the tank set apart and
-    every other node at 0 stopped at its first step at ss.
+    tank_ic False leaves the tank's initial voltages out, and the tank then
+    starts from Cimbalance once vco_en rises. A uic run that set the tank
+    apart with every other node at 0 stopped at its first step at ss.
     """
     lines = [
         "Vdd vdd 0 %g" % vdd,
@@ -133,13 +133,11 @@ def device_lines(vdd, vctrl, load=LOAD, tank_ic=True):
         "Cw_above above 0 5f  $ wire, estimate: logic input",
         "Rabove   above 0 1meg  $ keeps the monitor output defined while nothing drives it",
     ]
+    initial = ".ic v(xdut.vctrl)=%.4f v(xdut.xlf.zero)=%.4f" % (vctrl, vctrl)
     if tank_ic:
-        lines += ["* tank kicked so the oscillator starts at once",
-                  ".ic v(xdut.vctrl)=%.4f v(xdut.xlf.zero)=%.4f v(tank_p)=%.4f v(tank_n)=%.4f"
-                  % (vctrl, vctrl, 0.6 * vdd + 0.02, 0.6 * vdd - 0.02)]
-    else:
-        lines += [".ic v(xdut.vctrl)=%.4f v(xdut.xlf.zero)=%.4f" % (vctrl, vctrl)]
-    return lines
+        lines.append("* tank kicked so the oscillator starts at once")
+        initial += " v(tank_p)=%.4f v(tank_n)=%.4f" % (0.6 * vdd + 0.02, 0.6 * vdd - 0.02)
+    return lines + [initial]
 
 
 # ---------------------------------------------------------------- placed release
