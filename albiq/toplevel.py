@@ -160,8 +160,10 @@ def placed_control(outfile, vectors, vdd, source_delay, fbdiv_delay, start_error
     period = "%.12e" % REFERENCE_PERIOD
     if match_reference:
         period = "5 * (i_fourth - i_first) / 3"
+    # KLU halves the time of a whole top-level transient against SPARSE;
+    # these decks run no .noise, which KLU breaks.
     return [
-        ".option num_threads=1",
+        ".option num_threads=1 klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from albiq import control, measure, oscillator, release, spice, toplevel
+from albiq import measure, oscillator, release, spice, toplevel
 from bench import loop
 
 TARGET_HZ = 2.0e9
@@ -20,6 +20,12 @@ CTRL_START = 0x19              # enable, bank_override, trim_override
 MAX_STEP = 1e-9                # while the oscillator is off; 10 ps pacing while it runs
 LOGIC_LOADS = ["locked", "irq"] + ["prdata%d" % bit for bit in range(8)]
 RESET_HIGH = ["div_rst", "pfd_rst"]
+# The logic's bias wait is shortened for this bench alone (the product keeps
+# 100 cycles): 500 ns covers the bias start-up, 0.39 us at tt and ss in the
+# bias bench. The oscillator and pump waits stay as in the product, since
+# preset is off through the bias wait and needs their 450 ns to bring vctrl
+# back to the kept voltage.
+COSIM_WAITS = {"BIAS_WAIT_CYCLES": 50, "VCO_WAIT_CYCLES": 20, "PUMP_WAIT_CYCLES": 25}
 
 
 class LockError(RuntimeError):
@@ -124,7 +130,7 @@ def cosim_body(logic, library, code, vctrl, vdd):
     """The logic's own sequence from reset: bias, oscillator with vctrl
     preset, pump, then the release."""
     registers, enabled = register_lines(logic, code, vdd)
-    waits = control.BIAS_WAIT_CYCLES + control.VCO_WAIT_CYCLES + control.PUMP_WAIT_CYCLES
+    waits = sum(COSIM_WAITS.values())
     stop = enabled + (waits + 10) * toplevel.REFERENCE_PERIOD + 2 * SETTLE
     lines = toplevel.device_lines(vdd, vctrl, tank_ic=False)
     lines += toplevel.reference_lines(SOURCE_DELAY, vdd)
@@ -199,7 +205,7 @@ def main():
         print("logic: bench sources stand in for albiq_ctrl, so no lock flag is read", flush=True)
         body = static_body(code, preset, vdd)
     else:
-        library = logic.build_cosim(env["dir"] / "cosim")
+        library = logic.build_cosim(env["dir"] / "cosim", COSIM_WAITS)
         body = cosim_body(logic, library, code, preset, vdd)
         vectors.append("v(locked)")
     waves = toplevel.run_placed("lock_loop", body, vectors, SETTLE, SOURCE_DELAY, fbdiv_delay,

@@ -284,7 +284,7 @@ def model_comparison(errors, vctrl, vctrl_error=0.0, noise=True):
     times = period * np.arange(errors.size)
     loop = model.loop_at(parameters, vctrl)
     model_times, predicted = model.step_response(loop, errors[0], vctrl_error, errors.size)
-    band = parameters["settling"]["band_s"]
+    band = parameters["band_s"]
     figures = {
         "run_settling_ns": model.settling_time(times, errors, band) * 1e9,
         "model_settling_ns": model.settling_time(model_times, predicted, band) * 1e9,
@@ -345,14 +345,25 @@ def main():
                delimiter=",", header="fb_edge_s,phase_error_s", comments="")
 
     # model against the settling run
-    report_model(model_comparison, errors, vlock)
+    # The noise part of the model bench is left out, as in the lock bench,
+    # since the comparison does not use it.
+    report_model(model_comparison, errors, vlock, 0.0, False)
 
 
 def report_model(compare, *arguments):
-    """Print the model's figures, or say plainly that the model is missing."""
+    """Print the model's figures, or say plainly why they are missing.
+
+    A run that has not settled has no settling time to compare, so the two
+    error figures are left out and their rows fail as not measured, while
+    the run's own figures still count.
+    """
+    try:
+        from albiq.model import ModelError
+    except ImportError:
+        ModelError = ModelMissing
     try:
         figures = compare(*arguments)
-    except ModelMissing as error:
+    except (ModelMissing, ModelError) as error:
         print("model: %s, so settling_error_pct and overshoot_error_pct are not printed" % error,
               flush=True)
         return

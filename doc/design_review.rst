@@ -71,8 +71,8 @@ test yet names its row in the pending list.
      - serious
      - The ring and the feedback divider are released together on one reference edge, early by their latency.
      - fbdiv bench, row fbdiv_latency (hold, then release on a reference edge: three clock edges to the first
-       feedback edge at every corner). The model's relock sweep is not covered yet (pending:
-       ``albiq:spec:relock``).
+       feedback edge at every corner), and model bench row relock (1.18, 1.55 and 0.98 us at tt, ss and ff, so ss
+       is still open in ``albiq:spec:relock``).
    * - R7
      - Quad runs at the lock run's rate would take about 480 core-minutes.
      - serious
@@ -131,10 +131,11 @@ test yet names its row in the pending list.
      - Logic on 10 ns reference edges cannot release the dividers early by a latency of a few ns, so the first
        feedback edge can be up to 2 ns off and relock exceeds 1.5 us.
      - serious
-     - Not built yet. The rule: the release is retimed beside the dividers from refbuf, with ring and divider
-       preset states that make the latency one reference period, and the first-edge error is measured at every
-       corner and passed to the model.
-     - Partly: the fbdiv bench measures the divider's latency. The rest is pending (``release-retiming``).
+     - The release is retimed beside the dividers from refbuf (retime), with ring and divider preset states that
+       make the latency one reference period. The model bench measures the first-edge error on the top level at
+       four release phases at every corner and starts the model's relock from it.
+     - fbdiv bench, row fbdiv_latency. model bench, start_error_ps (388, 716 and 377 ps at tt, ss and ff with the
+       480 uA pump) and row relock at every corner.
    * - S5
      - I/Q and duty rows are bound to the extracted divider, but the plan ran them on the schematic, so a 20 ps
        routing difference would pass.
@@ -167,17 +168,17 @@ from ``signoff sim`` runs on schematics with estimated wire loads.
        the tank through a MIM and biased through 500 kOhm. A threshold-tracking bias alone was tried and rejected,
        because it moved the core's own -27 MHz temperature drift into the lock voltage.
      - osc bench, row osc_gain_local (lowest local gain over 0.35 to 1.35 V of the searched code and both
-       neighbours: 51.0, 50.2 and 39.8 MHz/V at tt, ss and ff).
+       neighbours: 54.8, 46.7 and 39.8 MHz/V at tt, ss and ff).
    * - L2
      - The gain at the reachable lock points was 19 to 46 MHz/V, under the model's window.
      - serious
      - Two varactor slices with staggered gate taps that follow two thirds of the C-V edge's temperature shift, and a
        bank step halved to about 16 MHz, which narrows the range in use. A pump current set from a measured gain was
        not chosen, since a 256-cycle count resolves the gain to about 20% only.
-     - Rows osc_gain_use_low and osc_gain_use_high (64.2 to 89.5, 76.2 to 90.3 and 58.5 to 83.7 MHz/V over the range
+     - Rows osc_gain_use_low and osc_gain_use_high (69.9 to 91.9, 80.7 to 92.5 and 63.8 to 85.8 MHz/V over the range
        in use at tt, ss and ff), drift_gain_low and drift_gain_high, and the model's rows bandwidth_low,
-       bandwidth_high and phase_margin over every operating point in use. osc_gain_use_low at ff and both drift gain
-       rows stay open after three attempts (signoff/pending).
+       bandwidth_high and phase_margin over every operating point in use. drift_gain_high at ss (103.8 MHz/V at
+       -40 C) stays open after three attempts (signoff/pending).
    * - L3
      - Five vctrl points and one gain figure could not see L1 or L2, and overlap counted flat stretches.
      - serious
@@ -211,7 +212,7 @@ from ``signoff sim`` runs on schematics with estimated wire loads.
      - The dump node strayed from vctrl by up to -214 mV at the range ends, and the pump bench ran only at 0.85 V.
      - serious
      - A two-stage rail-to-rail replica follower, a current-matching loop for the sink, and switch dummies.
-     - pump bench row pump_dump (3.2, 2.7 and 3.9 mV), with spur and static phase at 0.35, 0.85 and 1.35 V, nominal
+     - pump bench row pump_dump (3.9, 4.5 and 3.9 mV at tt, ss and ff with the 560 uA pump), with spur and static phase at 0.35, 0.85 and 1.35 V, nominal
        and in ten mismatch samples (rows spur, spur_mismatch, static_phase).
    * - L8
      - With preset off the divider's middle node floated and leaked 8.9 nA into vctrl at ff and 125 C.

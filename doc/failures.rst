@@ -7,8 +7,8 @@ Albiq design failures
 
 Each failure met while the first cut was built, and while the review of the first transistor loop was repaired, is
 kept below with its cause and its fix. The runs were the block benches under ``signoff sim`` and scratch decks on the
-same netlists, all on schematics with estimated wire loads. Sections 2 to 6 are the first cut, and sections 7 to 11
-the repairs.
+same netlists, all on schematics with estimated wire loads. Sections 2 to 6 are the first cut, sections 7 to 10 the
+repairs, section 11 the loop at every corner, and section 12 what is still open.
 
 2. Oscillator
 =============
@@ -376,3 +376,89 @@ vctrl in standby (review findings L7 to L9).
      - The 2 GHz ripple that the varactors put on vctrl entered the spur's transform.
      - vctrl is averaged over one tank period first.
 
+
+11. Loop, lock and run time
+===========================
+
+The following failures were met while the loop bench, the co-simulated lock bench and the model bench were run at
+every corner for the first time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The loop bench's rows were not measured in a sign-off run.
+     - A merge dropped the bench from signoff/albiq.toml.
+     - The bench is listed again.
+   * - The loop bench's settling deck stopped at its first line.
+     - The pump instance had no ``tap`` port, which the preset path added to cp.
+     - The deck gives the port and holds it at the start voltage.
+   * - The co-simulated lock run from reset stopped at its first time step at ss.
+     - A uic start with the tank set 40 mV apart and every other node at 0.
+     - The tank has no initial condition and starts from its 1 fF end imbalance when vco_en rises.
+   * - The model's relock used a first-edge error of 0.5 ns, a stand-in.
+     - The retimed release was not measured yet.
+     - The model bench measures it on the top level at four release phases (388, 716 and 377 ps worst at tt, ss and
+       ff, one phase step included).
+   * - crossover_low missed at every corner: 2.25, 2.42 and 2.21 MHz against 2.5, with a 480 uA pump. relock missed
+       at ss, 1.61 us against 1.5 (first attempt at both rows).
+     - The least gain in use (64 to 81 MHz/V) sets the least crossover, and the slower loop also lengthens relock
+       from the 716 ps first-edge error at ss.
+     - The pump's source and sink are 56 units instead of 48 (560 uA), with the replica switches scaled to match.
+   * - The lock bench ran past 30 minutes at tt, ss and ff, and so did the loop bench at tt.
+     - About 1.3 us of the whole top level ran after the logic's full waits, at about 40 ms a time point with SPARSE
+       and with a 10 ps step for 50 points an oscillator cycle.
+     - The whole-top decks use KLU, which halved the time a point. The lock bench builds the co-simulation with a
+       bias wait of 50 cycles (the bias starts in 0.39 us), and every time-out is doubled.
+   * - A lock run with the oscillator and pump waits cut to 6 and 3 cycles drifted 290 ppm and never settled.
+     - Preset is off through the bias wait, so vctrl sagged from 0.87 to 0.72 V, and the pump, which starts in 125 ns,
+       was let go 30 ns after its enable.
+     - The lock bench keeps the product's oscillator and pump waits. The run still drifts (section 12).
+   * - The swap bench took about 20 minutes of CPU a corner in every CI run while printing no row.
+     - It was a bench of signoff/albiq.toml, whose benches run at every corner.
+     - It has a configuration of its own, bench/behavioural/swap.toml, for ``make swap``.
+   * - CI failed twice on its pending list.
+     - Rows that the varactor and drift repairs had met (osc_gain_use_low and drift_gain_low at ff) were still
+       listed, and a stretch row, which gates nothing, was listed under the specification's key.
+     - The list is written from one ``signoff sim`` of every bench at every corner, and the stretch row stands under a
+       key of the project's own.
+
+12. Open
+========
+
+The failures below are not mended yet. Each stands in signoff/pending with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - State
+   * - The co-simulated lock run ends 20.0, 24.8 and 16.5 ps from settled at tt, ss and ff, with the feedback
+       229, 278 and 195 ppm slow, though the logic flags lock at every corner.
+     - Found so far: vctrl lies 0.1 V under the kept voltage when the PFD is let go (0.70 against 0.82 V at ss),
+       and the reference, matched to the I period just after the release, comes out at 100.9 to 101.3 MHz against
+       99.8 to 100.05 MHz in the loop bench's runs from the same preset. The loop then pulls in a frequency step of
+       about 1% and has not settled 380 ns after the first edge pair. The bench skips the bank search by a register
+       override, so preset has only the 450 ns of the oscillator and pump waits to charge C1 through R (360 ns).
+     - Open after one attempt (the product's waits restored). The loop bench's transistor cycles and settling run
+       meet their rows at every corner.
+   * - relock is 1.55 us at ss against 1.5 us.
+     - 0.25 us of oscillator and pump waits and 1.30 us of settling from a first-edge error of 716 ps.
+     - Open after one attempt (pump 480 to 560 uA, from 1.61 us). The first-edge error at ss is the next lever.
+   * - static_phase, a stretch row, is -21.7 ps at tt and -23.6 ps at ff against ±20 ps.
+     - Not found. It is largest at the top of the range in use.
+     - Open, no attempt yet.
+   * - divider_trim_range is 3.51, 3.22 and 3.38 degrees against 4.
+     - 31 steps of at most 0.25 degree span at most 7.75 degrees.
+     - Out of reach by analysis with a 5-bit code and the step row met, after three attempts (section 8).
+   * - drift_gain_high is 103.8 MHz/V at ss and -40 C against 95.
+     - The varactor's C-V is steeper cold.
+     - Open after three attempts (section 7).
+   * - Decks with a bank bit on at -40 C need source stepping for their operating point.
+     - Not found (section 7).
+     - Every deck converges by source stepping.

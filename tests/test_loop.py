@@ -456,7 +456,7 @@ class FakeModel:
 
 
 def test_model_comparison_in_percent(monkeypatch):
-    parameters = {"reference_hz": 100e6, "settling": {"band_s": 10e-12}}
+    parameters = {"reference_hz": 100e6, "band_s": 10e-12}  # as albiq.model.check gives them
     monkeypatch.setattr(loop, "model_parameters", lambda noise: (FakeModel(1.1, 10.0), parameters))
     figures = loop.model_comparison(np.linspace(100e-12, 0, 40), 0.85)
     assert figures["settling_error_pct"] == pytest.approx(10.0)
@@ -489,3 +489,14 @@ def test_report_model_says_when_the_model_is_missing(capsys):
 
     with pytest.raises(loop.LoopError):
         loop.report_model(broken, [1.0])
+
+
+def test_report_model_leaves_out_an_unsettled_run(capsys):
+    from albiq.model import ModelError
+
+    def unsettled(*arguments):
+        raise ModelError("error still leaves the 1e-11 s band in the last 10 edges")
+
+    loop.report_model(unsettled, [1.0])
+    out = capsys.readouterr().out
+    assert "not printed" in out and "settling_error_pct =" not in out

@@ -5,118 +5,172 @@ Albiq is a four-phase 500 MHz clock IP for the quarter-rate 2.0 Gb/s serializer 
 complementary LC oscillator at 2.0 GHz. A transmission-gate ring divide-by-4 of current-source inverters gives I, Q,
 Ib and Qb, which are buffered into 100 fF each. The feedback divider (TSPC divide-by-5) is clocked by I at its
 buffer output, so the quadrature divider sits inside the loop. Every analog block is a hand-written SPICE
-subcircuit on the kit's devices (sky130_fd_pr), simulated in ngspice.
+subcircuit on the kit's devices (sky130_fd_pr), simulated in ngspice. The control logic, albiq_ctrl, is
+synthesisable SystemVerilog on the reference clock (rtl/albiq_ctrl.rst).
 
 ## 1. Block diagram
 
 ```
  ref_in -> refbuf -> pfd ==up/dn==> cp --vctrl--+-- lf (9 kOhm, 40 pF)
-  (50 ohm source)     ^  early/late              |
-                      fb                         v
-                      |                         vco <-- bank b[3:0]       coil (pi model, outside)
-                    fbdiv /5 <-- I               | tank_p, tank_n
-                                               vcobuf -- clk, clkb --> divq /4 (ring, skew block)
-                                                                          ^ trim biases    | i q ib qb
-                                                          trimdac <-- t[4:0]               v
+  (50 ohm source)     ^  early/late    ^         |
+                      fb               | tap     v
+                      |              vkeep     vco <-- bank b[3:0]       coil (pi model, outside)
+                    fbdiv /5 <-- I   (k[3:0])    | tank_p, tank_n
+                      ^                        vcobuf -- clk, clkb --> divq /4 (ring, skew block)
+        retime -------+-- div_hold ---------------------------------------^   ^ trim biases  | i q ib qb
+   (ref, div_rst, pfd_rst)  pfd_hold -> pfd               trimdac <-- t[4:0]                v
                                                                                     outbuf x4 -> I Q Ib Qb (100 fF)
                                                                                           |
-                                                                         iqsense <--------+ --> cmp
+ albiq_ctrl (APB3, sequencer, bank and I/Q searches,                    iqsense <---------+ --> cmp
+             lock detection, standby) drives every enable and code
  bias (beta multiplier, V/R pump current) -> cp, vco, trimdac, iqsense
 ```
 
-The control logic (sequencer, bank search, lock detection, registers, I/Q search and standby) is not written yet.
-In every bench, static levels and reset pulses from bench sources stand in for its outputs (bank and trim codes,
-enables, the pump's preset, the PFD's and dividers' resets, chop and strobe). The pending list says so under
-`logic`.
+At power-up the logic starts the bias, then the oscillator with vctrl preset to a kept voltage, searches the bank
+code by counting feedback cycles over 256-cycle windows, starts the pump and lets the PFD and dividers go through
+the retimer beside them. Lock is flagged after 32 clean early/late cycles. In standby every code is kept and vctrl
+is held at its kept voltage through the preset path, so a wake relocks without a search.
 
 ## 2. Results
 
-The table below gives each figure of the specification that is built. Every figure comes from one whole run of
-`signoff run signoff/albiq.toml` (the run that CI makes) on 2026-12-21, on schematics with estimated wire loads. None
-comes from the model or from an extracted layout. The lock bench runs the whole transistor loop for 1 us from a
-feedback edge 99.3 ps late, with bank code 7 and trim code 16. The loop settles to a static error of -12.5 ps
-within 200 ns (doc/lock.png), and doc/tuning.png shows the 16 tuning curves at tt.
+The tables below give each figure of the specification that is built, from `signoff sim` runs of each bench at each
+corner on 2026-12-22 (schematics with estimated wire loads, pump at 560 uA). None comes from an extracted layout. The
+model rows are the phase-domain model's estimates from block measurements at the corner.
+
+The specification's rows from the block benches and the model bench are given below. A row marked missed stands in
+the pending list. static_phase, crossover_low and jitter_stretch are stretch rows, which gate nothing.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| osc_low (GHz) | at most 1.95 | 1.783 | 1.699 | 1.868 | osc |
-| osc_high (GHz) | at least 2.05 | 2.280 | 2.191 | 2.351 | osc |
-| osc_overlap (%) | at least 20 | 86.9 | 64.0 | 72.1 | osc |
-| divider_fmax (GHz) | at least 2.3 | 3.5 | 2.6 | 3.2 | divider |
-| spur (dBc) | at most -42 | -75.5 | -69.1 | -65.4 | pump |
-| spur_mismatch (dBc, worst of 10 samples) | at most -42 | -49.7 | | | pump |
-| static_phase (ps, stretch) | -20 to 20 | -5.5 | 5.3 | -6.3 | pump |
-| lock_typical (ps) | at most 5 | 0.062 | | | lock |
-| lock_typical_frequency (ppm) | -100 to 100 | -0.66 | | | lock |
-| power (mW) | at most 36 | 11.7 | | | lock |
+| osc_low (GHz) | at most 1.95 | 1.85 | 1.77 | 1.94 | osc |
+| osc_high (GHz) | at least 2.05 | 2.19 | 2.11 | 2.27 | osc |
+| osc_overlap (%) | at least 20 | 247 | 223 | 216 | osc |
+| divider_fmax (GHz) | at least 2.3 | 3.60 | 2.80 | 4.00 | divider |
+| spur (dBc) | at most -42 | -59.9 | -60.8 | -59.0 | pump |
+| static_phase (ps, stretch) | -20 to 20 | -21.7 (missed) | -15.6 | -23.6 (missed) | pump |
+| bandwidth_low (MHz) | at least 2.5 | 4.40 | 4.80 | 4.19 | model |
+| bandwidth_high (MHz) | at most 6 | 5.98 | 5.71 | 5.84 | model |
+| phase_margin (deg) | at least 55 | 59.6 | 58.0 | 59.8 | model |
+| crossover_low (MHz, stretch) | at least 2.5 | 2.59 | 2.78 | 2.54 | model |
+| jitter (ps, 10 kHz to 40 MHz) | at most 1.5 | 1.01 | 0.81 | 1.04 | model |
+| relock (us) | at most 1.5 | 1.18 | 1.55 (missed) | 0.98 | model |
+| cold_start (us) | at most 25 | 17.6 | 17.6 | 17.5 | model |
 
-The loop was first closed on behavioural blocks (`python3 -m bench.behavioural.run`: 1.3 ps of wander, 11.8 ps of
-overshoot from a 100 ps step), and the transistor blocks were then swapped in by stages with `make swap`. The table
-below gives the swap stages at tt, from runs of bench/behavioural/swap.py on 2026-12-21 (400 ns each, schematic
-blocks with behavioural ones). Wander there has a floor of one time step, set by the adc_bridge.
+spur_mismatch is run by the pump bench in ten fixed-seed samples at tt. With the 480 uA pump the worst sample gave
+-58.7 dBc (limit -42), and it is run again with the 560 uA pump by every sign-off run.
 
-| Stage | Transistor blocks | Start (ps) | Wander (ps) | Frequency error (ppm) |
-|---|---|---|---|---|
-| a | cp, lf, bias | 100.6 | 1.0 | -19.9 |
-| b | as a, with refbuf and pfd | 98.0 | 2.0 | -19.9 |
-| c | as b, with vco, coil and vcobuf | 98.2 | 4.0 | 59.9 |
-| d | every block (the lock bench) | 99.3 | 0.062 | -0.66 |
+The loop and lock rows are given below. The loop bench's ten transistor cycles start in lock, 100 ps late and early,
+and its settling run closes the transistor refbuf, PFD, pump, filter and bias around a behavioural oscillator and
+dividers fitted at the corner. Its model rows compare the model's settling time and overshoot with that run's; the
+figures here were computed from the run's phase record and the model bench's parameters of the same corner, since
+the bench's own comparison stopped on a key error, which is mended. The lock bench runs the whole transistor loop
+with albiq_ctrl co-simulated through d_cosim and Verilator, from reset through the logic's register writes and
+sequence (with the bias wait cut to 50 cycles for the bench), and reads the lock flag from the logic.
 
-Stage c had not finished settling at 400 ns (24 ps of phase error, falling). Rows that are not built yet, and
-figures that are not met, are printed by CI from `signoff/pending`, with their reasons.
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| lock_settled (ps) | at most 5 | 0.81 | 0.53 | 1.10 | loop |
+| lock_frequency (ppm) | -100 to 100 | -9.1 | -6.0 | -12.5 | loop |
+| lock_count | 19.99 to 20.01 | 20 | 20 | 20 | loop |
+| lock_late (ps) | at least 10 | 131 | 126 | 134 | loop |
+| lock_early (ps) | at least 10 | 73.6 | 80.6 | 70.7 | loop |
+| model_settling (%) | -20 to 20 | -57.9 (missed) | -52.9 (missed) | -17.4 | loop |
+| model_overshoot (%) | -20 to 20 | -35.9 (missed) | -50.3 (missed) | -20.6 (missed) | loop |
+| lock_corner (ps) | at most 5 | 20.0 (missed) | 24.8 (missed) | 16.5 (missed) | lock |
+| lock_corner_frequency (ppm) | -100 to 100 | -229 (missed) | -278 (missed) | -195 (missed) | lock |
+| lock_corner_detect | 1 | 1 | 1 | 1 | lock |
+| power (mW) | at most 36 | 12.6 | | | lock |
+
+At tt the lock rows lock_typical, lock_typical_frequency and lock_typical_detect take the same figures as
+lock_corner. lock_typical_model_settling and lock_typical_model_overshoot are not measured, since the run has not
+settled within the model's 10 ps band in its last ten edges. The whole-loop run pulls in a frequency step of about
+1% instead of starting in lock (doc/failures.rst, section 12).
+
+The project's own rows (design-review cases and the repairs' rows) are met at every corner except
+divider_trim_range (3.51, 3.22 and 3.38 degrees against 4, out of reach with a 5-bit trim whose step is at most
+0.25 degree) and drift_gain_high at ss (103.8 MHz/V at -40 C against 95). Among them, the least gain over the range
+in use is 69.9, 80.7 and 63.8 MHz/V at tt, ss and ff, the dump error 3.9, 4.5 and 3.9 mV, and the comparator
+reverses at 0.25 to 0.5 mV.
+
+The logic bench (cocotb and Icarus, closed around the Python model of the plant) ran 25 cases with no failure, and the
+reset test in Icarus found no unknown output after reset.
+
+doc/tuning.png shows the tuning curves at tt, doc/lock.png the phase error of the whole transistor loop at tt, and
+doc/phase_noise.png the model's phase noise by source at tt. Figures that are not met, and rows not built yet, are
+printed by CI from `signoff/pending` with their reasons.
 
 ## 3. Use
 
-Two commands serve day to day. The first runs the main job, the whole transistor loop at the typical corner
-(about 20 minutes on one core). The second passes the tests: pytest, then `signoff run` on the whole configuration,
-which then prints `signoff/pending`.
+The test command runs pytest and then `signoff run` on every configuration in signoff/, and prints the pending
+list. A bench can be run alone at one corner with the targets below.
 
 ```
-make lock
 make test
+make blocks CORNER=ss     # block benches, then the model bench
+make model CORNER=tt      # model bench and doc/phase_noise.png
+make loop CORNER=ff       # settling run, ten transistor cycles and the model comparison
+make lock CORNER=tt       # the whole transistor loop with albiq_ctrl co-simulated
+make logic                # logic bench
+make swap                 # behavioural loop with transistor blocks swapped in
 ```
 
-`make blocks CORNER=ss` runs the block benches (osc, divider, pump, pfd, fbdiv, drift) at one corner. Targets of the
-specification that are not built yet (`model`, `logic`, `layout`, `datasheet`, `sweep-mismatch`, `sweep-temp`, and
-`loop` at a corner other than tt) stop with a message that names their pending row.
+`layout`, `datasheet`, `sweep-mismatch` and `sweep-temp` are not built yet and stop with a message that names their
+pending row.
 
 ## 4. Tools
 
-The project needs the tools below. `.ci/run` installs the Python packages and the Debian packages that it uses.
+The project needs the tools below. `.ci/run` installs the Python packages and the Debian packages that it uses, and
+stops if a tool on the machine is missing.
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that failed is on the pending list) |
-| ngspice 45 | every bench |
+| signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that failed is on the pending list) |
+| ngspice 45 | every bench, with d_cosim for the co-simulated logic |
 | sky130A under $PDK_ROOT | device models (libs.tech/combined) |
-| Python 3.11 with numpy, scipy, control, pytest, matplotlib | benches, measurements and tests |
+| Verilator and g++ | albiq_ctrl compiled for d_cosim (vlnggen) |
+| Icarus Verilog 13 | logic bench and reset test |
+| Yosys | synthesis check of albiq_ctrl in the logic bench |
+| Python 3.11 with numpy, scipy, control, pytest, matplotlib, cocotb | benches, the model, measurements and tests |
 | GNU make | targets |
 
 ## 5. CPU time
 
-Each bench's CPU time at tt on one thread is given below beside the plan's budget.
+Each bench's wall time in one `signoff sim` run a corner is given below. The runs of 2026-12-22 shared the 8 cores
+with up to 15 other simulations at times, so each bench's CPU time is at most its wall time, and the lock runs'
+times in particular are inflated.
 
-| Bench | CPU at tt | Plan's budget |
-|---|---|---|
-| osc | 2 min 51 s | 4 min |
-| divider | 2 min 28 s | 1 min |
-| pump | 1 min 26 s | 2 min |
-| pfd | 30 s | none |
-| fbdiv | 26 s | none |
-| drift | 24 s | none |
-| lock (1 us of loop) | 17 min 30 s (wall, in the sign-off run) | 25 min |
+| Bench | tt | ss | ff | Note |
+|---|---|---|---|---|
+| osc | 7 min 47 s | 10 min 44 s | 6 min 36 s | |
+| divider | 8 min 58 s | 5 min 23 s | 5 min 57 s | |
+| pump | 5 min 55 s | 8 min 53 s | 7 min 1 s | nominal; each of the ten mismatch samples at tt takes 4 to 8 min |
+| drift | 3 min 52 s | 2 min 29 s | 4 min 49 s | |
+| sensor | 3 min 22 s | 3 min 19 s | 4 min 58 s | |
+| standby | 2 min 10 s | 2 min 13 s | 2 min 20 s | |
+| comparator | 1 min 50 s | 1 min 30 s | 1 min 25 s | |
+| pfd | 54 s | 50 s | 54 s | |
+| fbdiv | 1 min 3 s | 1 min | 54 s | |
+| bias | 5 s | 4 s | 8 s | |
+| model | 15 min 2 s | 14 min 35 s | 16 min 37 s | 12 min 54 s of CPU measured by the bench at tt |
+| loop | 29 min 46 s | 28 min 12 s | 32 min 2 s | with the model's noise measurements, which the bench now leaves out |
+| lock | 47 min 20 s (whole-loop run) | 40 min 29 s | 58 min 6 s | bias wait cut to 50 cycles, KLU |
+| logic | 53 s | | | no corners |
 
-Whole `.ci/run` runs on a clean clone with an empty HOME took 21 min 50 s (62 min of CPU) and, on a busier
-machine, about 27 minutes, on 8 cores against the 40 minutes allowed. Both gave the same figures.
+The whole `.ci/run` on a clean clone with an empty HOME took CI_WALL on 8 cores, against the 40 minutes that the
+specification allows, so the pending list holds `ci-time`.
 
 ## 6. Files
+
+The repository holds the files below.
 
 | Path | Contents |
 |---|---|
 | netlist/ | one subcircuit a block, the coil's pi model and the top level albiq.spice |
-| bench/ | command benches of signoff/albiq.toml (Python modules that write and run ngspice decks) |
-| bench/behavioural/ | the loop closed on behavioural blocks (`python3 -m bench.behavioural.run`) and the swap stages (`make swap`) |
-| albiq/ | ngspice runs, waveform measurements and oscillator runs shared by the benches |
-| tests/ | pytest tests of the measurement code |
-| signoff/ | the configuration, the locked limits (a copy, never edited) and the pending list |
-| doc/ | the design review table and the failure log |
+| rtl/ | albiq_ctrl, its co-simulation wrapper and its description |
+| tb/ | the logic bench (cocotb) and the reset test |
+| albiq/ | ngspice runs, measurements, oscillator runs, the release measurement, the control constants and the loop model |
+| bench/ | command benches of the configurations (Python modules that write and run ngspice decks) |
+| bench/behavioural/ | the loop closed on behavioural blocks (`python3 -m bench.behavioural.run`), the swap stages and their configuration |
+| tests/ | pytest tests, the planted faults (tests/faults/) and test inputs (tests/cases/) |
+| signoff/ | the configurations, the locked limits (copies, never edited) and the pending list |
+| doc/ | the design review table, the failure log, the plots and their scripts |
