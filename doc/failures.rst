@@ -417,9 +417,6 @@ every corner for the first time.
      - Preset is off through the bias wait, so vctrl sagged from 0.87 to 0.72 V, and the pump, which starts in 125 ns,
        was let go 30 ns after its enable.
      - The lock bench keeps the product's oscillator and pump waits. The run still drifts (section 12).
-   * - The swap bench took about 20 minutes of CPU a corner in every CI run while printing no row.
-     - It was a bench of signoff/albiq.toml, whose benches run at every corner.
-     - It has a configuration of its own, bench/behavioural/swap.toml, for ``make swap``.
    * - CI failed twice on its pending list.
      - Rows that the varactor and drift repairs had met (osc_gain_use_low and drift_gain_low at ff) were still
        listed, and a stretch row, which gates nothing, was listed under the specification's key.

@@ -56,14 +56,13 @@ the pending list. static_phase, crossover_low and jitter_stretch are stretch row
 | relock (us) | at most 1.5 | 1.18 | 1.55 (missed) | 0.98 | model |
 | cold_start (us) | at most 25 | 17.6 | 17.6 | 17.5 | model |
 
-spur_mismatch is run by the pump bench in ten fixed-seed samples at tt. With the 480 uA pump the worst sample gave
--58.7 dBc (limit -42), and it is run again with the 560 uA pump by every sign-off run.
+spur_mismatch is run by the pump bench in ten fixed-seed samples at tt. The worst sample gave -55.9 dBc (limit
+-42) in the clean-clone CI run of 2026-12-22.
 
 The loop and lock rows are given below. The loop bench's ten transistor cycles start in lock, 100 ps late and early,
 and its settling run closes the transistor refbuf, PFD, pump, filter and bias around a behavioural oscillator and
-dividers fitted at the corner. Its model rows compare the model's settling time and overshoot with that run's; the
-figures here were computed from the run's phase record and the model bench's parameters of the same corner, since
-the bench's own comparison stopped on a key error, which is mended. The lock bench runs the whole transistor loop
+dividers fitted at the corner. Its model rows compare the model's settling time and overshoot with that run's, and
+are taken from the clean-clone CI run, which repeated every other loop and lock figure here. The lock bench runs the whole transistor loop
 with albiq_ctrl co-simulated through d_cosim and Verilator, from reset through the logic's register writes and
 sequence (with the bias wait cut to 50 cycles for the bench), and reads the lock flag from the logic.
 
@@ -156,8 +155,8 @@ times in particular are inflated.
 | lock | 47 min 20 s (whole-loop run) | 40 min 29 s | 58 min 6 s | bias wait cut to 50 cycles, KLU |
 | logic | 53 s | | | no corners |
 
-The whole `.ci/run` on a clean clone with an empty HOME took CI_WALL on 8 cores, against the 40 minutes that the
-specification allows, so the pending list holds `ci-time`.
+The whole `.ci/run` on a clean clone with an empty HOME took 85 min 15 s on 8 cores on 2026-12-22, against the 40
+minutes that the specification allows, so the pending list holds `ci-time`. Its three lock runs took most of it.
 
 ## 6. Files
 
