@@ -39,10 +39,9 @@ loop:
 lock:
 	signoff sim $(CONFIG) lock --corner $(CORNER)
 
-# behavioural loop with transistor blocks swapped in, stages a to c; the
-# bench prints no row, so its configuration lies outside signoff/
+# behavioural loop with transistor blocks swapped in, stages a to c
 swap:
-	signoff sim bench/behavioural/swap.toml swap --corner tt
+	signoff sim $(CONFIG) swap --corner tt
 
 # ---------------------------------------------------------------- blocks and model
 # blocks ends with the model bench, which writes the model's parameters to

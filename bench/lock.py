@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from albiq import measure, oscillator, release, spice, toplevel
+from albiq import control, measure, oscillator, release, spice, toplevel
 from bench import loop
 
 TARGET_HZ = 2.0e9
@@ -25,7 +25,7 @@ RESET_HIGH = ["div_rst", "pfd_rst"]
 # bias bench. The oscillator and pump waits stay as in the product, since
 # preset is off through the bias wait and needs their 450 ns to bring vctrl
 # back to the kept voltage.
-COSIM_WAITS = {"BIAS_WAIT_CYCLES": 50, "VCO_WAIT_CYCLES": 20, "PUMP_WAIT_CYCLES": 25}
+COSIM_WAITS = {"BIAS_WAIT_CYCLES": 50}
 
 
 class LockError(RuntimeError):
@@ -130,7 +130,7 @@ def cosim_body(logic, library, code, vctrl, vdd):
     """The logic's own sequence from reset: bias, oscillator with vctrl
     preset, pump, then the release."""
     registers, enabled = register_lines(logic, code, vdd)
-    waits = sum(COSIM_WAITS.values())
+    waits = COSIM_WAITS["BIAS_WAIT_CYCLES"] + control.VCO_WAIT_CYCLES + control.PUMP_WAIT_CYCLES
     stop = enabled + (waits + 10) * toplevel.REFERENCE_PERIOD + 2 * SETTLE
     lines = toplevel.device_lines(vdd, vctrl, tank_ic=False)
     lines += toplevel.reference_lines(SOURCE_DELAY, vdd)

@@ -417,11 +417,19 @@ every corner for the first time.
      - Preset is off through the bias wait, so vctrl sagged from 0.87 to 0.72 V, and the pump, which starts in 125 ns,
        was let go 30 ns after its enable.
      - The lock bench keeps the product's oscillator and pump waits. The run still drifts (section 12).
+   * - The loop bench stopped at its model comparison at every corner, and no loop row was measured.
+     - It read the settling band under a key that the model's checked parameters do not have, and its test fed it
+       the same wrong shape.
+     - The band is read where the model puts it, and the test gives the checked shape.
+   * - An unsettled whole-loop run would stop the lock bench and void its transistor rows.
+     - The model's settling time raises an error when the phase never stays in the band.
+     - The two comparison figures are left out and their rows fail as not measured, while the run's own rows count.
    * - CI failed twice on its pending list.
      - Rows that the varactor and drift repairs had met (osc_gain_use_low and drift_gain_low at ff) were still
-       listed, and a stretch row, which gates nothing, was listed under the specification's key.
-     - The list is written from one ``signoff sim`` of every bench at every corner, and the stretch row stands under a
-       key of the project's own.
+       listed, and two stretch rows (static_phase and crossover_low), which gate nothing, were listed under the
+       specification's key.
+     - The list is written from one ``signoff sim`` of every bench at every corner, and the static_phase miss stands
+       under a key of the project's own.
 
 12. Open
 ========

@@ -169,7 +169,7 @@ The repository holds the files below.
 | tb/ | the logic bench (cocotb) and the reset test |
 | albiq/ | ngspice runs, measurements, oscillator runs, the release measurement, the control constants and the loop model |
 | bench/ | command benches of the configurations (Python modules that write and run ngspice decks) |
-| bench/behavioural/ | the loop closed on behavioural blocks (`python3 -m bench.behavioural.run`), the swap stages and their configuration |
+| bench/behavioural/ | the loop closed on behavioural blocks (`python3 -m bench.behavioural.run`) and the swap stages (`make swap`) |
 | tests/ | pytest tests, the planted faults (tests/faults/) and test inputs (tests/cases/) |
 | signoff/ | the configurations, the locked limits (copies, never edited) and the pending list |
 | doc/ | the design review table, the failure log, the plots and their scripts |
