@@ -609,6 +609,70 @@ def operating_points(code, low, high, step, capacitance_points, pump_levels, pum
     return points, voltages, frequencies
 
 
+# ---------------------------------------------------------------- vctrl node
+NODE_LOAD_HZ = 5e6            # near the loop's crossover and C2's pole
+
+
+def wire_estimate(name, path="netlist/albiq.spice"):
+    """Value of the top level's wire estimate capacitor name, in F."""
+    for line in (spice.ROOT / path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].lower() == name.lower():
+            return spice_number(words[3])
+    raise BlockError("%s has no capacitor %s" % (path, name))
+
+
+def vctrl_node_load(vctrl, vdd, keep=control.KEEP_MID):
+    """Capacitance on vctrl beside the oscillator's, in F.
+
+    The pump is on with up and dn low, as between pulses, vkeep has preset
+    and the monitor off at the kept code, and the top level's wire estimate
+    on vctrl is added. The value is read at NODE_LOAD_HZ from a small-signal
+    run.
+    """
+    levels = {"k%d" % bit: vdd * ((keep >> bit) & 1) for bit in range(control.KEEP_BITS)}
+    body = "\n".join([
+        "Vdd vdd 0 %g" % vdd,
+        "Vss vss 0 0",
+        "Ven en 0 %g" % vdd,
+        "Xbias en ibias_cp ibias_vco ibias_trim ibias_iq vdd vss bias",
+        "Xload_vco  ibias_vco  ibias_vco  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58",
+        "Xload_trim ibias_trim ibias_trim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Xload_iq   ibias_iq   ibias_iq   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Vup up 0 0",
+        "Vupb upb 0 %g" % vdd,
+        "Vdn dn 0 0",
+        "Vdnb dnb 0 %g" % vdd,
+        "Vpreset preset 0 0",
+        "Vmon mon_en 0 0",
+    ] + ["V%s %s 0 %g" % (name, name, value) for name, value in sorted(levels.items())] + [
+        "Xcp up upb dn dnb ibias_cp vctrl preset tap en vdd vss cp",
+        "Xvkeep k0 k1 k2 k3 preset mon_en vctrl tap above vdd vss vkeep",
+        "Cw_tap tap vss %g" % wire_estimate("Cw_tap"),
+        "Rabove above 0 1meg",
+        "Vtest vctrl 0 dc %.6g ac 1" % vctrl,
+    ])
+    name = "vctrl_node_ac"
+    lines = ["* " + name, ".include %s" % spice.corner()["header"], ".include %s" % spice.corner()["netlist"],
+             body,
+             ".option num_threads=1",
+             ".control",
+             "set num_threads=1",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "option numdgt=12",
+             "ac lin 1 %g %g" % (NODE_LOAD_HZ, NODE_LOAD_HZ),
+             "let yreal = real(-i(Vtest))",
+             "let yimag = imag(-i(Vtest))",
+             "wrdata %s.dat yreal yimag" % name,
+             ".endc", ".end"]
+    columns = spice.execute(spice.corner()["dir"], name, "\n".join(lines) + "\n", ["yreal", "yimag"])
+    load = float(columns["yimag"][0] / (2 * math.pi * NODE_LOAD_HZ)) + wire_estimate("Cw_vctrl")
+    if not (np.isfinite(load) and load > 0):
+        raise BlockError("vctrl node load %r is not positive" % load)
+    return load
+
+
 # ---------------------------------------------------------------- loop filter
 def loop_filter(vctrl):
     """R and C1 of the filter at the corner, from its impedance at 10 kHz and 1 MHz."""

@@ -25,11 +25,13 @@ from albiq import control
 #   r_ohm, c1_f            Ohm, F       filter at the corner
 #   pfd_reset_s            s            up and dn overlap at zero error
 #   latency_s              s            divider and pump delay beyond the PFD's sampling
+#   static_phase_s         s            static phase of the PFD and pump beyond what their up and dn
+#                                       currents' mismatch gives (switch timing, charge injection)
 #   operating_points       list         at least 5 across the vctrl range in use:
 #       vctrl_v              V
 #       gain_hz_per_v        Hz/V       oscillator gain, must be positive
 #       c2_f                 F          vctrl node capacitance with the oscillator running
-#       icp_up_a, icp_dn_a   A          pump currents at vctrl
+#       icp_up_a, icp_dn_a   A          pump currents at vctrl, as the PFD's pulses deliver them
 #   noise                  lists of [frequency_hz, psd] covering 10 kHz to 40 MHz:
 #       pump_a2_per_hz       A^2/Hz     pump and PFD, cycle-averaged, at the pump output
 #       bias_a2_per_hz       A^2/Hz     bias noise carried into the pump current
@@ -64,7 +66,8 @@ NOISE_KEYS = {
 POINT_KEYS = ("vctrl_v", "gain_hz_per_v", "c2_f", "icp_up_a", "icp_dn_a")
 RELOCK_KEYS = ("start_error_s", "vctrl_error_v", "oscillator_start_s", "pump_start_s")
 TOP_KEYS = ("corner", "temperature_c", "vdd", "reference_hz", "ratio", "r_ohm", "c1_f",
-            "pfd_reset_s", "latency_s", "operating_points", "noise", "relock", "settling")
+            "pfd_reset_s", "latency_s", "static_phase_s", "operating_points", "noise", "relock",
+            "settling")
 OPTIONAL_KEYS = ("run", "stand_ins")
 MIN_POINTS = 5
 
@@ -155,6 +158,7 @@ def check(parameters, loop_only=False):
         "c1_f":          _number(top["c1_f"], "c1_f", low=0.0),
         "pfd_reset_s":   _number(top["pfd_reset_s"], "pfd_reset_s", low=0.0, strict=False),
         "latency_s":     _number(top["latency_s"], "latency_s", low=0.0, strict=False),
+        "static_phase_s": _number(top["static_phase_s"], "static_phase_s"),
         "run":           top.get("run", ""),
         "stand_ins":     top.get("stand_ins", []),
     })
@@ -165,6 +169,9 @@ def check(parameters, loop_only=False):
     period = 1.0 / checked["reference_hz"]
     if checked["latency_s"] + checked["pfd_reset_s"] >= period / 2:
         raise ModelError("latency and reset overlap take half a reference period or more")
+    if abs(checked["static_phase_s"]) >= period / 4:
+        raise ModelError("static phase %.3g s is a quarter of a reference period or more"
+                         % checked["static_phase_s"])
 
     # operating points
     points = top["operating_points"]
@@ -240,6 +247,7 @@ class Loop:
     icp_dn_a: float
     reset_s: float = 0.0
     latency_s: float = 0.0
+    static_s: float = 0.0
 
     @property
     def period(self):
@@ -263,7 +271,7 @@ def _loop(parameters, point):
     return Loop(parameters["reference_hz"], parameters["ratio"], parameters["r_ohm"],
                 parameters["c1_f"], point["c2_f"], point["gain_hz_per_v"],
                 point["icp_up_a"], point["icp_dn_a"], parameters["pfd_reset_s"],
-                parameters["latency_s"])
+                parameters["latency_s"], parameters["static_phase_s"])
 
 
 def loops(parameters):
@@ -460,6 +468,15 @@ def advance(loop, state, span, current):
             timing - loop.gain_hz_per_v / loop.oscillator_hz * vctrl_area)
 
 
+def mismatch_phase_s(icp_up_a, icp_dn_a, reset_s):
+    """Static phase that unequal up and dn currents give: zero net charge a
+    cycle, up (e + reset) = dn reset with dn stronger, up reset = dn (reset - e)
+    with up stronger."""
+    if not (icp_up_a > 0 and icp_dn_a > 0 and reset_s >= 0):
+        raise ModelError("pump currents must be positive and the reset not negative")
+    return reset_s * (icp_dn_a - icp_up_a) / min(icp_up_a, icp_dn_a)
+
+
 def pump_segments(loop, error):
     """(start, stop, current) of the pump after an edge pair, from the reference edge.
 
@@ -482,7 +499,9 @@ def step_response(loop, phase_error_s, vctrl_error_v=0.0, cycles=RECORD_CYCLES):
 
     The phase error is the feedback edge less its reference edge. The pump
     pulses of each edge pair are integrated exactly, so the PFD's sampling
-    needs no delay term here.
+    needs no delay term here. Beyond the currents' mismatch, the pump
+    delivers the charge of the error less the static phase, so the loop
+    settles on the sum of the two.
     """
     period = loop.period
     state = ((loop.c1_f + loop.c2_f) * vctrl_error_v, 0.0, float(phase_error_s))
@@ -496,7 +515,7 @@ def step_response(loop, phase_error_s, vctrl_error_v=0.0, cycles=RECORD_CYCLES):
 
         # Feedback earlier than the latency would start the pump before this
         # edge, so its pulses are moved to start at the edge with their charge kept.
-        segments = pump_segments(loop, error)
+        segments = pump_segments(loop, error - loop.static_s)
         shift = max(0.0, -segments[0][0]) if segments else 0.0
         now = 0.0
         for start, stop, current in segments:

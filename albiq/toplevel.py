@@ -133,7 +133,9 @@ def device_lines(vdd, vctrl, load=LOAD, tank_ic=True):
         "Cw_above above 0 5f  $ wire, estimate: logic input",
         "Rabove   above 0 1meg  $ keeps the monitor output defined while nothing drives it",
     ]
-    initial = ".ic v(xdut.vctrl)=%.4f v(xdut.xlf.zero)=%.4f" % (vctrl, vctrl)
+    # The pump's replica node is tied to vctrl while the pump is off, and its
+    # 8 pF would take a share of C1's charge if it started at 0.
+    initial = ".ic v(xdut.vctrl)=%.4f v(xdut.xlf.zero)=%.4f v(xdut.xcp.replica)=%.4f" % (vctrl, vctrl, vctrl)
     if tank_ic:
         lines.append("* tank kicked so the oscillator starts at once")
         initial += " v(tank_p)=%.4f v(tank_n)=%.4f" % (0.6 * vdd + 0.02, 0.6 * vdd - 0.02)

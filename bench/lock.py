@@ -22,9 +22,7 @@ LOGIC_LOADS = ["locked", "irq"] + ["prdata%d" % bit for bit in range(8)]
 RESET_HIGH = ["div_rst", "pfd_rst"]
 # The logic's bias wait is shortened for this bench alone (the product keeps
 # 100 cycles): 500 ns covers the bias start-up, 0.39 us at tt and ss in the
-# bias bench. The oscillator and pump waits stay as in the product, since
-# preset is off through the bias wait and needs their 450 ns to bring vctrl
-# back to the kept voltage.
+# bias bench. The oscillator and pump waits stay as in the product.
 COSIM_WAITS = {"BIAS_WAIT_CYCLES": 50}
 
 

@@ -8,6 +8,7 @@ import time
 import numpy as np
 
 from albiq import blocks, control, measure, oscillator, release, spice
+from albiq import model as phase_model
 from bench import pfd, pump, standby
 
 POINT_STEP = 0.1
@@ -71,13 +72,31 @@ def parameters(noise=True, report=spice.figure):
     gains = np.array([point["gain_hz_per_v"] for point in points])
     loads = np.array([point["c2_f"] for point in points])
     icp = 0.5 * (np.interp(vlock, levels, up) + np.interp(vlock, levels, down))
+
+    # The loop sees the pump through the PFD's pulses, whose charge for each
+    # second of phase error came out 11 to 14% above the held currents at the
+    # three corners (model bench runs of 2026-12-23). Each point's held
+    # currents are scaled by that ratio at the lock voltage.
+    transfer = pump.phase_transfer(vdd, vlock, "model")
+    pulse_ratio = transfer["gain_a"] / icp
+    # C2 is the whole vctrl node: the oscillator's load at each point and
+    # the pump, vkeep and wire beside it.
+    node = blocks.vctrl_node_load(vlock, vdd)
+    for point in points:
+        point["icp_up_a"] *= pulse_ratio
+        point["icp_dn_a"] *= pulse_ratio
+        point["c2_f"] += node
     report("bank_code", code)
     report("vctrl_lock_v", vlock)
     report("gain_min_mhz_per_v", gains.min() / 1e6)
     report("gain_max_mhz_per_v", gains.max() / 1e6)
-    report("c2_min_pf", loads.min() * 1e12)
-    report("c2_max_pf", loads.max() * 1e12)
+    report("c2_node_pf", node * 1e12)
+    report("c2_min_pf", loads.min() * 1e12 + node * 1e12)
+    report("c2_max_pf", loads.max() * 1e12 + node * 1e12)
     report("icp_lock_ua", icp * 1e6)
+    report("icp_pulse_lock_ua", transfer["gain_a"] * 1e6)
+    report("pulse_ratio", pulse_ratio)
+    report("static_phase_ps", transfer["static_s"] * 1e12)
 
     # filter
     resistance, capacitance = blocks.loop_filter(vlock)
@@ -95,8 +114,15 @@ def parameters(noise=True, report=spice.figure):
     report("latency_pfd_ps", pfd_delay * 1e12)
     report("latency_ns", (divider_delay + pfd_delay) * 1e9)
 
+    # The model adds the static phase of the currents' mismatch itself, so
+    # it takes the rest of the measured static phase.
+    static = transfer["static_s"] - phase_model.mismatch_phase_s(
+        np.interp(vlock, levels, up) * pulse_ratio, np.interp(vlock, levels, down) * pulse_ratio, pulse)
+    report("static_beyond_mismatch_ps", static * 1e12)
+
     if not noise:
-        return loop_parameters(env, resistance, capacitance, pulse, divider_delay, pfd_delay, points)
+        return loop_parameters(env, resistance, capacitance, pulse, divider_delay, pfd_delay, points,
+                               static)
 
     # edge noise, estimates from .noise at each node's crossing
     print("noise figures are estimates from .noise at the cycle's bias points and from charge kicks,"
@@ -108,7 +134,7 @@ def parameters(noise=True, report=spice.figure):
     feedback = timing["fbdiv"][0]
     divider = timing["vcobuf"][0] + timing["divq"][0]
     buffer = timing["outbuf"][0]
-    pfd_current = (icp * control.REFERENCE_HZ) ** 2 * (timing["pfd_up"][0] + timing["pfd_dn"][0])
+    pfd_current = (transfer["gain_a"] * control.REFERENCE_HZ) ** 2 * (timing["pfd_up"][0] + timing["pfd_dn"][0])
 
     # pump and bias noise, estimates gated by the reset pulse
     pump_psd, bias_psd, averaged = blocks.pump_noise(vlock, vdd, pump.bias("bias", "ibias_cp"), pulse,
@@ -149,6 +175,7 @@ def parameters(noise=True, report=spice.figure):
         "c1_f": capacitance,
         "pfd_reset_s": pulse,
         "latency_s": divider_delay + pfd_delay,
+        "static_phase_s": static,
         "operating_points": points,
         "noise": {
             "pump_a2_per_hz": blocks.pairs(grid, pump_psd),
@@ -172,7 +199,7 @@ def parameters(noise=True, report=spice.figure):
     return found
 
 
-def loop_parameters(env, resistance, capacitance, pulse, divider_delay, pfd_delay, points):
+def loop_parameters(env, resistance, capacitance, pulse, divider_delay, pfd_delay, points, static):
     """The loop-only parameter set (albiq.model.check with loop_only)."""
     return {
         "corner": env["name"],
@@ -184,6 +211,7 @@ def loop_parameters(env, resistance, capacitance, pulse, divider_delay, pfd_dela
         "c1_f": capacitance,
         "pfd_reset_s": pulse,
         "latency_s": divider_delay + pfd_delay,
+        "static_phase_s": static,
         "operating_points": points,
         "settling": {"band_s": SETTLING_BAND},
         "run": RUN % env["name"],

@@ -251,6 +251,19 @@ def loop_front(vdd, reference_rises, feedback_rises, preset="low", oscillator_lo
 
 def static_phase(vdd, vctrl, label):
     """fb offset after ref at the PFD inputs at zero mean pump current, and source skew."""
+    transfer = phase_transfer(vdd, vctrl, label)
+    return transfer["static_s"], transfer["skew_s"]
+
+
+def phase_transfer(vdd, vctrl, label):
+    """The PFD and pump's charge against phase error at a held vctrl.
+
+    Mean pump current over each cycle against the fb offset at the PFD
+    inputs, fitted by a straight line: static_s is the offset at zero mean
+    current, gain_a the charge a cycle for each second of offset (the
+    current that a linear loop model takes for the pump), and skew_s the
+    source time that puts fb at the crossing, for the spur run.
+    """
     offsets = [-90e-12, -45e-12, 0.0, 45e-12, 90e-12]
     per_offset = 4
     count = per_offset * len(offsets)
@@ -285,11 +298,14 @@ def static_phase(vdd, vctrl, label):
             current.append(-measure.mean_over(time, waves["i(Vhold)"], first, last))
     measured = np.array(measured)
     zero = zero_current_offset(measured, current)
+    # Current into vctrl is the negative of the fitted current, so the
+    # charge a cycle for each second of offset is -slope times the period.
+    slope = np.polyfit(measured, current, 1)[0]
 
     # Source time that puts fb at the crossing, for the spur run.
     skew = float(np.mean(fb_edges[:measured.size] - feedback[:measured.size]
                          - (ref_edges[:measured.size] - reference[:measured.size])))
-    return zero, skew
+    return {"static_s": zero, "gain_a": float(-slope * PERIOD), "skew_s": skew}
 
 
 def zero_current_offset(offsets, currents):

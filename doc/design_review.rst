@@ -229,3 +229,47 @@ from ``signoff sim`` runs on schematics with estimated wire loads.
        crossings is recorded for the crossing runs (0.417 degree at ss and -40 C).
      - pump bench samples at ff finish; model bench rows relock and phase_margin; the trim at the crossings is still
        open (pending: ``crossings``).
+
+4. Findings from the loop and lock runs
+=======================================
+
+The loop bench's settling runs and the co-simulated lock runs showed the faults below, which no block bench could.
+Figures are from ``signoff sim`` and ``signoff run`` runs of 2026-12-22 and 2026-12-23 on schematics with estimated
+wire loads, and from scratch decks on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model took the pump's held currents and the oscillator's load alone as C2. The PFD's pulses deliver 11 to
+       14% more charge a second of error, and the pump, vkeep and wire add 0.16 to 0.19 pF, so the model's
+       bandwidth was low and its overshoot was a third under the settling run's.
+     - serious
+     - The model bench measures the pulse gain and the static phase at the lock voltage, and the node's load beside
+       the oscillator; the pump went from 560 to 480 uA to keep bandwidth_high under 6 MHz.
+     - Model rows bandwidth_low, bandwidth_high and phase_margin; loop bench rows model_settling and model_overshoot
+       (model_overshoot open at ss).
+   * - M2
+     - The varactor's gates are biased through 460 kOhm (about 1.2 us with their 2.5 pF), their taps are switched
+       by vco_en, and the tank's common mode falls from vdd to about 1.12 V when the core starts. After vco_en the
+       oscillator runs 2.4% fast and drifts down for microseconds: 2.049 GHz 50 ns after the enable, 2.036 GHz at
+       0.65 us and 2.012 GHz at 1.85 us (code 8, vctrl held at 0.868 V, tt). The bank search's first window starts
+       0.36 us after the enable, and a wake from standby starts the gates from far off, so both the search and the
+       relock meet a frequency that moves by more than a bank step.
+     - serious
+     - Not built yet. The plan: the taps stay on while the bias runs, so standby keeps them; each gate is held at its
+       tap through a switch while the oscillator is off and for a short time after its enable; and the common-mode
+       step is kept small.
+     - Not covered yet (pending: ``varactor-start``, and the lock rows, whose runs show it).
+   * - M3
+     - The whole-loop run's uic start left the pump's 8 pF replica node at 0 V. Tied to vctrl while the pump is
+       off, it took a share of C1's charge, and vctrl began 0.1 V under its kept voltage.
+     - minor
+     - The run's initial conditions set the replica node with vctrl and C1.
+     - lock bench (vctrl at the release).

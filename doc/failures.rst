@@ -8,7 +8,8 @@ Albiq design failures
 Each failure met while the first cut was built, and while the review of the first transistor loop was repaired, is
 kept below with its cause and its fix. The runs were the block benches under ``signoff sim`` and scratch decks on the
 same netlists, all on schematics with estimated wire loads. Sections 2 to 6 are the first cut, sections 7 to 10 the
-repairs, section 11 the loop at every corner, and section 12 what is still open.
+repairs, section 11 the loop at every corner, section 12 the loop model against the runs and the oscillator's start,
+and section 13 what is still open.
 
 2. Oscillator
 =============
@@ -218,7 +219,7 @@ The following failures were met while the varactor was redesigned for a positive
      - The V/R tail reference is kept.
    * - Three slices at a 0.33 V stagger still peaked at 107.5 MHz/V at ss and -40 C (third attempt).
      - The C-V is steeper cold.
-     - Reverted to two slices. The gain rows at the temperature ends stay open (section 12).
+     - Reverted to two slices. The gain rows at the temperature ends stay open (section 13).
    * - Decks with a bank bit on at -40 C needed source stepping for their operating point (130 of 146 at ff).
      - Not found. It needs an on switch with the plate pull-downs, all at 0 V, and it shows at tt and -40 C with an
        ideal ibias as well. Every deck converges by source stepping.
@@ -266,7 +267,7 @@ findings L4 to L6).
    * - The trim range reached 3.56, 3.37 and 3.32 degrees at base 130 (second attempt), and 3.66 degrees at tt with a
        0.253 degree step with the stronger latch (third attempt).
      - 31 steps of at most 0.25 degree span at most 7.75 degrees.
-     - Base 133 keeps every step under 0.25 degree. The range row stays open (section 12).
+     - Base 133 keeps every step under 0.25 degree. The range row stays open (section 13).
    * - The comparator showed 1.5 mV of memory with its latch disconnected.
      - ngspice's default reltol of 1e-3 and a 1 ns step.
      - The comparator bench runs at reltol 1e-5, vntol 1e-8 and a 0.1 ns maximum step. Under these the first-cut
@@ -416,7 +417,7 @@ every corner for the first time.
    * - A lock run with the oscillator and pump waits cut to 6 and 3 cycles drifted 290 ppm and never settled.
      - Preset is off through the bias wait, so vctrl sagged from 0.87 to 0.72 V, and the pump, which starts in 125 ns,
        was let go 30 ns after its enable.
-     - The lock bench keeps the product's oscillator and pump waits. The run still drifts (section 12).
+     - The lock bench keeps the product's oscillator and pump waits. The run still drifts (section 13).
    * - The loop bench stopped at its model comparison at every corner, and no loop row was measured.
      - It read the settling band under a key that the model's checked parameters do not have, and its test fed it
        the same wrong shape.
@@ -431,7 +432,43 @@ every corner for the first time.
      - The list is written from one ``signoff sim`` of every bench at every corner, and the static_phase miss stands
        under a key of the project's own.
 
-12. Open
+12. Loop model and oscillator start
+===================================
+
+The following failures were met while the model was held to the loop bench's settling runs, and while the lock
+bench's drift was traced. Figures are from ``signoff sim`` and ``signoff run`` runs of 2026-12-22 and 2026-12-23 on
+schematics, and from scratch decks on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model settled a 100 ps step in 80 ns with 7.0% overshoot at tt, where the settling run took 190 ns with
+       11.0% (model_settling -57.9%, model_overshoot -35.9%).
+     - Three parts. The model took the pump's held currents, but the PFD's pulses deliver 11 to 14% more charge for
+       each second of phase error (1.144, 1.139 and 1.110 times the held current at tt, ss and ff, fitted on the
+       pump bench's static-phase run at the lock voltage). C2 held only the oscillator's load, while the pump, vkeep
+       and wire add 0.16 to 0.19 pF (9 to 12%). And the run's 600 ns record ended inside the slow tail of the filter's
+       zero, while the model settled on 0 and the run on its static phase, so the two final phases were not alike and
+       a 2 ps excursion past the 10 ps band doubled the run's settling time.
+     - The model bench measures the pulse gain and the static phase at the lock voltage and scales each point's
+       pump currents by that gain; it adds the measured pump, vkeep and wire load to each point's C2; the model
+       settles on the measured static phase beyond what the currents' mismatch gives; the settling run is 1.2 us.
+       model_settling is then met at every corner; model_overshoot stays open at ss (section 13).
+   * - With the pulse gain, bandwidth_high came out at 6.13 MHz at tt with the pump at 500 uA.
+     - The held currents had understated the loop gain, so the 560 uA chosen for crossover_low was too much.
+     - The pump's source and sink are 48 units (480 uA held), with the replica switches at 4/48 of the output
+       switches, so their drop is the output's. bandwidth_high is 5.84, 5.55 and 5.53 MHz at tt, ss and ff.
+       crossover_low, a stretch row, is then 2.41 MHz at ff.
+   * - The whole-loop run began with vctrl 0.1 V under its kept voltage.
+     - The pump's replica node is tied to vctrl while the pump is off. Its 8 pF started at 0 V in the run's uic
+       start and took a share of C1's charge.
+     - The run's initial conditions set the replica node with vctrl and C1.
+
+13. Open
 ========
 
 The failures below are not mended yet. Each stands in signoff/pending with its figure.
@@ -443,21 +480,33 @@ The failures below are not mended yet. Each stands in signoff/pending with its f
    * - Failure
      - Cause
      - State
-   * - The co-simulated lock run ends 20.0, 24.8 and 16.5 ps from settled at tt, ss and ff, with the feedback
-       229, 278 and 195 ppm slow, though the logic flags lock at every corner.
-     - Found so far: vctrl lies 0.1 V under the kept voltage when the PFD is let go (0.70 against 0.82 V at ss),
-       and the reference, matched to the I period just after the release, comes out at 100.9 to 101.3 MHz against
-       99.8 to 100.05 MHz in the loop bench's runs from the same preset. The loop then pulls in a frequency step of
-       about 1% and has not settled 380 ns after the first edge pair. The bench skips the bank search by a register
-       override, so preset has only the 450 ns of the oscillator and pump waits to charge C1 through R (360 ns).
-     - Open after one attempt (the product's waits restored). The loop bench's transistor cycles and settling run
-       meet their rows at every corner.
-   * - relock is 1.55 us at ss against 1.5 us.
-     - 0.25 us of oscillator and pump waits and 1.30 us of settling from a first-edge error of 716 ps.
-     - Open after one attempt (pump 480 to 560 uA, from 1.61 us). The first-edge error at ss is the next lever.
-   * - static_phase, a stretch row, is -21.7 ps at tt and -23.6 ps at ff against ±20 ps.
-     - Not found. It is largest at the top of the range in use.
-     - Open, no attempt yet.
+   * - The co-simulated lock run ends 27.3, 29.2 and 25.0 ps from settled at tt, ss and ff, with the feedback
+       310, 330 and 287 ppm slow, though the logic flags lock at every corner (``signoff run`` of 2026-12-23).
+     - The varactor's gate bias is still settling when the PFD is let go (design review M2): the reference, matched
+       to the I period just after the release, comes out at 101.35 to 101.64 MHz, so the oscillator runs 1.35 to
+       1.64% fast there, and it slows through the run while the loop chases it. An oscillator deck with vctrl held
+       at 0.868 V (code 8, tt) runs at 2.049 GHz 50 ns after vco_en, 2.036 GHz at 0.65 us and 2.012 GHz at 1.85 us.
+       The gates settle through 460 kOhm (about 1.2 us with 2.5 pF) from taps that vco_en switches on, after the
+       tank's common mode falls from vdd to about 1.12 V when the core starts. The same drift meets the bank
+       search's first windows and a wake from standby.
+     - Open after two attempts (the product's waits restored; the pump's replica node set with vctrl, which removed
+       a 0.1 V sag of vctrl but not the drift). The fix planned is in the design review (M2). The loop bench's
+       transistor cycles and settling run meet their rows at every corner.
+   * - relock is 1.57 us at ss against 1.5 us.
+     - 0.25 us of oscillator and pump waits and 1.32 us of settling from a first-edge error of 716 ps. The model
+       leaves out the varactor's start after a wake (M2), so its figures at tt and ff are optimistic too.
+     - Open after one attempt (pump 480 to 560 uA, from 1.61 to 1.55 us; the pump is back at 480 uA, and the pulse
+       gain gives 1.57 us). The first-edge error at ss is the next lever.
+   * - model_overshoot is -24.9% at ss: the model gives 9.3% where the settling run gives 12.4%.
+     - Not found. The model's first corrections are faster than the run's and its undershoot shallower, which more
+       phase lag in the run would give; C2, the pulse gain and the latency are measured, and the rest is not
+       explained yet.
+     - Open after one attempt (section 12, from -50.3%). tt (-18.5%) and ff (-13.3%) are met.
+   * - static_phase, a stretch row, is -27.1, -20.4 and -28.8 ps at tt, ss and ff against ±20 ps with the 480 uA
+       pump; crossover_low, a stretch row, is 2.41 MHz at ff against 2.5.
+     - static_phase: not found; it is -7.8 to -12.2 ps at 0.35 V and -20.4 to -28.8 ps at 0.85 or 1.35 V. crossover_low: the pump was cut so
+       that bandwidth_high stays under 6 MHz with the pulse gain (section 12).
+     - Open, no attempt yet on either.
    * - divider_trim_range is 3.51, 3.22 and 3.38 degrees against 4.
      - 31 steps of at most 0.25 degree span at most 7.75 degrees.
      - Out of reach by analysis with a 5-bit code and the step row met, after three attempts (section 8).

@@ -19,23 +19,23 @@ Xmirror_p_copy   bias_n      bias_p      vdd         vdd   sky130_fd_pr__pfet_01
 * The source and sink are drawn as fingers that share their diffusions, so
 * their junction areas are half of a lone unit's, which keeps the tail
 * capacitance and the charge it trades at each switching small.
-Xsource_up       up_tail     bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=56 mult=56 ad=2.175 as=2.175 pd=15.29 ps=15.29  $ 560 uA sets the loop's crossover, wide for headroom at 1.35 V
+Xsource_up       up_tail     bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=48 mult=48 ad=2.175 as=2.175 pd=15.29 ps=15.29  $ 480 uA, with the PFD's pulse gain sets the bandwidth under 6 MHz, wide for headroom at 1.35 V
 Xamp_p_tail      amp_ps      bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=4 mult=4  ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 40 uA tail, the pmos pair works alone below 0.6 V
 Xamp_out_p       dump        bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=15 mult=15 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 150 uA class-A pull-up, sets the output pole
 Xmatch_p_tail    match_ps    bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6             ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 10 uA tail of the pmos pair
-Xreplica_up      replica_p   bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=4 mult=4  ad=2.175 as=2.175 pd=15.29 ps=15.29  $ a fourteenth of Xsource_up
+Xreplica_up      replica_p   bias_p      vdd         vdd   sky130_fd_pr__pfet_01v8      w=15 l=1.6 m=4 mult=4  ad=2.175 as=2.175 pd=15.29 ps=15.29  $ 4 of the 48 units of Xsource_up
 
 * ---------------------------------------------------------------- nmos mirror
 Xmirror_n        bias_n      bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=4 mult=4   ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 4 units take 40 uA
-Xsink_dn         dn_tail     bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=56 mult=56 ad=0.87 as=0.87 pd=6.29 ps=6.29  $ 560 uA
+Xsink_dn         dn_tail     bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=48 mult=48 ad=0.87 as=0.87 pd=6.29 ps=6.29  $ 480 uA
 Xamp_n_tail      amp_ns      bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=2 mult=2   ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 20 uA tail of the nmos pair
 Xmatch_n_tail    match_ns    bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6              ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 10 uA tail of the nmos pair
-Xreplica_dn      replica_n   bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=4 mult=4   ad=0.87 as=0.87 pd=6.29 ps=6.29  $ a fourteenth of Xsink_dn
+Xreplica_dn      replica_n   bias_n      vss         vss   sky130_fd_pr__nfet_01v8      w=6 l=1.6 m=4 mult=4   ad=0.87 as=0.87 pd=6.29 ps=6.29  $ 4 of the 48 units of Xsink_dn
 
 * ---------------------------------------------------------------- steering switches
-Xswitch_up       vctrl       upb         up_tail     vdd   sky130_fd_pr__pfet_01v8      w=16 l=0.15 nf=4       ad=2.9 as=2.9 pd=21.45 ps=21.45  $ 70 mV drop at 560 uA
+Xswitch_up       vctrl       upb         up_tail     vdd   sky130_fd_pr__pfet_01v8      w=16 l=0.15 nf=4       ad=2.9 as=2.9 pd=21.45 ps=21.45  $ 60 mV drop at 480 uA
 Xswitch_up_dump  dump        up          up_tail     vdd   sky130_fd_pr__pfet_01v8      w=16 l=0.15 nf=4       ad=2.9 as=2.9 pd=21.45 ps=21.45  $ twin of Xswitch_up
-Xswitch_dn       vctrl       dn          dn_tail     vss   sky130_fd_pr__nfet_01v8      w=8 l=0.15 nf=2        ad=1.74 as=1.74 pd=12.87 ps=12.87  $ 70 mV drop at 560 uA
+Xswitch_dn       vctrl       dn          dn_tail     vss   sky130_fd_pr__nfet_01v8      w=8 l=0.15 nf=2        ad=1.74 as=1.74 pd=12.87 ps=12.87  $ 60 mV drop at 480 uA
 Xswitch_dn_dump  dump        dnb         dn_tail     vss   sky130_fd_pr__nfet_01v8      w=8 l=0.15 nf=2        ad=1.74 as=1.74 pd=12.87 ps=12.87  $ twin of Xswitch_dn
 
 * Half-size dummies, shorted and driven in antiphase, take back the channel
@@ -82,8 +82,8 @@ Xdump_c          dump        vss                     sky130_fd_pr__cap_mim_m3_1 
 * The replica branch sits at vctrl like the output, and the amplifier steers
 * bias_n until the replica's middle node matches vctrl, so the sink equals
 * the source at every vctrl.
-Xreplica_sw_p    replica     vss         replica_p   vdd   sky130_fd_pr__pfet_01v8      w=1.71 l=0.15          ad=0.4959 as=0.4959 pd=4 ps=4  $ a fourteenth of Xswitch_up, always on
-Xreplica_sw_n    replica     vdd         replica_n   vss   sky130_fd_pr__nfet_01v8      w=0.57 l=0.15          ad=0.1653 as=0.1653 pd=1.72 ps=1.72  $ a fourteenth of Xswitch_dn, always on
+Xreplica_sw_p    replica     vss         replica_p   vdd   sky130_fd_pr__pfet_01v8      w=1.33 l=0.15          ad=0.3857 as=0.3857 pd=3.24 ps=3.24  $ 4/48 of Xswitch_up, so its drop is the output's, always on
+Xreplica_sw_n    replica     vdd         replica_n   vss   sky130_fd_pr__nfet_01v8      w=0.67 l=0.15          ad=0.1943 as=0.1943 pd=1.92 ps=1.92  $ 4/48 of Xswitch_dn, so its drop is the output's, always on
 Xreplica_c       replica     vss                     sky130_fd_pr__cap_mim_m3_1         w=63 l=63              $ 8 pF, dominant pole of the matching loop
 
 * The amplifier sees vctrl through a 0.2 us low-pass, so the reference ripple

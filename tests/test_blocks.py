@@ -474,3 +474,10 @@ def test_switch_noise_vco_refuses_missing_parts():
         blocks.switch_noise_vco(VCO_TEXT, {3: 1.0})
     with pytest.raises(BlockError):
         blocks.switch_noise_vco(".subckt other a b\n.ends other\n", {})
+
+
+def test_wire_estimate_reads_the_top_level():
+    assert blocks.wire_estimate("Cw_vctrl") == pytest.approx(30e-15)
+    assert blocks.wire_estimate("cw_tap") == pytest.approx(10e-15)
+    with pytest.raises(blocks.BlockError):
+        blocks.wire_estimate("Cw_nowhere")

@@ -487,3 +487,33 @@ def test_loop_only_parameters_serve_the_step_response():
     assert np.array_equal(errors, reference)
     with pytest.raises(ModelError):
         model.check(dict(parameters, settling={}), loop_only=True)
+
+
+# ---------------------------------------------------------------- static phase
+def test_static_phase_moves_the_settled_phase_and_nothing_else():
+    # The pump delivers the charge of the error less the static phase, so
+    # the response is the zero-offset one to the step from there, moved by it.
+    static = -10e-12
+    loop = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 476e-6, 476e-6, 2.3e-10, 1.3e-9)
+    moved = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 476e-6, 476e-6, 2.3e-10, 1.3e-9, static)
+    errors = model.step_response(moved, 100e-12, cycles=1500)[1]
+    reference = model.step_response(loop, 100e-12 - static, cycles=1500)[1]
+    assert errors == approx(reference + static, abs=1e-15)
+    assert model.final_error(errors) == approx(static, abs=1e-14)
+
+
+def test_mismatch_phase_matches_the_step_response():
+    reset = 230e-12
+    for up, down in ((500e-6, 450e-6), (450e-6, 500e-6)):
+        loop = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, up, down, reset, 1.3e-9)
+        errors = model.step_response(loop, 100e-12, cycles=1500)[1]
+        assert model.final_error(errors) == approx(model.mismatch_phase_s(up, down, reset), rel=1e-3)
+
+
+def test_static_phase_is_required_and_bounded():
+    parameters = case()
+    parameters.pop("static_phase_s")
+    with pytest.raises(ModelError):
+        model.check(parameters)
+    with pytest.raises(ModelError):
+        model.check(dict(case(), static_phase_s=3e-9))

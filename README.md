@@ -33,9 +33,13 @@ is held at its kept voltage through the preset path, so a wake relocks without a
 
 ## 2. Results
 
-The tables below give each figure of the specification that is built, from `signoff sim` runs of each bench at each
-corner on 2026-12-22 (schematics with estimated wire loads, pump at 560 uA). None comes from an extracted layout. The
-model rows are the phase-domain model's estimates from block measurements at the corner.
+The tables below give each figure of the specification that is built, from the `signoff run` of the albiq
+configuration on 2026-12-23 (schematics with estimated wire loads, pump at 480 uA). The model rows and the loop
+bench's model comparison come from `signoff sim` runs of the model and loop benches at each corner on 2026-12-23,
+made after the model's C2 took in the pump, vkeep and wire load, which that `signoff run` did not yet have. None
+comes from an extracted layout. The model rows are the phase-domain model's estimates from block measurements at
+the corner; the model takes the pump's current as the PFD's pulses deliver it (1.144, 1.139 and 1.110 times the
+held current at tt, ss and ff).
 
 The specification's rows from the block benches and the model bench are given below. A row marked missed stands in
 the pending list. static_phase, crossover_low and jitter_stretch are stretch rows, which gate nothing.
@@ -46,44 +50,46 @@ the pending list. static_phase, crossover_low and jitter_stretch are stretch row
 | osc_high (GHz) | at least 2.05 | 2.19 | 2.11 | 2.27 | osc |
 | osc_overlap (%) | at least 20 | 247 | 223 | 216 | osc |
 | divider_fmax (GHz) | at least 2.3 | 3.60 | 2.80 | 4.00 | divider |
-| spur (dBc) | at most -42 | -59.9 | -60.8 | -59.0 | pump |
-| static_phase (ps, stretch) | -20 to 20 | -21.7 (missed) | -15.6 | -23.6 (missed) | pump |
-| bandwidth_low (MHz) | at least 2.5 | 4.40 | 4.80 | 4.19 | model |
-| bandwidth_high (MHz) | at most 6 | 5.98 | 5.71 | 5.84 | model |
-| phase_margin (deg) | at least 55 | 59.6 | 58.0 | 59.8 | model |
-| crossover_low (MHz, stretch) | at least 2.5 | 2.59 | 2.78 | 2.54 | model |
-| jitter (ps, 10 kHz to 40 MHz) | at most 1.5 | 1.01 | 0.81 | 1.04 | model |
-| relock (us) | at most 1.5 | 1.18 | 1.55 (missed) | 0.98 | model |
-| cold_start (us) | at most 25 | 17.6 | 17.6 | 17.5 | model |
+| spur (dBc) | at most -42 | -64.3 | -62.3 | -61.9 | pump |
+| static_phase (ps, stretch) | -20 to 20 | -27.1 (missed) | -20.4 (missed) | -28.8 (missed) | pump |
+| bandwidth_low (MHz) | at least 2.5 | 4.31 | 4.70 | 3.99 | model |
+| bandwidth_high (MHz) | at most 6 | 5.84 | 5.53 | 5.53 | model |
+| phase_margin (deg) | at least 55 | 58.5 | 57.2 | 58.9 | model |
+| crossover_low (MHz, stretch) | at least 2.5 | 2.52 | 2.69 | 2.41 (missed) | model |
+| jitter (ps, 10 kHz to 40 MHz) | at most 1.5 | 1.04 | 0.82 | 1.09 | model |
+| relock (us) | at most 1.5 | 1.20 | 1.57 (missed) | 0.99 | model |
+| cold_start (us) | at most 25 | 17.6 | 17.6 | 17.6 | model |
 
-spur_mismatch is run by the pump bench in ten fixed-seed samples at tt. The worst sample gave -55.9 dBc (limit
--42) in the clean-clone CI run of 2026-12-22.
+spur_mismatch is run by the pump bench in ten fixed-seed samples at tt. The worst sample gave -59.2 dBc (limit
+-42). The model's relock leaves out the varactor's start after a wake (design review M2), so its figures at tt and
+ff are optimistic.
 
 The loop and lock rows are given below. The loop bench's ten transistor cycles start in lock, 100 ps late and early,
 and its settling run closes the transistor refbuf, PFD, pump, filter and bias around a behavioural oscillator and
-dividers fitted at the corner. Its model rows compare the model's settling time and overshoot with that run's, and
-are taken from the clean-clone CI run, which repeated every other loop and lock figure here. The lock bench runs the whole transistor loop
+dividers fitted at the corner, over 1.2 us. Its model rows compare the model's settling time and overshoot with that
+run's, each by the model's definitions on a record of the same length. The lock bench runs the whole transistor loop
 with albiq_ctrl co-simulated through d_cosim and Verilator, from reset through the logic's register writes and
 sequence (with the bias wait cut to 50 cycles for the bench), and reads the lock flag from the logic.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_settled (ps) | at most 5 | 0.81 | 0.53 | 1.10 | loop |
-| lock_frequency (ppm) | -100 to 100 | -9.1 | -6.0 | -12.5 | loop |
+| lock_settled (ps) | at most 5 | 0.17 | 0.19 | 0.08 | loop |
+| lock_frequency (ppm) | -100 to 100 | -1.9 | -2.1 | -0.9 | loop |
 | lock_count | 19.99 to 20.01 | 20 | 20 | 20 | loop |
-| lock_late (ps) | at least 10 | 131 | 126 | 134 | loop |
-| lock_early (ps) | at least 10 | 73.6 | 80.6 | 70.7 | loop |
-| model_settling (%) | -20 to 20 | -57.9 (missed) | -52.9 (missed) | -17.4 | loop |
-| model_overshoot (%) | -20 to 20 | -35.9 (missed) | -50.3 (missed) | -20.6 (missed) | loop |
-| lock_corner (ps) | at most 5 | 20.0 (missed) | 24.8 (missed) | 16.5 (missed) | lock |
-| lock_corner_frequency (ppm) | -100 to 100 | -229 (missed) | -278 (missed) | -195 (missed) | lock |
+| lock_late (ps) | at least 10 | 125 | 119 | 127 | loop |
+| lock_early (ps) | at least 10 | 66.1 | 73.7 | 63.8 | loop |
+| model_settling (%) | -20 to 20 | 3.6 | -9.1 | -2.9 | loop |
+| model_overshoot (%) | -20 to 20 | -18.5 | -24.9 (missed) | -13.3 | loop |
+| lock_corner (ps) | at most 5 | 27.3 (missed) | 29.2 (missed) | 25.0 (missed) | lock |
+| lock_corner_frequency (ppm) | -100 to 100 | -310 (missed) | -330 (missed) | -287 (missed) | lock |
 | lock_corner_detect | 1 | 1 | 1 | 1 | lock |
-| power (mW) | at most 36 | 12.6 | | | lock |
+| power (mW) | at most 36 | 12.5 | | | lock |
 
 At tt the lock rows lock_typical, lock_typical_frequency and lock_typical_detect take the same figures as
 lock_corner. lock_typical_model_settling and lock_typical_model_overshoot are not measured, since the run has not
-settled within the model's 10 ps band in its last ten edges. The whole-loop run pulls in a frequency step of about
-1% instead of starting in lock (doc/failures.rst, section 12).
+settled within the model's 10 ps band in its last ten edges. The whole-loop run starts with the varactor's gate bias
+still settling after vco_en, so the oscillator runs 1.35 to 1.64% fast when the PFD is let go and slows through the
+run, and the loop chases it (Albiq design review table, finding M2; Albiq design failures, section 13).
 
 The project's own rows (design-review cases and the repairs' rows) are met at every corner except
 divider_trim_range (3.51, 3.22 and 3.38 degrees against 4, out of reach with a 5-bit trim whose step is at most
@@ -94,8 +100,9 @@ reverses at 0.25 to 0.5 mV.
 The logic bench (cocotb and Icarus, closed around the Python model of the plant) ran 25 cases with no failure, and the
 reset test in Icarus found no unknown output after reset.
 
-doc/tuning.png shows the tuning curves at tt, doc/lock.png the phase error of the whole transistor loop at tt, and
-doc/phase_noise.png the model's phase noise by source at tt. Figures that are not met, and rows not built yet, are
+doc/tuning.png shows the tuning curves at tt, doc/lock.png the phase error of the whole transistor loop at tt (the
+`signoff run` of 2026-12-23, which shows the drift of finding M2), and doc/phase_noise.png the model's phase noise by
+source at tt (the model bench's `signoff sim` run of 2026-12-23). Figures that are not met, and rows not built yet, are
 printed by CI from `signoff/pending` with their reasons.
 
 ## 3. Use
@@ -134,9 +141,9 @@ stops if a tool on the machine is missing.
 
 ## 5. CPU time
 
-Each bench's wall time in one `signoff sim` run a corner is given below. The runs of 2026-12-22 shared the 8 cores
-with up to 15 other simulations at times, so each bench's CPU time is at most its wall time, and the lock runs'
-times in particular are inflated.
+Each bench's wall time in one `signoff sim` run a corner is given below, from the runs of 2026-12-22 except where
+the note gives a later run. Those runs shared the 8 cores with up to 15 other simulations at times, so each bench's
+CPU time is at most its wall time.
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
@@ -150,13 +157,15 @@ times in particular are inflated.
 | pfd | 54 s | 50 s | 54 s | |
 | fbdiv | 1 min 3 s | 1 min | 54 s | |
 | bias | 5 s | 4 s | 8 s | |
-| model | 15 min 2 s | 14 min 35 s | 16 min 37 s | 12 min 54 s of CPU measured by the bench at tt |
-| loop | 29 min 46 s | 28 min 12 s | 32 min 2 s | with the model's noise measurements, which the bench now leaves out |
-| lock | 47 min 20 s (whole-loop run) | 40 min 29 s | 58 min 6 s | bias wait cut to 50 cycles, KLU |
+| model | 11 min 9 s | 10 min 58 s | 12 min 3 s | `signoff sim` runs of 2026-12-23 with up to 8 simulations on the machine |
+| loop | 17 min 13 s | 15 min 44 s | 18 min 48 s | the same runs; 1.2 us settling run, model's loop parameters without noise |
+| lock | 43 min 4 s | 30 min 48 s | 39 min 54 s | inside the `signoff run` of 2026-12-23; bias wait cut to 50 cycles, KLU |
 | logic | 53 s | | | no corners |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 85 min 15 s on 8 cores on 2026-12-22, against the 40
-minutes that the specification allows, so the pending list holds `ci-time`. Its three lock runs took most of it.
+The whole `.ci/run` on a clean clone with an empty HOME took 85 min 15 s on 8 cores on 2026-12-22, and the
+`signoff run` of the albiq configuration alone took 82 minutes on 2026-12-23 (68 min 13 s of rows and 11 min 58 s
+of faults, as signoff reports them), against the 40 minutes that the specification allows, so the pending list holds `ci-time`. Its three lock
+runs took most of it.
 
 ## 6. Files
 
