@@ -652,21 +652,10 @@ def vctrl_node_load(vctrl, vdd, keep=control.KEEP_MID):
         "Rabove above 0 1meg",
         "Vtest vctrl 0 dc %.6g ac 1" % vctrl,
     ])
-    name = "vctrl_node_ac"
-    lines = ["* " + name, ".include %s" % spice.corner()["header"], ".include %s" % spice.corner()["netlist"],
-             body,
-             ".option num_threads=1",
-             ".control",
-             "set num_threads=1",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "option numdgt=12",
-             "ac lin 1 %g %g" % (NODE_LOAD_HZ, NODE_LOAD_HZ),
-             "let yreal = real(-i(Vtest))",
-             "let yimag = imag(-i(Vtest))",
-             "wrdata %s.dat yreal yimag" % name,
-             ".endc", ".end"]
-    columns = spice.execute(spice.corner()["dir"], name, "\n".join(lines) + "\n", ["yreal", "yimag"])
+    columns = spice.run("vctrl_node_ac", body, ["yreal", "yimag"],
+                        commands=["ac lin 1 %g %g" % (NODE_LOAD_HZ, NODE_LOAD_HZ),
+                                  "let yreal = real(-i(Vtest))",
+                                  "let yimag = imag(-i(Vtest))"])
     load = float(columns["yimag"][0] / (2 * math.pi * NODE_LOAD_HZ)) + wire_estimate("Cw_vctrl")
     if not (np.isfinite(load) and load > 0):
         raise BlockError("vctrl node load %r is not positive" % load)
@@ -680,21 +669,10 @@ def loop_filter(vctrl):
         "Vtest vctrl 0 dc %.6g ac 1" % vctrl,
         "Xlf vctrl 0 lf",
     ])
-    name = "filter_ac"
-    lines = ["* " + name, ".include %s" % spice.corner()["header"], ".include %s" % spice.corner()["netlist"],
-             body,
-             ".option num_threads=1",
-             ".control",
-             "set num_threads=1",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "option numdgt=12",
-             "ac dec 1 10k 1meg",
-             "let zreal = real(-1 / i(Vtest))",
-             "let zimag = imag(-1 / i(Vtest))",
-             "wrdata %s.dat zreal zimag" % name,
-             ".endc", ".end"]
-    columns = spice.execute(spice.corner()["dir"], name, "\n".join(lines) + "\n", ["zreal", "zimag"])
+    columns = spice.run("filter_ac", body, ["zreal", "zimag"],
+                        commands=["ac dec 1 10k 1meg",
+                                  "let zreal = real(-1 / i(Vtest))",
+                                  "let zimag = imag(-1 / i(Vtest))"])
     return series_rc(columns["time"], columns["zreal"] + 1j * columns["zimag"])
 
 

@@ -36,8 +36,12 @@ def corner():
 
 
 # ---------------------------------------------------------------- deck
-def control(outfile, vectors):
-    """Batch control block that runs the analysis and writes vectors."""
+def control(outfile, vectors, commands=("run",)):
+    """Batch control block that runs the analysis and writes vectors.
+
+    commands run in place of the deck's own analysis, for an analysis that
+    needs its vectors computed before they are written (an .ac's admittance).
+    """
     return [
         ".option num_threads=1",
         ".control",
@@ -45,14 +49,14 @@ def control(outfile, vectors):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        "run",
+        *commands,
         "wrdata %s %s" % (outfile, " ".join(vectors)),
         ".endc",
         ".end",
     ]
 
 
-def deck(title, body, vectors, outfile, extra_includes=()):
+def deck(title, body, vectors, outfile, extra_includes=(), commands=("run",)):
     """Full deck text: corner header, cells, body and a wrdata of vectors."""
     env = corner()
     lines = [
@@ -62,7 +66,7 @@ def deck(title, body, vectors, outfile, extra_includes=()):
     ]
     lines += [".include %s" % (ROOT / path) for path in extra_includes]
     lines += [body]
-    lines += control(outfile, vectors)
+    lines += control(outfile, vectors, commands)
     return "\n".join(lines) + "\n"
 
 
@@ -120,10 +124,10 @@ def schematics_missing(cells):
     return paths
 
 
-def run(name, body, vectors, extra_includes=()):
-    """Run one transient deck of the current corner in its run folder."""
+def run(name, body, vectors, extra_includes=(), commands=("run",)):
+    """Run one deck of the current corner in its run folder, by default its own analysis."""
     folder = corner()["dir"]
-    text = deck(name, body, vectors, "%s.dat" % name, extra_includes)
+    text = deck(name, body, vectors, "%s.dat" % name, extra_includes, commands)
     return execute(folder, name, text, vectors)
 
 
