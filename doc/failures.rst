@@ -500,7 +500,9 @@ The failures below are not mended yet. Each stands in signoff/pending with its f
    * - model_overshoot is -24.9% at ss: the model gives 9.3% where the settling run gives 12.4%.
      - Not found. The model's first corrections are faster than the run's and its undershoot shallower, which more
        phase lag in the run would give; C2, the pulse gain and the latency are measured, and the rest is not
-       explained yet.
+       explained yet. The static phase that the model takes (-26.7 ps at tt, from the pump bench's deck with fb
+       through 50 Ohm) is not the run's settled phase (about -12 ps, fb through the 1 kOhm stand-in for fbdiv's
+       output), so the two records settle on different phases.
      - Open after one attempt (section 12, from -50.3%). tt (-18.5%) and ff (-13.3%) are met.
    * - static_phase, a stretch row, is -27.1, -20.4 and -28.8 ps at tt, ss and ff against ±20 ps with the 480 uA
        pump; crossover_low, a stretch row, is 2.41 MHz at ff against 2.5.
