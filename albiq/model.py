@@ -27,6 +27,9 @@ from albiq import control
 #   latency_s              s            divider and pump delay beyond the PFD's sampling
 #   static_phase_s         s            static phase of the PFD and pump beyond what their up and dn
 #                                       currents' mismatch gives (switch timing, charge injection)
+#   control                object:      oscillator's frequency response to vctrl at the lock point
+#       ratio                           part of the step that comes at once
+#       tau_s                s          time constant of the rest
 #   operating_points       list         at least 5 across the vctrl range in use:
 #       vctrl_v              V
 #       gain_hz_per_v        Hz/V       oscillator gain, must be positive
@@ -44,6 +47,7 @@ from albiq import control
 #       start_error_s        s          first feedback edge less its reference edge after wake
 #       vctrl_error_v        V          vctrl error left by standby, either sign
 #       oscillator_start_s   s          vco_en to a full swing
+#       oscillator_settle_s  s          vco_en to the clock's settled frequency and phase
 #       pump_start_s         s          cp_en to 90% of the pump current
 #   settling               object:
 #       band_s               s          settling band about the final phase
@@ -64,12 +68,15 @@ NOISE_KEYS = {
     "oscillator": "oscillator_dbc_per_hz",
 }
 POINT_KEYS = ("vctrl_v", "gain_hz_per_v", "c2_f", "icp_up_a", "icp_dn_a")
-RELOCK_KEYS = ("start_error_s", "vctrl_error_v", "oscillator_start_s", "pump_start_s")
+RELOCK_KEYS = ("start_error_s", "vctrl_error_v", "oscillator_start_s", "oscillator_settle_s",
+               "pump_start_s")
 TOP_KEYS = ("corner", "temperature_c", "vdd", "reference_hz", "ratio", "r_ohm", "c1_f",
-            "pfd_reset_s", "latency_s", "static_phase_s", "operating_points", "noise", "relock",
-            "settling")
+            "pfd_reset_s", "latency_s", "static_phase_s", "control", "operating_points", "noise",
+            "relock", "settling")
 OPTIONAL_KEYS = ("run", "stand_ins")
 MIN_POINTS = 5
+CONTROL_KEYS = ("ratio", "tau_s")
+CONTROL_TAU_LIMIT = 1e-6            # s, a lag beyond this would need more than one pole
 
 JITTER_BAND      = (10e3, 40e6)     # Hz, integration band of the jitter row
 JITTER_POINTS    = 4000
@@ -173,6 +180,14 @@ def check(parameters, loop_only=False):
         raise ModelError("static phase %.3g s is a quarter of a reference period or more"
                          % checked["static_phase_s"])
 
+    # oscillator's control response
+    response = _object(top["control"], "control", CONTROL_KEYS)
+    checked["control_ratio"] = _number(response["ratio"], "control.ratio", low=0.0)
+    checked["control_tau_s"] = _number(response["tau_s"], "control.tau_s", low=0.0, strict=False)
+    if checked["control_ratio"] > 2.0 or checked["control_tau_s"] >= CONTROL_TAU_LIMIT:
+        raise ModelError("control response (ratio %g, tau %.3g s) is outside what the model takes"
+                         % (checked["control_ratio"], checked["control_tau_s"]))
+
     # operating points
     points = top["operating_points"]
     if not isinstance(points, list) or len(points) < MIN_POINTS:
@@ -207,6 +222,8 @@ def check(parameters, loop_only=False):
         "start_error_s":      _number(relock["start_error_s"], "relock.start_error_s"),
         "vctrl_error_v":      abs(_number(relock["vctrl_error_v"], "relock.vctrl_error_v")),
         "oscillator_start_s": _number(relock["oscillator_start_s"], "relock.oscillator_start_s", low=0.0, strict=False),
+        "oscillator_settle_s": _number(relock["oscillator_settle_s"], "relock.oscillator_settle_s",
+                                       low=0.0, strict=False),
         "pump_start_s":       _number(relock["pump_start_s"], "relock.pump_start_s", low=0.0, strict=False),
     }
     return checked
@@ -248,6 +265,8 @@ class Loop:
     reset_s: float = 0.0
     latency_s: float = 0.0
     static_s: float = 0.0
+    control_ratio: float = 1.0
+    control_tau_s: float = 0.0
 
     @property
     def period(self):
@@ -271,7 +290,8 @@ def _loop(parameters, point):
     return Loop(parameters["reference_hz"], parameters["ratio"], parameters["r_ohm"],
                 parameters["c1_f"], point["c2_f"], point["gain_hz_per_v"],
                 point["icp_up_a"], point["icp_dn_a"], parameters["pfd_reset_s"],
-                parameters["latency_s"], parameters["static_phase_s"])
+                parameters["latency_s"], parameters["static_phase_s"],
+                parameters["control_ratio"], parameters["control_tau_s"])
 
 
 def loops(parameters):
@@ -303,9 +323,21 @@ def filter_impedance(loop):
     return (1 + S * r * c1) / (S * (c1 + c2) * (1 + S * r * series))
 
 
+def control_transfer(loop):
+    """Oscillator's frequency over its DC gain: part at once, the rest after a lag.
+
+    The varactor's gates follow vctrl in part through their MIMs and return
+    through the gate resistors and taps, so a step of vctrl moves the
+    frequency by ratio of its final change at once.
+    """
+    tau = loop.control_tau_s
+    return (1 + S * loop.control_ratio * tau) / (1 + S * tau)
+
+
 def open_loop(loop):
-    """G(s) without its delay: Icp Z(s) Kvco / (N s), pump current the mean of up and dn."""
-    return loop.pump_a * filter_impedance(loop) * loop.gain_hz_per_v / (loop.ratio * S)
+    """G(s) without its delay: Icp Z(s) Kvco H(s) / (N s), pump current the mean of up and dn."""
+    return (loop.pump_a * filter_impedance(loop) * loop.gain_hz_per_v * control_transfer(loop)
+            / (loop.ratio * S))
 
 
 def resistor_transfer(loop):
@@ -374,7 +406,8 @@ def stable(loop):
     unit = loop.period
     scaled = replace(loop, reference_hz=loop.reference_hz * unit, c1_f=loop.c1_f / unit,
                      c2_f=loop.c2_f / unit, gain_hz_per_v=loop.gain_hz_per_v * unit,
-                     latency_s=loop.latency_s / unit, reset_s=loop.reset_s / unit)
+                     latency_s=loop.latency_s / unit, reset_s=loop.reset_s / unit,
+                     control_tau_s=loop.control_tau_s / unit)
     numerator, denominator = ct.pade(scaled.delay_s, 6)
     closed = ct.feedback(open_loop(scaled) * ct.tf(numerator, denominator), 1)
     return bool(np.all(np.real(ct.poles(closed)) < 0))
@@ -405,7 +438,7 @@ def noise_at_output(parameters, loop, frequency):
     # oscillator integrates it as a frequency error.
     kelvin = parameters["temperature_c"] + 273.15
     resistor = (4 * BOLTZMANN * kelvin * loop.r_ohm
-                * np.abs(_at(resistor_transfer(loop), frequency)) ** 2
+                * np.abs(_at(resistor_transfer(loop) * control_transfer(loop), frequency)) ** 2
                 * (loop.gain_hz_per_v / (loop.oscillator_hz * omega)) ** 2)
 
     oscillator = (2 * _density(noise["oscillator"], frequency, decibels=True)
@@ -451,21 +484,46 @@ def phase_noise_dbc(timing_psd, frequency_hz):
 
 # ---------------------------------------------------------------- time domain
 def advance(loop, state, span, current):
-    """Filter and feedback timing after span seconds of a constant pump current.
+    """Filter, oscillator control and feedback timing after span seconds of a
+    constant pump current.
 
-    state is (charge on C1 and C2, vctrl less the C1 voltage, feedback
-    timing), all as deviations from lock. A positive timing is a late edge.
+    state is (charge on C1 and C2, vctrl less the C1 voltage, lagged part of
+    the oscillator's control, feedback timing), all as deviations from lock.
+    A positive timing is a late edge. Over the span vctrl is a + b t +
+    c exp(-t/pole), so the lag, a first-order response to it, and both
+    integrals have closed forms.
     """
-    charge, across, timing = state
+    charge, across, lagged, timing = state
     total = loop.c1_f + loop.c2_f
     pole = loop.r_ohm * loop.c1_f * loop.c2_f / total
     final = current * pole / loop.c2_f
     decay = math.exp(-span / pole)
-    vctrl_area = ((charge * span + 0.5 * current * span ** 2) / total
-                  + loop.c1_f / total * (final * span + (across - final) * pole * (1.0 - decay)))
+    level = (charge + loop.c1_f * final) / total
+    slope = current / total
+    tail = loop.c1_f / total * (across - final)
+    vctrl_area = level * span + 0.5 * slope * span ** 2 + tail * pole * (1.0 - decay)
+
+    ratio, tau = loop.control_ratio, loop.control_tau_s
+    if ratio == 1.0 or tau == 0.0:
+        control_area = vctrl_area
+        vctrl_end = level + slope * span + tail * decay
+        lagged = vctrl_end
+    else:
+        if abs(pole - tau) < 1e-9 * pole:
+            tau = pole * (1 + 1e-9)
+        lag = math.exp(-span / tau)
+        share = pole / (pole - tau)
+        lagged_end = (lagged * lag + level * (1 - lag) + slope * (span - tau * (1 - lag))
+                      + tail * share * (decay - lag))
+        lagged_area = (lagged * tau * (1 - lag) + level * (span - tau * (1 - lag))
+                       + slope * (0.5 * span ** 2 - tau * span + tau ** 2 * (1 - lag))
+                       + tail * share * (pole * (1 - decay) - tau * (1 - lag)))
+        control_area = ratio * vctrl_area + (1 - ratio) * lagged_area
+        lagged = lagged_end
     return (charge + current * span,
             final + (across - final) * decay,
-            timing - loop.gain_hz_per_v / loop.oscillator_hz * vctrl_area)
+            lagged,
+            timing - loop.gain_hz_per_v / loop.oscillator_hz * control_area)
 
 
 def mismatch_phase_s(icp_up_a, icp_dn_a, reset_s):
@@ -504,11 +562,11 @@ def step_response(loop, phase_error_s, vctrl_error_v=0.0, cycles=RECORD_CYCLES):
     settles on the sum of the two.
     """
     period = loop.period
-    state = ((loop.c1_f + loop.c2_f) * vctrl_error_v, 0.0, float(phase_error_s))
+    state = ((loop.c1_f + loop.c2_f) * vctrl_error_v, 0.0, vctrl_error_v, float(phase_error_s))
     times = period * np.arange(cycles)
     errors = np.empty(cycles)
     for cycle in range(cycles):
-        error = state[2]
+        error = state[3]
         if not -period / 2 < error < period / 2 - loop.latency_s - loop.reset_s:
             raise ModelError("phase error %.3g s at edge %d leaves the PFD's linear range" % (error, cycle))
         errors[cycle] = error
@@ -601,6 +659,8 @@ def relock(parameters):
 
     The logic waits its own count of cycles for the oscillator and the
     pump, so each term is the longer of that wait and the measured start.
+    The oscillator's start is the later of its full swing and its settled
+    frequency, since the varactor's gates settle after the enable.
     Both start together on wake, so only the longer of the two counts.
     The loop term runs from release: one reference period to the first
     aligned edge pair, then settling from the first-edge error and the
@@ -611,7 +671,8 @@ def relock(parameters):
     terms = parameters["relock"]
     start, vctrl = terms["start_error_s"], terms["vctrl_error_v"]
     settle = worst_settling(loops(parameters), (start, -start), (vctrl, -vctrl), parameters["band_s"])[0]
-    oscillator = max(terms["oscillator_start_s"], control.VCO_WAIT_CYCLES * period)
+    oscillator = max(terms["oscillator_start_s"], terms["oscillator_settle_s"],
+                     control.VCO_WAIT_CYCLES * period)
     pump = max(terms["pump_start_s"], control.PUMP_WAIT_CYCLES * period)
     loop = period + settle
     return {"oscillator": oscillator, "pump": pump, "loop": loop, "total": max(oscillator, pump) + loop}

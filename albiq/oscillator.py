@@ -13,6 +13,12 @@ KICK_CURRENT = 2e-3         # 0.6 pC, about 0.2 V across the tank
 KICK_WIDTH = 0.3e-9
 KICK_DELAY = 50e-12
 CLOCK_LOAD = 40e-15
+CONTROL_STEP = 0.02         # V, small against the C-V's curvature
+CONTROL_AT = 130e-9         # the start's common-mode step has settled by then
+CONTROL_STOP = 380e-9
+CONTROL_EDGE = 0.5e-9
+CONTROL_WINDOW = 5e-9       # frequency windows of the step response
+CONTROL_FIT_ERROR = 0.02    # largest rms misfit, share of the final change
 
 
 class OscillatorError(RuntimeError):
@@ -435,3 +441,74 @@ def range_in_use(name, step=FINE, drift_step=DRIFT_STEP, frequency_of=None):
     result.update({"code": code, "vctrl": grid, "frequencies": curve,
                    "end_vctrl": end_grid, "ends": ends})
     return result
+
+
+# ---------------------------------------------------------------- control response
+def step_response_fit(edges, step_at, step_end):
+    """Final change, part at once and time constant of the frequency after a
+    vctrl step, from the clock's rising edges.
+
+    The frequency is taken over windows of CONTROL_WINDOW, each placed at
+    its middle, since single periods carry the simulator's time-step
+    scatter. The change from the mean over the 20 ns before the step is
+    fitted with F (1 - (1 - ratio) exp(-(t - step_at) / tau)) from the end
+    of the step on.
+    """
+    from scipy.optimize import curve_fit
+
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 100 or not np.all(np.isfinite(edges)):
+        raise OscillatorError("too few clock edges for a step response")
+    if np.any(np.diff(edges) <= 0):
+        raise OscillatorError("clock edges must rise strictly")
+    before = edges[(edges > step_at - 20e-9) & (edges < step_at)]
+    if before.size < 10 or edges[-1] < step_end + 10 * CONTROL_WINDOW:
+        raise OscillatorError("the record does not cover the step")
+    baseline = (before.size - 1) / (before[-1] - before[0])
+    starts = np.arange(step_end, edges[-1] - CONTROL_WINDOW, CONTROL_WINDOW)
+    middle, change = [], []
+    for start in starts:
+        inside = edges[(edges >= start) & (edges < start + CONTROL_WINDOW)]
+        if inside.size < 3:
+            raise OscillatorError("fewer than three clock edges in a window")
+        middle.append(0.5 * (inside[0] + inside[-1]))
+        change.append((inside.size - 1) / (inside[-1] - inside[0]) - baseline)
+    elapsed = np.array(middle) - step_at
+    change = np.array(change)
+
+    def response(t, final, ratio, tau):
+        return final * (1 - (1 - ratio) * np.exp(-t / tau))
+
+    final0 = np.mean(change[-3:])
+    if not final0 > 0:
+        raise OscillatorError("the frequency did not rise with vctrl")
+    ratio0 = change[0] / final0
+    try:
+        (final, ratio, tau), _ = curve_fit(response, elapsed, change,
+                                           p0=(final0, min(max(ratio0, 0.1), 1.9), 20e-9),
+                                           bounds=((0.0, 0.05, 0.1e-9), (np.inf, 2.0, 1e-6)))
+    except (RuntimeError, ValueError) as error:
+        raise OscillatorError("step response fit failed: %s" % error) from None
+    misfit = np.sqrt(np.mean((change - response(elapsed, final, ratio, tau)) ** 2))
+    if misfit > CONTROL_FIT_ERROR * final:
+        raise OscillatorError("step response misfit %.3g Hz rms against a change of %.3g Hz" % (misfit, final))
+    if elapsed[-1] < 5 * tau:
+        raise OscillatorError("step response record %.3g s is under five time constants of %.3g s"
+                              % (elapsed[-1], tau))
+    return float(final), float(ratio), float(tau)
+
+
+def control_response(code, vctrl, name="control_step"):
+    """Oscillator's response to a small vctrl step at a bank code.
+
+    Returns the gain (Hz/V) of the final change, the part that comes at once
+    and the time constant of the rest.
+    """
+    source = "pwl(0 %.6g %.6g %.6g %.6g %.6g)" % (vctrl, CONTROL_AT, vctrl, CONTROL_AT + CONTROL_EDGE,
+                                                 vctrl + CONTROL_STEP)
+    waves = spice.run(name, body(code, source, CONTROL_STOP), ["v(clk)"])
+    vdd = spice.corner()["vdd"]
+    edges = measure.crossings(waves["time"], waves["v(clk)"], vdd / 2, "rise")
+    final, ratio, tau = step_response_fit(edges[edges > SETTLE], CONTROL_AT + CONTROL_EDGE / 2,
+                                          CONTROL_AT + CONTROL_EDGE)
+    return final / CONTROL_STEP, ratio, tau

@@ -16,6 +16,9 @@ START_STEP = 10e-12
 START_STOP = 150e-9
 START_ENABLE = 2e-9
 START_SHARE = 0.9              # start is the tank swing at 90% of its final value
+SETTLE_STOP = 650e-9
+SETTLE_BAND = 1e-12            # clock edges within this of their final line
+SETTLE_FIT = 0.1               # last share of the edges that sets the final line
 COIL_IMBALANCE = "1f"
 
 
@@ -216,6 +219,40 @@ def oscillator_start(code, vctrl, name="vco_start"):
     waves = spice.run(name, start_body(code, vctrl, vdd), ["v(tank_p)", "v(tank_n)"])
     return start_time(waves["time"], waves["v(tank_p)"], waves["v(tank_n)"],
                       START_ENABLE + toplevel.LOGIC_EDGE / 2)
+
+
+def frequency_settling(edges, enable_at, band=SETTLE_BAND, share=SETTLE_FIT):
+    """Time from enable until every later clock edge lies within band of the
+    line through the last share of the edges, the final period and phase.
+
+    What is left outside the band after that time is the phase that the
+    oscillator's own drift still puts on the loop. The fitted edges must
+    themselves lie well inside the band, or the run ended before settling.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 40 or not np.all(np.isfinite(edges)):
+        raise ReleaseError("too few clock edges to fit a final period")
+    if np.any(np.diff(edges) <= 0):
+        raise ReleaseError("clock edges must rise strictly")
+    count = int(edges.size * share)
+    index = np.arange(edges.size)
+    slope, intercept = np.polyfit(index[-count:], edges[-count:], 1)
+    residual = edges - (slope * index + intercept)
+    if np.max(np.abs(residual[-count:])) > band / 2:
+        raise ReleaseError("the clock is still drifting at the end of the run, %.3g s off its line"
+                           % np.max(np.abs(residual[-count:])))
+    outside = np.nonzero(np.abs(residual) > band)[0]
+    last = edges[outside[-1]] if outside.size else edges[0]
+    return float(max(0.0, last - enable_at))
+
+
+def frequency_settle(code, vctrl, name="vco_settle"):
+    """vco_en to the clock's settled frequency and phase, on transistors."""
+    vdd = spice.corner()["vdd"]
+    waves = spice.run(name, start_body(code, vctrl, vdd, SETTLE_STOP + START_ENABLE), ["v(clk)"])
+    enable = START_ENABLE + toplevel.LOGIC_EDGE / 2
+    edges = measure.crossings(waves["time"], waves["v(clk)"], vdd / 2, "rise")
+    return frequency_settling(edges[edges > enable + 20e-9], enable)
 
 
 # ---------------------------------------------------------------- model bench entries

@@ -217,7 +217,7 @@ def settle_body(block, vdd, vctrl, phase, pfd_release, stop):
     ])
 
 
-def settling_run(table, latency, capacitance, buffer_delay):
+def settling_run(table, latency, capacitance, buffer_delay, control):
     """Behavioural oscillator and dividers, first feedback edge START_ERROR late.
 
     A short probe finds where the first feedback edge lands behind its
@@ -228,7 +228,7 @@ def settling_run(table, latency, capacitance, buffer_delay):
     vdd = env["vdd"]
     vctrl, frequency = table
     vlock = fitted.lock_voltage(vctrl, frequency, TARGET_HZ)
-    block = fitted.subcircuit(env["name"], vctrl, frequency, latency, capacitance)
+    block = fitted.subcircuit(env["name"], vctrl, frequency, latency, capacitance, control)
     first_reference = SOURCE_DELAY + toplevel.REFERENCE_EDGE / 2 + buffer_delay + toplevel.REFERENCE_PERIOD
     phase = fitted.start_phase(first_reference + START_ERROR, TARGET_HZ, latency)
     pfd_release = first_reference - toplevel.REFERENCE_PERIOD / 2
@@ -318,6 +318,9 @@ def main():
     spice.figure("vctrl_lock_v", vlock)
     spice.figure("kvco_mhz_per_v", fitted.local_gain(*table, vlock) / 1e6)
     spice.figure("cvctrl_pf", capacitance * 1e12)
+    _, control_ratio, control_tau = oscillator.control_response(code, vlock, "loop_control")
+    spice.figure("control_ratio", control_ratio)
+    spice.figure("control_tau_ns", control_tau * 1e9)
 
     # Ten transistor cycles, late and early, from the preset voltage with
     # the reference matched to the oscillator there, so each starts in lock.
@@ -335,7 +338,7 @@ def main():
 
     # settling run on the fitted block
     latency = divider_latency(waves, half, reference[0])
-    _, _, feedback, errors = settling_run(table, latency, capacitance, buffer)
+    _, _, feedback, errors = settling_run(table, latency, capacitance, buffer, (control_ratio, control_tau))
     spice.figure("latency_ns", latency * 1e9)
     spice.figure("settle_start_ps", errors[0] * 1e12)
     spice.figure("settle_wander_ps", measure.wander(errors, CYCLES) * 1e12)

@@ -103,6 +103,14 @@ def parameters(noise=True, report=spice.figure):
     report("r_kohm", resistance / 1e3)
     report("c1_pf", capacitance * 1e12)
 
+    # The varactor's gates follow a vctrl step in part and come back through
+    # their resistors and taps, so the frequency moves in two parts.
+    step_gain, control_ratio, control_tau = oscillator.control_response(code, vlock)
+    response = {"ratio": control_ratio, "tau_s": control_tau}
+    report("control_step_gain_mhz_per_v", step_gain / 1e6)
+    report("control_ratio", control_ratio)
+    report("control_tau_ns", control_tau * 1e9)
+
     # chain from the tank to fb, reference to the PFD
     waves = blocks.chain_run(code, vlock, vdd, library)
     edges = blocks.chain_edges(waves, vdd, library)
@@ -122,7 +130,7 @@ def parameters(noise=True, report=spice.figure):
 
     if not noise:
         return loop_parameters(env, resistance, capacitance, pulse, divider_delay, pfd_delay, points,
-                               static)
+                               static, response)
 
     # edge noise, estimates from .noise at each node's crossing
     print("noise figures are estimates from .noise at the cycle's bias points and from charge kicks,"
@@ -156,6 +164,8 @@ def parameters(noise=True, report=spice.figure):
     # relock inputs
     start, rate = blocks.oscillator_start(code, vlock, vdd, library, env["temp"])
     report("osc_start_ns", start * 1e9)
+    settle = release.frequency_settle(code, vlock)
+    report("osc_settle_ns", settle * 1e9)
     pump_start = pump.pump_start(vdd)
     report("pump_start_ns", pump_start * 1e9)
     kept_error = dict(standby.figures(vdd, env["temp"]))["kept_error_mv"] * 1e-3
@@ -176,6 +186,7 @@ def parameters(noise=True, report=spice.figure):
         "pfd_reset_s": pulse,
         "latency_s": divider_delay + pfd_delay,
         "static_phase_s": static,
+        "control": response,
         "operating_points": points,
         "noise": {
             "pump_a2_per_hz": blocks.pairs(grid, pump_psd),
@@ -190,6 +201,7 @@ def parameters(noise=True, report=spice.figure):
             "start_error_s": start_error,
             "vctrl_error_v": kept_error,
             "oscillator_start_s": start,
+            "oscillator_settle_s": settle,
             "pump_start_s": pump_start,
         },
         "settling": {"band_s": SETTLING_BAND},
@@ -199,7 +211,7 @@ def parameters(noise=True, report=spice.figure):
     return found
 
 
-def loop_parameters(env, resistance, capacitance, pulse, divider_delay, pfd_delay, points, static):
+def loop_parameters(env, resistance, capacitance, pulse, divider_delay, pfd_delay, points, static, response):
     """The loop-only parameter set (albiq.model.check with loop_only)."""
     return {
         "corner": env["name"],
@@ -212,6 +224,7 @@ def loop_parameters(env, resistance, capacitance, pulse, divider_delay, pfd_dela
         "pfd_reset_s": pulse,
         "latency_s": divider_delay + pfd_delay,
         "static_phase_s": static,
+        "control": response,
         "operating_points": points,
         "settling": {"band_s": SETTLING_BAND},
         "run": RUN % env["name"],

@@ -15,6 +15,10 @@ START = 1.2e-6
 MID = 0.85
 TARGET = 2.0e9
 HOLD = 1.0e-6
+# The varactor's gates settle after vco_en (243 ns to 1 ps at ss, model
+# bench of 2026-12-23) and pull on vctrl while they do, so the spur run
+# enables the oscillator this long before the reference starts.
+OSCILLATOR_LEAD = 300e-9
 RAMP = 100e-9
 ENABLE_AT = 1.5e-6
 
@@ -414,8 +418,8 @@ def spur(vdd, vctrl, offset, skew, code, label):
         "Vb1     b1 0  %g" % (vdd * levels[1]),
         "Vb2     b2 0  %g" % (vdd * levels[2]),
         "Vb3     b3 0  %g" % (vdd * levels[3]),
-        "* The oscillator is enabled only shortly before the reference starts, to keep the run short.",
-        "Venvco  en_vco 0  pwl(0 0 %.6g 0 %.6g %g)" % (start - 60e-9, start - 60e-9 + 1e-9, vdd),
+        "* The oscillator is enabled once its varactor can settle before the reference starts.",
+        "Venvco  en_vco 0  pwl(0 0 %.6g 0 %.6g %g)" % (start - OSCILLATOR_LEAD, start - OSCILLATOR_LEAD + 1e-9, vdd),
         "Xvco    tank_p tank_n vctrl b0 b1 b2 b3 bias_vco en_vco vdd_core vss vco",
         "Xcoil   tank_p tank_n vss coil",
         "Cwtank_p tank_p vss 60f $ wire, estimate: vcobuf input",
@@ -424,7 +428,7 @@ def spur(vdd, vctrl, offset, skew, code, label):
         "Vpreset preset 0  pwl(0 %g %.6g %g %.6g 0)" % (vdd, start - 20e-9, vdd, start - 20e-9 + 0.2e-9),
         "* A one-shot current kick starts the oscillator once its bias is up, since the",
         "* simulation has no noise to start it.",
-        "Ikick   tank_n tank_p pulse(0 2m %.6g 50p 50p 0.3n 1)" % (start - 40e-9),
+        "Ikick   tank_n tank_p pulse(0 2m %.6g 50p 50p 0.3n 1)" % (start - OSCILLATOR_LEAD + 20e-9),
         ".ic v(vctrl)=%g v(xlf.zero)=%g" % (vctrl, vctrl),
         ".tran 10p %.6g 0 0.1n" % (start + cycles * PERIOD + 0.37e-9),
     ])

@@ -263,13 +263,28 @@ wire loads, and from scratch decks on the same netlists.
        0.36 us after the enable, and a wake from standby starts the gates from far off, so both the search and the
        relock meet a frequency that moves by more than a bank step.
      - serious
-     - Not built yet. The plan: the taps stay on while the bias runs, so standby keeps them; each gate is held at its
-       tap through a switch while the oscillator is off and for a short time after its enable; and the common-mode
-       step is kept small.
-     - Not covered yet (pending: ``varactor-start``, and the lock rows, whose runs show it).
+     - The tap string is cut to a twentieth of its resistance and the gate resistors to 6.4 kOhm, so gates and taps
+       settle with a time constant of about 30 ns. In scratch decks the clock is within 47 ppm of its final frequency
+       200 to 250 ns after the enable at every corner. The model bench measures the settling to 1 ps of phase
+       (osc_settle_ns: 195, 243 and 146 ns at tt, ss and ff), and the relock takes the longer of it and the logic's
+       wait. Switches across the gate resistors were not needed.
+     - Model bench (osc_settle_ns, relock); lock bench rows lock_corner and lock_corner_frequency.
    * - M3
      - The whole-loop run's uic start left the pump's 8 pF replica node at 0 V. Tied to vctrl while the pump is
        off, it took a share of C1's charge, and vctrl began 0.1 V under its kept voltage.
      - minor
      - The run's initial conditions set the replica node with vctrl and C1.
      - lock bench (vctrl at the release).
+   * - M4
+     - The model took the oscillator's gain from tuning curves measured at DC, but vctrl reaches the varactor's
+       gate-to-body voltage through the gate network, which the taps and gate resistors load. An AC analysis of the
+       oscillator (tank held at its running common mode, scratch decks of 2026-12-23) gives, at 2.5 MHz, 0.96 to
+       0.98 of the DC gain with 2.8 to 5.8 degrees of lag. With the former 500 kOhm gate resistors the gain above
+       1 MHz was 0.72 to 0.87 of the DC gain, so the model's bandwidth was optimistic before.
+     - serious
+     - The model bench and the loop bench measure the oscillator's frequency after a 20 mV step of vctrl at the
+       lock point and fit the part that comes at once and the time constant of the rest (0.84, 0.84 and 0.83 with
+       32, 36 and 25 ns at tt, ss and ff). The model and the settling run's behavioural oscillator take it as a pole and a zero. With it
+       the phase margin misses its row, which stays open.
+     - Model rows phase_margin, bandwidth_low and bandwidth_high; loop bench rows model_settling and
+       model_overshoot.

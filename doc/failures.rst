@@ -9,7 +9,7 @@ Each failure met while the first cut was built, and while the review of the firs
 kept below with its cause and its fix. The runs were the block benches under ``signoff sim`` and scratch decks on the
 same netlists, all on schematics with estimated wire loads. Sections 2 to 6 are the first cut, sections 7 to 10 the
 repairs, section 11 the loop at every corner, section 12 the loop model against the runs and the oscillator's start,
-and section 13 what is still open.
+section 13 the varactor's bias after the oscillator's enable, and section 14 what is still open.
 
 2. Oscillator
 =============
@@ -219,7 +219,7 @@ The following failures were met while the varactor was redesigned for a positive
      - The V/R tail reference is kept.
    * - Three slices at a 0.33 V stagger still peaked at 107.5 MHz/V at ss and -40 C (third attempt).
      - The C-V is steeper cold.
-     - Reverted to two slices. The gain rows at the temperature ends stay open (section 13).
+     - Reverted to two slices. The gain rows at the temperature ends stay open (section 14).
    * - Decks with a bank bit on at -40 C needed source stepping for their operating point (130 of 146 at ff).
      - Not found. It needs an on switch with the plate pull-downs, all at 0 V, and it shows at tt and -40 C with an
        ideal ibias as well. Every deck converges by source stepping.
@@ -267,7 +267,7 @@ findings L4 to L6).
    * - The trim range reached 3.56, 3.37 and 3.32 degrees at base 130 (second attempt), and 3.66 degrees at tt with a
        0.253 degree step with the stronger latch (third attempt).
      - 31 steps of at most 0.25 degree span at most 7.75 degrees.
-     - Base 133 keeps every step under 0.25 degree. The range row stays open (section 13).
+     - Base 133 keeps every step under 0.25 degree. The range row stays open (section 14).
    * - The comparator showed 1.5 mV of memory with its latch disconnected.
      - ngspice's default reltol of 1e-3 and a 1 ns step.
      - The comparator bench runs at reltol 1e-5, vntol 1e-8 and a 0.1 ns maximum step. Under these the first-cut
@@ -417,7 +417,7 @@ every corner for the first time.
    * - A lock run with the oscillator and pump waits cut to 6 and 3 cycles drifted 290 ppm and never settled.
      - Preset is off through the bias wait, so vctrl sagged from 0.87 to 0.72 V, and the pump, which starts in 125 ns,
        was let go 30 ns after its enable.
-     - The lock bench keeps the product's oscillator and pump waits. The run still drifts (section 13).
+     - The lock bench keeps the product's oscillator and pump waits. The run still drifts (section 14).
    * - The loop bench stopped at its model comparison at every corner, and no loop row was measured.
      - It read the settling band under a key that the model's checked parameters do not have, and its test fed it
        the same wrong shape.
@@ -457,7 +457,7 @@ schematics, and from scratch decks on the same netlists.
      - The model bench measures the pulse gain and the static phase at the lock voltage and scales each point's
        pump currents by that gain; it adds the measured pump, vkeep and wire load to each point's C2; the model
        settles on the measured static phase beyond what the currents' mismatch gives; the settling run is 1.2 us.
-       model_settling is then met at every corner; model_overshoot stays open at ss (section 13).
+       model_settling is then met at every corner; model_overshoot stays open at ss (section 14).
    * - With the pulse gain, bandwidth_high came out at 6.13 MHz at tt with the pump at 500 uA.
      - The held currents had understated the loop gain, so the 560 uA chosen for crossover_low was too much.
      - The pump's source and sink are 48 units (480 uA held), with the replica switches at 4/48 of the output
@@ -468,7 +468,51 @@ schematics, and from scratch decks on the same netlists.
        start and took a share of C1's charge.
      - The run's initial conditions set the replica node with vctrl and C1.
 
-13. Open
+13. Varactor bias and start
+===========================
+
+The failures below were traced with scratch oscillator decks of 2026-12-23 (bias, oscillator, coil and vcobuf,
+vctrl held at 0.868 V on code 8, vco_en rising at 50 ns) and checked by the ``signoff run`` and the ``signoff sim``
+runs of the model, loop and pump benches of the same day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - After vco_en the oscillator ran 2.4% fast and slowed for microseconds: 2.049 GHz 50 ns after the enable,
+       2.036 GHz at 0.65 us and 2.012 GHz at 1.85 us at tt. The co-simulated lock runs chased that drift and ended
+       25 to 29 ps from settled with the feedback about 300 ppm slow, and the bank search's first windows and every
+       wake met it.
+     - The tank's common mode falls from vdd to about 1.13 V when the core starts, and kicks each varactor gate
+       down through its 1.7 pF MIM. The gates came back through 500 kOhm from taps of about 40 kOhm, so the
+       gates and taps settled together with a time constant of about a microsecond.
+     - The tap string is cut to a twentieth (4.6, 1.6 and 2.2 kOhm at the filter resistor's width, with the ibias
+       copy at twenty fingers), and the gate resistors to 6.4 kOhm. The taps keep their voltages within 4 mV at tt
+       and ss and 16 mV at ff, and the string adds about 0.2 mA. The model bench measures the time from vco_en until
+       every clock edge stays within 1 ps of its final line: 195, 243 and 146 ns at tt, ss and ff. The relock takes
+       the longer of that and the logic's wait. The lock runs then end with 4.50, 2.23 and 4.67 ps of wander and
+       -53, -26 and -54 ppm, and meet lock_corner and lock_typical.
+   * - With that change the pump bench's dump error came out at 7.1 and 9.1 mV at tt and ss against 5 mV, at the
+       low end of the range in use.
+     - The spur run enabled the oscillator 60 ns before the reference started, so the gates were still settling,
+       and their current through the varactors moved vctrl faster than the replica amplifier follows.
+     - The spur run enables the oscillator 300 ns ahead, after the measured settling. The dump error is then 2.5
+       and 2.3 mV at ss and ff, and the spur -66.6 and -69.7 dBc.
+   * - Once the gates settled quickly, the model's phase margin (57.7, 56.3 and 58.6 degrees) no longer held for
+       the transistors (design review M4).
+     - The model took the oscillator's gain from tuning curves measured at DC. A vctrl step moves the gates
+       through the varactors' own capacitance, and they come back through the gate resistors and the taps, so
+       0.83 to 0.84 of the frequency change comes at once and the rest with a time constant of 25 to 36 ns.
+     - The model and loop benches measure the clock's frequency after a 20 mV step of vctrl at the lock point and
+       fit the part at once and the time constant. The model takes them as a pole and a zero of the oscillator,
+       and the settling run's behavioural oscillator reads vctrl through the same lag. The phase margin is then
+       54.06, 52.70 and 54.96 degrees, which misses its row (section 14), and model_overshoot at ss goes from
+       -24.9% to -20.2%.
+
+14. Open
 ========
 
 The failures below are not mended yet. Each stands in signoff/pending with its figure.
@@ -480,39 +524,43 @@ The failures below are not mended yet. Each stands in signoff/pending with its f
    * - Failure
      - Cause
      - State
-   * - The co-simulated lock run ends 27.3, 29.2 and 25.0 ps from settled at tt, ss and ff, with the feedback
-       310, 330 and 287 ppm slow, though the logic flags lock at every corner (``signoff run`` of 2026-12-23).
-     - The varactor's gate bias is still settling when the PFD is let go (design review M2): the reference, matched
-       to the I period just after the release, comes out at 101.35 to 101.64 MHz, so the oscillator runs 1.35 to
-       1.64% fast there, and it slows through the run while the loop chases it. An oscillator deck with vctrl held
-       at 0.868 V (code 8, tt) runs at 2.049 GHz 50 ns after vco_en, 2.036 GHz at 0.65 us and 2.012 GHz at 1.85 us.
-       The gates settle through 460 kOhm (about 1.2 us with 2.5 pF) from taps that vco_en switches on, after the
-       tank's common mode falls from vdd to about 1.12 V when the core starts. The same drift meets the bank
-       search's first windows and a wake from standby.
-     - Open after two attempts (the product's waits restored; the pump's replica node set with vctrl, which removed
-       a 0.1 V sag of vctrl but not the drift). The fix planned is in the design review (M2). The loop bench's
-       transistor cycles and settling run meet their rows at every corner.
-   * - relock is 1.57 us at ss against 1.5 us.
-     - 0.25 us of oscillator and pump waits and 1.32 us of settling from a first-edge error of 716 ps. The model
-       leaves out the varactor's start after a wake (M2), so its figures at tt and ff are optimistic too.
-     - Open after one attempt (pump 480 to 560 uA, from 1.61 to 1.55 us; the pump is back at 480 uA, and the pulse
-       gain gives 1.57 us). The first-edge error at ss is the next lever.
-   * - model_overshoot is -24.9% at ss: the model gives 9.3% where the settling run gives 12.4%.
+   * - phase_margin is 54.06, 52.70 and 54.96 degrees at tt, ss and ff against 55.
+     - The oscillator's control lag takes about 4 degrees at the 2.5 MHz crossover, on top of the PFD's sampling
+       and the loop's latency.
+     - Open, no attempt recorded. In the model a pump cut to 360 uA gives 56 to 57 degrees, but the loop's tail
+       then ends the whole-loop runs nearer their 5 ps wander row (the model gives 4.2 ps in the last ten of the
+       38 edges at tt, against 2.7 ps at 480 uA). Cutting the lag in the varactor's bias network is the next
+       step.
+   * - relock is 1.55 us at ss against 1.5 us.
+     - 0.25 us of oscillator and pump waits, in which the oscillator settles in 0.24 us, and 1.30 us of settling
+       from a first-edge error of 715 ps and a kept-voltage error of 31.6 mV (half of the 55 mV step and the
+       monitor's offset).
+     - Open after one attempt (pump 480 to 560 uA, since undone). The model gives 1.41 us with half the first-edge
+       error and 1.45 us with half the kept-voltage error, so a release centred on the reference or a finer kept
+       voltage are the levers.
+   * - lock_typical_model_settling is -57.1%: the model settles in 90 ns where the whole-loop run at tt takes
+       210 ns.
+     - The run undershoots to -54.6 ps and then creeps to -40.7 ps over its last 200 ns, a tail that the model
+       does not have. lock_typical_model_overshoot is met (-18.2%).
+     - Open, not found.
+   * - model_overshoot is -20.2% at ss: the model gives 13.1% where the settling run gives 16.4%.
      - Not found. The model's first corrections are faster than the run's and its undershoot shallower, which more
-       phase lag in the run would give; C2, the pulse gain and the latency are measured, and the rest is not
-       explained yet. The static phase that the model takes (-26.7 ps at tt, from the pump bench's deck with fb
-       through 50 Ohm) is not the run's settled phase (about -12 ps, fb through the 1 kOhm stand-in for fbdiv's
-       output), so the two records settle on different phases.
-     - Open after one attempt (section 12, from -50.3%). tt (-18.5%) and ff (-13.3%) are met.
-   * - static_phase, a stretch row, is -27.1, -20.4 and -28.8 ps at tt, ss and ff against ±20 ps with the 480 uA
-       pump; crossover_low, a stretch row, is 2.41 MHz at ff against 2.5.
-     - static_phase: not found; it is -7.8 to -12.2 ps at 0.35 V and -20.4 to -28.8 ps at 0.85 or 1.35 V. crossover_low: the pump was cut so
-       that bandwidth_high stays under 6 MHz with the pulse gain (section 12).
+       phase lag in the run would give. The static phase that the model takes (from the pump bench's deck with fb
+       through 50 Ohm) is not the run's settled phase (fb through the 1 kOhm stand-in for fbdiv's output), so the
+       two records settle on different phases.
+     - Open after two attempts (section 12, from -50.3% to -24.9%; section 13, the control lag, to -20.2%). tt
+       (-16.1%) and ff (-13.4%) are met.
+   * - static_phase, a stretch row, is -27.1, -20.4 and -28.8 ps at tt, ss and ff against ±20 ps; crossover_low,
+       a stretch row, is 2.42 MHz at ff against 2.5.
+     - static_phase: not found; it is -7.8 to -12.2 ps at the low end of the range in use and -20.4 to -28.8 ps at
+       mid-range or the high end. crossover_low: the pump was cut so that bandwidth_high stays under 6 MHz with the
+       pulse gain (section 12), and the control lag lowers the crossover a little more.
      - Open, no attempt yet on either.
    * - divider_trim_range is 3.51, 3.22 and 3.38 degrees against 4.
      - 31 steps of at most 0.25 degree span at most 7.75 degrees.
      - Out of reach by analysis with a 5-bit code and the step row met, after three attempts (section 8).
-   * - drift_gain_high is 103.8 MHz/V at ss and -40 C against 95.
+   * - drift_gain_high is 96.0 and 106.3 MHz/V at tt and ss and -40 C against 95 (103.8 at ss before the
+       varactor's bias was changed in section 13).
      - The varactor's C-V is steeper cold.
      - Open after three attempts (section 7).
    * - Decks with a bank bit on at -40 C need source stepping for their operating point.

@@ -29,27 +29,33 @@ Xneg_p      tank_n    tank_p    vdd       vdd    sky130_fd_pr__pfet_01v8_lvt w=1
 * Two thirds of each tap voltage come from vdd and a third from a copy of ibias,
 * so the taps rise about 1.2 mV/K, two thirds of the drift of the varactor's C-V
 * edge. The rest offsets part of the core's own capacitance, which grows when hot.
-Xvb_copy    vb_high   ibias     vdd       vdd    sky130_fd_pr__pfet_01v8 w=1.45 l=0.5 ad=0.42 as=0.42 pd=3.48 ps=3.48  $ about 10 uA copy of ibias
-Xvb_sw      vb_top    enb       vdd       vdd    sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch only
-Xvb_rtop    vb_top    vb_high   vss       sky130_fd_pr__res_high_po w=0.35 l=91  $ vdd share of the taps
-Xvb_rmid    vb_high   vb_low    vss       sky130_fd_pr__res_high_po w=0.35 l=31  $ sets the 0.5 V stagger
-Xvb_rbot    vb_low    vss       vss       sky130_fd_pr__res_high_po w=0.35 l=44  $ low tap near 0.73 V at tt
+* The string is a few kOhm because the tank's common mode falls about 0.7 V at
+* vco_en and kicks the gates through their MIMs, and the taps must take that
+* charge back within the logic's 200 ns oscillator wait. The string has the
+* filter resistor's width, so the ibias share tracks the V/R reference.
+Xvb_copy    vb_high   ibias     vdd       vdd    sky130_fd_pr__pfet_01v8 w=29 l=0.5 nf=20 ad=4.205 as=4.205 pd=34.8 ps=34.8  $ 20 fingers of the former 1.45 um copy, about 210 uA
+Xvb_sw      vb_top    enb       vdd       vdd    sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ switch only, about 1% of the top resistor
+Xvb_rtop    vb_top    vb_high   vss       sky130_fd_pr__res_high_po w=1.41 l=18.66  $ 4.6 kOhm, vdd share of the taps
+Xvb_rmid    vb_high   vb_low    vss       sky130_fd_pr__res_high_po w=1.41 l=5.70  $ 1.6 kOhm, sets the 0.5 V stagger
+Xvb_rbot    vb_low    vss       vss       sky130_fd_pr__res_high_po w=1.41 l=8.51  $ 2.2 kOhm, low tap near 0.73 V at tt
 Xvb_high_c  vb_high   vss       sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ tap decoupling
 Xvb_low_c   vb_low    vss       sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ tap decoupling
 
 * ---------------------------------------------------------------- varactor
 * Each slice is a pfet with its body on vctrl and its gate coupled to the tank by
 * a MIM. Source and drain sit on vss, so the channel can never invert and the
-* C-V falls monotonically as vctrl rises. The gate resistors are large because
-* their noise reaches the tank through the varactor's gain.
+* C-V falls monotonically as vctrl rises. The gate resistors are small, so the
+* gates settle within the logic's 200 ns wait after the kick at vco_en. Their
+* noise, about 10 nV/rtHz on each gate, is estimated by hand to add under
+* 0.05 ps to the jitter; the model leaves it out.
 Xcc_high_p  tank_p    gate_high_p  sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5  $ about 1.7 pF, keeps most of the varactor's swing
 Xcc_high_n  tank_n    gate_high_n  sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5  $ twin of Xcc_high_p
 Xcc_low_p   tank_p    gate_low_p   sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5  $ as Xcc_high_p
 Xcc_low_n   tank_n    gate_low_n   sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5  $ as Xcc_high_p
-Xrg_high_p  gate_high_p  vb_high   vss    sky130_fd_pr__res_high_po w=0.35 l=500  $ about 500 kOhm, noise corner near 130 kHz
-Xrg_high_n  gate_high_n  vb_high   vss    sky130_fd_pr__res_high_po w=0.35 l=500  $ twin of Xrg_high_p
-Xrg_low_p   gate_low_p   vb_low    vss    sky130_fd_pr__res_high_po w=0.35 l=500  $ as Xrg_high_p
-Xrg_low_n   gate_low_n   vb_low    vss    sky130_fd_pr__res_high_po w=0.35 l=500  $ as Xrg_high_p
+Xrg_high_p  gate_high_p  vb_high   vss    sky130_fd_pr__res_high_po w=0.35 l=5.5  $ about 6.4 kOhm, with 2.5 pF of gate a 16 ns time constant
+Xrg_high_n  gate_high_n  vb_high   vss    sky130_fd_pr__res_high_po w=0.35 l=5.5  $ twin of Xrg_high_p
+Xrg_low_p   gate_low_p   vb_low    vss    sky130_fd_pr__res_high_po w=0.35 l=5.5  $ as Xrg_high_p
+Xrg_low_n   gate_low_n   vb_low    vss    sky130_fd_pr__res_high_po w=0.35 l=5.5  $ as Xrg_high_p
 Xvar_high_p vss  gate_high_p  vss  vctrl  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=16 ad=13.92 as=13.92 pd=100.64 ps=100.64  $ slice edge near vctrl 1.1 V
 Xvar_high_n vss  gate_high_n  vss  vctrl  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=16 ad=13.92 as=13.92 pd=100.64 ps=100.64  $ twin of Xvar_high_p
 Xvar_low_p  vss  gate_low_p   vss  vctrl  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=16 ad=13.92 as=13.92 pd=100.64 ps=100.64  $ slice edge near vctrl 0.6 V

@@ -125,6 +125,37 @@ def test_first_edge_refuses_a_missing_release():
         release.first_edge(waves, VDD / 2)
 
 
+# ---------------------------------------------------------------- frequency settling
+def drifting_edges(offset, tau, stop=650e-9, period=0.5e-9, enable=2e-9):
+    """Clock edges whose fractional frequency error offset decays with tau."""
+    ideal = enable + np.arange(int(stop / period)) * period
+    elapsed = ideal - enable
+    return ideal - offset * tau * (1 - np.exp(-elapsed / tau))
+
+
+def test_frequency_settling_of_a_decaying_offset():
+    expected = 30e-9 * np.log(0.01 * 30e-9 / 1e-12)
+    for offset in (0.01, -0.01):
+        settle = release.frequency_settling(drifting_edges(offset, 30e-9), 2e-9)
+        assert settle == pytest.approx(expected, abs=1e-9)
+    slower = release.frequency_settling(drifting_edges(0.01, 60e-9), 2e-9)
+    assert slower == pytest.approx(60e-9 * np.log(0.01 * 60e-9 / 1e-12), rel=0.03)
+    assert release.frequency_settling(drifting_edges(0.0, 30e-9), 2e-9) == 0.0
+
+
+def test_frequency_settling_refuses_a_run_that_ends_drifting():
+    with pytest.raises(release.ReleaseError):
+        release.frequency_settling(drifting_edges(0.01, 300e-9), 2e-9)
+    with pytest.raises(release.ReleaseError):
+        release.frequency_settling(drifting_edges(0.01, 30e-9)[:20], 2e-9)
+    edges = drifting_edges(0.01, 30e-9)
+    edges[100] = np.nan
+    with pytest.raises(release.ReleaseError):
+        release.frequency_settling(edges, 2e-9)
+    with pytest.raises(release.ReleaseError):
+        release.frequency_settling(edges[::-1], 2e-9)
+
+
 def test_error_bound_widens_by_one_spacing():
     errors = [-107e-12, -232e-12, 141e-12, 16e-12]
     low, high = release.error_bound(errors, 125e-12, 498e-12)
@@ -234,6 +265,36 @@ def test_fitted_block_divides_by_twenty(tmp_path):
     assert (values["last"] - values["first"]) / 3 == pytest.approx(10e-9, abs=0.5e-12)
 
 
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_fitted_block_lags_a_vctrl_step(tmp_path):
+    # 0.1 V up at 100 MHz/V: half the 10 MHz step through a 20 ns lag leaves
+    # 0.5 * 10 MHz * 20 ns = 0.1 cycle behind the block without the lag.
+    phases = {}
+    for label, control in (("plain", None), ("lagged", (0.5, 20e-9))):
+        block = fitted.subcircuit("tt", TABLE[0], TABLE[1], 1e-9, 1e-12, control)
+        deck = "\n".join([
+            "* fitted block, vctrl step",
+            block,
+            "Vdd vdd 0 1.8",
+            "Vctrl vctrl 0 pwl(0 0.85 10n 0.85 10.1n 0.95)",
+            "Xfit vctrl fb vdd 0 bfitted",
+            ".ic v(xfit.phase)=0",
+            ".tran 10p 300n 0 10p",
+            ".control",
+            "run",
+            "meas tran end find v(xfit.phase) at=300n",
+            "print end",
+            ".endc",
+            ".end",
+        ])
+        (tmp_path / "lag.sp").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", "lag.sp"], cwd=tmp_path, capture_output=True, text=True)
+        found = [line.split() for line in result.stdout.splitlines() if line.strip().startswith("end ")]
+        assert found, result.stdout + result.stderr
+        phases[label] = float(found[-1][2])
+    assert phases["plain"] - phases["lagged"] == pytest.approx(0.1, abs=0.002)
+
+
 def test_subcircuit_refuses_a_bad_fit():
     with pytest.raises(fitted.FitError):
         fitted.subcircuit("tt", TABLE[0], TABLE[1], -1e-9, 1e-12)
@@ -241,6 +302,10 @@ def test_subcircuit_refuses_a_bad_fit():
         fitted.subcircuit("tt", TABLE[0], TABLE[1], 1e-9, 0.0)
     with pytest.raises(fitted.FitError):
         fitted.subcircuit("tt", TABLE[0], [2.0e9, 1.99e9, 2.0e9, 2.02e9], 1e-9, 1e-12)
+    with pytest.raises(fitted.FitError):
+        fitted.subcircuit("tt", TABLE[0], TABLE[1], 1e-9, 1e-12, (0.0, 20e-9))
+    with pytest.raises(fitted.FitError):
+        fitted.subcircuit("tt", TABLE[0], TABLE[1], 1e-9, 1e-12, (0.7, -1e-9))
 
 
 # ---------------------------------------------------------------- loop bench

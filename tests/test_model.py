@@ -6,6 +6,7 @@ import importlib.util
 import json
 import math
 import pathlib
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -201,20 +202,41 @@ def test_noisiest_point_is_picked_in_either_order():
 
 
 # ---------------------------------------------------------------- time domain
-def test_advance_matches_state_space():
-    loop = Loop(100e6, 20, 9e3, 40e-12, 1.2e-12, 80e6, 476e-6, 476e-6)
+@pytest.mark.parametrize("ratio, tau", [(1.0, 0.0), (0.7, 25e-9), (1.3, 8e-9)])
+def test_advance_matches_state_space(ratio, tau):
+    loop = Loop(100e6, 20, 9e3, 40e-12, 1.2e-12, 80e6, 476e-6, 476e-6,
+                control_ratio=ratio, control_tau_s=tau)
     c1, c2, r = loop.c1_f, loop.c2_f, loop.r_ohm
     scale = loop.gain_hz_per_v / loop.oscillator_hz
-    matrix = np.array([[-1 / (r * c1), 1 / (r * c1), 0, 0],
-                       [1 / (r * c2), -1 / (r * c2), 0, 1 / c2],
-                       [0, -scale, 0, 0],
-                       [0, 0, 0, 0]])
-    v1, v2, timing, current, span = 0.03, -0.02, 50e-12, -476e-6, 2e-9
-    exact = expm(matrix * span) @ np.array([v1, v2, timing, current])
-    state = model.advance(loop, (c1 * v1 + c2 * v2, v2 - v1, timing), span, current)
+    lag = 1 / tau if tau else 0.0
+    # states v1, vctrl, lagged control, timing, pump current
+    matrix = np.array([[-1 / (r * c1), 1 / (r * c1), 0, 0, 0],
+                       [1 / (r * c2), -1 / (r * c2), 0, 0, 1 / c2],
+                       [0, lag, -lag, 0, 0],
+                       [0, -scale * ratio, -scale * (1 - ratio), 0, 0],
+                       [0, 0, 0, 0, 0]])
+    v1, v2, lagged, timing, current, span = 0.03, -0.02, 0.01, 50e-12, -476e-6, 2e-9
+    if not tau:
+        matrix[3, 1], matrix[3, 2] = -scale, 0.0
+    exact = expm(matrix * span) @ np.array([v1, v2, lagged, timing, current])
+    state = model.advance(loop, (c1 * v1 + c2 * v2, v2 - v1, lagged, timing), span, current)
     vctrl = state[0] / (c1 + c2) + c1 / (c1 + c2) * state[1]
     assert vctrl == approx(exact[1], rel=1e-9)
-    assert state[2] == approx(exact[2], rel=1e-9)
+    assert state[3] == approx(exact[3], rel=1e-9)
+    if tau:
+        assert state[2] == approx(exact[2], rel=1e-9)
+
+
+def test_control_lag_takes_phase_at_crossover():
+    base = Loop(100e6, 20, 9e3, 40e-12, 1.2e-12, 80e6, 476e-6, 476e-6)
+    lagging = replace(base, control_ratio=0.75, control_tau_s=20e-9)
+    crossover = model.crossover_hz(lagging)
+    omega = 2 * np.pi * crossover
+    lost = np.degrees(np.arctan(omega * 20e-9) - np.arctan(omega * 0.75 * 20e-9))
+    plain = np.degrees(np.angle(model.loop_gain(base, crossover)))
+    lagged = np.degrees(np.angle(model.loop_gain(lagging, crossover)))
+    assert plain - lagged == approx(lost, rel=1e-6)
+    assert model.phase_margin_deg(lagging) < model.phase_margin_deg(base)
 
 
 def test_pump_segments_late_and_early():
@@ -344,6 +366,17 @@ def test_relock_terms_take_the_longer_of_wait_and_start():
     assert terms["total"] == approx(waits[1] + 90e-9 + terms["loop"])
 
 
+def test_relock_oscillator_term_takes_a_late_settle():
+    parameters = case()
+    wait = control.VCO_WAIT_CYCLES * 1e-8
+    parameters["relock"].update(oscillator_start_s=20e-9, oscillator_settle_s=wait + 70e-9)
+    assert model.relock(parameters)["oscillator"] == approx(wait + 70e-9)
+    parameters["relock"].update(oscillator_start_s=wait + 70e-9, oscillator_settle_s=20e-9)
+    assert model.relock(parameters)["oscillator"] == approx(wait + 70e-9)
+    parameters["relock"].update(oscillator_start_s=20e-9, oscillator_settle_s=30e-9)
+    assert model.relock(parameters)["oscillator"] == approx(wait)
+
+
 def test_relock_loop_is_worst_sign_and_point():
     parameters = case()
     start, vctrl, band = 5e-10, 0.05, 1e-11
@@ -434,6 +467,11 @@ GARBLED = {
     "noise not pairs":       lambda p: p["noise"].update(feedback_s2_per_hz=[1e3, 1e-33, 1e8, 1e-33]),
     "negative psd":          lambda p: p["noise"].update(divider_s2_per_hz=[[1e3, -1e-33], [1e8, 1e-33]]),
     "relock lacks term":     lambda p: p["relock"].pop("pump_start_s"),
+    "control lacks tau":     lambda p: p["control"].pop("tau_s"),
+    "control ratio zero":    lambda p: p["control"].update(ratio=0.0),
+    "control lag too long":  lambda p: p["control"].update(tau_s=2e-6),
+    "relock lacks settle":   lambda p: p["relock"].pop("oscillator_settle_s"),
+    "negative settle":       lambda p: p["relock"].update(oscillator_settle_s=-1e-9),
     "zero band":             lambda p: p["settling"].update(band_s=0.0),
     "latency too long":      lambda p: p.update(latency_s=5e-9),
     "run not text":          lambda p: p.update(run=3),

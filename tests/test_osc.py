@@ -303,3 +303,40 @@ def test_count_search_codes_cover_a_count_either_way():
     assert codes == sorted(codes)
     with pytest.raises(oscillator.OscillatorError):
         oscillator.count_search_codes(falling_bank(top=2.5e9))
+
+
+# ---------------------------------------------------------------- control response
+def stepped_edges(final, ratio, tau, base=2.0e9, step_at=150e-9, stop=330e-9):
+    """Rising edges of a clock whose frequency steps by final at step_at,
+    ratio of it at once and the rest with time constant tau."""
+    time = np.arange(0.0, stop, 1e-12)
+    elapsed = np.clip(time - step_at, 0.0, None)
+    frequency = base + np.where(time > step_at, final * (1 - (1 - ratio) * np.exp(-elapsed / tau)), 0.0)
+    cycles = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * 1e-12)])
+    whole = np.arange(np.ceil(cycles[0]), np.floor(cycles[-1]))
+    return np.interp(whole, cycles, time)
+
+
+@pytest.mark.parametrize("ratio, tau", [(0.7, 20e-9), (0.4, 30e-9), (1.2, 10e-9)])
+def test_step_response_fit_known_answer(ratio, tau):
+    final, found_ratio, found_tau = oscillator.step_response_fit(stepped_edges(1.6e6, ratio, tau),
+                                                                 150e-9, 150.5e-9)
+    assert final == pytest.approx(1.6e6, rel=0.01)
+    assert found_ratio == pytest.approx(ratio, rel=0.02)
+    assert found_tau == pytest.approx(tau, rel=0.03)
+
+
+def test_step_response_fit_refuses_bad_records():
+    edges = stepped_edges(1.6e6, 0.7, 20e-9)
+    with pytest.raises(OscillatorError):
+        oscillator.step_response_fit(stepped_edges(-1.6e6, 0.7, 20e-9), 150e-9, 150.5e-9)
+    with pytest.raises(OscillatorError):
+        oscillator.step_response_fit(stepped_edges(1.6e6, 0.3, 80e-9), 150e-9, 150.5e-9)
+    with pytest.raises(OscillatorError):
+        oscillator.step_response_fit(edges[:50], 150e-9, 150.5e-9)
+    with pytest.raises(OscillatorError):
+        oscillator.step_response_fit(edges[edges < 160e-9], 150e-9, 150.5e-9)
+    garbled = edges.copy()
+    garbled[300] = np.nan
+    with pytest.raises(OscillatorError):
+        oscillator.step_response_fit(garbled, 150e-9, 150.5e-9)

@@ -54,7 +54,7 @@ def start_phase(first_edge, frequency, latency):
     return float(RATIO * wraps + middle - cycles)
 
 
-def subcircuit(corner, vctrl, frequency, latency, capacitance):
+def subcircuit(corner, vctrl, frequency, latency, capacitance, control=None):
     """Text of the fitted block, ports vctrl fb vdd vss.
 
     The oscillator's phase in cycles is the voltage on a 1 pF integrator
@@ -62,6 +62,8 @@ def subcircuit(corner, vctrl, frequency, latency, capacitance):
     smooth function of that phase, so its timing is interpolated by the
     simulator and not rounded to a time step. The dividers' delay is taken
     to first order as the phase that the oscillator runs in that time.
+    control, (ratio, tau_s) of the measured step response, makes the table
+    read ratio of vctrl at once and the rest through a lag of tau_s.
     """
     vctrl, frequency = checked_table(vctrl, frequency)
     if not (np.isfinite(latency) and latency >= 0):
@@ -69,14 +71,25 @@ def subcircuit(corner, vctrl, frequency, latency, capacitance):
     if not (np.isfinite(capacitance) and capacitance > 0):
         raise FitError("vctrl capacitance must be positive")
     table = ", ".join("%.6g, %.9g" % pair for pair in zip(vctrl, frequency))
+    if control is None:
+        lines = ["Bcontrol control vss V = V(vctrl,vss)"]
+    else:
+        ratio, tau = control
+        if not (np.isfinite(ratio) and ratio > 0 and np.isfinite(tau) and tau > 0):
+            raise FitError("control response needs a positive ratio and time constant")
+        lines = ["Blag_in lag_in vss V = V(vctrl,vss)",
+                 "Rlag    lag_in lagged 1e3",
+                 "Clag    lagged vss %.6g" % (tau / 1e3),
+                 "Bcontrol control vss V = %.6g*V(vctrl,vss) + %.6g*V(lagged,vss)" % (ratio, 1 - ratio)]
     return "\n".join([
         "* behavioural oscillator and dividers, a stand-in fitted to the %s transistor runs" % corner,
         ".subckt bfitted vctrl fb vdd vss",
         "Cvaractor vctrl vss %.6g  $ measured vctrl load of the oscillator" % capacitance,
-        "Bfreq  vss phase I = 1e-12*pwl(V(vctrl,vss), %s)" % table,
+    ] + lines + [
+        "Bfreq  vss phase I = 1e-12*pwl(V(control,vss), %s)" % table,
         "Cphase phase vss 1e-12",
         "Rphase phase vss 1e15",
-        "Bcount count vss V = (V(phase,vss) - %.6g*pwl(V(vctrl,vss), %s))/%d"
+        "Bcount count vss V = (V(phase,vss) - %.6g*pwl(V(control,vss), %s))/%d"
         % (latency, table, RATIO),
         "Bfb    fb vss V = V(vdd,vss)*(min(max((V(count)-floor(V(count)))/%g, 0), 1)"
         " - min(max((V(count)-floor(V(count))-%g)/%g, 0), 1))" % (FB_RAMP, FB_DUTY, FB_RAMP),

@@ -33,36 +33,39 @@ is held at its kept voltage through the preset path, so a wake relocks without a
 
 ## 2. Results
 
-The tables below give each figure of the specification that is built, from the `signoff run` of the albiq
-configuration on 2026-12-23 (schematics with estimated wire loads, pump at 480 uA). The model rows and the loop
-bench's model comparison come from `signoff sim` runs of the model and loop benches at each corner on 2026-12-23,
-made after the model's C2 took in the pump, vkeep and wire load, which that `signoff run` did not yet have. None
-comes from an extracted layout. The model rows are the phase-domain model's estimates from block measurements at
-the corner; the model takes the pump's current as the PFD's pulses deliver it (1.144, 1.139 and 1.110 times the
-held current at tt, ss and ff).
+The tables below give each figure of the specification that is built, from schematics with estimated wire loads;
+none comes from an extracted layout. The block benches, the drift bench and the lock bench are from the `signoff run`
+of the albiq configuration on 2026-12-23, made after the varactor's bias was changed (Albiq design review table,
+finding M2). The model, loop and pump rows are from `signoff sim` runs of those benches at each corner later on
+2026-12-23, made after the model and the settling run took in the oscillator's control lag (finding M4) and the spur
+run enabled the oscillator 300 ns ahead. The model rows are the phase-domain model's estimates from block
+measurements at the corner. The model takes the pump's current as the PFD's pulses deliver it (1.144, 1.139 and
+1.110 times the held current at tt, ss and ff) and the oscillator's response to a vctrl step, 0.84, 0.84 and 0.83
+of it at once and the rest with 32, 36 and 25 ns.
 
 The specification's rows from the block benches and the model bench are given below. A row marked missed stands in
 the pending list. static_phase, crossover_low and jitter_stretch are stretch rows, which gate nothing.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| osc_low (GHz) | at most 1.95 | 1.85 | 1.77 | 1.94 | osc |
+| osc_low (GHz) | at most 1.95 | 1.86 | 1.77 | 1.94 | osc |
 | osc_high (GHz) | at least 2.05 | 2.19 | 2.11 | 2.27 | osc |
-| osc_overlap (%) | at least 20 | 247 | 223 | 216 | osc |
+| osc_overlap (%) | at least 20 | 252 | 235 | 244 | osc |
 | divider_fmax (GHz) | at least 2.3 | 3.60 | 2.80 | 4.00 | divider |
-| spur (dBc) | at most -42 | -64.3 | -62.3 | -61.9 | pump |
+| spur (dBc) | at most -42 | -70.6 | -66.6 | -69.7 | pump |
 | static_phase (ps, stretch) | -20 to 20 | -27.1 (missed) | -20.4 (missed) | -28.8 (missed) | pump |
-| bandwidth_low (MHz) | at least 2.5 | 4.31 | 4.70 | 3.99 | model |
-| bandwidth_high (MHz) | at most 6 | 5.84 | 5.53 | 5.53 | model |
-| phase_margin (deg) | at least 55 | 58.5 | 57.2 | 58.9 | model |
-| crossover_low (MHz, stretch) | at least 2.5 | 2.52 | 2.69 | 2.41 (missed) | model |
-| jitter (ps, 10 kHz to 40 MHz) | at most 1.5 | 1.04 | 0.82 | 1.09 | model |
-| relock (us) | at most 1.5 | 1.20 | 1.57 (missed) | 0.99 | model |
+| bandwidth_low (MHz) | at least 2.5 | 4.39 | 4.63 | 4.15 | model |
+| bandwidth_high (MHz) | at most 6 | 5.44 | 5.33 | 5.42 | model |
+| phase_margin (deg) | at least 55 | 54.06 (missed) | 52.70 (missed) | 54.96 (missed) | model |
+| crossover_low (MHz, stretch) | at least 2.5 | 2.52 | 2.63 | 2.42 (missed) | model |
+| jitter (ps, 10 kHz to 40 MHz) | at most 1.5 | 0.99 | 0.81 | 1.07 | model |
+| relock (us) | at most 1.5 | 1.19 | 1.55 (missed) | 0.98 | model |
 | cold_start (us) | at most 25 | 17.6 | 17.6 | 17.6 | model |
 
-spur_mismatch is run by the pump bench in ten fixed-seed samples at tt. The worst sample gave -59.2 dBc (limit
--42). The model's relock leaves out the varactor's start after a wake (design review M2), so its figures at tt and
-ff are optimistic.
+spur_mismatch is run by the pump bench in ten fixed-seed samples at tt; the worst sample gave -63.4 dBc (limit -42).
+In those samples the dump error, which no specification row holds, reaches 16.2 mV (the pump_dump row, 5 mV, holds
+the nominal runs: 1.7, 2.5 and 2.3 mV). The oscillator settles after vco_en in 195, 243 and 146 ns at tt, ss and
+ff, to 1 ps of phase (osc_settle_ns), and the relock takes that into account.
 
 The loop and lock rows are given below. The loop bench's ten transistor cycles start in lock, 100 ps late and early,
 and its settling run closes the transistor refbuf, PFD, pump, filter and bias around a behavioural oscillator and
@@ -73,36 +76,35 @@ sequence (with the bias wait cut to 50 cycles for the bench), and reads the lock
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_settled (ps) | at most 5 | 0.17 | 0.19 | 0.08 | loop |
-| lock_frequency (ppm) | -100 to 100 | -1.9 | -2.1 | -0.9 | loop |
+| lock_settled (ps) | at most 5 | 0.15 | 0.18 | 0.08 | loop |
+| lock_frequency (ppm) | -100 to 100 | -1.7 | -2.0 | -0.9 | loop |
 | lock_count | 19.99 to 20.01 | 20 | 20 | 20 | loop |
-| lock_late (ps) | at least 10 | 125 | 119 | 127 | loop |
-| lock_early (ps) | at least 10 | 66.1 | 73.7 | 63.8 | loop |
-| model_settling (%) | -20 to 20 | 3.6 | -9.1 | -2.9 | loop |
-| model_overshoot (%) | -20 to 20 | -18.5 | -24.9 (missed) | -13.3 | loop |
-| lock_corner (ps) | at most 5 | 27.3 (missed) | 29.2 (missed) | 25.0 (missed) | lock |
-| lock_corner_frequency (ppm) | -100 to 100 | -310 (missed) | -330 (missed) | -287 (missed) | lock |
+| lock_late (ps) | at least 10 | 145 | 141 | 143 | loop |
+| lock_early (ps) | at least 10 | 65.0 | 67.2 | 69.5 | loop |
+| model_settling (%) | -20 to 20 | 0.0 | -4.2 | -3.0 | loop |
+| model_overshoot (%) | -20 to 20 | -16.1 | -20.2 (missed) | -13.4 | loop |
+| lock_corner (ps) | at most 5 | 4.50 | 2.23 | 4.67 | lock |
+| lock_corner_frequency (ppm) | -100 to 100 | -53 | -26 | -54 | lock |
 | lock_corner_detect | 1 | 1 | 1 | 1 | lock |
-| power (mW) | at most 36 | 12.5 | | | lock |
+| power (mW) | at most 36 | 13.0 | | | lock |
 
-At tt the lock rows lock_typical, lock_typical_frequency and lock_typical_detect take the same figures as
-lock_corner. lock_typical_model_settling and lock_typical_model_overshoot are not measured, since the run has not
-settled within the model's 10 ps band in its last ten edges. The whole-loop run starts with the varactor's gate bias
-still settling after vco_en, so the oscillator runs 1.35 to 1.64% fast when the PFD is let go and slows through the
-run, and the loop chases it (Albiq design review table, finding M2; Albiq design failures, section 13).
+At tt the rows lock_typical, lock_typical_frequency and lock_typical_detect take the same figures as lock_corner.
+The lock bench's model comparison at tt gives -57.1% on settling (lock_typical_model_settling, missed) and -18.2% on
+overshoot (lock_typical_model_overshoot, met): the run undershoots to -54.6 ps and then creeps to -40.7 ps over its
+last 200 ns, a tail that the model does not have. The whole-loop runs end 4.5 and 4.7 ps from settled at tt and ff,
+near the 5 ps row, which is why the pump was not cut to win back phase margin (Albiq design failures, section 14).
 
 The project's own rows (design-review cases and the repairs' rows) are met at every corner except
 divider_trim_range (3.51, 3.22 and 3.38 degrees against 4, out of reach with a 5-bit trim whose step is at most
-0.25 degree) and drift_gain_high at ss (103.8 MHz/V at -40 C against 95). Among them, the least gain over the range
-in use is 69.9, 80.7 and 63.8 MHz/V at tt, ss and ff, the dump error 3.9, 4.5 and 3.9 mV, and the comparator
-reverses at 0.25 to 0.5 mV.
+0.25 degree) and drift_gain_high (96.0 and 106.3 MHz/V at -40 C at tt and ss against 95). Among them, the least gain
+over the range in use is 72.2, 82.9 and 66.3 MHz/V at tt, ss and ff, the tank swing 0.97, 0.83 and 1.17 V, and the
+comparator reverses at 0.25 to 0.5 mV.
 
 The logic bench (cocotb and Icarus, closed around the Python model of the plant) ran 25 cases with no failure, and the
 reset test in Icarus found no unknown output after reset.
 
-doc/tuning.png shows the tuning curves at tt, doc/lock.png the phase error of the whole transistor loop at tt (the
-`signoff run` of 2026-12-23, which shows the drift of finding M2), and doc/phase_noise.png the model's phase noise by
-source at tt (the model bench's `signoff sim` run of 2026-12-23). Figures that are not met, and rows not built yet, are
+doc/tuning.png shows the tuning curves at tt, doc/lock.png the phase error of the whole transistor loop at tt, and
+doc/phase_noise.png the model's phase noise by source at tt. Figures that are not met, and rows not built yet, are
 printed by CI from `signoff/pending` with their reasons.
 
 ## 3. Use
@@ -149,7 +151,7 @@ CPU time is at most its wall time.
 |---|---|---|---|---|
 | osc | 7 min 47 s | 10 min 44 s | 6 min 36 s | |
 | divider | 8 min 58 s | 5 min 23 s | 5 min 57 s | |
-| pump | 5 min 55 s | 8 min 53 s | 7 min 1 s | nominal; each of the ten mismatch samples at tt takes 4 to 8 min |
+| pump | 5 min 55 s | 8 min 53 s | 7 min 1 s | nominal; each of the ten mismatch samples at tt takes 4 to 8 min; the spur runs are longer since 2026-12-23 (oscillator enabled 300 ns ahead) |
 | drift | 3 min 52 s | 2 min 29 s | 4 min 49 s | |
 | sensor | 3 min 22 s | 3 min 19 s | 4 min 58 s | |
 | standby | 2 min 10 s | 2 min 13 s | 2 min 20 s | |
@@ -157,15 +159,15 @@ CPU time is at most its wall time.
 | pfd | 54 s | 50 s | 54 s | |
 | fbdiv | 1 min 3 s | 1 min | 54 s | |
 | bias | 5 s | 4 s | 8 s | |
-| model | 11 min 9 s | 10 min 58 s | 12 min 3 s | `signoff sim` runs of 2026-12-23 with up to 8 simulations on the machine |
-| loop | 17 min 13 s | 15 min 44 s | 18 min 48 s | the same runs; 1.2 us settling run, model's loop parameters without noise |
+| model | 11 min 9 s | 10 min 58 s | 12 min 3 s | `signoff sim` runs of 2026-12-23 with up to 8 simulations on the machine, before the oscillator's settling and step runs were added (each a few minutes more) |
+| loop | 17 min 13 s | 15 min 44 s | 18 min 48 s | the same runs; 1.2 us settling run, model's loop parameters without noise; two step runs more since |
 | lock | 43 min 4 s | 30 min 48 s | 39 min 54 s | inside the `signoff run` of 2026-12-23; bias wait cut to 50 cycles, KLU |
 | logic | 53 s | | | no corners |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 85 min 15 s on 8 cores on 2026-12-22, and the
-`signoff run` of the albiq configuration alone took 82 minutes on 2026-12-23 (68 min 13 s of rows and 11 min 58 s
-of faults, as signoff reports them), against the 40 minutes that the specification allows, so the pending list holds `ci-time`. Its three lock
-runs took most of it.
+The whole `.ci/run` on a clean clone with an empty HOME took 85 min 15 s on 8 cores on 2026-12-22 and about 82
+minutes on 2026-12-23. The rows of the albiq configuration alone took 73 minutes (4388 s, as signoff reports them) in
+its `signoff run` of 2026-12-23, against the 40 minutes that the specification allows, so the pending list holds
+`ci-time`. The three lock runs took most of it.
 
 ## 6. Files
 
