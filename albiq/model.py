@@ -506,8 +506,7 @@ def advance(loop, state, span, current):
     ratio, tau = loop.control_ratio, loop.control_tau_s
     if ratio == 1.0 or tau == 0.0:
         control_area = vctrl_area
-        vctrl_end = level + slope * span + tail * decay
-        lagged = vctrl_end
+        lagged = level + slope * span + tail * decay
     else:
         if abs(pole - tau) < 1e-9 * pole:
             tau = pole * (1 + 1e-9)

@@ -464,7 +464,7 @@ def step_response_fit(edges, step_at, step_end):
     before = edges[(edges > step_at - 20e-9) & (edges < step_at)]
     if before.size < 10 or edges[-1] < step_end + 10 * CONTROL_WINDOW:
         raise OscillatorError("the record does not cover the step")
-    baseline = (before.size - 1) / (before[-1] - before[0])
+    baseline = measure.frequency(before)
     starts = np.arange(step_end, edges[-1] - CONTROL_WINDOW, CONTROL_WINDOW)
     middle, change = [], []
     for start in starts:
@@ -472,7 +472,7 @@ def step_response_fit(edges, step_at, step_end):
         if inside.size < 3:
             raise OscillatorError("fewer than three clock edges in a window")
         middle.append(0.5 * (inside[0] + inside[-1]))
-        change.append((inside.size - 1) / (inside[-1] - inside[0]) - baseline)
+        change.append(measure.frequency(inside) - baseline)
     elapsed = np.array(middle) - step_at
     change = np.array(change)
 

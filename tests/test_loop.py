@@ -234,6 +234,19 @@ def test_start_phase_places_the_edge():
         fitted.start_phase(1e-9, 2.0e9, 2e-9)
 
 
+def printed_values(tmp_path, deck, names):
+    """Run a deck in ngspice and read the values it prints as 'name = value'."""
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    values = {}
+    for line in result.stdout.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[1] == "=" and parts[0] in names:
+            values[parts[0]] = float(parts[2])
+    assert sorted(values) == sorted(names), result.stdout + result.stderr
+    return values
+
+
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_fitted_block_divides_by_twenty(tmp_path):
     block = fitted.subcircuit("tt", TABLE[0], TABLE[1], 1e-9, 1e-12)
@@ -254,13 +267,7 @@ def test_fitted_block_divides_by_twenty(tmp_path):
         ".endc",
         ".end",
     ])
-    (tmp_path / "fit.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "fit.sp"], cwd=tmp_path, capture_output=True, text=True)
-    values = {}
-    for line in result.stdout.splitlines():
-        parts = line.split()
-        if len(parts) == 3 and parts[1] == "=" and parts[0] in ("first", "last"):
-            values[parts[0]] = float(parts[2])
+    values = printed_values(tmp_path, deck, ("first", "last"))
     assert values["first"] == pytest.approx(11e-9, abs=0.5e-12)
     assert (values["last"] - values["first"]) / 3 == pytest.approx(10e-9, abs=0.5e-12)
 
@@ -287,11 +294,7 @@ def test_fitted_block_lags_a_vctrl_step(tmp_path):
             ".endc",
             ".end",
         ])
-        (tmp_path / "lag.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", "lag.sp"], cwd=tmp_path, capture_output=True, text=True)
-        found = [line.split() for line in result.stdout.splitlines() if line.strip().startswith("end ")]
-        assert found, result.stdout + result.stderr
-        phases[label] = float(found[-1][2])
+        phases[label] = printed_values(tmp_path, deck, ("end",))["end"]
     assert phases["plain"] - phases["lagged"] == pytest.approx(0.1, abs=0.002)
 
 
