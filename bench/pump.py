@@ -11,20 +11,31 @@ from albiq import measure, oscillator, spice, stimulus
 PERIOD = 10e-9
 EDGE = 60e-12
 SOURCE_OHMS = 50
-START = 1.2e-6
 MID = 0.85
 TARGET = 2.0e9
-HOLD = 1.0e-6
-# The varactor's gates settle after vco_en (243 ns to 1 ps at ss, model
-# bench of 2026-12-23) and pull on vctrl while they do, so the spur run
-# enables the oscillator this long before the reference starts.
-OSCILLATOR_LEAD = 300e-9
-RAMP = 100e-9
-ENABLE_AT = 1.5e-6
+
+# Every deck starts from its operating point with the bias and the pump
+# enabled, which is where their start-up ends. A scratch deck at tt
+# (schematic) that started them by a transient was within 0.11 mV of it on
+# every bias and matching node after 1.19 us, and still settling, so no deck
+# simulates the start-up.
+START = 20e-9
+ENABLE_AT = 20e-9
+
+# The spur run's oscillator is enabled in its operating point as well, so
+# its varactor gates start near their running bias. It is kicked at once
+# and runs this long before the first reference edge.
+SPUR_START = 60e-9
+KICK_AT = 1e-9
+
+# Each transient stops this long after the last reference edge that it reads.
+LAST_EDGE = 1e-9
 
 # Both ends of the pump's range and its middle, where static phase and spur are run.
 POINTS = (("low", 0.35), ("mid", 0.85), ("high", 1.35))
 KVCO_STEP = 0.05
+CURRENT_LEVELS = np.round(np.arange(0.25, 1.451, 0.1), 3)
+DUMP_LEVELS = np.round(np.arange(0.35, 1.351, 0.1), 3)
 
 # ngspice's last fallback for an operating point, a transient from zero, is
 # cut to 100 steps of 10 ps. At its default length it ran for over 9 minutes
@@ -45,7 +56,7 @@ def supplies(vdd):
     return "\n".join([
         "Vdd     vdd  0  %g" % vdd,
         "Vss     vss  0  0",
-        "Ven     en   0  pwl(0 0 10n %g)" % vdd,
+        "Ven     en   0  %g" % vdd,
         "Vhigh   high 0  %g" % vdd,
         "Vlow    low  0  0",
     ])
@@ -65,19 +76,6 @@ def bias(name, consumer, oscillator_load=True):
     if not oscillator_load:
         lines.pop(1)
     return "\n".join(lines)
-
-
-def staircase(levels, hold, start=START, ramp=RAMP):
-    """PWL text holding each level until start + (k + 1) * hold, then ramping to the next.
-
-    The pump's current-matching loop has a dominant pole of about 1 us, so
-    the ramps are slow and each level is held for a microsecond.
-    """
-    points = ["0 %g" % levels[0]]
-    for k, level in enumerate(levels):
-        points += ["%.6g %g" % (start + k * hold + (ramp if k else 0.0), level),
-                   "%.6g %g" % (start + (k + 1) * hold, level)]
-    return "pwl(%s)" % " ".join(points)
 
 
 # ---------------------------------------------------------------- convergence
@@ -114,54 +112,49 @@ def frequency(code, vctrl, name):
 
 # ---------------------------------------------------------------- pump current
 def pump_current(vdd):
-    """Up and down current into a held vctrl, one pump held in each state in turn.
-
-    Each level is held for HOLD, pump up in its first half and pump down in
-    its second, so both currents come from the same devices.
-    """
-    levels = np.round(np.arange(0.25, 1.451, 0.1), 3)
-    controls = held_states(len(levels), HOLD, vdd)
-    body = "\n".join([
-        supplies(vdd),
-        "Vvctrl  vctrl 0  %s" % staircase(levels, HOLD),
-        "Vsense  vctrl vctrl_pump 0",
-    ] + ["V%-6s %-4s 0  %s" % (name, name, controls[name]) for name in ("up", "upb", "dn", "dnb")] + [
-        bias("bias", "ibias_cp"),
-        "Xpump   up upb dn dnb ibias_cp vctrl_pump low low en vdd vss cp",
-        ".tran 0.5n %.6g" % (START + len(levels) * HOLD + 0.37e-9),
-    ])
-    waves = simulate("pump_current", body, ["i(Vsense)"])
-    up, down = held_currents(waves, len(levels), HOLD)
+    """Up and down current into a held vctrl at each level, one pump state at a time."""
+    levels = CURRENT_LEVELS
+    up = -held_current(vdd, "up", levels)
+    down = held_current(vdd, "down", levels)
     return levels, up, down
 
 
-def held_states(count, hold, vdd, edge=0.1e-9):
-    """PWL text of up, upb, dn and dnb: up held in each first half-hold, dn in each second."""
-    times, ups = [0.0], [1]
-    for k in range(count):
-        middle = START + (k + 0.5) * hold
-        end = START + (k + 1) * hold
-        times += [middle, middle + edge, end, end + edge]
-        ups += [1, 0, 0, 1]
-    waves = {}
-    for name, level in (("up", ups), ("upb", [1 - u for u in ups]),
-                        ("dn", [1 - u for u in ups]), ("dnb", ups)):
-        waves[name] = "pwl(%s)" % " ".join("%.6g %g" % (t, vdd * v) for t, v in zip(times, level))
-    return waves
+def held_current(vdd, state, levels):
+    """Current from vctrl into the pump held in state, by a DC sweep of vctrl."""
+    high = {"up": 1, "down": 0}[state]
+    levels_of = {"up": high, "upb": 1 - high, "dn": 1 - high, "dnb": high}
+    body = "\n".join([
+        supplies(vdd),
+        "Vvctrl  vctrl 0  %g" % levels[0],
+        "Vsense  vctrl vctrl_pump 0",
+    ] + ["V%-6s %-4s 0  %g" % (name, name, vdd * levels_of[name]) for name in ("up", "upb", "dn", "dnb")] + [
+        bias("bias", "ibias_cp"),
+        "Xpump   up upb dn dnb ibias_cp vctrl_pump low low en vdd vss cp",
+        sweep(levels),
+    ])
+    columns = simulate("pump_current_%s" % state, body, ["i(Vsense)"])
+    return swept(columns, levels, "i(Vsense)")
 
 
-def held_currents(waves, count, hold):
-    """Up current over the last 9 ns of each first half-hold, down current over those of each second."""
-    time = waves["time"]
-    # Current into the pump from the sense source is i(Vsense) with ngspice's sign flipped.
-    current = waves["i(Vsense)"]
-    up, down = [], []
-    for k in range(count):
-        middle = START + (k + 0.5) * hold
-        end = START + (k + 1) * hold
-        up.append(-measure.mean_over(time, current, middle - 10e-9, middle - 1e-9))
-        down.append(measure.mean_over(time, current, end - 10e-9, end - 1e-9))
-    return np.array(up), np.array(down)
+def sweep(levels):
+    """.dc line that steps Vvctrl over evenly spaced levels."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size < 2 or not np.allclose(np.diff(levels), levels[1] - levels[0]) or levels[1] <= levels[0]:
+        raise PumpError("a sweep needs two or more rising, evenly spaced levels")
+    step = levels[1] - levels[0]
+    return ".dc Vvctrl %.6g %.6g %.6g" % (levels[0], levels[-1] + step / 4, step)
+
+
+def swept(columns, levels, vector):
+    """vector of a DC sweep, after checking that the sweep held exactly levels."""
+    levels = np.asarray(levels, dtype=float)
+    points = np.asarray(columns["time"], dtype=float)
+    if points.shape != levels.shape or not np.allclose(points, levels, atol=1e-6):
+        raise PumpError("sweep ran %d points, not the %d levels asked for" % (points.size, levels.size))
+    values = np.asarray(columns[vector], dtype=float)
+    if values.shape != levels.shape or not np.all(np.isfinite(values)):
+        raise PumpError("%s is missing or not finite in the sweep" % vector)
+    return values
 
 
 def worst_mismatch(levels, up, down, low=0.35, high=1.35):
@@ -195,25 +188,17 @@ def current_range(levels, up, down, centre):
 # ---------------------------------------------------------------- dump node
 def idle_dump(vdd):
     """dump less vctrl in volts at each level from 0.35 to 1.35 V, pump idle."""
-    levels = np.round(np.arange(0.35, 1.351, 0.1), 3)
+    levels = DUMP_LEVELS
     body = "\n".join([
         supplies(vdd),
-        "Vvctrl  vctrl 0  %s" % staircase(levels, HOLD),
+        "Vvctrl  vctrl 0  %g" % levels[0],
         "Vtap    tap   0  %g" % MID,
         bias("bias", "ibias_cp"),
         "Xcp     low high low high ibias_cp vctrl low tap en vdd vss cp",
-        ".tran 0.5n %.6g" % (START + len(levels) * HOLD + 0.37e-9),
+        sweep(levels),
     ])
-    waves = simulate("idle_dump", body, ["v(vctrl)", "v(xcp.dump)"])
-    return levels, held_difference(waves, len(levels), HOLD)
-
-
-def held_difference(waves, count, hold):
-    """Mean of v(xcp.dump) less v(vctrl) over the last 9 ns of each held level."""
-    time = waves["time"]
-    difference = waves["v(xcp.dump)"] - waves["v(vctrl)"]
-    return np.array([measure.mean_over(time, difference, START + (k + 1) * hold - 10e-9,
-                                       START + (k + 1) * hold - 1e-9) for k in range(count)])
+    columns = simulate("idle_dump", body, ["v(vctrl)", "v(xcp.dump)"])
+    return levels, swept(columns, levels, "v(xcp.dump)") - swept(columns, levels, "v(vctrl)")
 
 
 def before_edges(time, value, edges, window=2e-9, guard=0.3e-9):
@@ -234,11 +219,11 @@ def largest(values):
 
 
 # ---------------------------------------------------------------- phase detector and pump
-def loop_front(vdd, reference_rises, feedback_rises, preset="low", oscillator_load=True):
+def loop_front(vdd, reference_rises, feedback_rises, preset="low", oscillator_load=True, start=START):
     """Reference through refbuf, feedback as a real edge, PFD and pump."""
     return "\n".join([
         supplies(vdd),
-        "Vrst    rst  0  pwl(0 %g %.6g %g %.6g 0)" % (vdd, START - 5e-9, vdd, START - 5e-9 + 0.2e-9),
+        "Vrst    rst  0  pwl(0 %g %.6g %g %.6g 0)" % (vdd, start - 5e-9, vdd, start - 5e-9 + 0.2e-9),
         "Vref    ref_source 0  %s" % stimulus.clock_pwl(reference_rises, vdd, 0.5 * PERIOD, EDGE),
         "Rref    ref_source ref_in %g" % SOURCE_OHMS,
         "Vfb     fb_source  0  %s" % stimulus.clock_pwl(feedback_rises, vdd, 0.5 * PERIOD, EDGE),
@@ -280,7 +265,7 @@ def phase_transfer(vdd, vctrl, label):
         loop_front(vdd, reference, feedback),
         "Vhold   vctrl 0  %g" % vctrl,
         "Vtap    tap   0  %g" % vctrl,
-        ".tran 10p %.6g 0 0.2n" % (START + (count + 0.5) * PERIOD + 0.37e-9),
+        ".tran 10p %.6g 0 0.2n" % (reference[-1] + LAST_EDGE),
     ])
     waves = simulate("static_phase_%s" % label, body, ["v(ref)", "v(fb)", "i(Vhold)"])
     time = waves["time"]
@@ -403,14 +388,18 @@ def spur(vdd, vctrl, offset, skew, code, label):
     the varactors put a large tank-frequency ripple on vctrl that leaks into
     a five-cycle transform. The dump error is the largest mean of dump less
     vctrl in the 2 ns before a reference edge.
+
+    The oscillator is not locked to the reference, so the ripple moves by
+    about 1.5 dB either way with the tank's phase at the first reference
+    edge (a kick 0.25 ns later at tt, schematic).
     """
     cycles = 10
-    start = START
+    start = SPUR_START
     reference = start + np.arange(cycles) * PERIOD
     feedback = reference + offset - skew
     levels = oscillator.bits(code)
     body = "\n".join([
-        loop_front(vdd, reference, feedback, preset="preset", oscillator_load=False),
+        loop_front(vdd, reference, feedback, preset="preset", oscillator_load=False, start=start),
         "Vtap    tap 0  %g" % vctrl,
         "Xlf     vctrl vss lf",
         "Vcore   vdd_core 0  %g" % vdd,
@@ -418,19 +407,17 @@ def spur(vdd, vctrl, offset, skew, code, label):
         "Vb1     b1 0  %g" % (vdd * levels[1]),
         "Vb2     b2 0  %g" % (vdd * levels[2]),
         "Vb3     b3 0  %g" % (vdd * levels[3]),
-        "* The oscillator is enabled once its varactor can settle before the reference starts.",
-        "Venvco  en_vco 0  pwl(0 0 %.6g 0 %.6g %g)" % (start - OSCILLATOR_LEAD, start - OSCILLATOR_LEAD + 1e-9, vdd),
+        "Venvco  en_vco 0  %g" % vdd,
         "Xvco    tank_p tank_n vctrl b0 b1 b2 b3 bias_vco en_vco vdd_core vss vco",
         "Xcoil   tank_p tank_n vss coil",
         "Cwtank_p tank_p vss 60f $ wire, estimate: vcobuf input",
         "Cwtank_n tank_n vss 60f $ wire, estimate: vcobuf input",
-        "* Preset holds vctrl at the point while the bias starts, then lets go before the first edge.",
+        "* Preset holds vctrl at the point while the oscillator starts, then lets go before the first edge.",
         "Vpreset preset 0  pwl(0 %g %.6g %g %.6g 0)" % (vdd, start - 20e-9, vdd, start - 20e-9 + 0.2e-9),
-        "* A one-shot current kick starts the oscillator once its bias is up, since the",
-        "* simulation has no noise to start it.",
-        "Ikick   tank_n tank_p pulse(0 2m %.6g 50p 50p 0.3n 1)" % (start - OSCILLATOR_LEAD + 20e-9),
+        "* A one-shot current kick starts the oscillator, since the simulation has no noise to start it.",
+        "Ikick   tank_n tank_p pulse(0 2m %.6g 50p 50p 0.3n 1)" % KICK_AT,
         ".ic v(vctrl)=%g v(xlf.zero)=%g" % (vctrl, vctrl),
-        ".tran 10p %.6g 0 0.1n" % (start + cycles * PERIOD + 0.37e-9),
+        ".tran 10p %.6g 0 0.1n" % (reference[-1] + LAST_EDGE),
     ])
     waves = simulate("spur_%s" % label, body, ["v(vctrl)", "v(tank_p)", "v(tank_n)", "v(ref)", "v(xcp.dump)"])
     time = waves["time"]

@@ -193,20 +193,6 @@ def test_current_range_around_centre():
         pump.current_range(levels, up, down, 0.85)
 
 
-def test_held_currents_windows_and_signs():
-    hold = 40e-9
-    time = np.linspace(0.0, pump.START + 3 * hold, 200001)
-    level = np.clip(np.floor((time - pump.START) / hold), 0, 2)
-    second = np.mod(time - pump.START, hold) >= hold / 2
-    # up flows into the pump (negative sense current), down out of it
-    current = np.where(second, (level + 1) * 200e-6, -(level + 1) * 100e-6)
-    up, down = pump.held_currents({"time": time, "i(Vsense)": current}, 3, hold)
-    assert up == pytest.approx([100e-6, 200e-6, 300e-6], rel=1e-6)
-    assert down == pytest.approx([200e-6, 400e-6, 600e-6], rel=1e-6)
-    with pytest.raises(MeasureError):
-        pump.held_currents({"time": time, "i(Vsense)": current}, 4, hold)
-
-
 # ---------------------------------------------------------------- pfd
 def test_pulse_after_width_and_absence():
     time = np.linspace(0.0, 4e-9, 4001)

@@ -8,25 +8,65 @@ from albiq.measure import MeasureError
 from bench import pump
 
 
-# ---------------------------------------------------------------- stimulus
-def test_staircase_holds_then_ramps():
-    text = pump.staircase([0.35, 0.45], 300e-9, start=1e-6, ramp=20e-9)
-    assert text == "pwl(0 0.35 1e-06 0.35 1.3e-06 0.35 1.32e-06 0.45 1.6e-06 0.45)"
+# ---------------------------------------------------------------- DC sweeps
+def test_sweep_line_covers_the_last_level():
+    assert pump.sweep([0.35, 0.45, 0.55]) == ".dc Vvctrl 0.35 0.575 0.1"
+    for bad in ([0.35], [0.55, 0.45, 0.35], [0.35, 0.45, 0.65], [0.35, 0.35]):
+        with pytest.raises(pump.PumpError):
+            pump.sweep(bad)
 
 
-# ---------------------------------------------------------------- dump node
-def held_waves(offsets, hold):
-    time = np.linspace(0.0, pump.START + len(offsets) * hold, 400001)
-    index = np.clip(np.floor((time - pump.START) / hold).astype(int), 0, len(offsets) - 1)
-    vctrl = 0.35 + 0.1 * index
-    return {"time": time, "v(vctrl)": vctrl, "v(xcp.dump)": vctrl + np.asarray(offsets)[index]}
+def test_swept_refuses_a_sweep_that_missed_its_levels():
+    levels = np.array([0.35, 0.45, 0.55])
+    columns = {"time": levels.copy(), "v(x)": np.array([1.0, 2.0, 3.0])}
+    assert pump.swept(columns, levels, "v(x)") == pytest.approx([1.0, 2.0, 3.0])
+    with pytest.raises(pump.PumpError):
+        pump.swept(columns, np.array([0.35, 0.45, 0.55, 0.65]), "v(x)")
+    with pytest.raises(pump.PumpError):
+        pump.swept({"time": levels + 0.05, "v(x)": columns["v(x)"]}, levels, "v(x)")
+    with pytest.raises(pump.PumpError):
+        pump.swept({"time": levels, "v(x)": np.array([1.0, np.nan, 3.0])}, levels, "v(x)")
 
 
-def test_held_difference_per_level():
-    waves = held_waves([2e-3, -3e-3, 0.5e-3], pump.HOLD)
-    assert pump.held_difference(waves, 3, pump.HOLD) == pytest.approx([2e-3, -3e-3, 0.5e-3], abs=1e-6)
-    with pytest.raises(MeasureError):
-        pump.held_difference(waves, 4, pump.HOLD)
+def fake_sweeps(monkeypatch, values):
+    """simulate() replaced by one that returns values[name] over the deck's own levels."""
+    decks = {}
+
+    def simulate(name, body, vectors):
+        decks[name] = body
+        line = [text for text in body.splitlines() if text.startswith(".dc")][0].split()
+        first, last, step = (float(word) for word in line[2:5])
+        levels = np.round(np.arange(first, last, step), 6)
+        columns = {"time": levels}
+        columns.update({vector: values[name](levels)[vector] for vector in vectors})
+        return columns
+    monkeypatch.setattr(pump, "simulate", simulate)
+    return decks
+
+
+def test_pump_current_signs_and_states(monkeypatch):
+    # ngspice's i(Vsense) runs from vctrl into the pump: negative while it sources
+    decks = fake_sweeps(monkeypatch, {
+        "pump_current_up": lambda levels: {"i(Vsense)": -(480e-6 + 1e-5 * levels)},
+        "pump_current_down": lambda levels: {"i(Vsense)": 470e-6 - 1e-5 * levels},
+    })
+    levels, up, down = pump.pump_current(1.8)
+    assert levels == pytest.approx(pump.CURRENT_LEVELS)
+    assert up == pytest.approx(480e-6 + 1e-5 * levels)
+    assert down == pytest.approx(470e-6 - 1e-5 * levels)
+    for name, held in (("pump_current_up", {"up": 1.8, "upb": 0, "dn": 0, "dnb": 1.8}),
+                       ("pump_current_down", {"up": 0, "upb": 1.8, "dn": 1.8, "dnb": 0})):
+        lines = [line.split() for line in decks[name].splitlines()]
+        controls = {words[1]: float(words[3]) for words in lines if words and words[0] in ("Vup", "Vupb", "Vdn", "Vdnb")}
+        assert controls == held
+
+
+def test_idle_dump_is_dump_less_vctrl(monkeypatch):
+    fake_sweeps(monkeypatch, {"idle_dump": lambda levels: {
+        "v(vctrl)": levels, "v(xcp.dump)": levels + np.where(levels > 1.0, -3e-3, 2e-3)}})
+    levels, difference = pump.idle_dump(1.8)
+    assert levels == pytest.approx(pump.DUMP_LEVELS)
+    assert difference == pytest.approx(np.where(levels > 1.0, -3e-3, 2e-3))
 
 
 def test_before_edges_window():
@@ -149,14 +189,3 @@ def test_converged_refuses_two_fallbacks(corner):
     call, _ = fake_runs(corner, ["Note: Transient op started\n"] * 2)
     with pytest.raises(pump.PumpError):
         pump.converged("deck", call)
-
-
-def test_held_states_alternate_up_then_down():
-    states = pump.held_states(2, 1e-6, 1.8)
-    start = pump.START
-    assert states["up"] == "pwl(0 1.8 %g 1.8 %g 0 %g 0 %g 1.8 %g 1.8 %g 0 %g 0 %g 1.8)" % (
-        start + 0.5e-6, start + 0.5e-6 + 0.1e-9, start + 1e-6, start + 1e-6 + 0.1e-9,
-        start + 1.5e-6, start + 1.5e-6 + 0.1e-9, start + 2e-6, start + 2e-6 + 0.1e-9)
-    assert states["dnb"] == states["up"]
-    assert states["dn"] == states["upb"]
-    assert states["dn"].startswith("pwl(0 0 ")
