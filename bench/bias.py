@@ -13,8 +13,8 @@ ENABLE_AT = 100e-9
 STOP = 2.5e-6
 SETTLED = 0.05
 
-# Test resistor of the loop filter's geometry, 9 kOhm at tt.
-TEST_RESISTOR = "w=1.41 l=37"
+# Test resistor of the loop filter's geometry, 4.65 kOhm at tt.
+TEST_RESISTOR = "w=1.41 l=19.0"
 
 OUTPUTS = [
     # port         vector       load pfet (diode from vdd)

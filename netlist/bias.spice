@@ -52,7 +52,7 @@ xdriveoff drive en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 * replica
 xpass replica drive vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 20 uA unit, long to match xcopy at other drain voltage
-xrep1 replica rep1 vss sky130_fd_pr__res_high_po w=1.41 l=37     $ 9 kOhm unit, same geometry as the filter resistor
+xrep1 replica rep1 vss sky130_fd_pr__res_high_po w=1.41 l=37     $ 9 kOhm unit, the filter resistor's width
 xrep2 rep1 rep2 vss sky130_fd_pr__res_high_po w=1.41 l=37        $ 9 kOhm unit
 xrep3 rep2 rep3 vss sky130_fd_pr__res_high_po w=1.41 l=37        $ 9 kOhm unit
 xrep4 rep3 rep4 vss sky130_fd_pr__res_high_po w=1.41 l=37        $ 9 kOhm unit
@@ -61,7 +61,7 @@ xrep5 rep4 vss vss sky130_fd_pr__res_high_po w=1.41 l=37         $ 9 kOhm unit
 * ---------------------------------------------------------------- pump output
 xcopy cpmirror drive vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ two units of xpass, 40 uA
 xcpdiode cpmirror cpmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 40 uA at moderate overdrive
-xcp ibias_cp cpmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two of xcpdiode, 80 uA, halves the pump's start
+xcp ibias_cp cpmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four of xcpdiode, 160 uA, keeps the pump's mirror ratio near 5 for its start
 xcpoff cpmirror enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch only
 
 .ends bias

@@ -57,6 +57,6 @@ Aout    [up_d dn_d] [up dn] bridge_out
 
 * ---------------------------------------------------------------- pump
 * Up sources icp into vctrl, dn sinks it.
-.subckt bcp up dn vctrl vdd vss params: icp=480e-6
+.subckt bcp up dn vctrl vdd vss params: icp=880e-6
 Bpump vss vctrl I = {icp}*(V(up,vss) - V(dn,vss))/V(vdd,vss)
 .ends bcp

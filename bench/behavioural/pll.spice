@@ -17,9 +17,9 @@ Cref ref     0   20f
 
 * ---------------------------------------------------------------- loop
 Xpfd  ref fb up dn             bpfd
-Xcp   up dn vctrl vdd vss      bcp  icp=480e-6
-Rzero vctrl zero               9k
-C1    zero  0                  40p
+Xcp   up dn vctrl vdd vss      bcp  icp=880e-6
+Rzero vctrl zero               4.65k
+C1    zero  0                  78.4p
 C2    vctrl 0                  1.0p
 Xvco  vctrl out vdd vss        bvco f0=2.0e9 v0=0.85 kvco=75e6
 Xdiv4 out i q                  bdiv4
