@@ -45,6 +45,15 @@ def reset_pulse(waves, edges, vdd):
     return pfd.overlap(up_rise, up_width, dn_rise, dn_width)
 
 
+# ---------------------------------------------------------------- filter
+def least_c1_over_c2(capacitance, points):
+    """C1 over the largest C2 among the operating points."""
+    loads = np.array([point["c2_f"] for point in points], dtype=float)
+    if loads.size < 1 or not np.all(np.isfinite(loads)) or loads.min() <= 0 or not capacitance > 0:
+        raise blocks.BlockError("C1/C2 needs C1 and a positive C2 at every operating point")
+    return float(capacitance / loads.max())
+
+
 # ---------------------------------------------------------------- main
 def parameters(noise=True, report=spice.figure):
     """The model's parameters measured at this corner, each figure reported.
@@ -102,6 +111,7 @@ def parameters(noise=True, report=spice.figure):
     resistance, capacitance = blocks.loop_filter(vlock)
     report("r_kohm", resistance / 1e3)
     report("c1_pf", capacitance * 1e12)
+    report("c1_c2_min", least_c1_over_c2(capacitance, points))
 
     # The varactor's gates follow a vctrl step in part and come back through
     # their resistors and taps, so the frequency moves in two parts.
