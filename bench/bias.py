@@ -18,7 +18,7 @@ TEST_RESISTOR = "w=1.41 l=19.0"
 
 OUTPUTS = [
     # port         vector       load pfet (diode from vdd)
-    ("ibias_cp",   "icp_ua",   "w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58"),
+    ("ibias_cp",   "icp_ua",   "w=15 l=1.6 m=16 mult=16 ad=4.35 as=4.35 pd=30.58 ps=30.58"),
     ("ibias_vco",  "ivco_ua",  "w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58"),
     ("ibias_trim", "itrim_ua", "w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"),
     ("ibias_iq",   "iiq_ua",   "w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"),
