@@ -647,7 +647,7 @@ def vctrl_node_load(vctrl, vdd, keep=control.KEEP_MID):
         "Vmon mon_en 0 0",
     ] + ["V%s %s 0 %g" % (name, name, value) for name, value in sorted(levels.items())] + [
         "Xcp up upb dn dnb ibias_cp vctrl preset tap en vdd vss cp",
-        "Xvkeep k0 k1 k2 k3 preset mon_en vctrl tap above vdd vss vkeep",
+        "Xvkeep k0 k1 k2 k3 k4 preset mon_en vctrl tap above vdd vss vkeep",
         "Cw_tap tap vss %g" % wire_estimate("Cw_tap"),
         "Rabove above 0 1meg",
         "Vtest vctrl 0 dc %.6g ac 1" % vctrl,
@@ -678,7 +678,7 @@ def loop_filter(vctrl):
 
 # ---------------------------------------------------------------- chain run
 TOP_PINS = ("ref_in i q ib qb tank_p tank_n bias_en vco_en cp_en preset pfd_rst div_rst "
-            "b0 b1 b2 b3 t0 t1 t2 t3 t4 k0 k1 k2 k3 mon_en above chop strobe "
+            "b0 b1 b2 b3 t0 t1 t2 t3 t4 k0 k1 k2 k3 k4 mon_en above chop strobe "
             "ref fb early late cmp vdd vss").split()
 TRIM_MID = 16
 LOAD = 100e-15
@@ -693,6 +693,10 @@ CHAIN_KICK = 0.3e-9        # after vco_en rises at 0.1 ns
 # Each path is walked back from its last node, one crossing at a time.
 PATHS = {
     "refbuf": ("xrefbuf", [("trig", "fall"), ("ref", "rise")]),
+    "refdly": ("xrefdly", [("c1", "fall"), ("c2", "rise"), ("c3", "rise"), ("y3", "fall"), ("hold", "rise"),
+                           ("d7", "rise"), ("y7", "fall"), ("x2", "fall"), ("y2", "rise"), ("r2", "fall"),
+                           ("t2", "rise"), ("ia", "fall"), ("i", "rise"), ("mid", "fall"), ("out", "rise"),
+                           ("ay", "fall"), ("aa", "rise"), ("fbb", "fall"), ("y", "rise")]),
     "pfd_up": ("xpfd", [("ref_set_b", "fall"), ("ref_pass", "fall"), ("up", "rise")]),
     "pfd_dn": ("xpfd", [("fb_set_b", "fall"), ("fb_pass", "fall"), ("dn", "rise")]),
     "vcobuf": ("xvcobuf", [("first_p", "rise"), ("second_p", "fall"), ("clkb", "rise")]),
@@ -752,7 +756,7 @@ def chain_body(code, vctrl, vdd, reference_rises):
     ]
     lines += ["Vb%d       b%d       0  %g" % (k, k, vdd * bit) for k, bit in enumerate(bits)]
     lines += ["Vt%d       t%d       0  %g" % (k, k, vdd * bit) for k, bit in enumerate(trim)]
-    lines += ["Vk%d       k%d       0  0" % (k, k) for k in range(4)]
+    lines += ["Vk%d       k%d       0  0" % (k, k) for k in range(control.KEEP_BITS)]
     lines += [
         "",
         "* top level, coil and serializer loads",
@@ -836,7 +840,9 @@ def chain_edges(waves, vdd, library):
     if near.size != 1:
         raise BlockError("%d reference edges within 2 ns of the feedback edge" % near.size)
     reference = float(near[0])
-    paths["refbuf"] = walk_path(waves, vectors("refbuf"), reference - 1e-12, reference + 1e-12, level)
+    paths["refdly"] = walk_path(waves, vectors("refdly"), reference - 1e-12, reference + 1e-12, level)
+    start = paths["refdly"][0][0]
+    paths["refbuf"] = walk_path(waves, vectors("refbuf"), start - 1e-9, start, level)
     up_edges = measure.crossings(time, waves["v(xdut.up)"], level, "rise")
     up = up_edges[up_edges > reference]
     if up.size == 0:
@@ -852,7 +858,7 @@ def path_noise(waves, edges, library, vdd):
     for path, (instance, nodes) in PATHS.items():
         child, _ = instance_nets(library, "albiq", instance)
         ports, inner = block_nodes(library, child)
-        rate = control.REFERENCE_HZ if path in ("refbuf", "pfd_up", "pfd_dn", "fbdiv") else TARGET_HZ / 4
+        rate = control.REFERENCE_HZ if path in ("refbuf", "refdly", "pfd_up", "pfd_dn", "fbdiv") else TARGET_HZ / 4
         total = np.zeros(model_grid().size)
         variance = 0.0
         for (label, direction), (at, slew) in zip(nodes, edges["paths"][path]):

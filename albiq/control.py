@@ -32,8 +32,8 @@ TRIM_BITS             = 5
 IQ_SETTLE_CYCLES      = 40            # sensor settling, 322 ns measured at ss
 
 # ---------------------------------------------------------------- standby
-KEEP_BITS             = 4             # kept vctrl code, preset DAC
-KEEP_MID              = 8             # preset code for the bank search
+KEEP_BITS             = 5             # kept vctrl code, preset DAC
+KEEP_MID              = 16            # preset code for the bank search
 MONITOR_WAIT_CYCLES   = 4             # vctrl monitor settling a decision
 WAKE_TIMEOUT_CYCLES   = 400           # a wake without lock falls back to a cold start
 

@@ -38,13 +38,14 @@ from albiq import control
 #   noise                  lists of [frequency_hz, psd] covering 10 kHz to 40 MHz:
 #       pump_a2_per_hz       A^2/Hz     pump and PFD, cycle-averaged, at the pump output
 #       bias_a2_per_hz       A^2/Hz     bias noise carried into the pump current
-#       reference_s2_per_hz  s^2/Hz     refbuf timing jitter at the PFD input
+#       reference_s2_per_hz  s^2/Hz     refbuf and refdly timing jitter at the PFD input
 #       feedback_s2_per_hz   s^2/Hz     fbdiv timing jitter at the PFD input
 #       divider_s2_per_hz    s^2/Hz     divq timing jitter at its output
 #       buffer_s2_per_hz     s^2/Hz     outbuf timing jitter at its output
 #       oscillator_dbc_per_hz  dBc/Hz   free-running single-sideband phase noise at 2.0 GHz
 #   relock                 object:
-#       start_error_s        s          first feedback edge less its reference edge after wake
+#       start_error_s        s          first feedback edge less its reference edge after wake, worst magnitude
+#       start_range_s        [s, s]     optional, least and greatest of that error over every reference phase
 #       vctrl_error_v        V          vctrl error left by standby, either sign
 #       oscillator_start_s   s          vco_en to a full swing
 #       oscillator_settle_s  s          vco_en to the clock's settled frequency and phase
@@ -217,7 +218,7 @@ def check(parameters, loop_only=False):
                         for source, key in NOISE_KEYS.items()}
 
     # relock and settling
-    relock = _object(top["relock"], "relock", RELOCK_KEYS)
+    relock = _object(top["relock"], "relock", RELOCK_KEYS, optional=("start_range_s",))
     checked["relock"] = {
         "start_error_s":      _number(relock["start_error_s"], "relock.start_error_s"),
         "vctrl_error_v":      abs(_number(relock["vctrl_error_v"], "relock.vctrl_error_v")),
@@ -226,6 +227,18 @@ def check(parameters, loop_only=False):
                                        low=0.0, strict=False),
         "pump_start_s":       _number(relock["pump_start_s"], "relock.pump_start_s", low=0.0, strict=False),
     }
+    start = checked["relock"]["start_error_s"]
+    if "start_range_s" in relock:
+        ends = relock["start_range_s"]
+        if not isinstance(ends, (list, tuple)) or len(ends) != 2:
+            raise ModelError("relock.start_range_s must be [least, greatest]")
+        low = _number(ends[0], "relock.start_range_s[0]")
+        high = _number(ends[1], "relock.start_range_s[1]")
+        if not low <= high or max(abs(low), abs(high)) > start * (1 + 1e-9):
+            raise ModelError("relock.start_range_s %r does not lie within start_error_s %g" % (ends, start))
+        checked["relock"]["start_errors_s"] = (low, high)
+    else:
+        checked["relock"]["start_errors_s"] = (start, -start)
     return checked
 
 
@@ -662,14 +675,15 @@ def relock(parameters):
     frequency, since the varactor's gates settle after the enable.
     Both start together on wake, so only the longer of the two counts.
     The loop term runs from release: one reference period to the first
-    aligned edge pair, then settling from the first-edge error and the
-    vctrl error of either sign.
+    aligned edge pair, then settling from either end of the first-edge
+    error's range over the reference phase (plus and minus its worst
+    magnitude where no range is given) and the vctrl error of either sign.
     """
     parameters = _checked(parameters)
     period = 1.0 / parameters["reference_hz"]
     terms = parameters["relock"]
-    start, vctrl = terms["start_error_s"], terms["vctrl_error_v"]
-    settle = worst_settling(loops(parameters), (start, -start), (vctrl, -vctrl), parameters["band_s"])[0]
+    vctrl = terms["vctrl_error_v"]
+    settle = worst_settling(loops(parameters), terms["start_errors_s"], (vctrl, -vctrl), parameters["band_s"])[0]
     oscillator = max(terms["oscillator_start_s"], terms["oscillator_settle_s"],
                      control.VCO_WAIT_CYCLES * period)
     pump = max(terms["pump_start_s"], control.PUMP_WAIT_CYCLES * period)
@@ -690,11 +704,11 @@ def acquisition_cycles(parameters):
     residue at each point's gain, and from the first-edge error.
     """
     parameters = _checked(parameters)
-    start = parameters["relock"]["start_error_s"]
+    starts = parameters["relock"]["start_errors_s"]
     worst = 0
     for loop in loops(parameters):
         vctrl = search_residue_hz(loop.oscillator_hz) / loop.gain_hz_per_v
-        settle = worst_settling([loop], (start, -start), (vctrl, -vctrl), LOCK_WINDOW_S, final=0.0)[0]
+        settle = worst_settling([loop], starts, (vctrl, -vctrl), LOCK_WINDOW_S, final=0.0)[0]
         worst = max(worst, int(round(settle / loop.period)))
     return worst + 1
 

@@ -7,9 +7,9 @@ import re
 
 import numpy as np
 
-from albiq import measure, spice
+from albiq import control, measure, spice
 
-CODES = 16
+CODES = 1 << control.KEEP_BITS
 SETTLE = 2.0e-6
 CELLS = ["vkeep", "cp", "bias"]
 
@@ -21,7 +21,7 @@ class PresetError(RuntimeError):
 def bits(code):
     if int(code) != code or not 0 <= code < CODES:
         raise PresetError("preset code %r outside 0..%d" % (code, CODES - 1))
-    return [(int(code) >> k) & 1 for k in range(4)]
+    return [(int(code) >> k) & 1 for k in range(control.KEEP_BITS)]
 
 
 # ---------------------------------------------------------------- temperature
@@ -68,7 +68,7 @@ def body(code, vdd):
         "Xload_vco  ibias_vco  ibias_vco  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "Xload_trim ibias_trim ibias_trim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "Xload_iq   ibias_iq   ibias_iq   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "Xvkeep  k0 k1 k2 k3 preset mon_en vctrl tap above vdd vss vkeep",
+        "Xvkeep  k0 k1 k2 k3 k4 preset mon_en vctrl tap above vdd vss vkeep",
         "Cw_above above vss 5f $ wire, estimate: logic input",
         "Xcp     low high low high ibias_cp vctrl preset tap low vdd vss cp",
         ".tran 5n %g" % SETTLE,

@@ -6,8 +6,10 @@ import numpy as np
 from albiq import measure, oscillator, spice, toplevel
 
 SOURCE_DELAY = 1.0e-9
-PHASES = 4                     # reference phases over one oscillator period
-PHASE_STEP = 0.5e-9 / PHASES
+OSCILLATOR_PERIOD = 0.5e-9
+PHASES = 2                     # first reference phases over one oscillator period
+BISECTIONS = 4                 # halvings of the phase step that holds the jump
+SAWTOOTH_TOLERANCE = 80e-12    # a sample's distance from the sawtooth's slope
 EDGE_STOP = 24e-9
 FBDIV_PERIOD = 2e-9
 FBDIV_EDGE = 60e-12
@@ -43,10 +45,13 @@ FIRST_EDGE_VECTORS = ["v(ref)", "v(fb)", "v(i)", "v(xdut.div_hold)"]
 
 
 def first_edge(waves, level):
-    """First feedback edge less the reference edge one period after release.
+    """First feedback edge less the PFD's reference edge one period after release.
 
-    Also returns the delay from the I rise that clocked that feedback edge,
-    and the oscillator period from the I edges.
+    The PFD takes the reference through a replica of the divider path, so
+    its copy of the release edge may come after the release itself. The
+    aligned edge is therefore the first one more than half a period after
+    the release. Also returns the delay from the I rise that clocked that
+    feedback edge, and the oscillator period from the I edges.
     """
     time = waves["time"]
     released = measure.crossings(time, waves["v(xdut.div_hold)"], level, "fall")
@@ -55,11 +60,14 @@ def first_edge(waves, level):
     reference = measure.crossings(time, waves["v(ref)"], level, "rise")
     feedback = measure.crossings(time, waves["v(fb)"], level, "rise")
     rises = measure.crossings(time, waves["v(i)"], level, "rise")
-    before = reference[reference < released[0]]
-    after = reference[reference > released[0]]
+    half = toplevel.REFERENCE_PERIOD / 2
+    after = reference[reference > released[0] + half]
     feedback = feedback[feedback > released[0]]
-    if before.size < 1 or after.size < 1 or feedback.size < 1:
-        raise ReleaseError("no release edge, next reference edge or feedback edge")
+    if after.size < 1 or feedback.size < 1:
+        raise ReleaseError("no aligned reference edge or feedback edge after the release")
+    before = reference[reference < after[0] - half]
+    if before.size < 1:
+        raise ReleaseError("no reference edge a period ahead of the aligned one")
     period = after[0] - before[-1]
     if abs(period - toplevel.REFERENCE_PERIOD) > 0.05 * toplevel.REFERENCE_PERIOD:
         raise ReleaseError("reference edges %.4g s apart around the release" % period)
@@ -70,42 +78,81 @@ def first_edge(waves, level):
             float(np.mean(np.diff(clocked))) / 4)
 
 
-def first_edge_errors(code, vctrl, phases=PHASES, name="first_edge"):
-    """First-edge errors at reference phases PHASE_STEP apart, the feedback
-    divider's delay from its I edge and the oscillator period."""
+def first_edge_at(code, vctrl, phase, name="first_edge"):
+    """(error, fbdiv delay, oscillator period) with the reference phase moved by phase."""
     vdd = spice.corner()["vdd"]
-    errors, delays, periods = [], [], []
-    for index in range(phases):
-        delay = SOURCE_DELAY + index * PHASE_STEP
-        body = first_edge_body(code, vctrl, delay, vdd)
-        waves = spice.run("%s%d" % (name, index), body, FIRST_EDGE_VECTORS,
-                          extra_includes=toplevel_includes())
-        error, fbdiv_delay, period = first_edge(waves, vdd / 2)
-        errors.append(error)
-        delays.append(fbdiv_delay)
-        periods.append(period)
-    return np.array(errors), float(np.mean(delays)), float(np.mean(periods))
+    body = first_edge_body(code, vctrl, SOURCE_DELAY + phase, vdd)
+    waves = spice.run("%s_%03.0fps" % (name, phase * 1e12), body, FIRST_EDGE_VECTORS,
+                      extra_includes=toplevel_includes())
+    return first_edge(waves, vdd / 2)
 
 
-def error_bound(errors, spacing, period):
-    """Least and greatest first-edge error over every oscillator phase.
+def sawtooth_range(error_at, period=OSCILLATOR_PERIOD, phases=PHASES, bisections=BISECTIONS,
+                   tolerance=SAWTOOTH_TOLERANCE):
+    """Least and greatest first-edge error over every reference phase, and the samples.
 
-    The error is a sawtooth of the release phase that spans one oscillator
-    period, and the samples are spacing apart in phase, so the true ends
-    lie within one spacing outside the samples.
+    The first feedback edge comes one oscillator period later each time the
+    release passes a clock edge, so the error falls one for one with the
+    reference phase and jumps up by a period once a period. error_at(phase)
+    gives the error at one phase. The phases start period/phases apart, and
+    the step that holds the jump is halved bisections times. The true ends
+    lie at most that last step beyond the two samples beside the jump.
     """
-    errors = np.asarray(errors, dtype=float)
-    if errors.size < 2 or not np.all(np.isfinite(errors)):
-        raise ReleaseError("two finite first-edge errors or more are needed")
-    if not (spacing > 0 and period > 0):
-        raise ReleaseError("phase spacing and oscillator period must be positive")
-    if np.ptp(errors) > period:
-        raise ReleaseError("first-edge errors spread %.4g s, over one oscillator period" % np.ptp(errors))
-    return float(errors.min() - spacing), float(errors.max() + spacing)
+    if phases < 2 or bisections < 0 or not period > 0:
+        raise ReleaseError("two phases or more and a positive period are needed")
+    samples = {}
+
+    def sample(phase):
+        if phase not in samples:
+            value = float(error_at(phase))
+            if not np.isfinite(value):
+                raise ReleaseError("first-edge error at phase %.4g s is not finite" % phase)
+            samples[phase] = value
+        return samples[phase]
+
+    spacing = period / phases
+    grid = [index * spacing for index in range(phases)]
+    values = [sample(phase) for phase in grid]
+
+    # one step of the grid, the wrap included, holds the jump
+    jumps = []
+    for index in range(phases):
+        after = values[index + 1] if index + 1 < phases else values[0]
+        rise = after - values[index]
+        if abs(rise - (period - spacing)) <= tolerance:
+            jumps.append(index)
+        elif abs(rise + spacing) > tolerance:
+            raise ReleaseError("first-edge errors %.4g and %.4g s are off the sawtooth" % (values[index], after))
+    if len(jumps) != 1:
+        raise ReleaseError("%d jumps in one oscillator period, one expected" % len(jumps))
+    low_phase = grid[jumps[0]]
+    high_phase = low_phase + spacing
+    low_value, high_value = values[jumps[0]], sample(high_phase)
+
+    # halve the step around the jump
+    for _ in range(bisections):
+        middle = 0.5 * (low_phase + high_phase)
+        value = sample(middle)
+        off_low = abs(value - (low_value - (middle - low_phase)))
+        off_high = abs(value - (high_value + (high_phase - middle)))
+        if min(off_low, off_high) > tolerance:
+            raise ReleaseError("first-edge error %.4g s at phase %.4g s is off the sawtooth" % (value, middle))
+        if off_low <= off_high:
+            low_phase, low_value = middle, value
+        else:
+            high_phase, high_value = middle, value
+
+    width = high_phase - low_phase
+    found = np.array(list(samples.values()))
+    low = min(found.min(), low_value - width)
+    high = max(found.max(), high_value + width)
+    if high - low > period + 2 * tolerance:
+        raise ReleaseError("first-edge errors spread %.4g s, over one oscillator period" % (high - low))
+    return float(low), float(high), dict(sorted(samples.items()))
 
 
 def toplevel_includes():
-    return ["netlist/albiq.spice"] + spice.schematics_missing(["retime"])
+    return ["netlist/albiq.spice"] + spice.schematics_missing(["retime", "refdly"])
 
 
 # ---------------------------------------------------------------- fbdiv delay
@@ -265,12 +312,10 @@ def operating_point(code=None, vctrl=None):
     return code, vctrl
 
 
-def first_edge_error_s(code=None, vctrl=None):
-    """Worst first-edge error magnitude in seconds at this corner."""
+def first_edge_range(code=None, vctrl=None):
+    """(least, greatest) first-edge error in seconds at this corner, and the samples."""
     code, vctrl = operating_point(code, vctrl)
-    errors, _, period = first_edge_errors(code, vctrl)
-    low, high = error_bound(errors, PHASE_STEP, period)
-    return max(abs(low), abs(high))
+    return sawtooth_range(lambda phase: first_edge_at(code, vctrl, phase)[0])
 
 
 def oscillator_start_s(code=None, vctrl=None):

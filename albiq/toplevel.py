@@ -21,12 +21,12 @@ HELD_BY = 5e-9                 # the logic's reset values reach the pins by then
 LOGIC_OUTPUTS = (["bias_en", "vco_en", "cp_en", "preset", "pfd_rst", "div_rst"]
                  + ["b%d" % bit for bit in range(4)]
                  + ["t%d" % bit for bit in range(5)]
-                 + ["k%d" % bit for bit in range(4)]
+                 + ["k%d" % bit for bit in range(5)]
                  + ["mon_en", "chop", "strobe"])
 LOGIC_INPUTS = ["ref", "fb", "early", "late", "cmp", "above"]
 
 PINS = ("ref_in i q ib qb tank_p tank_n bias_en vco_en cp_en preset pfd_rst div_rst"
-        " b0 b1 b2 b3 t0 t1 t2 t3 t4 k0 k1 k2 k3 mon_en above"
+        " b0 b1 b2 b3 t0 t1 t2 t3 t4 k0 k1 k2 k3 k4 mon_en above"
         " chop strobe ref fb early late cmp vdd vss").split()
 
 
@@ -42,11 +42,11 @@ def code_bits(prefix, code, count):
     return [("%s%d" % (prefix, bit), (int(code) >> bit) & 1) for bit in range(count)]
 
 
-def static_levels(code, trim=TRIM_MID, keep=8):
+def static_levels(code, trim=TRIM_MID, keep=16):
     """Logic output levels (0 or 1) for a running loop at one bank code."""
     levels = {"bias_en": 1, "vco_en": 1, "cp_en": 1, "preset": 0, "pfd_rst": 1,
               "div_rst": 1, "mon_en": 0, "chop": 0, "strobe": 0}
-    for name, bit in code_bits("b", code, 4) + code_bits("t", trim, 5) + code_bits("k", keep, 4):
+    for name, bit in code_bits("b", code, 4) + code_bits("t", trim, 5) + code_bits("k", keep, 5):
         levels[name] = bit
     return levels
 

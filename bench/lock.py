@@ -18,7 +18,7 @@ VECTORS = ["v(ref)", "v(fb)", "v(xdut.vctrl)", "v(xdut.pfd_hold)", "i(vdd)"]
 RESET_NS = 41                  # rst_n low, from the logic's smoke run
 CTRL_START = 0x19              # enable, bank_override, trim_override
 MAX_STEP = 1e-9                # while the oscillator is off; 10 ps pacing while it runs
-LOGIC_LOADS = ["locked", "irq"] + ["prdata%d" % bit for bit in range(8)]
+LOGIC_LOADS = ["locked"] + ["prdata%d" % bit for bit in range(8)]
 RESET_HIGH = ["div_rst", "pfd_rst"]
 # The logic's bias wait is shortened for this bench alone (the product keeps
 # 100 cycles): 500 ns covers the bias start-up, 0.39 us at tt and ss in the

@@ -28,8 +28,8 @@ COSIM_INPUTS = (["ref", "rst_n", "standby", "fb", "early", "late", "cmp", "above
 COSIM_OUTPUTS = (["bias_en", "vco_en", "cp_en", "preset", "pfd_rst", "div_rst"]
                  + ["b%d" % bit for bit in range(3, -1, -1)]
                  + ["t%d" % bit for bit in range(4, -1, -1)]
-                 + ["k%d" % bit for bit in range(3, -1, -1)]
-                 + ["mon_en", "chop", "strobe", "locked", "irq"]
+                 + ["k%d" % bit for bit in range(4, -1, -1)]
+                 + ["mon_en", "chop", "strobe", "locked"]
                  + ["prdata%d" % bit for bit in range(7, -1, -1)])
 COSIM_DELAY = "100p"
 BRIDGE_EDGE = "100p"
@@ -312,7 +312,7 @@ def smoke_deck(library, vdd=1.8):
         "meas tran bank_rise when v(b0)=%g rise=1" % (vdd / 2),
         "meas tran prdata_rise when v(prdata0)=%g rise=1 td=%gn" % (vdd / 2, READ_START_NS - 2),
     ]
-    for name in ["bias_en", "div_rst", "pfd_rst", "vco_en", "b3", "b2", "b1", "b0", "t4", "t0", "k3", "k0"]:
+    for name in ["bias_en", "div_rst", "pfd_rst", "vco_en", "b3", "b2", "b1", "b0", "t4", "t0", "k4", "k3", "k0"]:
         lines.append("meas tran %s_end find v(%s) at=225n" % (name, name))
     lines += [
         "meas tran prdata1_read find v(prdata1) at=%gn" % (READ_START_NS + 12),
@@ -327,7 +327,7 @@ def smoke_deck(library, vdd=1.8):
 SMOKE_EXPECTED_LEVELS = {
     "bias_en_end": 1, "div_rst_end": 1, "pfd_rst_end": 1, "vco_en_end": 0,
     "b3_end": 0, "b2_end": 0, "b1_end": 1, "b0_end": 1,
-    "t4_end": 1, "t0_end": 0, "k3_end": 1, "k0_end": 0,
+    "t4_end": 1, "t0_end": 0, "k4_end": 1, "k3_end": 0, "k0_end": 0,
     "prdata1_read": 1, "prdata2_read": 0,
 }
 

@@ -138,7 +138,7 @@ def parameters(noise=True, report=spice.figure):
     timing = blocks.path_noise(waves, edges, library, vdd)
     for path, (_, per_edge) in timing.items():
         report("edge_%s_fs" % path, per_edge * 1e15)
-    reference = timing["refbuf"][0]
+    reference = timing["refbuf"][0] + timing["refdly"][0]
     feedback = timing["fbdiv"][0]
     divider = timing["vcobuf"][0] + timing["divq"][0]
     buffer = timing["outbuf"][0]
@@ -170,9 +170,12 @@ def parameters(noise=True, report=spice.figure):
     report("pump_start_ns", pump_start * 1e9)
     kept_error = dict(standby.figures(vdd, env["temp"]))["kept_error_mv"] * 1e-3
     report("kept_error_mv", kept_error * 1e3)
-    # first feedback edge against the reference after the retimed release,
-    # top level with the PFD held, at four reference phases over one period
-    start_error = release.first_edge_error_s(code, vlock)
+    # first feedback edge against the PFD's reference after the retimed
+    # release, top level with the PFD held, its ends over every reference phase
+    start_low, start_high, _ = release.first_edge_range(code, vlock)
+    start_error = max(abs(start_low), abs(start_high))
+    report("start_error_low_ps", start_low * 1e12)
+    report("start_error_high_ps", start_high * 1e12)
     report("start_error_ps", start_error * 1e12)
 
     found = {
@@ -199,6 +202,7 @@ def parameters(noise=True, report=spice.figure):
         },
         "relock": {
             "start_error_s": start_error,
+            "start_range_s": [start_low, start_high],
             "vctrl_error_v": kept_error,
             "oscillator_start_s": start,
             "oscillator_settle_s": settle,

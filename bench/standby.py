@@ -3,10 +3,10 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
-from albiq import measure, preset, spice
+from albiq import control, measure, preset, spice
 
 HOT = 125
-CODES = (0, 8, 15)
+CODES = (0, control.KEEP_MID, preset.CODES - 1)
 BANK = 7
 START = 1.0e-6
 STANDBY = 100e-6
@@ -35,7 +35,7 @@ def blocks():
         "Xbias   bias_en ibias_cp ibias_vco ibias_trim ibias_iq vdd vss bias",
         "Xload_trim ibias_trim ibias_trim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "Xload_iq   ibias_iq   ibias_iq   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "Xvkeep  k0 k1 k2 k3 preset mon_en vctrl tap above vdd vss vkeep",
+        "Xvkeep  k0 k1 k2 k3 k4 preset mon_en vctrl tap above vdd vss vkeep",
         "Cw_above above vss 5f $ wire, estimate: logic input",
     ])
 
@@ -147,7 +147,7 @@ def kick(vdd, code, kept):
         "Vpreset preset  0  0",
         "Vmon    mon_en  0  pwl(0 0 %g 0 %g %g)" % (START, START + 0.1e-9, vdd),
     ]
-    for bit in range(4):
+    for bit in range(control.KEEP_BITS):
         lines.append("Vk%d     k%d 0  pwl(0 %g %g %g %g %g)" % (
             bit, bit, vdd * first[bit], change, vdd * first[bit], change + 0.1e-9, vdd * second[bit]))
     body = "\n".join(lines + [
@@ -201,7 +201,7 @@ def figures(vdd, temperature):
             offsets.append(threshold_error(rising, falling, kept, step))
             found.append(("monitor_offset_%s_code%02d_mv" % (label, code), offsets[-1] * 1e3))
     found.append(("monitor_offset_mv", largest(offsets) * 1e3))
-    found.append(("monitor_kick_uv", kick(vdd, 8, preset.preset_voltage(8)) * 1e6))
+    found.append(("monitor_kick_uv", kick(vdd, control.KEEP_MID, preset.preset_voltage(control.KEEP_MID)) * 1e6))
 
     # standby drift, hot
     drifts = []

@@ -5,18 +5,19 @@
 * control pins are driven by albiq_ctrl in the product.
 .subckt albiq ref_in i q ib qb tank_p tank_n
 + bias_en vco_en cp_en preset pfd_rst div_rst b0 b1 b2 b3 t0 t1 t2 t3 t4
-+ k0 k1 k2 k3 mon_en above
++ k0 k1 k2 k3 k4 mon_en above
 + chop strobe ref fb early late cmp vdd vss
 
 * ---------------------------------------------------------------- bias
 Xbias   bias_en ibias_cp ibias_vco ibias_trim ibias_iq vdd vss  bias
 
 * ---------------------------------------------------------------- reference and phase detector
-Xrefbuf ref_in ref vdd vss  refbuf
+Xrefbuf ref_in ref_early vdd vss  refbuf
+Xrefdly ref_early ref vdd vss  refdly
 Xpfd    ref fb pfd_hold up upb dn dnb early late vdd vss  pfd
 
 * ---------------------------------------------------------------- kept vctrl
-Xvkeep  k0 k1 k2 k3 preset mon_en vctrl tap above vdd vss  vkeep
+Xvkeep  k0 k1 k2 k3 k4 preset mon_en vctrl tap above vdd vss  vkeep
 
 * ---------------------------------------------------------------- pump and filter
 Xcp     up upb dn dnb ibias_cp vctrl preset tap cp_en vdd vss  cp
@@ -28,7 +29,7 @@ Xvcobuf tank_p tank_n clk clkb vco_en vdd vss  vcobuf
 
 * ---------------------------------------------------------------- quadrature divider and trim
 Xtrim   t0 t1 t2 t3 t4 ibias_trim vbp_i vbn_i vbp_q vbn_q vdd vss  trimdac
-Xdivq   clk clkb vbp_i vbn_i vbp_q vbn_q div_hold ri rib rq rqb vdd vss  divq
+Xdivq   clk clkb vbp_i vbn_i vbp_q vbn_q ring_hold ri rib rq rqb vdd vss  divq
 
 * ---------------------------------------------------------------- output buffers
 Xbuf_i  ri  i  vdd vss  outbuf
@@ -41,8 +42,13 @@ Xfbdiv  i div_hold fb vdd vss  fbdiv
 
 * ---------------------------------------------------------------- release retimer
 * Placed beside the dividers. The logic's div_rst and pfd_rst reach the
-* dividers and the PFD only through it.
-Xretime ref div_rst pfd_rst div_hold pfd_hold vdd vss  retime
+* dividers and the PFD only through it. The retimer takes the reference
+* straight from refbuf, while the PFD and the logic's ref pin take it
+* through refdly, so the dividers are released early against the PFD by
+* refdly's delay. The logic then samples early and late against the same
+* edge as before, and its div_rst still reaches the retimer about 3.5 ns ahead of
+* the falling edge that takes it in, at ss.
+Xretime ref_early clk clkb div_rst pfd_rst div_hold pfd_hold ring_hold vdd vss  retime
 
 * ---------------------------------------------------------------- matching dummies
 * Q, Ib and Qb carry the gate area that the feedback divider's clocked devices
@@ -62,10 +68,14 @@ Cw_clk   clk   vss  15f   $ wire, estimate: vcobuf to divq, 60 um
 Cw_clkb  clkb  vss  15f   $ wire, estimate: vcobuf to divq, 60 um
 Cw_vctrl vctrl vss  30f   $ wire, estimate: pump, filter and varactors, 150 um
 Cw_tap   tap   vss  10f   $ wire, estimate: vkeep to pump, 50 um
-Cw_ref   ref   vss  10f   $ wire, estimate: refbuf to pfd, 40 um
+Cw_ref   ref   vss  10f   $ wire, estimate: refdly to pfd and logic, 40 um
+Cw_early ref_early vss 10f $ wire, estimate: refbuf to refdly, 40 um
 Cw_fb    fb    vss  20f   $ wire, estimate: fbdiv to pfd and logic, 100 um
-Cw_refr  ref   vss  15f   $ wire, estimate: refbuf to retimer, 80 um
-Cw_hold  div_hold vss 10f   $ wire, estimate: retimer to divq and fbdiv, 50 um
+Cw_refr  ref_early vss  15f   $ wire, estimate: refbuf to retimer, 80 um
+Cw_hold  div_hold vss 10f   $ wire, estimate: retimer to fbdiv, 50 um
+Cw_ringh ring_hold vss 10f  $ wire, estimate: retimer to divq, 50 um
+Cw_rclk  clk   vss  3f    $ wire, estimate: clk to the retimer beside divq, 15 um
+Cw_rclkb clkb  vss  3f    $ wire, estimate: clkb to the retimer beside divq, 15 um
 Cw_pfdh  pfd_hold vss 15f   $ wire, estimate: retimer to pfd, 80 um
 Cw_up    up    vss  5f    $ wire, estimate
 Cw_upb   upb   vss  5f    $ wire, estimate

@@ -2,7 +2,7 @@
 * vkeep.spice : preset DAC and vctrl monitor for standby
 * ----------------------------------------------------------------------------
 
-.subckt vkeep k0 k1 k2 k3 preset mon_en vctrl tap above vdd vss
+.subckt vkeep k0 k1 k2 k3 k4 preset mon_en vctrl tap above vdd vss
 
 * ---------------------------------------------------------------- controls
 Xk0_inv_p        k0_b        k0          vdd         vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.15          ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static control
@@ -13,6 +13,8 @@ Xk2_inv_p        k2_b        k2          vdd         vdd   sky130_fd_pr__pfet_01
 Xk2_inv_n        k2_b        k2          vss         vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15          ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static control
 Xk3_inv_p        k3_b        k3          vdd         vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.15          ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static control
 Xk3_inv_n        k3_b        k3          vss         vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15          ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static control
+Xk4_inv_p        k4_b        k4          vdd         vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.15          ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static control
+Xk4_inv_n        k4_b        k4          vss         vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15          ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static control
 Xmon_inv_p       mon_b       mon_en      vdd         vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.15          ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static control
 Xmon_inv_n       mon_b       mon_en      vss         vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15          ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static control
 
@@ -23,14 +25,17 @@ Xon_nor_n1       string_on_b preset      vss         vss   sky130_fd_pr__nfet_01
 Xon_nor_n2       string_on_b mon_en      vss         vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15          ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR of preset and mon_en
 
 * ---------------------------------------------------------------- resistor string
-* 63 equal units of about 500 Ohm, one of them always shorted. Taps t0 to t15
-* sit two units apart. With mon_en high the short moves from the top unit to
-* the bottom one, so every tap drops half a step and the monitor's decision
+* 61 equal units of about 500 Ohm and two half units, each a pair of units
+* in parallel, one of which is always shorted. Taps t0 to t31 sit one unit
+* apart. With mon_en high the short moves from the top half unit to the
+* bottom one, so every tap drops half a step and the monitor's decision
 * rounds vctrl to the nearest kept tap.
 Xstring_sw       top         string_on_b vdd         vdd   sky130_fd_pr__pfet_01v8      w=40 l=0.15            ad=11.6 as=11.6 pd=80.58 ps=80.58  $ about 50 Ohm, equal in both modes
-Xshort_top       top         mon_en      upper       vdd   sky130_fd_pr__pfet_01v8      w=80 l=0.15 nf=4       ad=14.5 as=14.5 pd=101.45 ps=101.45  $ about 25 Ohm against the 500 Ohm unit
-Xunit_top        top         upper       vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit shorted while mon_en is low
-Xunit_bottom     t0          lower       vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit shorted while mon_en is high
+Xshort_top       top         mon_en      upper       vdd   sky130_fd_pr__pfet_01v8      w=80 l=0.15 nf=4       ad=14.5 as=14.5 pd=101.45 ps=101.45  $ about 25 Ohm against the 250 Ohm half unit
+Xhalf_top_a      top         upper       vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ half unit, shorted while mon_en is low
+Xhalf_top_b      top         upper       vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ half unit, shorted while mon_en is low
+Xhalf_bottom_a   t0          lower       vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ half unit, shorted while mon_en is high
+Xhalf_bottom_b   t0          lower       vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ half unit, shorted while mon_en is high
 Xunit00          upper       a1          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
 Xunit01          a1          a2          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
 Xunit02          a2          a3          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
@@ -47,38 +52,38 @@ Xunit12          a12         a13         vss         sky130_fd_pr__res_high_po  
 Xunit13          a13         a14         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
 Xunit14          a14         a15         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
 Xunit15          a15         a16         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit16          a16         a17         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit17          a17         t15         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit18          t15         h15         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit19          h15         t14         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit20          t14         h14         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit21          h14         t13         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit22          t13         h13         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit23          h13         t12         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit24          t12         h12         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit25          h12         t11         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit26          t11         h11         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit27          h11         t10         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit28          t10         h10         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit29          h10         t9          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit30          t9          h9          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit31          h9          t8          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit32          t8          h8          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit33          h8          t7          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit34          t7          h7          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit35          h7          t6          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit36          t6          h6          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit37          h6          t5          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit38          t5          h5          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit39          h5          t4          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit40          t4          h4          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit41          h4          t3          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit42          t3          h3          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit43          h3          t2          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit44          t2          h2          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit45          h2          t1          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit46          t1          h1          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xunit47          h1          t0          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit16          a16         t31         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit17          t31         t30         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit18          t30         t29         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit19          t29         t28         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit20          t28         t27         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit21          t27         t26         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit22          t26         t25         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit23          t25         t24         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit24          t24         t23         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit25          t23         t22         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit26          t22         t21         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit27          t21         t20         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit28          t20         t19         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit29          t19         t18         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit30          t18         t17         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit31          t17         t16         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit32          t16         t15         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit33          t15         t14         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit34          t14         t13         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit35          t13         t12         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit36          t12         t11         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit37          t11         t10         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit38          t10         t9          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit39          t9          t8          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit40          t8          t7          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit41          t7          t6          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit42          t6          t5          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit43          t5          t4          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit44          t4          t3          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit45          t3          t2          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit46          t2          t1          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xunit47          t1          t0          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
 Xunit48          lower       b1          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
 Xunit49          b1          b2          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
 Xunit50          b2          b3          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
@@ -92,10 +97,10 @@ Xunit57          b9          b10         vss         sky130_fd_pr__res_high_po  
 Xunit58          b10         b11         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
 Xunit59          b11         b12         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
 Xunit60          b12         vss         vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
-Xshort_bottom    t0          mon_en      lower       vss   sky130_fd_pr__nfet_01v8      w=80 l=0.15 nf=4       ad=14.5 as=14.5 pd=101.45 ps=101.45  $ about 15 Ohm against the 500 Ohm unit
+Xshort_bottom    t0          mon_en      lower       vss   sky130_fd_pr__nfet_01v8      w=80 l=0.15 nf=4       ad=14.5 as=14.5 pd=101.45 ps=101.45  $ about 15 Ohm against the 250 Ohm half unit
 
 * ---------------------------------------------------------------- tap select
-* Binary tree of transmission gates, k0 at the taps and k3 at the output.
+* Binary tree of transmission gates, k0 at the taps and k4 at the output.
 Xsel0_0_lo_n     t0          k0_b        s0_0        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k0 is low
 Xsel0_0_lo_p     t0          k0          s0_0        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k0 is low
 Xsel0_0_hi_n     t1          k0          s0_0        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k0 is high
@@ -128,6 +133,38 @@ Xsel0_7_lo_n     t14         k0_b        s0_7        vss   sky130_fd_pr__nfet_01
 Xsel0_7_lo_p     t14         k0          s0_7        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k0 is low
 Xsel0_7_hi_n     t15         k0          s0_7        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k0 is high
 Xsel0_7_hi_p     t15         k0_b        s0_7        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k0 is high
+Xsel0_8_lo_n     t16         k0_b        s0_8        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k0 is low
+Xsel0_8_lo_p     t16         k0          s0_8        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k0 is low
+Xsel0_8_hi_n     t17         k0          s0_8        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k0 is high
+Xsel0_8_hi_p     t17         k0_b        s0_8        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k0 is high
+Xsel0_9_lo_n     t18         k0_b        s0_9        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k0 is low
+Xsel0_9_lo_p     t18         k0          s0_9        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k0 is low
+Xsel0_9_hi_n     t19         k0          s0_9        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k0 is high
+Xsel0_9_hi_p     t19         k0_b        s0_9        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k0 is high
+Xsel0_10_lo_n    t20         k0_b        s0_10       vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k0 is low
+Xsel0_10_lo_p    t20         k0          s0_10       vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k0 is low
+Xsel0_10_hi_n    t21         k0          s0_10       vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k0 is high
+Xsel0_10_hi_p    t21         k0_b        s0_10       vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k0 is high
+Xsel0_11_lo_n    t22         k0_b        s0_11       vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k0 is low
+Xsel0_11_lo_p    t22         k0          s0_11       vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k0 is low
+Xsel0_11_hi_n    t23         k0          s0_11       vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k0 is high
+Xsel0_11_hi_p    t23         k0_b        s0_11       vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k0 is high
+Xsel0_12_lo_n    t24         k0_b        s0_12       vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k0 is low
+Xsel0_12_lo_p    t24         k0          s0_12       vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k0 is low
+Xsel0_12_hi_n    t25         k0          s0_12       vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k0 is high
+Xsel0_12_hi_p    t25         k0_b        s0_12       vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k0 is high
+Xsel0_13_lo_n    t26         k0_b        s0_13       vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k0 is low
+Xsel0_13_lo_p    t26         k0          s0_13       vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k0 is low
+Xsel0_13_hi_n    t27         k0          s0_13       vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k0 is high
+Xsel0_13_hi_p    t27         k0_b        s0_13       vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k0 is high
+Xsel0_14_lo_n    t28         k0_b        s0_14       vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k0 is low
+Xsel0_14_lo_p    t28         k0          s0_14       vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k0 is low
+Xsel0_14_hi_n    t29         k0          s0_14       vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k0 is high
+Xsel0_14_hi_p    t29         k0_b        s0_14       vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k0 is high
+Xsel0_15_lo_n    t30         k0_b        s0_15       vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k0 is low
+Xsel0_15_lo_p    t30         k0          s0_15       vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k0 is low
+Xsel0_15_hi_n    t31         k0          s0_15       vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k0 is high
+Xsel0_15_hi_p    t31         k0_b        s0_15       vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k0 is high
 Xsel1_0_lo_n     s0_0        k1_b        s1_0        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k1 is low
 Xsel1_0_lo_p     s0_0        k1          s1_0        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k1 is low
 Xsel1_0_hi_n     s0_1        k1          s1_0        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k1 is high
@@ -144,6 +181,22 @@ Xsel1_3_lo_n     s0_6        k1_b        s1_3        vss   sky130_fd_pr__nfet_01
 Xsel1_3_lo_p     s0_6        k1          s1_3        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k1 is low
 Xsel1_3_hi_n     s0_7        k1          s1_3        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k1 is high
 Xsel1_3_hi_p     s0_7        k1_b        s1_3        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k1 is high
+Xsel1_4_lo_n     s0_8        k1_b        s1_4        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k1 is low
+Xsel1_4_lo_p     s0_8        k1          s1_4        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k1 is low
+Xsel1_4_hi_n     s0_9        k1          s1_4        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k1 is high
+Xsel1_4_hi_p     s0_9        k1_b        s1_4        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k1 is high
+Xsel1_5_lo_n     s0_10       k1_b        s1_5        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k1 is low
+Xsel1_5_lo_p     s0_10       k1          s1_5        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k1 is low
+Xsel1_5_hi_n     s0_11       k1          s1_5        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k1 is high
+Xsel1_5_hi_p     s0_11       k1_b        s1_5        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k1 is high
+Xsel1_6_lo_n     s0_12       k1_b        s1_6        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k1 is low
+Xsel1_6_lo_p     s0_12       k1          s1_6        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k1 is low
+Xsel1_6_hi_n     s0_13       k1          s1_6        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k1 is high
+Xsel1_6_hi_p     s0_13       k1_b        s1_6        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k1 is high
+Xsel1_7_lo_n     s0_14       k1_b        s1_7        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k1 is low
+Xsel1_7_lo_p     s0_14       k1          s1_7        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k1 is low
+Xsel1_7_hi_n     s0_15       k1          s1_7        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k1 is high
+Xsel1_7_hi_p     s0_15       k1_b        s1_7        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k1 is high
 Xsel2_0_lo_n     s1_0        k2_b        s2_0        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k2 is low
 Xsel2_0_lo_p     s1_0        k2          s2_0        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k2 is low
 Xsel2_0_hi_n     s1_1        k2          s2_0        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k2 is high
@@ -152,10 +205,26 @@ Xsel2_1_lo_n     s1_2        k2_b        s2_1        vss   sky130_fd_pr__nfet_01
 Xsel2_1_lo_p     s1_2        k2          s2_1        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k2 is low
 Xsel2_1_hi_n     s1_3        k2          s2_1        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k2 is high
 Xsel2_1_hi_p     s1_3        k2_b        s2_1        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k2 is high
-Xsel3_0_lo_n     s2_0        k3_b        tap         vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k3 is low
-Xsel3_0_lo_p     s2_0        k3          tap         vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k3 is low
-Xsel3_0_hi_n     s2_1        k3          tap         vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k3 is high
-Xsel3_0_hi_p     s2_1        k3_b        tap         vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k3 is high
+Xsel2_2_lo_n     s1_4        k2_b        s2_2        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k2 is low
+Xsel2_2_lo_p     s1_4        k2          s2_2        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k2 is low
+Xsel2_2_hi_n     s1_5        k2          s2_2        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k2 is high
+Xsel2_2_hi_p     s1_5        k2_b        s2_2        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k2 is high
+Xsel2_3_lo_n     s1_6        k2_b        s2_3        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k2 is low
+Xsel2_3_lo_p     s1_6        k2          s2_3        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k2 is low
+Xsel2_3_hi_n     s1_7        k2          s2_3        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k2 is high
+Xsel2_3_hi_p     s1_7        k2_b        s2_3        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k2 is high
+Xsel3_0_lo_n     s2_0        k3_b        s3_0        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k3 is low
+Xsel3_0_lo_p     s2_0        k3          s3_0        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k3 is low
+Xsel3_0_hi_n     s2_1        k3          s3_0        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k3 is high
+Xsel3_0_hi_p     s2_1        k3_b        s3_0        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k3 is high
+Xsel3_1_lo_n     s2_2        k3_b        s3_1        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k3 is low
+Xsel3_1_lo_p     s2_2        k3          s3_1        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k3 is low
+Xsel3_1_hi_n     s2_3        k3          s3_1        vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k3 is high
+Xsel3_1_hi_p     s2_3        k3_b        s3_1        vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k3 is high
+Xsel4_0_lo_n     s3_0        k4_b        tap         vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the lower tap while k4 is low
+Xsel4_0_lo_p     s3_0        k4          tap         vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the lower tap while k4 is low
+Xsel4_0_hi_n     s3_1        k4          tap         vss   sky130_fd_pr__nfet_01v8      w=3 l=0.15             ad=0.87 as=0.87 pd=6.58 ps=6.58  $ passes the upper tap while k4 is high
+Xsel4_0_hi_p     s3_1        k4_b        tap         vdd   sky130_fd_pr__pfet_01v8      w=6 l=0.15             ad=1.74 as=1.74 pd=12.58 ps=12.58  $ passes the upper tap while k4 is high
 
 * ---------------------------------------------------------------- monitor
 * Continuous-time comparator with complementary input pairs, so it works over

@@ -3,8 +3,9 @@
 // ----------------------------------------------------------------------------
 // vlnggen reorders ports, so d_cosim sees only these two vectors, most
 // significant bit first. Its shim handles at most 32 bits a port, so pready
-// (always high) and pslverr stay inside. The start-up waits can be shortened
-// with -G for a run that starts from preset operating points.
+// (always high), pslverr and irq stay inside. irq drives no analog pin, and
+// the lost_lock bit behind it can be read through prdata. The start-up waits
+// can be shortened with -G for a run that starts from preset operating points.
 
 module albiq_cosim #(
   parameter int BIAS_WAIT_CYCLES = albiq_ctrl_defaults::BIAS_WAIT_CYCLES,
@@ -20,14 +21,15 @@ module albiq_cosim #(
   wire [7:0] pwdata, prdata;
   wire       unused_pready, unused_pslverr;
   wire       bias_en, vco_en, cp_en, preset, pfd_rst, div_rst;
-  wire [3:0] bank, keep;
+  wire [3:0] bank;
+  wire [4:0] keep;
   wire [4:0] trim;
-  wire       mon_en, chop, strobe, locked, irq;
+  wire       mon_en, chop, strobe, locked, unused_irq;
 
   assign {clk, rst_n, standby, fb, early, late, cmp, above, psel, penable, pwrite, paddr, pwdata} = in_vec;
 
   assign out_vec = {bias_en, vco_en, cp_en, preset, pfd_rst, div_rst, bank, trim, keep,
-                    mon_en, chop, strobe, locked, irq, prdata};
+                    mon_en, chop, strobe, locked, prdata};
 
   albiq_ctrl #(
     .BIAS_WAIT_CYCLES (BIAS_WAIT_CYCLES),
@@ -38,6 +40,6 @@ module albiq_cosim #(
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
     .pready (unused_pready), .pslverr (unused_pslverr),
     .bias_en, .vco_en, .cp_en, .preset, .pfd_rst, .div_rst,
-    .bank, .trim, .keep, .mon_en, .chop, .strobe, .locked, .irq);
+    .bank, .trim, .keep, .mon_en, .chop, .strobe, .locked, .irq (unused_irq));
 
 endmodule

@@ -20,7 +20,7 @@ package albiq_ctrl_defaults;
   localparam int UNLOCK_UNCLEAN_CYCLES = 4;
   localparam int COUNT_TOLERANCE       = 2;
   localparam int IQ_SETTLE_CYCLES      = 40;
-  localparam int KEEP_MID              = 8;
+  localparam int KEEP_MID              = 16;
   localparam int MONITOR_WAIT_CYCLES   = 4;
   localparam int WAKE_TIMEOUT_CYCLES   = 400;
   localparam int SYNC_STAGES           = 2;
@@ -57,12 +57,13 @@ module albiq_ctrl #(
   output logic       bias_en, vco_en, cp_en, preset, pfd_rst, div_rst,
   output logic [3:0] bank,
   output logic [4:0] trim,
-  output logic [3:0] keep,
+  output logic [4:0] keep,
   output logic       mon_en, chop, strobe, locked, irq);
 
   localparam int BANK_BITS  = $bits(bank);
   localparam int TRIM_BITS  = $bits(trim);
   localparam int KEEP_BITS  = $bits(keep);
+  localparam int KEEP_STEP_BITS = $clog2(KEEP_BITS);
   localparam int COUNT_BITS = 10;
   localparam int TIMER_BITS = 16;
 
@@ -419,7 +420,7 @@ module albiq_ctrl #(
   logic [2:0]           trim_bit;
   logic                 trim_run, trim_last, trim_down, trim_fail;
   logic [TRIM_BITS-1:0] trim_mask, trim_decided, trim_first;
-  logic [1:0]           keep_bit;
+  logic [KEEP_STEP_BITS-1:0] keep_bit;
   logic                 keep_last;
   logic [KEEP_BITS-1:0] keep_mask;
 
@@ -608,7 +609,7 @@ module albiq_ctrl #(
       end
       if (target == S_KEEP && target != state) begin
         keep     <= KEEP_HALF;
-        keep_bit <= 2'(KEEP_BITS - 1);
+        keep_bit <= KEEP_STEP_BITS'(KEEP_BITS - 1);
       end
       if (target == S_OFF) chop <= 1'b0;
     end

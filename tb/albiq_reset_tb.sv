@@ -15,7 +15,7 @@ module albiq_reset_tb;
   logic       bias_en, vco_en, cp_en, preset, pfd_rst, div_rst;
   logic [3:0] bank;
   logic [4:0] trim;
-  logic [3:0] keep;
+  logic [4:0] keep;
   logic       mon_en, chop, strobe, locked, irq;
 
   albiq_ctrl dut (.*);
@@ -55,7 +55,7 @@ module albiq_reset_tb;
     mark(8,  "div_rst", div_rst, 1);
     mark(9,  "bank",    bank,    4);
     mark(10, "trim",    trim,    5);
-    mark(11, "keep",    keep,    4);
+    mark(11, "keep",    keep,    5);
     mark(12, "mon_en",  mon_en,  1);
     mark(13, "chop",    chop,    1);
     mark(14, "strobe",  strobe,  1);

@@ -150,7 +150,7 @@ def test_sensor_polarity_chop_and_offset():
 
 def test_preset_taps():
     assert plant.tap(control.KEEP_MID) == pytest.approx(plant.V_MID)
-    assert plant.tap(1) - plant.tap(0) == pytest.approx(1.0 / 16)
+    assert plant.tap(1) - plant.tap(0) == pytest.approx(1.0 / 32)
 
 
 # ---------------------------------------------------------------- results of the cocotb run

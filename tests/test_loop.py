@@ -156,23 +156,44 @@ def test_frequency_settling_refuses_a_run_that_ends_drifting():
         release.frequency_settling(edges[::-1], 2e-9)
 
 
-def test_error_bound_widens_by_one_spacing():
-    errors = [-107e-12, -232e-12, 141e-12, 16e-12]
-    low, high = release.error_bound(errors, 125e-12, 498e-12)
-    assert low == pytest.approx(-357e-12, abs=1e-16)
-    assert high == pytest.approx(266e-12, abs=1e-16)
-    assert release.error_bound(errors[::-1], 125e-12, 498e-12) == pytest.approx((low, high))
+def sawtooth(low, period=500e-12, jump=0.37):
+    """First-edge error of a release path whose jump sits at jump of a period,
+    falling one for one with the phase and lying in [low, low + period)."""
+    def error_at(phase):
+        offset = (phase / period - jump) % 1.0
+        return low + period * (1.0 - offset)
+    return error_at
 
 
-def test_error_bound_refuses_bad_input():
+def test_sawtooth_range_finds_the_ends():
+    for low in (-260e-12, -100e-12, 40e-12):
+        for jump in (0.05, 0.37, 0.62, 0.97):
+            found_low, found_high, samples = release.sawtooth_range(sawtooth(low, jump=jump), 500e-12)
+            assert low - 16e-12 <= found_low <= low
+            assert low + 500e-12 <= found_high <= low + 500e-12 + 16e-12
+            assert len(samples) <= release.PHASES + release.BISECTIONS + 1
+
+
+def test_sawtooth_range_follows_a_shift_and_the_step_count():
+    low, high, _ = release.sawtooth_range(sawtooth(-250e-12), 500e-12)
+    later_low, later_high, _ = release.sawtooth_range(sawtooth(-150e-12), 500e-12)
+    assert later_low - low == pytest.approx(100e-12, abs=1e-15)
+    assert later_high - high == pytest.approx(100e-12, abs=1e-15)
+    coarse = release.sawtooth_range(sawtooth(-250e-12), 500e-12, bisections=1)
+    assert coarse[1] - coarse[0] > high - low + 90e-12
+
+
+def test_sawtooth_range_refuses_bad_input():
     with pytest.raises(release.ReleaseError):
-        release.error_bound([0.0, 600e-12], 125e-12, 500e-12)
+        release.sawtooth_range(lambda phase: 0.0, 500e-12)
     with pytest.raises(release.ReleaseError):
-        release.error_bound([0.0, np.nan], 125e-12, 500e-12)
+        release.sawtooth_range(lambda phase: float("nan"), 500e-12)
     with pytest.raises(release.ReleaseError):
-        release.error_bound([1e-12], 125e-12, 500e-12)
+        release.sawtooth_range(lambda phase: 2 * sawtooth(0.0)(phase), 500e-12)
     with pytest.raises(release.ReleaseError):
-        release.error_bound([0.0, 1e-12], 0.0, 500e-12)
+        release.sawtooth_range(lambda phase: -sawtooth(0.0)(phase), 500e-12)
+    with pytest.raises(release.ReleaseError):
+        release.sawtooth_range(sawtooth(0.0), 500e-12, phases=1)
 
 
 def test_clocked_delay_known_answer():
@@ -424,8 +445,8 @@ def fake_logic():
     outputs = (["bias_en", "vco_en", "cp_en", "preset", "pfd_rst", "div_rst"]
                + ["b%d" % bit for bit in range(3, -1, -1)]
                + ["t%d" % bit for bit in range(4, -1, -1)]
-               + ["k%d" % bit for bit in range(3, -1, -1)]
-               + ["mon_en", "chop", "strobe", "locked", "irq"]
+               + ["k%d" % bit for bit in range(4, -1, -1)]
+               + ["mon_en", "chop", "strobe", "locked"]
                + ["prdata%d" % bit for bit in range(7, -1, -1)])
 
     def cosim_block(library, vdd):

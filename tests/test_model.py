@@ -389,6 +389,35 @@ def test_relock_loop_is_worst_sign_and_point():
     assert model.relock(parameters)["loop"] == approx(1e-8 + slowest)
 
 
+def test_relock_loop_takes_the_measured_ends():
+    parameters = case()
+    vctrl, band = 0.05, 1e-11
+
+    def slowest(starts):
+        worst = 0.0
+        for loop in model.loops(parameters):
+            for start in starts:
+                for sign in (1, -1):
+                    times, errors = model.step_response(loop, start, sign * vctrl)
+                    worst = max(worst, model.settling_time(times, errors, band))
+        return worst
+
+    parameters["relock"]["start_range_s"] = [-2e-10, 5e-10]
+    assert model.relock(parameters)["loop"] == approx(1e-8 + slowest((-2e-10, 5e-10)))
+    parameters["relock"]["start_range_s"] = [-5e-10, 2e-10]
+    assert model.relock(parameters)["loop"] == approx(1e-8 + slowest((-5e-10, 2e-10)))
+    narrow = model.relock(dict(parameters, relock=dict(parameters["relock"], start_range_s=[-1e-10, 1e-10])))
+    assert narrow["loop"] < model.relock(parameters)["loop"]
+
+
+def test_relock_refuses_a_range_beyond_the_worst_error():
+    parameters = case()
+    for ends in ([-6e-10, 1e-10], [3e-10, -3e-10], [1e-10], "wide", [0.0, float("nan")]):
+        parameters["relock"]["start_range_s"] = ends
+        with pytest.raises(ModelError):
+            model.relock(parameters)
+
+
 def test_search_residue():
     assert model.search_residue_hz(2e9) == approx(2 / 256 * 2e9)
 

@@ -19,17 +19,18 @@ def test_header_text_at_sets_the_temperature():
 
 
 def test_bits_order_and_range():
-    assert preset.bits(1) == [1, 0, 0, 0]
-    assert preset.bits(8) == [0, 0, 0, 1]
-    assert preset.bits(13) == [1, 0, 1, 1]
-    for code in (-1, 16, 2.5):
+    assert preset.bits(1) == [1, 0, 0, 0, 0]
+    assert preset.bits(16) == [0, 0, 0, 0, 1]
+    assert preset.bits(13) == [1, 0, 1, 1, 0]
+    assert preset.bits(22) == [0, 1, 1, 0, 1]
+    for code in (-1, 32, 2.5):
         with pytest.raises(preset.PresetError):
             preset.bits(code)
 
 
 def test_code_sources_most_significant_last():
     assert preset.code_sources(2, VDD) == ["Vk0     k0 0  0", "Vk1     k1 0  1.8",
-                                           "Vk2     k2 0  0", "Vk3     k3 0  0"]
+                                           "Vk2     k2 0  0", "Vk3     k3 0  0", "Vk4     k4 0  0"]
 
 
 def test_settled_reads_the_last_window_and_refuses_a_moving_node():
