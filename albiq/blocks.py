@@ -687,7 +687,7 @@ REFERENCE_EDGE = 100e-12
 CHAIN_STEP = 2.5e-12
 CHAIN_RELEASE = 8e-9
 CHAIN_SAVE = 17e-9
-CHAIN_STOP = 36e-9
+CHAIN_STOP = 37.5e-9      # the ring's release latches put the feedback edge near 36 ns at ss
 CHAIN_KICK = 0.3e-9        # after vco_en rises at 0.1 ns
 
 # Each path is walked back from its last node, one crossing at a time.

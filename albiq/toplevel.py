@@ -147,10 +147,12 @@ def placed_control(outfile, vectors, vdd, source_delay, fbdiv_delay, start_error
                    settle, match_reference=False):
     """Control block that places the loop's first edge pair while it runs.
 
-    The run stops when the retimer lets go of the PFD, and again 3.7 ns
-    later, after the fourth I edge from the release. The PFD is watched only
-    from HELD_BY on, because co-simulated logic drives its reset values from
-    its first evaluation and not from t = 0. The fifth I edge and the first
+    The run stops when the retimer lets go of the PFD, and again 3 ns
+    later, after the third I edge from the release. The ring's release
+    latches put the fourth I edge as late as 3.5 to 4 ns at ss, too near
+    the moved reference edge to wait for. The PFD is watched only from
+    HELD_BY on, because co-simulated logic drives its reset values from its
+    first evaluation and not from t = 0. The fifth I edge and the first
     feedback edge are predicted from the I period and fbdiv_delay, and the
     reference source is moved once so that its next edge reaches the PFD
     start_error ahead of that feedback edge (negative for an early feedback).
@@ -161,7 +163,7 @@ def placed_control(outfile, vectors, vdd, source_delay, fbdiv_delay, start_error
     half = vdd / 2
     period = "%.12e" % REFERENCE_PERIOD
     if match_reference:
-        period = "5 * (i_fourth - i_first) / 3"
+        period = "5 * (i_third - i_first) / 2"
     # KLU halves the time of a whole top-level transient against SPARSE;
     # these decks run no .noise, which KLU breaks.
     return [
@@ -183,7 +185,7 @@ def placed_control(outfile, vectors, vdd, source_delay, fbdiv_delay, start_error
         "  echo \"placement failed: the PFD was not held\"",
         "  quit 1",
         "end",
-        "let stop_at = pfd_release + 3.7e-9",
+        "let stop_at = pfd_release + 3e-9",
         "delete all",
         "stop when time > $&stop_at",
         "resume",
@@ -193,13 +195,12 @@ def placed_control(outfile, vectors, vdd, source_delay, fbdiv_delay, start_error
         "meas tran ref_release when v(ref)=%g rise=last" % half,
         "meas tran i_first when v(i)=%g rise=1 td=$&since" % half,
         "meas tran i_third when v(i)=%g rise=3 td=$&since" % half,
-        "meas tran i_fourth when v(i)=%g rise=4 td=$&since" % half,
 
         "* reference moved once",
         "let release_index = floor((ref_release - %.12e) / %.12e + 0.5)" % (source_delay, REFERENCE_PERIOD),
         "let buffer_delay = ref_release - (%.12e + release_index * %.12e + %.4e)"
         % (source_delay, REFERENCE_PERIOD, REFERENCE_EDGE / 2),
-        "let feedback_first = i_fourth + (i_fourth - i_third) + %.12e" % fbdiv_delay,
+        "let feedback_first = i_third + (i_third - i_first) + %.12e" % fbdiv_delay,
         "let source_edge = feedback_first - (%.12e) - buffer_delay - %.4e" % (start_error, REFERENCE_EDGE / 2),
         "let new_period = %s" % period,
         "let new_high = new_period / 2 - %.4e" % REFERENCE_EDGE,

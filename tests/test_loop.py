@@ -64,10 +64,11 @@ def test_placed_control_moves_the_reference_once():
     assert text.count("alter @vref[pulse]") == 1
     assert "stop when time > 5.0000e-09" in text and "stop when v(xdut.pfd_hold) < 0.9" in text
     assert "feedback_first - (1.000000000000e-10)" in text
+    assert "let feedback_first = i_third + (i_third - i_first) + 2.500000000000e-10" in text
     early = "\n".join(toplevel.placed_control("x.dat", ["v(fb)"], VDD, 1e-9, 0.25e-9, -100e-12, 50e-9))
     assert "feedback_first - (-1.000000000000e-10)" in early
     matched = "\n".join(toplevel.placed_control("x.dat", ["v(fb)"], VDD, 1e-9, 0.25e-9, 0, 50e-9, True))
-    assert "5 * (i_fourth - i_first) / 3" in matched
+    assert "5 * (i_third - i_first) / 2" in matched
 
 
 # ---------------------------------------------------------------- phase record
