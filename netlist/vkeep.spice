@@ -25,18 +25,21 @@ Xon_nor_n1       string_on_b preset      vss         vss   sky130_fd_pr__nfet_01
 Xon_nor_n2       string_on_b mon_en      vss         vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15          ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR of preset and mon_en
 
 * ---------------------------------------------------------------- resistor string
-* 61 equal units of about 500 Ohm and two half units, each a pair of units
-* in parallel, one of which is always shorted. Taps t0 to t31 sit one unit
-* apart. With mon_en high the short moves from the top half unit to the
-* bottom one, so every tap drops half a step and the monitor's decision
-* rounds vctrl to the nearest kept tap.
+* 60 equal units of about 500 Ohm and three half units, each a pair of
+* units in parallel. Taps t0 to t31 sit one unit apart, and the half unit
+* under the top keeps tap 16 at the 16-tap string's middle tap (30/62 of
+* the supply), where the bank search has its preset. One of the two half
+* units at the ends is always shorted. With mon_en high the short moves
+* from the top one to the bottom one, so every tap drops half a step and the
+* monitor's decision rounds vctrl to the nearest kept tap.
 Xstring_sw       top         string_on_b vdd         vdd   sky130_fd_pr__pfet_01v8      w=40 l=0.15            ad=11.6 as=11.6 pd=80.58 ps=80.58  $ about 50 Ohm, equal in both modes
 Xshort_top       top         mon_en      upper       vdd   sky130_fd_pr__pfet_01v8      w=80 l=0.15 nf=4       ad=14.5 as=14.5 pd=101.45 ps=101.45  $ about 25 Ohm against the 250 Ohm half unit
 Xhalf_top_a      top         upper       vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ half unit, shorted while mon_en is low
 Xhalf_top_b      top         upper       vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ half unit, shorted while mon_en is low
 Xhalf_bottom_a   t0          lower       vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ half unit, shorted while mon_en is high
 Xhalf_bottom_b   t0          lower       vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ half unit, shorted while mon_en is high
-Xunit00          upper       a1          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
+Xhalf_upper_a    upper       a1          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ half unit, sets the middle code's tap
+Xhalf_upper_b    upper       a1          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ half unit, sets the middle code's tap
 Xunit01          a1          a2          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
 Xunit02          a2          a3          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
 Xunit03          a3          a4          vss         sky130_fd_pr__res_high_po          w=5.73 l=7.5           $ unit, wide for matching
