@@ -469,12 +469,24 @@ def noise_run(name, body, output, source, op_vectors, devices=False,
     Returns (frequency, output PSD, device PSDs or None, op values). The
     sparse solver is set, because .noise does not work with KLU.
     """
+    return noise_series(name, body, output, source, op_vectors, [[]], devices, start, stop)[0]
+
+
+def noise_series(name, body, output, source, op_vectors, steps, devices=False,
+                 start=GRID_START, stop=NOISE_STOP):
+    """noise_run() once a step of control lines (alter), all in one session."""
     env = spice.corner()
     folder = env["dir"]
-    extras = [folder / ("%s_op.dat" % name), folder / ("%s_devices.dat" % name)]
-    for path in extras:
-        if path.exists():
-            path.unlink()
+    if not steps:
+        raise BlockError("%s: no steps to run" % name)
+    files = []
+    for index in range(len(steps)):
+        tag = name if len(steps) == 1 else "%s_%d" % (name, index)
+        files.append((tag, folder / ("%s_op.dat" % tag), folder / ("%s_devices.dat" % tag)))
+    for tag, *extras in files:
+        for path in extras + [folder / ("%s.dat" % tag)]:
+            if path.exists():
+                path.unlink()
     summary = " 1" if devices else ""
     control = [
         ".option num_threads=1",
@@ -484,28 +496,42 @@ def noise_run(name, body, output, source, op_vectors, devices=False,
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        "op",
-        "wrdata %s %s" % (extras[0].name, " ".join(op_vectors)),
-        "noise %s %s dec %d %g %g%s" % (output, source, NOISE_PER_DECADE, start, stop, summary),
-        "setplot noise1",
     ]
-    if devices:
-        control.append("wrdata %s all" % extras[1].name)
-    control += ["wrdata %s.dat onoise_spectrum" % name, ".endc", ".end"]
+    for settings, (tag, op_file, device_file) in zip(steps, files):
+        control += list(settings)
+        control += [
+            "op",
+            "wrdata %s %s" % (op_file.name, " ".join(op_vectors)),
+            "noise %s %s dec %d %g %g%s" % (output, source, NOISE_PER_DECADE, start, stop, summary),
+            "setplot noise1",
+        ]
+        if devices:
+            control.append("wrdata %s all" % device_file.name)
+        control.append("wrdata %s.dat onoise_spectrum" % tag)
+        # Plot names start again from op1 and noise1 once every plot is gone.
+        control.append("destroy all")
+    control += [".endc", ".end"]
     lines = ["* " + name, ".include %s" % env["header"], ".include %s" % env["netlist"]]
     text = "\n".join(lines + [body] + control) + "\n"
-    columns = spice.execute(folder, name, text, ["onoise_spectrum"])
-    frequency = columns["time"]
-    spectrum = columns["onoise_spectrum"] ** 2
-    operating = read_table(extras[0])
-    values = {}
-    for vector in op_vectors:
-        if vector.lower() not in {key.lower() for key in operating}:
-            raise BlockError("%s: %s missing from the operating point" % (name, vector))
-        values[vector] = float(next(column for key, column in operating.items()
-                                    if key.lower() == vector.lower())[0])
-    found = contributions(read_table(extras[1])) if devices else None
-    return frequency, spectrum, found, values
+    spice.execute(folder, name, text, ["onoise_spectrum"], outfile=folder / ("%s.dat" % files[0][0]))
+    found = []
+    for tag, op_file, device_file in files:
+        spectrum_file = folder / ("%s.dat" % tag)
+        if not spectrum_file.exists():
+            raise BlockError("%s was not written" % spectrum_file)
+        columns = spice.read_wrdata(spectrum_file, ["onoise_spectrum"])
+        frequency = columns["time"]
+        spectrum = columns["onoise_spectrum"] ** 2
+        operating = read_table(op_file)
+        values = {}
+        for vector in op_vectors:
+            if vector.lower() not in {key.lower() for key in operating}:
+                raise BlockError("%s: %s missing from the operating point" % (tag, vector))
+            values[vector] = float(next(column for key, column in operating.items()
+                                        if key.lower() == vector.lower())[0])
+        parts = contributions(read_table(device_file)) if devices else None
+        found.append((frequency, spectrum, parts, values))
+    return found
 
 
 def held_node(target, value):
@@ -583,7 +609,7 @@ def operating_points(code, low, high, step, capacitance_points, pump_levels, pum
     """
     if curve is None:
         voltages = np.round(np.arange(low - step / 2, high + step / 2 + 1e-9, step), 4)
-        frequencies = np.array([oscillator.frequency(code, v, "point_f%03d" % round(v * 100)) for v in voltages])
+        frequencies = oscillator.Frequencies("point_f").curve(code, voltages)
     else:
         voltages, frequencies = (np.asarray(values, dtype=float) for values in curve)
         if voltages.shape != frequencies.shape or voltages.size < 2 or np.any(np.diff(voltages) <= 0):
@@ -595,8 +621,7 @@ def operating_points(code, low, high, step, capacitance_points, pump_levels, pum
         voltages, frequencies = voltages[keep], frequencies[keep]
     middles = 0.5 * (voltages[1:] + voltages[:-1])
     gains = np.diff(frequencies) / np.diff(voltages)
-    loads = np.array([oscillator.vctrl_capacitance(code, v, "point_c%03d" % round(v * 100))
-                      for v in capacitance_points])
+    loads = np.array(oscillator.vctrl_capacitances(code, list(capacitance_points), "point_c"))
     c2 = np.interp(middles, capacitance_points, loads)
     pump_levels = np.asarray(pump_levels, dtype=float)
     if middles.min() < pump_levels.min() - 1e-9 or middles.max() > pump_levels.max() + 1e-9:
@@ -685,9 +710,9 @@ LOAD = 100e-15
 SOURCE_OHMS = 50
 REFERENCE_EDGE = 100e-12
 CHAIN_STEP = 2.5e-12
-CHAIN_RELEASE = 8e-9
-CHAIN_SAVE = 17e-9
-CHAIN_STOP = 36e-9
+CHAIN_RELEASE = 1e-9
+CHAIN_SAVE = 20e-9         # the walks reach about 4 ns back from fb at 28 ns
+CHAIN_STOP = 29e-9
 CHAIN_KICK = 0.3e-9        # after vco_en rises at 0.1 ns
 
 # Each path is walked back from its last node, one crossing at a time.
@@ -774,9 +799,11 @@ def chain_run(code, vctrl, vdd, library):
     The reference edges are placed about where the feedback edges land, so
     the PFD works near zero error while the pump stays off.
     """
-    # fbdiv's first edge comes three I periods after release, plus about 0.5 ns of delay.
-    first_feedback = CHAIN_RELEASE + 3 * 4 / TARGET_HZ + 0.5e-9
-    rises = [first_feedback + k * REFERENCE_PERIOD for k in range(3)]
+    # The retimer lets the dividers go on the second reference edge after
+    # div_rst falls, and the first feedback edge lands about one reference
+    # period later, near the third edge. That edge pair is measured.
+    first_reference = CHAIN_RELEASE + 6.5e-9
+    rises = [first_reference + k * REFERENCE_PERIOD for k in range(3)]
     vectors = chain_vectors(library)
     waves = spice.run("chain", chain_body(code, vctrl, vdd, rises), vectors,
                       extra_includes=["netlist/albiq.spice"])
@@ -1082,22 +1109,21 @@ def oscillator_noise(code, vctrl, vdd, library):
     at_points = fourier_value(coefficients, 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS)
     netlist = pathlib.Path(spice.corner()["netlist"]).read_text()
     base = switch_noise_vco(netlist, switch_conductances(code, vctrl)) + "\n" + noise_core(code, vctrl)
+    holds = [(float(np.interp(at, waves["time"], waves["v(tank_p)"])),
+              float(np.interp(at, waves["time"], waves["v(tank_n)"]))) for at in points]
+    body = "\n".join([base, tank_hold(*holds[0]),
+                      "Hdiff_p out  half Vsense_p 0.5",
+                      "Hdiff_n half 0    Vsense_n -0.5"])
+    steps = [["alter vhold_p dc = %.6g" % vp, "alter vhold_n dc = %.6g" % vn] for vp, vn in holds]
+    runs = noise_series("osc_noise", body, "v(out)", "Vhold_p", ["v(xvco.tail)"], steps,
+                        devices=True, stop=10e9)
     devices, signs = {}, []
-    tail_value = None
-    for j, at in enumerate(points):
-        vp = float(np.interp(at, waves["time"], waves["v(tank_p)"]))
-        vn = float(np.interp(at, waves["time"], waves["v(tank_n)"]))
-        body = "\n".join([base, tank_hold(vp, vn),
-                          "Hdiff_p out  half Vsense_p 0.5",
-                          "Hdiff_n half 0    Vsense_n -0.5"])
-        frequency, _, found, op = noise_run("osc_noise%02d" % j, body, "v(out)", "Vhold_p",
-                                            ["v(xvco.tail)"], devices=True, stop=10e9)
-        if j == 0:
-            tail_value = op["v(xvco.tail)"]
-            tank_zero = (vp, vn)
+    for (vp, vn), (frequency, _, found, _) in zip(holds, runs):
         for name, psd in found.items():
             devices.setdefault(name, []).append((frequency, psd))
         signs.append(1.0 if vp >= vn else -1.0)
+    tail_value = runs[0][3]["v(xvco.tail)"]
+    tank_zero = holds[0]
     steered = {name: signs for name in steered_devices(devices, library)}
     grid = model_grid()
     carrier = 1.0 / period
@@ -1123,10 +1149,10 @@ def oscillator_noise(code, vctrl, vdd, library):
 
 def tail_sensitivity(code, vctrl):
     """Oscillator frequency change per ampere of extra tail current."""
-    found = []
-    for sign, label in ((1, "up"), (-1, "down")):
-        text = oscillator.body(code, "%g" % vctrl) + "\nIextra xvco.tail 0 dc %g" % (sign * TAIL_STEP)
-        found.append(oscillator.summary(spice.run("tail_%s" % label, text, oscillator.VECTORS))["frequency"])
+    text = oscillator.body(code, "%g" % vctrl) + "\nIextra xvco.tail 0 dc %g" % TAIL_STEP
+    steps = [["alter iextra dc = %g" % (sign * TAIL_STEP)] for sign in (1, -1)]
+    runs = spice.run_series("tail", text, oscillator.VECTORS, steps, oscillator.TRAN)
+    found = [oscillator.summary(waves)["frequency"] for waves in runs]
     return (found[0] - found[1]) / (2 * TAIL_STEP)
 
 

@@ -126,6 +126,93 @@ def frequency(code, vctrl, name, temperature=None):
     return summary(simulate(code, "%g" % vctrl, name, temperature=temperature))["frequency"]
 
 
+# ---------------------------------------------------------------- runs in one session
+TRAN = "tran %g %g 0 %g" % (STEP, STOP, STEP)
+
+
+def settings(code, temperature=None, vctrl=None, ramp=None):
+    """Control lines that set the bank code, the temperature and vctrl.
+
+    vctrl is a held value, or ramp a (low, high) pair for the PWL of
+    vctrl_capacitance(). A session uses one kind only, since an altered
+    PWL would outlast a later DC value. A temperature of None leaves the
+    session's own, because a change of temperature costs about as much as
+    reading the deck again.
+    """
+    vdd = spice.corner()["vdd"]
+    lines = ["alter vb%d dc = %g" % (bit, vdd * level) for bit, level in enumerate(bits(code))]
+    if temperature is not None:
+        lines.append("option temp = %g" % temperature)
+    if ramp is None:
+        lines.append("alter vctrl dc = %g" % vctrl)
+    else:
+        lines.append("alter @vctrl[pwl] = [ %s ]" % ramp_points(*ramp))
+    return lines
+
+
+def ramp_points(start_value, end_value, start=SETTLE, stop=STOP):
+    return "0 %g %g %g %g %g" % (start_value, start, start_value, stop, end_value)
+
+
+def frequency_series(points, name):
+    """Summary of each (code, vctrl, temperature) point, all run in one session.
+
+    A temperature of None is the corner's own. The points are run grouped
+    by temperature, and the summaries come back in the order asked.
+    """
+    own = spice.corner()["temp"]
+    heats = [own if temperature is None else float(temperature) for _, _, temperature in points]
+    order = sorted(range(len(points)), key=lambda k: (heats[k] != own, heats[k]))
+    steps, current = [], own
+    for k in order:
+        code, vctrl, _ = points[k]
+        steps.append(settings(code, None if heats[k] == current else heats[k], vctrl=vctrl))
+        current = heats[k]
+    text = body(points[order[0]][0], "%g" % points[order[0]][1])
+    found = spice.run_series(name, text, VECTORS, steps, TRAN)
+    summaries = [None] * len(points)
+    for k, waves in zip(order, found):
+        summaries[k] = summary(waves)
+    return summaries
+
+
+class Frequencies:
+    """Frequencies kept by code, vctrl and temperature, each point run once.
+
+    Points asked for together that are not known yet are run in one
+    session, which saves reading the kit's device cards for each.
+    """
+
+    def __init__(self, name):
+        self.name = name
+        self.known = {}
+        self.own = spice.corner()["temp"]
+        self.sessions = 0
+
+    def key(self, code, vctrl, temperature=None):
+        return (int(code), round(float(vctrl), 6), float(self.own if temperature is None else temperature))
+
+    def run(self, points):
+        """Frequencies of a list of (code, vctrl, temperature) points, in order."""
+        keys = [self.key(*point) for point in points]
+        missing = list(dict.fromkeys(key for key in keys if key not in self.known))
+        if missing:
+            label = "%s%02d" % (self.name, self.sessions)
+            self.sessions += 1
+            for key, found in zip(missing, frequency_series(missing, label)):
+                self.known[key] = found["frequency"]
+        return [self.known[key] for key in keys]
+
+    def __call__(self, code, vctrl, temperature=None):
+        return self.run([(code, vctrl, temperature)])[0]
+
+    def curve(self, code, grid, temperature=None):
+        return np.array(self.run([(code, v, temperature) for v in grid]))
+
+    def has(self, code, grid, temperature=None):
+        return all(self.key(code, v, temperature) in self.known for v in grid)
+
+
 def operating_point(code, vctrl, name):
     """Frequency, swing and core power at a held vctrl and bank code."""
     return summary(simulate(code, "%g" % vctrl, name))
@@ -142,8 +229,12 @@ def nearest_code(target=2.0e9, vctrl=None):
     return search_code(lambda code: frequency(code, vctrl, "nearest_code%02d" % code), target)
 
 
-def search_code(frequency_of, target):
-    """(code, frequency) nearest target, frequency_of(code) asked once a code."""
+def search_code(frequency_of, target, together=None):
+    """(code, frequency) nearest target, frequency_of(code) asked once a code.
+
+    together(codes), when given, is asked first for the last comparison's
+    codes, so that a caller can run them in one session.
+    """
     found = {}
 
     def at(code):
@@ -157,6 +248,8 @@ def search_code(frequency_of, target):
         if at(trial) >= target:
             code = trial
     candidates = [c for c in (code - 1, code, code + 1) if 0 <= c < CODES]
+    if together is not None:
+        found.update((c, value) for c, value in zip(candidates, together(candidates)))
     best = min(candidates, key=lambda c: abs(at(c) - target))
     return best, at(best)
 
@@ -250,16 +343,21 @@ def vctrl_capacitance(code, vctrl, name, sweep=0.1):
     C = I / (dV/dt) from the mean source current over whole cycles. The
     difference of the two runs cancels currents that do not follow the ramp.
     """
-    start, stop = SETTLE, STOP
-    slope = sweep / (stop - start)
-    currents = []
-    for direction, label in ((1, "up"), (-1, "down")):
-        low = vctrl - direction * sweep / 2
-        high = vctrl + direction * sweep / 2
-        source = "pwl(0 %g %g %g %g %g)" % (low, start, low, stop, high)
-        waves = simulate(code, source, "%s_%s" % (name, label))
-        currents.append(ramp_current(waves, start))
-    return ramp_capacitance(currents[0], currents[1], slope)
+    return vctrl_capacitances(code, [vctrl], name, sweep)[0]
+
+
+def vctrl_capacitances(code, points, name, sweep=0.1):
+    """vctrl_capacitance() at each of points, every ramp run in one session."""
+    ramps = []
+    for vctrl in points:
+        for direction in (1, -1):
+            ramps.append((vctrl - direction * sweep / 2, vctrl + direction * sweep / 2))
+    steps = [settings(code, ramp=ramp) for ramp in ramps]
+    text = body(code, "pwl(%s)" % ramp_points(*ramps[0]))
+    runs = spice.run_series(name, text, VECTORS, steps, TRAN)
+    slope = sweep / (STOP - SETTLE)
+    currents = [ramp_current(waves, SETTLE) for waves in runs]
+    return [ramp_capacitance(currents[2 * k], currents[2 * k + 1], slope) for k in range(len(points))]
 
 
 def ramp_current(waves, start=SETTLE):
@@ -414,27 +512,27 @@ def temperature_ends():
     return [end for end in (COLD, HOT) if end != own]
 
 
-def range_in_use(name, step=FINE, drift_step=DRIFT_STEP, frequency_of=None):
+def range_in_use(name, step=FINE, drift_step=DRIFT_STEP, runs=None):
     """Picked code and its range in use at this corner, from its own runs.
 
-    frequency_of(code, vctrl, temperature) may stand in for the runs, so a
-    bench can share points that it has simulated already.
+    runs, a Frequencies, may hold points that a bench has simulated
+    already. The curves at the corner and at the other temperature ends
+    are run in one session.
     """
-    if frequency_of is None:
-        def frequency_of(code, vctrl, temperature):
-            label = "%s_c%02d_v%03d_t%+04d" % (name, code, round(vctrl * 100), round(temperature))
-            return frequency(code, vctrl, label, temperature)
-
+    runs = Frequencies(name) if runs is None else runs
     own = spice.corner()["temp"]
     preset = preset_voltage()
-    code, centre = search_code(lambda c: frequency_of(c, preset, own), 2.0e9)
-    slower = frequency_of(code + 1, preset, own) if code + 1 < CODES else None
-    faster = frequency_of(code - 1, preset, own) if code > 0 else None
+    code, centre = search_code(lambda c: runs(c, preset, own), 2.0e9,
+                               lambda codes: runs.run([(c, preset, own) for c in codes]))
+    slower = runs(code + 1, preset, own) if code + 1 < CODES else None
+    faster = runs(code - 1, preset, own) if code > 0 else None
 
     grid = points(step, [preset])
-    curve = [frequency_of(code, v, own) for v in grid]
     end_grid = points(drift_step, [preset])
-    ends = {end: [frequency_of(code, v, end) for v in end_grid] for end in temperature_ends()}
+    ends = temperature_ends()
+    runs.run([(code, v, own) for v in grid] + [(code, v, end) for end in ends for v in end_grid])
+    curve = list(runs.curve(code, grid, own))
+    ends = {end: list(runs.curve(code, end_grid, end)) for end in ends}
 
     result = use_range(grid, curve, slower, faster,
                        [(end_grid, values) for values in ends.values()], preset=preset)

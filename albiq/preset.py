@@ -76,20 +76,29 @@ def body(code, vdd):
 
 
 # ---------------------------------------------------------------- voltage
+_found = {}
+
+
 def preset_voltage(code, temperature=None):
     """vctrl in volts with preset on at code, at this corner (or temperature in C).
 
-    A short run of the bias, the kept-voltage DAC and the disabled pump.
+    A short run of the bias, the kept-voltage DAC and the disabled pump. A
+    code is run once a temperature in each process, since the standby
+    figures ask for the same taps several times.
     """
-    vdd = spice.corner()["vdd"]
-    text = body(code, vdd)
-    name = "preset_code%02d" % code
-    if temperature is not None:
-        name += "_%gc" % temperature
-    with temperature_of(temperature, name):
-        waves = spice.run(name, text, ["v(vctrl)", "v(tap)"],
-                          extra_includes=spice.schematics_missing(CELLS))
-    return settled(waves["time"], waves["v(vctrl)"])
+    env = spice.corner()
+    heat = env["temp"] if temperature is None else float(temperature)
+    key = (env["header"], int(code), heat)
+    if key not in _found:
+        text = body(code, env["vdd"])
+        name = "preset_code%02d" % code
+        if heat != env["temp"]:
+            name += "_%gc" % heat
+        with temperature_of(None if heat == env["temp"] else heat, name):
+            waves = spice.run(name, text, ["v(vctrl)", "v(tap)"],
+                              extra_includes=spice.schematics_missing(CELLS))
+        _found[key] = settled(waves["time"], waves["v(vctrl)"])
+    return _found[key]
 
 
 def settled(time, value, window=50e-9, tolerance=1e-4):

@@ -70,15 +70,16 @@ def deck(title, body, vectors, outfile, extra_includes=(), commands=("run",)):
     return "\n".join(lines) + "\n"
 
 
-def execute(folder, name, text, vectors):
+def execute(folder, name, text, vectors, outfile=None):
     """Write a deck, run ngspice on it in folder and return its vectors.
 
-    Raises SimulationError on any ngspice error, a missing output file or a
-    vector that is absent or not finite.
+    outfile is the wrdata file to read, name.dat unless given. Raises
+    SimulationError on any ngspice error, a missing output file or a vector
+    that is absent or not finite.
     """
     folder = pathlib.Path(folder)
     deckfile = folder / ("%s.sp" % name)
-    outfile = folder / ("%s.dat" % name)
+    outfile = folder / ("%s.dat" % name) if outfile is None else pathlib.Path(outfile)
     logfile = folder / ("%s.log" % name)
     if outfile.exists():
         outfile.unlink()
@@ -95,6 +96,66 @@ def execute(folder, name, text, vectors):
     if not outfile.exists():
         raise SimulationError("%s: no output written, see %s" % (name, logfile))
     return read_wrdata(outfile, vectors)
+
+
+def series_control(name, vectors, steps, analysis):
+    """Control block that runs analysis once a step, each after its own
+    setting lines, and writes each run's vectors to name_K.dat."""
+    lines = [
+        ".option num_threads=1",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+    ]
+    for index, settings in enumerate(steps):
+        lines += list(settings)
+        lines += [analysis, "wrdata %s_%d.dat %s" % (name, index, " ".join(vectors))]
+        # A failed analysis then leaves nothing that the next wrdata could write.
+        lines.append("destroy all")
+    return lines + [".endc", ".end"]
+
+
+def run_series(name, body, vectors, steps, analysis, extra_includes=()):
+    """Run one deck body under several settings in one ngspice session.
+
+    Each step is a list of control lines (alter, option) given before its
+    own analysis. The kit's device cards are read once for the session,
+    which is most of the cost of a short run. Settings persist from step to
+    step, so each step must set every source that any step changes. Returns
+    the vectors of each step, in order.
+    """
+    if not steps:
+        raise SimulationError("%s: no steps to run" % name)
+    env = corner()
+    folder = pathlib.Path(env["dir"])
+    outputs = [folder / ("%s_%d.dat" % (name, index)) for index in range(len(steps))]
+    for path in outputs:
+        if path.exists():
+            path.unlink()
+    lines = ["* " + name, ".include %s" % env["header"], ".include %s" % env["netlist"]]
+    lines += [".include %s" % (ROOT / path) for path in extra_includes]
+    lines += [body]
+    text = "\n".join(lines + series_control(name, vectors, steps, analysis)) + "\n"
+    deckfile = folder / ("%s.sp" % name)
+    logfile = folder / ("%s.log" % name)
+    deckfile.write_text(text)
+    with open(logfile, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deckfile.name], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    log_text = logfile.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError("%s: ngspice exit %d, see %s" % (name, result.returncode, logfile))
+    for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
+        if marker in log_text:
+            raise SimulationError("%s: '%s' in %s" % (name, marker, logfile))
+    found = []
+    for path in outputs:
+        if not path.exists():
+            raise SimulationError("%s: %s was not written, see %s" % (name, path.name, logfile))
+        found.append(read_wrdata(path, vectors))
+    return found
 
 
 def mismatch_sample():

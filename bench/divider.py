@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from albiq import measure
-from albiq.spice import SimulationError, corner, figure, run, schematics_missing
+from albiq.spice import SimulationError, corner, figure, run, run_series, schematics_missing
 
 SWEEP_GHZ = [0.5, 1.0, 2.0, 2.3, 2.6, 2.8, 3.2, 3.6, 4.0]
 STARTS = 2                # at TIMING_GHZ, one start elsewhere
@@ -119,13 +119,34 @@ def body(frequency, code, start, points, settle_cycles=SETTLE_CYCLES, measure_cy
     return "\n".join(lines), release, stop
 
 
+VECTORS = ["v(%s)" % name for name in OUTPUTS] + ["v(clkb)", "v(xdiv.y2)", "v(xdiv.y4)", "i(Vdiv)", "i(Vbuf)"]
+CELLS = ["outbuf", "trimdac", "bias", "fbdiv", "iqsense"]
+
+
 def simulate(name, frequency, code, start, points, settle_cycles=SETTLE_CYCLES, measure_cycles=MEASURE_CYCLES):
     text, release, stop = body(frequency, code, start, points, settle_cycles, measure_cycles)
-    vectors = ["v(%s)" % name_ for name_ in OUTPUTS]
-    vectors += ["v(clkb)", "v(xdiv.y2)", "v(xdiv.y4)", "i(Vdiv)", "i(Vbuf)"]
-    data = run(name, text, vectors, extra_includes=schematics_missing(["outbuf", "trimdac", "bias", "fbdiv", "iqsense"]))
+    data = run(name, text, VECTORS, extra_includes=schematics_missing(CELLS))
     settle = release + settle_cycles * 4.0 / frequency
     return data, settle, stop
+
+
+def trim_settings(code):
+    vdd = corner()["vdd"]
+    return ["alter vt%d dc = %g" % (k, vdd * ((code >> k) & 1)) for k in range(5)]
+
+
+def simulate_codes(name, frequency, codes, start, points, settle_cycles, measure_cycles):
+    """simulate() at each trim code from one start, all in one ngspice session."""
+    text, release, stop = body(frequency, codes[0], start, points, settle_cycles, measure_cycles)
+    lines = text.splitlines()
+    analysis = [line for line in lines if line.startswith(".tran ")]
+    if len(analysis) != 1:
+        raise DividerError("divider deck has %d .tran lines" % len(analysis))
+    text = "\n".join(line for line in lines if not line.startswith(".tran "))
+    runs = run_series(name, text, VECTORS, [trim_settings(code) for code in codes], analysis[0][1:],
+                      extra_includes=schematics_missing(CELLS))
+    settle = release + settle_cycles * 4.0 / frequency
+    return [(data, settle, stop) for data in runs]
 
 
 # ---------------------------------------------------------------- checks
@@ -306,9 +327,8 @@ def main(speed_only=False):
     spacings = {}
     edges = {}
     start = rng.uniform(0.0, vdd, len(RING_NODES))
-    for code in TRIM_CODES:
-        data, settle, _ = simulate("trim_%02d" % code, frequency, code, start, TRIM_POINTS,
-                                   TRIM_SETTLE_CYCLES, TRIM_MEASURE_CYCLES)
+    runs = simulate_codes("trim", frequency, TRIM_CODES, start, TRIM_POINTS, TRIM_SETTLE_CYCLES, TRIM_MEASURE_CYCLES)
+    for code, (data, settle, _) in zip(TRIM_CODES, runs):
         ok, reason = divides(data, frequency, level, settle, cycles=TRIM_MEASURE_CYCLES)
         if not ok:
             raise DividerError("trim code %d does not divide: %s" % (code, reason))

@@ -15,29 +15,16 @@ class DriftError(RuntimeError):
 
 
 # ---------------------------------------------------------------- runs
-class Frequencies:
+class Frequencies(oscillator.Frequencies):
     """Frequency at a held vctrl, code and temperature, each run once."""
 
     def __init__(self):
-        self.known = {}
-
-    def __call__(self, code, vctrl, temperature):
-        key = (code, round(vctrl, 6), float(temperature))
-        if key not in self.known:
-            name = "c%02d_v%03d_t%+04d" % (code, round(vctrl * 100), round(temperature))
-            self.known[key] = oscillator.frequency(code, vctrl, name, temperature)
-        return self.known[key]
+        super().__init__("drift")
 
     def search(self, temperature):
         """Codes the logic's count search can end on at the preset voltage."""
         preset = oscillator.preset_voltage()
         return oscillator.count_search_codes(lambda code: self(code, preset, temperature))
-
-    def curve(self, code, grid, temperature):
-        return np.array([self(code, v, temperature) for v in grid])
-
-    def has(self, code, grid, temperature):
-        return all((code, round(v, 6), float(temperature)) in self.known for v in grid)
 
 
 # ---------------------------------------------------------------- measure
@@ -56,8 +43,9 @@ def main():
     coarse = oscillator.points(0.25, [preset])
 
     # gain at both ends over the corner's range in use
-    use = oscillator.range_in_use("use", step=oscillator.DRIFT_STEP, frequency_of=runs)
+    use = oscillator.range_in_use("use", step=oscillator.DRIFT_STEP, runs=runs)
     print("range in use %.3f to %.3f V, code %d" % (use["low"], use["high"], use["code"]))
+    runs.run([(use["code"], v, end) for end in (COLD, HOT) for v in grid])
     ends = [runs.curve(use["code"], grid, end) for end in (COLD, HOT)]
     least, greatest = end_gains(grid, ends, use["low"], use["high"])
     spice.figure("gain_min_mhz_per_v", least / 1e6)
@@ -66,18 +54,24 @@ def main():
     # code searched at one end, used at the other
     # Each code that a count off by one either way can pick is tried, and the
     # lock voltage furthest from the preset is kept.
+    # A curve not run already for the range in use takes 0.25 V points to save time.
+    cases = []
     for searched, used, label in ((COLD, HOT, "hot"), (HOT, COLD, "cold")):
-        worst = None
+        tries = []
         for code in runs.search(searched):
-            # A curve not run already for the range in use takes 0.25 V points to save time.
-            points = grid if runs.has(code, grid, used) else coarse
+            tries.append((code, grid if runs.has(code, grid, used) else coarse))
+        cases.append((searched, used, label, tries))
+    runs.run([(code, v, used) for _, used, _, tries in cases for code, points in tries for v in points])
+
+    for searched, used, label, tries in cases:
+        worst = None
+        for code, points in tries:
             vlock = oscillator.crossing_voltage(points, runs.curve(code, points, used), TARGET)
             print("searched at %+.0f C: code %d locks at %.3f V at %+.0f C" % (searched, code, vlock, used))
             if worst is None or abs(vlock - preset) > abs(worst[1] - preset):
                 worst = (code, vlock)
         spice.figure("code_%s" % label, worst[0])
         spice.figure("vctrl_%s_v" % label, worst[1])
-
 
 if __name__ == "__main__":
     main()

@@ -74,26 +74,11 @@ def lock_gain(vctrl, frequencies, lock):
 
 
 # ---------------------------------------------------------------- runs
-class Curves:
+class Curves(oscillator.Frequencies):
     """Frequencies run once each and kept by code, vctrl and temperature."""
 
     def __init__(self):
-        self.known = {}
-        self.own = spice.corner()["temp"]
-
-    def __call__(self, code, vctrl, temperature=None):
-        temperature = self.own if temperature is None else temperature
-        key = (code, round(vctrl, 6), temperature)
-        if key not in self.known:
-            label = "tune_c%02d_v%03d" % (code, round(vctrl * 100))
-            if temperature != self.own:
-                label += "_t%+04d" % round(temperature)
-            self.known[key] = oscillator.frequency(
-                code, vctrl, label, None if temperature == self.own else temperature)
-        return self.known[key]
-
-    def curve(self, code, grid, temperature=None):
-        return np.array([self(code, v, temperature) for v in grid])
+        super().__init__("tune")
 
     def write_csv(self, path):
         with open(path, "w", newline="") as handle:
@@ -110,7 +95,7 @@ def main():
 
     # every code on coarse points
     coarse = oscillator.points(0.25, [preset])
-    centres = [runs(code, preset) for code in range(oscillator.CODES)]
+    centres = runs.run([(code, preset, None) for code in range(oscillator.CODES)])
     code, _ = oscillator.search_code(lambda c: centres[c], TARGET)
     nearest = int(np.argmin(np.abs(np.array(centres) - TARGET)))
     if code != nearest:
@@ -121,6 +106,7 @@ def main():
     grids = {}
     for c in range(oscillator.CODES):
         grids[c] = fine if abs(c - code) <= 1 else coarse
+    runs.run([(c, v, None) for c in range(oscillator.CODES) for v in grids[c]])
     curves = [(grids[c], runs.curve(c, grids[c])) for c in range(oscillator.CODES)]
     runs.write_csv(env["dir"] / "osc_tuning.csv")
 
@@ -133,7 +119,7 @@ def main():
                  min(oscillator.local_gains(*curves[c]).min() for c in neighbours) / 1e6)
 
     # range in use
-    use = oscillator.range_in_use("use", frequency_of=runs)
+    use = oscillator.range_in_use("use", runs=runs)
     runs.write_csv(env["dir"] / "osc_tuning.csv")
     if use["code"] != code:
         raise BenchError("range_in_use picks code %d, the bench %d" % (use["code"], code))
@@ -156,9 +142,10 @@ def main():
     spice.figure("power_mw", point["power"] * 1e3)
 
     # vctrl load
-    for label, vctrl in (("low", oscillator.PUMP_RANGE[0]), ("mid", preset),
-                         ("high", oscillator.PUMP_RANGE[1])):
-        capacitance = oscillator.vctrl_capacitance(code, vctrl, "cvctrl_%s" % label)
+    labels = ("low", "mid", "high")
+    capacitances = oscillator.vctrl_capacitances(
+        code, [oscillator.PUMP_RANGE[0], preset, oscillator.PUMP_RANGE[1]], "cvctrl")
+    for label, capacitance in zip(labels, capacitances):
         spice.figure("cvctrl_%s_pf" % label, capacitance * 1e12)
 
 

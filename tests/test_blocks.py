@@ -409,8 +409,12 @@ def fake_capacitance(code, vctrl, name):
     return 1e-12 + 0.5e-12 * vctrl
 
 
+def fake_capacitances(code, points, name):
+    return [fake_capacitance(code, vctrl, name) for vctrl in points]
+
+
 def test_operating_points_from_a_finer_curve(monkeypatch):
-    monkeypatch.setattr(blocks.oscillator, "vctrl_capacitance", fake_capacitance)
+    monkeypatch.setattr(blocks.oscillator, "vctrl_capacitances", fake_capacitances)
     voltages = np.round(np.arange(0.35, 1.351, 0.05), 3)
     frequencies = 1.95e9 + 80e6 * voltages + 20e6 * voltages ** 2
     levels = np.array([0.25, 1.45])
@@ -427,7 +431,7 @@ def test_operating_points_from_a_finer_curve(monkeypatch):
 
 
 def test_operating_points_refuse_a_curve_that_misses_the_range(monkeypatch):
-    monkeypatch.setattr(blocks.oscillator, "vctrl_capacitance", fake_capacitance)
+    monkeypatch.setattr(blocks.oscillator, "vctrl_capacitances", fake_capacitances)
     voltages = np.array([0.35, 0.4, 0.45])
     with pytest.raises(blocks.BlockError):
         blocks.operating_points(3, 0.8, 1.0, 0.1, [0.8, 1.0], [0.25, 1.45], [1, 1], [1, 1],
@@ -481,3 +485,36 @@ def test_wire_estimate_reads_the_top_level():
     assert blocks.wire_estimate("cw_tap") == pytest.approx(10e-15)
     with pytest.raises(blocks.BlockError):
         blocks.wire_estimate("Cw_nowhere")
+
+
+# ---------------------------------------------------------------- noise in one session
+@pytest.fixture
+def kitless(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text("* no kit\n.temp 27\n")
+    (tmp_path / "netlist.spice").write_text("* no cells\n")
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", str(tmp_path / "header.spice")),
+                        ("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))):
+        monkeypatch.setenv(name, value)
+    return tmp_path
+
+
+def test_noise_series_known_divider(kitless):
+    body = "V1 top 0 dc 1 ac 1\nR1 top out 1k\nR2 out 0 1k\n"
+    runs = blocks.noise_series("divider_noise", body, "v(out)", "V1", ["v(out)"],
+                               [["alter r2 = 1k"], ["alter r2 = 3k"]], devices=True, start=1e3, stop=1e6)
+    four_kt = 4 * blocks.BOLTZMANN * (27 + blocks.KELVIN)
+    for (frequency, spectrum, devices, op), lower, parallel in zip(runs, (1e3, 3e3), (500.0, 750.0)):
+        assert op["v(out)"] == pytest.approx(lower / (1e3 + lower), rel=1e-6)
+        assert spectrum == pytest.approx(np.full(frequency.size, four_kt * parallel), rel=1e-3)
+        assert sum(devices.values()) == pytest.approx(spectrum, rel=1e-3)
+    single = blocks.noise_run("divider_alone", body, "v(out)", "V1", ["v(out)"], start=1e3, stop=1e6)
+    assert single[1] == pytest.approx(runs[0][1], rel=1e-9)
+
+
+def test_noise_series_refuses_no_steps_and_a_bad_step(kitless):
+    body = "V1 top 0 dc 1 ac 1\nR1 top out 1k\nR2 out 0 1k\n"
+    with pytest.raises(blocks.BlockError):
+        blocks.noise_series("none", body, "v(out)", "V1", ["v(out)"], [])
+    with pytest.raises((blocks.BlockError, blocks.spice.SimulationError)):
+        blocks.noise_series("bad", body, "v(out)", "V1", ["v(out)"], [[], ["alter nosuch = 1"]])

@@ -144,6 +144,31 @@ def test_preset_voltage_runs_the_dac_once_at_the_search_code(monkeypatch):
     assert asked == [control.KEEP_MID]
 
 
+def test_preset_taps_run_once_a_code_and_temperature(monkeypatch, tmp_path):
+    from albiq import preset
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 125\n")
+    corner = {"temp": 125.0, "vdd": 1.71, "header": str(header), "dir": tmp_path}
+    monkeypatch.setattr(preset.spice, "corner", lambda: corner)
+    monkeypatch.setattr(preset.spice, "schematics_missing", lambda cells: [])
+    monkeypatch.setattr(preset, "_found", {})
+    runs = []
+
+    def fake_run(name, text, vectors, extra_includes=()):
+        runs.append(name)
+        code = int(name[len("preset_code"):len("preset_code") + 2])
+        time = np.linspace(0, preset.SETTLE, 401)
+        return {"time": time, "v(vctrl)": np.full(time.size, 0.4 + 0.05 * code + ("_" in name[12:]) * 0.01)}
+
+    monkeypatch.setattr(preset.spice, "run", fake_run)
+    assert preset.preset_voltage(8) == pytest.approx(0.8)
+    assert preset.preset_voltage(8, 125) == pytest.approx(0.8)
+    assert preset.preset_voltage(3, -40) == pytest.approx(0.56)
+    assert preset.preset_voltage(3) == pytest.approx(0.55)
+    assert preset.preset_voltage(3, -40) == pytest.approx(0.56)
+    assert runs == ["preset_code08", "preset_code03_-40c", "preset_code03"]
+
+
 def test_gain_window_order():
     assert 0 < oscillator.GAIN_MIN < oscillator.GAIN_MAX
 
@@ -234,21 +259,77 @@ def test_end_gains_over_both_ends():
         drift.end_gains(grid, [], 0.36, 0.64)
 
 
+def fake_series(asked):
+    def series(points, name):
+        asked.append(list(points))
+        return [{"frequency": 2.4e9 - 0.05e9 * code + 80e6 * vctrl + 1e5 * temperature}
+                for code, vctrl, temperature in points]
+    return series
+
+
 def test_drift_runs_each_point_once(monkeypatch):
     monkeypatch.setattr(oscillator, "preset_voltage", lambda: 0.85)
+    monkeypatch.setattr(oscillator.spice, "corner", lambda: {"temp": 27.0})
     asked = []
-
-    def fake(code, vctrl, name, temperature=None):
-        asked.append((code, vctrl, temperature))
-        return 2.4e9 - 0.05e9 * code + 80e6 * vctrl
-
-    monkeypatch.setattr(oscillator, "frequency", fake)
+    monkeypatch.setattr(oscillator, "frequency_series", fake_series(asked))
     runs = drift.Frequencies()
     assert runs.search(-40.0) == [9, 10]
     assert not runs.has(8, [0.35, 0.85], -40.0)
     runs.curve(8, [0.35, 0.85], -40.0)
     assert runs.has(8, [0.35, 0.85], -40.0)
-    assert len(asked) == len(set(asked))
+    every = [point for session in asked for point in session]
+    assert len(every) == len(set(every))
+
+
+def test_frequencies_run_new_points_together(monkeypatch):
+    monkeypatch.setattr(oscillator.spice, "corner", lambda: {"temp": 27.0})
+    asked = []
+    monkeypatch.setattr(oscillator, "frequency_series", fake_series(asked))
+    runs = oscillator.Frequencies("test")
+    first = runs.run([(3, 0.5, None), (3, 0.6, None), (3, 0.5, 125.0)])
+    assert first == pytest.approx([2.25e9 + 40e6 + 2.7e6, 2.25e9 + 48e6 + 2.7e6, 2.25e9 + 40e6 + 12.5e6])
+    assert asked == [[(3, 0.5, 27.0), (3, 0.6, 27.0), (3, 0.5, 125.0)]]
+
+    # known points, the corner's own temperature given or not, are not run again
+    again = runs.curve(3, [0.6, 0.5, 0.7], 27.0)
+    assert again[:2] == pytest.approx(first[1::-1])
+    assert asked[1] == [(3, 0.7, 27.0)]
+    assert runs(3, 0.7) == again[2]
+    assert len(asked) == 2
+
+
+def test_frequency_series_groups_temperatures_and_keeps_the_order(monkeypatch):
+    monkeypatch.setattr(oscillator.spice, "corner", lambda: {"temp": 27.0, "vdd": 1.8})
+    sessions = []
+
+    def fake_run(name, text, vectors, steps, analysis):
+        sessions.append(steps)
+        return [{"step": k} for k in range(len(steps))]
+
+    monkeypatch.setattr(oscillator.spice, "run_series", fake_run)
+    monkeypatch.setattr(oscillator, "summary", lambda waves: waves["step"])
+    points = [(8, 0.5, 125.0), (8, 0.6, None), (3, 0.7, -40.0), (8, 0.7, 27.0), (8, 0.9, 125.0)]
+    order = oscillator.frequency_series(points, "test")
+    # own temperature first, then -40 and 125, each set once
+    assert order == [3, 0, 2, 1, 4]
+    temperatures = [[line for line in step if line.startswith("option temp")] for step in sessions[0]]
+    assert temperatures == [[], [], ["option temp = -40"], ["option temp = 125"], []]
+    assert "alter vctrl dc = 0.6" in sessions[0][0] and "alter vb0 dc = 1.8" in sessions[0][2]
+    assert "alter vb3 dc = 1.8" in sessions[0][0] and "alter vb3 dc = 0" in sessions[0][2]
+
+
+def test_search_code_asks_the_last_codes_together():
+    together = []
+    frequency_of = falling_bank()
+
+    def batch(codes):
+        together.append(codes)
+        return [frequency_of(c) for c in codes]
+
+    assert oscillator.search_code(frequency_of, 2.0e9)[0] == 4
+    code, found = oscillator.search_code(frequency_of, 2.0e9, batch)
+    assert code == 4 and found == pytest.approx(frequency_of(4))
+    assert together == [[2, 3, 4]]
 
 
 # ---------------------------------------------------------------- count search

@@ -129,3 +129,43 @@ def test_mismatch_sample_refuses_an_unclear_header(tmp_path, monkeypatch):
         header.write_text(text)
         with pytest.raises(spice.SimulationError):
             spice.mismatch_sample()
+
+
+# ---------------------------------------------------------------- runs in one session
+def test_series_control_sets_each_step_before_its_analysis():
+    lines = spice.series_control("sweep", ["v(out)"], [["alter v1 dc = 1"], ["alter v1 dc = 2", "option temp = 125"]],
+                                 "op")
+    body = lines[lines.index(".control") + 1:lines.index(".endc")]
+    first = body.index("alter v1 dc = 1")
+    second = body.index("alter v1 dc = 2")
+    assert body[first + 1:first + 4] == ["op", "wrdata sweep_0.dat v(out)", "destroy all"]
+    assert body[second + 1:second + 5] == ["option temp = 125", "op", "wrdata sweep_1.dat v(out)", "destroy all"]
+    assert "set num_threads=1" in body and lines[-1] == ".end"
+
+
+@pytest.fixture
+def session(bare, tmp_path):
+    (tmp_path / "header.spice").write_text("* no kit\n")
+    (tmp_path / "netlist.spice").write_text("* no cells\n")
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", str(tmp_path / "header.spice")),
+                        ("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))):
+        bare.setenv(name, value)
+    return tmp_path
+
+
+DIVIDER = "V1 top 0 dc 1\nR1 top out 3k\nR2 out 0 1k\n"
+
+
+def test_run_series_known_divider(session):
+    steps = [["alter v1 dc = %g" % value] for value in (1.0, 2.0, 0.4)]
+    found = spice.run_series("divider", DIVIDER, ["v(out)"], steps, "op")
+    assert [float(run["v(out)"][0]) for run in found] == pytest.approx([0.25, 0.5, 0.1])
+
+
+def test_run_series_fails_on_a_bad_step(session):
+    steps = [["alter v1 dc = 1"], ["alter nosuch dc = 2"]]
+    with pytest.raises(SimulationError):
+        spice.run_series("garbled", DIVIDER, ["v(out)"], steps, "op")
+    with pytest.raises(SimulationError):
+        spice.run_series("empty", DIVIDER, ["v(out)"], [], "op")
