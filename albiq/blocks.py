@@ -709,7 +709,10 @@ TRIM_MID = 16
 LOAD = 100e-15
 SOURCE_OHMS = 50
 REFERENCE_EDGE = 100e-12
-CHAIN_STEP = 2.5e-12
+# The chain run gives bias points and slews, not edge times. Against 2.5 ps,
+# this step moved each path's edge noise by 2.2% or less and the latency by
+# 0.5 ps or less at ss and ff (schematic runs of 2026-12-23).
+CHAIN_STEP = 5e-12
 CHAIN_RELEASE = 1e-9
 CHAIN_SAVE = 20e-9         # the walks reach about 4 ns back from fb at 28 ns
 CHAIN_STOP = 29e-9

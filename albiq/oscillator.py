@@ -136,8 +136,7 @@ def settings(code, temperature=None, vctrl=None, ramp=None):
     vctrl is a held value, or ramp a (low, high) pair for the PWL of
     vctrl_capacitance(). A session uses one kind only, since an altered
     PWL would outlast a later DC value. A temperature of None leaves the
-    session's own, because a change of temperature costs about as much as
-    reading the deck again.
+    session's own, since each change recomputes every device's model.
     """
     vdd = spice.corner()["vdd"]
     lines = ["alter vb%d dc = %g" % (bit, vdd * level) for bit, level in enumerate(bits(code))]

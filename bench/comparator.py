@@ -13,6 +13,9 @@ STROBE_NS = 5.0
 SAMPLE_NS = 4.5            # after the strobe rises, before it falls
 EDGE_PS = 50.0
 CONTROL_OHM = 500.0        # logic output driving strobe and chop
+PACE_NS = 0.1              # time points through each strobe
+PACE_BEFORE_NS = 0.5
+PACE_AFTER_NS = 2.0        # after the strobe falls
 RAIL_FRACTION = 0.1
 
 
@@ -55,13 +58,32 @@ def waveforms(rows, vdd):
         fall = rise + STROBE_NS * 1e-9
         strobe += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
     first = [(0.0, common)]
-    return (pwl(first + plus), pwl(first + minus), pwl([(0.0, 0.0)] + chop_points), pwl(strobe))
+    return (pwl(first + plus), pwl(first + minus), pwl([(0.0, 0.0)] + chop_points), pwl(paced(strobe)))
+
+
+def paced(points):
+    """Strobe PWL points with more on the same line, PACE_NS apart, through each strobe.
+
+    ngspice lands a time point on every PWL point, so the step is held fine
+    through each decision and may grow while the inputs settle.
+    """
+    times = np.array([time for time, _ in points])
+    values = np.array([value for _, value in points])
+    extra = []
+    for index in range(1, len(points), 4):
+        rise, fall = points[index][0], points[index + 3][0]
+        for time in np.arange(rise - PACE_BEFORE_NS * 1e-9, fall + PACE_AFTER_NS * 1e-9, PACE_NS * 1e-9):
+            if np.min(np.abs(times - time)) > 1e-12:
+                extra.append((float(time), float(np.interp(time, times, values))))
+    return sorted(points + extra)
 
 
 def body(rows, vdd):
-    # Hold the step to 0.1 ns and tighten the tolerances. With a 1 ns step the
-    # regeneration was integrated wrongly, and the default reltol of 1e-3 left
-    # about 1.5 mV of false memory from one decision to the next.
+    # Hold the step to 0.1 ns through each strobe and tighten the tolerances.
+    # With a 1 ns step the regeneration was integrated wrongly, and the default
+    # reltol of 1e-3 left about 1.5 mV of false memory from one decision to the
+    # next. Between strobes the step may grow to 1 ns: at ss this gave the same
+    # 128 decisions as a 0.1 ns step everywhere, with cmp's edges within 5 ps.
     plus, minus, chop, strobe = waveforms(rows, vdd)
     stop = len(rows) * DECISION_NS * 1e-9
     return "\n".join([
@@ -84,7 +106,7 @@ def body(rows, vdd):
         "Xcomp inp inm chop strobe cmp vdd 0 iqcomp",
         "Cload cmp 0 5f",
         ".option reltol=1e-5 vntol=1e-8",
-        ".tran 0.02n %g 0 0.1n" % stop,
+        ".tran 0.02n %g 0 1n" % stop,
     ])
 
 

@@ -166,3 +166,24 @@ def test_peak_to_peak_of_a_sine_and_refusal():
     assert sensor.peak_to_peak(time, value, 2e-9, 8e-9) == pytest.approx(4e-3, rel=1e-3)
     with pytest.raises(sensor.SensorError):
         sensor.peak_to_peak(time, value, 20e-9, 30e-9)
+
+
+def test_strobe_pacing_keeps_the_waveform():
+    vdd = 1.8
+    rows = comparator.schedule()[:3]
+    strobe = comparator.waveforms(rows, vdd)[3]
+    numbers = [float(word) for word in strobe[len("pwl("):-1].split()]
+    times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert np.all(np.diff(times) > 0)
+    rise = comparator.STROBE_AT_NS * 1e-9
+    fall = rise + comparator.STROBE_NS * 1e-9
+    edge = comparator.EDGE_PS * 1e-12
+    for index in range(len(rows)):
+        start = index * comparator.DECISION_NS * 1e-9
+        inside = (times >= start + rise - 0.5e-9) & (times <= start + fall + 2e-9)
+        assert np.max(np.diff(times[inside])) <= 0.1e-9 * (1 + 1e-6)
+        # every point lies on the strobe's own corners
+        for time, value in zip(times[inside], values[inside]):
+            expected = np.interp(time, start + np.array([rise, rise + edge, fall, fall + edge]), [0, vdd, vdd, 0])
+            assert value == pytest.approx(expected, abs=1e-6)
+        assert np.count_nonzero((times > start + 1e-9) & (times < start + rise - 0.6e-9)) == 0
