@@ -528,10 +528,10 @@ def range_in_use(name, step=FINE, drift_step=DRIFT_STEP, runs=None):
 
     grid = points(step, [preset])
     end_grid = points(drift_step, [preset])
-    ends = temperature_ends()
-    runs.run([(code, v, own) for v in grid] + [(code, v, end) for end in ends for v in end_grid])
+    others = temperature_ends()
+    runs.run([(code, v, own) for v in grid] + [(code, v, end) for end in others for v in end_grid])
     curve = list(runs.curve(code, grid, own))
-    ends = {end: list(runs.curve(code, end_grid, end)) for end in ends}
+    ends = {end: list(runs.curve(code, end_grid, end)) for end in others}
 
     result = use_range(grid, curve, slower, faster,
                        [(end_grid, values) for values in ends.values()], preset=preset)

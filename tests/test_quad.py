@@ -187,3 +187,10 @@ def test_strobe_pacing_keeps_the_waveform():
             expected = np.interp(time, start + np.array([rise, rise + edge, fall, fall + edge]), [0, vdd, vdd, 0])
             assert value == pytest.approx(expected, abs=1e-6)
         assert np.count_nonzero((times > start + 1e-9) & (times < start + rise - 0.6e-9)) == 0
+
+
+def test_trim_settings_set_each_bit_least_first(monkeypatch):
+    monkeypatch.setattr(divider, "corner", lambda: {"vdd": 1.8})
+    assert divider.trim_settings(16) == ["alter vt0 dc = 0", "alter vt1 dc = 0", "alter vt2 dc = 0",
+                                         "alter vt3 dc = 0", "alter vt4 dc = 1.8"]
+    assert divider.trim_settings(3)[:3] == ["alter vt0 dc = 1.8", "alter vt1 dc = 1.8", "alter vt2 dc = 0"]
