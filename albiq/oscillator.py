@@ -154,25 +154,83 @@ def ramp_points(start_value, end_value, start=SETTLE, stop=STOP):
 
 
 def frequency_series(points, name):
-    """Summary of each (code, vctrl, temperature) point, all run in one session.
+    """Summary of each (code, vctrl, temperature) point, in one session a temperature.
 
-    A temperature of None is the corner's own. The points are run grouped
-    by temperature, and the summaries come back in the order asked.
+    A temperature of None is the corner's own. The summaries come back in
+    the order asked.
     """
     own = spice.corner()["temp"]
     heats = [own if temperature is None else float(temperature) for _, _, temperature in points]
-    order = sorted(range(len(points)), key=lambda k: (heats[k] != own, heats[k]))
-    steps, current = [], own
-    for k in order:
-        code, vctrl, _ = points[k]
-        steps.append(settings(code, None if heats[k] == current else heats[k], vctrl=vctrl))
-        current = heats[k]
-    text = body(points[order[0]][0], "%g" % points[order[0]][1])
-    found = spice.run_series(name, text, VECTORS, steps, TRAN)
     summaries = [None] * len(points)
-    for k, waves in zip(order, found):
-        summaries[k] = summary(waves)
+    groups = sorted(set(heats), key=lambda heat: (heat != own, heat))
+    for number, heat in enumerate(groups):
+        order = [k for k in range(len(points)) if heats[k] == heat]
+        first_code, first_vctrl, _ = points[order[0]]
+        steps = [settings(points[k][0], vctrl=points[k][1]) for k in order]
+        if heat != own:
+            steps[0].append("option temp = %g" % heat)
+        text = operating_guess(first_code, first_vctrl, heat) + body(first_code, "%g" % first_vctrl)
+        label = name if len(groups) == 1 else "%s_%d" % (name, number)
+        for k, waves in zip(order, spice.run_series(label, text, VECTORS, steps, TRAN)):
+            summaries[k] = summary(waves)
     return summaries
+
+
+# ---------------------------------------------------------------- operating point guess
+# The oscillator deck's operating point needs gmin stepping at every corner,
+# and at ff and -40 C that fails, as does source stepping, so ngspice falls
+# back to its transient operating point, which costs about as much as the
+# 10 ns run itself. Each session therefore starts its operating points from
+# one converged point by .nodeset. On the ff deck of code 3 at 0.85 V the run
+# fell from 2.5 to 1.4 s, the tank's start moved by 16 uV and the frequency by
+# 52 Hz (schematic, 2026-12-23).
+_guesses = {}
+
+
+def nodeset(values, held):
+    """.nodeset line of the node voltages, leaving out held and inner device nodes."""
+    kept = ["v(%s)=%.9g" % (node, value) for node, value in sorted(values.items())
+            if "#" not in node and node.lower() not in held]
+    if not kept:
+        raise OscillatorError("no node voltages to start from")
+    return ".nodeset " + " ".join(kept) + "\n"
+
+
+def operating_guess(code, vctrl, temperature):
+    """.nodeset text of the oscillator deck's operating point at code and
+    vctrl, run once a corner and temperature."""
+    env = spice.corner()
+    key = (env["header"], float(temperature))
+    if key not in _guesses:
+        name = "guess_t%+04d" % round(temperature)
+        text = body(code, "%g" % vctrl)
+        held_text = "\n".join([line for line in text.splitlines() if not line.startswith(".tran")]
+                              + [".temp %g" % temperature])
+        nodes = env["dir"] / ("%s_nodes.txt" % name)
+        if nodes.exists():
+            nodes.unlink()
+        deck = spice.deck(name, held_text, ["v(tank_p)"], "%s.dat" % name,
+                          commands=["op", "print all > %s" % nodes.name])
+        spice.execute(env["dir"], name, deck, ["v(tank_p)"])
+        held = {line.split()[1].lower() for line in text.splitlines() if line[:1] in "Vv" and len(line.split()) > 2}
+        _guesses[key] = nodeset(read_print(nodes), held)
+    return _guesses[key]
+
+
+def read_print(path):
+    """{name: value} of an ngspice 'print all' listing of an operating point."""
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.split("=")
+        if len(words) != 2:
+            continue
+        try:
+            values[words[0].strip()] = float(words[1])
+        except ValueError:
+            raise OscillatorError("%s: unreadable line %r" % (path, line)) from None
+    if not values:
+        raise OscillatorError("%s holds no operating point" % path)
+    return values
 
 
 class Frequencies:
@@ -352,7 +410,7 @@ def vctrl_capacitances(code, points, name, sweep=0.1):
         for direction in (1, -1):
             ramps.append((vctrl - direction * sweep / 2, vctrl + direction * sweep / 2))
     steps = [settings(code, ramp=ramp) for ramp in ramps]
-    text = body(code, "pwl(%s)" % ramp_points(*ramps[0]))
+    text = operating_guess(code, points[0], spice.corner()["temp"]) + body(code, "pwl(%s)" % ramp_points(*ramps[0]))
     runs = spice.run_series(name, text, VECTORS, steps, TRAN)
     slope = sweep / (STOP - SETTLE)
     currents = [ramp_current(waves, SETTLE) for waves in runs]

@@ -300,22 +300,24 @@ def test_frequencies_run_new_points_together(monkeypatch):
 
 def test_frequency_series_groups_temperatures_and_keeps_the_order(monkeypatch):
     monkeypatch.setattr(oscillator.spice, "corner", lambda: {"temp": 27.0, "vdd": 1.8})
+    monkeypatch.setattr(oscillator, "operating_guess", lambda code, vctrl, heat: "")
     sessions = []
 
     def fake_run(name, text, vectors, steps, analysis):
         sessions.append(steps)
-        return [{"step": k} for k in range(len(steps))]
+        return [{"step": (len(sessions) - 1, k)} for k in range(len(steps))]
 
     monkeypatch.setattr(oscillator.spice, "run_series", fake_run)
     monkeypatch.setattr(oscillator, "summary", lambda waves: waves["step"])
     points = [(8, 0.5, 125.0), (8, 0.6, None), (3, 0.7, -40.0), (8, 0.7, 27.0), (8, 0.9, 125.0)]
-    order = oscillator.frequency_series(points, "test")
-    # own temperature first, then -40 and 125, each set once
-    assert order == [3, 0, 2, 1, 4]
-    temperatures = [[line for line in step if line.startswith("option temp")] for step in sessions[0]]
-    assert temperatures == [[], [], ["option temp = -40"], ["option temp = 125"], []]
-    assert "alter vctrl dc = 0.6" in sessions[0][0] and "alter vb0 dc = 1.8" in sessions[0][2]
-    assert "alter vb3 dc = 1.8" in sessions[0][0] and "alter vb3 dc = 0" in sessions[0][2]
+    found = oscillator.frequency_series(points, "test")
+    # own temperature first, then -40 and 125, a session each
+    assert found == [(2, 0), (0, 0), (1, 0), (0, 1), (2, 1)]
+    temperatures = [[[line for line in step if line.startswith("option temp")] for step in steps]
+                    for steps in sessions]
+    assert temperatures == [[[], []], [["option temp = -40"]], [["option temp = 125"], []]]
+    assert "alter vctrl dc = 0.6" in sessions[0][0] and "alter vb0 dc = 1.8" in sessions[1][0]
+    assert "alter vb3 dc = 1.8" in sessions[0][0] and "alter vb3 dc = 0" in sessions[1][0]
 
 
 def test_search_code_asks_the_last_codes_together():
@@ -421,3 +423,28 @@ def test_step_response_fit_refuses_bad_records():
     garbled[300] = np.nan
     with pytest.raises(OscillatorError):
         oscillator.step_response_fit(garbled, 150e-9, 150.5e-9)
+
+
+# ---------------------------------------------------------------- operating point guess
+def test_nodeset_keeps_free_circuit_nodes(tmp_path):
+    listing = tmp_path / "nodes.txt"
+    listing.write_text("b0 = 1.890000000000e+00\nclk = 1.865310861040e+00\n"
+                       "m.xbias.xcopy.msky130_fd_pr__pfet_01v8#body = 1.2\nvdd#branch = -3.1e-03\n"
+                       "vctrl = 8.500000000000e-01\nxvco.tail = 2.135e-01\n")
+    values = oscillator.read_print(listing)
+    assert values["clk"] == pytest.approx(1.86531086104) and values["vdd#branch"] == pytest.approx(-3.1e-3)
+    line = oscillator.nodeset(values, {"vctrl", "b0"})
+    assert line == ".nodeset v(clk)=1.86531086 v(xvco.tail)=0.2135\n"
+
+
+def test_nodeset_refuses_garbled_or_empty_listings(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("clk = one point eight\n")
+    with pytest.raises(OscillatorError):
+        oscillator.read_print(garbled)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("\n")
+    with pytest.raises(OscillatorError):
+        oscillator.read_print(empty)
+    with pytest.raises(OscillatorError):
+        oscillator.nodeset({"vctrl": 0.85, "vdd#branch": 1e-3}, {"vctrl"})
