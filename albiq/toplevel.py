@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # toplevel.py : decks of the whole albiq top level
 # ----------------------------------------------------------------------------
+from dataclasses import dataclass
+
 import numpy as np
 
 from albiq import measure, oscillator, spice
@@ -142,9 +144,33 @@ def device_lines(vdd, vctrl, load=LOAD, tank_ic=True):
     return lines + [initial]
 
 
+# ---------------------------------------------------------------- step pacing
+PACE_HZ = 12.6e9               # sets the simulator's own step near 10 ps
+PACE_PHASES = 3
+
+
+def pacing_lines(gate):
+    """Bench sines whose truncation error holds the simulator's step near
+    STEP while gate (an expression from 0 to 1) is high.
+
+    A maximum step would hold the whole run at 10 ps, the quiet bias wait
+    too, and an XSPICE clock's events cut the integration to first order at
+    every step they force. Three sines 120 degrees apart on their own
+    capacitors keep the error estimate, and with it the step, at 9.4 to
+    10.8 ps (mean 10.0 ps) with trtol at 7, where the tuning runs put 50
+    points an oscillator cycle.
+    """
+    lines = ["* step pacing, bench nodes only"]
+    for index in range(PACE_PHASES):
+        lines += ["Bpace%d pace%d 0 V = (%s) * sin(%.9g * time + %.9g)"
+                  % (index, index, gate, 2 * np.pi * PACE_HZ, 2 * np.pi * index / PACE_PHASES),
+                  "Cpace%d pace%d 0 1p" % (index, index)]
+    return lines
+
+
 # ---------------------------------------------------------------- placed release
 def placed_control(outfile, vectors, vdd, source_delay, fbdiv_delay, start_error,
-                   settle, match_reference=False):
+                   settle, match_reference=False, rule=None):
     """Control block that places the loop's first edge pair while it runs.
 
     The run stops when the retimer lets go of the PFD, and again 3.7 ns
@@ -156,7 +182,8 @@ def placed_control(outfile, vectors, vdd, source_delay, fbdiv_delay, start_error
     start_error ahead of that feedback edge (negative for an early feedback).
     With match_reference the reference period is also set to 20 oscillator
     periods as measured after the release, so the loop starts in lock. The
-    run ends settle after that edge.
+    run ends settle after that edge, or, with a SettleRule, once the rule
+    is met or its cycle limit is reached.
     """
     half = vdd / 2
     period = "%.12e" % REFERENCE_PERIOD
@@ -168,6 +195,12 @@ def placed_control(outfile, vectors, vdd, source_delay, fbdiv_delay, start_error
         ".option num_threads=1 klu",
         ".control",
         "set num_threads=1",
+        # ngspice lowers trtol from 7 to 1 for the whole circuit once an
+        # XSPICE device is in it, which shortens every step that the
+        # truncation error sets, quiet stretches and the tank alike, and
+        # would quarter the pacing's step. The default of every other deck
+        # is kept; the logic's bridges have their own 100 ps edges.
+        "set xtrtol=7",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
@@ -212,16 +245,109 @@ def placed_control(outfile, vectors, vdd, source_delay, fbdiv_delay, start_error
         % (vdd, REFERENCE_EDGE, REFERENCE_EDGE),
         "echo \"placement: release $&ref_release buffer $&buffer_delay feedback $&feedback_first"
         " source $&source_edge period $&new_period\"",
-
-        "* settling",
-        "let stop_at = source_edge + %.12e" % settle,
-        "delete all",
-        "stop when time > $&stop_at",
-        "resume",
+    ] + (settle_lines(settle) if rule is None else rule.lines(half)) + [
+        "rusage all",
         "wrdata %s %s" % (outfile, " ".join(vectors)),
         ".endc",
         ".end",
     ]
+
+
+def settle_lines(settle):
+    return ["* settling",
+            "let stop_at = source_edge + %.12e" % settle,
+            "delete all",
+            "stop when time > $&stop_at",
+            "resume"]
+
+
+# ---------------------------------------------------------------- settling rule
+@dataclass(frozen=True)
+class SettleRule:
+    """When a whole-loop run may stop, counted in reference cycles from the
+    first edge pair.
+
+    The run goes on in chunks of chunk cycles from least on, and stops at
+    the first check at which the mean of the last window errors has moved
+    by less than tolerance since the check chunk cycles earlier, and the
+    flag vector (if any) is high. At limit cycles it stops whatever it found,
+    and the bench must judge the record itself (settle_movement).
+    """
+    least: int = 130
+    chunk: int = 10
+    limit: int = 300
+    window: int = 20
+    tolerance: float = 1e-12
+    flag: str = ""
+
+    def __post_init__(self):
+        if not (0 < self.chunk < self.window and self.window + self.chunk <= self.least <= self.limit):
+            raise DeckError("settling rule %r does not fit together" % (self,))
+        if not self.tolerance > 0:
+            raise DeckError("settling tolerance must be positive")
+
+    def lines(self, half):
+        """Control lines that run on from the placed reference edge."""
+        pairs = self.window + self.chunk
+        period = "%.12e" % REFERENCE_PERIOD
+        lines = [
+            "* settling, checked every chunk of cycles",
+            "let checked_cycles = %d" % self.least,
+            "let verdict = 0",
+            "while verdict eq 0",
+            # Stop half a period after a source edge, so every edge pair
+            # counted below is complete.
+            "  let stop_at = source_edge + (checked_cycles + 0.5) * " + period,
+            "  delete all",
+            "  stop when time > $&stop_at",
+            "  resume",
+            "  let window_start = source_edge + (checked_cycles - %d.5) * %s" % (pairs - 1, period),
+            "  let sum_old = 0",
+            "  let sum_new = 0",
+        ]
+        for index in range(1, pairs + 1):
+            lines += [
+                "  meas tran edge_ref when v(ref)=%g rise=%d td=$&window_start" % (half, index),
+                "  meas tran edge_fb when v(fb)=%g rise=%d td=$&window_start" % (half, index),
+            ]
+            if index <= self.window:
+                lines.append("  let sum_old = sum_old + edge_fb - edge_ref")
+            if index > self.chunk:
+                lines.append("  let sum_new = sum_new + edge_fb - edge_ref")
+        lines += ["  let movement = (sum_new - sum_old) / %d" % self.window]
+        if self.flag:
+            lines += ["  let flag_level = %s[length(time) - 1]" % self.flag]
+        else:
+            lines += ["  let flag_level = %g" % (2 * half)]
+        lines += [
+            "  echo \"settle check: cycle $&checked_cycles movement $&movement flag $&flag_level\"",
+            "  if abs(movement) < %.4e" % self.tolerance,
+            "    if flag_level gt %g" % half,
+            "      let verdict = 1",
+            "    end",
+            "  end",
+            "  if checked_cycles ge %d" % self.limit,
+            "    let verdict = 2",
+            "  end",
+            "  let checked_cycles = checked_cycles + %d" % self.chunk,
+            "end",
+            "echo \"settle verdict $&verdict\"",
+        ]
+        return lines
+
+
+def settle_movement(errors, window=20, shift=10):
+    """Change of the mean of the last window errors over the last shift edges.
+
+    The record is cut at its last edge pair; the mean over the window that
+    ends there less the mean over the window that ends shift edges earlier.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < window + shift or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("a settling check needs %d finite errors" % (window + shift))
+    if not (shift > 0 and window > 0):
+        raise measure.MeasureError("window and shift must be positive")
+    return float(np.mean(errors[-window:]) - np.mean(errors[-window - shift:-shift]))
 
 
 def deck(name, body, control, extra_includes=()):
@@ -237,10 +363,10 @@ def deck(name, body, control, extra_includes=()):
 
 
 def run_placed(name, body, vectors, settle, source_delay, fbdiv_delay, start_error,
-               match_reference=False):
+               match_reference=False, rule=None):
     vdd = spice.corner()["vdd"]
     control = placed_control("%s.dat" % name, vectors, vdd, source_delay, fbdiv_delay,
-                             start_error, settle, match_reference)
+                             start_error, settle, match_reference, rule)
     # A stop condition only sees saved vectors.
     body += "\n.save v(xdut.pfd_hold) v(ref) v(i)"
     text = deck(name, body, control)

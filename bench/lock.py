@@ -2,28 +2,45 @@
 # lock.py : whole transistor loop from preset codes and voltages
 # ----------------------------------------------------------------------------
 import re
+import resource
 
 import numpy as np
 
 from albiq import control, measure, oscillator, release, spice, toplevel
-from bench import loop
+from bench import logic, loop
+from bench.behavioural import fitted
 
 TARGET_HZ = 2.0e9
 START_ERROR = 100e-12          # feedback late at the first edge pair
-CYCLES = 10
-SETTLE = 380e-9                # after the first edge pair: lock takes 32 clean cycles and two to sync
 SOURCE_DELAY = 1.0e-9
 MODEL_CORNER = "tt"
-VECTORS = ["v(ref)", "v(fb)", "v(xdut.vctrl)", "v(xdut.pfd_hold)", "i(vdd)"]
 RESET_NS = 41                  # rst_n low, from the logic's smoke run
 CTRL_START = 0x19              # enable, bank_override, trim_override
-MAX_STEP = 1e-9                # while the oscillator is off; 10 ps pacing while it runs
+PACE_SETTLE = 1e-9             # steps are paced near 10 ps this long after the dividers' release
 LOGIC_LOADS = ["locked", "irq"] + ["prdata%d" % bit for bit in range(8)]
 RESET_HIGH = ["div_rst", "pfd_rst"]
+
+# The run stops once the mean of its last 20 errors has moved by less than
+# 1 ps over 100 ns and the logic's flag is high, but not before 130 cycles
+# (three time constants of the closed loop's slow tail, about 430 ns). A
+# run that reaches 300 cycles first fails.
+RULE = toplevel.SettleRule(least=130, chunk=10, limit=300, window=20, tolerance=1e-12, flag="v(locked)")
+
 # The logic's bias wait is shortened for this bench alone (the product keeps
 # 100 cycles): 500 ns covers the bias start-up, 0.39 us at tt and ss in the
 # bias bench. The oscillator and pump waits stay as in the product.
 COSIM_WAITS = {"BIAS_WAIT_CYCLES": 50}
+
+# Once the dividers are let go the step is paced near 10 ps, the step of the
+# tuning runs: trapezoidal integration slows an LC tank by (w h)^2 / 12,
+# 0.13% at 10 ps, so the simulator's own steps (17 to 23 ps here) would move
+# the oscillator by about 0.3% against the bank code's tables. Until then
+# nothing is measured, and the steps are the simulator's own up to 1 ns.
+MAX_STEP = 1e-9
+PACE_GATE = "1 - V(xdut.div_hold) / %g"
+
+VECTORS = ["v(ref)", "v(fb)", "v(xdut.vctrl)", "v(xdut.pfd_hold)", "v(xdut.div_hold)", "i(vdd)", "v(locked)",
+           "v(xdut.clk)", "v(xdut.ri)", "v(i)", "v(tank_p)", "v(tank_n)", "v(xdut.up)", "v(xdut.dn)"]
 
 
 class LockError(RuntimeError):
@@ -31,31 +48,6 @@ class LockError(RuntimeError):
 
 
 # ---------------------------------------------------------------- deck
-def static_body(code, vctrl, vdd):
-    """Bench sources in place of the logic: everything on from the start with
-    vctrl at the preset voltage, the dividers and PFD let go a few periods in."""
-    released = toplevel.let_go(SOURCE_DELAY)
-    levels = toplevel.static_levels(code)
-    levels["div_rst"] = toplevel.falling(vdd, released)
-    levels["pfd_rst"] = toplevel.falling(vdd, released)
-    lines = toplevel.device_lines(vdd, vctrl)
-    lines += toplevel.reference_lines(SOURCE_DELAY, vdd)
-    lines += toplevel.logic_lines(levels, vdd)
-    lines += [".save %s" % " ".join(VECTORS),
-              ".tran %.3e %.6e 0 %.3e" % (toplevel.STEP, 2 * SETTLE, toplevel.STEP)]
-    return "\n".join(lines)
-
-
-def logic_bench():
-    """The logic's bench module, which builds and places the co-simulation,
-    or None while the logic is not in the project."""
-    try:
-        from bench import logic
-    except ImportError:
-        return None
-    return logic
-
-
 def cosim_lines(logic, library, vdd):
     """Bridges and albiq_ctrl as the logic bench gives them, with each output
     that drives an IP pin taken through its own output resistance.
@@ -106,47 +98,34 @@ def register_lines(logic, code, vdd):
     return lines, (logic.FIRST_TRANSFER_NS + len(writes) * logic.TRANSFER_NS) * 1e-9
 
 
-def pacing_lines(vdd):
-    """A digital clock whose events force the simulator's time points.
-
-    Its half period is 10 ps once the dividers run, the 50 points an
-    oscillator cycle that the loop's frequency needs, 20 ps while the
-    oscillator runs with the dividers held (nothing is measured then, and
-    the logic keeps that state for 450 ns), and it is idle while the
-    oscillator is off, so the long bias wait runs on the simulator's own
-    steps.
-    """
-    return ["* time step pacing",
-            "Bpace pace_ctrl 0 V = V(vco_en)/%g + 1 - V(xdut.div_hold)/%g" % (vdd, vdd),
-            "Apace pace_ctrl pace_d pace",
-            ".model pace d_osc (cntl_array=[0 0.4 0.6 1.4 1.6 2.2]"
-            " freq_array=[1e6 1e6 25e9 25e9 50e9 50e9]"
-            " duty_cycle=0.5 init_phase=0 rise_delay=1e-15 fall_delay=1e-15)"]
-
-
 def cosim_body(logic, library, code, vctrl, vdd):
     """The logic's own sequence from reset: bias, oscillator with vctrl
     preset, pump, then the release."""
     registers, enabled = register_lines(logic, code, vdd)
     waits = COSIM_WAITS["BIAS_WAIT_CYCLES"] + control.VCO_WAIT_CYCLES + control.PUMP_WAIT_CYCLES
-    stop = enabled + (waits + 10) * toplevel.REFERENCE_PERIOD + 2 * SETTLE
+    stop = enabled + (waits + RULE.limit + 20) * toplevel.REFERENCE_PERIOD
     lines = toplevel.device_lines(vdd, vctrl, tank_ic=False)
     lines += toplevel.reference_lines(SOURCE_DELAY, vdd)
     lines += cosim_lines(logic, library, vdd)
     lines += registers
-    lines += pacing_lines(vdd)
+    lines += toplevel.pacing_lines(PACE_GATE % vdd)
     # The operating point with the co-simulated logic in it did not converge
     # at ff, so the run starts from the .ic values with every other node at
     # 0, a power-up in which the bridges hold the logic's reset levels.
-    lines += [".save %s v(locked)" % " ".join(VECTORS),
+    lines += [".save %s" % " ".join(VECTORS),
               ".tran %.3e %.6e 0 %.3e uic" % (toplevel.STEP, stop, MAX_STEP)]
     return "\n".join(lines)
 
 
 # ---------------------------------------------------------------- measures
-def settled_figures(waves, vdd):
-    """Phase record from the PFD release, wander, frequency and power of the
-    last CYCLES reference cycles."""
+def settled_figures(waves, vdd, rule=RULE):
+    """Phase record from the PFD release and the figures of its settled end.
+
+    The settled end is the last rule.window edge pairs, over which the
+    wander, the static phase, the frequency against 100 MHz and the power
+    are taken. A record that is too short or unsettled raises, and the flag
+    is reported as it is at the end.
+    """
     time = waves["time"]
     half = vdd / 2
     released = measure.crossings(time, waves["v(xdut.pfd_hold)"], half, "fall")
@@ -154,31 +133,80 @@ def settled_figures(waves, vdd):
         raise LockError("%d PFD releases in the run" % released.size)
     reference, feedback, errors = toplevel.phase_record(time, waves["v(ref)"], waves["v(fb)"],
                                                         released[0], half)
-    if errors.size < CYCLES + 1:
-        raise LockError("only %d edge pairs after the release" % errors.size)
-    current = -measure.mean_over(time, waves["i(vdd)"], reference[-CYCLES - 1], reference[-1])
-    return reference, feedback, errors, {
+    if errors.size < rule.least + 1:
+        raise LockError("only %d edge pairs after the release, %d needed" % (errors.size, rule.least + 1))
+    movement = toplevel.settle_movement(errors, rule.window, rule.chunk)
+    if abs(movement) >= rule.tolerance:
+        raise LockError("the phase still moves %.3g ps in %d cycles after %d cycles"
+                        % (movement * 1e12, rule.chunk, errors.size - 1))
+    window = rule.window
+    start = reference[-window - 1]
+    current = -measure.mean_over(time, waves["i(vdd)"], start, reference[-1])
+    flag = waves["v(locked)"]
+    rises = measure.crossings(time, flag, half, "rise")
+    dividers = measure.crossings(time, waves["v(xdut.div_hold)"], half, "fall")
+    if dividers.size != 1:
+        raise LockError("%d divider releases in the run" % dividers.size)
+    figures = {
         "start_error_ps": errors[0] * 1e12,
-        "wander_ps": measure.wander(errors, CYCLES) * 1e12,
-        "final_error_ps": float(np.mean(errors[-CYCLES:])) * 1e12,
-        "freq_error_ppm": relative_frequency_ppm(feedback, reference, CYCLES),
-        "reference_mhz": 1e-6 * CYCLES / (reference[-1] - reference[-CYCLES - 1]),
-        "vctrl_end_v": measure.mean_over(time, waves["v(xdut.vctrl)"], reference[-2], reference[-1]),
+        "start_freq_error_ppm": start_frequency_ppm(time, waves["v(tank_p)"] - waves["v(tank_n)"],
+                                                    dividers[0] + PACE_SETTLE, reference[0], 0.0),
+        "vctrl_start_v": float(np.interp(reference[0], time, waves["v(xdut.vctrl)"])),
+        # The row's text gives ten cycles; the peak-to-peak of twenty can
+        # only be larger.
+        "wander_ps": measure.wander(errors, window) * 1e12,
+        "static_phase_ps": float(np.mean(errors[-window:])) * 1e12,
+        "settle_movement_ps": movement * 1e12,
+        "freq_error_ppm": measure.frequency_error_ppm(feedback, toplevel.REFERENCE_HZ, window),
+        "vctrl_end_v": measure.mean_over(time, waves["v(xdut.vctrl)"], start, reference[-1]),
         "power_mw": current * vdd * 1e3,
+        "lock_detect": 1 if flag[-1] > half else 0,
+        "run_cycles": errors.size - 1,
     }
+    if figures["lock_detect"]:
+        figures["flag_ns"] = (rises[-1] - released[0]) * 1e9
+    return reference, feedback, errors, figures
 
 
-def relative_frequency_ppm(feedback, reference, count=CYCLES):
-    """Feedback frequency against the reference's over the last count periods."""
-    feedback = np.asarray(feedback, dtype=float)
-    reference = np.asarray(reference, dtype=float)
-    if feedback.size < count + 1 or reference.size < count + 1:
-        raise LockError("fewer than %d periods" % count)
-    span_fb = feedback[-1] - feedback[-count - 1]
-    span_ref = reference[-1] - reference[-count - 1]
-    if not (span_fb > 0 and span_ref > 0):
-        raise LockError("edges must rise")
-    return float((span_ref / span_fb - 1.0) * 1e6)
+def start_frequency_ppm(time, tank, start, first_pair, level):
+    """Oscillator frequency against TARGET_HZ from start to the first edge pair.
+
+    The tank's own crossings are taken, because the clock buffer's delay
+    moves as the dividers start to load it. The window opens once the step
+    is paced near 10 ps: the simulator's own steps of about 25 ps before
+    that slow the tank by about 1%, which is numerical and not the preset's
+    error.
+    """
+    edges = measure.crossings(time, tank, level, "rise")
+    edges = edges[(edges > start) & (edges <= first_pair)]
+    if edges.size < 0.8 * (first_pair - start) * TARGET_HZ or edges.size < 8:
+        raise LockError("only %d clock edges ahead of the first edge pair" % edges.size)
+    return float((measure.frequency(edges) / TARGET_HZ - 1.0) * 1e6)
+
+
+def flag_at_edges(time, flag, edges, level):
+    """1 where the flag is high at each edge, else 0."""
+    return (np.interp(edges, time, flag) > level).astype(int)
+
+
+def loop_latency(waves, level, start):
+    """Tank crossing to fb and fb to dn, the model's latency, over the record after start."""
+    time = waves["time"]
+    tank = measure.edges_after(measure.crossings(time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, "fall"),
+                               start)
+    clock = measure.edges_after(measure.crossings(time, waves["v(xdut.clk)"], level, "fall"), start)
+    feedback = measure.edges_after(measure.crossings(time, waves["v(fb)"], level, "rise"), start)
+    down = measure.edges_after(measure.crossings(time, waves["v(xdut.dn)"], level, "rise"), start)
+    buffer = loop.edge_delay(tank, clock)
+    divider = loop.divider_latency(waves, level, start)
+    pfd = loop.edge_delay(feedback, down)
+    return buffer + divider, pfd
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # ---------------------------------------------------------------- bench
@@ -191,36 +219,40 @@ def main():
     code, _ = oscillator.nearest_code(TARGET_HZ, preset)
     fbdiv_delay = release.fbdiv_delay("lock_fbdiv")
     spice.figure("bank_code", code)
-    spice.figure("vctrl_start_v", preset)
+    spice.figure("vctrl_preset_v", preset)
 
-    # Whole loop, first edge pair placed START_ERROR late. The reference is
-    # matched to the oscillator at the preset voltage when the PFD is let go,
-    # so the start is a phase step alone and not the frequency step that the
-    # bank search's residue would add.
-    logic = logic_bench()
-    vectors = list(VECTORS)
-    if logic is None:
-        print("logic: bench sources stand in for albiq_ctrl, so no lock flag is read", flush=True)
-        body = static_body(code, preset, vdd)
-    else:
-        library = logic.build_cosim(env["dir"] / "cosim", COSIM_WAITS)
-        body = cosim_body(logic, library, code, preset, vdd)
-        vectors.append("v(locked)")
-    waves = toplevel.run_placed("lock_loop", body, vectors, SETTLE, SOURCE_DELAY, fbdiv_delay,
-                                START_ERROR, match_reference=True)
+    # Whole loop with the logic co-simulated. Only the reference's first
+    # edge is placed, START_ERROR ahead of the first feedback edge; its
+    # period stays 10 ns, so the loop acquires the preset's frequency error.
+    library = logic.build_cosim(env["dir"] / "cosim", COSIM_WAITS)
+    body = cosim_body(logic, library, code, preset, vdd)
+    waves = toplevel.run_placed("lock_loop", body, VECTORS, None, SOURCE_DELAY, fbdiv_delay,
+                                START_ERROR, rule=RULE)
     reference, feedback, errors, figures = settled_figures(waves, vdd)
-    if logic is not None:
-        figures["lock_detect"] = 1 if waves["v(locked)"][-1] > vdd / 2 else 0
     for name, value in figures.items():
         spice.figure(name, value)
-    np.savetxt(env["dir"] / "lock_phase.csv", np.column_stack([feedback, errors]),
-               delimiter=",", header="fb_edge_s,phase_error_s", comments="")
+    locked = flag_at_edges(waves["time"], waves["v(locked)"], feedback, vdd / 2)
+    np.savetxt(env["dir"] / "lock_phase.csv", np.column_stack([feedback, errors, locked]),
+               delimiter=",", header="fb_edge_s,phase_error_s,locked", comments="", fmt=["%.12e", "%.6e", "%d"])
 
-    # model on the same start, at the typical corner
-    # The noise part of the model bench is left out, since it adds minutes
-    # to the longest run and the comparison does not use it.
+    # model on the same record, from the run's own start, latency and reset
     if env["name"] == MODEL_CORNER:
-        loop.report_model(loop.model_comparison, errors, figures["vctrl_end_v"], 0.0, False)
+        settled = reference[-RULE.window - 1]
+        divider, pfd = loop_latency(waves, vdd / 2, settled)
+        reset = loop.reset_overlap(waves, reference[-RULE.window:], feedback[-RULE.window:], vdd / 2)
+        spice.figure("latency_divider_ps", divider * 1e12)
+        spice.figure("latency_pfd_ps", pfd * 1e12)
+        spice.figure("reset_pulse_ps", reset * 1e12)
+        table = loop.tuning_table(code, "lock_table")
+        vlock = fitted.lock_voltage(*table, TARGET_HZ)
+        capacitance = oscillator.vctrl_capacitance(code, vlock, "lock_cvctrl")
+        _, ratio, tau = oscillator.control_response(code, vlock, "lock_control")
+        parameters = loop.loop_parameters(table, capacitance, (ratio, tau), divider, pfd, reset, "lock")
+        loop.report_model(loop.model_comparison, parameters, errors, figures["vctrl_end_v"],
+                          figures["start_freq_error_ppm"])
+    spice.figure("cpu_s", cpu_seconds())
+    if not figures["lock_detect"]:
+        raise LockError("the logic's lock flag is low at the end of the run")
 
 
 if __name__ == "__main__":

@@ -49,15 +49,27 @@ def tuning(source, target):
 
 
 # ---------------------------------------------------------------- lock transient
+SETTLED_EDGES = 20             # the lock bench's settled window
+
+
 def lock(source, target):
     data = np.genfromtxt(source, delimiter=",", names=True)
+    time = (data["fb_edge_s"] - data["fb_edge_s"][0]) * 1e9
+    error = data["phase_error_s"] * 1e12
+    settled = float(np.mean(error[-SETTLED_EDGES:]))
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
-    start = data["fb_edge_s"][0]
-    axes.plot((data["fb_edge_s"] - start) * 1e9, data["phase_error_s"] * 1e12, marker=".", linewidth=1)
-    axes.axhline(0, color="0.5", linewidth=0.5)
+    axes.plot(time, error, marker=".", markersize=3, linewidth=0.8)
+    axes.axhline(settled, color="0.4", linewidth=0.8, linestyle="--")
+    axes.axvspan(time[-SETTLED_EDGES], time[-1], color="0.9", zorder=0)
+    axes.text(time[-1], settled, "settled %.1f ps " % settled, ha="right", va="bottom", fontsize=7)
+    flagged = np.nonzero(data["locked"] < 0.5)[0]
+    if data["locked"][-1] > 0.5:
+        rise = time[flagged[-1] + 1] if flagged.size else time[0]
+        axes.axvline(rise, color="C3", linewidth=0.8)
+        axes.text(rise, axes.get_ylim()[1], " lock flag", color="C3", va="top", fontsize=7)
     axes.set_xlabel("time from first edge pair (ns)")
     axes.set_ylabel("fb minus ref (ps)")
-    axes.set_title("Whole transistor loop from a 100 ps late start, tt", fontsize=10)
+    axes.set_title("Whole transistor loop from the preset, 100 ps late, tt", fontsize=10)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(target, metadata=stamp(source))
@@ -66,11 +78,14 @@ def lock(source, target):
 
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("plots", nargs="*", choices=["tuning", "lock"], default=["tuning", "lock"])
     parser.add_argument("--tuning", default=TUNING)
     parser.add_argument("--lock", default=LOCK)
     arguments = parser.parse_args()
-    tuning(arguments.tuning, HERE / "tuning.png")
-    lock(arguments.lock, HERE / "lock.png")
+    if "tuning" in arguments.plots:
+        tuning(arguments.tuning, HERE / "tuning.png")
+    if "lock" in arguments.plots:
+        lock(arguments.lock, HERE / "lock.png")
 
 
 if __name__ == "__main__":

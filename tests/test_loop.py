@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_loop.py : release, top-level deck and loop bench measures
 # ----------------------------------------------------------------------------
+import pathlib
 import shutil
 import subprocess
 
@@ -68,6 +69,68 @@ def test_placed_control_moves_the_reference_once():
     assert "feedback_first - (-1.000000000000e-10)" in early
     matched = "\n".join(toplevel.placed_control("x.dat", ["v(fb)"], VDD, 1e-9, 0.25e-9, 0, 50e-9, True))
     assert "5 * (i_fourth - i_first) / 3" in matched
+    assert "let stop_at = source_edge + 5.000000000000e-08" in text and "set xtrtol=7" in text
+    ruled = "\n".join(toplevel.placed_control("x.dat", ["v(fb)"], VDD, 1e-9, 0.25e-9, 100e-12, None,
+                                               rule=toplevel.SettleRule(flag="v(locked)")))
+    assert "let stop_at = source_edge +" in ruled and "while verdict eq 0" in ruled
+    assert ruled.index("alter @vref[pulse]") < ruled.index("while verdict eq 0") < ruled.index("wrdata x.dat")
+    assert "let new_period = 1.000000000000e-08" in ruled
+
+
+# ---------------------------------------------------------------- settling rule
+def test_settle_rule_checks_thirty_pairs_each_chunk():
+    lines = toplevel.SettleRule(flag="v(locked)").lines(0.9)
+    text = "\n".join(lines)
+    for index in range(1, 31):
+        assert "meas tran edge_ref when v(ref)=0.9 rise=%d td=$&window_start" % index in text
+        assert "meas tran edge_fb when v(fb)=0.9 rise=%d td=$&window_start" % index in text
+    assert "rise=31" not in text
+    assert text.count("let sum_old = sum_old") == 20 and text.count("let sum_new = sum_new") == 20
+    assert "(checked_cycles - 29.5) * 1.000000000000e-08" in text
+    assert "let checked_cycles = 130" in text and "checked_cycles ge 300" in text
+    assert "abs(movement) < 1.0000e-12" in text and "v(locked)[length(time) - 1]" in text
+    plain = "\n".join(toplevel.SettleRule().lines(0.9))
+    assert "let flag_level = 1.8" in plain
+
+
+def test_settle_rule_refuses_a_rule_that_does_not_fit():
+    with pytest.raises(toplevel.DeckError):
+        toplevel.SettleRule(chunk=20, window=20)
+    with pytest.raises(toplevel.DeckError):
+        toplevel.SettleRule(least=25)
+    with pytest.raises(toplevel.DeckError):
+        toplevel.SettleRule(limit=100)
+    with pytest.raises(toplevel.DeckError):
+        toplevel.SettleRule(tolerance=0.0)
+
+
+def test_settle_movement_of_a_ramp_and_a_decay():
+    cycles = np.arange(60)
+    assert toplevel.settle_movement(3e-12 + 0.05e-12 * cycles) == pytest.approx(0.5e-12, abs=1e-18)
+    assert toplevel.settle_movement(3e-12 - 0.2e-12 * cycles) == pytest.approx(-2e-12, abs=1e-18)
+    alternating = -20e-12 + 0.3e-12 * (-1.0) ** cycles
+    assert toplevel.settle_movement(alternating) == pytest.approx(0.0, abs=1e-18)
+    decay = 100e-12 * np.exp(-cycles / 43.0)
+    expected = np.mean(decay[-20:]) - np.mean(decay[-30:-10])
+    assert toplevel.settle_movement(decay) == pytest.approx(expected, abs=1e-18)
+    assert toplevel.settle_movement(decay) < 0
+
+
+def test_settle_movement_refuses_short_or_garbled_records():
+    with pytest.raises(MeasureError):
+        toplevel.settle_movement(np.zeros(29))
+    errors = np.zeros(40)
+    errors[-3] = np.nan
+    with pytest.raises(MeasureError):
+        toplevel.settle_movement(errors)
+
+
+def test_pacing_sines_are_a_third_of_a_turn_apart():
+    lines = toplevel.pacing_lines("1 - V(x) / 1.8")
+    sources = [line for line in lines if line.startswith("Bpace")]
+    assert len(sources) == 3 and sum(line.startswith("Cpace") for line in lines) == 3
+    assert all("(1 - V(x) / 1.8) * sin(%.9g * time" % (2 * np.pi * toplevel.PACE_HZ) in line for line in sources)
+    assert sources[1].endswith("+ %.9g)" % (2 * np.pi / 3))
 
 
 # ---------------------------------------------------------------- phase record
@@ -378,45 +441,78 @@ def test_percent_error_model_against_run():
 
 
 # ---------------------------------------------------------------- lock bench
-def lock_waves(offsets, current=-6e-3, vctrl=0.8, released=6.3e-9):
-    reference = 11.3e-9 + np.arange(offsets.size) * PERIOD
+def lock_waves(offsets, current=-6e-3, vctrl=0.8, released=26.3e-9, flag_at=0.9e-6, clock_ppm=500.0):
+    """A whole-loop record: reference every 10 ns from 31.3 ns, feedback
+    offsets from it, the logic's flag rising at flag_at and a tank 2 GHz off
+    by clock_ppm ahead of the first edge pair."""
+    reference = 31.3e-9 + np.arange(offsets.size) * PERIOD
     stop = reference[-1] + 6e-9
-    time, ref_wave = pulses(reference, stop)
-    _, fb_wave = pulses(reference + offsets, stop)
+    time, ref_wave = pulses(reference, stop, step=10e-12)
+    _, fb_wave = pulses(reference + offsets, stop, step=10e-12)
+    clock_period = 0.5e-9 / (1 + clock_ppm * 1e-6)
+    clock_rises = reference[0] - 0.1e-9 - np.arange(60)[::-1] * clock_period
+    # steps of the slow pre-release stretch, which the window must leave out
+    clock_rises[:40] -= np.linspace(0.3e-9, 0.0, 40)
+    _, clock = pulses(clock_rises, stop, width=clock_period / 2, edge=20e-12, step=10e-12)
     return {"time": time, "v(ref)": ref_wave, "v(fb)": fb_wave,
+            "v(tank_p)": clock, "v(tank_n)": np.full(time.size, VDD / 2),
             "v(xdut.vctrl)": np.full(time.size, vctrl),
             "v(xdut.pfd_hold)": np.where(time < released, VDD, 0.0),
+            "v(xdut.div_hold)": np.where(time < released - 5e-9, VDD, 0.0),
+            "v(locked)": np.where(time < flag_at, 0.0, VDD),
             "i(vdd)": np.full(time.size, current)}
 
 
+def settled_offsets(count=151, slope=0.05e-12):
+    cycles = np.arange(count)
+    return -20e-12 + 120e-12 * np.exp(-cycles / 15.0) + 0.3e-12 * (-1.0) ** cycles + slope * cycles
+
+
 def test_lock_figures_known_answer():
-    offsets = np.concatenate([np.linspace(100e-12, 10e-12, 10), 2e-12 + 1e-12 * (np.arange(12) % 2)])
+    offsets = settled_offsets()
     _, _, errors, figures = lock.settled_figures(lock_waves(offsets), VDD)
-    assert errors == pytest.approx(offsets, abs=1e-14)
-    assert figures["start_error_ps"] == pytest.approx(100.0, abs=1e-3)
-    assert figures["wander_ps"] == pytest.approx(1.0, abs=1e-3)
-    assert figures["freq_error_ppm"] == pytest.approx(0.0, abs=1e-3)
+    assert errors == pytest.approx(offsets, abs=2e-14)
+    assert figures["start_error_ps"] == pytest.approx(offsets[0] * 1e12, abs=0.02)
+    assert figures["start_freq_error_ppm"] == pytest.approx(500.0, abs=5.0)
+    assert figures["wander_ps"] == pytest.approx(np.ptp(offsets[-20:]) * 1e12, abs=0.03)
+    assert figures["static_phase_ps"] == pytest.approx(np.mean(offsets[-20:]) * 1e12, abs=0.02)
+    assert figures["settle_movement_ps"] == pytest.approx(0.5, abs=0.02)
+    assert figures["freq_error_ppm"] == pytest.approx(-5.0, abs=0.2)
     assert figures["power_mw"] == pytest.approx(10.8, abs=1e-6)
-    assert figures["vctrl_end_v"] == pytest.approx(0.8)
+    assert figures["vctrl_start_v"] == pytest.approx(0.8) and figures["vctrl_end_v"] == pytest.approx(0.8)
+    assert figures["lock_detect"] == 1 and figures["run_cycles"] == 150
+    assert figures["flag_ns"] == pytest.approx(900 - 26.3, abs=0.02)
 
 
-def test_lock_figures_refuse_a_missing_release_or_a_short_run():
-    offsets = np.full(22, 5e-12)
-    waves = lock_waves(offsets)
+def test_lock_figures_report_a_missing_flag_and_a_slow_clock():
+    waves = lock_waves(settled_offsets(slope=-0.05e-12), flag_at=9.0, clock_ppm=-300.0)
+    _, _, _, figures = lock.settled_figures(waves, VDD)
+    assert figures["lock_detect"] == 0 and "flag_ns" not in figures
+    assert figures["freq_error_ppm"] == pytest.approx(5.0, abs=0.2)
+    assert figures["start_freq_error_ppm"] == pytest.approx(-300.0, abs=5.0)
+
+
+def test_lock_figures_refuse_unsettled_short_or_unreleased_records():
+    with pytest.raises(lock.LockError):
+        lock.settled_figures(lock_waves(settled_offsets(slope=0.2e-12)), VDD)
+    with pytest.raises(lock.LockError):
+        lock.settled_figures(lock_waves(settled_offsets(count=100)), VDD)
+    waves = lock_waves(settled_offsets())
     waves["v(xdut.pfd_hold)"] = np.full(waves["time"].size, VDD)
     with pytest.raises(lock.LockError):
         lock.settled_figures(waves, VDD)
-    with pytest.raises(lock.LockError):
-        lock.settled_figures(lock_waves(np.full(8, 5e-12)), VDD)
 
 
-def test_relative_frequency_both_ways():
-    reference = np.arange(12) * 10e-9
-    assert lock.relative_frequency_ppm(reference * (1 - 100e-6), reference) == pytest.approx(100.0, rel=1e-3)
-    assert lock.relative_frequency_ppm(reference * (1 + 50e-6), reference) == pytest.approx(-50.0, rel=1e-3)
-    assert lock.relative_frequency_ppm(reference + 3e-12, reference) == pytest.approx(0.0, abs=1e-6)
+def test_start_frequency_refuses_a_stopped_clock():
+    waves = lock_waves(settled_offsets())
     with pytest.raises(lock.LockError):
-        lock.relative_frequency_ppm(reference[:5], reference)
+        lock.start_frequency_ppm(waves["time"], np.zeros(waves["time"].size), 22.3e-9, 31.3e-9, 0.0)
+
+
+def test_flag_at_edges():
+    time = np.linspace(0, 10e-9, 101)
+    flag = np.where(time < 5e-9, 0.0, VDD)
+    assert list(lock.flag_at_edges(time, flag, [1e-9, 4.9e-9, 5.2e-9, 9e-9], VDD / 2)) == [0, 0, 1, 1]
 
 
 # ---------------------------------------------------------------- co-simulated logic
@@ -465,12 +561,6 @@ def test_cosim_lines_refuse_another_interface():
         lock.cosim_lines(logic, "lib.so", VDD)
 
 
-def test_pacing_follows_vco_en_and_the_release():
-    text = "\n".join(lock.pacing_lines(VDD))
-    assert "V = V(vco_en)/1.8 + 1 - V(xdut.div_hold)/1.8" in text
-    assert "cntl_array=[0 0.4 0.6 1.4 1.6 2.2] freq_array=[1e6 1e6 25e9 25e9 50e9 50e9]" in text
-
-
 def test_tuning_table_adds_points_beside_the_lock_voltage(monkeypatch):
     asked = []
 
@@ -502,61 +592,92 @@ def test_divider_latency_sums_the_chain():
     assert loop.divider_latency(waves, VDD / 2, 1e-9) == pytest.approx(0.6e-9, abs=1e-12)
 
 
-class FakeModel:
-    class ModelError(ValueError):
-        pass
-
-    def __init__(self, settle_scale=1.0, overshoot=10.0):
-        self.settle_scale = settle_scale
-        self.overshoot = overshoot
-
-    def loop_at(self, parameters, vctrl):
-        return ("loop", vctrl)
-
-    def step_response(self, loop_, phase_error, vctrl_error, cycles):
-        return 10e-9 * np.arange(cycles), np.full(cycles, -1.0)
-
-    def settling_time(self, times, errors, band):
-        return 100e-9 * (self.settle_scale if errors[0] == -1.0 else 1.0)
-
-    def overshoot_pct(self, errors):
-        return self.overshoot if errors[0] == -1.0 else 8.0
+def chain_waves():
+    period = 0.5e-9
+    clock_falls = 0.3e-9 + np.arange(120) * period
+    ring = clock_falls[3::4] + 0.2e-9
+    buffer = ring + 0.1e-9
+    feedback = buffer[4::5] + 0.3e-9
+    stop = 62e-9
+    time, clk = pulses(clock_falls - period / 2, stop, width=period / 2, edge=20e-12, step=2e-12)
+    _, ri = pulses(ring, stop, width=1e-9, edge=20e-12, step=2e-12)
+    _, i = pulses(buffer, stop, width=1e-9, edge=20e-12, step=2e-12)
+    _, fb = pulses(feedback, stop, width=4e-9, edge=20e-12, step=2e-12)
+    _, dn = pulses(feedback + 80e-12, stop, width=0.3e-9, edge=20e-12, step=2e-12)
+    tank = -np.sin(2 * np.pi * (time - (clock_falls[0] - 50e-12)) / period)
+    return {"time": time, "v(xdut.clk)": clk, "v(xdut.ri)": ri, "v(i)": i, "v(fb)": fb,
+            "v(xdut.dn)": dn, "v(tank_p)": 1.1 + tank / 2, "v(tank_n)": 1.1 - tank / 2}
 
 
-def test_model_comparison_in_percent(monkeypatch):
-    parameters = {"reference_hz": 100e6, "band_s": 10e-12}  # as albiq.model.check gives them
-    monkeypatch.setattr(loop, "model_parameters", lambda noise: (FakeModel(1.1, 10.0), parameters))
-    figures = loop.model_comparison(np.linspace(100e-12, 0, 40), 0.85)
-    assert figures["settling_error_pct"] == pytest.approx(10.0)
-    assert figures["overshoot_error_pct"] == pytest.approx(25.0)
-    monkeypatch.setattr(loop, "model_parameters", lambda noise: (FakeModel(0.5, 4.0), parameters))
-    figures = loop.model_comparison(np.linspace(100e-12, 0, 40), 0.85)
-    assert figures["settling_error_pct"] == pytest.approx(-50.0)
-    assert figures["overshoot_error_pct"] == pytest.approx(-50.0)
+def test_lock_latency_from_tank_to_dn():
+    divider, pfd = lock.loop_latency(chain_waves(), VDD / 2, 1e-9)
+    assert divider == pytest.approx(0.65e-9, abs=2e-12)
+    assert pfd == pytest.approx(80e-12, abs=1e-12)
 
 
-def test_model_parameters_fail_while_the_model_is_missing(monkeypatch):
-    import sys
+def test_reset_overlap_known_answer():
+    references = 11e-9 + np.arange(4) * PERIOD
+    stop = 55e-9
+    time, up = pulses(references, stop, width=0.3e-9, edge=20e-12, step=2e-12)
+    _, down = pulses(references + 50e-12, stop, width=0.25e-9, edge=20e-12, step=2e-12)
+    waves = {"time": time, "v(xdut.up)": up, "v(xdut.dn)": down}
+    assert loop.reset_overlap(waves, references, references + 50e-12, VDD / 2) == pytest.approx(0.25e-9, abs=1e-12)
+    _, late = pulses(references + 0.5e-9, stop, width=0.25e-9, edge=20e-12, step=2e-12)
+    waves["v(xdut.dn)"] = late
+    with pytest.raises((loop.LoopError, ValueError)):
+        loop.reset_overlap(waves, references, references + 0.5e-9, VDD / 2)
 
-    import albiq
-    monkeypatch.setitem(sys.modules, "albiq.model", None)
-    monkeypatch.delattr(albiq, "model", raising=False)
-    with pytest.raises(loop.ModelMissing):
-        loop.model_parameters()
 
-
-def test_report_model_says_when_the_model_is_missing(capsys):
-    def missing(*arguments):
-        raise loop.ModelMissing("the model is not there yet: no module")
-
-    loop.report_model(missing, [1.0])
-    assert "not printed" in capsys.readouterr().out
-
-    def broken(*arguments):
-        raise loop.LoopError("settling run never settled")
-
+def test_settled_record_holds_the_rule():
+    cycles = np.arange(140)
+    assert loop.settled_record(-10e-12 + 0.05e-12 * cycles) == pytest.approx(0.5e-12, abs=1e-18)
     with pytest.raises(loop.LoopError):
-        loop.report_model(broken, [1.0])
+        loop.settled_record(-10e-12 + 0.2e-12 * cycles)
+    with pytest.raises(loop.LoopError):
+        loop.settled_record(np.zeros(100))
+
+
+def test_table_points_nearest_the_lock_voltage():
+    vctrl = np.array([0.35, 0.45, 0.55, 0.65, 0.75, 0.85, 0.8554, 0.9054, 0.95, 1.05, 1.15])
+    frequency = 1.95e9 + 60e6 * (vctrl - 0.35) + 20e6 * (vctrl - 0.35) ** 2
+    levels = np.linspace(0.25, 1.45, 13)
+    up = 480e-6 + 10e-6 * (levels - 0.85)
+    down = 470e-6 - 10e-6 * (levels - 0.85)
+    points = loop.table_points(vctrl, frequency, 0.8804, 1.9e-12, levels, up, down)
+    middles = [point["vctrl_v"] for point in points]
+    assert middles == pytest.approx([0.8, 0.8527, 0.8804, 0.9277, 1.0])
+    assert points[2]["gain_hz_per_v"] == pytest.approx((frequency[7] - frequency[6]) / 0.05)
+    assert points[0]["icp_up_a"] == pytest.approx(480e-6 - 0.5e-6)
+    assert points[0]["icp_dn_a"] == pytest.approx(470e-6 + 0.5e-6)
+    assert all(point["c2_f"] == 1.9e-12 for point in points)
+    with pytest.raises(loop.LoopError):
+        loop.table_points(vctrl, frequency, 1.12, 1.9e-12, levels, up, down)
+    with pytest.raises(loop.LoopError):
+        loop.table_points(vctrl[:5], frequency[:5], 0.6, 1.9e-12, levels, up, down)
+
+
+def checked_parameters():
+    from albiq import model
+    import json
+    case = json.loads((pathlib.Path(__file__).resolve().parent / "cases" / "model_parameters.json").read_text())
+    return model, model.check(case)
+
+
+def test_model_comparison_takes_the_start_frequency_as_a_vctrl_error():
+    model, parameters = checked_parameters()
+    voltages = [point["vctrl_v"] for point in parameters["operating_points"]]
+    vctrl = 0.5 * (voltages[1] + voltages[2])
+    loop_ = model.loop_at(parameters, vctrl)
+    ppm = 700.0
+    vctrl_error = ppm * 1e-6 * loop_.oscillator_hz / loop_.gain_hz_per_v
+    _, errors = model.step_response(loop_, 100e-12, vctrl_error, 150)
+    figures = loop.model_comparison(parameters, errors, vctrl, ppm)
+    assert figures["model_vctrl_error_mv"] == pytest.approx(vctrl_error * 1e3)
+    assert figures["model_vctrl_error_mv"] > 0
+    assert figures["settling_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["overshoot_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    wrong = loop.model_comparison(parameters, errors, vctrl, -ppm)
+    assert abs(wrong["overshoot_error_pct"]) > 20 or abs(wrong["settling_error_pct"]) > 20
 
 
 def test_report_model_leaves_out_an_unsettled_run(capsys):
@@ -568,3 +689,9 @@ def test_report_model_leaves_out_an_unsettled_run(capsys):
     loop.report_model(unsettled, [1.0])
     out = capsys.readouterr().out
     assert "not printed" in out and "settling_error_pct =" not in out
+
+    def broken(*arguments):
+        raise loop.LoopError("settling run never settled")
+
+    with pytest.raises(loop.LoopError):
+        loop.report_model(broken, [1.0])
