@@ -33,9 +33,10 @@ COSIM_WAITS = {"BIAS_WAIT_CYCLES": 50}
 
 # Once the dividers are let go the step is paced near 10 ps, the step of the
 # tuning runs: trapezoidal integration slows an LC tank by (w h)^2 / 12,
-# 0.13% at 10 ps, so the simulator's own steps (17 to 23 ps here) would move
-# the oscillator by about 0.3% against the bank code's tables. Until then
-# nothing is measured, and the steps are the simulator's own up to 1 ns.
+# 0.13% at 10 ps, so the simulator's own steps (a mean of 18 to 31 ps before
+# the release at ff and ss) would move the oscillator by 0.3 to 1% against
+# the bank code's tables. Until then nothing is measured, and the steps are
+# the simulator's own up to 1 ns.
 MAX_STEP = 1e-9
 PACE_GATE = "1 - V(xdut.div_hold) / %g"
 
@@ -180,7 +181,7 @@ def start_frequency_ppm(time, tank, start, first_pair, level):
     edges = measure.crossings(time, tank, level, "rise")
     edges = edges[(edges > start) & (edges <= first_pair)]
     if edges.size < 0.8 * (first_pair - start) * TARGET_HZ or edges.size < 8:
-        raise LockError("only %d clock edges ahead of the first edge pair" % edges.size)
+        raise LockError("only %d tank crossings ahead of the first edge pair" % edges.size)
     return float((measure.frequency(edges) / TARGET_HZ - 1.0) * 1e6)
 
 
