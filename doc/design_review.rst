@@ -288,3 +288,105 @@ wire loads, and from scratch decks on the same netlists.
        the phase margin misses its row, which stays open.
      - Model rows phase_margin, bandwidth_low and bandwidth_high; loop bench rows model_settling and
        model_overshoot.
+
+5. Findings from the review of the logic, model and corner loop
+===============================================================
+
+The design with the control logic, the model and the loop at every corner was reviewed by reading its netlists,
+benches, logic and model, and its planned repairs were reviewed by calculation before any design work. The table
+below gives each finding with its fix and the rows or runs that cover it. Figures are from ``signoff sim`` runs of
+2026-12-23 and 2026-12-24 on schematics with estimated wire loads; the README gives the clean-clone sign-off run's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - C1/C2 was 19.2, 21.1 and 17.8 at the largest C2 in use at tt, ss and ff, because the body-driven varactor
+       puts 2.0 to 2.2 pF on vctrl. The third pole took 20 degrees at ss, and the phase margin was 52.7 to 55.0
+       degrees.
+     - serious
+     - Cutting the varactor's load was tried first and not kept: its source and drain junctions are about 0.07 pF,
+       and smaller slices took the gain window's margin. The filter's impedance was scaled instead: R 4.65 kOhm,
+       C1 78.4 pF and the pump at 880 uA, with its switches, dummies, output stage and dump capacitor sized for
+       the current. C1/C2 is 36.7, 40.4 and 34.0, and the phase margin 61.8, 61.7 and 60.6 degrees.
+     - Model bench rows phase_margin, bandwidth_low, bandwidth_high and filter_c1_c2 at every corner.
+   * - N2
+     - The first feedback edge after the release was late at every release phase (centred at +402 ps at ss),
+       because nothing took out the retimer, ring, output buffer and fbdiv delay. relock was 1.55 us at ss.
+     - serious
+     - The ring takes its release through three latches on the oscillator clock, and the PFD and the logic take
+       the reference through refdly, a transistor copy of the path from the retimer's input to fb. The release
+       then leads the PFD's reference by a delay that tracks the corner, and the first-edge error spans about
+       -250 to +270 ps at every corner. The keep DAC has 5 bits (32 taps about 28 mV apart).
+     - Model bench figures start_error_low_ps and start_error_high_ps (found by bisection at the sawtooth's jump)
+       and row relock at every corner; standby bench kept_error_mv at ss and ff; the pfd and fbdiv benches' rows;
+       the logic bench.
+   * - N3
+     - The whole-loop runs stopped about 380 ns after the first edge pair, inside the closed loop's slow tail
+       (about 430 ns), so their wander was mostly ramp, and the model comparison cut both records inside the tail.
+     - serious
+     - The lock and settling runs go on until the mean of the last 20 errors has moved by less than 1 ps over
+       100 ns, no sooner than 130 reference cycles after the first edge pair, and until the logic's lock flag is
+       high, within 300 cycles. An unsettled record or a missing flag fails. The wander is the peak-to-peak of the
+       last 20 errors, and the model is compared on the same whole record.
+     - Lock bench rows lock_corner, lock_corner_frequency and lock_corner_detect at every corner and lock_typical*
+       at tt; loop bench rows model_settling and model_overshoot at every corner; doc/lock.png.
+   * - N4
+     - A bank step of 2 counts lets a count off by one move the search's last decision by half a step.
+     - serious
+     - Planned: a divide-by-2 prescaler on I read as the count's least significant bit (P2), 10 counts a step,
+       and a tie that decides nothing.
+     - Open (pending ``search-resolution``), for the search and lock detection repairs.
+   * - N5
+     - The lock flag rises on phase alone, so a loop slipping by up to about 1700 ppm, or held at its tuning
+       limit, is flagged locked.
+     - serious
+     - Planned: lock needs a slip bound of 250 ppm and vctrl away from a rail (P1).
+     - Open (pending ``lock-slip``), for the search and lock detection repairs.
+   * - N6
+     - One CI run took about 170 core-minutes, and the model's block measurements ran ten times in it.
+     - serious
+     - Shared ngspice sessions for decks that differ in a source or a temperature, operating points started from
+       one converged point, coarser steps where a figure allows, the loop and lock benches measuring only the loop
+       quantities at the lock point, and the pump bench started from its enabled operating point.
+     - The README's CPU table, from the clean-clone CI run; pending ``ci-time`` while the sum exceeds its budget.
+   * - N7
+     - The whole-loop run set its reference period to 20 oscillator periods, so it started in frequency lock and
+       never acquired the preset's frequency error.
+     - serious
+     - The reference keeps 100 MHz from its source and only its first edge is placed. The run prints the start's
+       frequency error, read from the tank after the dividers' release (-732, +1299 and +668 ppm at tt, ss and ff).
+     - Lock bench rows lock_corner_frequency and lock_typical_frequency, against 100 MHz.
+   * - P1
+     - A 100 ppm lock rule needs about 600 clean cycles with a ±300 ps window, beyond the 4 us time-outs.
+     - serious
+     - Planned: a 250 ppm bound (M = 128, W up to ±160 ps).
+     - Open (pending ``lock-slip``).
+   * - P2
+     - Counting I directly misses setup at the slow corner, and a longer window breaks the cold start.
+     - serious
+     - Planned: the divide-by-2 prescaler of N4.
+     - Open (pending ``search-resolution``).
+   * - P3
+     - A larger pump raises its per-cycle charge errors, because C2 does not scale with the filter.
+     - minor
+     - The pump bench was rerun at both ends of the range in use and mid-range, nominal at every corner and in ten
+       mismatch samples, before the factor was fixed. The worst sample's spur went from -63.4 to -61.5 dBc. The
+       dump capacitor and the replica's Miller capacitor were raised to hold the dump error under 5 mV.
+     - Pump bench rows spur, spur_mismatch, pump_dump and static_phase.
+   * - P4
+     - A whole-loop run cut at 1.3 us ends before a lock flag that needs 128 clean cycles.
+     - serious
+     - The runs go on until the flag has risen, within a fixed cycle limit, and the detector is never preset.
+     - Lock bench rows lock_corner_detect and lock_typical_detect.
+   * - P5
+     - The benches' CPU budgets were set one by one and never summed.
+     - minor
+     - One summed table, recounted at every landing.
+     - The README's CPU table.
