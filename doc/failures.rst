@@ -9,7 +9,8 @@ Each failure met while the first cut was built, and while the review of the firs
 kept below with its cause and its fix. The runs were the block benches under ``signoff sim`` and scratch decks on the
 same netlists, all on schematics with estimated wire loads. Sections 2 to 6 are the first cut, sections 7 to 10 the
 repairs, section 11 the loop at every corner, section 12 the loop model against the runs and the oscillator's start,
-section 13 the varactor's bias after the oscillator's enable, and section 14 what is still open.
+section 13 the varactor's bias after the oscillator's enable, sections 14 to 17 the repairs of the review of the
+logic, model and corner loop, and section 18 what is still open.
 
 2. Oscillator
 =============
@@ -512,7 +513,162 @@ runs of the model, loop and pump benches of the same day.
        54.06, 52.70 and 54.96 degrees, which misses its row (section 14), and model_overshoot at ss goes from
        -24.9% to -20.2%.
 
-14. Open
+14. Loop filter and pump scaling
+================================
+
+The failures below were met while the phase margin was restored (Albiq design review table, findings N1 and P3).
+The figures are from ``signoff sim`` runs of the model, osc, pump, pfd, bias and standby benches of 2026-12-23 on
+schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - phase_margin was 54.06, 52.70 and 54.96 degrees at tt, ss and ff against 55.
+     - C1/C2 was 19.2, 21.1 and 17.8 at the largest C2 in use, because the body-driven varactor puts 2.0 to
+       2.2 pF on vctrl, so the third pole took about 20 degrees at ss.
+     - The filter's impedance is scaled: R 4.65 kOhm, C1 78.4 pF and the pump at 880 uA from a 160 uA reference,
+       so the zero and the bandwidth stay. C1/C2 is 36.7, 40.4 and 34.0, and the phase margin 61.8, 61.7 and
+       60.6 degrees. Cutting the varactor's load was tried first: its source and drain junctions are about 0.07 of
+       its 3 pF, and larger coupling MIMs with narrower slices took C2 at ss from 2.14 to 1.82 pF but the gain in
+       use from 82.9 to 78.4 MHz/V and the overlap from 235 to 220%, for a C1/C2 of about 24. It was not kept.
+   * - With R at 4.9 kOhm and C1 at 74.6 pF, bandwidth_high at ff was 5.90 MHz.
+     - The larger switches raise the PFD's pulse gain at ff to 1.227 times the held current.
+     - R was cut 5% more than the pump was raised, with C1 raised to keep the zero. bandwidth_high at ff is
+       5.55 MHz.
+   * - The scaled pump's dump error reached 5.12 mV at ss and vctrl 1.35 V against 5 mV.
+     - Each cycle's pump dipole on C2 grows with the pump, and the replica follower recovers from the steering kick
+       only in part within the cycle.
+     - The dump capacitor is 3.5 pF and the follower's Miller capacitor 1.5 pF (1.8/1, 1/0.6, 3.5/1, 6/2 and
+       6/1.5 pF gave 5.12, 5.91, 4.94, 4.30 and 4.28 mV). The dump error is 3.47, 4.21 and 2.60 mV at tt, ss and ff.
+   * - The pump bench took 180 to 264 s of CPU a nominal run and about 156 s a mismatch sample.
+     - 1.2 us bias lead-ins at fine steps, 12 us transient staircases for the held currents and a 300 ns
+       oscillator lead in each spur run.
+     - Every deck starts from its enabled operating point, the held currents and the idle dump come from DC
+       sweeps, and the spur run's oscillator is enabled in its operating point and kicked at 1 ns. The static
+       phase matched the old deck within 0.01 ps at tt once both wrote their edge times with 12 digits.
+   * - The old pump bench's static phase was off by up to 1.7 ps.
+     - Edge times written with 6 digits were rounded to 10 ps beyond 1 us.
+     - The edges now lie below 220 ns.
+
+15. Release and kept voltage
+============================
+
+The failures below were met while the relock was repaired (Albiq design review table, finding N2). The figures are
+from ``signoff sim`` runs of the model, standby, pfd, fbdiv and logic benches of 2026-12-24 on schematics, and the
+first-edge ranges from top-level decks of the model bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first feedback edge after a release was late at every corner, and relock was 1.55 us at ss.
+     - The retimer releases the ring and fbdiv on a reference edge, and nothing took out the retimer, ring, output
+       buffer and fbdiv delay. The sawtooth's centre was +402 ps at ss, +76 ps at tt and -70 ps at ff, so no delay
+       added to the PFD's reference alone could centre it (ff needs a negative one).
+     - The ring's reset is retimed by three set-able latches on the oscillator clock, which moves the first
+       feedback edge about one and a half clock periods later at every corner. The PFD and the logic take the
+       reference through refdly, a transistor copy of the path from the retimer's input to fb, trimmed so that its
+       delay (1155, 848 and 637 ps at ss, tt and ff) centres the error. The first-edge range is found by bisection
+       at the sawtooth's jump to within 16 ps: -251 to +265 ps at tt, -245 to +272 ps at ss and -265 to +251 ps at
+       ff. relock is 1.06, 1.23 and 0.90 us at tt, ss and ff with the old filter. The replica adds 0.08 to 0.12 ps
+       of reference jitter.
+   * - One flip-flop on the oscillator clock with no replica left the centres at 895, 574 and 433 ps at ss, tt and
+       ff; two flip-flops with a whole-path replica left +112 ps at ss and +154 ps at ff.
+     - A replica of gates slows 1.6 to 1.8 times from ff to ss, where the first attempt needed 2.07, and an RC
+       stage added to flatten it slowed 1.94 times itself.
+     - Three latches with the replica trimmed, as above.
+   * - The kept voltage was up to 32 to 38 mV off after standby.
+     - The keep DAC had 16 taps about 55 mV apart.
+     - 32 taps one string unit apart, with the monitor's half-step shift made of half units at both ends and a
+       third half unit under the top, which keeps tap 16 at the former middle tap. The kept error is 17.99 mV at ss
+       and 22.44 mV at ff, 125 C. The first 32-tap string moved the preset tap 7.6 mV and the range in use with it,
+       and was redrawn.
+   * - The chain run stopped before its feedback edge at ss.
+     - The ring's release latches move the first feedback edge later.
+     - The chain run stops 1.5 ns later, and placed runs predict the first feedback edge from the third I edge.
+
+16. Whole-loop runs that settle
+===============================
+
+The failures below were met while the whole-loop runs were made to settle (Albiq design review table, findings N3,
+N7 and P4). The figures are from ``signoff sim`` runs of the lock and loop benches of 2026-12-23 and 2026-12-24 on
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The lock runs ended inside the loop's slow tail with their reference matched to the oscillator: 4.50, 2.23
+       and 4.67 ps of wander and -53, -26 and -54 ppm.
+     - A fixed 380 ns record and a reference period set from the first I periods.
+     - The reference keeps 100 MHz from its source and only its first edge is placed. From 130 cycles on the run
+       is checked every 10 cycles, and it stops once the mean of its last 20 errors has moved by less than 1 ps
+       in 100 ns and the logic's flag is high. It fails at 300 cycles. The runs start -732, +1299 and +668 ppm off
+       and end with 0.58, 1.63 and 0.62 ps of wander and +1.7, -8.6 and -0.1 ppm (old filter).
+   * - The co-simulated deck took 9 minutes to reach the release.
+     - ngspice sets trtol to 1 for the whole circuit once an XSPICE device is present.
+     - ``set xtrtol=7``, the value every other deck runs with.
+   * - Pacing with an XSPICE clock doubled the cost of a time point and moved the record by 3 ps.
+     - Each event breakpoint cuts the next step to first order.
+     - Three bench sines at 12.6 GHz, 120 degrees apart, whose truncation error holds the step near 10 ps once
+       the dividers run, and the simulator's own steps (up to 1 ns) before that.
+   * - The start frequency read -3300 to -5600 ppm.
+     - Steps of 18 to 31 ps before the release slow the tank by (omega h) squared over 12, up to 1%, and the clock
+       buffer's delay moves as the dividers start.
+     - The start frequency is read from tank crossings from 1 ns after the dividers' release to the first edge
+       pair, where the step is held near 10 ps.
+   * - The settling run took 143 s at a 10 ps step.
+     - Fine steps through the whole reference cycle.
+     - The step is held near 10 ps within about 1 ns of each reference edge and up to 200 ps elsewhere: 41 s, and
+       the record lies within 0.35 ps of a 5 ps run.
+   * - The loop bench measured the whole model set, 194 s at tt.
+     - It called the model bench's measurements, with the range in use at both temperature ends and a 2.5 ps chain
+       run.
+     - The loop quantities are measured at the lock voltage only, and the latency and reset overlap come from the
+       bench's own runs: 24 s.
+
+17. Run time
+============
+
+The failures below were met while CI's CPU time was cut (Albiq design review table, findings N6 and P5). Each cut
+was checked on paired ``signoff sim`` runs of the old and new code at the same corner on 2026-12-23, which the
+README's CPU table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model bench took 393 to 462 s of CPU a corner, and the osc bench up to 338 s.
+     - Most short decks were separate ngspice runs, each rebuilding the kit's binned models, and at ff and -40 C
+       every oscillator operating point fell back to a transient operating point.
+     - Runs that share a deck are made in one session with ``alter`` and ``option temp``, and each session starts
+       its operating points from one converged point by ``.nodeset``. Model rows moved by 0.04% or less, and the
+       osc, divider and drift rows were identical or within 0.01%.
+   * - The chain run held a 2.5 ps step over 36 ns.
+     - Its figures are bias points and slews, not edge times.
+     - A 5 ps step from a release at 1 ns: each path's edge noise moved by 2.2% or less and the latency by 0.5 ps
+       or less at ss and ff.
+   * - The comparator bench held a 0.1 ns step over 12.8 us.
+     - Only the strobes need a fine step.
+     - The step is held fine from 0.5 ns before to 2 ns after each strobe. All 128 decisions at ss were unchanged.
+   * - The sensor bench's 800 ns segments were longer than its settling needs.
+     - The settling figure is 322 ns at ss.
+     - 600 ns segments (500 ns moved the settling figure from 322 to 318 ns and was not taken).
+
+18. Open
 ========
 
 The failures below are not mended yet. Each stands in signoff/pending with its figure.
