@@ -220,7 +220,7 @@ The following failures were met while the varactor was redesigned for a positive
      - The V/R tail reference is kept.
    * - Three slices at a 0.33 V stagger still peaked at 107.5 MHz/V at ss and -40 C (third attempt).
      - The C-V is steeper cold.
-     - Reverted to two slices. The gain rows at the temperature ends stay open (section 14).
+     - Reverted to two slices. The gain rows at the temperature ends stay open (section 18).
    * - Decks with a bank bit on at -40 C needed source stepping for their operating point (130 of 146 at ff).
      - Not found. It needs an on switch with the plate pull-downs, all at 0 V, and it shows at tt and -40 C with an
        ideal ibias as well. Every deck converges by source stepping.
@@ -268,7 +268,7 @@ findings L4 to L6).
    * - The trim range reached 3.56, 3.37 and 3.32 degrees at base 130 (second attempt), and 3.66 degrees at tt with a
        0.253 degree step with the stronger latch (third attempt).
      - 31 steps of at most 0.25 degree span at most 7.75 degrees.
-     - Base 133 keeps every step under 0.25 degree. The range row stays open (section 14).
+     - Base 133 keeps every step under 0.25 degree. The range row stays open (section 18).
    * - The comparator showed 1.5 mV of memory with its latch disconnected.
      - ngspice's default reltol of 1e-3 and a 1 ns step.
      - The comparator bench runs at reltol 1e-5, vntol 1e-8 and a 0.1 ns maximum step. Under these the first-cut
@@ -418,7 +418,7 @@ every corner for the first time.
    * - A lock run with the oscillator and pump waits cut to 6 and 3 cycles drifted 290 ppm and never settled.
      - Preset is off through the bias wait, so vctrl sagged from 0.87 to 0.72 V, and the pump, which starts in 125 ns,
        was let go 30 ns after its enable.
-     - The lock bench keeps the product's oscillator and pump waits. The run still drifts (section 14).
+     - The lock bench keeps the product's oscillator and pump waits. The run still drifts (section 16).
    * - The loop bench stopped at its model comparison at every corner, and no loop row was measured.
      - It read the settling band under a key that the model's checked parameters do not have, and its test fed it
        the same wrong shape.
@@ -458,7 +458,7 @@ schematics, and from scratch decks on the same netlists.
      - The model bench measures the pulse gain and the static phase at the lock voltage and scales each point's
        pump currents by that gain; it adds the measured pump, vkeep and wire load to each point's C2; the model
        settles on the measured static phase beyond what the currents' mismatch gives; the settling run is 1.2 us.
-       model_settling is then met at every corner; model_overshoot stays open at ss (section 14).
+       model_settling is then met at every corner; model_overshoot stays open at ss (section 18).
    * - With the pulse gain, bandwidth_high came out at 6.13 MHz at tt with the pump at 500 uA.
      - The held currents had understated the loop gain, so the 560 uA chosen for crossover_low was too much.
      - The pump's source and sink are 48 units (480 uA held), with the replica switches at 4/48 of the output
@@ -510,7 +510,7 @@ runs of the model, loop and pump benches of the same day.
      - The model and loop benches measure the clock's frequency after a 20 mV step of vctrl at the lock point and
        fit the part at once and the time constant. The model takes them as a pole and a zero of the oscillator,
        and the settling run's behavioural oscillator reads vctrl through the same lag. The phase margin is then
-       54.06, 52.70 and 54.96 degrees, which misses its row (section 14), and model_overshoot at ss goes from
+       54.06, 52.70 and 54.96 degrees, which misses its row (section 14, since mended), and model_overshoot at ss goes from
        -24.9% to -20.2%.
 
 14. Loop filter and pump scaling
