@@ -26,7 +26,10 @@ ENABLE_AT = 20e-9
 # its varactor gates start near their running bias. It is kicked at once
 # and runs this long before the first reference edge.
 SPUR_START = 60e-9
+PRESET_LEAD = 20e-9
 KICK_AT = 1e-9
+SETTLE_CYCLES = 4
+TONE_CYCLES = 5
 
 # Each transient stops this long after the last reference edge that it reads.
 LAST_EDGE = 1e-9
@@ -106,8 +109,43 @@ def simulate(name, body, vectors):
     return converged(name, lambda: spice.run(name, body, vectors))
 
 
-def frequency(code, vctrl, name):
-    return converged(name, lambda: oscillator.frequency(code, vctrl, name))
+# ---------------------------------------------------------------- sessions
+def session(name, body, runs, vectors):
+    """Waveforms of each run of one deck, all in one ngspice session.
+
+    runs holds (label, values) pairs, values mapping a DC source to its
+    value. The body carries the first run's values, and each later run
+    alters its sources first, so decks that differ only in source values
+    share one parse of the kit's models. Every run but the last writes
+    NAME_LABEL.dat, removed beforehand so that no older file is read, and
+    the last is the deck's own NAME.dat.
+    """
+    labels = [label for label, _ in runs]
+    if not runs or len(set(labels)) != len(labels):
+        raise PumpError("%s: a session needs runs with distinct labels" % name)
+    folder = spice.corner()["dir"]
+    files = {label: folder / ("%s_%s.dat" % (name, label)) for label in labels[:-1]}
+    for path in files.values():
+        if path.exists():
+            path.unlink()
+    commands = []
+    for index, (label, values) in enumerate(runs):
+        if index:
+            commands += alter_lines(values)
+        commands.append("run")
+        if label in files:
+            commands += ["wrdata %s %s" % (files[label].name, " ".join(vectors)), "destroy all"]
+    waves = {labels[-1]: spice.run(name, body, vectors, commands=commands)}
+    for label, path in files.items():
+        if not path.exists():
+            raise PumpError("%s: run %s wrote no data" % (name, label))
+        waves[label] = spice.read_wrdata(path, vectors)
+    return waves
+
+
+def alter_lines(values):
+    """alter commands that set each source's DC value."""
+    return ["alter @%s[dc] = %.9g" % (source.lower(), value) for source, value in sorted(values.items())]
 
 
 # ---------------------------------------------------------------- pump current
@@ -238,12 +276,6 @@ def loop_front(vdd, reference_rises, feedback_rises, preset="low", oscillator_lo
     ])
 
 
-def static_phase(vdd, vctrl, label):
-    """fb offset after ref at the PFD inputs at zero mean pump current, and source skew."""
-    transfer = phase_transfer(vdd, vctrl, label)
-    return transfer["static_s"], transfer["skew_s"]
-
-
 def phase_transfer(vdd, vctrl, label):
     """The PFD and pump's charge against phase error at a held vctrl.
 
@@ -253,21 +285,40 @@ def phase_transfer(vdd, vctrl, label):
     current that a linear loop model takes for the pump), and skew_s the
     source time that puts fb at the crossing, for the spur run.
     """
-    offsets = [-90e-12, -45e-12, 0.0, 45e-12, 90e-12]
-    per_offset = 4
-    count = per_offset * len(offsets)
-    reference = START + np.arange(count) * PERIOD
-    feedback = np.concatenate([reference[k * per_offset:(k + 1) * per_offset] + offset
-                               for k, offset in enumerate(offsets)])
-    # The refbuf's delay is matched roughly so the offsets land near zero at the PFD.
-    feedback = feedback + 0.16e-9
+    return phase_transfers(vdd, [(label, vctrl)], "static_phase_%s" % label)[label]
+
+
+def phase_transfers(vdd, points, name="static_phase"):
+    """phase_transfer() at each (label, vctrl) point, the runs in one session."""
+    reference, feedback = phase_edges()
     body = "\n".join([
         loop_front(vdd, reference, feedback),
-        "Vhold   vctrl 0  %g" % vctrl,
-        "Vtap    tap   0  %g" % vctrl,
+        "Vhold   vctrl 0  %g" % points[0][1],
+        "Vtap    tap   0  %g" % points[0][1],
         ".tran 10p %.6g 0 0.2n" % (reference[-1] + LAST_EDGE),
     ])
-    waves = simulate("static_phase_%s" % label, body, ["v(ref)", "v(fb)", "i(Vhold)"])
+    runs = [(label, {"Vhold": vctrl, "Vtap": vctrl}) for label, vctrl in points]
+    waves = converged(name, lambda: session(name, body, runs, ["v(ref)", "v(fb)", "i(Vhold)"]))
+    return {label: transfer(vdd, waves[label], reference, feedback) for label, _ in points}
+
+
+OFFSETS = (-90e-12, -45e-12, 0.0, 45e-12, 90e-12)
+PER_OFFSET = 4
+
+
+def phase_edges():
+    """Source edges of ref and fb, PER_OFFSET cycles at each offset in turn."""
+    count = PER_OFFSET * len(OFFSETS)
+    reference = START + np.arange(count) * PERIOD
+    feedback = np.concatenate([reference[k * PER_OFFSET:(k + 1) * PER_OFFSET] + offset
+                               for k, offset in enumerate(OFFSETS)])
+    # The refbuf's delay is matched roughly so the offsets land near zero at the PFD.
+    return reference, feedback + 0.16e-9
+
+
+def transfer(vdd, waves, reference, feedback):
+    """static_s, gain_a and skew_s of one phase-transfer run."""
+    count = reference.size
     time = waves["time"]
     ref_edges = measure.edges_after(measure.crossings(time, waves["v(ref)"], vdd / 2, "rise"), START)
     fb_edges = measure.edges_after(measure.crossings(time, waves["v(fb)"], vdd / 2, "rise"), START)
@@ -275,9 +326,9 @@ def phase_transfer(vdd, vctrl, label):
         raise PumpError("expected %d ref and fb edges, found %d and %d"
                         % (count, ref_edges.size, fb_edges.size))
     measured, current = [], []
-    for k in range(len(offsets)):
-        for j in range(2, per_offset):
-            i = k * per_offset + j
+    for k in range(len(OFFSETS)):
+        for j in range(2, PER_OFFSET):
+            i = k * PER_OFFSET + j
             if i + 1 >= count:
                 break
             first = ref_edges[i] - 2e-9
@@ -370,14 +421,40 @@ def code_estimate(low_frequency, high_frequency, target=TARGET, codes=oscillator
     return int(np.clip(np.rint(share * (codes - 1)), 0, codes - 1))
 
 
-def oscillator_gain(vctrl, label):
-    """(code, gain in Hz/V) of the code nearest 2.0 GHz at vctrl, from short runs."""
-    first = frequency(0, vctrl, "osc_%s_code00" % label)
-    last = frequency(oscillator.CODES - 1, vctrl, "osc_%s_code%02d" % (label, oscillator.CODES - 1))
-    code = code_estimate(first, last)
-    below = frequency(code, vctrl - KVCO_STEP, "osc_%s_below" % label)
-    above = frequency(code, vctrl + KVCO_STEP, "osc_%s_above" % label)
-    return code, (above - below) / (2 * KVCO_STEP)
+def oscillator_gains(points):
+    """(code, gain in Hz/V) at each (label, vctrl) point, for the code nearest 2.0 GHz there.
+
+    Codes 0 and 15 at every point run in one session, and the picked code
+    below and above every point in another.
+    """
+    last = oscillator.CODES - 1
+    ends = frequencies("osc_ends", [(run, code, vctrl) for label, vctrl in points
+                                    for run, code in (("%s_code00" % label, 0),
+                                                      ("%s_code%02d" % (label, last), last))])
+    codes = {label: code_estimate(ends["%s_code00" % label], ends["%s_code%02d" % (label, last)])
+             for label, _ in points}
+    sides = frequencies("osc_gain", [(run, codes[label], vctrl + step) for label, vctrl in points
+                                     for run, step in (("%s_below" % label, -KVCO_STEP),
+                                                       ("%s_above" % label, KVCO_STEP))])
+    return {label: (codes[label], (sides["%s_above" % label] - sides["%s_below" % label]) / (2 * KVCO_STEP))
+            for label, _ in points}
+
+
+def frequencies(name, runs):
+    """Oscillator frequency of each (label, code, vctrl) run, held vctrl, in one session."""
+    _, code, vctrl = runs[0]
+    body = oscillator.body(code, "%g" % vctrl)
+    values = [(label, oscillator_sources(code, vctrl)) for label, code, vctrl in runs]
+    waves = converged(name, lambda: session(name, body, values, oscillator.VECTORS))
+    return {label: oscillator.summary(waves[label])["frequency"] for label, _, _ in runs}
+
+
+def oscillator_sources(code, vctrl):
+    """Values of the oscillator deck's vctrl and bank sources."""
+    vdd = spice.corner()["vdd"]
+    values = {"Vb%d" % k: vdd * bit for k, bit in enumerate(oscillator.bits(code))}
+    values["Vctrl"] = vctrl
+    return values
 
 
 # ---------------------------------------------------------------- spur
@@ -393,9 +470,8 @@ def spur(vdd, vctrl, offset, skew, code, label):
     about 1.5 dB either way with the tank's phase at the first reference
     edge (a kick 0.25 ns later at tt, schematic).
     """
-    cycles = 10
     start = SPUR_START
-    reference = start + np.arange(cycles) * PERIOD
+    reference = start + np.arange(SETTLE_CYCLES + TONE_CYCLES + 1) * PERIOD
     feedback = reference + offset - skew
     levels = oscillator.bits(code)
     body = "\n".join([
@@ -413,7 +489,7 @@ def spur(vdd, vctrl, offset, skew, code, label):
         "Cwtank_p tank_p vss 60f $ wire, estimate: vcobuf input",
         "Cwtank_n tank_n vss 60f $ wire, estimate: vcobuf input",
         "* Preset holds vctrl at the point while the oscillator starts, then lets go before the first edge.",
-        "Vpreset preset 0  pwl(0 %g %.6g %g %.6g 0)" % (vdd, start - 20e-9, vdd, start - 20e-9 + 0.2e-9),
+        "Vpreset preset 0  pwl(0 %g %.6g %g %.6g 0)" % (vdd, start - PRESET_LEAD, vdd, start - PRESET_LEAD + 0.2e-9),
         "* A one-shot current kick starts the oscillator, since the simulation has no noise to start it.",
         "Ikick   tank_n tank_p pulse(0 2m %.6g 50p 50p 0.3n 1)" % KICK_AT,
         ".ic v(vctrl)=%g v(xlf.zero)=%g" % (vctrl, vctrl),
@@ -421,13 +497,13 @@ def spur(vdd, vctrl, offset, skew, code, label):
     ])
     waves = simulate("spur_%s" % label, body, ["v(vctrl)", "v(tank_p)", "v(tank_n)", "v(ref)", "v(xcp.dump)"])
     time = waves["time"]
-    first = start + 4 * PERIOD
+    first = start + SETTLE_CYCLES * PERIOD
     swing = waves["v(tank_p)"] - waves["v(tank_n)"]
     if np.ptp(swing[time > first]) < 0.4:
         raise PumpError("oscillator is not running in the spur run")
     tank_edges = measure.edges_after(measure.crossings(time, swing, 0.0, "rise"), first - PERIOD)
     smooth = period_average(time, waves["v(vctrl)"], float(np.mean(np.diff(tank_edges))))
-    amplitude = measure.tone_amplitude(time, smooth, 1 / PERIOD, first, cycles - 5)
+    amplitude = measure.tone_amplitude(time, smooth, 1 / PERIOD, first, TONE_CYCLES)
 
     ref_edges = measure.edges_after(measure.crossings(time, waves["v(ref)"], vdd / 2, "rise"), first)
     dump = largest(before_edges(time, waves["v(xcp.dump)"] - smooth, ref_edges))
@@ -471,10 +547,12 @@ def main():
         dumps.append(largest(idle))
 
     # dump node switching, static phase and spur at each point
+    transfers = phase_transfers(vdd, POINTS)
+    gains = oscillator_gains(POINTS)
     phases, spurs = [], []
     for label, vctrl in POINTS:
-        offset, skew = static_phase(vdd, vctrl, label)
-        code, gain = oscillator_gain(vctrl, label)
+        offset, skew = transfers[label]["static_s"], transfers[label]["skew_s"]
+        code, gain = gains[label]
         amplitude, dump = spur(vdd, vctrl, offset, skew, code, label)
         level = measure.fm_spur_dbc(amplitude, gain, 1 / PERIOD)
         spice.figure("static_phase_%s_ps" % label, offset * 1e12)

@@ -189,3 +189,153 @@ def test_converged_refuses_two_fallbacks(corner):
     call, _ = fake_runs(corner, ["Note: Transient op started\n"] * 2)
     with pytest.raises(pump.PumpError):
         pump.converged("deck", call)
+
+
+# ---------------------------------------------------------------- sessions
+def fake_session_run(monkeypatch, folder, skip=()):
+    """spice.run replaced by one that writes each run's file and returns the last run."""
+    seen = {}
+
+    def run(name, body, vectors, extra_includes=(), commands=("run",)):
+        seen.update(name=name, body=body, commands=list(commands))
+        index = 0
+        for line in commands:
+            if line == "run":
+                index += 1
+            elif line.startswith("wrdata ") and index not in skip:
+                path = folder / line.split()[1]
+                path.write_text("time %s\n0 %d\n1 %d\n" % (" ".join(vectors), index, index))
+        return {"time": np.array([0.0, 1.0]), vectors[0]: np.array([index, index], dtype=float)}
+    monkeypatch.setattr(pump.spice, "run", run)
+    return seen
+
+
+def test_session_alters_each_later_run_and_reads_its_file(corner, monkeypatch):
+    seen = fake_session_run(monkeypatch, corner)
+    (corner / "deck_a.dat").write_text("stale")
+    runs = [("a", {"Vctrl": 0.3, "Vb0": 1.8}), ("b", {"Vctrl": 0.4, "Vb0": 0.0}), ("c", {"Vctrl": 1.35})]
+    waves = pump.session("deck", "body", runs, ["v(x)"])
+    assert [waves[label]["v(x)"][0] for label in "abc"] == [1, 2, 3]
+    assert seen["commands"] == [
+        "run", "wrdata deck_a.dat v(x)", "destroy all",
+        "alter @vb0[dc] = 0", "alter @vctrl[dc] = 0.4", "run", "wrdata deck_b.dat v(x)", "destroy all",
+        "alter @vctrl[dc] = 1.35", "run"]
+
+
+def test_session_refuses_a_run_that_wrote_nothing(corner, monkeypatch):
+    fake_session_run(monkeypatch, corner, skip=(1,))
+    (corner / "deck_a.dat").write_text("time v(x)\n0 9\n1 9\n")
+    with pytest.raises(pump.PumpError):
+        pump.session("deck", "body", [("a", {"V1": 1.0}), ("b", {"V1": 2.0})], ["v(x)"])
+    with pytest.raises(pump.PumpError):
+        pump.session("deck", "body", [("a", {"V1": 1.0}), ("a", {"V1": 2.0})], ["v(x)"])
+    with pytest.raises(pump.PumpError):
+        pump.session("deck", "body", [], ["v(x)"])
+
+
+# ---------------------------------------------------------------- phase transfer
+def transfer_waves(zero, gain, ref_delay=0.2e-9, fb_delay=0.05e-9):
+    """ref and fb through fixed delays, mean current into vctrl -gain * (offset - zero) each cycle."""
+    reference, feedback = pump.phase_edges()
+    time = np.arange(0.0, reference[-1] + pump.LAST_EDGE, 1e-12)
+    ref_edges, fb_edges = reference + ref_delay, feedback + fb_delay
+
+    def clock(edges):
+        # 60 ps ramps, so each crossing of 0.9 V lies 30 ps after its edge on any grid
+        corners = [(0.0, 0.0)]
+        for edge in edges:
+            corners += [(edge, 0.0), (edge + 60e-12, 1.8),
+                        (edge + 0.5 * pump.PERIOD, 1.8), (edge + 0.5 * pump.PERIOD + 60e-12, 0.0)]
+        return np.interp(time, *zip(*corners))
+    hold = np.zeros(time.size)
+    for i in range(reference.size - 1):
+        inside = (time >= ref_edges[i] - 2e-9) & (time < ref_edges[i + 1] - 2e-9)
+        hold[inside] = gain * (fb_edges[i] - ref_edges[i] - zero)
+    ref_wave, fb_wave = clock(ref_edges), clock(fb_edges)
+    return {"time": time, "v(ref)": ref_wave, "v(fb)": fb_wave, "i(Vhold)": hold}
+
+
+def test_transfer_known_answer():
+    reference, feedback = pump.phase_edges()
+    result = pump.transfer(1.8, transfer_waves(-12e-12, 1e-7 / 1e-12), reference, feedback)
+    assert result["static_s"] == pytest.approx(-12e-12, abs=0.1e-12)
+    assert result["gain_a"] == pytest.approx(1e-7 / 1e-12 * pump.PERIOD, rel=0.01)
+    assert result["skew_s"] == pytest.approx(0.05e-9 - 0.2e-9, abs=0.05e-12)
+    late = pump.transfer(1.8, transfer_waves(25e-12, 1e-7 / 1e-12), reference, feedback)
+    assert late["static_s"] == pytest.approx(25e-12, abs=0.1e-12)
+
+
+def test_transfer_refuses_missing_edges():
+    reference, feedback = pump.phase_edges()
+    waves = transfer_waves(-12e-12, 1e-7 / 1e-12)
+    waves["v(fb)"] = np.where(waves["time"] > reference[-3], 0.0, waves["v(fb)"])
+    with pytest.raises(pump.PumpError):
+        pump.transfer(1.8, waves, reference, feedback)
+
+
+def test_phase_transfers_keep_each_point_apart(corner, monkeypatch):
+    zeros = {"low": -5e-12, "mid": -20e-12, "high": 10e-12}
+    seen = {}
+
+    def session(name, body, runs, vectors):
+        seen.update(name=name, body=body, runs=runs)
+        return {label: transfer_waves(zeros[label], 1e-7 / 1e-12) for label, _ in runs}
+    monkeypatch.setattr(pump, "session", session)
+    monkeypatch.setattr(pump, "converged", lambda name, call: call())
+    result = pump.phase_transfers(1.8, pump.POINTS)
+    for label, zero in zeros.items():
+        assert result[label]["static_s"] == pytest.approx(zero, abs=0.1e-12)
+    assert seen["name"] == "static_phase"
+    assert seen["runs"] == [(label, {"Vhold": vctrl, "Vtap": vctrl}) for label, vctrl in pump.POINTS]
+    assert "Vhold   vctrl 0  0.35" in seen["body"] and "Vtap    tap   0  0.35" in seen["body"]
+    assert pump.phase_transfer(1.8, 0.85, "mid")["static_s"] == pytest.approx(-20e-12, abs=0.1e-12)
+    assert seen["name"] == "static_phase_mid"
+
+
+# ---------------------------------------------------------------- oscillator gain
+def tuned_frequency(code, vctrl):
+    return bank_frequency(code) * (1 + 0.03 * (vctrl - 0.85) + 0.01 * (vctrl - 0.85) ** 2)
+
+
+def test_oscillator_gains_pick_codes_and_central_differences(corner, monkeypatch):
+    sessions = []
+
+    def frequencies(name, runs):
+        sessions.append((name, runs))
+        return {label: tuned_frequency(code, vctrl) for label, code, vctrl in runs}
+    monkeypatch.setattr(pump, "frequencies", frequencies)
+    points = (("low", 0.35), ("high", 1.35))
+    gains = pump.oscillator_gains(points)
+    assert [name for name, _ in sessions] == ["osc_ends", "osc_gain"]
+    assert sessions[0][1] == [("low_code00", 0, 0.35), ("low_code15", 15, 0.35),
+                              ("high_code00", 0, 1.35), ("high_code15", 15, 1.35)]
+    for label, vctrl in points:
+        code = pump.code_estimate(tuned_frequency(0, vctrl), tuned_frequency(15, vctrl))
+        expected = (tuned_frequency(code, vctrl + 0.05) - tuned_frequency(code, vctrl - 0.05)) / 0.1
+        assert gains[label] == (code, pytest.approx(expected, rel=1e-12))
+    assert gains["low"][0] != gains["high"][0]
+    assert gains["low"][1] != pytest.approx(gains["high"][1], rel=0.01)
+
+
+def test_oscillator_sources_put_bit_0_on_vb0(corner):
+    assert pump.oscillator_sources(11, 0.4) == {"Vb0": 1.8, "Vb1": 1.8, "Vb2": 0.0, "Vb3": 1.8, "Vctrl": 0.4}
+    assert pump.oscillator_sources(1, 0.4)["Vb3"] == 0.0
+    with pytest.raises(Exception):
+        pump.oscillator_sources(16, 0.4)
+
+
+def test_frequencies_run_every_point_in_one_session(corner, monkeypatch):
+    seen = {}
+
+    def session(name, body, runs, vectors):
+        seen.update(name=name, body=body, runs=runs)
+        return {label: {"f": 1e9 + values["Vctrl"] * 1e8 + values["Vb0"]} for label, values in runs}
+    monkeypatch.setattr(pump, "session", session)
+    monkeypatch.setattr(pump, "converged", lambda name, call: call())
+    monkeypatch.setattr(pump.oscillator, "summary", lambda waves: {"frequency": waves["f"]})
+    result = pump.frequencies("osc_gain", [("a", 3, 0.30), ("b", 12, 0.40)])
+    assert result == {"a": pytest.approx(1e9 + 0.3e8 + 1.8), "b": pytest.approx(1e9 + 0.4e8)}
+    assert seen["runs"] == [("a", pump.oscillator_sources(3, 0.30)), ("b", pump.oscillator_sources(12, 0.40))]
+    lines = seen["body"].splitlines()
+    assert "Vb0     b0       0  1.8" in lines and "Vb3     b3       0  0" in lines
+    assert "Vctrl   vctrl    0  0.3" in lines
