@@ -23,12 +23,17 @@ START = 20e-9
 ENABLE_AT = 20e-9
 
 # The spur run's oscillator is enabled in its operating point as well, so
-# its varactor gates start near their running bias. It is kicked at once
-# and runs this long before the first reference edge.
-SPUR_START = 60e-9
-PRESET_LEAD = 20e-9
+# its varactor gates start near their running bias. The kick that starts it
+# pulls the dump node up to 23 mV off vctrl, back within 1 mV by 26 ns at
+# tt, 18 ns at ff and 14 ns at ss (schematic), so the preset lets go of
+# vctrl at 30 ns and the first reference edge comes at 40 ns. One reference
+# cycle is left for the PFD and pump to start, since in 20-cycle scratch
+# runs at each corner no later cycle differed from the first by more than
+# the ripple's scatter with the tank's phase.
+SPUR_START = 40e-9
+PRESET_LEAD = 10e-9
 KICK_AT = 1e-9
-SETTLE_CYCLES = 4
+SETTLE_CYCLES = 1
 TONE_CYCLES = 5
 
 # Each transient stops this long after the last reference edge that it reads.

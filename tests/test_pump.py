@@ -339,3 +339,37 @@ def test_frequencies_run_every_point_in_one_session(corner, monkeypatch):
     lines = seen["body"].splitlines()
     assert "Vb0     b0       0  1.8" in lines and "Vb3     b3       0  0" in lines
     assert "Vctrl   vctrl    0  0.3" in lines
+
+
+def test_spur_reads_the_ripple_and_dump_after_the_settling_cycles(corner, monkeypatch):
+    ripple, tank = 1.2e-3, 1.96e9
+    seen = {}
+
+    def simulate(name, body, vectors):
+        seen.update(name=name, body=body)
+        stop = float([line for line in body.splitlines() if line.startswith(".tran")][0].split()[2])
+        time = np.arange(0.0, stop, 2e-12)
+        swing = 0.45 * np.sin(2 * np.pi * tank * time)
+        # the tone's size doubles before the first cycle that is read
+        size = np.where(time < pump.SPUR_START + pump.SETTLE_CYCLES * pump.PERIOD - 2e-9, 2 * ripple, ripple)
+        vctrl = 0.85 + size * np.sin(2 * np.pi * time / pump.PERIOD) + 0.03 * np.sin(2 * np.pi * tank * time)
+        phase = np.mod(time - pump.SPUR_START - 0.2e-9, pump.PERIOD)
+        ref = np.where((time >= pump.SPUR_START) & (phase < 0.5 * pump.PERIOD), 1.8, 0.0)
+        # dump follows the averaged vctrl, 3 mV below it before every edge but
+        # one 4 mV above it, and 9 mV above it before an edge that is not read
+        lagged = 0.99589 * size * np.sin(2 * np.pi * (time - 0.25e-9) / pump.PERIOD)
+        cycle = np.floor((time - pump.SPUR_START - 0.2e-9) / pump.PERIOD)
+        offset = np.where(cycle == pump.SETTLE_CYCLES + 2, 4e-3, -3e-3)
+        offset = np.where(cycle == -1, 9e-3, offset)
+        dump = 0.85 + lagged + np.where(phase > 0.6 * pump.PERIOD, offset, 0.0)
+        return {"time": time, "v(vctrl)": vctrl, "v(tank_p)": 1.1 + swing / 2, "v(tank_n)": 1.1 - swing / 2,
+                "v(ref)": ref, "v(xcp.dump)": dump}
+    monkeypatch.setattr(pump, "simulate", simulate)
+    amplitude, dump = pump.spur(1.8, 0.85, -20e-12, -0.15e-9, 6, "mid")
+    # a one-period boxcar keeps 99.6% of the 100 MHz tone
+    assert amplitude == pytest.approx(0.99589 * ripple, rel=0.01)
+    assert dump == pytest.approx(4e-3, abs=0.05e-3)
+    assert seen["name"] == "spur_mid"
+    release = pump.SPUR_START - pump.PRESET_LEAD
+    assert "Vpreset preset 0  pwl(0 1.8 %.6g 1.8" % release in seen["body"]
+    assert 0 < release < pump.SPUR_START
