@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import contextlib
 import os
+import re
 
 import numpy as np
 
@@ -149,8 +150,17 @@ def session(name, body, runs, vectors):
 
 
 def alter_lines(values):
-    """alter commands that set each source's DC value."""
-    return ["alter @%s[dc] = %.9g" % (source.lower(), value) for source, value in sorted(values.items())]
+    """alter commands that set each source's DC value, or its PWL from pwl(...) text."""
+    lines = []
+    for source, value in sorted(values.items()):
+        if isinstance(value, str):
+            match = re.fullmatch(r"\s*pwl\(([^()]*)\)\s*", value)
+            if not match:
+                raise PumpError("%s: cannot alter to %r" % (source, value))
+            lines.append("alter @%s[pwl] = [ %s ]" % (source.lower(), " ".join(match.group(1).split())))
+        else:
+            lines.append("alter @%s[dc] = %.9g" % (source.lower(), value))
+    return lines
 
 
 # ---------------------------------------------------------------- pump current
@@ -463,12 +473,14 @@ def oscillator_sources(code, vctrl):
 
 
 # ---------------------------------------------------------------- spur
-def spur(vdd, vctrl, offset, skew, code, label):
-    """Ripple of vctrl at the reference and the dump error, pump at its zero-current offset.
+def spurs(vdd, runs):
+    """Ripple of vctrl at the reference and the dump error at each point, the
+    pump at its zero-current offset, all points in one session.
 
-    The ripple is taken from vctrl averaged over one oscillator period, since
-    the varactors put a large tank-frequency ripple on vctrl that leaks into
-    a five-cycle transform. The dump error is the largest mean of dump less
+    runs holds (label, vctrl, offset, skew, code) for each point. The ripple
+    is taken from vctrl averaged over one oscillator period, since the
+    varactors put a large tank-frequency ripple on vctrl that leaks into a
+    five-cycle transform. The dump error is the largest mean of dump less
     vctrl in the 2 ns before a reference edge.
 
     The oscillator is not locked to the reference, so the ripple moves by
@@ -477,32 +489,46 @@ def spur(vdd, vctrl, offset, skew, code, label):
     """
     start = SPUR_START
     reference = start + np.arange(SETTLE_CYCLES + TONE_CYCLES + 1) * PERIOD
-    feedback = reference + offset - skew
-    levels = oscillator.bits(code)
+
+    def sources(vctrl, offset, skew, code):
+        values = {"Vb%d" % k: vdd * bit for k, bit in enumerate(oscillator.bits(code))}
+        values["Vtap"] = vctrl
+        values["Vfb"] = stimulus.clock_pwl(reference + offset - skew, vdd, 0.5 * PERIOD, EDGE)
+        return values
+
+    _, vctrl, offset, skew, code = runs[0]
+    first = sources(vctrl, offset, skew, code)
     body = "\n".join([
-        loop_front(vdd, reference, feedback, preset="preset", oscillator_load=False, start=start),
+        loop_front(vdd, reference, reference + offset - skew, preset="preset", oscillator_load=False,
+                   start=start),
         "Vtap    tap 0  %g" % vctrl,
         "Xlf     vctrl vss lf",
         "Vcore   vdd_core 0  %g" % vdd,
-        "Vb0     b0 0  %g" % (vdd * levels[0]),
-        "Vb1     b1 0  %g" % (vdd * levels[1]),
-        "Vb2     b2 0  %g" % (vdd * levels[2]),
-        "Vb3     b3 0  %g" % (vdd * levels[3]),
+        "Vb0     b0 0  %g" % first["Vb0"],
+        "Vb1     b1 0  %g" % first["Vb1"],
+        "Vb2     b2 0  %g" % first["Vb2"],
+        "Vb3     b3 0  %g" % first["Vb3"],
         "Venvco  en_vco 0  %g" % vdd,
         "Xvco    tank_p tank_n vctrl b0 b1 b2 b3 bias_vco en_vco vdd_core vss vco",
         "Xcoil   tank_p tank_n vss coil",
         "Cwtank_p tank_p vss 60f $ wire, estimate: vcobuf input",
         "Cwtank_n tank_n vss 60f $ wire, estimate: vcobuf input",
-        "* Preset holds vctrl at the point while the oscillator starts, then lets go before the first edge.",
+        "* Preset holds vctrl and the filter at the point while the oscillator starts, from the",
+        "* operating point on, then lets go before the first edge.",
         "Vpreset preset 0  pwl(0 %g %.6g %g %.6g 0)" % (vdd, start - PRESET_LEAD, vdd, start - PRESET_LEAD + 0.2e-9),
         "* A one-shot current kick starts the oscillator, since the simulation has no noise to start it.",
         "Ikick   tank_n tank_p pulse(0 2m %.6g 50p 50p 0.3n 1)" % KICK_AT,
-        ".ic v(vctrl)=%g v(xlf.zero)=%g" % (vctrl, vctrl),
         ".tran 10p %.6g 0 0.1n" % (reference[-1] + LAST_EDGE),
     ])
-    waves = simulate("spur_%s" % label, body, ["v(vctrl)", "v(tank_p)", "v(tank_n)", "v(ref)", "v(xcp.dump)"])
+    values = [(label, sources(vctrl, offset, skew, code)) for label, vctrl, offset, skew, code in runs]
+    vectors = ["v(vctrl)", "v(tank_p)", "v(tank_n)", "v(ref)", "v(xcp.dump)"]
+    waves = converged("spur", lambda: session("spur", body, values, vectors))
+    return {label: spur_figures(vdd, waves[label], start + SETTLE_CYCLES * PERIOD) for label, *_ in runs}
+
+
+def spur_figures(vdd, waves, first):
+    """Ripple and dump error of one spur run, read from the reference edge at first."""
     time = waves["time"]
-    first = start + SETTLE_CYCLES * PERIOD
     swing = waves["v(tank_p)"] - waves["v(tank_n)"]
     if np.ptp(swing[time > first]) < 0.4:
         raise PumpError("oscillator is not running in the spur run")
@@ -554,11 +580,13 @@ def main():
     # dump node switching, static phase and spur at each point
     transfers = phase_transfers(vdd, POINTS)
     gains = oscillator_gains(POINTS)
-    phases, spurs = [], []
+    ripples = spurs(vdd, [(label, vctrl, transfers[label]["static_s"], transfers[label]["skew_s"], gains[label][0])
+                          for label, vctrl in POINTS])
+    phases, spurs_dbc = [], []
     for label, vctrl in POINTS:
-        offset, skew = transfers[label]["static_s"], transfers[label]["skew_s"]
+        offset = transfers[label]["static_s"]
         code, gain = gains[label]
-        amplitude, dump = spur(vdd, vctrl, offset, skew, code, label)
+        amplitude, dump = ripples[label]
         level = measure.fm_spur_dbc(amplitude, gain, 1 / PERIOD)
         spice.figure("static_phase_%s_ps" % label, offset * 1e12)
         spice.figure("dump_switching_%s_mv" % label, dump * 1e3)
@@ -568,11 +596,11 @@ def main():
         spice.figure("spur_%s_dbc" % label, level)
         dumps.append(dump)
         phases.append(offset)
-        spurs.append(level)
+        spurs_dbc.append(level)
 
     spice.figure("dump_error_mv", abs(largest(dumps)) * 1e3)
     spice.figure("static_phase_ps", largest(phases) * 1e12)
-    spice.figure("spur_dbc", max(spurs))
+    spice.figure("spur_dbc", max(spurs_dbc))
 
 
 if __name__ == "__main__":

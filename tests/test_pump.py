@@ -345,8 +345,8 @@ def test_spur_reads_the_ripple_and_dump_after_the_settling_cycles(corner, monkey
     ripple, tank = 1.2e-3, 1.96e9
     seen = {}
 
-    def simulate(name, body, vectors):
-        seen.update(name=name, body=body)
+    def session(name, body, runs, vectors):
+        seen.update(name=name, body=body, runs=runs)
         stop = float([line for line in body.splitlines() if line.startswith(".tran")][0].split()[2])
         time = np.arange(0.0, stop, 2e-12)
         swing = 0.45 * np.sin(2 * np.pi * tank * time)
@@ -362,14 +362,33 @@ def test_spur_reads_the_ripple_and_dump_after_the_settling_cycles(corner, monkey
         offset = np.where(cycle == pump.SETTLE_CYCLES + 2, 4e-3, -3e-3)
         offset = np.where(cycle == -1, 9e-3, offset)
         dump = 0.85 + lagged + np.where(phase > 0.6 * pump.PERIOD, offset, 0.0)
-        return {"time": time, "v(vctrl)": vctrl, "v(tank_p)": 1.1 + swing / 2, "v(tank_n)": 1.1 - swing / 2,
-                "v(ref)": ref, "v(xcp.dump)": dump}
-    monkeypatch.setattr(pump, "simulate", simulate)
-    amplitude, dump = pump.spur(1.8, 0.85, -20e-12, -0.15e-9, 6, "mid")
+        waves = {"time": time, "v(vctrl)": vctrl, "v(tank_p)": 1.1 + swing / 2, "v(tank_n)": 1.1 - swing / 2,
+                 "v(ref)": ref, "v(xcp.dump)": dump}
+        # the high point's tone is half the size
+        return {label: dict(waves, **({"v(vctrl)": 0.85 + (vctrl - 0.85) / 2} if label == "high" else {}))
+                for label, _ in runs}
+    monkeypatch.setattr(pump, "session", session)
+    monkeypatch.setattr(pump, "converged", lambda name, call: call())
+    result = pump.spurs(1.8, [("mid", 0.85, -20e-12, -0.15e-9, 6), ("high", 1.35, 5e-12, -0.15e-9, 11)])
+    amplitude, dump = result["mid"]
     # a one-period boxcar keeps 99.6% of the 100 MHz tone
     assert amplitude == pytest.approx(0.99589 * ripple, rel=0.01)
     assert dump == pytest.approx(4e-3, abs=0.05e-3)
-    assert seen["name"] == "spur_mid"
+    assert result["high"][0] == pytest.approx(0.5 * 0.99589 * ripple, rel=0.01)
+    assert seen["name"] == "spur"
+    high = dict(seen["runs"])["high"]
+    assert high["Vtap"] == 1.35 and [high["Vb%d" % k] for k in range(4)] == [1.8, 1.8, 0.0, 1.8]
+    rises = pump.SPUR_START + np.arange(pump.SETTLE_CYCLES + pump.TONE_CYCLES + 1) * pump.PERIOD + 5e-12 + 0.15e-9
+    assert high["Vfb"] == pump.stimulus.clock_pwl(rises, 1.8, 0.5 * pump.PERIOD, pump.EDGE)
+    assert "Vb0     b0 0  0" in seen["body"] and "Vb1     b1 0  1.8" in seen["body"]
+    assert ".ic" not in seen["body"]
     release = pump.SPUR_START - pump.PRESET_LEAD
     assert "Vpreset preset 0  pwl(0 1.8 %.6g 1.8" % release in seen["body"]
     assert 0 < release < pump.SPUR_START
+
+
+def test_alter_lines_for_dc_and_pwl():
+    lines = pump.alter_lines({"Vtap": 0.35, "Vfb": "pwl(0 0 6e-08 0  6.006e-08 1.8)"})
+    assert lines == ["alter @vfb[pwl] = [ 0 0 6e-08 0 6.006e-08 1.8 ]", "alter @vtap[dc] = 0.35"]
+    with pytest.raises(pump.PumpError):
+        pump.alter_lines({"Vfb": "pulse(0 1.8 1n)"})
