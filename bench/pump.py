@@ -75,16 +75,20 @@ def bias(name, consumer, oscillator_load=True):
     """Bias block whose ibias_cp feeds consumer, spare outputs into diode loads."""
     lines = [
         "X%s en %s %s_vco %s_trim %s_iq vdd vss bias" % (name, consumer, name, name, name),
-        "X%s_vco  %s_vco  %s_vco  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-        % (name, name, name),
         "X%s_trim %s_trim %s_trim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
         % (name, name, name),
         "X%s_iq   %s_iq   %s_iq   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
         % (name, name, name),
     ]
-    if not oscillator_load:
-        lines.pop(1)
+    if oscillator_load:
+        lines.insert(1, oscillator_load_line(name))
     return "\n".join(lines)
+
+
+def oscillator_load_line(name):
+    """Diode load in place of the oscillator on the bias block's vco output."""
+    return ("X%s_vco  %s_vco  %s_vco  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+            % (name, name, name))
 
 
 # ---------------------------------------------------------------- convergence
@@ -286,8 +290,12 @@ def loop_front(vdd, reference_rises, feedback_rises, preset="low", oscillator_lo
         "Xpfd    ref fb rst up upb dn dnb early late vdd vss pfd",
         "Cwflags early vss 5f $ wire, estimate: logic input",
         "Cwflag2 late  vss 5f $ wire, estimate: logic input",
-        bias("bias", "ibias_cp", oscillator_load),
+        bias("bias", "ibias_cp", oscillator_load=False),
         "Xcp     up upb dn dnb ibias_cp vctrl %s tap en vdd vss cp" % preset,
+        # Mismatch is drawn for the kit's devices in deck order, so the load
+        # follows the pump, and the static-phase and spur decks of a sample
+        # draw the same pump.
+        oscillator_load_line("bias") if oscillator_load else "",
     ])
 
 

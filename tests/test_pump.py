@@ -392,3 +392,15 @@ def test_alter_lines_for_dc_and_pwl():
     assert lines == ["alter @vfb[pwl] = [ 0 0 6e-08 0 6.006e-08 1.8 ]", "alter @vtap[dc] = 0.35"]
     with pytest.raises(pump.PumpError):
         pump.alter_lines({"Vfb": "pulse(0 1.8 1n)"})
+
+
+def test_static_phase_deck_draws_the_spur_decks_pump():
+    # mismatch goes to the kit's devices in deck order, so the spur deck's
+    # instances must open the static-phase deck in the same order
+    def instances(text):
+        return [line.split()[0] for line in text.splitlines() if line.startswith("X")]
+    edges = pump.START + np.arange(3) * pump.PERIOD
+    static = instances(pump.loop_front(1.8, edges, edges))
+    spur = instances(pump.loop_front(1.8, edges, edges, preset="preset", oscillator_load=False))
+    assert static[:len(spur)] == spur and static[len(spur):] == ["Xbias_vco"]
+    assert spur.index("Xcp") == len(spur) - 1
