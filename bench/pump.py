@@ -25,12 +25,13 @@ ENABLE_AT = 20e-9
 
 # The spur run's oscillator is enabled in its operating point as well, so
 # its varactor gates start near their running bias. The kick that starts it
-# pulls the dump node up to 23 mV off vctrl, back within 1 mV by 26 ns at
-# tt, 18 ns at ff and 14 ns at ss (schematic), so the preset lets go of
-# vctrl at 30 ns and the first reference edge comes at 40 ns. One reference
-# cycle is left for the PFD and pump to start, since in 20-cycle scratch
-# runs at each corner no later cycle differed from the first by more than
-# the ripple's scatter with the tank's phase.
+# pulls the dump node 7 to 31 mV off vctrl, and back within 3 mV by 28 ns at
+# every corner and point (schematic), so the preset lets go of vctrl at 30 ns
+# and the first reference edge comes at 40 ns. The ripple is read from the
+# second reference cycle on. Over four kick times a quarter of a tank period
+# apart, the spur read so spans the same range as when read from the fifth
+# cycle after a 60 ns start (tt at every point, ss at the high end, ff at
+# mid-range, schematic).
 SPUR_START = 40e-9
 PRESET_LEAD = 10e-9
 KICK_AT = 1e-9
@@ -523,7 +524,8 @@ def spurs(vdd, runs):
         "Cwtank_n tank_n vss 60f $ wire, estimate: vcobuf input",
         "* Preset holds vctrl and the filter at the point while the oscillator starts, from the",
         "* operating point on, then lets go before the first edge.",
-        "Vpreset preset 0  pwl(0 %g %.6g %g %.6g 0)" % (vdd, start - PRESET_LEAD, vdd, start - PRESET_LEAD + 0.2e-9),
+        "Vpreset preset 0  pwl(0 %g %.6g %g %.6g 0)"
+        % (vdd, start - PRESET_LEAD, vdd, start - PRESET_LEAD + 0.2e-9),
         "* A one-shot current kick starts the oscillator, since the simulation has no noise to start it.",
         "Ikick   tank_n tank_p pulse(0 2m %.6g 50p 50p 0.3n 1)" % KICK_AT,
         ".tran 10p %.6g 0 0.1n" % (reference[-1] + LAST_EDGE),
