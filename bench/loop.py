@@ -281,9 +281,19 @@ def settled_record(errors, rule=RULE):
     return movement
 
 
-def start_vctrl_error(waves, reference, vlock, vector="v(vctrl)"):
-    """vctrl at the first edge pair less the lock voltage."""
-    return float(np.interp(reference[0], waves["time"], waves[vector])) - vlock
+def start_vctrl_error(waves, reference, window=RULE.window, vector="v(vctrl)"):
+    """vctrl at the first edge pair less its mean over the settled window.
+
+    The run's own settled vctrl is taken, not the tuning table's lock
+    voltage, since the fitted oscillator meets 2.0 GHz a little away from
+    the table's point (0.07 mV at ss, 3 ppm), and that offset is a
+    frequency error the run acquires.
+    """
+    if len(reference) < window + 1:
+        raise LoopError("only %d edge pairs for a settled window of %d" % (len(reference), window))
+    time = waves["time"]
+    settled = measure.mean_over(time, waves[vector], reference[-window - 1], reference[-1])
+    return float(np.interp(reference[0], time, waves[vector])) - settled
 
 
 # ---------------------------------------------------------------- PFD timing
@@ -461,7 +471,7 @@ def main():
     vlock, reference, feedback, errors, waves = settling_run(table, latency, capacitance, buffer,
                                                             (control_ratio, control_tau))
     movement = settled_record(errors)
-    vctrl_error = start_vctrl_error(waves, reference, vlock)
+    vctrl_error = start_vctrl_error(waves, reference)
     frequency_ppm = fitted.local_gain(*table, vlock) * vctrl_error / TARGET_HZ * 1e6
     spice.figure("latency_ns", latency * 1e9)
     spice.figure("settle_start_ps", errors[0] * 1e12)

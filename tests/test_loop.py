@@ -717,3 +717,16 @@ def test_report_model_leaves_out_an_unsettled_run(capsys):
 
     with pytest.raises(loop.LoopError):
         loop.report_model(broken, [1.0])
+
+
+def test_start_vctrl_error_against_the_settled_window():
+    reference = PERIOD * np.arange(41)
+    time = np.linspace(0.0, reference[-1], 4001)
+    vctrl = 0.75 + 2e-3 * np.exp(-time / 50e-9) - 0.85e-3 * (time > 0)
+    waves = {"time": time, "v(vctrl)": vctrl}
+    error = loop.start_vctrl_error(waves, reference, window=20)
+    assert error == pytest.approx(0.75 + 2e-3 - (0.75 - 0.85e-3), abs=2e-5)
+    falling = {"time": time, "v(vctrl)": 0.75 - 1e-3 * (time > 0)}
+    assert loop.start_vctrl_error(falling, reference, window=20) == pytest.approx(1e-3, abs=1e-6)
+    with pytest.raises(loop.LoopError):
+        loop.start_vctrl_error(waves, reference[:10], window=20)
