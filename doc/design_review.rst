@@ -336,7 +336,9 @@ below gives each finding with its fix and the rows or runs that cover it. Figure
        high, within 300 cycles. An unsettled record or a missing flag fails. The wander is the peak-to-peak of the
        last 20 errors, and the model is compared on the same whole record.
      - Lock bench rows lock_corner, lock_corner_frequency and lock_corner_detect at every corner and lock_typical*
-       at tt; loop bench rows model_settling and model_overshoot at every corner; doc/lock.png.
+       at tt; loop bench rows model_settling and model_overshoot at every corner; doc/lock.png. The model rows at
+       ss and the lock bench's two model rows at tt are missed on the settled records and stay open (Albiq design
+       failures, section 18).
    * - N4
      - A bank step of 2 counts lets a count off by one move the search's last decision by half a step.
      - serious
