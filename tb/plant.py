@@ -9,10 +9,10 @@ from albiq import control
 # ---------------------------------------------------------------- loop constants
 PERIOD_PS      = round(1e12 / control.REFERENCE_HZ)
 TARGET_HZ      = control.REFERENCE_HZ * control.RATIO
-ICP            = 480e-6
-R_ZERO         = 9e3
-C_ONE          = 40e-12
-C_TWO          = 1e-12
+ICP            = 880e-6
+R_ZERO         = 4.65e3
+C_ONE          = 78.4e-12
+C_TWO          = 1.7e-12
 V_LOW          = 0.35
 V_HIGH         = 1.35
 V_MID          = 0.85
