@@ -11,6 +11,13 @@ PHASES = 2                     # first reference phases over one oscillator peri
 BISECTIONS = 4                 # halvings of the phase step that holds the jump
 SAWTOOTH_TOLERANCE = 80e-12    # a sample's distance from the sawtooth's slope
 EDGE_STOP = 24e-9
+TRIAL_GAP = 50e-12
+TRIAL_RESET = 0.4e-9           # div_rst high, which sets the retimer and the ring at once
+TRIAL_HIGH = 0.6e-9            # reference high after div_rst falls, latch 1 takes it in
+TRIAL_LOW = 1.8e-9             # reference low ahead of the release edge
+TRIAL_LIMIT = 8e-9             # longest run of one later release
+PLACEMENT_TOLERANCE = 3e-12
+CLOCK_EDGES = 10
 FBDIV_PERIOD = 2e-9
 FBDIV_EDGE = 60e-12
 FBDIV_RELEASE = 5e-9
@@ -29,19 +36,25 @@ class ReleaseError(RuntimeError):
 
 
 # ---------------------------------------------------------------- first edge
-def first_edge_body(code, vctrl, source_delay, vdd, stop=EDGE_STOP):
-    """Top level with the PFD held, dividers released by the retimer."""
+def first_edge_body(code, vctrl, vdd, stop):
+    """Top level with the PFD held, dividers released by the retimer.
+
+    The reference and div_rst are pulse sources, so that a session can move
+    them while it runs: div_rst falls after the first reference edge and
+    the second releases the dividers.
+    """
     levels = toplevel.static_levels(code)
-    levels["div_rst"] = toplevel.falling(vdd, source_delay + toplevel.REFERENCE_EDGE + toplevel.LOGIC_DELAY)
+    levels["div_rst"] = "pulse(%g 0 %.12e %.4e %.4e 1 2)" % (
+        vdd, SOURCE_DELAY + toplevel.REFERENCE_EDGE + toplevel.LOGIC_DELAY, toplevel.LOGIC_EDGE, toplevel.LOGIC_EDGE)
     lines = toplevel.device_lines(vdd, vctrl)
-    lines += toplevel.reference_lines(source_delay, vdd)
+    lines += toplevel.reference_lines(SOURCE_DELAY, vdd)
     lines += toplevel.logic_lines(levels, vdd)
-    lines += [".save v(ref) v(fb) v(i) v(xdut.div_hold)",
+    lines += [".save %s" % " ".join(FIRST_EDGE_VECTORS),
               ".tran %.3e %.6e 0 %.3e" % (toplevel.STEP, stop, toplevel.STEP)]
     return "\n".join(lines)
 
 
-FIRST_EDGE_VECTORS = ["v(ref)", "v(fb)", "v(i)", "v(xdut.div_hold)"]
+FIRST_EDGE_VECTORS = ["v(ref)", "v(fb)", "v(i)", "v(xdut.div_hold)", "v(xdut.clk)"]
 
 
 def first_edge(waves, level):
@@ -78,17 +91,149 @@ def first_edge(waves, level):
             float(np.mean(np.diff(clocked))) / 4)
 
 
-def first_edge_at(code, vctrl, phase, name="first_edge"):
-    """(error, fbdiv delay, oscillator period) with the reference phase moved by phase."""
-    vdd = spice.corner()["vdd"]
-    body = first_edge_body(code, vctrl, SOURCE_DELAY + phase, vdd)
-    waves = spice.run("%s_%03.0fps" % (name, phase * 1e12), body, FIRST_EDGE_VECTORS,
-                      extra_includes=toplevel_includes())
-    return first_edge(waves, vdd / 2)
+def release_edges(waves, level, since):
+    """Release, the PFD's reference edge that comes with it and the first I
+    rise after it, for the one release after since.
+
+    div_hold must be set at since, so that the release is a fresh one.
+    """
+    time = waves["time"]
+    if np.interp(since, time, waves["v(xdut.div_hold)"]) < level:
+        raise ReleaseError("the dividers are not held at %.4g s" % since)
+    released = measure.crossings(time, waves["v(xdut.div_hold)"], level, "fall")
+    released = released[released > since]
+    if released.size != 1:
+        raise ReleaseError("%d divider releases after %.4g s, one expected" % (released.size, since))
+    reference = measure.crossings(time, waves["v(ref)"], level, "rise")
+    quarter = toplevel.REFERENCE_PERIOD / 4
+    near = reference[np.abs(reference - released[0]) < quarter]
+    if near.size != 1:
+        raise ReleaseError("%d reference edges beside the release at %.4g s, one expected"
+                           % (near.size, released[0]))
+    rises = measure.crossings(time, waves["v(i)"], level, "rise")
+    rises = rises[rises > released[0]]
+    if rises.size < 1:
+        raise ReleaseError("no I edge after the release at %.4g s" % released[0])
+    return float(released[0]), float(near[0]), float(rises[0])
+
+
+def clock_phase(waves, level, at, count=CLOCK_EDGES):
+    """Time from the last clk rise up to at, and the mean clk period of the
+    count periods before that rise."""
+    rises = measure.crossings(waves["time"], waves["v(xdut.clk)"], level, "rise")
+    rises = rises[rises <= at]
+    if rises.size < count + 1:
+        raise ReleaseError("fewer than %d clk edges before %.4g s" % (count + 1, at))
+    return float(at - rises[-1]), float(np.mean(np.diff(rises[-count - 1:])))
+
+
+def release_schedule(now, last, period, target):
+    """div_rst's rise, the reference's fall and its release edge for a new
+    release after now.
+
+    last is the latest clk rise and period the clock's, so that the release
+    edge lands target after a clk rise, the earliest such time that leaves
+    the retimer its setting times.
+    """
+    if not period > 0:
+        raise ReleaseError("clock period must be positive")
+    reset = now + TRIAL_GAP
+    fall = reset + 2 * toplevel.LOGIC_EDGE + TRIAL_RESET + TRIAL_HIGH
+    count = np.ceil((fall + toplevel.REFERENCE_EDGE + TRIAL_LOW - last - target) / period)
+    return reset, fall, float(last + count * period + target)
+
+
+class FirstEdges:
+    """First-edge error at any reference phase, every release in one session.
+
+    The first release is the one a fresh start gives: the reference starts
+    at SOURCE_DELAY, the second reference edge releases the dividers, and
+    the run goes on to the first feedback edge. Each later phase is a new
+    release of the same running top level. div_rst resets the dividers,
+    the reference falls, and its next rising edge is placed at the phase
+    asked for against the oscillator's clock, counted from where the first
+    release edge fell. That run stops at the first I edge, since the
+    feedback edge follows it by the same delay as in the first release
+    (within 0.6 ps over fresh runs at ss and ff). Against a fresh run at
+    each phase the errors agreed within 0.9 ps, the oscillator having
+    drifted by up to 0.3 ps a period over the session (schematic runs of
+    2026-12-23).
+    """
+
+    def __init__(self, code, vctrl, name="first_edge", trials=PHASES + BISECTIONS + 1):
+        self.vdd = spice.corner()["vdd"]
+        self.level = self.vdd / 2
+        stop = EDGE_STOP + trials * TRIAL_LIMIT
+        # KLU took a fifth off the top level's time against SPARSE with the
+        # same first-edge error to 0.01 ps (schematic, ss, 2026-12-23). The
+        # deck runs no .noise, which KLU breaks.
+        self.session = spice.Session(name, first_edge_body(code, vctrl, self.vdd, stop), FIRST_EDGE_VECTORS,
+                                     extra_includes=toplevel_includes(), options="num_threads=1 klu")
+        self.trials = trials
+        self.samples = 0
+        try:
+            self.session.advance("time > %.6e" % EDGE_STOP)
+            self.waves = self.session.waves()
+            self.error, _, _ = first_edge(self.waves, self.level)
+            source = SOURCE_DELAY + toplevel.REFERENCE_PERIOD
+            released, near, first = release_edges(self.waves, self.level, source)
+            if not 0 < released - source < toplevel.REFERENCE_PERIOD / 4:
+                raise ReleaseError("the dividers were not released by the reference edge at %.4g s" % source)
+            self.offset = self.error - (first - near)
+            self.phase, _ = clock_phase(self.waves, self.level, source)
+            time = self.waves["time"]
+            feedback = measure.crossings(time, self.waves["v(fb)"], self.level, "rise")
+            clock = measure.crossings(time, self.waves["v(xdut.clk)"], self.level, "rise")
+            self.period = float(np.mean(np.diff(clock[(clock > released) & (clock < feedback[-1])])))
+        except Exception:
+            self.session.close()
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.session.close()
+
+    def __call__(self, phase):
+        if phase == 0:
+            return self.error
+        if self.samples >= self.trials:
+            raise ReleaseError("more than %d releases asked of one session" % self.trials)
+        self.samples += 1
+        return self.trial(phase)
+
+    def trial(self, phase):
+        """First-edge error of a new release at phase."""
+        vdd, level = self.vdd, self.level
+        now = float(self.waves["time"][-1])
+        since, period = clock_phase(self.waves, level, now)
+        target = self.phase + phase
+        reset, fall, edge = release_schedule(now, now - since, period, target)
+        limit = edge + TRIAL_LIMIT
+        self.session.command(
+            "alter @vl_div_rst[pulse] = [ 0 %g %.12e %.4e %.4e %.4e 1 ]"
+            % (vdd, reset, toplevel.LOGIC_EDGE, toplevel.LOGIC_EDGE, TRIAL_RESET),
+            "alter @vref[pulse] = [ %g 0 %.12e %.4e %.4e %.12e 1 ]"
+            % (vdd, fall, toplevel.REFERENCE_EDGE, toplevel.REFERENCE_EDGE, edge - fall - toplevel.REFERENCE_EDGE))
+        self.session.advance("time > %.12e" % edge)
+        # I is held high until the ring runs, so its first fall and rise
+        # after the release edge bracket the first I edge.
+        self.session.advance("v(i) < %g" % level, "time > %.12e" % limit)
+        self.session.advance("v(i) > %g" % level, "time > %.12e" % limit)
+        self.waves = self.session.waves()
+        _, near, first = release_edges(self.waves, level, edge)
+        placed, local = clock_phase(self.waves, level, edge)
+        miss = (placed - target + local / 2) % local - local / 2
+        if abs(miss) > PLACEMENT_TOLERANCE:
+            raise ReleaseError("reference edge placed %.3g s off its phase" % miss)
+        # The error falls one for one with the phase, so a release placed
+        # late by miss is read back to the phase asked for.
+        return self.offset + (first - near) + miss
 
 
 def sawtooth_range(error_at, period=OSCILLATOR_PERIOD, phases=PHASES, bisections=BISECTIONS,
-                   tolerance=SAWTOOTH_TOLERANCE):
+                   tolerance=SAWTOOTH_TOLERANCE, repeat=None):
     """Least and greatest first-edge error over every reference phase, and the samples.
 
     The first feedback edge comes one oscillator period later each time the
@@ -97,13 +242,23 @@ def sawtooth_range(error_at, period=OSCILLATOR_PERIOD, phases=PHASES, bisections
     gives the error at one phase. The phases start period/phases apart, and
     the step that holds the jump is halved bisections times. The true ends
     lie at most that last step beyond the two samples beside the jump.
+
+    repeat, the oscillator's own period when it is known, lets the phase
+    of one whole period be read from phase 0 instead of being run: that
+    release comes repeat - period earlier against the clock, so its error is
+    larger by as much.
     """
     if phases < 2 or bisections < 0 or not period > 0:
         raise ReleaseError("two phases or more and a positive period are needed")
+    if repeat is not None and not abs(repeat - period) < 0.1 * period:
+        raise ReleaseError("oscillator period %.4g s is not within 10%% of %.4g s" % (repeat, period))
     samples = {}
 
     def sample(phase):
         if phase not in samples:
+            if repeat is not None and abs(phase - period) < 1e-6 * period:
+                samples[phase] = sample(0.0) + repeat - period
+                return samples[phase]
             value = float(error_at(phase))
             if not np.isfinite(value):
                 raise ReleaseError("first-edge error at phase %.4g s is not finite" % phase)
@@ -315,7 +470,8 @@ def operating_point(code=None, vctrl=None):
 def first_edge_range(code=None, vctrl=None):
     """(least, greatest) first-edge error in seconds at this corner, and the samples."""
     code, vctrl = operating_point(code, vctrl)
-    return sawtooth_range(lambda phase: first_edge_at(code, vctrl, phase)[0])
+    with FirstEdges(code, vctrl) as errors:
+        return sawtooth_range(errors, repeat=errors.period)
 
 
 def oscillator_start_s(code=None, vctrl=None):

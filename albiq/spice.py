@@ -158,6 +158,103 @@ def run_series(name, body, vectors, steps, analysis, extra_includes=()):
     return found
 
 
+# ---------------------------------------------------------------- interactive session
+ERROR_MARKERS = ("Error", "error:", "Timestep too small", "singular matrix")
+
+
+class Session:
+    """One ngspice process in pipe mode, driven a command at a time.
+
+    A transient can be stopped, its sources altered and resumed as often as
+    a caller needs, with the caller deciding each step from the vectors so
+    far. The transcript goes to name.log in the run folder. Use it as a
+    context manager, so that ngspice is always ended.
+    """
+
+    MARKER = "@@albiq-session-ready@@"
+
+    def __init__(self, name, body, vectors, extra_includes=(), options="num_threads=1"):
+        env = corner()
+        self.name = name
+        self.vectors = list(vectors)
+        self.folder = pathlib.Path(env["dir"])
+        self.outfile = self.folder / ("%s.dat" % name)
+        self.logfile = self.folder / ("%s.log" % name)
+        self.started = False
+        lines = ["* " + name, ".include %s" % env["header"], ".include %s" % env["netlist"]]
+        lines += [".include %s" % (ROOT / path) for path in extra_includes]
+        lines += [body, ".option %s" % options, ".end"]
+        deckfile = self.folder / ("%s.sp" % name)
+        deckfile.write_text("\n".join(lines) + "\n")
+        self.log = open(self.logfile, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deckfile.name], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
+        self.command("set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+                     "option numdgt=12")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.close()
+
+    def command(self, *lines):
+        """Send lines, wait until ngspice has done them and return its output."""
+        if self.process.poll() is not None:
+            raise SimulationError("%s: ngspice has ended, see %s" % (self.name, self.logfile))
+        try:
+            self.process.stdin.write("".join(line + "\n" for line in lines) + "echo %s\n" % self.MARKER)
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError("%s: ngspice has ended, see %s" % (self.name, self.logfile)) from None
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.flush()
+                raise SimulationError("%s: ngspice ended before its commands were done, see %s"
+                                      % (self.name, self.logfile))
+            self.log.write(line)
+            if line.strip() == self.MARKER:
+                break
+            output.append(line)
+        # The prompt repeats each command, which must not be taken for its output.
+        said = [line for line in output if not re.match(r"\s*ngspice \d+ ->", line)]
+        for marker in ERROR_MARKERS:
+            if any(marker in line for line in said):
+                self.log.flush()
+                raise SimulationError("%s: '%s' from ngspice, see %s" % (self.name, marker, self.logfile))
+        return "".join(output)
+
+    def advance(self, *conditions):
+        """Run or resume the deck's analysis until any of the stop conditions holds."""
+        lines = ["delete all"] + ["stop when %s" % condition for condition in conditions]
+        lines.append("resume" if self.started else "run")
+        self.started = True
+        return self.command(*lines)
+
+    def waves(self):
+        """Every saved vector so far, from the start of the analysis."""
+        if self.outfile.exists():
+            self.outfile.unlink()
+        self.command("wrdata %s %s" % (self.outfile.name, " ".join(self.vectors)))
+        if not self.outfile.exists():
+            raise SimulationError("%s: no output written, see %s" % (self.name, self.logfile))
+        return read_wrdata(self.outfile, self.vectors)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.log.write(self.process.stdout.read())
+        self.process.wait()
+        self.log.close()
+
+
 def mismatch_sample():
     """True when this run is a mismatch sample, from the corner header."""
     text = pathlib.Path(corner()["header"]).read_text()

@@ -169,3 +169,40 @@ def test_run_series_fails_on_a_bad_step(session):
         spice.run_series("garbled", DIVIDER, ["v(out)"], steps, "op")
     with pytest.raises(SimulationError):
         spice.run_series("empty", DIVIDER, ["v(out)"], [], "op")
+
+
+# ---------------------------------------------------------------- interactive session
+CHARGE = "V1 a 0 pulse(0 1 1n 10p 10p 4.99n 10n)\nR1 a b 1k\nC1 b 0 1p\n.tran 10p 30n 0 10p"
+
+
+def test_session_stops_alters_and_resumes(session):
+    with spice.Session("charge", CHARGE, ["v(a)", "v(b)"]) as run:
+        run.advance("time > 3e-9")
+        waves = run.waves()
+        assert waves["time"][-1] == pytest.approx(3e-9, abs=20e-12)
+        # 2 ns into a 1 ns time constant from 0 V
+        assert waves["v(b)"][-1] == pytest.approx(1 - np.exp(-2.0), abs=0.02)
+        # the source now falls at 4 ns, then the first stop condition met ends the run
+        run.command("alter @v1[pulse] = [ 1 0 4n 10p 10p 2n 1 ]")
+        run.advance("v(b) < 0.5", "time > 20e-9")
+        waves = run.waves()
+        assert np.all(np.diff(waves["time"]) > 0)
+        peak = float(np.interp(4e-9, waves["time"], waves["v(b)"]))
+        assert peak == pytest.approx(1 - np.exp(-3.0), abs=0.02)
+        assert waves["time"][-1] == pytest.approx(4e-9 + 1e-9 * np.log(peak / 0.5), abs=30e-12)
+
+
+def test_session_fails_on_an_error_and_on_a_lost_process(session):
+    with spice.Session("charge", CHARGE, ["v(b)"]) as run:
+        with pytest.raises(SimulationError):
+            run.command("alter @nosuch[pulse] = [ 0 1 ]")
+    run = spice.Session("charge", CHARGE, ["v(b)"])
+    run.process.kill()
+    run.process.wait()
+    with pytest.raises(SimulationError):
+        run.advance("time > 3e-9")
+    run.close()
+    with pytest.raises(SimulationError):
+        with spice.Session("charge", CHARGE, ["v(nosuch)"]) as run:
+            run.advance("time > 3e-9")
+            run.waves()
