@@ -474,11 +474,18 @@ def noise_run(name, body, output, source, op_vectors, devices=False,
 
 def noise_series(name, body, output, source, op_vectors, steps, devices=False,
                  start=GRID_START, stop=NOISE_STOP):
-    """noise_run() once a step of control lines (alter), all in one session."""
+    """noise_run() once a step of control lines (alter), all in one session.
+
+    output and source are one name for every step or a list of one a step.
+    """
     env = spice.corner()
     folder = env["dir"]
     if not steps:
         raise BlockError("%s: no steps to run" % name)
+    outputs = [output] * len(steps) if isinstance(output, str) else list(output)
+    sources = [source] * len(steps) if isinstance(source, str) else list(source)
+    if len(outputs) != len(steps) or len(sources) != len(steps):
+        raise BlockError("%s: %d outputs and %d sources for %d steps" % (name, len(outputs), len(sources), len(steps)))
     files = []
     for index in range(len(steps)):
         tag = name if len(steps) == 1 else "%s_%d" % (name, index)
@@ -497,12 +504,12 @@ def noise_series(name, body, output, source, op_vectors, steps, devices=False,
         "set wr_vecnames",
         "option numdgt=12",
     ]
-    for settings, (tag, op_file, device_file) in zip(steps, files):
+    for settings, (tag, op_file, device_file), out, into in zip(steps, files, outputs, sources):
         control += list(settings)
         control += [
             "op",
             "wrdata %s %s" % (op_file.name, " ".join(op_vectors)),
-            "noise %s %s dec %d %g %g%s" % (output, source, NOISE_PER_DECADE, start, stop, summary),
+            "noise %s %s dec %d %g %g%s" % (out, into, NOISE_PER_DECADE, start, stop, summary),
             "setplot noise1",
         ]
         if devices:
@@ -544,35 +551,49 @@ def held_node(target, value):
 
 
 # ---------------------------------------------------------------- frozen edges
-def frozen_edge(name, library, cell, values, node, direction, slew, rate, vdd):
-    """Timing PSD that one switching node adds to its edge.
+def frozen_edges(name, library, cell, edges, vdd):
+    """Timing PSD and rms per edge that each switching node adds to its edge.
 
-    Every other node of the cell is held at its value at the crossing, so
-    the node's own devices are at the bias point of the edge. Their noise
-    current, integrated over the time the node takes to move half the supply
-    and divided by the drive current, is the timing error.
+    edges holds (values, node, direction, slew, rate) for nodes of one cell.
+    For each, every other node of the cell is held at its value at the
+    crossing, so the node's own devices are at the bias point of the edge.
+    Their noise current, integrated over the time the node takes to move
+    half the supply and divided by the drive current, is the timing error.
+    Every node is held by its own source and its current read through its
+    own sense source, so that one deck serves every edge, each a step of one
+    session with the sources set to that edge's values.
     """
     ports, inner = block_nodes(library, cell)
+    labels = ports + inner
+    tags = {label: re.sub(r"\W", "_", label) for label in labels}
     lines = ["Xblock %s %s" % (" ".join(ports), cell)]
-    for label in ports + inner:
-        if label == node:
-            continue
-        if label not in values:
-            raise BlockError("%s: no value for node %s of %s" % (name, label, cell))
+    steps, outputs, sources = [], [], []
+    for values, node, _, _, _ in edges:
+        missing = [label for label in labels if label not in values]
+        if missing:
+            raise BlockError("%s: no value for nodes %s of %s" % (name, ", ".join(missing), cell))
+        steps.append(["alter vhold_%s dc = %.6g" % (tags[label], values[label]) for label in labels])
+        outputs.append("v(out_%s)" % tags[node])
+        sources.append("Vhold_%s" % tags[node])
+    first = edges[0][0]
+    for label in labels:
         target = label if label in ports else "xblock.%s" % label
-        lines.append("Vforce_%s %s 0 %.6g" % (re.sub(r"\W", "_", label), target, values[label]))
-    target = node if node in ports else "xblock.%s" % node
-    lines.append(held_node(target, values[node]))
-    frequency, spectrum, _, op = noise_run(name, "\n".join(lines), "v(out)", "Vhold", ["i(Vsense)"])
-    current = op["i(Vsense)"] * (1 if direction == "rise" else -1)
-    if not current > 0:
-        raise BlockError("%s: the devices on %s do not drive its %s edge (%.3g A)"
-                         % (name, node, direction, current))
-    window = 0.5 * vdd / slew
+        lines += ["Vsense_%s %s held_%s 0" % (tags[label], target, tags[label]),
+                  "Vhold_%s held_%s 0 dc %.6g ac 1" % (tags[label], tags[label], first[label]),
+                  "Hout_%s out_%s 0 Vsense_%s 1" % (tags[label], tags[label], tags[label])]
+    runs = noise_series(name, "\n".join(lines), outputs, sources,
+                        ["i(Vsense_%s)" % tags[label] for label in labels], steps)
     grid = model_grid()
-    timing = edge_timing_psd(grid, frequency, spectrum, window, current, rate)
-    per_edge = math.sqrt(spectrum_variance(frequency, spectrum, window)) / current
-    return timing, per_edge
+    found = []
+    for (frequency, spectrum, _, op), (_, node, direction, slew, rate) in zip(runs, edges):
+        current = op["i(Vsense_%s)" % tags[node]] * (1 if direction == "rise" else -1)
+        if not current > 0:
+            raise BlockError("%s: the devices on %s do not drive its %s edge (%.3g A)"
+                             % (name, node, direction, current))
+        window = 0.5 * vdd / slew
+        timing = edge_timing_psd(grid, frequency, spectrum, window, current, rate)
+        found.append((timing, math.sqrt(spectrum_variance(frequency, spectrum, window)) / current))
+    return found
 
 
 def spectrum_variance(frequency, spectrum, window):
@@ -795,6 +816,9 @@ def chain_body(code, vctrl, vdd, reference_rises):
     lines += [
         oscillator.start_kick(CHAIN_KICK),
         ".ic v(xdut.vctrl)=%.4f v(xdut.xlf.zero)=%.4f" % (vctrl, vctrl),
+        "* KLU took a fifth off this run against SPARSE, its vectors within 25 mV",
+        "* (schematic, ss, 2026-12-23). The deck runs no .noise, which KLU breaks.",
+        ".option klu",
         ".tran %g %g %g %g" % (CHAIN_STEP, CHAIN_STOP, CHAIN_SAVE, CHAIN_STEP),
     ]
     return "\n".join(lines)
@@ -883,24 +907,27 @@ def chain_edges(waves, vdd, library):
 
 
 def path_noise(waves, edges, library, vdd):
-    """Timing PSD and rms per edge of each path, summed over its nodes."""
-    results = {}
+    """Timing PSD and rms per edge of each path, summed over its nodes.
+
+    The edges of paths through the same instance run in one session.
+    """
+    cases = {}
     for path, (instance, nodes) in PATHS.items():
         child, _ = instance_nets(library, "albiq", instance)
         ports, inner = block_nodes(library, child)
         rate = control.REFERENCE_HZ if path in ("refbuf", "refdly", "pfd_up", "pfd_dn", "fbdiv") else TARGET_HZ / 4
-        total = np.zeros(model_grid().size)
-        variance = 0.0
+        vectors = {name: top_vector(library, instance, name) for name in ports + inner}
         for (label, direction), (at, slew) in zip(nodes, edges["paths"][path]):
-            vectors = {name: top_vector(library, instance, name) for name in ports + inner}
             found = values_at(waves, list(vectors.values()), at)
             values = {name: found[vector] for name, vector in vectors.items()}
-            timing, per_edge = frozen_edge("frozen_%s_%s" % (path, label), library, child, values,
-                                           label, direction, slew, rate, vdd)
-            total += timing
-            variance += per_edge ** 2
-        results[path] = (total, math.sqrt(variance))
-    return results
+            cases.setdefault((instance, child), []).append((path, (values, label, direction, slew, rate)))
+    results = {path: (np.zeros(model_grid().size), 0.0) for path in PATHS}
+    for (instance, child), items in cases.items():
+        found = frozen_edges("frozen_%s" % instance, library, child, [edge for _, edge in items], vdd)
+        for (path, _), (timing, per_edge) in zip(items, found):
+            total, variance = results[path]
+            results[path] = (total + timing, variance + per_edge ** 2)
+    return {path: (total, math.sqrt(variance)) for path, (total, variance) in results.items()}
 
 
 # ---------------------------------------------------------------- pump noise
@@ -1167,7 +1194,9 @@ def tail_sensitivity(code, vctrl):
 
 # ---------------------------------------------------------------- start-up
 START_ENABLE = 1e-9
-START_STOP = 60e-9
+# The start time is read in 0.5 ns windows. A run cut at 40 ns gave the same
+# time as one of 60 ns at ss and ff (schematic, 2026-12-23).
+START_STOP = 40e-9
 START_STEP = 5e-12
 START_KICK = 1e-15
 

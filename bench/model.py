@@ -178,7 +178,7 @@ def parameters(noise=True, report=spice.figure):
     report("osc_settle_ns", settle * 1e9)
     pump_start = pump.pump_start(vdd)
     report("pump_start_ns", pump_start * 1e9)
-    kept_error = dict(standby.figures(vdd, env["temp"]))["kept_error_mv"] * 1e-3
+    kept_error = dict(standby.figures(vdd, env["temp"], with_kick=False))["kept_error_mv"] * 1e-3
     report("kept_error_mv", kept_error * 1e3)
     # first feedback edge against the PFD's reference after the retimed
     # release, top level with the PFD held, its ends over every reference phase

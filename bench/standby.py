@@ -89,25 +89,36 @@ def final_offset(time, value, reference, stop, window=1e-6):
 
 
 # ---------------------------------------------------------------- monitor
-def monitor(vdd, code, centre, temperature, tag):
-    """vctrl at which above switches, rising and falling, about centre volts.
+MONITOR_TRAN = "tran 2n %g" % (START + 2 * RAMP)
 
-    vctrl is a slow triangle from centre - 40 mV to centre + 40 mV and back,
-    so the mean of the two crossings cancels the comparator's delay.
-    """
+
+def triangle(centre):
+    """PWL points of vctrl from centre - 40 mV to centre + 40 mV and back."""
     low, high = centre - SWEEP, centre + SWEEP
-    ramp = "pwl(0 %g %g %g %g %g %g %g)" % (low, START, low, START + RAMP, high,
-                                             START + 2 * RAMP, low)
+    return "0 %g %g %g %g %g %g %g" % (low, START, low, START + RAMP, high, START + 2 * RAMP, low)
+
+
+def monitors(vdd, points):
+    """vctrl at which above switches, rising and falling, at each (code,
+    centre, temperature) of points, every run in one session.
+
+    vctrl is a slow triangle about centre volts, so the mean of the two
+    crossings cancels the comparator's delay. Each run sets its own code,
+    triangle and temperature, which a session keeps from run to run.
+    """
     body = "\n".join([
-        controls(vdd, code, "0", "%g" % vdd),
-        "Vvctrl  vctrl   0  %s" % ramp,
+        controls(vdd, points[0][0], "0", "%g" % vdd),
+        "Vvctrl  vctrl   0  pwl(%s)" % triangle(points[0][1]),
         blocks(),
-        ".tran 2n %g" % (START + 2 * RAMP),
+        "." + MONITOR_TRAN,
     ])
-    name = "monitor_code%02d_%s" % (code, tag)
-    with preset.temperature_of(temperature, name):
-        waves = spice.run(name, body, ["v(vctrl)", "v(above)"])
-    return crossing_levels(waves["time"], waves["v(vctrl)"], waves["v(above)"], vdd, START + RAMP)
+    steps = []
+    for code, centre, temperature in points:
+        steps.append(["alter vk%d dc = %g" % (bit, vdd * level) for bit, level in enumerate(preset.bits(code))]
+                     + ["alter @vvctrl[pwl] = [ %s ]" % triangle(centre), "option temp = %g" % temperature])
+    runs = spice.run_series("monitor", body, ["v(vctrl)", "v(above)"], steps, MONITOR_TRAN)
+    return [crossing_levels(waves["time"], waves["v(vctrl)"], waves["v(above)"], vdd, START + RAMP)
+            for waves in runs]
 
 
 def crossing_levels(time, vctrl, above, vdd, turn):
@@ -183,8 +194,11 @@ def largest(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def figures(vdd, temperature):
-    """Every standby figure at the corner, in print order, as (name, value)."""
+def figures(vdd, temperature, with_kick=True):
+    """Every standby figure at the corner, in print order, as (name, value).
+
+    with_kick False leaves out the kick run, which the loop model does not use.
+    """
     found = []
 
     # taps
@@ -193,15 +207,17 @@ def figures(vdd, temperature):
     found += [("tap_low_v", bottom), ("tap_high_v", top), ("tap_step_mv", step * 1e3)]
 
     # monitor at the corner and hot
+    cases = [(label, heat, code) for label, heat in (("corner", temperature), ("hot", HOT)) for code in CODES]
+    kept = [preset.preset_voltage(code, heat) for _, heat, code in cases]
+    levels = monitors(vdd, [(code, voltage - 0.5 * step, heat) for (_, heat, code), voltage in zip(cases, kept)])
     offsets = []
-    for label, heat in (("corner", temperature), ("hot", HOT)):
-        for code in CODES:
-            kept = preset.preset_voltage(code, heat)
-            rising, falling = monitor(vdd, code, kept - 0.5 * step, heat, label)
-            offsets.append(threshold_error(rising, falling, kept, step))
-            found.append(("monitor_offset_%s_code%02d_mv" % (label, code), offsets[-1] * 1e3))
+    for (label, _, code), voltage, (rising, falling) in zip(cases, kept, levels):
+        offsets.append(threshold_error(rising, falling, voltage, step))
+        found.append(("monitor_offset_%s_code%02d_mv" % (label, code), offsets[-1] * 1e3))
     found.append(("monitor_offset_mv", largest(offsets) * 1e3))
-    found.append(("monitor_kick_uv", kick(vdd, control.KEEP_MID, preset.preset_voltage(control.KEEP_MID)) * 1e6))
+    if with_kick:
+        found.append(("monitor_kick_uv",
+                      kick(vdd, control.KEEP_MID, preset.preset_voltage(control.KEEP_MID)) * 1e6))
 
     # standby drift, hot
     drifts = []

@@ -518,3 +518,37 @@ def test_noise_series_refuses_no_steps_and_a_bad_step(kitless):
         blocks.noise_series("none", body, "v(out)", "V1", ["v(out)"], [])
     with pytest.raises((blocks.BlockError, blocks.spice.SimulationError)):
         blocks.noise_series("bad", body, "v(out)", "V1", ["v(out)"], [[], ["alter nosuch = 1"]])
+
+
+def test_noise_series_output_and_source_a_step(kitless):
+    # two dividers, 1k over 1k and 1k over 3k, each read at its own output
+    body = ("V1 top 0 dc 1 ac 1\nR1 top a 1k\nR2 a 0 1k\n"
+            "V2 high 0 dc 1 ac 1\nR3 high b 1k\nR4 b 0 3k\n")
+    runs = blocks.noise_series("pair_noise", body, ["v(a)", "v(b)"], ["V1", "V2"], ["v(a)", "v(b)"],
+                               [[], []], start=1e3, stop=1e6)
+    four_kt = 4 * blocks.BOLTZMANN * (27 + blocks.KELVIN)
+    assert runs[0][1] == pytest.approx(np.full(runs[0][0].size, four_kt * 500.0), rel=1e-3)
+    assert runs[1][1] == pytest.approx(np.full(runs[1][0].size, four_kt * 750.0), rel=1e-3)
+    with pytest.raises(blocks.BlockError):
+        blocks.noise_series("short", body, ["v(a)"], ["V1", "V2"], ["v(a)"], [[], []])
+
+
+def test_frozen_edges_hold_every_node_and_read_each_drive(kitless):
+    # A resistor between the output node and a held supply drives the node
+    # with (supply - node) / R. White noise 4kT/R through the window gives
+    # the known rms timing error sqrt(4kT/R / (2 window)) * window / current.
+    leg = ".subckt leg a y\nR1 a y 10k\n.ends\n"
+    (kitless / "netlist.spice").write_text(leg)
+    cells = blocks.subcircuits(leg)
+    four_kt = 4 * blocks.BOLTZMANN * (27 + blocks.KELVIN)
+    edges = [({"a": 1.8, "y": 0.9}, "y", "rise", 1e9, 100e6), ({"a": 0.0, "y": 0.6}, "y", "fall", 4e9, 100e6)]
+    found = blocks.frozen_edges("leg", cells, "leg", edges, 1.8)
+    for (timing, per_edge), (values, _, _, slew, _) in zip(found, edges):
+        current = abs(values["a"] - values["y"]) / 10e3
+        window = 0.9 / slew
+        assert per_edge == pytest.approx(np.sqrt(four_kt / 10e3 / 2 / window) * window / current, rel=0.03)
+    assert abs(found[0][1] - found[1][1]) > 0.2 * found[0][1]
+    with pytest.raises(blocks.BlockError):
+        blocks.frozen_edges("leg", cells, "leg", [({"a": 1.8, "y": 0.9}, "y", "fall", 1e9, 100e6)], 1.8)
+    with pytest.raises(blocks.BlockError):
+        blocks.frozen_edges("leg", cells, "leg", [({"y": 0.9}, "y", "rise", 1e9, 100e6)], 1.8)

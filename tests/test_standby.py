@@ -99,3 +99,35 @@ def test_largest_keeps_sign():
     assert standby.largest([0.2, -0.3, 0.1][::-1]) == -0.3
     with pytest.raises(standby.StandbyError):
         standby.largest([])
+
+
+# ---------------------------------------------------------------- monitor session
+def test_monitors_set_each_run_and_read_each_crossing(monkeypatch):
+    asked = {}
+
+    def run_series(name, body, vectors, steps, analysis):
+        asked.update(body=body, steps=steps, analysis=analysis)
+        runs = []
+        for threshold in (0.843, 0.801):
+            time, vctrl, above, _ = triangle(threshold - standby.SWEEP, threshold + standby.SWEEP, threshold, 100e-9)
+            runs.append({"time": time, "v(vctrl)": vctrl, "v(above)": above})
+        return runs
+
+    monkeypatch.setattr(standby.spice, "run_series", run_series)
+    found = standby.monitors(VDD, [(5, 0.843, 27.0), (30, 0.801, 125.0)])
+    assert found[0] == pytest.approx((0.8446, 0.8414), abs=2e-5)
+    assert found[1] == pytest.approx((0.8026, 0.7994), abs=2e-5)
+    first, second = asked["steps"]
+    assert first[:5] == ["alter vk%d dc = %g" % (bit, VDD * level) for bit, level in enumerate([1, 0, 1, 0, 0])]
+    assert second[:5] == ["alter vk%d dc = %g" % (bit, VDD * level) for bit, level in enumerate([0, 1, 1, 1, 1])]
+    assert first[5] == "alter @vvctrl[pwl] = [ %s ]" % standby.triangle(0.843)
+    assert second[5:] == ["alter @vvctrl[pwl] = [ %s ]" % standby.triangle(0.801), "option temp = 125"]
+    assert first[6] == "option temp = 27"
+    assert asked["analysis"] == standby.MONITOR_TRAN and "." + standby.MONITOR_TRAN in asked["body"]
+
+
+def test_triangle_points():
+    points = [float(word) for word in standby.triangle(0.8).split()]
+    assert points[1::2] == pytest.approx([0.76, 0.76, 0.84, 0.76])
+    assert points[0::2] == pytest.approx([0.0, standby.START, standby.START + standby.RAMP,
+                                          standby.START + 2 * standby.RAMP])
