@@ -730,10 +730,12 @@ TRIM_MID = 16
 LOAD = 100e-15
 SOURCE_OHMS = 50
 REFERENCE_EDGE = 100e-12
-# The chain run gives bias points and slews, not edge times. Against 2.5 ps,
-# this step moved each path's edge noise by 2.2% or less and the latency by
-# 0.5 ps or less at ss and ff (schematic runs of 2026-12-23).
-CHAIN_STEP = 5e-12
+# The chain run gives bias points and slews, not edge times. Against 5 ps,
+# this step moved each path's edge noise by 3.5% or less, the divider latency
+# by 1.5 ps, the PFD's by 0.3 ps and the reset pulse by 0.6 ps at ss and ff
+# (schematic runs of 2026-12-23). 5 ps had moved them by 2.2% and 0.5 ps
+# against 2.5 ps.
+CHAIN_STEP = 10e-12
 CHAIN_RELEASE = 1e-9
 CHAIN_SAVE = 20e-9
 CHAIN_STOP = 30.5e-9       # the ring's release latches put the feedback edge near 29 ns at ss

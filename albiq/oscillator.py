@@ -569,12 +569,14 @@ def temperature_ends():
     return [end for end in (COLD, HOT) if end != own]
 
 
-def range_in_use(name, step=FINE, drift_step=DRIFT_STEP, runs=None):
+def range_in_use(name, step=FINE, drift_step=DRIFT_STEP, runs=None, near_lock=False):
     """Picked code and its range in use at this corner, from its own runs.
 
     runs, a Frequencies, may hold points that a bench has simulated
     already. The curves at the corner and at the other temperature ends
-    are run in one session.
+    are run in one session. near_lock True runs each end's curve only
+    where it meets 2.0 GHz (end_crossing()), which gives the same range,
+    and then "end_vctrl" holds each end's own points.
     """
     runs = Frequencies(name) if runs is None else runs
     own = spice.corner()["temp"]
@@ -587,15 +589,51 @@ def range_in_use(name, step=FINE, drift_step=DRIFT_STEP, runs=None):
     grid = points(step, [preset])
     end_grid = points(drift_step, [preset])
     others = temperature_ends()
-    runs.run([(code, v, own) for v in grid] + [(code, v, end) for end in others for v in end_grid])
-    curve = list(runs.curve(code, grid, own))
-    ends = {end: list(runs.curve(code, end_grid, end)) for end in others}
+    if near_lock:
+        curve = list(runs.curve(code, grid, own))
+        lock = crossing_voltage(grid, curve, 2.0e9)
+        found = {end: end_crossing(lambda voltages, end=end: runs.curve(code, voltages, end), end_grid, lock)
+                 for end in others}
+        end_vctrl = {end: voltages for end, (voltages, _) in found.items()}
+        ends = {end: list(values) for end, (_, values) in found.items()}
+        pairs = list(found.values())
+    else:
+        runs.run([(code, v, own) for v in grid] + [(code, v, end) for end in others for v in end_grid])
+        curve = list(runs.curve(code, grid, own))
+        end_vctrl = end_grid
+        ends = {end: list(runs.curve(code, end_grid, end)) for end in others}
+        pairs = [(end_grid, values) for values in ends.values()]
 
-    result = use_range(grid, curve, slower, faster,
-                       [(end_grid, values) for values in ends.values()], preset=preset)
+    result = use_range(grid, curve, slower, faster, pairs, preset=preset)
     result.update({"code": code, "vctrl": grid, "frequencies": curve,
-                   "end_vctrl": end_grid, "ends": ends})
+                   "end_vctrl": end_vctrl, "ends": ends})
     return result
+
+
+def end_crossing(curve_at, grid, start, target=2.0e9):
+    """(points, frequencies) of grid enough to place target's crossing as the
+    whole curve would.
+
+    curve_at(points) gives the frequencies. The two points around start
+    are run first, then two more at a time toward the crossing, until a pair
+    of adjacent points holds it or the walk reaches an end of grid, where
+    crossing_voltage() extends the end pair just as it would on the whole
+    curve.
+    """
+    grid = sorted(float(value) for value in grid)
+    if len(grid) < 2:
+        raise OscillatorError("a curve needs two points or more")
+    upper = int(np.clip(np.searchsorted(grid, start, side="right"), 1, len(grid) - 1))
+    low, high = upper - 1, upper
+    while True:
+        chosen = grid[low:high + 1]
+        values = list(curve_at(chosen))
+        if target < values[0] and low > 0:
+            low = max(0, low - 2)
+        elif target > values[-1] and high < len(grid) - 1:
+            high = min(len(grid) - 1, high + 2)
+        else:
+            return chosen, values
 
 
 # ---------------------------------------------------------------- control response

@@ -68,7 +68,7 @@ def parameters(noise=True, report=spice.figure):
     grid = blocks.model_grid()
 
     # operating points over the range in use
-    use = oscillator.range_in_use("use")
+    use = oscillator.range_in_use("use", near_lock=True)
     code, low, high = use["code"], use["low"], use["high"]
     print("range in use %.3f to %.3f V on code %d" % (low, high, code))
     report("use_low_v", low)

@@ -448,3 +448,65 @@ def test_nodeset_refuses_garbled_or_empty_listings(tmp_path):
         oscillator.read_print(empty)
     with pytest.raises(OscillatorError):
         oscillator.nodeset({"vctrl": 0.85, "vdd#branch": 1e-3}, {"vctrl"})
+
+
+# ---------------------------------------------------------------- end curves near the lock point
+DRIFT = oscillator.points(oscillator.DRIFT_STEP, [0.85])
+
+
+def bent(crossing):
+    """A rising, curved tuning line through 2.0 GHz at crossing."""
+    def curve_at(voltages):
+        voltages = np.asarray(voltages, dtype=float)
+        asked.append(list(voltages))
+        return 2.0e9 + 80e6 * (voltages - crossing) + 30e6 * (voltages - crossing) ** 2 * np.sign(voltages - crossing)
+    asked = []
+    return curve_at, asked
+
+
+@pytest.mark.parametrize("crossing", [0.81, 0.87, 0.62, 1.12, 1.31, 0.2, 1.6])
+def test_end_crossing_places_the_crossing_as_the_whole_curve(crossing):
+    curve_at, asked = bent(crossing)
+    whole = oscillator.crossing_voltage(DRIFT, curve_at(DRIFT), 2.0e9)
+    asked.clear()
+    chosen, values = oscillator.end_crossing(curve_at, DRIFT, 0.85)
+    assert oscillator.crossing_voltage(chosen, values, 2.0e9) == pytest.approx(whole, abs=1e-12)
+    assert whole == pytest.approx(crossing, abs=0.02) or not 0.35 <= crossing <= 1.35
+    assert all(np.diff(chosen) > 0) and set(chosen) <= set(DRIFT)
+    points = [point for run in asked for point in run]
+    assert len(set(points)) < len(DRIFT) or crossing in (0.2, 1.6)
+    if 0.85 <= crossing < 0.95:
+        assert len(asked) == 1 and len(points) == 2
+    else:
+        assert len(asked) > 1
+
+
+def test_end_crossing_refuses_a_single_point():
+    with pytest.raises(OscillatorError):
+        oscillator.end_crossing(lambda voltages: [2.0e9] * len(voltages), [0.85], 0.85)
+
+
+def test_range_in_use_near_lock_gives_the_whole_range(monkeypatch):
+    monkeypatch.setattr(oscillator, "preset_voltage", lambda: 0.85)
+    monkeypatch.setattr(oscillator.spice, "corner", lambda: {"temp": 27.0})
+
+    def series(asked):
+        def run(points, name):
+            asked.append(list(points))
+            return [{"frequency": 2.45e9 - 0.05e9 * code + 80e6 * vctrl - 10e6 * vctrl ** 2 - 3e5 * temperature}
+                    for code, vctrl, temperature in points]
+        return run
+
+    whole_asked, near_asked = [], []
+    monkeypatch.setattr(oscillator, "frequency_series", series(whole_asked))
+    whole = oscillator.range_in_use("test")
+    monkeypatch.setattr(oscillator, "frequency_series", series(near_asked))
+    near = oscillator.range_in_use("test", near_lock=True)
+    assert near["code"] == whole["code"]
+    for key in ("low", "high", "lock"):
+        assert near[key] == pytest.approx(whole[key], abs=1e-12)
+    assert near["drift"] == pytest.approx(whole["drift"], abs=1e-12)
+    assert near["drift"][0] < 0 < near["drift"][1]
+    assert near["frequencies"] == pytest.approx(whole["frequencies"])
+    ends = [point for run in near_asked for point in run if point[2] != 27.0]
+    assert 0 < len(ends) < len([point for run in whole_asked for point in run if point[2] != 27.0])
