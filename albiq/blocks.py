@@ -1196,9 +1196,11 @@ def tail_sensitivity(code, vctrl):
 
 # ---------------------------------------------------------------- start-up
 START_ENABLE = 1e-9
-# The start time is read in 0.5 ns windows. A run cut at 40 ns gave the same
-# time as one of 60 ns at ss and ff (schematic, 2026-12-23).
-START_STOP = 40e-9
+# The start time is read in 0.5 ns windows. A run cut at 50 ns gave the same
+# time as one of 60 ns at tt, ss and ff. At 40 ns the end swing, still coming
+# down from its overshoot, moved the tt time one window later (schematic runs
+# of 2026-12-23).
+START_STOP = 50e-9
 START_STEP = 5e-12
 START_KICK = 1e-15
 

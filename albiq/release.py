@@ -10,7 +10,7 @@ OSCILLATOR_PERIOD = 0.5e-9
 PHASES = 2                     # first reference phases over one oscillator period
 BISECTIONS = 4                 # halvings of the phase step that holds the jump
 SAWTOOTH_TOLERANCE = 80e-12    # a sample's distance from the sawtooth's slope
-EDGE_STOP = 24e-9
+EDGE_STOP = 24e-9              # latest end of the first release's run
 TRIAL_GAP = 50e-12
 TRIAL_RESET = 0.3e-9           # div_rst high, which sets the retimer and the ring at once
 TRIAL_HIGH = 0.5e-9            # reference high after div_rst falls, latch 1 takes it in
@@ -175,13 +175,20 @@ class FirstEdges:
         self.trials = trials
         self.samples = 0
         try:
-            self.session.advance("time > %.6e" % EDGE_STOP)
-            self.waves = self.session.waves()
-            self.error, _, _ = first_edge(self.waves, self.level)
+            # release and first I edge, then on to the aligned reference
+            # edge and the first feedback edge, whichever comes later
             source = SOURCE_DELAY + toplevel.REFERENCE_PERIOD
-            released, near, first = release_edges(self.waves, self.level, source)
+            self.session.advance("time > %.6e" % (source + toplevel.REFERENCE_PERIOD / 2))
+            released, near, first = release_edges(self.session.waves(), self.level, source)
             if not 0 < released - source < toplevel.REFERENCE_PERIOD / 4:
                 raise ReleaseError("the dividers were not released by the reference edge at %.4g s" % source)
+            self.session.advance("time > %.6e" % (near + toplevel.REFERENCE_PERIOD + 2 * toplevel.REFERENCE_EDGE))
+            self.waves = self.session.waves()
+            feedback = measure.crossings(self.waves["time"], self.waves["v(fb)"], self.level, "rise")
+            if not np.any(feedback > released):
+                self.session.advance("v(fb) > %g" % self.level, "time > %.6e" % EDGE_STOP)
+                self.waves = self.session.waves()
+            self.error, _, _ = first_edge(self.waves, self.level)
             self.offset = self.error - (first - near)
             self.phase, _ = clock_phase(self.waves, self.level, source)
             time = self.waves["time"]

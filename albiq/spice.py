@@ -246,7 +246,8 @@ class Session:
     def close(self):
         if self.process.poll() is None:
             try:
-                self.process.stdin.write("quit\n")
+                # the session's time and iteration counts, for the log
+                self.process.stdin.write("rusage all\nquit\n")
                 self.process.stdin.flush()
             except BrokenPipeError:
                 pass
