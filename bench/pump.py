@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import contextlib
 import os
+import re
 
 import numpy as np
 
@@ -23,10 +24,19 @@ START = 20e-9
 ENABLE_AT = 20e-9
 
 # The spur run's oscillator is enabled in its operating point as well, so
-# its varactor gates start near their running bias. It is kicked at once
-# and runs this long before the first reference edge.
-SPUR_START = 60e-9
+# its varactor gates start near their running bias. The kick that starts it
+# pulls the dump node 7 to 31 mV off vctrl, and back within 3 mV by 28 ns at
+# every corner and point (schematic), so the preset lets go of vctrl at 30 ns
+# and the first reference edge comes at 40 ns. The ripple is read from the
+# second reference cycle on. Over four kick times a quarter of a tank period
+# apart, the spur read so spans the same range as when read from the fifth
+# cycle after a 60 ns start (tt at every point, ss at the high end, ff at
+# mid-range, schematic).
+SPUR_START = 40e-9
+PRESET_LEAD = 10e-9
 KICK_AT = 1e-9
+SETTLE_CYCLES = 1
+TONE_CYCLES = 5
 
 # Each transient stops this long after the last reference edge that it reads.
 LAST_EDGE = 1e-9
@@ -66,16 +76,20 @@ def bias(name, consumer, oscillator_load=True):
     """Bias block whose ibias_cp feeds consumer, spare outputs into diode loads."""
     lines = [
         "X%s en %s %s_vco %s_trim %s_iq vdd vss bias" % (name, consumer, name, name, name),
-        "X%s_vco  %s_vco  %s_vco  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-        % (name, name, name),
         "X%s_trim %s_trim %s_trim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
         % (name, name, name),
         "X%s_iq   %s_iq   %s_iq   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
         % (name, name, name),
     ]
-    if not oscillator_load:
-        lines.pop(1)
+    if oscillator_load:
+        lines.insert(1, oscillator_load_line(name))
     return "\n".join(lines)
+
+
+def oscillator_load_line(name):
+    """Diode load in place of the oscillator on the bias block's vco output."""
+    return ("X%s_vco  %s_vco  %s_vco  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+            % (name, name, name))
 
 
 # ---------------------------------------------------------------- convergence
@@ -106,8 +120,52 @@ def simulate(name, body, vectors):
     return converged(name, lambda: spice.run(name, body, vectors))
 
 
-def frequency(code, vctrl, name):
-    return converged(name, lambda: oscillator.frequency(code, vctrl, name))
+# ---------------------------------------------------------------- sessions
+def session(name, body, runs, vectors):
+    """Waveforms of each run of one deck, all in one ngspice session.
+
+    runs holds (label, values) pairs, values mapping a DC source to its
+    value. The body carries the first run's values, and each later run
+    alters its sources first, so decks that differ only in source values
+    share one parse of the kit's models. Every run but the last writes
+    NAME_LABEL.dat, removed beforehand so that no older file is read, and
+    the last is the deck's own NAME.dat.
+    """
+    labels = [label for label, _ in runs]
+    if not runs or len(set(labels)) != len(labels):
+        raise PumpError("%s: a session needs runs with distinct labels" % name)
+    folder = spice.corner()["dir"]
+    files = {label: folder / ("%s_%s.dat" % (name, label)) for label in labels[:-1]}
+    for path in files.values():
+        if path.exists():
+            path.unlink()
+    commands = []
+    for index, (label, values) in enumerate(runs):
+        if index:
+            commands += alter_lines(values)
+        commands.append("run")
+        if label in files:
+            commands += ["wrdata %s %s" % (files[label].name, " ".join(vectors)), "destroy all"]
+    waves = {labels[-1]: spice.run(name, body, vectors, commands=commands)}
+    for label, path in files.items():
+        if not path.exists():
+            raise PumpError("%s: run %s wrote no data" % (name, label))
+        waves[label] = spice.read_wrdata(path, vectors)
+    return waves
+
+
+def alter_lines(values):
+    """alter commands that set each source's DC value, or its PWL from pwl(...) text."""
+    lines = []
+    for source, value in sorted(values.items()):
+        if isinstance(value, str):
+            match = re.fullmatch(r"\s*pwl\(([^()]*)\)\s*", value)
+            if not match:
+                raise PumpError("%s: cannot alter to %r" % (source, value))
+            lines.append("alter @%s[pwl] = [ %s ]" % (source.lower(), " ".join(match.group(1).split())))
+        else:
+            lines.append("alter @%s[dc] = %.9g" % (source.lower(), value))
+    return lines
 
 
 # ---------------------------------------------------------------- pump current
@@ -233,15 +291,13 @@ def loop_front(vdd, reference_rises, feedback_rises, preset="low", oscillator_lo
         "Xpfd    ref fb rst up upb dn dnb early late vdd vss pfd",
         "Cwflags early vss 5f $ wire, estimate: logic input",
         "Cwflag2 late  vss 5f $ wire, estimate: logic input",
-        bias("bias", "ibias_cp", oscillator_load),
+        bias("bias", "ibias_cp", oscillator_load=False),
         "Xcp     up upb dn dnb ibias_cp vctrl %s tap en vdd vss cp" % preset,
+        # Mismatch is drawn for the kit's devices in deck order, so the load
+        # follows the pump, and the static-phase and spur decks of a sample
+        # draw the same pump.
+        oscillator_load_line("bias") if oscillator_load else "",
     ])
-
-
-def static_phase(vdd, vctrl, label):
-    """fb offset after ref at the PFD inputs at zero mean pump current, and source skew."""
-    transfer = phase_transfer(vdd, vctrl, label)
-    return transfer["static_s"], transfer["skew_s"]
 
 
 def phase_transfer(vdd, vctrl, label):
@@ -253,21 +309,40 @@ def phase_transfer(vdd, vctrl, label):
     current that a linear loop model takes for the pump), and skew_s the
     source time that puts fb at the crossing, for the spur run.
     """
-    offsets = [-90e-12, -45e-12, 0.0, 45e-12, 90e-12]
-    per_offset = 4
-    count = per_offset * len(offsets)
-    reference = START + np.arange(count) * PERIOD
-    feedback = np.concatenate([reference[k * per_offset:(k + 1) * per_offset] + offset
-                               for k, offset in enumerate(offsets)])
-    # The refbuf's delay is matched roughly so the offsets land near zero at the PFD.
-    feedback = feedback + 0.16e-9
+    return phase_transfers(vdd, [(label, vctrl)], "static_phase_%s" % label)[label]
+
+
+def phase_transfers(vdd, points, name="static_phase"):
+    """phase_transfer() at each (label, vctrl) point, the runs in one session."""
+    reference, feedback = phase_edges()
     body = "\n".join([
         loop_front(vdd, reference, feedback),
-        "Vhold   vctrl 0  %g" % vctrl,
-        "Vtap    tap   0  %g" % vctrl,
+        "Vhold   vctrl 0  %g" % points[0][1],
+        "Vtap    tap   0  %g" % points[0][1],
         ".tran 10p %.6g 0 0.2n" % (reference[-1] + LAST_EDGE),
     ])
-    waves = simulate("static_phase_%s" % label, body, ["v(ref)", "v(fb)", "i(Vhold)"])
+    runs = [(label, {"Vhold": vctrl, "Vtap": vctrl}) for label, vctrl in points]
+    waves = converged(name, lambda: session(name, body, runs, ["v(ref)", "v(fb)", "i(Vhold)"]))
+    return {label: transfer(vdd, waves[label], reference, feedback) for label, _ in points}
+
+
+OFFSETS = (-90e-12, -45e-12, 0.0, 45e-12, 90e-12)
+PER_OFFSET = 4
+
+
+def phase_edges():
+    """Source edges of ref and fb, PER_OFFSET cycles at each offset in turn."""
+    count = PER_OFFSET * len(OFFSETS)
+    reference = START + np.arange(count) * PERIOD
+    feedback = np.concatenate([reference[k * PER_OFFSET:(k + 1) * PER_OFFSET] + offset
+                               for k, offset in enumerate(OFFSETS)])
+    # The refbuf's delay is matched roughly so the offsets land near zero at the PFD.
+    return reference, feedback + 0.16e-9
+
+
+def transfer(vdd, waves, reference, feedback):
+    """static_s, gain_a and skew_s of one phase-transfer run."""
+    count = reference.size
     time = waves["time"]
     ref_edges = measure.edges_after(measure.crossings(time, waves["v(ref)"], vdd / 2, "rise"), START)
     fb_edges = measure.edges_after(measure.crossings(time, waves["v(fb)"], vdd / 2, "rise"), START)
@@ -275,9 +350,9 @@ def phase_transfer(vdd, vctrl, label):
         raise PumpError("expected %d ref and fb edges, found %d and %d"
                         % (count, ref_edges.size, fb_edges.size))
     measured, current = [], []
-    for k in range(len(offsets)):
-        for j in range(2, per_offset):
-            i = k * per_offset + j
+    for k in range(len(OFFSETS)):
+        for j in range(2, PER_OFFSET):
+            i = k * PER_OFFSET + j
             if i + 1 >= count:
                 break
             first = ref_edges[i] - 2e-9
@@ -370,64 +445,106 @@ def code_estimate(low_frequency, high_frequency, target=TARGET, codes=oscillator
     return int(np.clip(np.rint(share * (codes - 1)), 0, codes - 1))
 
 
-def oscillator_gain(vctrl, label):
-    """(code, gain in Hz/V) of the code nearest 2.0 GHz at vctrl, from short runs."""
-    first = frequency(0, vctrl, "osc_%s_code00" % label)
-    last = frequency(oscillator.CODES - 1, vctrl, "osc_%s_code%02d" % (label, oscillator.CODES - 1))
-    code = code_estimate(first, last)
-    below = frequency(code, vctrl - KVCO_STEP, "osc_%s_below" % label)
-    above = frequency(code, vctrl + KVCO_STEP, "osc_%s_above" % label)
-    return code, (above - below) / (2 * KVCO_STEP)
+def oscillator_gains(points):
+    """(code, gain in Hz/V) at each (label, vctrl) point, for the code nearest 2.0 GHz there.
+
+    Codes 0 and 15 at every point run in one session, and the picked code
+    below and above every point in another.
+    """
+    last = oscillator.CODES - 1
+    ends = frequencies("osc_ends", [(run, code, vctrl) for label, vctrl in points
+                                    for run, code in (("%s_code00" % label, 0),
+                                                      ("%s_code%02d" % (label, last), last))])
+    codes = {label: code_estimate(ends["%s_code00" % label], ends["%s_code%02d" % (label, last)])
+             for label, _ in points}
+    sides = frequencies("osc_gain", [(run, codes[label], vctrl + step) for label, vctrl in points
+                                     for run, step in (("%s_below" % label, -KVCO_STEP),
+                                                       ("%s_above" % label, KVCO_STEP))])
+    return {label: (codes[label], (sides["%s_above" % label] - sides["%s_below" % label]) / (2 * KVCO_STEP))
+            for label, _ in points}
+
+
+def frequencies(name, runs):
+    """Oscillator frequency of each (label, code, vctrl) run, held vctrl, in one session."""
+    _, code, vctrl = runs[0]
+    body = oscillator.body(code, "%g" % vctrl)
+    values = [(label, oscillator_sources(code, vctrl)) for label, code, vctrl in runs]
+    waves = converged(name, lambda: session(name, body, values, oscillator.VECTORS))
+    return {label: oscillator.summary(waves[label])["frequency"] for label, _, _ in runs}
+
+
+def oscillator_sources(code, vctrl):
+    """Values of the oscillator deck's vctrl and bank sources."""
+    vdd = spice.corner()["vdd"]
+    values = {"Vb%d" % k: vdd * bit for k, bit in enumerate(oscillator.bits(code))}
+    values["Vctrl"] = vctrl
+    return values
 
 
 # ---------------------------------------------------------------- spur
-def spur(vdd, vctrl, offset, skew, code, label):
-    """Ripple of vctrl at the reference and the dump error, pump at its zero-current offset.
+def spurs(vdd, runs):
+    """Ripple of vctrl at the reference and the dump error at each point, the
+    pump at its zero-current offset, all points in one session.
 
-    The ripple is taken from vctrl averaged over one oscillator period, since
-    the varactors put a large tank-frequency ripple on vctrl that leaks into
-    a five-cycle transform. The dump error is the largest mean of dump less
+    runs holds (label, vctrl, offset, skew, code) for each point. The ripple
+    is taken from vctrl averaged over one oscillator period, since the
+    varactors put a large tank-frequency ripple on vctrl that leaks into a
+    five-cycle transform. The dump error is the largest mean of dump less
     vctrl in the 2 ns before a reference edge.
 
     The oscillator is not locked to the reference, so the ripple moves by
     about 1.5 dB either way with the tank's phase at the first reference
     edge (a kick 0.25 ns later at tt, schematic).
     """
-    cycles = 10
     start = SPUR_START
-    reference = start + np.arange(cycles) * PERIOD
-    feedback = reference + offset - skew
-    levels = oscillator.bits(code)
+    reference = start + np.arange(SETTLE_CYCLES + TONE_CYCLES + 1) * PERIOD
+
+    def sources(vctrl, offset, skew, code):
+        values = {"Vb%d" % k: vdd * bit for k, bit in enumerate(oscillator.bits(code))}
+        values["Vtap"] = vctrl
+        values["Vfb"] = stimulus.clock_pwl(reference + offset - skew, vdd, 0.5 * PERIOD, EDGE)
+        return values
+
+    _, vctrl, offset, skew, code = runs[0]
+    first = sources(vctrl, offset, skew, code)
     body = "\n".join([
-        loop_front(vdd, reference, feedback, preset="preset", oscillator_load=False, start=start),
+        loop_front(vdd, reference, reference + offset - skew, preset="preset", oscillator_load=False,
+                   start=start),
         "Vtap    tap 0  %g" % vctrl,
         "Xlf     vctrl vss lf",
         "Vcore   vdd_core 0  %g" % vdd,
-        "Vb0     b0 0  %g" % (vdd * levels[0]),
-        "Vb1     b1 0  %g" % (vdd * levels[1]),
-        "Vb2     b2 0  %g" % (vdd * levels[2]),
-        "Vb3     b3 0  %g" % (vdd * levels[3]),
+        "Vb0     b0 0  %g" % first["Vb0"],
+        "Vb1     b1 0  %g" % first["Vb1"],
+        "Vb2     b2 0  %g" % first["Vb2"],
+        "Vb3     b3 0  %g" % first["Vb3"],
         "Venvco  en_vco 0  %g" % vdd,
         "Xvco    tank_p tank_n vctrl b0 b1 b2 b3 bias_vco en_vco vdd_core vss vco",
         "Xcoil   tank_p tank_n vss coil",
         "Cwtank_p tank_p vss 60f $ wire, estimate: vcobuf input",
         "Cwtank_n tank_n vss 60f $ wire, estimate: vcobuf input",
-        "* Preset holds vctrl at the point while the oscillator starts, then lets go before the first edge.",
-        "Vpreset preset 0  pwl(0 %g %.6g %g %.6g 0)" % (vdd, start - 20e-9, vdd, start - 20e-9 + 0.2e-9),
+        "* Preset holds vctrl and the filter at the point while the oscillator starts, from the",
+        "* operating point on, then lets go before the first edge.",
+        "Vpreset preset 0  pwl(0 %g %.6g %g %.6g 0)"
+        % (vdd, start - PRESET_LEAD, vdd, start - PRESET_LEAD + 0.2e-9),
         "* A one-shot current kick starts the oscillator, since the simulation has no noise to start it.",
         "Ikick   tank_n tank_p pulse(0 2m %.6g 50p 50p 0.3n 1)" % KICK_AT,
-        ".ic v(vctrl)=%g v(xlf.zero)=%g" % (vctrl, vctrl),
         ".tran 10p %.6g 0 0.1n" % (reference[-1] + LAST_EDGE),
     ])
-    waves = simulate("spur_%s" % label, body, ["v(vctrl)", "v(tank_p)", "v(tank_n)", "v(ref)", "v(xcp.dump)"])
+    values = [(label, sources(vctrl, offset, skew, code)) for label, vctrl, offset, skew, code in runs]
+    vectors = ["v(vctrl)", "v(tank_p)", "v(tank_n)", "v(ref)", "v(xcp.dump)"]
+    waves = converged("spur", lambda: session("spur", body, values, vectors))
+    return {label: spur_figures(vdd, waves[label], start + SETTLE_CYCLES * PERIOD) for label, *_ in runs}
+
+
+def spur_figures(vdd, waves, first):
+    """Ripple and dump error of one spur run, read from the reference edge at first."""
     time = waves["time"]
-    first = start + 4 * PERIOD
     swing = waves["v(tank_p)"] - waves["v(tank_n)"]
     if np.ptp(swing[time > first]) < 0.4:
         raise PumpError("oscillator is not running in the spur run")
     tank_edges = measure.edges_after(measure.crossings(time, swing, 0.0, "rise"), first - PERIOD)
     smooth = period_average(time, waves["v(vctrl)"], float(np.mean(np.diff(tank_edges))))
-    amplitude = measure.tone_amplitude(time, smooth, 1 / PERIOD, first, cycles - 5)
+    amplitude = measure.tone_amplitude(time, smooth, 1 / PERIOD, first, TONE_CYCLES)
 
     ref_edges = measure.edges_after(measure.crossings(time, waves["v(ref)"], vdd / 2, "rise"), first)
     dump = largest(before_edges(time, waves["v(xcp.dump)"] - smooth, ref_edges))
@@ -471,11 +588,15 @@ def main():
         dumps.append(largest(idle))
 
     # dump node switching, static phase and spur at each point
-    phases, spurs = [], []
+    transfers = phase_transfers(vdd, POINTS)
+    gains = oscillator_gains(POINTS)
+    ripples = spurs(vdd, [(label, vctrl, transfers[label]["static_s"], transfers[label]["skew_s"], gains[label][0])
+                          for label, vctrl in POINTS])
+    phases, spurs_dbc = [], []
     for label, vctrl in POINTS:
-        offset, skew = static_phase(vdd, vctrl, label)
-        code, gain = oscillator_gain(vctrl, label)
-        amplitude, dump = spur(vdd, vctrl, offset, skew, code, label)
+        offset = transfers[label]["static_s"]
+        code, gain = gains[label]
+        amplitude, dump = ripples[label]
         level = measure.fm_spur_dbc(amplitude, gain, 1 / PERIOD)
         spice.figure("static_phase_%s_ps" % label, offset * 1e12)
         spice.figure("dump_switching_%s_mv" % label, dump * 1e3)
@@ -485,11 +606,11 @@ def main():
         spice.figure("spur_%s_dbc" % label, level)
         dumps.append(dump)
         phases.append(offset)
-        spurs.append(level)
+        spurs_dbc.append(level)
 
     spice.figure("dump_error_mv", abs(largest(dumps)) * 1e3)
     spice.figure("static_phase_ps", largest(phases) * 1e12)
-    spice.figure("spur_dbc", max(spurs))
+    spice.figure("spur_dbc", max(spurs_dbc))
 
 
 if __name__ == "__main__":
