@@ -25,9 +25,10 @@ START_STEP = 10e-12
 START_STOP = 150e-9
 START_ENABLE = 2e-9
 START_SHARE = 0.9              # start is the tank swing at 90% of its final value
-# Settled by 243 ns at ss and 146 ns at ff. Against a 650 ns run, the fit over
-# the last tenth of a 450 ns run moved the settling time by 0.5 and 2 ns, the
-# spacing of single clock edges across the band (schematic, 2026-12-23).
+# Settled by 186, 242 and 142 ns at tt, ss and ff, inside the pump's 250 ns
+# wait, so the relock time does not see it. Against a 650 ns run, the fit over
+# the last tenth of a 450 ns run moved the settling time by 2.5, 0.5 and 4 ns,
+# single clock edges crossing the band (schematic, model bench, 2026-12-24).
 SETTLE_STOP = 450e-9
 SETTLE_BAND = 1e-12            # clock edges within this of their final line
 SETTLE_FIT = 0.1               # last share of the edges that sets the final line

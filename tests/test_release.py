@@ -130,3 +130,96 @@ def test_sawtooth_range_reads_the_wrap_from_phase_zero():
 def test_sawtooth_range_refuses_a_period_far_from_the_nominal():
     with pytest.raises(release.ReleaseError):
         release.sawtooth_range(sawtooth(-240e-12, 500e-12, 0.3), 500e-12, repeat=600e-12)
+
+
+# ---------------------------------------------------------------- first release
+def first_release_waves(feedback_at, release_at=11.15e-9, first_i=11.6e-9, clock_period=0.5e-9, stop=40e-9):
+    """A fresh start: reference from 1 ns, released by its second edge."""
+    time = np.arange(0.0, stop, STEP)
+    clock = 0.13e-9 + np.arange(int(stop / clock_period) + 1) * clock_period
+    held_high = square(time, [-1e-9], first_i - 0.6e-9 + 1e-9)
+    feedback = [] if feedback_at is None else [feedback_at]
+    return {"time": time,
+            "v(ref)": square(time, 1e-9 + np.arange(4) * 10e-9, 4.9e-9),
+            "v(i)": held_high + square(time, first_i + np.arange(15) * 2e-9, 1e-9),
+            "v(fb)": square(time, feedback, 4e-9),
+            "v(xdut.div_hold)": np.where(time < release_at, VDD, 0.0),
+            "v(xdut.clk)": square(time, clock, clock_period / 2)}
+
+
+class ScriptedSession:
+    """Stands in for an ngspice session over fixed waves, stopping where asked."""
+
+    def __init__(self, waves):
+        self.full = waves
+        self.end = 0
+        self.stops = []
+        self.closed = False
+
+    def advance(self, *conditions):
+        time = self.full["time"]
+        held = np.zeros(time.size, dtype=bool)
+        for condition in conditions:
+            name, value = [word.strip() for word in condition.split(">")]
+            series = time if name == "time" else self.full[name]
+            held |= series > float(value)
+        later = np.nonzero(held & (np.arange(time.size) > self.end))[0]
+        self.end = int(later[0]) if later.size else time.size - 1
+        self.stops.append(float(time[self.end]))
+
+    def waves(self):
+        return {name: values[:self.end + 1] for name, values in self.full.items()}
+
+    def close(self):
+        self.closed = True
+
+
+@pytest.fixture
+def scripted(monkeypatch):
+    sessions = []
+
+    def start(waves):
+        def session(*args, **kwargs):
+            sessions.append(ScriptedSession(waves))
+            return sessions[-1]
+        monkeypatch.setattr(release.spice, "Session", session)
+        return sessions
+
+    monkeypatch.setattr(release.spice, "corner", lambda: {"vdd": VDD})
+    monkeypatch.setattr(release, "first_edge_body", lambda *args: "")
+    monkeypatch.setattr(release, "toplevel_includes", lambda: [])
+    return start
+
+
+def test_first_release_runs_on_to_a_late_feedback_edge(scripted):
+    sessions = scripted(first_release_waves(21.3e-9))
+    edges = release.FirstEdges(0, 0.9)
+    assert edges.error == pytest.approx(0.3e-9, abs=1e-13)
+    assert edges.offset == pytest.approx(0.3e-9 - 0.6e-9, abs=1e-13)
+    assert edges.period == pytest.approx(0.5e-9, abs=1e-14)
+    assert edges(0.0) == edges.error
+    # stopped just past the feedback edge, well ahead of EDGE_STOP
+    assert 21.3e-9 < sessions[0].stops[-1] < 21.4e-9
+    assert len(sessions[0].stops) == 3
+
+
+def test_first_release_takes_an_early_feedback_edge_without_running_on(scripted):
+    sessions = scripted(first_release_waves(20.8e-9))
+    edges = release.FirstEdges(0, 0.9)
+    assert edges.error == pytest.approx(-0.2e-9, abs=1e-13)
+    assert edges.offset == pytest.approx(-0.2e-9 - 0.6e-9, abs=1e-13)
+    assert len(sessions[0].stops) == 2
+    assert sessions[0].stops[-1] < 21.3e-9
+
+
+def test_first_release_without_a_feedback_edge_fails_and_closes(scripted):
+    sessions = scripted(first_release_waves(None))
+    with pytest.raises(release.ReleaseError):
+        release.FirstEdges(0, 0.9)
+    assert sessions[0].stops[-1] == pytest.approx(release.EDGE_STOP, abs=2 * STEP)
+    assert sessions[0].closed
+    # a release away from the second reference edge fails as well
+    sessions = scripted(first_release_waves(21.3e-9, release_at=14e-9, first_i=14.4e-9))
+    with pytest.raises(release.ReleaseError):
+        release.FirstEdges(0, 0.9)
+    assert sessions[-1].closed
