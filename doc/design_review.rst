@@ -356,8 +356,12 @@ below gives each finding with its fix and the rows or runs that cover it. Figure
      - serious
      - Shared ngspice sessions for decks that differ in a source or a temperature, operating points started from
        one converged point, coarser steps where a figure allows, the loop and lock benches measuring only the loop
-       quantities at the lock point, and the pump bench started from its enabled operating point.
-     - The README's CPU table, from the clean-clone CI run; pending ``ci-time`` while the sum exceeds its budget.
+       quantities at the lock point, the pump bench started from its enabled operating point, the first-edge
+       range in one top-level session, the chain on KLU at a 10 ps step, and the oscillator's start and settling
+       runs cut to 50 and 450 ns.
+     - The README's CPU table, from the clean-clone CI run; the model bench at tt, ss and ff (schematic,
+       2026-12-24) took 271, 245 and 294 s of CPU against 521, 635 and 686 s, with every model row within 0.002
+       of its unit; pending ``ci-time`` while the sum exceeds its budget.
    * - N7
      - The whole-loop run set its reference period to 20 oscillator periods, so it started in frequency lock and
        never acquired the preset's frequency error.

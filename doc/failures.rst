@@ -667,6 +667,22 @@ README's CPU table gives.
    * - The sensor bench's 800 ns segments were longer than its settling needs.
      - The settling figure is 322 ns at ss.
      - 600 ns segments (500 ns moved the settling figure from 322 to 318 ns and was not taken).
+   * - The model bench took 521, 635 and 686 s of CPU at tt, ss and ff.
+     - Each reference phase of the first-edge range was a new top-level run, the chain held a 5 ps step without
+       KLU, every frozen-edge noise deck and standby monitor run was its own ngspice run, the standby figures took
+       a kick run that the model does not use, the temperature-end curves ran over the whole grid, and the
+       oscillator's start and settling ran to 60 and 650 ns.
+     - The first-edge range is found in one KLU session of later releases, the chain runs on KLU at 10 ps, noise
+       decks and monitor runs share one session each, the kick run is left out, the end curves run near the lock
+       point only, and the start and settling runs stop at 50 and 450 ns. The model bench takes 271, 245 and
+       294 s. Against runs of the previous code on the same day, model rows moved by 0.002 of their units or less
+       (jitter by 0.0011 ps), the first-edge range ends by 1.0 ps or less, the latency by 1.5 ps, each path's
+       edge noise by 3.5% or less, and the operating points not at all.
+   * - An oscillator start run cut at 40 ns moved the tt start time one 0.5 ns window later (13.75 to 14.25 ns).
+     - The final swing is read from the last tenth of the run, which at 40 ns still comes down from the overshoot.
+     - 50 ns, which gives the 60 ns run's start time at tt, ss and ff (13.75, 18.75 and 10.75 ns). The settling
+       run cut to 450 ns moves the settling time by 2.5, 0.5 and 4 ns at tt, ss and ff, inside the pump's 250 ns
+       wait, so the relock time does not move.
 
 18. Model against the settled runs
 ==================================
@@ -724,7 +740,7 @@ The failures below are not mended yet. Each stands in signoff/pending with its f
      - The lock run's start frequency error cancels the overshoot of its phase step, so neither record overshoots
        beyond the run's wander (section 18).
      - Open.
-   * - static_phase, a stretch row, is missed at some corners, and crossover_low, a stretch row, at ff.
+   * - static_phase, a stretch row, is missed at some corners, and crossover_low, a stretch row, at tt (2.49 MHz against 2.5).
      - static_phase: not found; it is smaller at the low end of the range in use than at mid-range or the high end.
        crossover_low: the pump was cut so that bandwidth_high stays under 6 MHz with the pulse gain (section 12),
        and the control lag lowers the crossover a little more.
