@@ -740,7 +740,8 @@ The failures below are not mended yet. Each stands in signoff/pending with its f
      - The lock run's start frequency error cancels the overshoot of its phase step, so neither record overshoots
        beyond the run's wander (section 18).
      - Open.
-   * - static_phase, a stretch row, is missed at some corners, and crossover_low, a stretch row, at tt (2.49 MHz against 2.5).
+   * - static_phase, a stretch row, is missed at some corners, and crossover_low, a stretch row, at tt (2.49 MHz
+       against 2.5).
      - static_phase: not found; it is smaller at the low end of the range in use than at mid-range or the high end.
        crossover_low: the pump was cut so that bandwidth_high stays under 6 MHz with the pulse gain (section 12),
        and the control lag lowers the crossover a little more.

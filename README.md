@@ -11,11 +11,11 @@ synthesisable SystemVerilog on the reference clock (rtl/albiq_ctrl.rst).
 ## 1. Block diagram
 
 ```
- ref_in -> refbuf -> pfd ==up/dn==> cp --vctrl--+-- lf (9 kOhm, 40 pF)
+ ref_in -> refbuf -> pfd ==up/dn==> cp --vctrl--+-- lf (4.65 kOhm, 78.4 pF)
   (50 ohm source)     ^  early/late    ^         |
                       fb               | tap     v
                       |              vkeep     vco <-- bank b[3:0]       coil (pi model, outside)
-                    fbdiv /5 <-- I   (k[3:0])    | tank_p, tank_n
+                    fbdiv /5 <-- I   (k[4:0])    | tank_p, tank_n
                       ^                        vcobuf -- clk, clkb --> divq /4 (ring, skew block)
         retime -------+-- div_hold ---------------------------------------^   ^ trim biases  | i q ib qb
    (ref, div_rst, pfd_rst)  pfd_hold -> pfd               trimdac <-- t[4:0]                v
@@ -28,7 +28,10 @@ synthesisable SystemVerilog on the reference clock (rtl/albiq_ctrl.rst).
 
 At power-up the logic starts the bias, then the oscillator with vctrl preset to a kept voltage, searches the bank
 code by counting feedback cycles over 256-cycle windows, starts the pump and lets the PFD and dividers go through
-the retimer beside them. Lock is flagged after 32 clean early/late cycles. In standby every code is kept and vctrl
+the retimer beside them. The ring takes its release through three latches on the oscillator clock, and the PFD
+and the logic take the reference through refdly, a transistor copy of the path from the retimer's input to fb, so
+the first feedback edge after a release lands near its reference edge at every corner. Lock is flagged after 32
+clean early/late cycles. In standby every code is kept and vctrl
 is held at its kept voltage through the preset path, so a wake relocks without a search.
 
 ## 2. Results
