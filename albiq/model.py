@@ -52,6 +52,10 @@ from albiq import control
 #       pump_start_s         s          cp_en to 90% of the pump current
 #   settling               object:
 #       band_s               s          settling band about the final phase
+#   pump_tracking          object:      optional, the pump's own response to vctrl at the lock point
+#       current_a_per_v      list         extra mean pump current into vctrl in each later reference
+#                                       cycle, per volt of change of the cycle-mean vctrl, one cycle
+#                                       after the change first; the last value holds beyond the list
 #   run                    text         optional, names the bench run for plots
 #   stand_ins              list         optional, values that were not measured
 #
@@ -74,7 +78,8 @@ RELOCK_KEYS = ("start_error_s", "vctrl_error_v", "oscillator_start_s", "oscillat
 TOP_KEYS = ("corner", "temperature_c", "vdd", "reference_hz", "ratio", "r_ohm", "c1_f",
             "pfd_reset_s", "latency_s", "static_phase_s", "control", "operating_points", "noise",
             "relock", "settling")
-OPTIONAL_KEYS = ("run", "stand_ins")
+OPTIONAL_KEYS = ("run", "stand_ins", "pump_tracking")
+TRACKING_LIMIT = 1000             # cycles of pump tracking response
 MIN_POINTS = 5
 CONTROL_KEYS = ("ratio", "tau_s")
 CONTROL_TAU_LIMIT = 1e-6            # s, a lag beyond this would need more than one pole
@@ -189,6 +194,16 @@ def check(parameters, loop_only=False):
         raise ModelError("control response (ratio %g, tau %.3g s) is outside what the model takes"
                          % (checked["control_ratio"], checked["control_tau_s"]))
 
+    # pump's response to vctrl
+    checked["tracking"] = ()
+    if "pump_tracking" in top:
+        tracking = _object(top["pump_tracking"], "pump_tracking", ("current_a_per_v",))
+        table = tracking["current_a_per_v"]
+        if not isinstance(table, list) or not 1 <= len(table) <= TRACKING_LIMIT:
+            raise ModelError("pump_tracking.current_a_per_v needs 1 to %d values" % TRACKING_LIMIT)
+        checked["tracking"] = tuple(_number(value, "pump_tracking.current_a_per_v[%d]" % index)
+                                    for index, value in enumerate(table))
+
     # operating points
     points = top["operating_points"]
     if not isinstance(points, list) or len(points) < MIN_POINTS:
@@ -280,6 +295,7 @@ class Loop:
     static_s: float = 0.0
     control_ratio: float = 1.0
     control_tau_s: float = 0.0
+    tracking: tuple = ()
 
     @property
     def period(self):
@@ -304,7 +320,8 @@ def _loop(parameters, point):
                 parameters["c1_f"], point["c2_f"], point["gain_hz_per_v"],
                 point["icp_up_a"], point["icp_dn_a"], parameters["pfd_reset_s"],
                 parameters["latency_s"], parameters["static_phase_s"],
-                parameters["control_ratio"], parameters["control_tau_s"])
+                parameters["control_ratio"], parameters["control_tau_s"],
+                tuple(parameters.get("tracking", ())))
 
 
 def loops(parameters):
@@ -506,6 +523,10 @@ def advance(loop, state, span, current):
     c exp(-t/pole), so the lag, a first-order response to it, and both
     integrals have closed forms.
     """
+    return _advance(loop, state, span, current)[0]
+
+
+def _advance(loop, state, span, current):
     charge, across, lagged, timing = state
     total = loop.c1_f + loop.c2_f
     pole = loop.r_ohm * loop.c1_f * loop.c2_f / total
@@ -532,10 +553,11 @@ def advance(loop, state, span, current):
                        + tail * share * (pole * (1 - decay) - tau * (1 - lag)))
         control_area = ratio * vctrl_area + (1 - ratio) * lagged_area
         lagged = lagged_end
-    return (charge + current * span,
-            final + (across - final) * decay,
-            lagged,
-            timing - loop.gain_hz_per_v / loop.oscillator_hz * control_area)
+    state = (charge + current * span,
+             final + (across - final) * decay,
+             lagged,
+             timing - loop.gain_hz_per_v / loop.oscillator_hz * control_area)
+    return state, vctrl_area
 
 
 def mismatch_phase_s(icp_up_a, icp_dn_a, reset_s):
@@ -564,6 +586,42 @@ def pump_segments(loop, error):
     return segments
 
 
+def tracking_current(table, changes):
+    """Extra pump current from the tracking table and the changes of the
+    cycle-mean vctrl so far, the latest last.
+
+    table[j] answers a change j + 1 cycles back, and its last value holds
+    for every older change.
+    """
+    if not table or not changes:
+        return 0.0
+    recent = np.asarray(changes, dtype=float)[::-1]
+    count = min(recent.size, len(table))
+    current = float(np.dot(np.asarray(table[:count], dtype=float), recent[:count]))
+    if recent.size > count:
+        current += table[-1] * float(np.sum(recent[count:]))
+    return current
+
+
+def settled_phase(loop, vctrl_error_v=0.0):
+    """Phase error at which a cycle's pump charge is zero once locked.
+
+    Beyond that, the tracking table's held value still answers the start's
+    vctrl error, since the loop ends at the lock voltage.
+    """
+    held = loop.tracking[-1] * -vctrl_error_v * loop.period if loop.tracking else 0.0
+
+    def charge(error):
+        return held + sum((stop - start) * current
+                          for start, stop, current in pump_segments(loop, error - loop.static_s))
+
+    span = loop.period / 2 - loop.latency_s - loop.reset_s
+    low, high = loop.static_s - span, loop.static_s + span
+    if not charge(low) < 0 < charge(high):
+        raise ModelError("the pump's charge a cycle does not change sign across the PFD's range")
+    return float(brentq(charge, low, high, xtol=1e-18))
+
+
 def step_response(loop, phase_error_s, vctrl_error_v=0.0, cycles=RECORD_CYCLES):
     """(reference edge times, phase errors) after a start with the given errors.
 
@@ -572,28 +630,41 @@ def step_response(loop, phase_error_s, vctrl_error_v=0.0, cycles=RECORD_CYCLES):
     needs no delay term here. Beyond the currents' mismatch, the pump
     delivers the charge of the error less the static phase, so the loop
     settles on the sum of the two.
+
+    With a tracking table the pump adds a current, held over each cycle, that
+    answers the earlier cycles' changes of the cycle-mean vctrl. The loop
+    starts at rest, so the first change is taken from vctrl_error_v.
     """
     period = loop.period
     state = ((loop.c1_f + loop.c2_f) * vctrl_error_v, 0.0, vctrl_error_v, float(phase_error_s))
     times = period * np.arange(cycles)
     errors = np.empty(cycles)
+    means = [float(vctrl_error_v)]
+    changes = []
     for cycle in range(cycles):
         error = state[3]
         if not -period / 2 < error < period / 2 - loop.latency_s - loop.reset_s:
             raise ModelError("phase error %.3g s at edge %d leaves the PFD's linear range" % (error, cycle))
         errors[cycle] = error
+        extra = tracking_current(loop.tracking, changes)
 
         # Feedback earlier than the latency would start the pump before this
         # edge, so its pulses are moved to start at the edge with their charge kept.
         segments = pump_segments(loop, error - loop.static_s)
         shift = max(0.0, -segments[0][0]) if segments else 0.0
         now = 0.0
+        area = 0.0
         for start, stop, current in segments:
             start, stop = start + shift, stop + shift
-            state = advance(loop, state, start - now, 0.0)
-            state = advance(loop, state, stop - start, current)
+            for span, flow in ((start - now, extra), (stop - start, current + extra)):
+                state, part = _advance(loop, state, span, flow)
+                area += part
             now = stop
-        state = advance(loop, state, period - now, 0.0)
+        state, part = _advance(loop, state, period - now, extra)
+        area += part
+        if loop.tracking:
+            means.append(area / period)
+            changes.append(means[-1] - means[-2])
     return times, errors
 
 

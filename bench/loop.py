@@ -317,6 +317,7 @@ def reset_overlap(waves, references, feedbacks, level, up="v(xdut.up)", down="v(
 
 # ---------------------------------------------------------------- model
 POINT_COUNT = 5                # the model's least number of operating points
+START_PASSES = 2               # refinements of the model's start
 
 
 def table_points(vctrl, frequency, vlock, c2, levels, up, down, count=POINT_COUNT):
@@ -345,9 +346,10 @@ def table_points(vctrl, frequency, vlock, c2, levels, up, down, count=POINT_COUN
 def loop_parameters(table, capacitance, response, divider_delay, pfd_delay, reset, label="loop"):
     """The model's loop-only parameters at the lock voltage, checked.
 
-    The pump's held currents and its charge a second of phase error come
-    from the pump bench's runs and the vctrl node's load beside the
-    oscillator from the model bench's, each at the lock voltage only. The
+    The pump's held currents, its charge a second of phase error and its
+    answer to a step of vctrl come from the pump bench's runs and the vctrl
+    node's load beside the oscillator from the model bench's, each at the
+    lock voltage only. The
     oscillator's table, load and control response, the latency and the reset
     overlap are the caller's own.
     """
@@ -369,12 +371,16 @@ def loop_parameters(table, capacitance, response, divider_delay, pfd_delay, rese
     points = table_points(vctrl, frequency, vlock, capacitance + node, levels,
                           np.asarray(up) * pulse_ratio, np.asarray(down) * pulse_ratio)
     static = transfer["static_s"] - model.mismatch_phase_s(held_up * pulse_ratio, held_down * pulse_ratio, reset)
+    tracking = pump.tracking(vdd, vlock, transfer, label)
     for name, value in (("pulse_ratio", pulse_ratio), ("c2_node_pf", node * 1e12),
                         ("r_kohm", resistance / 1e3), ("c1_pf", c1 * 1e12),
-                        ("static_beyond_mismatch_ps", static * 1e12)):
+                        ("static_beyond_mismatch_ps", static * 1e12),
+                        ("tracking_peak_na_per_mv", tracking[np.argmax(np.abs(tracking))] * 1e6),
+                        ("tracking_end_na_per_mv", tracking[-1] * 1e6)):
         spice.figure("model_%s" % name, value)
     found = model_bench.loop_parameters(env, resistance, c1, reset, divider_delay, pfd_delay, points, static,
                                         {"ratio": response[0], "tau_s": response[1]})
+    found["pump_tracking"] = {"current_a_per_v": [float(value) for value in tracking]}
     return model.check(found, loop_only=True)
 
 
@@ -383,8 +389,11 @@ def model_comparison(parameters, errors, vctrl, frequency_ppm=0.0):
     the run's, each by the model's definitions on a record as long as the
     run's, with their errors in %.
 
-    The start's frequency error enters the model as a vctrl error of
-    f_err / Kvco at the lock point.
+    The model starts as far from its own settled phase as the run starts
+    from its, since the two settled phases differ (the pump bench holds
+    vctrl) and a longer step takes longer to enter the band. The start's
+    frequency error enters the model as a vctrl error of f_err / Kvco at the
+    lock point.
     """
     from albiq import model
 
@@ -393,10 +402,20 @@ def model_comparison(parameters, errors, vctrl, frequency_ppm=0.0):
     times = period * np.arange(errors.size)
     loop = model.loop_at(parameters, vctrl)
     vctrl_error = frequency_ppm * 1e-6 * loop.oscillator_hz / loop.gain_hz_per_v
-    model_times, predicted = model.step_response(loop, errors[0], vctrl_error, errors.size)
+    # Each record's final phase is its last edges' mean, which a short
+    # record takes before the tail has quite gone, so the start is refined
+    # against the model's own final phase of the same length.
+    step = errors[0] - model.final_error(errors)
+    start = step + model.settled_phase(loop, vctrl_error)
+    for _ in range(START_PASSES):
+        model_times, predicted = model.step_response(loop, start, vctrl_error, errors.size)
+        start += step - (start - model.final_error(predicted))
+    model_times, predicted = model.step_response(loop, start, vctrl_error, errors.size)
     band = parameters["band_s"]
     figures = {
         "model_vctrl_error_mv": vctrl_error * 1e3,
+        "model_start_ps": start * 1e12,
+        "model_settled_phase_ps": model.final_error(predicted) * 1e12,
         "run_settling_ns": model.settling_time(times, errors, band) * 1e9,
         "model_settling_ns": model.settling_time(model_times, predicted, band) * 1e9,
         "run_overshoot_pct": model.overshoot_pct(errors),

@@ -391,6 +391,103 @@ def zero_current_offset(offsets, currents):
     return float(zero)
 
 
+# ---------------------------------------------------------------- tracking
+# The current matching follows vctrl through its 0.2 us input low-pass and
+# its replica, so the sink moves while vctrl moves, and the loop feels it as
+# an extra charge each cycle. A held vctrl steps up in one run and down in
+# another, with fb at the zero-current offset, and the odd part of each later
+# cycle's mean current is the answer. Every window starts TRACK_GUARD ahead of
+# a reference edge, and the step starts just inside one, so the charge of the
+# step's own window, the node's capacitance that C2 holds, is left out.
+TRACK_STEP = 20e-3             # V, the loop's cycle-mean vctrl moves 30 to 40 mV at first
+TRACK_EDGE = 1e-9
+TRACK_GUARD = 2e-9
+TRACK_LEAD = 0.5e-9            # step start after the window's source time
+TRACK_BEFORE = 4
+TRACK_CYCLES = 60              # the answer is within 0.1 nA/mV of its end by then (tt)
+TRACK_STRAY = 1e-3             # largest share of the step outside its own two windows
+
+# clock_pwl writes edges to six digits, so records stay under 1 us, where
+# that is 1 ps.
+TRACK_RECORD_LIMIT = 1e-6
+
+
+def tracking(vdd, vctrl, transfer, label):
+    """Extra mean pump current into vctrl in each cycle after a change of
+    the cycle-mean vctrl, per volt, from one cycle later on (A/V)."""
+    count = TRACK_BEFORE + TRACK_CYCLES + 2
+    reference = START + np.arange(count) * PERIOD
+    if reference[-1] + LAST_EDGE >= TRACK_RECORD_LIMIT:
+        raise PumpError("tracking record runs past %g s" % TRACK_RECORD_LIMIT)
+    feedback = reference + transfer["static_s"] - transfer["skew_s"]
+    step_at = reference[TRACK_BEFORE] - TRACK_GUARD + TRACK_LEAD
+
+    def held(sign):
+        return "pwl(0 %.9g %.12g %.9g %.12g %.9g)" % (vctrl, step_at, vctrl, step_at + TRACK_EDGE,
+                                                      vctrl + sign * TRACK_STEP)
+
+    name = "pump_tracking_%s" % label
+    body = "\n".join([
+        loop_front(vdd, reference, feedback),
+        "Vhold   vctrl 0  %s" % held(1),
+        "Vtap    tap   0  %g" % vctrl,
+        ".tran 10p %.9g 0 0.2n" % (reference[-1] + LAST_EDGE),
+    ])
+    runs = [("up", {"Vhold": held(1)}), ("down", {"Vhold": held(-1)})]
+    waves = converged(name, lambda: session(name, body, runs, ["v(ref)", "v(vctrl)", "i(Vhold)"]))
+    means = {label: window_means(vdd, waves[label], count) for label, _ in runs}
+    changes = np.diff(0.5 * (means["up"][0] - means["down"][0]), prepend=0.0)
+    response = 0.5 * (means["up"][1] - means["down"][1])
+    return tracking_table(changes, response, TRACK_CYCLES)
+
+
+def window_means(vdd, waves, count):
+    """Mean vctrl and mean current into vctrl from the pump, in each window
+    from TRACK_GUARD ahead of one reference edge to the same of the next."""
+    time = waves["time"]
+    edges = measure.edges_after(measure.crossings(time, waves["v(ref)"], vdd / 2, "rise"), START)
+    if edges.size != count:
+        raise PumpError("expected %d reference edges, found %d" % (count, edges.size))
+    marks = edges - TRACK_GUARD
+    vctrl = [measure.mean_over(time, waves["v(vctrl)"], a, b) for a, b in zip(marks[:-1], marks[1:])]
+    # The pump pushes i(Vhold) into the held node.
+    current = [measure.mean_over(time, waves["i(Vhold)"], a, b) for a, b in zip(marks[:-1], marks[1:])]
+    return np.array(vctrl), np.array(current)
+
+
+def tracking_table(changes, response, count):
+    """Per-volt answer of each later window to a change of the window-mean
+    vctrl, by solving response[k] = sum over j >= 1 of table[j - 1]
+    changes[k - j] from the step's window on.
+
+    The step's window is the one with the largest change. Earlier windows
+    must hold none of it, and the response of the step's own window is not
+    used.
+    """
+    changes = np.asarray(changes, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if changes.ndim != 1 or changes.shape != response.shape:
+        raise PumpError("changes and response must be equal 1-D arrays")
+    if not (np.all(np.isfinite(changes)) and np.all(np.isfinite(response))):
+        raise PumpError("changes or response are not finite")
+    step = int(np.argmax(np.abs(changes)))
+    size = changes[step]
+    if size == 0.0:
+        raise PumpError("vctrl does not change")
+    stray = TRACK_STRAY * np.max(np.abs(response[step + 1:]), initial=0.0)
+    if np.any(np.abs(changes[:step]) > TRACK_STRAY * abs(size)) or np.any(np.abs(response[:step]) > stray):
+        raise PumpError("the change or its answer starts before the step's window")
+    if np.any(np.abs(changes[step + 2:]) > TRACK_STRAY * abs(size)):
+        raise PumpError("vctrl changes again after the step")
+    if response.size < step + 1 + count:
+        raise PumpError("only %d windows after the step, %d needed" % (response.size - step - 1, count))
+    later = changes[step:step + count]
+    matrix = np.zeros((count, count))
+    for row in range(count):
+        matrix[row, :row + 1] = later[row::-1]
+    return np.linalg.solve(matrix, response[step + 1:step + 1 + count])
+
+
 # ---------------------------------------------------------------- start
 def pump_start(vdd):
     """Time from the pump's enable to 90% of its up and down current, the slower."""

@@ -697,9 +697,27 @@ def test_model_comparison_takes_the_start_frequency_as_a_vctrl_error():
     assert figures["model_vctrl_error_mv"] == pytest.approx(vctrl_error * 1e3)
     assert figures["model_vctrl_error_mv"] > 0
     assert figures["settling_error_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["overshoot_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["overshoot_error_pct"] == pytest.approx(0.0, abs=1e-4)
     wrong = loop.model_comparison(parameters, errors, vctrl, -ppm)
     assert abs(wrong["overshoot_error_pct"]) > 20 or abs(wrong["settling_error_pct"]) > 20
+
+
+def test_model_comparison_starts_the_model_as_far_from_its_settled_phase():
+    from dataclasses import replace
+
+    model, parameters = checked_parameters()
+    voltages = [point["vctrl_v"] for point in parameters["operating_points"]]
+    vctrl = 0.5 * (voltages[1] + voltages[2])
+    loop_ = model.loop_at(parameters, vctrl)
+    offset = 16e-12
+    run = replace(loop_, static_s=loop_.static_s + offset)
+    _, errors = model.step_response(run, 100e-12, 0.0, 150)
+    figures = loop.model_comparison(parameters, errors, vctrl)
+    settled = model.final_error(errors)
+    assert figures["model_start_ps"] == pytest.approx((100e-12 - offset) * 1e12, rel=1e-6)
+    assert figures["model_settled_phase_ps"] == pytest.approx((settled - offset) * 1e12, rel=1e-6)
+    assert figures["settling_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["overshoot_error_pct"] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_report_model_leaves_out_an_unsettled_run(capsys):

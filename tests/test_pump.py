@@ -404,3 +404,70 @@ def test_static_phase_deck_draws_the_spur_decks_pump():
     spur = instances(pump.loop_front(1.8, edges, edges, preset="preset", oscillator_load=False))
     assert static[:len(spur)] == spur and static[len(spur):] == ["Xbias_vco"]
     assert spur.index("Xcp") == len(spur) - 1
+
+
+# ---------------------------------------------------------------- tracking
+def tracking_case(table, before=4, after=12, split=(0.92, 0.08)):
+    """Window changes of a step split over two windows and the answer that table gives."""
+    changes = np.zeros(before + after + 2)
+    changes[before], changes[before + 1] = split
+    response = np.zeros_like(changes)
+    for k in range(before + 1, changes.size):
+        response[k] = sum(table[j - 1] * changes[k - j] for j in range(1, k - before + 1) if j <= len(table))
+    # the step's own window holds the node's capacitance, which is not used
+    response[before] = 7.0
+    return changes, response
+
+
+def test_tracking_table_recovers_a_known_answer():
+    table = np.array([-9.0, -2.0, 4.0, 8.0, 10.0, 9.0, 7.0, 6.0, 5.0, 5.0, 5.0, 5.0]) * 1e-9 / 1e-3
+    changes, response = tracking_case(table)
+    found = pump.tracking_table(changes, response, table.size)
+    assert found == pytest.approx(table, rel=1e-9)
+    # a step of the other sign gives the same answer per volt
+    assert pump.tracking_table(-changes, -response, table.size) == pytest.approx(table, rel=1e-9)
+    # half the step for the same currents is twice the answer
+    assert pump.tracking_table(changes / 2, response, table.size) == pytest.approx(2 * table, rel=1e-9)
+
+
+def test_tracking_table_refuses_garbled_windows():
+    table = np.ones(12) * 1e-6
+    changes, response = tracking_case(table)
+    with pytest.raises(pump.PumpError):
+        pump.tracking_table(changes[:-1], response, 12)
+    with pytest.raises(pump.PumpError):
+        pump.tracking_table(np.where(np.arange(changes.size) == 6, np.nan, changes), response, 12)
+    with pytest.raises(pump.PumpError):
+        pump.tracking_table(np.zeros_like(changes), response, 12)
+    early = changes.copy()
+    early[2] = 0.05
+    with pytest.raises(pump.PumpError):
+        pump.tracking_table(early, response, 12)
+    answered = response.copy()
+    answered[1] = 1e-6
+    with pytest.raises(pump.PumpError):
+        pump.tracking_table(changes, answered, 12)
+    again = changes.copy()
+    again[10] = 0.5
+    with pytest.raises(pump.PumpError):
+        pump.tracking_table(again, response, 12)
+    with pytest.raises(pump.PumpError):
+        pump.tracking_table(changes, response, 14)
+
+
+def test_window_means_known_answer():
+    vdd, count = 1.8, 4
+    edges = pump.START + 0.3e-9 + pump.PERIOD * np.arange(count)
+    time = np.linspace(pump.START - 5e-9, edges[-1] + 3e-9, 40001)
+    ref = np.zeros_like(time)
+    for edge in edges:
+        ref = np.where((time >= edge - 10e-12) & (time < edge + 4e-9), vdd, ref)
+    marks = edges - pump.TRACK_GUARD
+    vctrl = 0.8 + 0.01 * (time >= marks[1])
+    current = np.where(time >= marks[2], 2e-6, -1e-6)
+    waves = {"time": time, "v(ref)": ref, "v(vctrl)": vctrl, "i(Vhold)": current}
+    means, pushed = pump.window_means(vdd, waves, count)
+    assert means == pytest.approx([0.8, 0.81, 0.81], abs=5e-5)
+    assert pushed == pytest.approx([-1e-6, -1e-6, 2e-6], rel=5e-3)
+    with pytest.raises(pump.PumpError):
+        pump.window_means(vdd, waves, count + 1)
