@@ -288,6 +288,18 @@ wire loads, and from scratch decks on the same netlists.
        the phase margin misses its row, which stays open.
      - Model rows phase_margin, bandwidth_low and bandwidth_high; loop bench rows model_settling and
        model_overshoot.
+   * - M5
+     - The model's overshoot was 2.4 to 3.5 points under the settled runs' at every corner (loop bench runs of
+       2026-12-24). The pump's current matching follows vctrl through its 0.2 us input low-pass and its replica,
+       so the sink falls while vctrl rises after the first pulses, by 16.7 uA at tt and 10.7 uA at ss, which a
+       copy of the PFD, pump and filter driven with the run's own edges showed. The model had no term for it.
+     - serious
+     - The loop bench measures the pump's answer to a held vctrl step of 20 mV either way, and the model's step
+       response adds it as a current a volt of change of the cycle-mean vctrl. The model starts as far from its
+       own settled phase as the run does. model_overshoot is met at every corner. At ss the small step does not
+       reproduce the first cycles' large vctrl bumps, and model_settling stays open there. The frequency-domain
+       rows do not take the term.
+     - Loop bench rows model_settling and model_overshoot at tt, ss and ff; the lock bench's model rows at tt.
 
 5. Findings from the review of the logic, model and corner loop
 ===============================================================

@@ -458,7 +458,7 @@ schematics, and from scratch decks on the same netlists.
      - The model bench measures the pulse gain and the static phase at the lock voltage and scales each point's
        pump currents by that gain; it adds the measured pump, vkeep and wire load to each point's C2; the model
        settles on the measured static phase beyond what the currents' mismatch gives; the settling run is 1.2 us.
-       model_settling is then met at every corner; model_overshoot stays open at ss (section 18).
+       model_settling is then met at every corner; model_overshoot stayed open at ss until section 18.
    * - With the pulse gain, bandwidth_high came out at 6.13 MHz at tt with the pump at 500 uA.
      - The held currents had understated the loop gain, so the 560 uA chosen for crossover_low was too much.
      - The pump's source and sink are 48 units (480 uA held), with the replica switches at 4/48 of the output
@@ -689,7 +689,7 @@ README's CPU table gives.
 
 The failures below were met when the model was compared with the settled whole-loop runs of the scaled filter. The
 figures are from ``signoff sim`` runs of the loop bench at tt, ss and ff on 2026-12-24 and of the lock bench at tt on
-2026-12-23, on schematics, with the model's records replayed from the runs' saved phase records.
+2026-12-23, on schematics, and from the model replayed against the runs' saved phase records.
 
 .. list-table::
    :header-rows: 1
@@ -698,21 +698,31 @@ figures are from ``signoff sim`` runs of the loop bench at tt, ss and ff on 2026
    * - Failure
      - Cause
      - Fix
-   * - model_overshoot is -27.8% at ss (8.9% in the model against 12.4% in the settling run), and the model's
-       overshoot is 2.4 to 3.5 points under the run's at every corner (10.9 against 13.2% at tt, 13.2 against
+   * - model_overshoot was -27.8% at ss (8.9% in the model against 12.4% in the settling run), and the model's
+       overshoot was 2.4 to 3.5 points under the run's at every corner (10.9 against 13.2% at tt, 13.2 against
        15.7% at ff).
-     - Not found. The start's frequency error was taken against the tuning table's lock voltage, while the fitted
-       oscillator meets 2.0 GHz 0.07 mV away from it, so the model started 3 ppm off the run's start. That is too
-       small to explain the gap. The run settles on +3.5 ps at ss where the model settles on -12.8 ps, so the two
-       records see steps of 91 and 107 ps.
-     - Third attempt: the start's vctrl error is taken against the run's own settled vctrl. ss moved from -28.7% to
-       -27.8%, and the row stays open.
-   * - model_settling is -52.6% at ss: the run settles in 190 ns and the model in 90 ns.
-     - The settling band is the relock row's 10 ps, and both records overshoot by close to it (11.2 ps in the run,
-       9.5 ps in the model), so a small difference in overshoot moves the settling time by a whole undershoot.
-     - Open. It follows model_overshoot, and tt (+12.0%) and ff (-6.5%) are met.
+     - The pump's current matching follows vctrl through its 0.2 us input low-pass and its replica, so the sink
+       falls while vctrl rises after the first pulses (by 16.7 uA at tt and 10.7 uA at ss over cycles 2 to 8)
+       and adds about 2.5 fC a cycle over cycles 3 to 11. This was found by driving a copy of the PFD, pump and
+       filter with the run's own reference and feedback edges, which reproduced v(vctrl) within 0.7 mV. The
+       model had no term for it. The two records also settle on phases about 16 ps apart (the pump bench's
+       static phase against the run's), so they saw steps of 107 and 91 ps at ss.
+     - The loop bench measures the pump's answer to a held vctrl step of 20 mV either way, with fb at the
+       zero-current offset, over 60 cycles, and the model's step response adds it as a current a volt of change
+       of the cycle-mean vctrl. The model starts as far from its own settled phase as the run does from its own.
+       model_overshoot went from -17.6, -27.8 and -15.7% to -2.7, -14.8 and -12.0% at tt, ss and ff, and is
+       met. An earlier try took the start's frequency error against the run's settled vctrl in place of the
+       table's lock voltage (0.07 mV apart at ss), which moved ss from -28.7 to -27.8% only. The measurement
+       costs about 43 s of CPU a corner.
+   * - model_settling is -52.6% at ss: the run settles in 190 ns and the model in 90 ns. It moved from +12.0 and
+       -6.5% to 0.0 and -12.9% at tt and ff.
+     - The settling band is the relock row's 10 ps, and both records undershoot by close to it (11.2 ps in the run,
+       9.6 ps in the model), so a small difference in undershoot moves the settling time by the whole undershoot.
+       At ss the held step's answer is mostly negative while the sink in the loop still falls, so the small step
+       does not reproduce the large per-cycle vctrl bumps of the first cycles.
+     - Open.
    * - lock_typical_model_overshoot is -86.2% at tt (0.14% in the run against 0.02% in the model), and
-       lock_typical_model_settling is +25.0% (120 ns against 150 ns).
+       lock_typical_model_settling +25.0% (120 ns against 150 ns).
      - The lock run starts 93 ps late with vctrl 11 mV under the lock point (-496 ppm, read from the tank), and
        that frequency error pulls the phase the same way as the loop, so neither record overshoots by more than
        the run's 0.30 ps wander. The model replayed with that start follows the run within 2.0 ps rms, where a start
@@ -731,11 +741,10 @@ The failures below are not mended yet. Each stands in signoff/pending with its f
    * - Failure
      - Cause
      - State
-   * - model_overshoot is -27.8% at ss and model_settling -52.6% at ss.
-     - The model's overshoot is 2.4 to 3.5 points under the settling run's at every corner, for a cause not found,
-       and at ss both overshoots lie near the 10 ps settling band (section 18).
-     - Open after three attempts (section 12, from -50.3% to -24.9%; section 13, the control lag, to -20.2%;
-       section 18, the start's frequency error, -28.7% to -27.8% with the scaled filter). tt and ff are met.
+   * - model_settling is -52.6% at ss.
+     - Both records undershoot by close to the 10 ps settling band, and the model's answer of the pump to vctrl
+       is taken from a small held step (section 18).
+     - Open. tt and ff are met.
    * - lock_typical_model_overshoot is -86.2% and lock_typical_model_settling +25.0% at tt.
      - The lock run's start frequency error cancels the overshoot of its phase step, so neither record overshoots
        beyond the run's wander (section 18).
