@@ -56,6 +56,15 @@ from albiq import control
 #       current_a_per_v      list         extra mean pump current into vctrl in each later reference
 #                                       cycle, per volt of change of the cycle-mean vctrl, one cycle
 #                                       after the change first; the last value holds beyond the list
+#   pump_pulse_answer      object:      optional, the pump's own response to its pulses at the lock point
+#       current_a_per_c      list         extra mean pump current into vctrl in each later reference
+#                                       cycle, per coulomb that reached the filter in one cycle, one
+#                                       cycle after it first; the last value holds beyond the list
+#   pump_charge_curve      object:      optional, the pump's charge a cycle against phase error
+#       offset_s             list         error beyond the static phase, rising through zero
+#       charge_c             list         charge into vctrl in that edge pair's cycle; it takes the
+#                                       place of the pulses' net charge, and the end values'
+#                                       difference from it holds beyond the list
 #   run                    text         optional, names the bench run for plots
 #   stand_ins              list         optional, values that were not measured
 #
@@ -78,7 +87,7 @@ RELOCK_KEYS = ("start_error_s", "vctrl_error_v", "oscillator_start_s", "oscillat
 TOP_KEYS = ("corner", "temperature_c", "vdd", "reference_hz", "ratio", "r_ohm", "c1_f",
             "pfd_reset_s", "latency_s", "static_phase_s", "control", "operating_points", "noise",
             "relock", "settling")
-OPTIONAL_KEYS = ("run", "stand_ins", "pump_tracking")
+OPTIONAL_KEYS = ("run", "stand_ins", "pump_tracking", "pump_pulse_answer", "pump_charge_curve")
 TRACKING_LIMIT = 1000             # cycles of pump tracking response
 MIN_POINTS = 5
 CONTROL_KEYS = ("ratio", "tau_s")
@@ -203,6 +212,28 @@ def check(parameters, loop_only=False):
             raise ModelError("pump_tracking.current_a_per_v needs 1 to %d values" % TRACKING_LIMIT)
         checked["tracking"] = tuple(_number(value, "pump_tracking.current_a_per_v[%d]" % index)
                                     for index, value in enumerate(table))
+    checked["pulse_answer"] = ()
+    if "pump_pulse_answer" in top:
+        answer = _object(top["pump_pulse_answer"], "pump_pulse_answer", ("current_a_per_c",))
+        table = answer["current_a_per_c"]
+        if not isinstance(table, list) or not 1 <= len(table) <= TRACKING_LIMIT:
+            raise ModelError("pump_pulse_answer.current_a_per_c needs 1 to %d values" % TRACKING_LIMIT)
+        checked["pulse_answer"] = tuple(_number(value, "pump_pulse_answer.current_a_per_c[%d]" % index)
+                                        for index, value in enumerate(table))
+    checked["charge_curve"] = ()
+    if "pump_charge_curve" in top:
+        curve = _object(top["pump_charge_curve"], "pump_charge_curve", ("offset_s", "charge_c"))
+        offsets, charges = curve["offset_s"], curve["charge_c"]
+        if not (isinstance(offsets, list) and isinstance(charges, list)
+                and 2 <= len(offsets) == len(charges) <= TRACKING_LIMIT):
+            raise ModelError("pump_charge_curve needs 2 to %d offsets, each with a charge" % TRACKING_LIMIT)
+        offsets = [_number(value, "pump_charge_curve.offset_s[%d]" % index) for index, value in enumerate(offsets)]
+        charges = [_number(value, "pump_charge_curve.charge_c[%d]" % index) for index, value in enumerate(charges)]
+        if np.any(np.diff(offsets) <= 0) or not offsets[0] < 0 < offsets[-1]:
+            raise ModelError("pump_charge_curve.offset_s must rise strictly through zero")
+        if np.any(np.diff(charges) <= 0):
+            raise ModelError("pump_charge_curve.charge_c must rise with the offset")
+        checked["charge_curve"] = tuple(zip(offsets, charges))
 
     # operating points
     points = top["operating_points"]
@@ -296,6 +327,8 @@ class Loop:
     control_ratio: float = 1.0
     control_tau_s: float = 0.0
     tracking: tuple = ()
+    pulse_answer: tuple = ()
+    charge_curve: tuple = ()
 
     @property
     def period(self):
@@ -321,7 +354,8 @@ def _loop(parameters, point):
                 point["icp_up_a"], point["icp_dn_a"], parameters["pfd_reset_s"],
                 parameters["latency_s"], parameters["static_phase_s"],
                 parameters["control_ratio"], parameters["control_tau_s"],
-                tuple(parameters.get("tracking", ())))
+                tuple(parameters.get("tracking", ())), tuple(parameters.get("pulse_answer", ())),
+                tuple(parameters.get("charge_curve", ())))
 
 
 def loops(parameters):
@@ -586,6 +620,31 @@ def pump_segments(loop, error):
     return segments
 
 
+def curve_charge(loop, beyond):
+    """Charge that the charge curve adds to the pulses' own at an error
+    beyond the static phase, held at its ends' value outside the curve."""
+    if not loop.charge_curve:
+        return 0.0
+    offsets, charges = (np.array(column, dtype=float) for column in zip(*loop.charge_curve))
+    inside = min(max(beyond, offsets[0]), offsets[-1])
+    own = sum((stop - start) * current for start, stop, current in pump_segments(loop, inside))
+    return float(np.interp(inside, offsets, charges)) - own
+
+
+def overlaid(segments, extra):
+    """Segments with one more (start, stop, current) added on top, as
+    segments that do not overlap."""
+    pieces = list(segments) + [extra]
+    marks = sorted({mark for start, stop, _ in pieces for mark in (start, stop)})
+    merged = []
+    for start, stop in zip(marks[:-1], marks[1:]):
+        middle = 0.5 * (start + stop)
+        current = sum(flow for low, high, flow in pieces if low <= middle < high)
+        if stop > start and current != 0.0:
+            merged.append((start, stop, current))
+    return merged
+
+
 def tracking_current(table, changes):
     """Extra pump current from the tracking table and the changes of the
     cycle-mean vctrl so far, the latest last.
@@ -610,10 +669,13 @@ def settled_phase(loop, vctrl_error_v=0.0):
     vctrl error, since the loop ends at the lock voltage.
     """
     held = loop.tracking[-1] * -vctrl_error_v * loop.period if loop.tracking else 0.0
+    if loop.pulse_answer:
+        held += loop.pulse_answer[-1] * (loop.c1_f + loop.c2_f) * -vctrl_error_v * loop.period
 
     def charge(error):
-        return held + sum((stop - start) * current
-                          for start, stop, current in pump_segments(loop, error - loop.static_s))
+        segments = pump_segments(loop, error - loop.static_s)
+        return (held + curve_charge(loop, error - loop.static_s)
+                + sum((stop - start) * current for start, stop, current in segments))
 
     span = loop.period / 2 - loop.latency_s - loop.reset_s
     low, high = loop.static_s - span, loop.static_s + span
@@ -633,7 +695,9 @@ def step_response(loop, phase_error_s, vctrl_error_v=0.0, cycles=RECORD_CYCLES):
 
     With a tracking table the pump adds a current, held over each cycle, that
     answers the earlier cycles' changes of the cycle-mean vctrl. The loop
-    starts at rest, so the first change is taken from vctrl_error_v.
+    starts at rest, so the first change is taken from vctrl_error_v. A
+    pulse answer table adds a current in the same way that answers the
+    earlier cycles' charge into the filter.
     """
     period = loop.period
     state = ((loop.c1_f + loop.c2_f) * vctrl_error_v, 0.0, vctrl_error_v, float(phase_error_s))
@@ -641,21 +705,32 @@ def step_response(loop, phase_error_s, vctrl_error_v=0.0, cycles=RECORD_CYCLES):
     errors = np.empty(cycles)
     means = [float(vctrl_error_v)]
     changes = []
+    charges = []
     for cycle in range(cycles):
         error = state[3]
         if not -period / 2 < error < period / 2 - loop.latency_s - loop.reset_s:
             raise ModelError("phase error %.3g s at edge %d leaves the PFD's linear range" % (error, cycle))
         errors[cycle] = error
-        extra = tracking_current(loop.tracking, changes)
+        extra = tracking_current(loop.tracking, changes) + tracking_current(loop.pulse_answer, charges)
 
         # Feedback earlier than the latency would start the pump before this
         # edge, so its pulses are moved to start at the edge with their charge kept.
         segments = pump_segments(loop, error - loop.static_s)
         shift = max(0.0, -segments[0][0]) if segments else 0.0
+
+        # The curve's charge flows over the reset overlap from the pulses' start.
+        added = curve_charge(loop, error - loop.static_s)
+        if added:
+            if not loop.reset_s > 0:
+                raise ModelError("a charge curve needs a reset overlap to deliver its charge over")
+            begin = segments[0][0] if segments else loop.latency_s
+            segments = overlaid(segments, (begin, begin + loop.reset_s, added / loop.reset_s))
         now = 0.0
         area = 0.0
+        charge = extra * period
         for start, stop, current in segments:
             start, stop = start + shift, stop + shift
+            charge += (stop - start) * current
             for span, flow in ((start - now, extra), (stop - start, current + extra)):
                 state, part = _advance(loop, state, span, flow)
                 area += part
@@ -665,6 +740,7 @@ def step_response(loop, phase_error_s, vctrl_error_v=0.0, cycles=RECORD_CYCLES):
         if loop.tracking:
             means.append(area / period)
             changes.append(means[-1] - means[-2])
+        charges.append(charge)
     return times, errors
 
 

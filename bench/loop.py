@@ -5,7 +5,7 @@ import resource
 
 import numpy as np
 
-from albiq import measure, oscillator, release, spice, toplevel
+from albiq import measure, oscillator, release, spice, stimulus, toplevel
 from bench.behavioural import fitted
 
 TARGET_HZ = 2.0e9
@@ -178,7 +178,7 @@ def divider_latency(waves, level, start):
 
 
 # ---------------------------------------------------------------- settling run
-def settle_body(block, vdd, vctrl, phase, pfd_release, stop, step=SETTLE_STEP):
+def settle_body(block, vdd, vctrl, phase, pfd_release, stop, step=SETTLE_STEP, vectors=SETTLE_VECTORS):
     """Transistor refbuf, PFD, pump, filter and bias around the fitted block."""
     high = toplevel.REFERENCE_PERIOD / 2 - toplevel.REFERENCE_EDGE
     first_reference = pfd_release + toplevel.REFERENCE_PERIOD / 2
@@ -224,7 +224,7 @@ def settle_body(block, vdd, vctrl, phase, pfd_release, stop, step=SETTLE_STEP):
         "Rfb  fb_drive fb %d  $ fbdiv output stage" % FB_OHMS,
         "Cw_fb fb 0 20f  $ wire, estimate: fbdiv to pfd and logic",
         ".ic v(vctrl)=%.5f v(xlf.zero)=%.5f v(xfit.phase)=%.9f" % (vctrl, vctrl, phase),
-        ".save %s" % " ".join(SETTLE_VECTORS),
+        ".save %s" % " ".join(vectors),
         ".tran %.3e %.6e 0 %.3e" % (toplevel.STEP, stop, step),
     ])
 
@@ -347,11 +347,10 @@ def loop_parameters(table, capacitance, response, divider_delay, pfd_delay, rese
     """The model's loop-only parameters at the lock voltage, checked.
 
     The pump's held currents, its charge a second of phase error and its
-    answer to a step of vctrl come from the pump bench's runs and the vctrl
+    answer to a train of pulses come from the pump bench's runs and the vctrl
     node's load beside the oscillator from the model bench's, each at the
-    lock voltage only. The
-    oscillator's table, load and control response, the latency and the reset
-    overlap are the caller's own.
+    lock voltage only. The oscillator's table, load and control response,
+    the latency and the reset overlap are the caller's own.
     """
     from albiq import blocks, model
     from bench import model as model_bench
@@ -371,17 +370,129 @@ def loop_parameters(table, capacitance, response, divider_delay, pfd_delay, rese
     points = table_points(vctrl, frequency, vlock, capacitance + node, levels,
                           np.asarray(up) * pulse_ratio, np.asarray(down) * pulse_ratio)
     static = transfer["static_s"] - model.mismatch_phase_s(held_up * pulse_ratio, held_down * pulse_ratio, reset)
-    tracking = pump.tracking(vdd, vlock, transfer, label)
+    found = model_bench.loop_parameters(env, resistance, c1, reset, divider_delay, pfd_delay, points, static,
+                                        {"ratio": response[0], "tau_s": response[1]})
+    c2 = capacitance + node
+    curve, shift = pump_curve(capacitance, vlock, c1, c2, label)
+    found["pump_charge_curve"] = {"offset_s": [float(value - static) for value in curve[0]],
+                                  "charge_c": [float(value) for value in curve[1]]}
+    offsets = pulse_train(model.check(found, loop_only=True), vlock)
+    answer = pump_answer(capacitance, vlock, c1, c2, curve, shift, offsets, label)
     for name, value in (("pulse_ratio", pulse_ratio), ("c2_node_pf", node * 1e12),
                         ("r_kohm", resistance / 1e3), ("c1_pf", c1 * 1e12),
                         ("static_beyond_mismatch_ps", static * 1e12),
-                        ("tracking_peak_na_per_mv", tracking[np.argmax(np.abs(tracking))] * 1e6),
-                        ("tracking_end_na_per_mv", tracking[-1] * 1e6)):
+                        ("curve_zero_ps", pump.curve_zero(curve) * 1e12),
+                        ("curve_gain_50ps_pct", 100 * curve_gain(curve, 50e-12) / transfer["gain_a"]),
+                        ("pulse_answer_first_ua_per_pc", answer[0] * 1e-6),
+                        ("pulse_answer_peak_ua_per_pc", answer[np.argmax(np.abs(answer))] * 1e-6),
+                        ("pulse_answer_end_ua_per_pc", answer[-1] * 1e-6)):
         spice.figure("model_%s" % name, value)
-    found = model_bench.loop_parameters(env, resistance, c1, reset, divider_delay, pfd_delay, points, static,
-                                        {"ratio": response[0], "tau_s": response[1]})
-    found["pump_tracking"] = {"current_a_per_v": [float(value) for value in tracking]}
+    found["pump_pulse_answer"] = {"current_a_per_c": [float(value) for value in answer]}
     return model.check(found, loop_only=True)
+
+
+# ---------------------------------------------------------------- pump's answer
+# The pump's charge curve and its answer to a train of pulses are measured
+# on the settling run's own deck, with the oscillator replaced by its
+# measured vctrl load and fb by a source behind the same output stage. The
+# pump bench's front end drives the PFD's pins otherwise. On the schematic at
+# ss, against the loop bench's settling run of the scaled filter, that front
+# end with the real filter balanced 29 ps of fb earlier at the pins, and this
+# deck within 1.4 ps of the run's settled phase.
+FB_EDGE = 50e-12               # the fitted block's fb edge, a tenth of an oscillator cycle
+PROBE_EDGES = 3
+
+
+def stand_in(capacitance, rises, vdd):
+    """The fitted block's place taken by its vctrl load and an fb source."""
+    return "\n".join([
+        ".subckt bfitted vctrl fb vdd vss",
+        "Cvaractor vctrl vss %.6g  $ measured vctrl load of the oscillator" % capacitance,
+        "Rphase phase vss 1e9  $ holds the start phase node that the deck's .ic names",
+        "Vfb fb vss %s" % stimulus.clock_pwl(np.asarray(rises) - FB_EDGE / 2, vdd,
+                                             0.4 * toplevel.REFERENCE_PERIOD, FB_EDGE),
+        ".ends bfitted",
+    ])
+
+
+def pump_run(capacitance, vctrl, c1, c2, train, shift, name, count=None):
+    """(window charges, pin offsets) of one run of the stand-in deck, fb
+    shift behind the reference source and train added from window
+    PULSE_BEFORE on."""
+    from bench import pump
+
+    env = spice.corner()
+    vdd = env["vdd"]
+    count = pump.PULSE_BEFORE + pump.PULSE_CYCLES + 2 if count is None else count
+    period = toplevel.REFERENCE_PERIOD
+    first_source = SOURCE_DELAY + period
+    sources = first_source + toplevel.REFERENCE_EDGE / 2 + period * np.arange(count)
+    rises = sources + shift
+    train = np.asarray(train, dtype=float)[:max(0, count - pump.PULSE_BEFORE)]
+    rises[pump.PULSE_BEFORE:pump.PULSE_BEFORE + train.size] += train
+    pfd_release = sources[0] - period / 2
+    stop = sources[-1] + period / 2
+    vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(xlf.zero)"]
+    body = settle_body(stand_in(capacitance, rises, vdd), vdd, vctrl, 0.0, pfd_release, stop, vectors=vectors)
+    waves = spice.run(name, body, vectors)
+    return (pump.window_charges(vdd, waves, count, c1, c2, start=pfd_release),
+            pump.pin_offsets(vdd, waves, count, start=pfd_release))
+
+
+def pump_curve(capacitance, vctrl, c1, c2, label):
+    """The pump's charge curve at the pins, and the fb source shift that
+    puts fb at its zero.
+
+    A short probe finds the shift that lines the pins up, and the curve's
+    train is run about it, late and early.
+    """
+    from bench import pump
+
+    _, pins = pump_run(capacitance, vctrl, c1, c2, [], 0.0, "%s_pump_probe" % label, PROBE_EDGES)
+    shift = -float(np.mean(pins))
+    train, pulses = pump.curve_train()
+    late = pump_run(capacitance, vctrl, c1, c2, train, shift, "%s_pump_curve_late" % label)
+    early = pump_run(capacitance, vctrl, c1, c2, -train, shift, "%s_pump_curve_early" % label)
+    curve = pump.curve_points(late, early, pulses)
+    rest = 0.5 * (np.mean(late[1][:pulses[0]]) + np.mean(early[1][:pulses[0]]))
+    return curve, shift + pump.curve_zero(curve) - rest
+
+
+def pump_answer(capacitance, vctrl, c1, c2, curve, shift, offsets, label):
+    """The pump's answer to a train of offsets about the curve's zero."""
+    from bench import pump
+
+    late = pump_run(capacitance, vctrl, c1, c2, offsets, shift, "%s_pump_train_late" % label)
+    early = pump_run(capacitance, vctrl, c1, c2, -np.asarray(offsets), shift, "%s_pump_train_early" % label)
+    return pump.train_answer(curve, offsets, late[0], early[0])
+
+
+def curve_gain(curve, offset):
+    """Odd part of the charge curve about its zero at offset, per second of offset."""
+    from bench import pump
+
+    zero = pump.curve_zero(curve)
+    charges = pump.curve_charge(curve, [zero + offset, zero - offset])
+    return float(0.5 * (charges[0] - charges[1]) / offset)
+
+
+def pulse_train(parameters, vctrl, start=START_ERROR, cycles=None):
+    """fb offsets from the zero-current offset, one a cycle, that the model
+    with its charge curve but without the pump's answer gives after a start
+    error of start.
+
+    The pump's answer is measured along the loop's own path, since it is not
+    linear in the offset, and the model's path is taken so that nothing is
+    drawn from the settling run.
+    """
+    from albiq import model
+    from bench import pump
+
+    cycles = pump.PULSE_CYCLES if cycles is None else cycles
+    loop = model.loop_at(model.Parameters(dict(parameters, tracking=(), pulse_answer=())), vctrl)
+    settled = model.settled_phase(loop)
+    _, errors = model.step_response(loop, settled + start, 0.0, cycles)
+    return errors - settled
 
 
 def model_comparison(parameters, errors, vctrl, frequency_ppm=0.0):

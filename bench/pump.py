@@ -488,6 +488,175 @@ def tracking_table(changes, response, count):
     return np.linalg.solve(matrix, response[step + 1:step + 1 + count])
 
 
+# ---------------------------------------------------------------- pulse answer
+# In the loop each cycle's pulse lifts C2 by tens of mV for about a cycle,
+# and the dump follower lags those bumps. A train of pulses then gives more
+# charge than the sum of single pulses, by an amount that is not linear in
+# the offset, so the loop bench measures the pump on the settling run's own
+# deck with fb driven by a source (see the loop bench). These functions read
+# its records. Each window's charge into the vctrl node comes from the
+# filter's state, C1 on the zero node and C2 on vctrl, and each offset is
+# read at the PFD's pins, as the settling run reads its phase error.
+PULSE_BEFORE = 4
+PULSE_CYCLES = 60
+PULSE_LEAD = 1e-9              # s, window start ahead of the PFD's reference edge, near the model's latency
+PULSE_GAIN_SPREAD = 0.3        # largest share by which the first pulse's charge may miss the curve
+PULSE_STRAY = 1e-3             # largest share of the largest charge in a window before the train
+PULSE_LAGS = 20                # the matching amplifier's 0.2 us input low-pass, in reference cycles
+
+# The charge of one pulse with no history is the curve that the model's
+# pulses follow. Pulses of rising size come CURVE_SPACING cycles apart, and
+# each is read against the drift of the two windows before it.
+CURVE_OFFSETS = (10e-12, 20e-12, 35e-12, 50e-12, 70e-12, 100e-12, 130e-12, 170e-12)
+CURVE_SPACING = 7
+
+
+def curve_train(offsets=CURVE_OFFSETS):
+    """Source offsets of the curve's train, one a cycle, and its pulses' windows."""
+    offsets = np.asarray(offsets, dtype=float)
+    train = np.zeros(CURVE_SPACING * offsets.size)
+    train[CURVE_SPACING - 1::CURVE_SPACING] = offsets
+    return train, PULSE_BEFORE + CURVE_SPACING - 1 + CURVE_SPACING * np.arange(offsets.size)
+
+
+def curve_points(late, early, pulses):
+    """(offsets, charges) from each run's (charges, offsets): at each pulse
+    its offset and its window's charge less the mean of the two windows
+    before it, plus that mean before the first pulse, which is also the
+    charge at the resting offset, the mean offset before it."""
+    late = [np.asarray(column, dtype=float) for column in late]
+    early = [np.asarray(column, dtype=float) for column in early]
+    pulses = np.asarray(pulses, dtype=int)
+    if pulses.size < 1 or len({column.size for column in late + early}) != 1:
+        raise PumpError("both runs need charges and offsets for the same windows")
+    if pulses.min() < 2 or pulses.max() >= late[0].size:
+        raise PumpError("a pulse's window or the two before it lie outside the record")
+    if not all(np.all(np.isfinite(column)) for column in late + early):
+        raise PumpError("window charges or offsets are not finite")
+
+    def beyond(charges):
+        return np.array([charges[k] - 0.5 * (charges[k - 1] + charges[k - 2]) for k in pulses])
+
+    first = pulses[0]
+    resting = 0.25 * (late[0][first - 1] + late[0][first - 2] + early[0][first - 1] + early[0][first - 2])
+    rest = 0.5 * (np.mean(late[1][:first]) + np.mean(early[1][:first]))
+    points = np.concatenate([early[1][pulses][::-1], [rest], late[1][pulses]])
+    charges = np.concatenate([beyond(early[0])[::-1], [0.0], beyond(late[0])]) + resting
+    if np.any(np.diff(points) <= 0):
+        raise PumpError("pulse offsets do not rise")
+    if np.any(np.diff(charges) <= 0):
+        raise PumpError("pulse charge does not rise with the offset")
+    return points, charges
+
+
+def curve_zero(curve):
+    """Offset at which the curve's charge crosses zero."""
+    points, charges = (np.asarray(column, dtype=float) for column in curve)
+    if not charges[0] < 0 < charges[-1]:
+        raise PumpError("the charge curve does not cross zero")
+    return float(np.interp(0.0, charges, points))
+
+
+def curve_charge(curve, offsets):
+    """Charge of the curve at each offset, which must lie inside it."""
+    points, charges = (np.asarray(column, dtype=float) for column in curve)
+    offsets = np.asarray(offsets, dtype=float)
+    if np.any(offsets < points[0]) or np.any(offsets > points[-1]):
+        raise PumpError("an offset lies outside the charge curve")
+    return np.interp(offsets, points, charges)
+
+
+def train_answer(curve, offsets, late, early, lags=PULSE_LAGS):
+    """Extra mean pump current into the filter in each cycle after a cycle's
+    charge, per coulomb, from one cycle later on (A/C).
+
+    late and early hold the window charges of a train of offsets from the
+    curve's zero, one a cycle from window PULSE_BEFORE on, run late and
+    early. The odd part of the curve about its zero gives each pulse's own
+    charge, and the rest of the odd part of the windows is the answer.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    late, early = np.asarray(late, dtype=float), np.asarray(early, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 1 or not np.all(np.isfinite(offsets)) or offsets[0] == 0:
+        raise PumpError("a pulse train needs finite offsets, the first not zero")
+    if late.shape != early.shape or late.size < PULSE_BEFORE + offsets.size:
+        raise PumpError("the runs' windows do not hold the train")
+    zero = curve_zero(curve)
+    odd = 0.5 * (late - early)
+    direct = np.zeros(odd.size)
+    direct[PULSE_BEFORE:PULSE_BEFORE + offsets.size] = 0.5 * (curve_charge(curve, zero + offsets)
+                                                              - curve_charge(curve, zero - offsets))
+    if not abs(odd[PULSE_BEFORE] / direct[PULSE_BEFORE] - 1) <= PULSE_GAIN_SPREAD:
+        raise PumpError("the first pulse's window holds %.3g C, the curve gives %.3g C"
+                        % (odd[PULSE_BEFORE], direct[PULSE_BEFORE]))
+    return pulse_table(odd, (odd - direct) / PERIOD, lags)
+
+
+def window_charges(vdd, waves, count, c1_f, c2_f, start=START):
+    """Charge into the vctrl node in each window from PULSE_LEAD ahead of one
+    reference edge after start to the same of the next, from C1 on the zero
+    node and C2 on vctrl."""
+    time = waves["time"]
+    edges = measure.edges_after(measure.crossings(time, waves["v(ref)"], vdd / 2, "rise"), start)
+    if edges.size != count:
+        raise PumpError("expected %d reference edges, found %d" % (count, edges.size))
+    marks = edges - PULSE_LEAD
+    stored = c1_f * np.interp(marks, time, waves["v(xlf.zero)"]) + c2_f * np.interp(marks, time, waves["v(vctrl)"])
+    if not np.all(np.isfinite(stored)):
+        raise PumpError("filter state is not finite")
+    return np.diff(stored)
+
+
+def pin_offsets(vdd, waves, count, start=START):
+    """fb rise less ref rise at the PFD's pins at each reference edge after
+    start but the last, the fb rise being the nearest."""
+    time = waves["time"]
+    reference = measure.edges_after(measure.crossings(time, waves["v(ref)"], vdd / 2, "rise"), start)
+    feedback = measure.crossings(time, waves["v(fb)"], vdd / 2, "rise")
+    if reference.size != count or feedback.size < 1:
+        raise PumpError("expected %d ref edges and fb edges, found %d and %d"
+                        % (count, reference.size, feedback.size))
+    nearest = feedback[np.argmin(np.abs(feedback[None, :] - reference[:, None]), axis=1)]
+    offsets = nearest - reference
+    if np.any(np.abs(offsets) >= PERIOD / 4):
+        raise PumpError("an fb edge lies a quarter period or more from its ref edge")
+    return offsets[:-1]
+
+
+def pulse_table(charges, response, lags):
+    """Per-coulomb answer of each later window to a window's charge, fitted
+    by least squares to response[k] = sum over j >= 1 of table[j - 1]
+    charges[k - j] over every window after the first pulse's, with the last
+    of the lags standing for every older window.
+
+    The first pulse's window is the first with more than PULSE_STRAY of the
+    largest charge, and its own response is not used. Every later window's
+    charge enters the sum, the answer's own included.
+    """
+    charges = np.asarray(charges, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if charges.ndim != 1 or charges.shape != response.shape:
+        raise PumpError("charges and response must be equal 1-D arrays")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(response))):
+        raise PumpError("charges or response are not finite")
+    if lags < 1:
+        raise PumpError("the answer needs one lag or more")
+    size = np.max(np.abs(charges))
+    if size == 0.0:
+        raise PumpError("no charge reaches the filter")
+    first = int(np.argmax(np.abs(charges) > PULSE_STRAY * size))
+    if first == 0:
+        raise PumpError("charge reaches the filter in the first window, so nothing comes before the pulse")
+    windows = np.arange(first + 1, charges.size)
+    if windows.size < 2 * lags:
+        raise PumpError("only %d windows after the pulse for %d lags" % (windows.size, lags))
+    matrix = np.zeros((windows.size, lags))
+    for row, k in enumerate(windows):
+        for j in range(1, k - first + 1):
+            matrix[row, min(j, lags) - 1] += charges[k - j]
+    return np.linalg.lstsq(matrix, response[windows], rcond=None)[0]
+
+
 # ---------------------------------------------------------------- start
 def pump_start(vdd):
     """Time from the pump's enable to 90% of its up and down current, the slower."""

@@ -10,7 +10,7 @@ import pytest
 
 from albiq import release, toplevel
 from albiq.measure import MeasureError
-from bench import lock, loop
+from bench import lock, loop, pump
 from bench.behavioural import fitted
 
 VDD = 1.8
@@ -748,3 +748,45 @@ def test_start_vctrl_error_against_the_settled_window():
     assert loop.start_vctrl_error(falling, reference, window=20) == pytest.approx(1e-3, abs=1e-6)
     with pytest.raises(loop.LoopError):
         loop.start_vctrl_error(waves, reference[:10], window=20)
+
+
+# ---------------------------------------------------------------- pump's answer
+def test_stand_in_holds_the_load_and_the_feedback_edges():
+    rises = np.array([11.05e-9, 21.08e-9])
+    text = loop.stand_in(1.6e-12, rises, VDD)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt bfitted vctrl fb vdd vss" and lines[-1] == ".ends bfitted"
+    assert any(line.startswith("Cvaractor vctrl vss 1.6e-12") for line in lines)
+    source = next(line for line in lines if line.startswith("Vfb fb vss pwl("))
+    values = [float(value) for value in source[source.index("(") + 1:source.rindex(")")].split()]
+    times, levels = values[0::2], values[1::2]
+    # each edge is centred on its rise time
+    for rise in rises:
+        start = times.index(pytest.approx(rise - loop.FB_EDGE / 2, abs=1e-15))
+        assert levels[start] == 0 and levels[start + 1] == VDD
+        assert times[start + 1] - times[start] == pytest.approx(loop.FB_EDGE, abs=1e-15)
+
+
+def test_pulse_train_is_the_model_path_from_its_own_settled_phase():
+    model, parameters = checked_parameters()
+    voltages = [point["vctrl_v"] for point in parameters["operating_points"]]
+    vctrl = 0.5 * (voltages[1] + voltages[2])
+    offsets = loop.pulse_train(parameters, vctrl, 100e-12, 40)
+    assert offsets.size == 40
+    assert offsets[0] == pytest.approx(100e-12, rel=1e-9, abs=0)
+    assert 0 < offsets[1] < offsets[0]
+    loop_ = model.loop_at(parameters, vctrl)
+    _, errors = model.step_response(loop_, model.settled_phase(loop_) - 50e-12, 0.0, 40)
+    early = loop.pulse_train(parameters, vctrl, -50e-12, 40)
+    assert early == pytest.approx(errors - model.settled_phase(loop_), rel=1e-9, abs=1e-18)
+    # an answer in the parameters is left out of the path
+    answered = model.Parameters(dict(parameters, pulse_answer=(5e6,)))
+    assert loop.pulse_train(answered, vctrl, -50e-12, 40) == pytest.approx(early, rel=1e-12, abs=0)
+
+
+def test_curve_gain_is_the_odd_part_about_the_zero():
+    points = np.array([-200e-12, 0.0, 10e-12, 200e-12])
+    charges = np.array([-0.7e-3 * 210e-12, -0.7e-3 * 10e-12, 0.0, 0.9e-3 * 190e-12])
+    assert loop.curve_gain((points, charges), 50e-12) == pytest.approx(0.8e-3, rel=1e-9, abs=0)
+    with pytest.raises(pump.PumpError):
+        loop.curve_gain((points, charges), 250e-12)

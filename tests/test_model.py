@@ -666,3 +666,100 @@ def test_settled_phase_takes_the_held_tracking_on_a_vctrl_error():
     assert model.settled_phase(loop, vctrl) == approx(g * vctrl * loop.period / 476e-6, rel=1e-9)
     errors = model.step_response(loop, 80e-12, vctrl, cycles=2000)[1]
     assert model.final_error(errors) == approx(model.settled_phase(loop, vctrl), rel=2e-2)
+
+
+# ---------------------------------------------------------------- pump charge curve and pulse answer
+def curve_loop(**changes):
+    return replace(Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 476e-6, 476e-6, 2.3e-10, 1.3e-9), **changes)
+
+
+def test_a_charge_curve_of_the_pulses_own_charge_leaves_the_response_alone():
+    loop = curve_loop()
+    points = np.array([-300e-12, -50e-12, 0.0, 50e-12, 300e-12])
+    own = tuple(zip(points, 476e-6 * points))
+    _, plain = model.step_response(loop, 100e-12, cycles=300)
+    _, same = model.step_response(replace(loop, charge_curve=own), 100e-12, cycles=300)
+    assert np.allclose(plain, same, rtol=0, atol=1e-18)
+
+
+def test_charge_curve_sets_the_first_cycle_charge():
+    # A filter that is all capacitance and no reset overlap: edge 1 moves by
+    # K / f0 times the area of vctrl over the cycle, so doubling the first
+    # pulse's charge doubles the move that its lift of vctrl gives.
+    pump, error = 400e-6, 100e-12
+    loop = Loop(100e6, 20, 1e-6, 40e-12, 1e-12, 80e6, pump, pump, 1e-12)
+    points = np.array([-300e-12, 0.0, 300e-12])
+    doubled = replace(loop, charge_curve=tuple(zip(points, 2 * pump * points)))
+    _, plain = model.step_response(loop, error, cycles=2)
+    _, twice = model.step_response(doubled, error, cycles=2)
+    move = plain[1] - error
+    assert move < 0
+    assert twice[1] - error == approx(2 * move, rel=2e-2)
+
+
+def test_charge_curve_moves_the_settled_phase_to_its_zero():
+    loop = curve_loop()
+    points = np.array([-300e-12, 0.0, 300e-12])
+    shifted = replace(loop, charge_curve=tuple(zip(points, 476e-6 * (points - 7e-12))))
+    assert model.settled_phase(shifted) == approx(model.settled_phase(loop) + 7e-12, rel=1e-6)
+    errors = model.step_response(shifted, 80e-12, cycles=1500)[1]
+    assert model.final_error(errors) == approx(model.settled_phase(shifted), rel=1e-2)
+
+
+def test_pulse_answer_follows_the_first_cycle_charge():
+    # With an answer g per coulomb the second cycle carries g Q, Q the first
+    # pulse's charge, and its ramp of vctrl moves edge 2 by
+    # K / f0 g Q T^2 / (2 C) against the same loop without it.
+    g, error, pump = 2e6, 100e-12, 400e-6
+    loop = Loop(100e6, 20, 1e-6, 40e-12, 1e-12, 80e6, pump, pump, pulse_answer=(g,))
+    period, total = loop.period, loop.c1_f + loop.c2_f
+    _, errors = model.step_response(loop, error, cycles=3)
+    _, plain = model.step_response(replace(loop, pulse_answer=()), error, cycles=3)
+    assert errors[1] == approx(plain[1], rel=1e-12)
+    shift = -loop.gain_hz_per_v / loop.oscillator_hz * g * pump * error * period ** 2 / (2 * total)
+    assert errors[2] - plain[2] == approx(shift, rel=1e-6)
+    late = model.step_response(replace(loop, pulse_answer=(-g,)), error, cycles=3)[1]
+    assert late[2] - plain[2] == approx(-shift, rel=1e-6)
+
+
+def test_settled_phase_takes_the_held_pulse_answer_on_a_vctrl_error():
+    g, vctrl = 0.1e6, 0.01
+    loop = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 476e-6, 476e-6, 200e-12, 1e-9, pulse_answer=(0.0, g))
+    # the loop's net charge, (C1 + C2) (0 - vctrl), answered for good
+    held = g * (loop.c1_f + loop.c2_f) * vctrl * loop.period
+    assert model.settled_phase(loop, vctrl) == approx(held / 476e-6, rel=1e-9)
+
+
+def test_check_reads_and_refuses_a_charge_curve_and_a_pulse_answer():
+    parameters = case()
+    parameters["pump_pulse_answer"] = {"current_a_per_c": [1e6, -2e5]}
+    parameters["pump_charge_curve"] = {"offset_s": [-1e-10, 0.0, 1e-10], "charge_c": [-8e-14, 1e-15, 7e-14]}
+    checked = model.check(parameters)
+    assert checked["pulse_answer"] == (1e6, -2e5)
+    assert checked["charge_curve"] == ((-1e-10, -8e-14), (0.0, 1e-15), (1e-10, 7e-14))
+    assert model.loops(checked)[0].pulse_answer == (1e6, -2e5)
+    assert model.loops(checked)[0].charge_curve == checked["charge_curve"]
+    plain = model.check(case())
+    assert plain["pulse_answer"] == () and plain["charge_curve"] == ()
+    for garbled in ({"current_a_per_c": []}, {"current_a_per_c": [1e6, float("nan")]}, {"current": [1e6]},
+                    [1e6]):
+        bad = case()
+        bad["pump_pulse_answer"] = garbled
+        with pytest.raises(ModelError):
+            model.check(bad)
+    for garbled in ({"offset_s": [0.0, 1e-10], "charge_c": [0.0, 1e-14]},
+                    {"offset_s": [-1e-10, 1e-10], "charge_c": [1e-14, -1e-14]},
+                    {"offset_s": [1e-10, -1e-10], "charge_c": [-1e-14, 1e-14]},
+                    {"offset_s": [-1e-10, 1e-10], "charge_c": [-1e-14]},
+                    {"offset_s": [-1e-10, 1e-10], "charge_c": [-1e-14, "x"]},
+                    {"offset_s": [-1e-10, 1e-10]}):
+        bad = case()
+        bad["pump_charge_curve"] = garbled
+        with pytest.raises(ModelError):
+            model.check(bad)
+
+
+def test_charge_curve_needs_a_reset_overlap():
+    loop = curve_loop(reset_s=0.0, charge_curve=((-1e-10, -5e-14), (1e-10, 5e-14)))
+    with pytest.raises(ModelError):
+        model.step_response(loop, 100e-12, cycles=3)

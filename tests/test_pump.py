@@ -471,3 +471,210 @@ def test_window_means_known_answer():
     assert pushed == pytest.approx([-1e-6, -1e-6, 2e-6], rel=5e-3)
     with pytest.raises(pump.PumpError):
         pump.window_means(vdd, waves, count + 1)
+
+
+# ---------------------------------------------------------------- pulse answer
+def near(expected, rel=1e-9, abs=0.0):
+    """pytest.approx without its 1e-12 absolute tolerance, which passes any charge in C."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
+def test_curve_train_places_each_pulse_in_its_window():
+    train, pulses = pump.curve_train((10e-12, 30e-12))
+    spacing = pump.CURVE_SPACING
+    assert train.size == 2 * spacing
+    assert np.nonzero(train)[0].tolist() == [spacing - 1, 2 * spacing - 1]
+    assert train[spacing - 1] == 10e-12 and train[2 * spacing - 1] == 30e-12
+    assert pulses.tolist() == [pump.PULSE_BEFORE + spacing - 1, pump.PULSE_BEFORE + 2 * spacing - 1]
+
+
+def curve_runs(gain=0.8e-3, rest=3e-12, drift=(2e-15, 0.1e-15), early_gain=None):
+    """Window charges and pin offsets of a curve's late and early runs, each
+    pulse's charge the gain times its offset from the rest on a drifting base."""
+    offsets = np.array([10e-12, 20e-12, 50e-12])
+    train, pulses = pump.curve_train(offsets)
+    count = pump.PULSE_BEFORE + train.size + 3
+    runs = []
+    for sign, slope in ((1, gain), (-1, gain if early_gain is None else early_gain)):
+        pins = np.full(count, rest)
+        pins[pump.PULSE_BEFORE:pump.PULSE_BEFORE + train.size] += sign * train
+        charges = drift[0] + drift[1] * np.arange(count)
+        charges = charges + slope * (pins - rest)
+        runs.append((charges, pins))
+    return runs, pulses
+
+
+def test_curve_points_known_answer():
+    runs, pulses = curve_runs()
+    points, charges = pump.curve_points(runs[0], runs[1], pulses)
+    assert points * 1e12 == near([-47, -17, -7, 3, 13, 23, 53], abs=1e-9)
+    # Each pulse is read on the mean of the two windows before it, which the
+    # drift leaves 1.5 windows behind, and given the base before the first pulse.
+    first = pulses[0]
+    base = 2e-15 + 0.1e-15 * (first - 1.5)
+    lag = np.where(points == points[3], 0.0, 0.15e-15)
+    assert charges == near(base + lag + 0.8e-3 * (points - 3e-12), rel=1e-9)
+    # the zero lies between the 10 ps early pulse and the rest
+    assert pump.curve_zero((points, charges)) == near(3e-12 - base * 10e-12 / (8e-15 - 0.15e-15), rel=1e-9)
+
+
+def test_curve_points_keeps_an_uneven_gain_on_each_side():
+    runs, pulses = curve_runs(gain=0.8e-3, early_gain=0.6e-3, drift=(2e-15, 0.0))
+    points, charges = pump.curve_points(runs[0], runs[1], pulses)
+    resting = charges[3]
+    assert (charges[-1] - resting) / (points[-1] - points[3]) == near(0.8e-3, rel=1e-9)
+    assert (charges[0] - resting) / (points[0] - points[3]) == near(0.6e-3, rel=1e-9)
+
+
+def test_curve_points_refuses_swapped_or_garbled_runs():
+    runs, pulses = curve_runs()
+    with pytest.raises(pump.PumpError):
+        pump.curve_points(runs[1], runs[0], pulses)
+    with pytest.raises(pump.PumpError):
+        pump.curve_points(runs[0], (runs[1][0][:-1], runs[1][1][:-1]), pulses)
+    with pytest.raises(pump.PumpError):
+        pump.curve_points(runs[0], runs[1], [1])
+    with pytest.raises(pump.PumpError):
+        pump.curve_points(runs[0], runs[1], [runs[0][0].size])
+    garbled = runs[0][0].copy()
+    garbled[pulses[1]] = np.nan
+    with pytest.raises(pump.PumpError):
+        pump.curve_points((garbled, runs[0][1]), runs[1], pulses)
+    flat = runs[0][0].copy()
+    flat[pulses[2]] = flat[pulses[2] - 1]
+    with pytest.raises(pump.PumpError):
+        pump.curve_points((flat, runs[0][1]), runs[1], pulses)
+
+
+def test_curve_zero_and_charge():
+    curve = (np.array([-20e-12, 0.0, 10e-12, 40e-12]), np.array([-30e-15, -10e-15, 10e-15, 20e-15]))
+    assert pump.curve_zero(curve) == near(5e-12, rel=1e-9)
+    assert pump.curve_charge(curve, [-10e-12, 25e-12]) == near([-20e-15, 15e-15], rel=1e-9)
+    with pytest.raises(pump.PumpError):
+        pump.curve_charge(curve, [41e-12])
+    with pytest.raises(pump.PumpError):
+        pump.curve_zero((curve[0], curve[1] + 40e-15))
+
+
+def answer_windows(table, charges_of_train, before=pump.PULSE_BEFORE, after=40):
+    """Odd window charges of a train whose own charges are given, each later
+    window adding the table's answer to every earlier window's charge, the
+    last value standing for every older window."""
+    count = before + after
+    odd = np.zeros(count)
+    for k in range(before, count):
+        own = charges_of_train[k - before] if k - before < len(charges_of_train) else 0.0
+        answer = sum(table[min(j, len(table)) - 1] * odd[k - j] for j in range(1, k - before + 1))
+        odd[k] = own + answer * pump.PERIOD
+    return odd
+
+
+def test_pulse_table_recovers_a_known_answer():
+    table = np.array([-0.5, 3.0, 2.0, 1.0, 0.4]) * 1e6
+    own = 0.75e-3 * np.array([100, 90, 75, 60, 45, 33, 22, 14, 8, 3, -1, -4, -6, -7]) * 1e-12
+    odd = answer_windows(table, own)
+    response = np.zeros_like(odd)
+    response[pump.PULSE_BEFORE + own.size:] = odd[pump.PULSE_BEFORE + own.size:] / pump.PERIOD
+    direct = np.zeros_like(odd)
+    direct[pump.PULSE_BEFORE:pump.PULSE_BEFORE + own.size] = own
+    found = pump.pulse_table(odd, (odd - direct) / pump.PERIOD, table.size)
+    assert found == near(table, rel=1e-6)
+    # an early train answers the same per coulomb
+    assert pump.pulse_table(-odd, -(odd - direct) / pump.PERIOD, table.size) == near(table, rel=1e-6)
+    # more lags find the same answer, the extra ones at the held value
+    longer = pump.pulse_table(odd, (odd - direct) / pump.PERIOD, table.size + 3)
+    assert longer == near(np.concatenate([table, [table[-1]] * 3]), rel=1e-6)
+
+
+def test_pulse_table_refuses_garbled_windows():
+    own = 0.75e-3 * np.array([100, 80, 60, 40, 20]) * 1e-12
+    odd = answer_windows([1e6, 0.5e6], own)
+    response = np.zeros_like(odd)
+    with pytest.raises(pump.PumpError):
+        pump.pulse_table(odd[:-1], response, 2)
+    with pytest.raises(pump.PumpError):
+        pump.pulse_table(np.where(np.arange(odd.size) == 9, np.nan, odd), response, 2)
+    with pytest.raises(pump.PumpError):
+        pump.pulse_table(np.zeros_like(odd), response, 2)
+    early = odd.copy()
+    early[0] = 1e-15
+    with pytest.raises(pump.PumpError):
+        pump.pulse_table(early, response, 2)
+    with pytest.raises(pump.PumpError):
+        pump.pulse_table(odd, response, 0)
+    with pytest.raises(pump.PumpError):
+        pump.pulse_table(odd, response, 30)
+
+
+def test_train_answer_known_answer():
+    table = np.array([-0.5, 3.0, 2.0, 1.0]) * 1e6
+    zero = 5e-12
+    points = np.array([-200, -50, 0, 5, 20, 60, 200]) * 1e-12
+    gains = np.where(points < zero, 0.7e-3, 0.9e-3)
+    curve = (points, gains * (points - zero))
+    offsets = np.array([100, 90, 75, 60, 45, 33, 22, 14, 8, 3, -1, -4, -6, -7]) * 1e-12
+    own = 0.5 * (pump.curve_charge(curve, zero + offsets) - pump.curve_charge(curve, zero - offsets))
+    assert own[0] == near(0.8e-3 * 100e-12, rel=1e-9)
+    odd = answer_windows(table, own, after=60)
+    base = 1e-15 * np.arange(odd.size)
+    found = pump.train_answer(curve, offsets, base + odd, base - odd, table.size)
+    assert found == near(table, rel=1e-6)
+    # the runs swapped give the answer of the other sign, so they are refused by the first window's check
+    with pytest.raises(pump.PumpError):
+        pump.train_answer(curve, offsets, base - odd, base + odd, table.size)
+    # a first pulse twice the curve's is refused
+    double = odd.copy()
+    double[pump.PULSE_BEFORE] *= 2
+    with pytest.raises(pump.PumpError):
+        pump.train_answer(curve, offsets, base + double, base - double, table.size)
+    with pytest.raises(pump.PumpError):
+        pump.train_answer(curve, offsets * 3, base + odd, base - odd, table.size)
+    with pytest.raises(pump.PumpError):
+        pump.train_answer(curve, np.concatenate([[0.0], offsets]), base + odd, base - odd, table.size)
+    with pytest.raises(pump.PumpError):
+        pump.train_answer(curve, offsets, (base + odd)[:-1], base - odd, table.size)
+
+
+def reference_waves(vdd, edges, fb_edges=None, step=5e-12):
+    time = np.arange(edges[0] - 3e-9, edges[-1] + 3e-9, step)
+    ref = np.zeros_like(time)
+    for edge in edges:
+        ref = np.where((time >= edge - step / 2) & (time < edge + 4e-9), vdd, ref)
+    waves = {"time": time, "v(ref)": ref}
+    if fb_edges is not None:
+        fb = np.zeros_like(time)
+        for edge in fb_edges:
+            fb = np.where((time >= edge - step / 2) & (time < edge + 4e-9), vdd, fb)
+        waves["v(fb)"] = fb
+    return waves
+
+
+def test_window_charges_known_answer():
+    vdd, count, c1, c2 = 1.8, 4, 80e-12, 2e-12
+    edges = pump.START + 0.3e-9 + pump.PERIOD * np.arange(count)
+    waves = reference_waves(vdd, edges)
+    time = waves["time"]
+    marks = edges - pump.PULSE_LEAD
+    # 1 mV on the zero node in the second window, a 20 mV bump on vctrl that lasts past the third mark
+    waves["v(xlf.zero)"] = 0.7 + 1e-3 * (time >= marks[1] + 2e-9)
+    waves["v(vctrl)"] = 0.7 + 20e-3 * ((time >= marks[2] - 3e-9) & (time < marks[2] + 3e-9))
+    charges = pump.window_charges(vdd, waves, count, c1, c2)
+    assert charges == near([0.0, c1 * 1e-3 + c2 * 20e-3, -c2 * 20e-3], abs=1e-19)
+    with pytest.raises(pump.PumpError):
+        pump.window_charges(vdd, waves, count + 1, c1, c2)
+    waves["v(vctrl)"] = np.where(time > marks[1], np.nan, waves["v(vctrl)"])
+    with pytest.raises(pump.PumpError):
+        pump.window_charges(vdd, waves, count, c1, c2)
+
+
+def test_pin_offsets_known_answer():
+    vdd, count = 1.8, 4
+    edges = pump.START + 0.3e-9 + pump.PERIOD * np.arange(count)
+    offsets = np.array([20e-12, -35e-12, 5e-12, 0.0])
+    waves = reference_waves(vdd, edges, edges + offsets, step=1e-12)
+    assert pump.pin_offsets(vdd, waves, count) == near(offsets[:-1], abs=1.5e-12)
+    with pytest.raises(pump.PumpError):
+        pump.pin_offsets(vdd, waves, count - 1)
+    far = reference_waves(vdd, edges, edges + np.array([0.0, 3e-9, 0.0, 0.0]), step=1e-12)
+    with pytest.raises(pump.PumpError):
+        pump.pin_offsets(vdd, far, count)
