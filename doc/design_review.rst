@@ -292,13 +292,14 @@ wire loads, and from scratch decks on the same netlists.
      - The model's overshoot was 2.4 to 3.5 points under the settled runs' at every corner (loop bench runs of
        2026-12-24). The pump's current matching follows vctrl through its 0.2 us input low-pass and its replica,
        so the sink falls while vctrl rises after the first pulses, by 16.7 uA at tt and 10.7 uA at ss, which a
-       copy of the PFD, pump and filter driven with the run's own edges showed. The model had no term for it.
+       copy of the PFD, pump and filter driven with the run's own edges showed, and the pump's charge a cycle is
+       not linear in the phase error. The model had no term for either.
      - serious
-     - The loop bench measures the pump's answer to a held vctrl step of 20 mV either way, and the model's step
-       response adds it as a current a volt of change of the cycle-mean vctrl. The model starts as far from its
-       own settled phase as the run does. model_overshoot is met at every corner. At ss the small step does not
-       reproduce the first cycles' large vctrl bumps, and model_settling stays open there. The frequency-domain
-       rows do not take the term.
+     - The loop bench measures the pump on the settling run's own deck, with the fitted oscillator replaced by its
+       vctrl load and fb by a source: a charge curve from single pulses either way, and the answer to a train
+       along the model's own path, solved into 20 lags of extra charge per coulomb. The model's step response
+       takes both, and starts as far from its own settled phase as the run does. model_settling and
+       model_overshoot are met at every corner. The frequency-domain rows do not take the terms.
      - Loop bench rows model_settling and model_overshoot at tt, ss and ff; the lock bench's model rows at tt.
 
 5. Findings from the review of the logic, model and corner loop
@@ -348,8 +349,8 @@ below gives each finding with its fix and the rows or runs that cover it. Figure
        high, within 300 cycles. An unsettled record or a missing flag fails. The wander is the peak-to-peak of the
        last 20 errors, and the model is compared on the same whole record.
      - Lock bench rows lock_corner, lock_corner_frequency and lock_corner_detect at every corner and lock_typical*
-       at tt; loop bench rows model_settling and model_overshoot at every corner; doc/lock.png. The model rows at
-       ss and the lock bench's two model rows at tt are missed on the settled records and stay open (Albiq design
+       at tt; loop bench rows model_settling and model_overshoot at every corner; doc/lock.png. The lock bench's
+       overshoot row at tt stays open, since neither record's overshoot can be told from its wander (Albiq design
        failures, section 18).
    * - N4
      - A bank step of 2 counts lets a count off by one move the search's last decision by half a step.

@@ -705,29 +705,39 @@ figures are from ``signoff sim`` runs of the loop bench at tt, ss and ff on 2026
        falls while vctrl rises after the first pulses (by 16.7 uA at tt and 10.7 uA at ss over cycles 2 to 8)
        and adds about 2.5 fC a cycle over cycles 3 to 11. This was found by driving a copy of the PFD, pump and
        filter with the run's own reference and feedback edges, which reproduced v(vctrl) within 0.7 mV. The
-       model had no term for it. The two records also settle on phases about 16 ps apart (the pump bench's
-       static phase against the run's), so they saw steps of 107 and 91 ps at ss.
-     - The loop bench measures the pump's answer to a held vctrl step of 20 mV either way, with fb at the
-       zero-current offset, over 60 cycles, and the model's step response adds it as a current a volt of change
-       of the cycle-mean vctrl. The model starts as far from its own settled phase as the run does from its own.
-       model_overshoot went from -17.6, -27.8 and -15.7% to -2.7, -14.8 and -12.0% at tt, ss and ff, and is
-       met. An earlier try took the start's frequency error against the run's settled vctrl in place of the
-       table's lock voltage (0.07 mV apart at ss), which moved ss from -28.7 to -27.8% only. The measurement
-       costs about 43 s of CPU a corner.
-   * - model_settling is -52.6% at ss: the run settles in 190 ns and the model in 90 ns. It moved from +12.0 and
-       -6.5% to 0.0 and -12.9% at tt and ff.
-     - The settling band is the relock row's 10 ps, and both records undershoot by close to it (11.2 ps in the run,
-       9.6 ps in the model), so a small difference in undershoot moves the settling time by the whole undershoot.
-       At ss the held step's answer is mostly negative while the sink in the loop still falls, so the small step
-       does not reproduce the large per-cycle vctrl bumps of the first cycles.
-     - Open.
-   * - lock_typical_model_overshoot is -86.2% at tt (0.14% in the run against 0.02% in the model), and
+       model had no term for it. The two records also settle on phases about 16 ps apart, so they saw steps of
+       107 and 91 ps at ss.
+     - First, the start's frequency error was taken against the run's settled vctrl in place of the table's lock
+       voltage (0.07 mV apart at ss), which moved ss from -28.7 to -27.8% only. Second, the loop bench measured
+       the pump's answer to a held vctrl step of 20 mV and the model added it, with the model started as far
+       from its own settled phase as the run: -2.7, -14.8 and -12.0% at tt, ss and ff, and model_settling 0.0,
+       -52.6 and -12.9%. The third attempt is the next row.
+   * - model_settling was -52.6% at ss (190 ns in the run, 90 ns in the model) and model_overshoot -14.8%, with the
+       pump's answer to vctrl taken from a held vctrl step.
+     - The pump's charge a cycle is not linear in the phase error, and a train of pulses gives more than single
+       pulses. Each pulse lifts C2 by tens of mV and the dump follower lags those bumps by 6 to 12 mV at the next
+       edges, so the switching adds 2 to 4 fC a cycle in the first cycles. A held vctrl has no bumps. The pump
+       bench's front end (held vctrl, fb through 50 Ohm) also balances 28 to 29 ps of fb away from where the
+       settling run settles. Both records undershoot by close to the relock row's 10 ps band, so a small
+       difference in undershoot moved the settling time by the whole undershoot.
+     - The loop bench measures the pump on the settling run's own deck, with the fitted oscillator replaced by
+       its vctrl load and fb by a source behind the same output stage. A charge curve comes from single pulses of
+       10 to 170 ps either way, and the answer to a train along the model's own path from a 100 ps start is
+       solved into 20 lags (the matching amplifier's input low-pass in reference cycles) of extra charge per
+       coulomb. The model takes both in place of the held step, and its settled phase lands within 1.4 ps of the
+       run's. model_settling is 0.0, +5.3 and 0.0%, and model_overshoot +1.5, +2.6 and +4.2%, at tt, ss and ff.
+       With 8 to 30 lags ss stays within -0.2 to +3.2% on overshoot and 0 to +10.5% on settling. The bench takes
+       95 to 115 s more CPU a corner.
+   * - lock_typical_model_overshoot was -86.2% at tt (0.14% in the run against 0.02% in the model), and
        lock_typical_model_settling +25.0% (120 ns against 150 ns).
      - The lock run starts 93 ps late with vctrl 11 mV under the lock point (-496 ppm, read from the tank), and
        that frequency error pulls the phase the same way as the loop, so neither record overshoots by more than
        the run's 0.30 ps wander. The model replayed with that start follows the run within 2.0 ps rms, where a start
        with no frequency error gives 8.4 ps rms and 10.9% overshoot.
-     - Open. With the earlier filter the overshoot was met (-18.2%) and the settling time missed (-57.1%).
+     - The two model repairs above apply here too. Replayed against the lock run's record of 2026-12-24, the
+       settling row gives -8.3% and the overshoot row -92.1% (0.14% against 0.01%), which stays open, since
+       neither overshoot can be told from the wander. With the earlier filter the overshoot was met (-18.2%)
+       and the settling time missed (-57.1%).
 
 19. Open
 ========
@@ -741,14 +751,10 @@ The failures below are not mended yet. Each stands in signoff/pending with its f
    * - Failure
      - Cause
      - State
-   * - model_settling is -52.6% at ss.
-     - Both records undershoot by close to the 10 ps settling band, and the model's answer of the pump to vctrl
-       is taken from a small held step (section 18).
-     - Open. tt and ff are met.
-   * - lock_typical_model_overshoot is -86.2% and lock_typical_model_settling +25.0% at tt.
+   * - lock_typical_model_overshoot is -92.1% at tt.
      - The lock run's start frequency error cancels the overshoot of its phase step, so neither record overshoots
        beyond the run's wander (section 18).
-     - Open.
+     - Open after three attempts (section 18).
    * - static_phase, a stretch row, is missed at some corners, and crossover_low, a stretch row, at tt (2.49 MHz
        against 2.5).
      - static_phase: not found; it is smaller at the low end of the range in use than at mid-range or the high end.

@@ -61,7 +61,9 @@ its first edge placed, so the run acquires the preset's frequency error, and it 
 20 errors has moved by less than 1 ps over 100 ns, no sooner than 130 cycles after the first edge pair, and until
 the logic's lock flag is high. Each model row compares the model's settling time (10 ps band) and overshoot with the
 run's on the same whole record, with the model started as far from its own settled phase as the run and with the
-run's start frequency error.
+run's start frequency error. The model takes the pump's charge a cycle as a curve of the phase error and the
+answer of its current matching to a train of pulses, both measured by the loop bench on the settling run's deck
+with the oscillator replaced by its vctrl load.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
