@@ -734,9 +734,9 @@ figures are from ``signoff sim`` runs of the loop bench at tt, ss and ff on 2026
        that frequency error pulls the phase the same way as the loop, so neither record overshoots by more than
        the run's 0.30 ps wander. The model replayed with that start follows the run within 2.0 ps rms, where a start
        with no frequency error gives 8.4 ps rms and 10.9% overshoot.
-     - The two model repairs above apply here too. Replayed against the lock run's record of 2026-12-24, the
-       settling row gives -8.3% and the overshoot row -92.1% (0.14% against 0.01%), which stays open, since
-       neither overshoot can be told from the wander. With the earlier filter the overshoot was met (-18.2%)
+     - The two model repairs above apply here too. In the clean-clone CI run of 2026-12-24 the settling row gives
+       -8.3% (110 ns against 120 ns, met) and the overshoot row -92.1% (0.14% against 0.01%), which stays open,
+       since neither overshoot can be told from the wander. With the earlier filter the overshoot was met (-18.2%)
        and the settling time missed (-57.1%).
 
 19. Open
@@ -754,7 +754,7 @@ The failures below are not mended yet. Each stands in signoff/pending with its f
    * - lock_typical_model_overshoot is -92.1% at tt.
      - The lock run's start frequency error cancels the overshoot of its phase step, so neither record overshoots
        beyond the run's wander (section 18).
-     - Open after three attempts (section 18).
+     - Open after the attempts of sections 13 and 18.
    * - static_phase, a stretch row, is missed at some corners, and crossover_low, a stretch row, at tt (2.49 MHz
        against 2.5).
      - static_phase: not found; it is smaller at the low end of the range in use than at mid-range or the high end.

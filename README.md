@@ -38,7 +38,7 @@ path, so a wake relocks without a search.
 
 The tables below give each figure of the specification that is built, from schematics with estimated wire loads;
 none comes from an extracted layout. Every figure is from the `signoff run` of the albiq configuration in the
-clean-clone CI run of @CIDATE@ (`time bash .ci/run` on commit @CICOMMIT@), except where a note names another run.
+clean-clone CI run of 2026-12-24 (`time bash .ci/run` on commit c07a8dc), except where a note names another run.
 The model rows are the phase-domain model's estimates from block measurements at the corner. The loop filter is
 4.65 kOhm with 78.4 pF, and the pump gives 880 uA from a 160 uA reference.
 
@@ -47,10 +47,24 @@ list. static_phase, crossover_low and jitter_stretch are stretch rows, which gat
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-@BLOCKTABLE@
+| osc_low (GHz) | at most 1.95 | 1.855 | 1.773 | 1.938 | osc |
+| osc_high (GHz) | at least 2.05 | 2.193 | 2.112 | 2.273 | osc |
+| osc_overlap (%) | at least 20 | 252 | 235 | 244 | osc |
+| divider_fmax (GHz) | at least 2.3 | 3.60 | 2.80 | 4.00 | divider |
+| spur (dBc) | at most -42 | -62.4 | -61.1 | -66.3 | pump |
+| static_phase (ps, stretch) | -20 to 20 | -20.8 (missed) | -10.4 | -25.2 (missed) | pump |
+| bandwidth_low (MHz) | at least 2.5 | 3.98 | 4.18 | 4.23 | model |
+| bandwidth_high (MHz) | at most 6 | 4.92 | 4.83 | 5.54 | model |
+| phase_margin (deg) | at least 55 | 61.8 | 61.7 | 60.6 | model |
+| crossover_low (MHz, stretch) | at least 2.5 | 2.49 (missed) | 2.62 | 2.64 | model |
+| jitter (ps, 10 kHz to 40 MHz) | at most 1.5 | 0.95 | 0.78 | 0.97 | model |
+| jitter_stretch (ps) | at most 1.2 | 0.95 | 0.78 | 0.97 | model |
+| relock (us) | at most 1.5 | 1.08 | 1.27 | 0.90 | model |
+| cold_start (us) | at most 25 | 17.6 | 17.6 | 17.5 | model |
 
-spur_mismatch is run by the pump bench in ten fixed-seed samples at tt; the worst sample gave @SPURMM@ dBc (limit
--42). The least C1/C2 over the range in use (project row filter_c1_c2, at least 28) is @C1C2@ at tt, ss and ff.
+spur_mismatch is run by the pump bench in ten fixed-seed samples at tt; the worst sample gave -61.2 dBc (limit
+-42). The least C1/C2 over the range in use (project row filter_c1_c2, at least
+28) is 36.7, 40.4 and 34.0 at tt, ss and ff.
 
 The loop and lock rows are given below. The loop bench's ten transistor cycles start in lock, 100 ps late and early.
 Its settling run closes the transistor refbuf, PFD, pump, filter and bias around a behavioural oscillator and
@@ -67,10 +81,26 @@ with the oscillator replaced by its vctrl load.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-@LOOPTABLE@
+| lock_settled (ps) | at most 5 | 0.21 | 0.85 | 0.14 | loop |
+| lock_frequency (ppm) | -100 to 100 | -1.2 | -3.1 | -0.7 | loop |
+| lock_count | 19.99 to 20.01 | 20.00 | 20.00 | 20.00 | loop |
+| lock_late (ps) | at least 10 | 152.6 | 145.8 | 169.9 | loop |
+| lock_early (ps) | at least 10 | 54.7 | 58.8 | 40.5 | loop |
+| model_settling (%) | -20 to 20 | 0.0 | 5.3 | 0.0 | loop |
+| model_overshoot (%) | -20 to 20 | 1.5 | 2.6 | 4.2 | loop |
+| lock_corner (ps) | at most 5 | 0.30 | 1.56 | 0.83 | lock |
+| lock_corner_frequency (ppm) | -100 to 100 | 1.1 | -8.6 | -1.0 | lock |
+| lock_corner_detect | 1 | 1 | 1 | 1 | lock |
+| lock_typical_model_settling (%) | -20 to 20 | -8.3 |  |  | lock |
+| lock_typical_model_overshoot (%) | -20 to 20 | -92.1 (missed) |  |  | lock |
+| power (mW) | at most 36 | 14.2 |  |  | lock |
 
 At tt the rows lock_typical, lock_typical_frequency and lock_typical_detect take the same figures as lock_corner.
-@LOCKNOTE@
+The lock bench's model comparison at tt gives -8.3% on settling (the run settles in 120 ns, the model in 110 ns) and
+-92.1% on overshoot (0.14% in the run, 0.01% in the model). The run starts 93 ps late and -496 ppm off, read from the
+tank, and that frequency error pulls the phase the same way as the loop, so neither record overshoots by more than
+the run's wander. The lock runs start -496, +1535, +734 ppm off at tt, ss and ff, raise the flag 345, 325, 345 ns
+after the PFD's release, and stop after 130, 160, 130 cycles.
 
 The settled runs and the pump bench give the static phases below (ps), each read at the PFD's inputs. In the lock
 bench the reference comes through refdly and fb from the transistor fbdiv, in the settling run fb comes from the
@@ -80,11 +110,13 @@ offsets between them are not yet resolved into their parts.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-@STATICTABLE@
+| lock bench, whole transistor loop | -37.4 | -39.6 | -34.6 |
+| loop bench, settling run | -6.3 | 3.5 | -11.8 |
+| pump bench, static_phase (worst of the range in use) | -20.8 | -10.4 | -25.2 |
 
 The project's own rows (design-review cases and the repairs' rows) are met at every corner except drift_gain_high
-(@DRIFTHIGH@ MHz/V at -40 C at tt and ss against 95). Among them, the least gain over the range in use is @GAINLOW@
-MHz/V at tt, ss and ff, the tank swing @SWING@ V, and the comparator reverses at 0.25 to 0.5 mV. The divider bench
+(95.9 and 106.3 MHz/V at -40 C at tt and ss against 95). Among them, the least gain over the range in use is 72.2, 82.9, 66.3
+MHz/V at tt, ss and ff, the tank swing 0.97, 0.83, 1.17 V, and the comparator reverses at 0.25 to 0.5 mV. The divider bench
 prints the trim's range; the trim's headroom row is judged by the quad bench, which is not built yet.
 
 The logic bench (cocotb and Icarus, closed around the Python model of the plant) ran 25 cases with no failure, and the
@@ -131,22 +163,34 @@ stops if a tool on the machine is missing.
 
 ## 5. CPU time
 
-The clean-clone CI run of @CIDATE@ (`time bash .ci/run` with an empty HOME, on a machine of 8 cores) took
-@CIWALL@ of wall time and @CICORE@ core-minutes (user plus system time). The table gives each bench's time a run
+The clean-clone CI run of 2026-12-24 (`time bash .ci/run` with an empty HOME, on a machine of 8 cores) took
+37 min 16 s of wall time and 164 core-minutes (user plus system time). The table gives each bench's time a run
 in it, from signoff's run folders. Each run is one ngspice thread and signoff ran 8 at once on the 8 cores, so each
 time is close to that run's CPU time; the lock, loop and model benches also print their own CPU time
 (`cpu_s`), given where it differs.
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
-@CPUTABLE@
+| lock | 25 min 54 s | 26 min 31 s | 30 min 37 s | own CPU 1553, 1590, 1836 s |
+| loop | 6 min 35 s | 6 min 25 s | 7 min 44 s | own CPU 394, 383, 462 s |
+| model | 3 min 53 s | 3 min 53 s | 4 min 21 s | own CPU 232, 233, 259 s |
+| pump | 48 s | 46 s | 1 min 1 s | nominal; the ten mismatch samples at tt take 40 s to 42 s each, 6 min 46 s in all |
+| divider | 2 min 29 s | 2 min 28 s | 2 min 53 s |  |
+| osc | 1 min 53 s | 1 min 36 s | 2 min 23 s |  |
+| standby | 49 s | 44 s | 52 s |  |
+| drift | 51 s | 36 s | 34 s |  |
+| comparator | 20 s | 18 s | 19 s |  |
+| fbdiv | 17 s | 17 s | 20 s |  |
+| pfd | 13 s | 13 s | 15 s |  |
+| logic | 23 s |  |  | no corners |
 
-The sum of the runs is @RUNSUM@ core-minutes, against the plan's budget of about 130 core-minutes for the work
-built so far, so the pending list holds `ci-time`. The three lock runs take @LOCKSUM@ of it, against their budget
-of 50. A lock run costs about 14 ms a time step, and it needs about 130 000 steps near 10 ps after the release,
-because trapezoidal integration slows the tank by (omega h) squared over 12 and the oscillator's tables are made at
-the same step; no cut of that cost has been found yet. Because one lock run takes more than 30 minutes, every
-time-out stays doubled (patience = 2).
+The sum of the runs is 146 core-minutes, against the plan's budget of about 130 core-minutes for the work built so
+far, so the pending list holds `ci-time`. The three lock runs take 83 core-minutes of it, against their budget of
+50. The tt lock run's transient took 1375 s for 171 000 time points (8 ms each, 70% of it loading the
+devices' equations), most of them near 10 ps over the 1.3 us after the release, because trapezoidal integration
+slows the tank by (omega h) squared over 12 and the oscillator's tables are made at the same step. No cut of that
+cost has been found yet. Because one lock run takes more than 30 minutes, every time-out stays doubled
+(patience = 2).
 
 Each cut of CPU time was checked against the figures of the code before it, on paired runs at the same corner, as
 below (Albiq design failures, section 17, gives the figures).
