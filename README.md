@@ -164,7 +164,9 @@ stops if a tool on the machine is missing.
 ## 5. CPU time
 
 The clean-clone CI run of 2026-12-24 (`time bash .ci/run` with an empty HOME, on a machine of 8 cores) took
-37 min 16 s of wall time and 164 core-minutes (user plus system time). The table gives each bench's time a run
+37 min 16 s of wall time and 164 core-minutes (user plus system time). A second clean-clone run, of the commit
+that put these figures in this file, took 41 min 37 s and 182 core-minutes with the same verdicts, which shows
+how much the machine's own load moves the count. The table gives each bench's time a run
 in it, from signoff's run folders. Each run is one ngspice thread and signoff ran 8 at once on the 8 cores, so each
 time is close to that run's CPU time; the lock, loop and model benches also print their own CPU time
 (`cpu_s`), given where it differs.
