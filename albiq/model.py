@@ -52,10 +52,6 @@ from albiq import control
 #       pump_start_s         s          cp_en to 90% of the pump current
 #   settling               object:
 #       band_s               s          settling band about the final phase
-#   pump_tracking          object:      optional, the pump's own response to vctrl at the lock point
-#       current_a_per_v      list         extra mean pump current into vctrl in each later reference
-#                                       cycle, per volt of change of the cycle-mean vctrl, one cycle
-#                                       after the change first; the last value holds beyond the list
 #   pump_pulse_answer      object:      optional, the pump's own response to its pulses at the lock point
 #       current_a_per_c      list         extra mean pump current into vctrl in each later reference
 #                                       cycle, per coulomb that reached the filter in one cycle, one
@@ -87,8 +83,8 @@ RELOCK_KEYS = ("start_error_s", "vctrl_error_v", "oscillator_start_s", "oscillat
 TOP_KEYS = ("corner", "temperature_c", "vdd", "reference_hz", "ratio", "r_ohm", "c1_f",
             "pfd_reset_s", "latency_s", "static_phase_s", "control", "operating_points", "noise",
             "relock", "settling")
-OPTIONAL_KEYS = ("run", "stand_ins", "pump_tracking", "pump_pulse_answer", "pump_charge_curve")
-TRACKING_LIMIT = 1000             # cycles of pump tracking response
+OPTIONAL_KEYS = ("run", "stand_ins", "pump_pulse_answer", "pump_charge_curve")
+ANSWER_LIMIT = 1000               # cycles of the pump's answer and points of its charge curve
 MIN_POINTS = 5
 CONTROL_KEYS = ("ratio", "tau_s")
 CONTROL_TAU_LIMIT = 1e-6            # s, a lag beyond this would need more than one pole
@@ -203,21 +199,13 @@ def check(parameters, loop_only=False):
         raise ModelError("control response (ratio %g, tau %.3g s) is outside what the model takes"
                          % (checked["control_ratio"], checked["control_tau_s"]))
 
-    # pump's response to vctrl
-    checked["tracking"] = ()
-    if "pump_tracking" in top:
-        tracking = _object(top["pump_tracking"], "pump_tracking", ("current_a_per_v",))
-        table = tracking["current_a_per_v"]
-        if not isinstance(table, list) or not 1 <= len(table) <= TRACKING_LIMIT:
-            raise ModelError("pump_tracking.current_a_per_v needs 1 to %d values" % TRACKING_LIMIT)
-        checked["tracking"] = tuple(_number(value, "pump_tracking.current_a_per_v[%d]" % index)
-                                    for index, value in enumerate(table))
+    # pump's answer to its pulses and its charge curve
     checked["pulse_answer"] = ()
     if "pump_pulse_answer" in top:
         answer = _object(top["pump_pulse_answer"], "pump_pulse_answer", ("current_a_per_c",))
         table = answer["current_a_per_c"]
-        if not isinstance(table, list) or not 1 <= len(table) <= TRACKING_LIMIT:
-            raise ModelError("pump_pulse_answer.current_a_per_c needs 1 to %d values" % TRACKING_LIMIT)
+        if not isinstance(table, list) or not 1 <= len(table) <= ANSWER_LIMIT:
+            raise ModelError("pump_pulse_answer.current_a_per_c needs 1 to %d values" % ANSWER_LIMIT)
         checked["pulse_answer"] = tuple(_number(value, "pump_pulse_answer.current_a_per_c[%d]" % index)
                                         for index, value in enumerate(table))
     checked["charge_curve"] = ()
@@ -225,8 +213,8 @@ def check(parameters, loop_only=False):
         curve = _object(top["pump_charge_curve"], "pump_charge_curve", ("offset_s", "charge_c"))
         offsets, charges = curve["offset_s"], curve["charge_c"]
         if not (isinstance(offsets, list) and isinstance(charges, list)
-                and 2 <= len(offsets) == len(charges) <= TRACKING_LIMIT):
-            raise ModelError("pump_charge_curve needs 2 to %d offsets, each with a charge" % TRACKING_LIMIT)
+                and 2 <= len(offsets) == len(charges) <= ANSWER_LIMIT):
+            raise ModelError("pump_charge_curve needs 2 to %d offsets, each with a charge" % ANSWER_LIMIT)
         offsets = [_number(value, "pump_charge_curve.offset_s[%d]" % index) for index, value in enumerate(offsets)]
         charges = [_number(value, "pump_charge_curve.charge_c[%d]" % index) for index, value in enumerate(charges)]
         if np.any(np.diff(offsets) <= 0) or not offsets[0] < 0 < offsets[-1]:
@@ -326,7 +314,6 @@ class Loop:
     static_s: float = 0.0
     control_ratio: float = 1.0
     control_tau_s: float = 0.0
-    tracking: tuple = ()
     pulse_answer: tuple = ()
     charge_curve: tuple = ()
 
@@ -354,7 +341,7 @@ def _loop(parameters, point):
                 point["icp_up_a"], point["icp_dn_a"], parameters["pfd_reset_s"],
                 parameters["latency_s"], parameters["static_phase_s"],
                 parameters["control_ratio"], parameters["control_tau_s"],
-                tuple(parameters.get("tracking", ())), tuple(parameters.get("pulse_answer", ())),
+                tuple(parameters.get("pulse_answer", ())),
                 tuple(parameters.get("charge_curve", ())))
 
 
@@ -557,10 +544,6 @@ def advance(loop, state, span, current):
     c exp(-t/pole), so the lag, a first-order response to it, and both
     integrals have closed forms.
     """
-    return _advance(loop, state, span, current)[0]
-
-
-def _advance(loop, state, span, current):
     charge, across, lagged, timing = state
     total = loop.c1_f + loop.c2_f
     pole = loop.r_ohm * loop.c1_f * loop.c2_f / total
@@ -587,11 +570,10 @@ def _advance(loop, state, span, current):
                        + tail * share * (pole * (1 - decay) - tau * (1 - lag)))
         control_area = ratio * vctrl_area + (1 - ratio) * lagged_area
         lagged = lagged_end
-    state = (charge + current * span,
-             final + (across - final) * decay,
-             lagged,
-             timing - loop.gain_hz_per_v / loop.oscillator_hz * control_area)
-    return state, vctrl_area
+    return (charge + current * span,
+            final + (across - final) * decay,
+            lagged,
+            timing - loop.gain_hz_per_v / loop.oscillator_hz * control_area)
 
 
 def mismatch_phase_s(icp_up_a, icp_dn_a, reset_s):
@@ -645,16 +627,16 @@ def overlaid(segments, extra):
     return merged
 
 
-def tracking_current(table, changes):
-    """Extra pump current from the tracking table and the changes of the
-    cycle-mean vctrl so far, the latest last.
+def answer_current(table, charges):
+    """Extra pump current from the pulse answer table and the charges into
+    the filter of the cycles so far, the latest last.
 
-    table[j] answers a change j + 1 cycles back, and its last value holds
-    for every older change.
+    table[j] answers a charge j + 1 cycles back, and its last value holds
+    for every older charge.
     """
-    if not table or not changes:
+    if not table or not charges:
         return 0.0
-    recent = np.asarray(changes, dtype=float)[::-1]
+    recent = np.asarray(charges, dtype=float)[::-1]
     count = min(recent.size, len(table))
     current = float(np.dot(np.asarray(table[:count], dtype=float), recent[:count]))
     if recent.size > count:
@@ -665,12 +647,12 @@ def tracking_current(table, changes):
 def settled_phase(loop, vctrl_error_v=0.0):
     """Phase error at which a cycle's pump charge is zero once locked.
 
-    Beyond that, the tracking table's held value still answers the start's
-    vctrl error, since the loop ends at the lock voltage.
+    Beyond that, the pulse answer's held value still answers the charge that
+    takes out the start's vctrl error, since the loop ends at the lock voltage.
     """
-    held = loop.tracking[-1] * -vctrl_error_v * loop.period if loop.tracking else 0.0
+    held = 0.0
     if loop.pulse_answer:
-        held += loop.pulse_answer[-1] * (loop.c1_f + loop.c2_f) * -vctrl_error_v * loop.period
+        held = loop.pulse_answer[-1] * (loop.c1_f + loop.c2_f) * -vctrl_error_v * loop.period
 
     def charge(error):
         segments = pump_segments(loop, error - loop.static_s)
@@ -693,25 +675,20 @@ def step_response(loop, phase_error_s, vctrl_error_v=0.0, cycles=RECORD_CYCLES):
     delivers the charge of the error less the static phase, so the loop
     settles on the sum of the two.
 
-    With a tracking table the pump adds a current, held over each cycle, that
-    answers the earlier cycles' changes of the cycle-mean vctrl. The loop
-    starts at rest, so the first change is taken from vctrl_error_v. A
-    pulse answer table adds a current in the same way that answers the
-    earlier cycles' charge into the filter.
+    With a pulse answer table the pump adds a current, held over each cycle,
+    that answers the earlier cycles' charge into the filter.
     """
     period = loop.period
     state = ((loop.c1_f + loop.c2_f) * vctrl_error_v, 0.0, vctrl_error_v, float(phase_error_s))
     times = period * np.arange(cycles)
     errors = np.empty(cycles)
-    means = [float(vctrl_error_v)]
-    changes = []
     charges = []
     for cycle in range(cycles):
         error = state[3]
         if not -period / 2 < error < period / 2 - loop.latency_s - loop.reset_s:
             raise ModelError("phase error %.3g s at edge %d leaves the PFD's linear range" % (error, cycle))
         errors[cycle] = error
-        extra = tracking_current(loop.tracking, changes) + tracking_current(loop.pulse_answer, charges)
+        extra = answer_current(loop.pulse_answer, charges)
 
         # Feedback earlier than the latency would start the pump before this
         # edge, so its pulses are moved to start at the edge with their charge kept.
@@ -726,20 +703,14 @@ def step_response(loop, phase_error_s, vctrl_error_v=0.0, cycles=RECORD_CYCLES):
             begin = segments[0][0] if segments else loop.latency_s
             segments = overlaid(segments, (begin, begin + loop.reset_s, added / loop.reset_s))
         now = 0.0
-        area = 0.0
         charge = extra * period
         for start, stop, current in segments:
             start, stop = start + shift, stop + shift
             charge += (stop - start) * current
-            for span, flow in ((start - now, extra), (stop - start, current + extra)):
-                state, part = _advance(loop, state, span, flow)
-                area += part
+            state = advance(loop, state, start - now, extra)
+            state = advance(loop, state, stop - start, current + extra)
             now = stop
-        state, part = _advance(loop, state, period - now, extra)
-        area += part
-        if loop.tracking:
-            means.append(area / period)
-            changes.append(means[-1] - means[-2])
+        state = advance(loop, state, period - now, extra)
         charges.append(charge)
     return times, errors
 

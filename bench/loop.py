@@ -346,11 +346,12 @@ def table_points(vctrl, frequency, vlock, c2, levels, up, down, count=POINT_COUN
 def loop_parameters(table, capacitance, response, divider_delay, pfd_delay, reset, label="loop"):
     """The model's loop-only parameters at the lock voltage, checked.
 
-    The pump's held currents, its charge a second of phase error and its
-    answer to a train of pulses come from the pump bench's runs and the vctrl
-    node's load beside the oscillator from the model bench's, each at the
-    lock voltage only. The oscillator's table, load and control response,
-    the latency and the reset overlap are the caller's own.
+    The pump's held currents and its charge a second of phase error come
+    from the pump bench's runs, its charge curve and answer to a train of
+    pulses from this bench's stand-in deck, and the vctrl node's load beside
+    the oscillator from the model bench's, each at the lock voltage only.
+    The oscillator's table, load and control response, the latency and the
+    reset overlap are the caller's own.
     """
     from albiq import blocks, model
     from bench import model as model_bench
@@ -489,7 +490,7 @@ def pulse_train(parameters, vctrl, start=START_ERROR, cycles=None):
     from bench import pump
 
     cycles = pump.PULSE_CYCLES if cycles is None else cycles
-    loop = model.loop_at(model.Parameters(dict(parameters, tracking=(), pulse_answer=())), vctrl)
+    loop = model.loop_at(model.Parameters(dict(parameters, pulse_answer=())), vctrl)
     settled = model.settled_phase(loop)
     _, errors = model.step_response(loop, settled + start, 0.0, cycles)
     return errors - settled

@@ -586,66 +586,14 @@ def test_static_phase_is_required_and_bounded():
         model.check(dict(case(), static_phase_s=3e-9))
 
 
-# ---------------------------------------------------------------- pump tracking
-def test_tracking_current_known_answer():
+# ---------------------------------------------------------------- pump answer and settled phase
+def test_answer_current_known_answer():
     table = (1.0, 2.0, 3.0)
-    assert model.tracking_current(table, []) == 0.0
-    assert model.tracking_current((), [5.0]) == 0.0
-    assert model.tracking_current(table, [10.0, 100.0]) == approx(100.0 * 1 + 10.0 * 2)
-    # older changes than the table answer with its last value
-    assert model.tracking_current(table, [7.0, 5.0, 10.0, 100.0]) == approx(100 + 20 + 15 + 21)
-
-
-def tracking_loop(table):
-    return Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 476e-6, 476e-6, 2.3e-10, 1.3e-9, tracking=tuple(table))
-
-
-def test_tracking_moves_the_overshoot_with_its_size_and_sign():
-    def overshoot(scale):
-        table = scale * 8e-6 * np.exp(-np.arange(60) / 20.0)
-        return model.overshoot_pct(model.step_response(tracking_loop(table), 100e-12, cycles=400)[1])
-
-    plain = overshoot(0.0)
-    assert overshoot(-1.0) > plain > overshoot(1.0) > overshoot(2.0)
-    assert overshoot(2.0) - plain == approx(2 * (overshoot(1.0) - plain), rel=0.1)
-
-
-def test_tracking_of_zero_leaves_the_response_alone():
-    _, plain = model.step_response(tracking_loop(()), 100e-12, 0.01, cycles=300)
-    _, zero = model.step_response(tracking_loop([0.0] * 5), 100e-12, 0.01, cycles=300)
-    assert np.allclose(plain, zero, rtol=0, atol=1e-18)
-
-
-def test_tracking_current_follows_the_first_cycle_mean():
-    # A filter that is all capacitance, no lag and no reset: the first
-    # edge's up pulse lifts vctrl by Q / C, so the first cycle's mean is
-    # Q (T - e / 2) / (C T) and the next cycle carries g times that. Its
-    # charge ramps vctrl over the cycle, which moves edge 2 by
-    # K / f0 g change T^2 / (2 C) against the same loop without it.
-    g, error, pump = 3e-6, 100e-12, 400e-6
-    loop = Loop(100e6, 20, 1e-6, 40e-12, 1e-12, 80e6, pump, pump, tracking=(g,))
-    period, total = loop.period, loop.c1_f + loop.c2_f
-    change = pump * error / total * (period - error / 2) / period
-    _, errors = model.step_response(loop, error, cycles=3)
-    _, plain = model.step_response(replace(loop, tracking=()), error, cycles=3)
-    assert errors[1] == approx(plain[1], rel=1e-12)
-    shift = -loop.gain_hz_per_v / loop.oscillator_hz * g * change * period ** 2 / (2 * total)
-    assert errors[2] - plain[2] == approx(shift, rel=1e-6)
-
-
-def test_check_reads_and_refuses_pump_tracking():
-    parameters = case()
-    parameters["pump_tracking"] = {"current_a_per_v": [1e-6, 2e-6]}
-    checked = model.check(parameters)
-    assert checked["tracking"] == (1e-6, 2e-6)
-    assert model.loops(checked)[0].tracking == (1e-6, 2e-6)
-    assert model.check(case())["tracking"] == ()
-    for garbled in ({"current_a_per_v": []}, {"current_a_per_v": "1e-6"}, {"current_a_per_v": [1e-6, float("nan")]},
-                    {"current_a_per_v": [1e-6, "x"]}, {"current": [1e-6]},
-                    {"current_a_per_v": [1e-6], "extra": 1}, [1e-6]):
-        parameters["pump_tracking"] = garbled
-        with pytest.raises(ModelError):
-            model.check(parameters)
+    assert model.answer_current(table, []) == 0.0
+    assert model.answer_current((), [5.0]) == 0.0
+    assert model.answer_current(table, [10.0, 100.0]) == approx(100.0 * 1 + 10.0 * 2)
+    # older charges than the table answer with its last value
+    assert model.answer_current(table, [7.0, 5.0, 10.0, 100.0]) == approx(100 + 20 + 15 + 21)
 
 
 def test_settled_phase_of_unequal_currents_and_a_static_phase():
@@ -657,15 +605,6 @@ def test_settled_phase_of_unequal_currents_and_a_static_phase():
                                                   rel=1e-9)
     errors = model.step_response(loop, 80e-12, cycles=1500)[1]
     assert model.final_error(errors) == approx(expected, rel=1e-3)
-
-
-def test_settled_phase_takes_the_held_tracking_on_a_vctrl_error():
-    g, vctrl = 2e-6, 0.01
-    loop = Loop(100e6, 20, 9e3, 40e-12, 1e-12, 80e6, 476e-6, 476e-6, 200e-12, 1e-9, tracking=(0.0, g))
-    # g (0 - vctrl) T more charge a cycle, balanced by the up pulse's extra width
-    assert model.settled_phase(loop, vctrl) == approx(g * vctrl * loop.period / 476e-6, rel=1e-9)
-    errors = model.step_response(loop, 80e-12, vctrl, cycles=2000)[1]
-    assert model.final_error(errors) == approx(model.settled_phase(loop, vctrl), rel=2e-2)
 
 
 # ---------------------------------------------------------------- pump charge curve and pulse answer
