@@ -38,7 +38,8 @@ path, so a wake relocks without a search.
 
 The tables below give each figure of the specification that is built, from schematics with estimated wire loads;
 none comes from an extracted layout. Every figure is from the `signoff run` of the albiq configuration in the
-clean-clone CI run of 2026-12-24 (`time bash .ci/run` on commit c07a8dc), except where a note names another run.
+clean-clone CI run of 2026-12-24 on commit eda4b82 (`time bash .ci/run`, figures equal to those of the run on
+c07a8dc), except where a note names another run.
 The model rows are the phase-domain model's estimates from block measurements at the corner. The loop filter is
 4.65 kOhm with 78.4 pF, and the pump gives 880 uA from a 160 uA reference.
 
@@ -163,32 +164,32 @@ stops if a tool on the machine is missing.
 
 ## 5. CPU time
 
-The clean-clone CI run of 2026-12-24 (`time bash .ci/run` with an empty HOME, on a machine of 8 cores) took
-37 min 16 s of wall time and 164 core-minutes (user plus system time). A second clean-clone run, of the commit
-that put these figures in this file, took 41 min 37 s and 182 core-minutes with the same verdicts, which shows
-how much the machine's own load moves the count. The table gives each bench's time a run
-in it, from signoff's run folders. Each run is one ngspice thread and signoff ran 8 at once on the 8 cores, so each
-time is close to that run's CPU time; the lock, loop and model benches also print their own CPU time
-(`cpu_s`), given where it differs.
+The clean-clone CI run of 2026-12-24 on commit eda4b82 (`time HOME=<empty> CI=true bash .ci/run`, on a machine of 8
+cores) took 39 min 12 s of wall time and 179 core-minutes (user 176.9 plus system 2.3 minutes). Two earlier
+clean-clone runs of the same day took 37 min 16 s with 164 core-minutes and 41 min 37 s with 182, with the same
+figures, which shows how much the machine's own load moves the count. The table gives each bench's time a run in
+the run of eda4b82, from signoff's run folders. Each run is one ngspice thread and signoff ran 8 at once on the 8
+cores, so each time is close to that run's CPU time; the lock, loop and model benches also print their own CPU
+time (`cpu_s`).
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
-| lock | 25 min 54 s | 26 min 31 s | 30 min 37 s | own CPU 1553, 1590, 1836 s |
-| loop | 6 min 35 s | 6 min 25 s | 7 min 44 s | own CPU 394, 383, 462 s |
-| model | 3 min 53 s | 3 min 53 s | 4 min 21 s | own CPU 232, 233, 259 s |
-| pump | 48 s | 46 s | 1 min 1 s | nominal; the ten mismatch samples at tt take 40 s to 42 s each, 6 min 46 s in all |
-| divider | 2 min 29 s | 2 min 28 s | 2 min 53 s |  |
-| osc | 1 min 53 s | 1 min 36 s | 2 min 23 s |  |
-| standby | 49 s | 44 s | 52 s |  |
-| drift | 51 s | 36 s | 34 s |  |
-| comparator | 20 s | 18 s | 19 s |  |
-| fbdiv | 17 s | 17 s | 20 s |  |
-| pfd | 13 s | 13 s | 15 s |  |
-| logic | 23 s |  |  | no corners |
+| lock | 29 min 5 s | 29 min 32 s | 31 min 47 s | own CPU 1742, 1770, 1904 s |
+| loop | 7 min 31 s | 6 min 46 s | 8 min 7 s | own CPU 450, 405, 486 s |
+| model | 4 min 30 s | 4 min 21 s | 4 min 38 s | own CPU 268, 261, 276 s |
+| pump | 50 s | 43 s | 1 min 8 s | nominal; the ten mismatch samples at tt take 44 s to 49 s each, 7 min 42 s in all |
+| divider | 2 min 48 s | 2 min 38 s | 3 min 3 s |  |
+| osc | 1 min 52 s | 1 min 44 s | 2 min 25 s |  |
+| standby | 56 s | 51 s | 59 s |  |
+| drift | 59 s | 43 s | 39 s |  |
+| comparator | 19 s | 24 s | 25 s |  |
+| fbdiv | 18 s | 19 s | 22 s |  |
+| pfd | 15 s | 15 s | 16 s |  |
+| logic | 24 s |  |  | no corners |
 
-The sum of the runs is 146 core-minutes, against the plan's budget of about 130 core-minutes for the work built so
-far, so the pending list holds `ci-time`. The three lock runs take 83 core-minutes of it, against their budget of
-50. The tt lock run's transient took 1375 s for 171 000 time points (8 ms each, 70% of it loading the
+The sum of the runs is 160 core-minutes, against the plan's budget of about 130 core-minutes for the work built so
+far, so the pending list holds `ci-time`. The three lock runs take 90 core-minutes of it, against their budget of
+50. The tt lock run's transient took 1551 s for 171 000 time points (9 ms each, 72% of it loading the
 devices' equations), most of them near 10 ps over the 1.3 us after the release, because trapezoidal integration
 slows the tank by (omega h) squared over 12 and the oscillator's tables are made at the same step. No cut of that
 cost has been found yet. Because one lock run takes more than 30 minutes, every time-out stays doubled
