@@ -32,6 +32,10 @@ COARSE_OFFSETS_PS = list(range(-250, 75, 25))
 REFINE_PASSES = 2
 REFINE_SPLIT = 6
 
+# Offsets from the predicted I fall, where the latch opens while the gate's
+# i input is still falling. These cases must count exactly.
+OPENING_OFFSETS_PS = [-300, -200, -100, -50, -25, 0, 25, 50, 100]
+
 # Gate area on I, as the top level's dummies on Q, Ib and Qb carry it
 PRESCALER_DUMMY = [
     "sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62",
@@ -55,8 +59,9 @@ def schedule(period, far_windows=True, cases=(), buffer_delay=0.0):
 
     Far transitions sit a quarter cycle before an I rise, in the low phase
     while the enable latch is transparent. A near case (kind, offset) puts
-    run's rise or fall offset ps from the predicted I crossing, and its
-    other transition far. Returns the windows and the cycles to simulate.
+    run's rise or fall offset ps from the predicted I crossing, rising for
+    kinds rise and fall and falling for rise_at_fall and fall_at_fall, and
+    its other transition far. Returns the windows and the cycles to simulate.
     """
     windows = []
     cycle = SETTLE_CYCLES
@@ -66,6 +71,9 @@ def schedule(period, far_windows=True, cases=(), buffer_delay=0.0):
 
     def near(at, offset):
         return source_mid(period, at) + buffer_delay + offset * 1e-12
+
+    def opening(at, offset):
+        return near(at, offset) + period / 2
 
     if far_windows:
         windows.append((far(cycle), far(cycle + LONG_CYCLES), "long"))
@@ -77,6 +85,10 @@ def schedule(period, far_windows=True, cases=(), buffer_delay=0.0):
             windows.append((near(cycle, offset), far(cycle + EDGE_HIGH_CYCLES), "rise %+.2f" % offset))
         elif kind == "fall":
             windows.append((far(cycle), near(cycle + EDGE_HIGH_CYCLES, offset), "fall %+.2f" % offset))
+        elif kind == "rise_at_fall":
+            windows.append((opening(cycle, offset), far(cycle + EDGE_HIGH_CYCLES), "%s %+.2f" % (kind, offset)))
+        elif kind == "fall_at_fall":
+            windows.append((far(cycle), opening(cycle + EDGE_HIGH_CYCLES - 1, offset), "%s %+.2f" % (kind, offset)))
         else:
             raise ValueError("near case of kind %r" % kind)
         cycle += EDGE_HIGH_CYCLES + EDGE_LOW_CYCLES
@@ -143,7 +155,7 @@ def body(period, windows, stop, initial, twins=False):
     return "\n".join(lines)
 
 
-VECTORS = ["v(i)", "v(run)", "v(pre)", "v(xdut.state)", "i(vpresc)"]
+VECTORS = ["v(i)", "v(run)", "v(pre)", "v(xdut.state)", "v(xdut.gclk)", "i(vpresc)"]
 TWIN_VECTORS = ["v(i_dummy)", "v(i_bare)"]
 
 
@@ -233,6 +245,22 @@ def hold_time(time, value, vdd, start, stop):
     return time[np.argmax(inside)] - start
 
 
+def runts(time, value, vdd):
+    """Pulses of a clock that idles low which rise past CLEAN of vdd but never reach 1 - CLEAN."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    above = value > CLEAN * vdd
+    starts = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    ends = np.nonzero(above[:-1] & ~above[1:])[0] + 1
+    if above[0]:
+        starts = np.concatenate([[0], starts])
+    if above[-1]:
+        ends = np.concatenate([ends, [value.size]])
+    if starts.size != ends.size:
+        raise measure.MeasureError("clock pulses do not alternate")
+    return sum(int(value[start:end].max() < (1 - CLEAN) * vdd) for start, end in zip(starts, ends))
+
+
 def pre_edges_of(time, value, vdd):
     return np.sort(np.concatenate([measure.crossings(time, value, vdd / 2, "rise"),
                                    measure.crossings(time, value, vdd / 2, "fall")]))
@@ -255,7 +283,8 @@ def check_run(name, period, windows, data, vdd):
     dirty = np.concatenate([unclean(time, data["v(pre)"], vdd, samples),
                             unclean(time, data["v(xdut.state)"], vdd, samples)])
     return {"i_rises": i_rises, "run_rises": run_rises, "run_falls": run_falls, "expected": expected,
-            "counted": counted, "latency": delay, "unclean": np.unique(dirty), "pre_edges": pre_edges}
+            "counted": counted, "latency": delay, "unclean": np.unique(dirty), "pre_edges": pre_edges,
+            "runts": runts(time, data["v(xdut.gclk)"], vdd)}
 
 
 def near_results(result, windows):
@@ -264,6 +293,7 @@ def near_results(result, windows):
     A rise case has EDGE_HIGH_CYCLES sure edges less the near one, a fall
     case EDGE_HIGH_CYCLES sure edges and the near one after them. A count
     outside those two, or an unclean level in the window, is not clean.
+    A case at I's fall has no near edge and must count exactly.
     """
     rises = np.append(result["run_rises"], np.inf)
     found = []
@@ -271,12 +301,15 @@ def near_results(result, windows):
         if label in ("long", "even"):
             continue
         kind, offset = label.split()
-        sure = EDGE_HIGH_CYCLES - 1 if kind == "rise" else EDGE_HIGH_CYCLES
-        near = int(result["counted"][index + 1]) - sure
         error = abs(result["counted"][index + 1] - result["expected"][index + 1])
         start, end = rises[index], rises[index + 1]
         dirty = bool(np.any((result["unclean"] >= start) & (result["unclean"] < end)))
-        found.append((kind, float(offset), near, near in (0, 1) and error <= 1 and not dirty))
+        if kind in ("rise", "fall"):
+            sure = EDGE_HIGH_CYCLES - 1 if kind == "rise" else EDGE_HIGH_CYCLES
+            near = int(result["counted"][index + 1]) - sure
+            found.append((kind, float(offset), near, near in (0, 1) and error <= 1 and not dirty))
+        else:
+            found.append((kind, float(offset), None, error == 0 and not dirty))
     return found
 
 
@@ -370,10 +403,11 @@ def power_case():
 
 
 def count_case(delay):
-    """Count and hold at 575 MHz from state 1, and the coarse near cases."""
+    """Count and hold at 575 MHz from state 1, the coarse near cases and those at I's fall."""
     vdd = spice.corner()["vdd"]
     name = "prescaler_%d" % COUNT_MHZ
     cases = [(kind, offset) for kind in ("rise", "fall") for offset in COARSE_OFFSETS_PS]
+    cases += [(kind, offset) for kind in ("rise_at_fall", "fall_at_fall") for offset in OPENING_OFFSETS_PS]
     period, windows, data = simulate(name, COUNT_MHZ, cases=cases, buffer_delay=delay, initial=1)
     result = check_run(name, period, windows, data, vdd)
     fall, rise = freeze_after(result, "long", windows)
@@ -406,7 +440,7 @@ def speed_case():
         except measure.MeasureError as error:
             print("note: %s: %s" % (name, error), flush=True)
             break
-        if count_error(result["expected"], result["counted"]) != 0 or result["unclean"].size:
+        if count_error(result["expected"], result["counted"]) != 0 or result["unclean"].size or result["runts"]:
             break
         best = mhz
     return best
@@ -430,6 +464,7 @@ def main():
     spice.figure("unclean_samples", sum(result["unclean"].size for result, _ in records))
     spice.figure("edge_cases", len(found))
     spice.figure("edge_unclean", sum(not clean for _, _, _, clean in found))
+    spice.figure("gate_runts", sum(result["runts"] for result, _ in records))
     for kind in ("rise", "fall"):
         low, high = bracket(found, kind)
         spice.figure("edge_%s_ps" % kind, (low + high) / 2)

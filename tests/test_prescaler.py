@@ -43,8 +43,9 @@ def record(run_edges, latency=0.3e-9, cycles=60, skip=(), double=(), initial=0):
             if index in double:
                 toggles.append(rise + latency + 0.3e-9)
     pre = levels(time, toggles, initial)
+    gate = np.where(run > VDD / 2, clock, 0.0)
     return {"time": time, "v(i)": clock, "v(run)": run, "v(pre)": pre, "v(xdut.state)": pre,
-            "i(vpresc)": np.full(time.size, -10e-6)}, rises
+            "v(xdut.gclk)": gate, "i(vpresc)": np.full(time.size, -10e-6)}, rises
 
 
 RUN = [5.5e-9, 27.5e-9, 40.5e-9, 57.5e-9]
@@ -113,6 +114,16 @@ def test_unclean_finds_middle_levels_only():
     assert list(prescaler.unclean(time, value, VDD, [0.5, 1.5, 2.0, 3.5])) == [1.5, 2.0]
 
 
+def test_runts_counts_partial_pulses_only():
+    time = np.linspace(0.0, 10.0, 1001)
+    pulses = np.zeros(time.size)
+    for start, height in ((1.0, VDD), (3.0, 0.5 * VDD), (5.0, VDD), (7.0, 0.15 * VDD), (9.0, 0.05 * VDD)):
+        pulses = np.where((time > start) & (time < start + 1.0), height, pulses)
+    assert prescaler.runts(time, pulses, VDD) == 2
+    assert prescaler.runts(time, np.where(time > 9.5, VDD, 0.0), VDD) == 0
+    assert prescaler.runts(time, np.where(time < 0.5, 0.5 * VDD, 0.0), VDD) == 1
+
+
 def test_hold_time_from_either_rail():
     time = np.linspace(0.0, 100e-9, 1001)
     droop = np.where(time < 60e-9, VDD, VDD - 1.0)
@@ -135,6 +146,7 @@ def test_check_run_exact_record():
     assert list(result["counted"]) == [0, 11, 9]
     assert result["latency"] == pytest.approx(0.3e-9, abs=STEP)
     assert result["unclean"].size == 0
+    assert result["runts"] == 0
 
 
 def test_check_run_counts_a_missed_edge_and_refuses_a_double():
@@ -189,6 +201,16 @@ def test_near_results_marks_bad_counts_and_levels():
     assert [clean for *_, clean in found] == [False, True, True, False]
 
 
+def test_near_results_at_the_fall_must_count_exactly():
+    windows = [(1e-9, 2e-9, "rise_at_fall -50.00"), (3e-9, 4e-9, "fall_at_fall +25.00")]
+    result = {"run_rises": np.array([1e-9, 3e-9]), "counted": np.array([0, 1, 3]),
+              "expected": np.array([0, 1, 2]), "unclean": np.array([])}
+    found = prescaler.near_results(result, windows)
+    assert found == [("rise_at_fall", -50.0, None, True), ("fall_at_fall", 25.0, None, False)]
+    with pytest.raises(MeasureError):
+        prescaler.bracket(found, "rise")
+
+
 def test_bracket_refuses_a_sweep_without_a_change():
     found = [("rise", -50.0, 1, True), ("rise", -25.0, 1, True), ("fall", -50.0, 0, True)]
     with pytest.raises(MeasureError):
@@ -225,6 +247,19 @@ def test_schedule_places_far_and_near_transitions():
     assert cycles > (windows[-1][1] - prescaler.CLOCK_DELAY) / period
     with pytest.raises(ValueError):
         prescaler.schedule(period, False, [("middle", 0.0)], delay)
+
+
+def test_schedule_places_cases_at_the_fall_of_i():
+    period = 1e-6 / 575
+    delay = 170e-12
+    windows, _ = prescaler.schedule(period, False, [("rise_at_fall", -30.0), ("fall_at_fall", 40.0)], delay)
+    first = prescaler.source_mid(period, 0) + delay + period / 2
+    for near, offset in ((windows[0][0], -30e-12), (windows[1][1], 40e-12)):
+        remainder = np.mod(near - first - offset, period)
+        assert min(remainder, period - remainder) == pytest.approx(0, abs=1e-15)
+    # run rises half a cycle before the first I rise it must count
+    assert windows[0][1] - windows[0][0] == pytest.approx(
+        (prescaler.EDGE_HIGH_CYCLES - 0.25 - 0.5) * period - delay + 30e-12)
 
 
 def test_buffer_delay_and_skew():
