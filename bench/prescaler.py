@@ -34,7 +34,7 @@ REFINE_SPLIT = 6
 
 # Offsets from the predicted I fall, where the latch opens while the gate's
 # i input is still falling. These cases must count exactly.
-OPENING_OFFSETS_PS = [-300, -200, -100, -50, -25, 0, 25, 50, 100]
+OPENING_OFFSETS_PS = [-700, -500, -300, -200, -100, -50, -25, 0, 25, 50, 100]
 
 # Gate area on I, as the top level's dummies on Q, Ib and Qb carry it
 PRESCALER_DUMMY = [
@@ -452,10 +452,16 @@ def main():
     fast, windows, hold = count_case(delay)
     records = [(slow, None), (fast, windows)]
     found = near_results(fast, windows)
-    for index in range(1, REFINE_PASSES + 1):
-        result, near_windows = refine_case(found, delay, index)
-        records.append((result, near_windows))
-        found += near_results(result, near_windows)
+
+    # A sweep with no change is printed as far as it got, then fails the run.
+    undecided = None
+    try:
+        for index in range(1, REFINE_PASSES + 1):
+            result, near_windows = refine_case(found, delay, index)
+            records.append((result, near_windows))
+            found += near_results(result, near_windows)
+    except measure.MeasureError as error:
+        undecided = error
 
     errors = [count_error(result["expected"], result["counted"]) for result, _ in records]
     far = [count_error(result["expected"][:3], result["counted"][:3]) for result in (slow, fast)]
@@ -465,16 +471,18 @@ def main():
     spice.figure("edge_cases", len(found))
     spice.figure("edge_unclean", sum(not clean for _, _, _, clean in found))
     spice.figure("gate_runts", sum(result["runts"] for result, _ in records))
-    for kind in ("rise", "fall"):
-        low, high = bracket(found, kind)
-        spice.figure("edge_%s_ps" % kind, (low + high) / 2)
-        spice.figure("edge_%s_width_ps" % kind, high - low)
     spice.figure("hold_ns", hold * 1e9)
     spice.figure("latency_ps", max(result["latency"].max() for result, _ in records) * 1e12)
     spice.figure("power_uw", running * 1e6)
     spice.figure("power_frozen_uw", frozen * 1e6)
     spice.figure("load_ps", load * 1e12)
     spice.figure("load_match_ps", max(abs(value) for value in match) * 1e12)
+    if undecided is not None:
+        raise undecided
+    for kind in ("rise", "fall"):
+        low, high = bracket(found, kind)
+        spice.figure("edge_%s_ps" % kind, (low + high) / 2)
+        spice.figure("edge_%s_width_ps" % kind, high - low)
     spice.figure("f_max_mhz", speed_case())
 
 

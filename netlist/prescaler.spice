@@ -41,10 +41,12 @@ xn3y      m3      y       vss     vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=
 
 * ---------------------------------------------------------------- state keeper
 * state floats while gclk is low, and it is frozen for microseconds between
-* windows, so a weak inverter from state_n holds it. The output stage
-* overdrives it by about ten to one.
-xpkeep    state   state_n vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ weak keeper
-xnkeep    state   state_n vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ weak keeper
+* windows. An inverter from state_n holds it, switched on by the latch only
+* while frozen, so it never fights the output stage while counting.
+xpkeepe   keep_p  en      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ off while counting
+xpkeep    state   state_n keep_p  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ keeper, least size
+xnkeep    state   state_n keep_n  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ keeper, least size
+xnkeepe   keep_n  lat     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ off while counting
 
 * ---------------------------------------------------------------- output
 xpsn      state_n state   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ light load on state
