@@ -59,9 +59,9 @@ def schedule(period, far_windows=True, cases=(), buffer_delay=0.0):
 
     Far transitions sit a quarter cycle before an I rise, in the low phase
     while the enable latch is transparent. A near case (kind, offset) puts
-    run's rise or fall offset ps from the predicted I crossing, rising for
-    kinds rise and fall and falling for rise_at_fall and fall_at_fall, and
-    its other transition far. Returns the windows and the cycles to simulate.
+    run's rise or fall offset ps from the predicted I rise (kinds rise and
+    fall) or I fall (rise_at_fall and fall_at_fall), and its other
+    transition far. Returns the windows and the cycles to simulate.
     """
     windows = []
     cycle = SETTLE_CYCLES
