@@ -18,14 +18,16 @@ PUMP_WAIT_CYCLES      = 25            # pump start after enable, 250 ns
 BANK_BITS             = 4
 STEP_WAIT_CYCLES      = 16            # settling after each trial code
 WINDOW_CYCLES         = 256           # reference cycles a count
-TARGET_COUNT          = 256           # feedback cycles in a window at lock
-STEP_COUNTS           = 2             # nominal bank step in counts (16 MHz, 0.8% of 256)
+TARGET_COUNT          = 1280          # I cycles in a window at lock, counted through the divide-by-2
+STEP_COUNTS           = 10            # nominal bank step in counts (0.8% of 1280 is 10.24)
 LOCK_TIMEOUT_CYCLES   = 400           # 4 us without lock tries the other code once
 
 # ---------------------------------------------------------------- lock detect
-LOCK_CLEAN_CYCLES     = 32
+LOCK_CLEAN_CYCLES     = 128           # 2 W / M of 2.5 ps a cycle (250 ppm) with W up to 160 ps
 UNLOCK_UNCLEAN_CYCLES = 4
-COUNT_TOLERANCE       = 2             # a window count off by more loses lock
+COUNT_TOLERANCE       = 2             # a window count off by more loses lock, 0.2 step
+RAIL_LOW_TAP          = 3             # vctrl must be above this monitor tap for lock
+RAIL_HIGH_TAP         = 30            # and below this one
 
 # ---------------------------------------------------------------- I/Q trim
 TRIM_BITS             = 5
@@ -48,7 +50,7 @@ RTL_PARAMETERS = (
     "WINDOW_CYCLES", "TARGET_COUNT", "STEP_COUNTS", "LOCK_TIMEOUT_CYCLES",
     "LOCK_CLEAN_CYCLES", "UNLOCK_UNCLEAN_CYCLES", "COUNT_TOLERANCE", "IQ_SETTLE_CYCLES",
     "KEEP_MID", "MONITOR_WAIT_CYCLES", "WAKE_TIMEOUT_CYCLES", "SYNC_STAGES",
-    "COUNT_STOP_CYCLES",
+    "COUNT_STOP_CYCLES", "RAIL_LOW_TAP", "RAIL_HIGH_TAP",
 )
 RTL_WIDTHS = ("BANK_BITS", "TRIM_BITS", "KEEP_BITS")
 
@@ -64,14 +66,27 @@ def trim_cycles():
     return 2 * TRIM_BITS * (IQ_SETTLE_CYCLES + 1 + SYNC_STAGES)
 
 
-def cold_start_cycles(lock_cycles):
-    """Reference cycles from bias_en asserted to the ready state.
+def rail_check_cycles():
+    """Reference cycles of the vctrl check after a clean run, two monitor decisions."""
+    return 2 * (MONITOR_WAIT_CYCLES + SYNC_STAGES)
+
+
+def flag_cycles(lock_cycles):
+    """Reference cycles of the lock state, from the release to the edge that
+    leaves it with the flag.
 
     lock_cycles counts reference edges from the release of the dividers to
     the first edge whose early and late flags are clean for good, so it is at
-    least 1. The lock flag follows after the synchroniser and the clean run.
+    least 1. The flag follows after the synchroniser, the clean run and the
+    rail check.
     """
     if isinstance(lock_cycles, bool) or int(lock_cycles) != lock_cycles or lock_cycles < 1:
         raise ValueError("lock_cycles must be a whole number of cycles, at least 1: %r" % (lock_cycles,))
+    return int(lock_cycles) + SYNC_STAGES + LOCK_CLEAN_CYCLES + rail_check_cycles()
+
+
+def cold_start_cycles(lock_cycles):
+    """Reference cycles from bias_en asserted to the ready state, on the path
+    with four search windows and no retry."""
     return (BIAS_WAIT_CYCLES + VCO_WAIT_CYCLES + search_cycles() + PUMP_WAIT_CYCLES
-            + int(lock_cycles) + SYNC_STAGES + LOCK_CLEAN_CYCLES + trim_cycles())
+            + flag_cycles(lock_cycles) + trim_cycles())

@@ -92,7 +92,7 @@ CONTROL_TAU_LIMIT = 1e-6            # s, a lag beyond this would need more than 
 JITTER_BAND      = (10e3, 40e6)     # Hz, integration band of the jitter row
 JITTER_POINTS    = 4000
 BOLTZMANN        = 1.380649e-23
-LOCK_WINDOW_S    = 300e-12          # early and late flip-flops' delay in the PFD
+LOCK_WINDOW_S    = 100e-12          # narrowest early/late window of the corners (100 to 160 ps)
 RECORD_CYCLES    = 2000             # longest time-domain run, 20 us
 TAIL_CYCLES      = 10               # edges that give the final phase
 
@@ -831,18 +831,53 @@ def acquisition_cycles(parameters):
     return worst + 1
 
 
+def flag_cycles(lock_cycles, timeout):
+    """Cycles from the release to the lock flag, held under the logic's time-out."""
+    count = getattr(control, "flag_cycles", None)
+    if count is None:
+        raise ModelError("albiq.control.flag_cycles is missing, so the time to the flag can't be counted")
+    cycles = count(lock_cycles)
+    if cycles > timeout:
+        raise ModelError("the lock flag comes %d cycles after the release, beyond the logic's time-out of %d"
+                         % (cycles, timeout))
+    return cycles
+
+
 def cold_start(parameters):
-    """Cold start in s, from the logic's sequence and the model's acquisition."""
+    """Cold start in s, from the logic's sequence and the model's acquisition.
+
+    The path is the one that the logic takes with the target between two
+    codes: four search windows, lock on the searched code, the rail check
+    and both I/Q searches.
+    """
     parameters = _checked(parameters)
     sequence = getattr(control, "cold_start_cycles", None)
     if sequence is None:
         raise ModelError("albiq.control.cold_start_cycles is missing, so the cold start can't be counted")
     lock_cycles = acquisition_cycles(parameters)
-    if lock_cycles + control.LOCK_CLEAN_CYCLES > control.LOCK_TIMEOUT_CYCLES:
-        raise ModelError("acquisition takes %d cycles, beyond the logic's lock timeout" % lock_cycles)
+    flag = flag_cycles(lock_cycles, control.LOCK_TIMEOUT_CYCLES)
     cycles = sequence(lock_cycles)
     return {"lock": lock_cycles / parameters["reference_hz"],
+            "flag": flag / parameters["reference_hz"],
             "total": cycles / parameters["reference_hz"]}
+
+
+def relock_flag(parameters):
+    """Time from the end of standby to the lock flag, in s.
+
+    The logic waits its oscillator and pump start, then releases the loop
+    from the first-edge error and the kept vctrl error. The flag follows the
+    loop's entry into the early/late window by the clean run and the rail
+    check. The relock row itself is judged on the phase, not the flag.
+    """
+    parameters = _checked(parameters)
+    period = 1.0 / parameters["reference_hz"]
+    terms = parameters["relock"]
+    vctrl = terms["vctrl_error_v"]
+    settle = worst_settling(loops(parameters), terms["start_errors_s"], (vctrl, -vctrl), LOCK_WINDOW_S, final=0.0)[0]
+    lock_cycles = int(round(settle / period)) + 1
+    wake = max(control.VCO_WAIT_CYCLES, control.PUMP_WAIT_CYCLES)
+    return (wake + flag_cycles(lock_cycles, control.WAKE_TIMEOUT_CYCLES)) * period
 
 
 # ---------------------------------------------------------------- figures
@@ -861,6 +896,7 @@ def run(parameters):
 
     relock_terms = relock(parameters)
     start_terms = cold_start(parameters)
+    relock_flag_s = relock_flag(parameters)
 
     figures = {
         "bandwidth_min_mhz": min(bandwidths) / 1e6,
@@ -874,6 +910,8 @@ def run(parameters):
     figures["relock_us"] = relock_terms["total"] * 1e6
     for term in ("oscillator", "pump", "loop"):
         figures["relock_%s_us" % term] = relock_terms[term] * 1e6
+    figures["relock_flag_us"] = relock_flag_s * 1e6
     figures["cold_start_us"] = start_terms["total"] * 1e6
     figures["cold_start_lock_us"] = start_terms["lock"] * 1e6
+    figures["cold_start_flag_us"] = start_terms["flag"] * 1e6
     return figures

@@ -20,12 +20,14 @@ SEED = 1
 
 # ---------------------------------------------------------------- co-simulation pins
 # Order of the wrapper's vectors, most significant bit first. The names are
-# the top level's nodes where it has them.
-COSIM_INPUTS = (["ref", "rst_n", "standby", "fb", "early", "late", "cmp", "above",
+# the top level's nodes where it has them. run has its own output port,
+# which Verilator lists ahead of out_vec.
+COSIM_INPUTS = (["ref", "rst_n", "standby", "pre", "early", "late", "cmp", "above",
                  "psel", "penable", "pwrite"]
                 + ["paddr%d" % bit for bit in range(2, -1, -1)]
                 + ["pwdata%d" % bit for bit in range(7, -1, -1)])
-COSIM_OUTPUTS = (["bias_en", "vco_en", "cp_en", "preset", "pfd_rst", "div_rst"]
+COSIM_OUTPUTS = (["run"]
+                 + ["bias_en", "vco_en", "cp_en", "preset", "pfd_rst", "div_rst"]
                  + ["b%d" % bit for bit in range(3, -1, -1)]
                  + ["t%d" % bit for bit in range(4, -1, -1)]
                  + ["k%d" % bit for bit in range(4, -1, -1)]
@@ -289,7 +291,8 @@ def apb_writes(transfers):
 
 
 def smoke_deck(library, vdd=1.8):
-    """Reset, BANK and CTRL writes and a BANK read through the bridges."""
+    """Reset, BANK and CTRL writes and a BANK read through the bridges, then
+    the first count window of the loop, which raises run."""
     clock_high = PERIOD_NS / 2 - EDGE_NS
     lines = [
         "* albiq_cosim smoke run",
@@ -298,7 +301,7 @@ def smoke_deck(library, vdd=1.8):
         "Vref ref 0 pulse(0 {vdd} 5n %gn %gn %gn %gn)" % (EDGE_NS, EDGE_NS, clock_high, PERIOD_NS),
         "Vrst rst_n 0 %s" % pwl([(0, 0), (41, 1)], vdd),
     ]
-    for name in ["standby", "fb", "early", "late", "cmp", "above"]:
+    for name in ["standby", "pre", "early", "late", "cmp", "above"]:
         lines.append("V%s %s 0 0" % (name, name))
     for name, wave in apb_writes([(1, 0x03), (0, 0x09), (1, None)]).items():
         lines.append("V%s %s 0 %s" % (name, name, pwl(wave, vdd)))
@@ -311,8 +314,10 @@ def smoke_deck(library, vdd=1.8):
         "meas tran bias_rise when v(bias_en)=%g rise=1" % (vdd / 2),
         "meas tran bank_rise when v(b0)=%g rise=1" % (vdd / 2),
         "meas tran prdata_rise when v(prdata0)=%g rise=1 td=%gn" % (vdd / 2, READ_START_NS - 2),
+        "meas tran run_rise when v(run)=%g rise=1" % (vdd / 2),
     ]
-    for name in ["bias_en", "div_rst", "pfd_rst", "vco_en", "b3", "b2", "b1", "b0", "t4", "t0", "k4", "k3", "k0"]:
+    for name in ["run", "bias_en", "div_rst", "pfd_rst", "vco_en", "b3", "b2", "b1", "b0", "t4", "t0",
+                 "k4", "k3", "k0"]:
         lines.append("meas tran %s_end find v(%s) at=225n" % (name, name))
     lines += [
         "meas tran prdata1_read find v(prdata1) at=%gn" % (READ_START_NS + 12),
@@ -324,18 +329,23 @@ def smoke_deck(library, vdd=1.8):
     return "\n".join(lines) + "\n"
 
 
+# The library is built with one-cycle start-up waits, so the loop closes
+# before the end and run is high in its first window.
+SMOKE_WAITS = {"BIAS_WAIT_CYCLES": 1, "VCO_WAIT_CYCLES": 1, "PUMP_WAIT_CYCLES": 1}
 SMOKE_EXPECTED_LEVELS = {
-    "bias_en_end": 1, "div_rst_end": 1, "pfd_rst_end": 1, "vco_en_end": 0,
+    "run_end": 1, "bias_en_end": 1, "div_rst_end": 0, "pfd_rst_end": 0, "vco_en_end": 1,
     "b3_end": 0, "b2_end": 0, "b1_end": 1, "b0_end": 1,
     "t4_end": 1, "t0_end": 0, "k4_end": 1, "k3_end": 0, "k0_end": 0,
     "prdata1_read": 1, "prdata2_read": 0,
 }
 
 # CTRL is written at the second transfer's access edge, bias_en follows one
-# edge later, and prdata follows psel of the read.
+# edge later, and prdata follows psel of the read. run rises five edges after
+# bias_en (vco, pump, lock, window arm, window open).
 SMOKE_EXPECTED_TIMES_NS = {
     "bank_rise": FIRST_TRANSFER_NS + 3 * PERIOD_NS + 14,
     "bias_rise": FIRST_TRANSFER_NS + 4 * PERIOD_NS + 14,
+    "run_rise": FIRST_TRANSFER_NS + 9 * PERIOD_NS + 14,
     "prdata_rise": READ_START_NS,
 }
 
@@ -365,7 +375,7 @@ def parse_smoke(text, vdd=1.8):
 
 def smoke(folder):
     folder = pathlib.Path(folder)
-    library = build_cosim(folder / "cosim")
+    library = build_cosim(folder / "cosim", SMOKE_WAITS)
     deck = folder / "cosim_smoke.sp"
     deck.write_text(smoke_deck(library))
     code, text = run(["ngspice", "-b", deck.name], folder, "cosim_smoke.log")
@@ -381,7 +391,8 @@ def main():
 
     records = run_cases(folder)
     smoke_misses = smoke(folder)
-    records["cosim_smoke"] = {"checks": len(SMOKE_EXPECTED_LEVELS) + 3, "misses": smoke_misses, "notes": []}
+    records["cosim_smoke"] = {"checks": len(SMOKE_EXPECTED_LEVELS) + len(SMOKE_EXPECTED_TIMES_NS),
+                              "misses": smoke_misses, "notes": []}
     unknown = reset_test(folder)
     other_misses = lint(folder) + synthesis(folder)
 

@@ -13,10 +13,10 @@ package albiq_ctrl_defaults;
   localparam int PUMP_WAIT_CYCLES      = 25;
   localparam int STEP_WAIT_CYCLES      = 16;
   localparam int WINDOW_CYCLES         = 256;
-  localparam int TARGET_COUNT          = 256;
-  localparam int STEP_COUNTS           = 2;
+  localparam int TARGET_COUNT          = 1280;
+  localparam int STEP_COUNTS           = 10;
   localparam int LOCK_TIMEOUT_CYCLES   = 400;
-  localparam int LOCK_CLEAN_CYCLES     = 32;
+  localparam int LOCK_CLEAN_CYCLES     = 128;
   localparam int UNLOCK_UNCLEAN_CYCLES = 4;
   localparam int COUNT_TOLERANCE       = 2;
   localparam int IQ_SETTLE_CYCLES      = 40;
@@ -25,6 +25,8 @@ package albiq_ctrl_defaults;
   localparam int WAKE_TIMEOUT_CYCLES   = 400;
   localparam int SYNC_STAGES           = 2;
   localparam int COUNT_STOP_CYCLES     = 4;
+  localparam int RAIL_LOW_TAP          = 3;
+  localparam int RAIL_HIGH_TAP         = 30;
 endpackage
 /* verilator lint_on DECLFILENAME */
 
@@ -45,16 +47,18 @@ module albiq_ctrl #(
   parameter int MONITOR_WAIT_CYCLES   = albiq_ctrl_defaults::MONITOR_WAIT_CYCLES,
   parameter int WAKE_TIMEOUT_CYCLES   = albiq_ctrl_defaults::WAKE_TIMEOUT_CYCLES,
   parameter int SYNC_STAGES           = albiq_ctrl_defaults::SYNC_STAGES,
-  parameter int COUNT_STOP_CYCLES     = albiq_ctrl_defaults::COUNT_STOP_CYCLES
+  parameter int COUNT_STOP_CYCLES     = albiq_ctrl_defaults::COUNT_STOP_CYCLES,
+  parameter int RAIL_LOW_TAP          = albiq_ctrl_defaults::RAIL_LOW_TAP,
+  parameter int RAIL_HIGH_TAP         = albiq_ctrl_defaults::RAIL_HIGH_TAP
 ) (
   input  logic       clk, rst_n, standby,
-  input  logic       fb, early, late, cmp, above,
+  input  logic       pre, early, late, cmp, above,
   input  logic       psel, penable, pwrite,
   input  logic [2:0] paddr,
   input  logic [7:0] pwdata,
   output logic [7:0] prdata,
   output logic       pready, pslverr,
-  output logic       bias_en, vco_en, cp_en, preset, pfd_rst, div_rst,
+  output logic       bias_en, vco_en, cp_en, preset, pfd_rst, div_rst, run,
   output logic [3:0] bank,
   output logic [4:0] trim,
   output logic [4:0] keep,
@@ -64,14 +68,18 @@ module albiq_ctrl #(
   localparam int TRIM_BITS  = $bits(trim);
   localparam int KEEP_BITS  = $bits(keep);
   localparam int KEEP_STEP_BITS = $clog2(KEEP_BITS);
-  localparam int COUNT_BITS = 10;
+  localparam int COUNT_BITS = 11;
+  localparam int PRE_BITS   = COUNT_BITS - 1;
   localparam int TIMER_BITS = 16;
+  localparam int RAIL_WAIT  = MONITOR_WAIT_CYCLES + SYNC_STAGES;
 
   localparam logic [TRIM_BITS-1:0]  TRIM_MID   = 1 << (TRIM_BITS - 1);
   localparam logic [BANK_BITS-1:0]  BANK_MID   = 1 << (BANK_BITS - 1);
   localparam logic [KEEP_BITS-1:0]  KEEP_HALF  = 1 << (KEEP_BITS - 1);
   localparam logic [KEEP_BITS-1:0]  KEEP_START = KEEP_BITS'(KEEP_MID);
-  localparam logic [COUNT_BITS-1:0] COUNT_FULL = '1;
+  localparam logic [KEEP_BITS-1:0]  RAIL_LOW   = KEEP_BITS'(RAIL_LOW_TAP);
+  localparam logic [KEEP_BITS-1:0]  RAIL_HIGH  = KEEP_BITS'(RAIL_HIGH_TAP);
+  localparam logic [PRE_BITS-1:0]   PRE_FULL   = '1;
 
   // ---------------------------------------------------------------- addresses
   localparam logic [2:0] ADDR_CTRL       = 3'h0;
@@ -106,6 +114,10 @@ module albiq_ctrl #(
     T_SETTLE, T_STROBE, T_WAIT
   } trim_step_t;
 
+  typedef enum logic [1:0] {
+    R_IDLE, R_LOW, R_HIGH
+  } rail_t;
+
   state_t                  state, target;
   logic [TIMER_BITS-1:0]   timer;
   logic                    timer_done;
@@ -124,8 +136,8 @@ module albiq_ctrl #(
   // The flag chain is held unclean while the loop is open, so that a lock
   // count never starts on a sample taken before the release.
   logic                   loop_closed;
-  logic [SYNC_STAGES-1:0] flag_sync, cmp_sync, above_sync, standby_sync;
-  logic                   unclean, cmp_now, above_now, standby_pin;
+  logic [SYNC_STAGES-1:0] flag_sync, cmp_sync, above_sync, standby_sync, pre_sync;
+  logic                   unclean, cmp_now, above_now, standby_pin, pre_now;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -133,55 +145,39 @@ module albiq_ctrl #(
       cmp_sync     <= '0;
       above_sync   <= '0;
       standby_sync <= '0;
+      pre_sync     <= '0;
     end else begin
       flag_sync    <= loop_closed ? {flag_sync[SYNC_STAGES-2:0], early | late} : '1;
       cmp_sync     <= {cmp_sync[SYNC_STAGES-2:0], cmp};
       above_sync   <= {above_sync[SYNC_STAGES-2:0], above};
       standby_sync <= {standby_sync[SYNC_STAGES-2:0], standby};
+      pre_sync     <= {pre_sync[SYNC_STAGES-2:0], pre};
     end
 
   assign unclean     = flag_sync[SYNC_STAGES-1];
   assign cmp_now     = cmp_sync[SYNC_STAGES-1];
   assign above_now   = above_sync[SYNC_STAGES-1];
   assign standby_pin = standby_sync[SYNC_STAGES-1];
+  assign pre_now     = pre_sync[SYNC_STAGES-1];
 
-  // ---------------------------------------------------------------- feedback counter
-  // Runs on fb and is cleared asynchronously from the reference domain, so a
-  // dead oscillator reads zero. The Gray copy is sampled once, well after the
-  // gate has closed, so a late edge costs at most one count.
-  logic                   count_clear, window_open;
-  logic [SYNC_STAGES-1:0] fb_gate;
-  logic [COUNT_BITS-1:0]  fb_count, fb_gray, fb_next;
+  // ---------------------------------------------------------------- prescaler counter
+  // Counts rising edges of pre and is cleared asynchronously from the
+  // reference domain, so a dead oscillator reads zero. run gates the
+  // prescaler, so pre is frozen whenever the clear changes or the count is
+  // read, and its frozen state is the count's least significant bit.
+  logic                count_clear;
+  logic [PRE_BITS-1:0] pre_count;
 
-  assign fb_next = fb_count + 1'b1;
-
-  always_ff @(posedge fb or posedge count_clear)
-    if (count_clear) begin
-      fb_gate  <= '0;
-      fb_count <= '0;
-      fb_gray  <= '0;
-    end else begin
-      fb_gate <= {fb_gate[SYNC_STAGES-2:0], window_open};
-      if (fb_gate[SYNC_STAGES-1] && fb_count != COUNT_FULL) begin
-        fb_count <= fb_next;
-        fb_gray  <= fb_next ^ (fb_next >> 1);
-      end
-    end
-
-  function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] gray);
-    logic [COUNT_BITS-1:0] binary;
-    binary[COUNT_BITS-1] = gray[COUNT_BITS-1];
-    for (int i = COUNT_BITS - 2; i >= 0; i--)
-      binary[i] = binary[i+1] ^ gray[i];
-    return binary;
-  endfunction
+  always_ff @(posedge pre or posedge count_clear)
+    if (count_clear)                pre_count <= '0;
+    else if (pre_count != PRE_FULL) pre_count <= pre_count + 1'b1;
 
   // ---------------------------------------------------------------- count windows
   window_t                wphase;
   logic [TIMER_BITS-1:0]  wtimer;
   logic [COUNT_BITS-1:0]  count_last;
   logic                   window_run, window_done, window_judged, count_miss;
-  logic                   search_measure;
+  logic                   search_measure, pre_start;
 
   assign window_run  = loop_closed || (state == S_SEARCH && search_measure);
   assign window_done = wphase == W_DONE;
@@ -191,13 +187,14 @@ module albiq_ctrl #(
       wphase        <= W_IDLE;
       wtimer        <= '0;
       count_clear   <= 1'b1;
-      window_open   <= 1'b0;
+      run           <= 1'b0;
       window_judged <= 1'b0;
+      pre_start     <= 1'b0;
       count_last    <= '0;
     end else if (!window_run) begin
       wphase      <= W_IDLE;
       count_clear <= 1'b1;
-      window_open <= 1'b0;
+      run         <= 1'b0;
     end else begin
       case (wphase)
         W_IDLE: begin
@@ -206,21 +203,23 @@ module albiq_ctrl #(
           window_judged <= locked;
         end
         W_ARM: begin
-          wphase      <= W_OPEN;
-          window_open <= 1'b1;
-          wtimer      <= TIMER_BITS'(WINDOW_CYCLES - 1);
+          wphase    <= W_OPEN;
+          run       <= 1'b1;
+          pre_start <= pre_now;
+          wtimer    <= TIMER_BITS'(WINDOW_CYCLES - 1);
         end
         W_OPEN:
           if (wtimer == 0) begin
-            wphase      <= W_STOP;
-            window_open <= 1'b0;
-            wtimer      <= TIMER_BITS'(COUNT_STOP_CYCLES - 1);
+            wphase <= W_STOP;
+            run    <= 1'b0;
+            wtimer <= TIMER_BITS'(COUNT_STOP_CYCLES - 1);
           end else
             wtimer <= wtimer - 1'b1;
+        // I edges = 2 rises of pre + state before - state after
         W_STOP:
           if (wtimer == 0) begin
             wphase     <= W_DONE;
-            count_last <= gray_to_binary(fb_gray);
+            count_last <= (pre_count == '0 && !pre_start) ? '0 : {pre_count, pre_start} - COUNT_BITS'(pre_now);
           end else
             wtimer <= wtimer - 1'b1;
         default: begin
@@ -235,15 +234,57 @@ module albiq_ctrl #(
                        int'(count_last) < TARGET_COUNT - COUNT_TOLERANCE);
 
   // ---------------------------------------------------------------- lock detect
+  // A clean run of LOCK_CLEAN_CYCLES bounds the slip, and the vctrl monitor
+  // then checks vctrl between two taps before the flag rises. A tap outside
+  // the window or an unclean sample during the check starts a new run.
   localparam int CLEAN_BITS   = $clog2(LOCK_CLEAN_CYCLES + 1);
   localparam int UNCLEAN_BITS = $clog2(UNLOCK_UNCLEAN_CYCLES + 1);
+  localparam int RAIL_BITS    = $clog2(RAIL_WAIT + 1);
 
   logic [CLEAN_BITS-1:0]   clean_count;
   logic [UNCLEAN_BITS-1:0] unclean_count;
-  logic                    lock_lost;
+  logic                    lock_lost, rail_allowed, rail_pass, rail_fail, run_complete;
+  rail_t                   rail, rail_next;
+  logic [RAIL_BITS-1:0]    rail_timer;
 
-  assign lock_lost = loop_closed && locked &&
-                     ((unclean && int'(unclean_count) == UNLOCK_UNCLEAN_CYCLES - 1) || count_miss);
+  assign lock_lost    = loop_closed && locked &&
+                        ((unclean && int'(unclean_count) == UNLOCK_UNCLEAN_CYCLES - 1) || count_miss);
+  assign run_complete = !locked && !unclean && int'(clean_count) == LOCK_CLEAN_CYCLES - 1;
+  assign rail_allowed = loop_closed && state != S_KEEP && target == state;
+
+  always_comb begin
+    rail_next = rail;
+    rail_pass = 1'b0;
+    rail_fail = 1'b0;
+    if (!rail_allowed || unclean || lock_lost)
+      rail_next = R_IDLE;
+    else
+      case (rail)
+        R_IDLE: if (run_complete) rail_next = R_LOW;
+        R_LOW:
+          if (rail_timer == 0) begin
+            if (above_now) rail_next = R_HIGH;
+            else           rail_next = R_IDLE;
+            rail_fail = !above_now;
+          end
+        default:
+          if (rail_timer == 0) begin
+            rail_next = R_IDLE;
+            rail_pass = !above_now;
+            rail_fail = above_now;
+          end
+      endcase
+  end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      rail       <= R_IDLE;
+      rail_timer <= '0;
+    end else begin
+      rail <= rail_next;
+      if (rail_next != rail)  rail_timer <= RAIL_BITS'(RAIL_WAIT - 1);
+      else if (rail_timer != 0) rail_timer <= rail_timer - 1'b1;
+    end
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -263,8 +304,9 @@ module albiq_ctrl #(
       if (int'(unclean_count) != UNLOCK_UNCLEAN_CYCLES) unclean_count <= unclean_count + 1'b1;
     end else begin
       unclean_count <= '0;
-      if (int'(clean_count) != LOCK_CLEAN_CYCLES) clean_count <= clean_count + 1'b1;
-      if (int'(clean_count) == LOCK_CLEAN_CYCLES - 1) locked <= 1'b1;
+      if (rail_fail)                                         clean_count <= '0;
+      else if (int'(clean_count) != LOCK_CLEAN_CYCLES)       clean_count <= clean_count + 1'b1;
+      if (rail_pass) locked <= 1'b1;
     end
 
   // ---------------------------------------------------------------- registers
@@ -272,7 +314,7 @@ module albiq_ctrl #(
   logic [BANK_BITS-1:0] bank_value, bank_code;
   logic [TRIM_BITS-1:0] trim_value, trim_code;
   logic [7:0]           count_low;
-  logic [1:0]           count_high;
+  logic [2:0]           count_high;
   logic                 lost_lock, search_fail, cal_fail, wake_fallback;
   logic [2:0]           phase;
   logic                 access, mapped, write;
@@ -395,25 +437,29 @@ module albiq_ctrl #(
 
   // ---------------------------------------------------------------- bank search pick
   // After the last bit the count of the last trial code decides between that
-  // code and its neighbour on the target's side, using the nominal step.
+  // code and its neighbour on the target's side, using the nominal step. A
+  // count equal to the target gives no side, so it ends the search on the
+  // trial code, and a retry then takes the next higher code.
   logic [1:0]           search_bit;
-  logic                 search_last, fast;
+  logic                 search_last, fast, tie;
   int                   offset, residue;
   logic                 neighbour_valid, move, pick_fail;
-  logic [BANK_BITS-1:0] neighbour, bit_mask;
+  logic [BANK_BITS-1:0] neighbour, bit_mask, tie_other;
   logic [BANK_BITS-1:0] other_code;
   logic                 other_valid, retried;
 
   assign bit_mask        = BANK_BITS'(1) << search_bit;
-  assign search_last     = state == S_SEARCH && search_measure && window_done && search_bit == 0;
   assign fast            = int'(count_last) > TARGET_COUNT;
+  assign tie             = int'(count_last) == TARGET_COUNT;
+  assign search_last     = state == S_SEARCH && search_measure && window_done && (search_bit == 0 || tie);
   assign offset          = fast ? int'(count_last) - TARGET_COUNT : TARGET_COUNT - int'(count_last);
-  assign neighbour_valid = fast ? bank_code != '1 : bank_code != '0;
+  assign neighbour_valid = !tie && (fast ? bank_code != '1 : bank_code != '0);
   assign neighbour       = fast ? bank_code + 1'b1 : bank_code - 1'b1;
   assign move            = neighbour_valid && 2 * offset > STEP_COUNTS;
   assign residue         = !move ? offset :
                            offset > STEP_COUNTS ? offset - STEP_COUNTS : STEP_COUNTS - offset;
   assign pick_fail       = 5 * residue > 3 * STEP_COUNTS;
+  assign tie_other       = bank_code != '1 ? bank_code + 1'b1 : bank_code - 1'b1;
 
   // ---------------------------------------------------------------- I/Q and kept-code searches
   trim_step_t           trim_step;
@@ -497,7 +543,12 @@ module albiq_ctrl #(
     end else begin
       state  <= target;
       {bias_en, vco_en, preset, cp_en, div_rst, pfd_rst, mon_en} <= drive(target);
+      if (rail_next != R_IDLE) mon_en <= 1'b1;
       strobe <= 1'b0;
+
+      // taps of the rail check
+      if (rail == R_IDLE && rail_next == R_LOW)  keep <= RAIL_LOW;
+      if (rail == R_LOW  && rail_next == R_HIGH) keep <= RAIL_HIGH;
 
       if (target != state)   timer <= TIMER_BITS'(wait_of(target) - 1);
       else if (!timer_done)  timer <= timer - 1'b1;
@@ -529,14 +580,14 @@ module albiq_ctrl #(
               if (timer_done) search_measure <= 1'b1;
             end else if (window_done) begin
               search_measure <= 1'b0;
-              if (search_bit != 0) begin
+              if (search_bit != 0 && !tie) begin
                 bank_code  <= (fast ? bank_code : bank_code & ~bit_mask) | (bit_mask >> 1);
                 search_bit <= search_bit - 1'b1;
                 timer      <= TIMER_BITS'(STEP_WAIT_CYCLES - 1);
               end else begin
                 bank_code   <= move ? neighbour : bank_code;
-                other_code  <= move ? bank_code : neighbour;
-                other_valid <= move || neighbour_valid;
+                other_code  <= tie ? tie_other : move ? bank_code : neighbour;
+                other_valid <= tie || neighbour_valid;
                 search_fail <= pick_fail;
               end
             end
@@ -546,8 +597,11 @@ module albiq_ctrl #(
             if (target == S_RETRY) begin
               bank_code <= other_code;
               retried   <= 1'b1;
-            end else if (target == S_FAIL)
+              keep      <= KEEP_START;
+            end else if (target == S_FAIL) begin
               search_fail <= 1'b1;
+              keep        <= KEEP_START;
+            end
 
           // I/Q search, once straight and once chopped
           S_TRIM:

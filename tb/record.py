@@ -52,10 +52,12 @@ def clean_run_start(samples):
     return start
 
 
-def cold_start(trace, ready_state, sync_stages):
+def cold_start(trace, ready_state, sync_stages, check_cycles=0):
     """Cycles from bias_en asserted to the ready state, and the plant's lock
     time as lock_cycles: edges from the release to the first edge of the
-    clean run that declared lock."""
+    clean run that declared lock. The flag follows the clean run by the
+    synchroniser and check_cycles of the rail check, whose samples must be
+    clean too."""
     bias = rise(trace, "bias_en")
     ready = first(trace, lambda entry: value(entry, "state") == ready_state, bias, "ready state")
     lock = first(trace, lambda entry: value(entry, "locked") == 1, bias, "lock")
@@ -67,11 +69,13 @@ def cold_start(trace, ready_state, sync_stages):
     if not releases:
         raise TraceError("no release of the dividers and PFD before lock")
     release = releases[-1]
-    last = lock - sync_stages
+    last = lock - sync_stages - check_cycles
     if last <= release:
         raise TraceError("lock too soon after the release")
     samples = [value(trace[release + offset], "flag") for offset in range(1, last - release + 1)]
     lock_cycles = clean_run_start(samples)
+    if any(value(trace[index], "flag") for index in range(last + 1, lock - sync_stages + 1)):
+        raise TraceError("flags unclean during the rail check")
     return {
         "cycles": ready - bias,
         "lock_cycles": lock_cycles,

@@ -23,11 +23,13 @@ STATES = ["OFF", "BIAS", "VCO", "SEARCH", "PUMP", "LOCK", "RETRY", "TRIM", "READ
 STATE = {name: code for code, name in enumerate(STATES)}
 PHASE = {"OFF": 0, "READY": 5, "FAIL": 7}
 
-OUTPUTS = ["bias_en", "vco_en", "cp_en", "preset", "pfd_rst", "div_rst", "bank", "trim", "keep",
+OUTPUTS = ["bias_en", "vco_en", "cp_en", "preset", "pfd_rst", "div_rst", "run", "bank", "trim", "keep",
            "mon_en", "chop", "strobe", "locked", "irq"]
 COLD_LIMIT = 6000
 WINDOW_SPAN = control.WINDOW_CYCLES + control.COUNT_STOP_CYCLES + control.WINDOW_EXTRA_CYCLES
 TRIM_MID = 1 << (control.TRIM_BITS - 1)
+SLIP_BOUND_PPM = 2 * plant.LOCK_SENSE_PS / (control.LOCK_CLEAN_CYCLES * plant.PERIOD_PS) * 1e6
+HELD_CYCLES = 1500
 
 
 class CaseAbort(RuntimeError):
@@ -36,10 +38,10 @@ class CaseAbort(RuntimeError):
 
 # ---------------------------------------------------------------- bench
 class Bench:
-    def __init__(self, dut, name, oscillator=None, sensor=None):
+    def __init__(self, dut, name, oscillator=None, sensor=None, plant_options=None):
         self.dut = dut
         self.name = name
-        self.plant = plant.Plant(oscillator, sensor)
+        self.plant = plant.Plant(oscillator, sensor, **(plant_options or {}))
         self.trace = []
         self.checks = 0
         self.misses = []
@@ -71,9 +73,10 @@ class Bench:
     # ------------------------------------------------------------ clock, reset, plant
     async def start(self):
         dut = self.dut
-        for pin in ("rst_n", "standby", "fb", "early", "late", "cmp", "above",
+        for pin in ("rst_n", "standby", "pre", "early", "late", "cmp", "above",
                     "psel", "penable", "pwrite", "paddr", "pwdata"):
             getattr(dut, pin).value = 0
+        dut.pre.value = self.plant.prescaler
         Clock(dut.clk, plant.PERIOD_PS, unit="ps").start()
         for _ in range(3):
             await RisingEdge(dut.clk)
@@ -93,8 +96,9 @@ class Bench:
             entry["window_done"] = int(dut.window_done.value)
             entry["count"] = int(dut.count_last.value)
             entry["vctrl"] = self.plant.v_two
+            entry["slip"] = self.plant.slip_ppm(control.LOCK_CLEAN_CYCLES)
             self.trace.append(entry)
-            events = self.plant.interval(entry, bool(int(dut.window_open.value)))
+            events = self.plant.interval(entry)
             waiting, self.tick = self.tick, Event()
             waiting.set()
             elapsed = 0
@@ -186,6 +190,40 @@ class Bench:
         self.check(abs(offset) <= 0.3, "lock point %.3f V from mid-range" % offset)
         self.note("lock point %+.3f V from mid-range" % offset)
 
+    def check_flag_slips(self):
+        """The slip over the clean run before every rise of the flag is within the bound."""
+        rises = [index for index in range(1, len(self.trace))
+                 if self.trace[index]["locked"] and not self.trace[index - 1]["locked"]]
+        for index in rises:
+            slip = self.trace[index]["slip"]
+            self.check(slip is not None and abs(slip) <= SLIP_BOUND_PPM,
+                       "lock flag at edge %d after a slip of %s ppm" % (index, slip))
+        return rises
+
+    async def held_start(self, code, cycles=HELD_CYCLES):
+        """Overrides on, then cycles in the loop with no time-out; returns the
+        edge of the release."""
+        await self.quick_start_only(code)
+        start = len(self.trace)
+        await self.cycles(cycles)
+        return record.first(self.trace, lambda entry: entry["state"] == STATE["LOCK"], start, "release")
+
+    def clean_runs(self, start):
+        """Longest run of clean flag samples from start on, and the number of rail checks."""
+        longest = current = 0
+        for entry in self.trace[start:]:
+            current = 0 if entry["flag"] else current + 1
+            longest = max(longest, current)
+        checks = sum(1 for index in range(start + 1, len(self.trace))
+                     if self.trace[index]["mon_en"] and not self.trace[index - 1]["mon_en"])
+        return longest, checks
+
+    async def quick_start_only(self, code, trim=TRIM_MID):
+        await self.write(BANK, code)
+        await self.write(TRIM, trim)
+        self.check(await self.write(CTRL, ENABLE | BANK_OVERRIDE | TRIM_OVERRIDE) == 0,
+                   "write of CTRL answered pslverr")
+
     def search_counts(self, start):
         return [entry["count"] for entry in self.trace[start:]
                 if entry["window_done"] and entry["state"] == STATE["SEARCH"]]
@@ -208,6 +246,7 @@ def case(**options):
                 pass
             except Exception as error:
                 bench.check(False, "bench error %s: %s" % (type(error).__name__, error))
+            bench.check_flag_slips()
             bench.report()
         return cocotb.test()(run)
     return wrap
@@ -231,7 +270,7 @@ async def parameters(bench):
 async def cold_start(bench):
     start, end = await bench.cold_start()
     trace = bench.trace
-    measured = record.cold_start(trace[start:], STATE["READY"], control.SYNC_STAGES)
+    measured = record.cold_start(trace[start:], STATE["READY"], control.SYNC_STAGES, control.rail_check_cycles())
     expected = control.cold_start_cycles(measured["lock_cycles"])
     bench.check(measured["cycles"] == expected,
                 "cold start %d cycles, cold_start_cycles gives %d" % (measured["cycles"], expected))
@@ -240,12 +279,20 @@ async def cold_start(bench):
     bench.note("cold start %d cycles (%.2f us), plant lock %d cycles"
                % (measured["cycles"], measured["cycles"] / control.REFERENCE_HZ * 1e6, measured["lock_cycles"]))
 
+    # rail check: low tap, then high tap, each for one monitor decision
+    checked = [(entry["keep"], entry["mon_en"]) for entry in trace[start + measured["release"]:start + measured["lock"]]
+               if entry["mon_en"]]
+    expected_checks = ([(control.RAIL_LOW_TAP, 1)] * (control.rail_check_cycles() // 2)
+                       + [(control.RAIL_HIGH_TAP, 1)] * (control.rail_check_cycles() // 2))
+    bench.check(checked == expected_checks, "rail check keep codes %s" % sorted(set(checked)))
+
     # order and length of each step
     stays = dict()
     for state, length in record.durations(trace, start + measured["bias"]):
         stays.setdefault(STATES[state], length)
     for name, expected_length in (("BIAS", control.BIAS_WAIT_CYCLES), ("VCO", control.VCO_WAIT_CYCLES),
                                   ("SEARCH", control.search_cycles()), ("PUMP", control.PUMP_WAIT_CYCLES),
+                                  ("LOCK", control.flag_cycles(measured["lock_cycles"])),
                                   ("TRIM", control.trim_cycles())):
         bench.check(stays.get(name) == expected_length,
                     "%s lasted %s cycles, expected %d" % (name, stays.get(name), expected_length))
@@ -282,6 +329,35 @@ async def cold_start(bench):
     high, _ = await bench.read(COUNT_HIGH)
     count = low | high << 8
     bench.check(abs(count - control.TARGET_COUNT) <= 1, "COUNT %d in lock" % count)
+    bench.note("COUNT %d in lock" % count)
+
+
+# ---------------------------------------------------------------- prescaler count (P2)
+# The bench drives pre itself: n toggles inside each window, from the state
+# that the last window left. The count must be n for every start state and
+# parity, and zero for a frozen prescaler.
+PRE_TOGGLES = [0, 1, 2, 3, 1280, 1279, 0, 1281, 6, 5]
+
+
+@case(oscillator=lambda: plant.Oscillator(position=7.0))
+async def count_identity(bench):
+    bench.plant.drive_pre = False
+    await bench.quick_start_only(7)
+    await bench.until(lambda entry: entry["run"], 2000, "first window")
+    await bench.until(lambda entry: entry["window_done"], WINDOW_SPAN + 2, "end of the first window")
+    level = int(bench.dut.pre.value)
+    covered = set()
+    for toggles in PRE_TOGGLES:
+        await bench.until(lambda entry: entry["run"], 10, "next window")
+        start = level
+        for _ in range(toggles):
+            await Timer(1800, unit="ps")
+            level ^= 1
+            bench.dut.pre.value = level
+        entry = bench.trace[await bench.until(lambda entry: entry["window_done"], WINDOW_SPAN + 2, "window end")]
+        bench.check(entry["count"] == toggles, "count %d for %d toggles from state %d" % (entry["count"], toggles, start))
+        covered.add((start, toggles % 2))
+    bench.check(len(covered) == 4, "start states and parities covered %s" % sorted(covered))
 
 
 # ---------------------------------------------------------------- search failure
@@ -298,27 +374,72 @@ async def every_code_fast(bench):
     bench.check(entry["bank"] == (1 << control.BANK_BITS) - 1, "bank %d" % entry["bank"])
 
 
-# ---------------------------------------------------------------- target between codes (R2)
+@case(oscillator=lambda: plant.Oscillator(position=-4.0))
+async def every_code_slow(bench):
+    await bench.cold_start()
+    status = await bench.status()
+    bench.check(status >> 5 == PHASE["FAIL"] and status & SEARCH_FAIL and not status & LOCKED,
+                "STATUS 0x%02x, expected search_fail" % status)
+    bench.check(bench.trace[-1]["bank"] == 0, "bank %d" % bench.trace[-1]["bank"])
+
+
+def beyond_case(name, position, count_error, fails):
+    """Target beyond an end code by a fraction of a step; 0.6 step decides."""
+    async def body(bench):
+        bench.plant.count_error = count_error
+        start, end = await bench.cold_start()
+        status = await bench.status()
+        end_code = 0 if position < 0 else (1 << control.BANK_BITS) - 1
+        bench.check(bench.trace[end]["bank"] == end_code, "bank %d" % bench.trace[end]["bank"])
+        if fails:
+            bench.check(status & SEARCH_FAIL and status >> 5 == PHASE["FAIL"], "STATUS 0x%02x, expected search_fail" % status)
+        else:
+            bench.check_ready(await bench.status())
+        bench.note("search counts %s" % bench.search_counts(start))
+    body.__name__ = name
+    body.__qualname__ = name
+    return case(oscillator=lambda: plant.Oscillator(position=position, overlap=0.2))(body)
+
+
+last = (1 << control.BANK_BITS) - 1
+beyond_last_code_03_step = beyond_case("beyond_last_code_03_step", last + 0.3, 1, False)
+beyond_last_code_09_step = beyond_case("beyond_last_code_09_step", last + 0.9, -1, True)
+below_first_code_03_step = beyond_case("below_first_code_03_step", -0.3, -1, False)
+below_first_code_09_step = beyond_case("below_first_code_09_step", -0.9, 1, True)
+del last
+
+
+# ---------------------------------------------------------------- target between codes (R2, N4)
+# Either code is accepted within 0.2 step of the middle, where the window's
+# quantisation and the forced error (one count each) can tip the pick.
+TARGET_POSITIONS = [(3, 0.05), (12, 0.15), (6, 0.25), (9, 0.35), (5, 0.45),
+                    (10, 0.55), (2, 0.65), (13, 0.75), (8, 0.85), (11, 0.95)]
+
+
 def target_case(code, fraction, count_error):
     async def body(bench):
         bench.plant.count_error = count_error
         start, end = await bench.cold_start()
         entry = bench.trace[end]
         status = await bench.status()
-        nearest = {0.05: [code], 0.95: [code - 1], 0.5: [code - 1, code]}[fraction]
+        nearest = bench.plant.oscillator.nearest_codes()[0]
+        accepted = [code - 1, code] if abs(fraction - 0.5) < 0.2 else [nearest]
+        visited = bench.visited(start, end + 1)
         bench.check(entry["state"] == STATE["READY"], "ended in %s" % STATES[entry["state"]])
-        bench.check(entry["bank"] in nearest, "bank %d, expected %s" % (entry["bank"], nearest))
+        bench.check(entry["bank"] in accepted, "bank %d, expected %s" % (entry["bank"], accepted))
+        bench.check("RETRY" not in visited, "retry in %s" % " ".join(visited))
         bench.check(not status & SEARCH_FAIL, "search_fail set")
         bench.check(status & LOCKED, "not locked")
         bench.check_vctrl()
-        bench.note("search counts %s, sequence %s" % (bench.search_counts(start), " ".join(bench.visited(start, end + 1))))
+        bench.note("bank %d, search counts %s" % (entry["bank"], bench.search_counts(start)))
     name = "target_%03d_above_%d_count%+d" % (round(fraction * 100), code, count_error)
     body.__name__ = name
     body.__qualname__ = name
-    return name, case(oscillator=lambda: plant.Oscillator(position=code - fraction, overlap=0.2))(body)
+    return name, case(oscillator=lambda: plant.Oscillator(position=code - fraction, overlap=0.2),
+                      plant_options=lambda: {"seed": code})(body)
 
 
-for _code, _fraction in ((5, 0.05), (12, 0.5), (9, 0.95)):
+for _code, _fraction in TARGET_POSITIONS:
     for _error in (-1, 0, 1):
         _name, _test = target_case(_code, _fraction, _error)
         globals()[_name] = _test
@@ -375,6 +496,7 @@ async def dither_in_lock(bench):
     lost = [entry for entry in bench.trace[start:] if not entry["locked"]]
     bench.check(not lost, "lock dropped in %d cycles of dither" % len(lost))
     bench.check(not (await bench.status()) & LOST_LOCK, "lost_lock set by dither")
+    bench.check(min(counts) < max(counts), "window ends never resolved both ways, counts %s" % sorted(set(counts)))
     bench.note("counts %s" % sorted(set(counts)))
 
 
@@ -415,6 +537,86 @@ async def lost_lock_cleared(bench):
     flags = [entry["flag"] for entry in bench.trace[start:]]
     bench.check(not any(flags), "flags unclean during the count loss")
     bench.check((await bench.status()) & LOST_LOCK, "lost_lock low after a count loss")
+
+
+# ---------------------------------------------------------------- slip bound and rail check (N5, P1)
+def limit_oscillator(residual_ppm, code=7, overlap=1.0):
+    """Oscillator whose tuning range at code ends residual_ppm short of the
+    target, too slow for a positive residual and too fast for a negative one."""
+    reach = (1.0 + overlap) / 2.0 * plant.BANK_STEP
+    end = 1.0 + reach if residual_ppm > 0 else 1.0 - reach
+    return plant.Oscillator(position=code, overlap=overlap, drift=(1.0 - residual_ppm * 1e-6) / end - 1.0)
+
+
+# Each run lasts a whole slip of the phase detector's range past the start, so
+# the phase crosses the early/late window once at the rail. Only at 100 ppm is
+# that crossing (2 W / slip, 320 cycles) longer than the clean run, so there
+# the rail check alone keeps the flag low.
+def tuning_limit_case(residual_ppm, vdd):
+    async def body(bench):
+        slip_cycles = round(1e6 / abs(residual_ppm))
+        release = await bench.held_start(7, HELD_CYCLES + slip_cycles + slip_cycles // 10)
+        flagged = [entry for entry in bench.trace[release:] if entry["locked"]]
+        railed = [entry["vctrl"] for entry in bench.trace[-slip_cycles:]]
+        bench.check(not flagged, "lock flag for %d cycles at the tuning limit" % len(flagged))
+        bench.check(min(railed) > plant.V_HIGH - 0.01 or max(railed) < plant.V_LOW + 0.01,
+                    "vctrl %.3f to %.3f V over the last slip, not at a rail" % (min(railed), max(railed)))
+        longest, checks = bench.clean_runs(release + HELD_CYCLES)
+        crossing = 2 * plant.LOCK_SENSE_PS / abs(residual_ppm * 1e-6 * plant.PERIOD_PS)
+        if crossing > control.LOCK_CLEAN_CYCLES + control.SYNC_STAGES:
+            bench.check(checks > 0, "no rail check although the phase crossed the window at the rail")
+        bench.note("vctrl %.3f V, slip %.0f ppm, longest clean run at the rail %d cycles, %d rail checks"
+                   % (railed[-1], bench.trace[-1]["slip"], longest, checks))
+    name = "tuning_limit_%s_%dppm" % ("slow" if residual_ppm > 0 else "fast", abs(residual_ppm))
+    body.__name__ = name
+    body.__qualname__ = name
+    return name, case(oscillator=lambda: limit_oscillator(residual_ppm),
+                      plant_options=lambda: {"vdd": vdd})(body)
+
+
+# The high tap is lowest against the rail at the highest supply, and the low
+# tap is highest above its rail at the lowest one.
+for _residual in (100, 300, 800, 2000):
+    for _sign, _vdd in ((1, 1.89), (-1, 1.71)):
+        _name, _test = tuning_limit_case(_sign * _residual, _vdd)
+        globals()[_name] = _test
+del _residual, _sign, _vdd, _name, _test
+
+
+@case(oscillator=lambda: plant.Oscillator(position=7.0, drift=500e-6),
+      plant_options=lambda: {"hold_vctrl": plant.V_MID})
+async def slip_500ppm_mid_range(bench):
+    release = await bench.held_start(7, HELD_CYCLES + 2200)
+    flagged = [entry for entry in bench.trace[release:] if entry["locked"]]
+    bench.check(not flagged, "lock flag for %d cycles while slipping 500 ppm" % len(flagged))
+    bench.check(all(abs(entry["vctrl"] - plant.V_MID) < 1e-6 for entry in bench.trace[release:]),
+                "vctrl left mid-range")
+    longest, _ = bench.clean_runs(release)
+    bench.check(longest >= 2 * plant.LOCK_SENSE_PS / 5 - 2, "phase never crossed the window (longest clean run %d)"
+                % longest)
+    bench.note("slip %.0f ppm with vctrl at %.3f V, longest clean run %d cycles"
+               % (bench.trace[-1]["slip"], plant.V_MID, longest))
+
+
+def lock_point_case(name, vctrl, vdd):
+    """A lock point at an end of the range in use, at the supply where its
+    rail-check tap is nearest, must still raise the flag."""
+    async def body(bench):
+        start, end = await bench.quick_start(7)
+        bench.check_ready(await bench.status())
+        bench.check(abs(bench.plant.v_two - vctrl) < 0.01, "lock point %.3f V" % bench.plant.v_two)
+        bench.note("lock point %.3f V at %.2f V supply, taps %.3f and %.3f V"
+                   % (bench.plant.v_two, vdd, plant.monitor_tap(control.RAIL_LOW_TAP, vdd),
+                      plant.monitor_tap(control.RAIL_HIGH_TAP, vdd)))
+    body.__name__ = name
+    body.__qualname__ = name
+    offset = plant.Oscillator().gain * (vctrl - plant.V_MID) / plant.TARGET_HZ
+    return case(oscillator=lambda: plant.Oscillator(position=7.0, overlap=2.5, drift=-offset),
+                plant_options=lambda: {"vdd": vdd})(body)
+
+
+lock_point_117v_at_171v = lock_point_case("lock_point_117v_at_171v", 1.17, 1.71)
+lock_point_057v_at_189v = lock_point_case("lock_point_057v_at_189v", 0.57, 1.89)
 
 
 # ---------------------------------------------------------------- registers
@@ -459,7 +661,7 @@ async def standby_and_wake(bench):
     await bench.set_pin("standby", 1)
     entered = await bench.until_state(["STANDBY"], 200)
     keep = bench.trace[entered]["keep"]
-    expected = max(code for code in range(1 << control.KEEP_BITS) if plant.tap(code) < vctrl)
+    expected = max(code for code in range(1 << control.KEEP_BITS) if plant.monitor_tap(code) < vctrl)
     bench.check(keep == expected, "kept code %d for vctrl %.3f V, expected %d" % (keep, vctrl, expected))
     monitor = [entry["mon_en"] for entry in bench.trace[end + 1:entered + 1]]
     bench.check(any(monitor) and monitor[-1] == 0, "mon_en not asserted during the kept-code search only")
@@ -485,6 +687,30 @@ async def standby_and_wake(bench):
 
 
 @case(oscillator=lambda: plant.Oscillator(position=9.3))
+async def wake_far_off_relocks(bench):
+    _, end = await bench.cold_start()
+    code = bench.trace[end]["bank"]
+    await bench.write(CTRL, ENABLE | STANDBY)
+    await bench.until_state(["STANDBY"], 200)
+
+    # 0.5% slower, inside the varactor's reach from the kept voltage
+    bench.plant.oscillator.drift = -0.005
+    await bench.cycles(100)
+    woke = len(bench.trace)
+    await bench.write(CTRL, ENABLE)
+    back = await bench.until_state(["READY", "FAIL"], COLD_LIMIT)
+    visited = bench.visited(woke, back + 1)
+    bench.check("BIAS" not in visited and visited[-2:] == ["WAKE_LOCK", "READY"], "sequence %s" % visited)
+    bench.check(bench.trace[back]["bank"] == code, "bank changed by the wake")
+    bench.check_ready(await bench.status())
+    release = record.first(bench.trace, lambda entry: entry["state"] == STATE["WAKE_LOCK"], woke, "wake lock")
+    slips = [entry["slip"] for entry in bench.trace[release:back]
+             if entry["slip"] is not None and abs(entry["slip"]) > SLIP_BOUND_PPM]
+    bench.note("flag %d cycles after the release, %d cycles slipping beyond %.0f ppm first"
+               % (back - release, len(slips), SLIP_BOUND_PPM))
+
+
+@case(oscillator=lambda: plant.Oscillator(position=9.3))
 async def wake_hot_falls_back(bench):
     _, end = await bench.cold_start()
     cold_code = bench.trace[end]["bank"]
@@ -498,6 +724,8 @@ async def wake_hot_falls_back(bench):
     await bench.write(CTRL, ENABLE)
     back = await bench.until_state(["READY", "FAIL"], COLD_LIMIT + control.WAKE_TIMEOUT_CYCLES)
     visited = bench.visited(woke, back + 1)
+    fallback = record.first(bench.trace, lambda entry: entry["state"] == STATE["BIAS"], woke, "fall-back")
+    bench.check(not any(entry["locked"] for entry in bench.trace[woke:fallback]), "lock flag before the fall-back")
     bench.check("WAKE_LOCK" in visited and visited[visited.index("WAKE_LOCK") + 1] == "BIAS",
                 "sequence %s" % visited)
     stays = dict(record.durations(bench.trace, woke, back + 1))

@@ -419,7 +419,8 @@ def test_relock_refuses_a_range_beyond_the_worst_error():
 
 
 def test_search_residue():
-    assert model.search_residue_hz(2e9) == approx(2 / 256 * 2e9)
+    # half of the 10-count step and one count, of 1280
+    assert model.search_residue_hz(2e9) == approx(6 / 1280 * 2e9)
 
 
 def test_cold_start_uses_the_logic_count(sequence):
@@ -430,6 +431,45 @@ def test_cold_start_uses_the_logic_count(sequence):
     assert terms["total"] == approx((1000 + lock_cycles) * 1e-8)
     assert terms["lock"] == approx(lock_cycles * 1e-8)
     assert 10 < lock_cycles < control.LOCK_TIMEOUT_CYCLES
+
+
+def test_cold_start_flag_follows_the_clean_run_and_rail_check(sequence):
+    parameters = case()
+    lock_cycles = model.acquisition_cycles(parameters)
+    terms = model.cold_start(parameters)
+    assert terms["flag"] == approx((lock_cycles + control.SYNC_STAGES + 128 + 12) * 1e-8)
+
+
+def test_cold_start_refuses_a_flag_beyond_the_time_out(sequence, monkeypatch):
+    parameters = case()
+    lock_cycles = model.acquisition_cycles(parameters)
+    monkeypatch.setattr(control, "LOCK_TIMEOUT_CYCLES", control.flag_cycles(lock_cycles) - 1)
+    with pytest.raises(ModelError):
+        model.cold_start(parameters)
+    monkeypatch.setattr(control, "LOCK_TIMEOUT_CYCLES", control.flag_cycles(lock_cycles))
+    model.cold_start(parameters)
+
+
+def test_relock_flag_known_answer():
+    parameters = case()
+    vctrl = parameters["relock"]["vctrl_error_v"]
+    start = parameters["relock"]["start_error_s"]
+    slowest = 0.0
+    for loop in model.loops(parameters):
+        for error in (start, -start):
+            for sign in (1, -1):
+                times, errors = model.step_response(loop, error, sign * vctrl)
+                slowest = max(slowest, model.settling_time(times, errors, 100e-12, final=0.0))
+    wake = max(control.VCO_WAIT_CYCLES, control.PUMP_WAIT_CYCLES)
+    expected = (wake + round(slowest / 1e-8) + 1 + control.SYNC_STAGES + 128 + 12) * 1e-8
+    assert model.relock_flag(parameters) == approx(expected)
+    assert model.relock_flag(parameters) > model.relock(parameters)["loop"]
+
+
+def test_relock_flag_refuses_a_flag_beyond_the_wake_time_out(monkeypatch):
+    monkeypatch.setattr(control, "WAKE_TIMEOUT_CYCLES", 140)
+    with pytest.raises(ModelError):
+        model.relock_flag(case())
 
 
 def test_cold_start_without_the_logic_count_raises(monkeypatch):
@@ -444,7 +484,8 @@ def test_run_gives_every_figure(sequence):
     names = ["bandwidth_min_mhz", "bandwidth_max_mhz", "crossover_min_mhz", "phase_margin_deg",
              "jitter_ps", "relock_us", "cold_start_us"]
     names += ["jitter_%s_ps" % source for source in model.NOISE_SOURCES]
-    names += ["relock_oscillator_us", "relock_pump_us", "relock_loop_us", "cold_start_lock_us"]
+    names += ["relock_oscillator_us", "relock_pump_us", "relock_loop_us", "cold_start_lock_us",
+              "relock_flag_us", "cold_start_flag_us"]
     assert sorted(figures) == sorted(names)
     assert all(math.isfinite(value) for value in figures.values())
     assert figures["bandwidth_min_mhz"] < figures["bandwidth_max_mhz"]
