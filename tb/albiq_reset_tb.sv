@@ -6,13 +6,13 @@
 module albiq_reset_tb;
 
   logic       clk = 1'b0;
-  logic       rst_n, standby, fb, early, late, cmp, above;
+  logic       rst_n, standby, pre, early, late, cmp, above;
   logic       psel, penable, pwrite;
   logic [2:0] paddr;
   logic [7:0] pwdata;
   logic [7:0] prdata;
   logic       pready, pslverr;
-  logic       bias_en, vco_en, cp_en, preset, pfd_rst, div_rst;
+  logic       bias_en, vco_en, cp_en, preset, pfd_rst, div_rst, run;
   logic [3:0] bank;
   logic [4:0] trim;
   logic [4:0] keep;
@@ -24,7 +24,7 @@ module albiq_reset_tb;
 
   // ---------------------------------------------------------------- output bits
   // Bits unknown at any check, one mask per output in port order.
-  logic [7:0] masks [17];
+  logic [7:0] masks [18];
   int         total;
 
   initial foreach (masks[i]) masks[i] = '0;
@@ -61,6 +61,7 @@ module albiq_reset_tb;
     mark(14, "strobe",  strobe,  1);
     mark(15, "locked",  locked,  1);
     mark(16, "irq",     irq,     1);
+    mark(17, "run",     run,     1);
     $display("check %s: %0d unknown output bits", when, total);
   endtask
 
@@ -79,7 +80,7 @@ module albiq_reset_tb;
     repeat (20) @(posedge clk);
     #1 look("20 cycles after reset, inputs unknown");
 
-    @(negedge clk) {standby, fb, early, late, cmp, above, pwrite, paddr, pwdata} = '0;
+    @(negedge clk) {standby, pre, early, late, cmp, above, pwrite, paddr, pwdata} = '0;
     repeat (5) @(posedge clk);
     #1 look("inputs low");
 

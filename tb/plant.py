@@ -212,6 +212,15 @@ class Plant:
         span = self.fb_times[-1] - self.fb_times[-1 - cycles]
         return (cycles * PERIOD_PS / span - 1.0) * 1e6
 
+    def place_feedback(self, offset_ps, code):
+        """Move the feedback phase so that the next edge falls offset_ps after
+        a reference edge (negative: before it), as a cycle slip would bring it."""
+        rate = self.oscillator.frequency(code, self.v_two) / control.RATIO / 1e12
+        wanted = self.now + (offset_ps - self.now) % PERIOD_PS
+        if wanted - self.now < 1.0:
+            wanted += PERIOD_PS
+        self.phase = 1.0 - (wanted - self.now) * rate
+
     def _loop(self, pins, code, vco_on, pfd_active, pump_on, events):
         # reference edge
         if pfd_active:

@@ -29,7 +29,7 @@ COLD_LIMIT = 6000
 WINDOW_SPAN = control.WINDOW_CYCLES + control.COUNT_STOP_CYCLES + control.WINDOW_EXTRA_CYCLES
 TRIM_MID = 1 << (control.TRIM_BITS - 1)
 SLIP_BOUND_PPM = 2 * plant.LOCK_SENSE_PS / (control.LOCK_CLEAN_CYCLES * plant.PERIOD_PS) * 1e6
-HELD_CYCLES = 1500
+HELD_CYCLES = 1000
 
 
 class CaseAbort(RuntimeError):
@@ -548,25 +548,30 @@ def limit_oscillator(residual_ppm, code=7, overlap=1.0):
     return plant.Oscillator(position=code, overlap=overlap, drift=(1.0 - residual_ppm * 1e-6) / end - 1.0)
 
 
-# Each run lasts a whole slip of the phase detector's range past the start, so
-# the phase crosses the early/late window once at the rail. Only at 100 ppm is
-# that crossing (2 W / slip, 320 cycles) longer than the clean run, so there
-# the rail check alone keeps the flag low.
+# Once vctrl has reached its rail, the feedback edge is placed 20 ps outside the
+# early/late window on the side that the slip comes from, as a cycle slip
+# brings it once every 1/slip cycles, so the phase then crosses the whole window
+# at the rail. Only at 100 ppm is that crossing (2 W / slip, 320 cycles) longer
+# than the clean run, so there the rail check alone keeps the flag low.
 def tuning_limit_case(residual_ppm, vdd):
     async def body(bench):
-        slip_cycles = round(1e6 / abs(residual_ppm))
-        release = await bench.held_start(7, HELD_CYCLES + slip_cycles + slip_cycles // 10)
-        flagged = [entry for entry in bench.trace[release:] if entry["locked"]]
-        railed = [entry["vctrl"] for entry in bench.trace[-slip_cycles:]]
-        bench.check(not flagged, "lock flag for %d cycles at the tuning limit" % len(flagged))
+        slip_ps = residual_ppm * 1e-6 * plant.PERIOD_PS
+        crossing = 2 * plant.LOCK_SENSE_PS / abs(slip_ps)
+        release = await bench.held_start(7)
+        railed = [entry["vctrl"] for entry in bench.trace[-100:]]
         bench.check(min(railed) > plant.V_HIGH - 0.01 or max(railed) < plant.V_LOW + 0.01,
-                    "vctrl %.3f to %.3f V over the last slip, not at a rail" % (min(railed), max(railed)))
-        longest, checks = bench.clean_runs(release + HELD_CYCLES)
-        crossing = 2 * plant.LOCK_SENSE_PS / abs(residual_ppm * 1e-6 * plant.PERIOD_PS)
+                    "vctrl %.3f to %.3f V before the crossing, not at a rail" % (min(railed), max(railed)))
+        side = -1 if residual_ppm > 0 else 1
+        bench.plant.place_feedback(side * (plant.LOCK_SENSE_PS + 20), 7)
+        crossed = len(bench.trace)
+        await bench.cycles(round(crossing) + 100)
+        flagged = [entry for entry in bench.trace[release:] if entry["locked"]]
+        bench.check(not flagged, "lock flag for %d cycles at the tuning limit" % len(flagged))
+        longest, checks = bench.clean_runs(crossed)
         if crossing > control.LOCK_CLEAN_CYCLES + control.SYNC_STAGES:
             bench.check(checks > 0, "no rail check although the phase crossed the window at the rail")
-        bench.note("vctrl %.3f V, slip %.0f ppm, longest clean run at the rail %d cycles, %d rail checks"
-                   % (railed[-1], bench.trace[-1]["slip"], longest, checks))
+        bench.note("vctrl %.3f V, slip %.0f ppm, clean run at the rail %d cycles, %d rail checks"
+                   % (bench.trace[-1]["vctrl"], bench.trace[-1]["slip"], longest, checks))
     name = "tuning_limit_%s_%dppm" % ("slow" if residual_ppm > 0 else "fast", abs(residual_ppm))
     body.__name__ = name
     body.__qualname__ = name
