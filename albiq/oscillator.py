@@ -312,17 +312,18 @@ def search_code(frequency_of, target, together=None):
 
 
 def window_count(frequency, error=0):
-    """Feedback cycles that albiq_ctrl counts in one window, off by error.
+    """I cycles that albiq_ctrl counts in one window, off by error.
 
-    The count of a window is the oscillator's cycles over RATIO reference
-    cycles' worth of WINDOW_CYCLES, rounded, and the synchroniser may add or
-    drop one, which error stands for.
+    The count of a window is the cycles of I (the oscillator divided by 4)
+    over WINDOW_CYCLES reference cycles, rounded, and the window's ends may
+    add or drop one, which error stands for.
     """
     if not (np.isfinite(frequency) and frequency > 0):
         raise OscillatorError("frequency %r is not positive" % frequency)
     if error not in (-1, 0, 1):
         raise OscillatorError("count error %r is not -1, 0 or 1" % error)
-    cycles = frequency * control.WINDOW_CYCLES / (control.REFERENCE_HZ * control.RATIO)
+    quarter = control.RATIO // control.FEEDBACK_RATIO
+    cycles = frequency / quarter * control.WINDOW_CYCLES / control.REFERENCE_HZ
     return int(round(cycles)) + error
 
 
@@ -332,7 +333,8 @@ def count_search(count_of):
     The same rule as the logic: a binary search from the middle code that
     keeps a bit while the count is above the target, then a move to the
     neighbour on the target's side when the last count is off by more than
-    half a nominal step. Returns (code, failed), failed as search_fail.
+    half a nominal step. A count equal to the target ends the search on that
+    code. Returns (code, failed), failed as search_fail.
     """
     target = control.TARGET_COUNT
     step = control.STEP_COUNTS
@@ -340,6 +342,8 @@ def count_search(count_of):
     for bit in range(control.BANK_BITS - 1, -1, -1):
         count = count_of(code)
         fast = count > target
+        if count == target:
+            return code, False
         if bit:
             code = (code if fast else code & ~(1 << bit)) | (1 << (bit - 1))
     offset = abs(count - target)

@@ -273,7 +273,9 @@ def test_drift_runs_each_point_once(monkeypatch):
     asked = []
     monkeypatch.setattr(oscillator, "frequency_series", fake_series(asked))
     runs = drift.Frequencies()
-    assert runs.search(-40.0) == [9, 10]
+    # the fake bank's 50 MHz step is 32 counts, so the pick from code 9's
+    # count of 1289 moves to code 10 on the logic's 10-count step
+    assert runs.search(-40.0) == [10]
     assert not runs.has(8, [0.35, 0.85], -40.0)
     runs.curve(8, [0.35, 0.85], -40.0)
     assert runs.has(8, [0.35, 0.85], -40.0)
@@ -341,10 +343,22 @@ def falling_bank(step=2.0e9 * 0.0078, top=2.06e9):
 
 
 def test_window_count_known_answer():
-    assert oscillator.window_count(2.0e9) == 256
-    assert oscillator.window_count(2.0e9 * 1.01) == 259
-    assert oscillator.window_count(2.0e9, -1) == 255
-    assert oscillator.window_count(2.0e9, 1) == 257
+    # I at a quarter of the oscillator over 2.56 us
+    assert oscillator.window_count(2.0e9) == 1280
+    assert oscillator.window_count(2.0e9 * 1.01) == 1293
+    assert oscillator.window_count(2.0e9, -1) == 1279
+    assert oscillator.window_count(2.0e9, 1) == 1281
+
+
+def test_count_search_ends_on_a_tie():
+    counts = {8: 1300, 12: 1280, 14: 1250}
+    asked = []
+
+    def count_of(code):
+        asked.append(code)
+        return counts[code]
+    assert oscillator.count_search(count_of) == (12, False)
+    assert asked == [8, 12]
 
 
 def test_window_count_refuses_bad_input():
