@@ -561,6 +561,7 @@ def tuning_limit_case(residual_ppm, vdd):
         railed = [entry["vctrl"] for entry in bench.trace[-100:]]
         bench.check(min(railed) > plant.V_HIGH - 0.01 or max(railed) < plant.V_LOW + 0.01,
                     "vctrl %.3f to %.3f V before the crossing, not at a rail" % (min(railed), max(railed)))
+        slip = bench.trace[-1]["slip"]
         side = -1 if residual_ppm > 0 else 1
         bench.plant.place_feedback(side * (plant.LOCK_SENSE_PS + 20), 7)
         crossed = len(bench.trace)
@@ -571,7 +572,7 @@ def tuning_limit_case(residual_ppm, vdd):
         if crossing > control.LOCK_CLEAN_CYCLES + control.SYNC_STAGES:
             bench.check(checks > 0, "no rail check although the phase crossed the window at the rail")
         bench.note("vctrl %.3f V, slip %.0f ppm, clean run at the rail %d cycles, %d rail checks"
-                   % (bench.trace[-1]["vctrl"], bench.trace[-1]["slip"], longest, checks))
+                   % (bench.trace[-1]["vctrl"], slip, longest, checks))
     name = "tuning_limit_%s_%dppm" % ("slow" if residual_ppm > 0 else "fast", abs(residual_ppm))
     body.__name__ = name
     body.__qualname__ = name
