@@ -37,6 +37,7 @@ IQ_SETTLE_CYCLES      = 40            # sensor settling, 322 ns measured at ss
 KEEP_BITS             = 5             # kept vctrl code, preset DAC
 KEEP_MID              = 16            # preset code for the bank search
 MONITOR_WAIT_CYCLES   = 4             # vctrl monitor settling a decision
+MONITOR_START_CYCLES  = 60            # monitor soft start of about 0.3 us, twice over
 WAKE_TIMEOUT_CYCLES   = 400           # a wake without lock falls back to a cold start
 
 # ---------------------------------------------------------------- logic timing
@@ -49,7 +50,7 @@ RTL_PARAMETERS = (
     "BIAS_WAIT_CYCLES", "VCO_WAIT_CYCLES", "PUMP_WAIT_CYCLES", "STEP_WAIT_CYCLES",
     "WINDOW_CYCLES", "TARGET_COUNT", "STEP_COUNTS", "LOCK_TIMEOUT_CYCLES",
     "LOCK_CLEAN_CYCLES", "UNLOCK_UNCLEAN_CYCLES", "COUNT_TOLERANCE", "IQ_SETTLE_CYCLES",
-    "KEEP_MID", "MONITOR_WAIT_CYCLES", "WAKE_TIMEOUT_CYCLES", "SYNC_STAGES",
+    "KEEP_MID", "MONITOR_WAIT_CYCLES", "MONITOR_START_CYCLES", "WAKE_TIMEOUT_CYCLES", "SYNC_STAGES",
     "COUNT_STOP_CYCLES", "RAIL_LOW_TAP", "RAIL_HIGH_TAP",
 )
 RTL_WIDTHS = ("BANK_BITS", "TRIM_BITS", "KEEP_BITS")
@@ -69,6 +70,11 @@ def trim_cycles():
 def rail_check_cycles():
     """Reference cycles of the vctrl check after a clean run, two monitor decisions."""
     return 2 * (MONITOR_WAIT_CYCLES + SYNC_STAGES)
+
+
+def keep_cycles():
+    """Reference cycles of the kept-code search before standby, monitor start included."""
+    return MONITOR_START_CYCLES + KEEP_BITS * (MONITOR_WAIT_CYCLES + SYNC_STAGES)
 
 
 def flag_cycles(lock_cycles):

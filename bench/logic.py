@@ -317,7 +317,7 @@ def smoke_deck(library, vdd=1.8):
         "meas tran run_rise when v(run)=%g rise=1" % (vdd / 2),
     ]
     for name in ["run", "bias_en", "div_rst", "pfd_rst", "vco_en", "b3", "b2", "b1", "b0", "t4", "t0",
-                 "k4", "k3", "k0"]:
+                 "k4", "k3", "k0", "mon_en"]:
         lines.append("meas tran %s_end find v(%s) at=225n" % (name, name))
     lines += [
         "meas tran prdata1_read find v(prdata1) at=%gn" % (READ_START_NS + 12),
@@ -330,12 +330,14 @@ def smoke_deck(library, vdd=1.8):
 
 
 # The library is built with one-cycle start-up waits, so the loop closes
-# before the end and run is high in its first window.
+# before the end, run is high in its first window, and the monitor is on at
+# the low rail tap.
 SMOKE_WAITS = {"BIAS_WAIT_CYCLES": 1, "VCO_WAIT_CYCLES": 1, "PUMP_WAIT_CYCLES": 1}
 SMOKE_EXPECTED_LEVELS = {
     "run_end": 1, "bias_en_end": 1, "div_rst_end": 0, "pfd_rst_end": 0, "vco_en_end": 1,
     "b3_end": 0, "b2_end": 0, "b1_end": 1, "b0_end": 1,
-    "t4_end": 1, "t0_end": 0, "k4_end": 1, "k3_end": 0, "k0_end": 0,
+    "t4_end": 1, "t0_end": 0, "k4_end": 0, "k3_end": 0, "k0_end": 1,
+    "mon_en_end": 1,
     "prdata1_read": 1, "prdata2_read": 0,
 }
 

@@ -22,6 +22,7 @@ package albiq_ctrl_defaults;
   localparam int IQ_SETTLE_CYCLES      = 40;
   localparam int KEEP_MID              = 16;
   localparam int MONITOR_WAIT_CYCLES   = 4;
+  localparam int MONITOR_START_CYCLES  = 60;
   localparam int WAKE_TIMEOUT_CYCLES   = 400;
   localparam int SYNC_STAGES           = 2;
   localparam int COUNT_STOP_CYCLES     = 4;
@@ -45,6 +46,7 @@ module albiq_ctrl #(
   parameter int IQ_SETTLE_CYCLES      = albiq_ctrl_defaults::IQ_SETTLE_CYCLES,
   parameter int KEEP_MID              = albiq_ctrl_defaults::KEEP_MID,
   parameter int MONITOR_WAIT_CYCLES   = albiq_ctrl_defaults::MONITOR_WAIT_CYCLES,
+  parameter int MONITOR_START_CYCLES  = albiq_ctrl_defaults::MONITOR_START_CYCLES,
   parameter int WAKE_TIMEOUT_CYCLES   = albiq_ctrl_defaults::WAKE_TIMEOUT_CYCLES,
   parameter int SYNC_STAGES           = albiq_ctrl_defaults::SYNC_STAGES,
   parameter int COUNT_STOP_CYCLES     = albiq_ctrl_defaults::COUNT_STOP_CYCLES,
@@ -237,6 +239,9 @@ module albiq_ctrl #(
   // A clean run of LOCK_CLEAN_CYCLES bounds the slip, and the vctrl monitor
   // then checks vctrl between two taps before the flag rises. A tap outside
   // the window or an unclean sample during the check starts a new run.
+  // The monitor is enabled for as long as the flag is low, so it has run
+  // for the whole clean run before its first decision. Its bias takes about
+  // 0.3 us to come up, and until then it reads below.
   localparam int CLEAN_BITS   = $clog2(LOCK_CLEAN_CYCLES + 1);
   localparam int UNCLEAN_BITS = $clog2(UNLOCK_UNCLEAN_CYCLES + 1);
   localparam int RAIL_BITS    = $clog2(RAIL_WAIT + 1);
@@ -244,6 +249,7 @@ module albiq_ctrl #(
   logic [CLEAN_BITS-1:0]   clean_count;
   logic [UNCLEAN_BITS-1:0] unclean_count;
   logic                    lock_lost, rail_allowed, rail_pass, rail_fail, run_complete;
+  logic                    monitor_lock;
   rail_t                   rail, rail_next;
   logic [RAIL_BITS-1:0]    rail_timer;
 
@@ -251,6 +257,8 @@ module albiq_ctrl #(
                         ((unclean && int'(unclean_count) == UNLOCK_UNCLEAN_CYCLES - 1) || count_miss);
   assign run_complete = !locked && !unclean && int'(clean_count) == LOCK_CLEAN_CYCLES - 1;
   assign rail_allowed = loop_closed && state != S_KEEP && target == state;
+  assign monitor_lock = !locked && (target == S_LOCK || target == S_WAKE_LOCK ||
+                                    target == S_TRIM || target == S_READY);
 
   always_comb begin
     rail_next = rail;
@@ -424,7 +432,7 @@ module albiq_ctrl #(
       S_PUMP:                          return PUMP_WAIT_CYCLES;
       S_LOCK:                          return LOCK_TIMEOUT_CYCLES;
       S_TRIM:                          return IQ_SETTLE_CYCLES;
-      S_KEEP:                          return MONITOR_WAIT_CYCLES + SYNC_STAGES;
+      S_KEEP:                          return MONITOR_START_CYCLES + MONITOR_WAIT_CYCLES + SYNC_STAGES;
       S_WAKE_LOCK:                     return WAKE_TIMEOUT_CYCLES;
       default:                         return 1;
     endcase
@@ -543,12 +551,13 @@ module albiq_ctrl #(
     end else begin
       state  <= target;
       {bias_en, vco_en, preset, cp_en, div_rst, pfd_rst, mon_en} <= drive(target);
-      if (rail_next != R_IDLE) mon_en <= 1'b1;
+      if (monitor_lock) mon_en <= 1'b1;
       strobe <= 1'b0;
 
       // taps of the rail check
-      if (rail == R_IDLE && rail_next == R_LOW)  keep <= RAIL_LOW;
-      if (rail == R_LOW  && rail_next == R_HIGH) keep <= RAIL_HIGH;
+      // keep moves to the low tap one cycle after the entry, so that it never
+      // changes on the edge where preset lets go of vctrl.
+      if (monitor_lock && target == state) keep <= rail_next == R_HIGH ? RAIL_HIGH : RAIL_LOW;
 
       if (target != state)   timer <= TIMER_BITS'(wait_of(target) - 1);
       else if (!timer_done)  timer <= timer - 1'b1;

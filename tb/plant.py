@@ -33,6 +33,7 @@ SENSOR_MV_PER_DEG = 20.0
 TRIM_DEG_PER_CODE = 0.25
 SENSOR_POLES_PS   = (50e3, 20e3)
 CMP_DELAY_PS      = 2000
+MONITOR_START_PS  = 300e3     # vkeep's soft start after mon_en
 TRIM_MID          = 1 << (control.TRIM_BITS - 1)
 KEEP_TAPS         = 1 << control.KEEP_BITS
 
@@ -149,6 +150,7 @@ class Plant:
         self.carry = []
         self.cmp = 0
         self.above = 0
+        self.monitor_cycles = 0
         self.last_strobe = 0
         self.count_error = 0
         self.window_cycle = 0
@@ -378,7 +380,12 @@ class Plant:
                 self.cmp = value
                 events.append((CMP_DELAY_PS, "cmp", value))
         self.last_strobe = pins["strobe"]
+        # Until its bias is up the monitor gives the wrong answer, which is
+        # harder on the logic than the transistor monitor's parked low.
+        self.monitor_cycles = self.monitor_cycles + 1 if pins["mon_en"] else 0
         above = int(bool(pins["mon_en"]) and self.v_two > monitor_tap(pins["keep"], self.vdd))
+        if self.monitor_cycles and (self.monitor_cycles - 1) * PERIOD_PS + CMP_DELAY_PS < MONITOR_START_PS:
+            above = 1 - above
         if above != self.above:
             self.above = above
             events.append((CMP_DELAY_PS, "above", above))

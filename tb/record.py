@@ -107,3 +107,13 @@ def durations(trace, start, stop=None):
         else:
             runs.append([state, 1])
     return [tuple(run) for run in runs]
+
+
+def monitor_lead(trace, start, decided):
+    """Edges from the rise of mon_en after start to the first edge, with
+    mon_en still high, at which decided(entry) holds."""
+    enabled = rise(trace, "mon_en", start)
+    decision = first(trace, lambda entry: value(entry, "mon_en") == 1 and decided(entry), enabled, "decision")
+    if any(value(entry, "mon_en") == 0 for entry in trace[enabled:decision]):
+        raise TraceError("mon_en fell between its rise at edge %d and the decision" % enabled)
+    return decision - enabled

@@ -28,8 +28,11 @@ OUTPUTS = ["bias_en", "vco_en", "cp_en", "preset", "pfd_rst", "div_rst", "run", 
 COLD_LIMIT = 6000
 WINDOW_SPAN = control.WINDOW_CYCLES + control.COUNT_STOP_CYCLES + control.WINDOW_EXTRA_CYCLES
 TRIM_MID = 1 << (control.TRIM_BITS - 1)
+KEEP_HALF = 1 << (control.KEEP_BITS - 1)
+KEEP_FIRST = [KEEP_HALF // 2, KEEP_HALF + KEEP_HALF // 2]
 SLIP_BOUND_PPM = 2 * plant.LOCK_SENSE_PS / (control.LOCK_CLEAN_CYCLES * plant.PERIOD_PS) * 1e6
 HELD_CYCLES = 1000
+MONITOR_START = round(plant.MONITOR_START_PS / plant.PERIOD_PS)
 
 
 class CaseAbort(RuntimeError):
@@ -95,6 +98,7 @@ class Bench:
             entry["flag"] = int(dut.early.value) | int(dut.late.value)
             entry["window_done"] = int(dut.window_done.value)
             entry["count"] = int(dut.count_last.value)
+            entry["rail"] = int(dut.rail.value)
             entry["vctrl"] = self.plant.v_two
             entry["slip"] = self.plant.slip_ppm(control.LOCK_CLEAN_CYCLES)
             self.trace.append(entry)
@@ -215,8 +219,21 @@ class Bench:
             current = 0 if entry["flag"] else current + 1
             longest = max(longest, current)
         checks = sum(1 for index in range(start + 1, len(self.trace))
-                     if self.trace[index]["mon_en"] and not self.trace[index - 1]["mon_en"])
+                     if self.trace[index]["rail"] and not self.trace[index - 1]["rail"])
         return longest, checks
+
+    def check_monitor_lead(self, start, decided_codes, what):
+        """The first decision after mon_en's rise is read from a started monitor."""
+        decided = lambda entry: entry["keep"] in decided_codes
+        try:
+            lead = record.monitor_lead(self.trace, start, decided)
+        except record.TraceError as error:
+            self.check(False, "%s: %s" % (what, error))
+            return None
+        self.check(lead - control.SYNC_STAGES >= MONITOR_START,
+                   "%s decided %d cycles after mon_en, the monitor starts in %d" % (what, lead, MONITOR_START))
+        self.note("%s: first decision %d cycles after mon_en" % (what, lead))
+        return lead
 
     async def quick_start_only(self, code, trim=TRIM_MID):
         await self.write(BANK, code)
@@ -279,12 +296,15 @@ async def cold_start(bench):
     bench.note("cold start %d cycles (%.2f us), plant lock %d cycles"
                % (measured["cycles"], measured["cycles"] / control.REFERENCE_HZ * 1e6, measured["lock_cycles"]))
 
-    # rail check: low tap, then high tap, each for one monitor decision
-    checked = [(entry["keep"], entry["mon_en"]) for entry in trace[start + measured["release"]:start + measured["lock"]]
-               if entry["mon_en"]]
-    expected_checks = ([(control.RAIL_LOW_TAP, 1)] * (control.rail_check_cycles() // 2)
-                       + [(control.RAIL_HIGH_TAP, 1)] * (control.rail_check_cycles() // 2))
-    bench.check(checked == expected_checks, "rail check keep codes %s" % sorted(set(checked)))
+    # monitor on from the release, low tap until the check's second decision
+    acquiring = trace[start + measured["release"]:start + measured["lock"] + 1]
+    bench.check(all(entry["mon_en"] for entry in acquiring), "mon_en low during lock acquisition")
+    taps = [entry["keep"] for entry in acquiring]
+    half = control.rail_check_cycles() // 2
+    expected_taps = ([control.KEEP_MID] + [control.RAIL_LOW_TAP] * (len(taps) - 2 - half)
+                     + [control.RAIL_HIGH_TAP] * half + [control.RAIL_LOW_TAP])
+    bench.check(taps == expected_taps, "keep codes during lock acquisition %s" % sorted(set(taps)))
+    bench.check_monitor_lead(start + measured["release"] - 1, [control.RAIL_HIGH_TAP], "rail check")
 
     # order and length of each step
     stays = dict()
@@ -306,7 +326,8 @@ async def cold_start(bench):
         "VCO":    dict(bias_en=1, vco_en=1, preset=1, cp_en=0, div_rst=1, pfd_rst=1, keep=control.KEEP_MID),
         "SEARCH": dict(bias_en=1, vco_en=1, preset=1, cp_en=0, div_rst=0, pfd_rst=1, keep=control.KEEP_MID),
         "PUMP":   dict(bias_en=1, vco_en=1, preset=0, cp_en=1, div_rst=1, pfd_rst=1),
-        "LOCK":   dict(bias_en=1, vco_en=1, preset=0, cp_en=1, div_rst=0, pfd_rst=0),
+        "LOCK":   dict(bias_en=1, vco_en=1, preset=0, cp_en=1, div_rst=0, pfd_rst=0, mon_en=1),
+        "TRIM":   dict(bias_en=1, vco_en=1, preset=0, cp_en=1, div_rst=0, pfd_rst=0, mon_en=0),
         "READY":  dict(bias_en=1, vco_en=1, preset=0, cp_en=1, div_rst=0, pfd_rst=0, mon_en=0),
     }
     wrong = set()
@@ -539,6 +560,41 @@ async def lost_lock_cleared(bench):
     bench.check((await bench.status()) & LOST_LOCK, "lost_lock low after a count loss")
 
 
+# A loss in READY brings the flag back through the rail check, and a standby
+# request then starts the monitor afresh. Each first decision must come from a
+# monitor that has finished its start, since the plant's answers are wrong
+# until then.
+@case(oscillator=lambda: plant.Oscillator(position=7.0))
+async def monitor_start(bench):
+    await bench.quick_start(7)
+    ready = await bench.until(lambda entry: entry["locked"], 2000, "lock")
+    await bench.cycles(20)
+    bench.check(not bench.trace[-1]["mon_en"], "mon_en high in lock")
+
+    # loss and return of the flag in READY
+    bench.plant.oscillator.drift = 0.03
+    lost = await bench.until(lambda entry: not entry["locked"], 200, "loss of lock")
+    bench.plant.oscillator.drift = 0.0
+    back = await bench.until(lambda entry: entry["locked"], 2000, "relock")
+    bench.check_monitor_lead(lost, [control.RAIL_HIGH_TAP], "rail check after a loss")
+    enabled = record.rise(bench.trace, "mon_en", lost)
+    bench.check(all(entry["mon_en"] for entry in bench.trace[enabled:back + 1]),
+                "mon_en fell before the flag returned")
+    bench.check(all(entry["state"] == STATE["READY"] for entry in bench.trace[ready:back + 1]),
+                "left READY during the loss")
+
+    # kept code from a monitor started at the request
+    await bench.cycles(20)
+    vctrl = bench.plant.v_two
+    request = len(bench.trace)
+    await bench.write(CTRL, ENABLE | BANK_OVERRIDE | TRIM_OVERRIDE | STANDBY)
+    entered = await bench.until_state(["STANDBY"], 200)
+    bench.check_monitor_lead(request, KEEP_FIRST, "kept-code search")
+    keep = bench.trace[entered]["keep"]
+    expected = max(code for code in range(1 << control.KEEP_BITS) if plant.monitor_tap(code) < vctrl)
+    bench.check(keep == expected, "kept code %d for vctrl %.3f V, expected %d" % (keep, vctrl, expected))
+
+
 # ---------------------------------------------------------------- slip bound and rail check (N5, P1)
 def limit_oscillator(residual_ppm, code=7, overlap=1.0):
     """Oscillator whose tuning range at code ends residual_ppm short of the
@@ -671,6 +727,10 @@ async def standby_and_wake(bench):
     bench.check(keep == expected, "kept code %d for vctrl %.3f V, expected %d" % (keep, vctrl, expected))
     monitor = [entry["mon_en"] for entry in bench.trace[end + 1:entered + 1]]
     bench.check(any(monitor) and monitor[-1] == 0, "mon_en not asserted during the kept-code search only")
+    bench.check_monitor_lead(end, KEEP_FIRST, "kept-code search")
+    stays = dict(record.durations(bench.trace, end, entered + 1))
+    bench.check(stays.get(STATE["KEEP"]) == control.keep_cycles(),
+                "KEEP lasted %s cycles, expected %d" % (stays.get(STATE["KEEP"]), control.keep_cycles()))
     entry = await bench.cycles(50)
     bench.check((entry["vco_en"], entry["cp_en"], entry["preset"], entry["div_rst"], entry["pfd_rst"])
                 == (0, 0, 1, 1, 1), "standby outputs %s" % entry)

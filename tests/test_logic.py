@@ -31,6 +31,17 @@ def test_cold_start_cycles_known_answer():
     assert control.cold_start_cycles(24) - control.cold_start_cycles(23) == 1
 
 
+def test_keep_cycles_known_answer():
+    # 60 cycles of monitor start, then five decisions of 4 + 2
+    assert control.keep_cycles() == 90
+    assert control.MONITOR_START_CYCLES / control.REFERENCE_HZ >= 2 * plant.MONITOR_START_PS * 1e-12
+
+
+def test_clean_run_outlasts_the_monitor_start():
+    # the rail check's first decision follows mon_en by the clean run at least
+    assert control.SYNC_STAGES + control.LOCK_CLEAN_CYCLES >= control.MONITOR_START_CYCLES
+
+
 def test_slip_bound_of_the_lock_rule():
     # 2 W / M at the widest window, 160 ps, is 2.5 ps a cycle
     assert 2 * 160 / control.LOCK_CLEAN_CYCLES == 2.5
@@ -196,6 +207,55 @@ def test_preset_and_monitor_taps():
     assert plant.monitor_tap(30, 1.71) == pytest.approx(1.71 * 43 / 61)
 
 
+def monitor_answers(vctrl, keep, cycles, enabled_from=0):
+    """above after each reference period, mon_en high from enabled_from on."""
+    model = plant.Plant(hold_vctrl=vctrl)
+    answers = []
+    for index in range(cycles):
+        pins = dict(window_pins(0), preset=0, keep=keep, mon_en=int(index >= enabled_from))
+        for _, pin, level in model.interval(pins):
+            if pin == "above":
+                model.above_pin = level
+        answers.append(getattr(model, "above_pin", 0))
+    return answers
+
+
+def test_plant_monitor_wrong_until_started():
+    # 0.3 us of wrong answers after mon_en, read 2 ns after each edge
+    start = round(plant.MONITOR_START_PS / plant.PERIOD_PS)
+    above = monitor_answers(plant.monitor_tap(20) + 0.01, 20, 60, enabled_from=5)
+    assert above[:5] == [0] * 5
+    assert above[5:5 + start] == [0] * start
+    assert above[5 + start:] == [1] * (60 - 5 - start)
+    below = monitor_answers(plant.monitor_tap(20) - 0.01, 20, 60, enabled_from=5)
+    assert below[:5] == [0] * 5
+    assert below[5:5 + start] == [1] * start
+    assert below[5 + start:] == [0] * (60 - 5 - start)
+
+
+def trace_of(mon_en, keep):
+    return [dict(mon_en=level, keep=code) for level, code in zip(mon_en, keep)]
+
+
+def test_monitor_lead_known_answer():
+    trace = trace_of([0, 0, 1, 1, 1, 1, 1, 0], [16, 16, 16, 3, 3, 30, 30, 30])
+    assert record.monitor_lead(trace, 0, lambda entry: entry["keep"] == 30) == 3
+    assert record.monitor_lead(trace, 0, lambda entry: entry["keep"] == 3) == 1
+
+
+def test_monitor_lead_refuses_gaps_and_missing_decisions():
+    gap = trace_of([0, 1, 0, 1, 1], [16, 3, 3, 3, 30])
+    with pytest.raises(TraceError):
+        record.monitor_lead(gap, 0, lambda entry: entry["keep"] == 30)
+    never = trace_of([0, 1, 1, 1], [16, 3, 3, 3])
+    with pytest.raises(TraceError):
+        record.monitor_lead(never, 0, lambda entry: entry["keep"] == 30)
+    with pytest.raises(TraceError):
+        record.monitor_lead(trace_of([0, 0, 0], [3, 3, 30]), 0, lambda entry: entry["keep"] == 30)
+    with pytest.raises(TraceError):
+        record.monitor_lead([dict(keep=3)] * 3, 0, lambda entry: entry["keep"] == 30)
+
+
 # ---------------------------------------------------------------- plant's prescaler
 def window_pins(run, code=7):
     return dict(bank=code, vco_en=1, div_rst=0, pfd_rst=1, cp_en=0, preset=1, keep=control.KEEP_MID,
@@ -338,6 +398,10 @@ def test_parse_smoke_catches_swapped_bits_and_late_edges():
     early = logic.SMOKE_EXPECTED_TIMES_NS["bias_rise"] - 10.0
     assert len(logic.parse_smoke(smoke_log(bias_rise=(early + 0.2) * 1e-9))) == 1
     assert len(logic.parse_smoke(smoke_log(bank_rise=None))) == 1
+
+    # keep at the low rail tap, 3, read with its bits reversed, and the monitor off
+    assert len(logic.parse_smoke(smoke_log(k4_end=1.8, k0_end=0.0))) == 2
+    assert len(logic.parse_smoke(smoke_log(mon_en_end=0.0))) == 1
 
 
 def test_parse_smoke_refuses_unfinished_run():
