@@ -24,12 +24,12 @@ LOGIC_OUTPUTS = (["bias_en", "vco_en", "cp_en", "preset", "pfd_rst", "div_rst"]
                  + ["b%d" % bit for bit in range(4)]
                  + ["t%d" % bit for bit in range(5)]
                  + ["k%d" % bit for bit in range(5)]
-                 + ["mon_en", "chop", "strobe"])
-LOGIC_INPUTS = ["ref", "fb", "early", "late", "cmp", "above"]
+                 + ["mon_en", "chop", "strobe", "run"])
+LOGIC_INPUTS = ["ref", "pre", "early", "late", "cmp", "above"]
 
 PINS = ("ref_in i q ib qb tank_p tank_n bias_en vco_en cp_en preset pfd_rst div_rst"
         " b0 b1 b2 b3 t0 t1 t2 t3 t4 k0 k1 k2 k3 k4 mon_en above"
-        " chop strobe ref fb early late cmp vdd vss").split()
+        " chop strobe run pre ref fb early late cmp vdd vss").split()
 
 
 class DeckError(RuntimeError):
@@ -47,7 +47,7 @@ def code_bits(prefix, code, count):
 def static_levels(code, trim=TRIM_MID, keep=16):
     """Logic output levels (0 or 1) for a running loop at one bank code."""
     levels = {"bias_en": 1, "vco_en": 1, "cp_en": 1, "preset": 0, "pfd_rst": 1,
-              "div_rst": 1, "mon_en": 0, "chop": 0, "strobe": 0}
+              "div_rst": 1, "mon_en": 0, "chop": 0, "strobe": 0, "run": 0}
     for name, bit in code_bits("b", code, 4) + code_bits("t", trim, 5) + code_bits("k", keep, 5):
         levels[name] = bit
     return levels
@@ -133,6 +133,7 @@ def device_lines(vdd, vctrl, load=LOAD, tank_ic=True):
         "Cw_late  late  0 5f  $ wire, estimate: logic input",
         "Cw_cmp   cmp   0 5f  $ wire, estimate: logic input",
         "Cw_above above 0 5f  $ wire, estimate: logic input",
+        "Cl_pre   pre   0 4f  $ counter clock buffer and synchroniser inputs",
         "Rabove   above 0 1meg  $ keeps the monitor output defined while nothing drives it",
     ]
     # The pump's replica node is tied to vctrl while the pump is off, and its

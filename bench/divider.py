@@ -16,7 +16,8 @@ TIMING_GHZ = 2.0
 SOURCE_OHM = 150.0       # stands in for the vcobuf output resistance
 EDGE_PS = 40.0
 LOAD_FF = 100.0
-FB_WIRE_FF = 20.0        # fbdiv output to the pfd and logic, as in albiq.spice
+FB_WIRE_FF = 20.0        # fbdiv output to the pfd, as in albiq.spice
+PRE_LOAD_FF = 9.0        # prescaler output wire and the logic's two inputs
 
 SETTLE_CYCLES = 4        # output cycles after reset release
 SWEEP_SETTLE_CYCLES = 2
@@ -91,15 +92,23 @@ def body(frequency, code, start, points, settle_cycles=SETTLE_CYCLES, measure_cy
         lines.append("Cload_%s %s 0 %gf" % (name, name, LOAD_FF))
     lines += [
         "",
-        "* top-level loads: feedback divider on I, its matching dummies, the I/Q sensor",
+        "* top-level loads: feedback divider and prescaler on I, their matching dummies, the I/Q sensor",
         "Xfbdiv i rst fb vdd vss fbdiv",
         "Cwfb fb 0 %gf" % FB_WIRE_FF,
+        "Vrun run 0 %g  $ counting, as in lock" % vdd,
+        "Xpresc i run pre vdd vss prescaler",
+        "Cwpre pre 0 %gf" % PRE_LOAD_FF,
     ]
     for name in OUTPUTS[1:]:
         lines.append("Xdum_%sp vdd %s vdd vdd sky130_fd_pr__pfet_01v8 w=9.24 l=0.15 ad=2.68 as=2.68 pd=19.06 ps=19.06"
                      % (name, name))
         lines.append("Xdum_%sn vss %s vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02"
                      % (name, name))
+        lines.append("Xdum_p%sp vdd %s vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62"
+                     % (name, name))
+        lines.append("Xdum_p%sn vss %s vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292 pd=3.54 ps=3.54"
+                     % (name, name))
+        lines.append("Cw_p%s %s 0 2f" % (name, name))
     lines += [
         "Vchop chop 0 0",
         "Vstrobe strobe 0 0",
@@ -120,7 +129,7 @@ def body(frequency, code, start, points, settle_cycles=SETTLE_CYCLES, measure_cy
 
 
 VECTORS = ["v(%s)" % name for name in OUTPUTS] + ["v(clkb)", "v(xdiv.y2)", "v(xdiv.y4)", "i(Vdiv)", "i(Vbuf)"]
-CELLS = ["outbuf", "trimdac", "bias", "fbdiv", "iqsense"]
+CELLS = ["outbuf", "trimdac", "bias", "fbdiv", "iqsense", "prescaler"]
 
 
 def simulate(name, frequency, code, start, points, settle_cycles=SETTLE_CYCLES, measure_cycles=MEASURE_CYCLES):

@@ -6,7 +6,7 @@
 .subckt albiq ref_in i q ib qb tank_p tank_n
 + bias_en vco_en cp_en preset pfd_rst div_rst b0 b1 b2 b3 t0 t1 t2 t3 t4
 + k0 k1 k2 k3 k4 mon_en above
-+ chop strobe ref fb early late cmp vdd vss
++ chop strobe run pre ref fb early late cmp vdd vss
 
 * ---------------------------------------------------------------- bias
 Xbias   bias_en ibias_cp ibias_vco ibias_trim ibias_iq vdd vss  bias
@@ -39,6 +39,7 @@ Xbuf_qb rqb qb vdd vss  outbuf
 
 * ---------------------------------------------------------------- feedback divider
 Xfbdiv  i div_hold fb vdd vss  fbdiv
+Xpresc  i run pre vdd vss  prescaler
 
 * ---------------------------------------------------------------- release retimer
 * Placed beside the dividers. The logic's div_rst and pfd_rst reach the
@@ -61,6 +62,15 @@ Xdum_qbp vdd qb vdd vdd  sky130_fd_pr__pfet_01v8 w=9.24 l=0.15 ad=2.68 as=2.68 p
 Xdum_qbn vss qb vss vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02    $ fbdiv clock load on qb
 
 * ---------------------------------------------------------------- I/Q sensor
+Xdum_pqp  vdd q  vdd vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ prescaler clock load on q
+Xdum_pqn  vss q  vss vss  sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292 pd=3.54 ps=3.54  $ prescaler clock load on q
+Xdum_pibp vdd ib vdd vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ prescaler clock load on ib
+Xdum_pibn vss ib vss vss  sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292 pd=3.54 ps=3.54  $ prescaler clock load on ib
+Xdum_pqbp vdd qb vdd vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ prescaler clock load on qb
+Xdum_pqbn vss qb vss vss  sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292 pd=3.54 ps=3.54  $ prescaler clock load on qb
+Cw_pq    q   vss  2f    $ wire, estimate: as the prescaler's input wire
+Cw_pib   ib  vss  2f    $ wire, estimate: as the prescaler's input wire
+Cw_pqb   qb  vss  2f    $ wire, estimate: as the prescaler's input wire
 Xiqs    i q ib qb chop strobe cmp ibias_iq vdd vss  iqsense
 
 * ---------------------------------------------------------------- wire loads
@@ -70,7 +80,8 @@ Cw_vctrl vctrl vss  30f   $ wire, estimate: pump, filter and varactors, 150 um
 Cw_tap   tap   vss  10f   $ wire, estimate: vkeep to pump, 50 um
 Cw_ref   ref   vss  10f   $ wire, estimate: refdly to pfd and logic, 40 um
 Cw_early ref_early vss 10f $ wire, estimate: refbuf to refdly, 40 um
-Cw_fb    fb    vss  20f   $ wire, estimate: fbdiv to pfd and logic, 100 um
+Cw_fb    fb    vss  20f   $ wire, estimate: fbdiv to pfd, 100 um
+Cw_pre   pre   vss  5f    $ wire, estimate: prescaler to logic, 25 um
 Cw_refr  ref_early vss  15f   $ wire, estimate: refbuf to retimer, 80 um
 Cw_hold  div_hold vss 10f   $ wire, estimate: retimer to fbdiv, 50 um
 Cw_ringh ring_hold vss 10f  $ wire, estimate: retimer to divq, 50 um

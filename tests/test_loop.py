@@ -539,7 +539,7 @@ def test_flag_at_edges():
 
 # ---------------------------------------------------------------- co-simulated logic
 def fake_logic():
-    outputs = (["bias_en", "vco_en", "cp_en", "preset", "pfd_rst", "div_rst"]
+    outputs = (["run", "bias_en", "vco_en", "cp_en", "preset", "pfd_rst", "div_rst"]
                + ["b%d" % bit for bit in range(3, -1, -1)]
                + ["t%d" % bit for bit in range(4, -1, -1)]
                + ["k%d" % bit for bit in range(4, -1, -1)]
@@ -563,7 +563,7 @@ def bridge_nodes(lines, instance):
 def test_cosim_lines_take_ip_pins_through_resistors():
     lines = lock.cosim_lines(fake_logic(), "lib.so", VDD)
     nodes = bridge_nodes(lines, "Aalbiq_out")
-    assert nodes[:4] == ["l_bias_en", "l_vco_en", "l_cp_en", "l_preset"]
+    assert nodes[:5] == ["l_run", "l_bias_en", "l_vco_en", "l_cp_en", "l_preset"]
     assert "locked" in nodes and "l_locked" not in nodes and "l_div_rst" not in nodes
     assert bridge_nodes(lines, "Aalbiq_held") == ["l_pfd_rst", "l_div_rst"]
     assert any(line.split() == ["Rl_div_rst", "l_div_rst", "div_rst", "1000"] for line in lines)
