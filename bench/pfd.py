@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # pfd.py : reset pulse, lock-sense flags and wake from reset
 # ----------------------------------------------------------------------------
+import re
+
 import numpy as np
 
 from albiq import measure, spice, stimulus
@@ -92,6 +94,147 @@ def deck(vdd):
     return body, reference, marks
 
 
+# ---------------------------------------------------------------- lock window
+# Every trial is one short transient in a single ngspice session, with fb
+# placed at a source offset from ref in each cycle, and its flags read
+# WINDOW_READ after the later edge.
+WINDOW_FIRST = 3e-9
+WINDOW_READ = FLAG_READ
+WINDOW_BRACKET = (36e-12, 292e-12)
+WINDOW_STEP = 2e-12
+
+# Against a 5 ps limit on the time step, 10 ps put both edges in the same
+# 2 ps at tt and ss, 20 ps moved them by 3 to 4 ps and 0.2 ns by up to 12 ps
+# (schematic). Breakpoints every 10 ps around the edges with a 50 ps limit
+# elsewhere still moved an edge by 2 ps at ss, and so did trial cycles of
+# 4 ns, so the trials keep the reference period and the 10 ps limit.
+WINDOW_MAX_STEP = 10e-12
+
+# Each PFD output drives one pump switch and half of its twin's dummy.
+SWITCH_LOADS = "\n".join([
+    "Xload_up  vdd up  vdd vdd sky130_fd_pr__pfet_01v8 w=44.04 l=0.15 nf=12 ad=7.45 as=7.45 pd=55.4 ps=55.4 $ pump switch gates on up",
+    "Xload_upb vdd upb vdd vdd sky130_fd_pr__pfet_01v8 w=44.04 l=0.15 nf=12 ad=7.45 as=7.45 pd=55.4 ps=55.4 $ pump switch gates on upb",
+    "Xload_dn  vss dn  vss vss sky130_fd_pr__nfet_01v8 w=22.02 l=0.15 nf=6 ad=4.26 as=4.26 pd=31.7 ps=31.7 $ pump switch gates on dn",
+    "Xload_dnb vss dnb vss vss sky130_fd_pr__nfet_01v8 w=22.02 l=0.15 nf=6 ad=4.26 as=4.26 pd=31.7 ps=31.7 $ pump switch gates on dnb",
+])
+
+
+def window_body(vdd):
+    """PFD alone, ref and fb each through a refbuf as in the main deck."""
+    quiet = stimulus.clock_pwl([WINDOW_FIRST], vdd, 0.5 * PERIOD, EDGE)
+    return "\n".join([
+        "Vdd     vdd  0  %g" % vdd,
+        "Vss     vss  0  0",
+        "Vrst    rst  0  pwl(0 %g %.6g %g %.6g 0)" % (vdd, WINDOW_FIRST - 2e-9, vdd, WINDOW_FIRST - 1.9e-9),
+        "Vref    ref_source 0  %s" % quiet,
+        "Rref    ref_source ref_in %g" % SOURCE_OHMS,
+        "Xrefbuf ref_in ref vdd vss refbuf",
+        "Vfb     fb_source  0  %s" % quiet,
+        "Rfb     fb_source  fb_in %g" % SOURCE_OHMS,
+        "Xfbdrive fb_in fb vdd vss refbuf",
+        "Xpfd    ref fb rst up upb dn dnb early late vdd vss pfd",
+        "Cwearly early vss 5f $ wire, estimate: logic input",
+        "Cwlate  late  vss 5f $ wire, estimate: logic input",
+        SWITCH_LOADS,
+        ".tran 10p %.6g 0 %g" % (WINDOW_FIRST + PERIOD, WINDOW_MAX_STEP),
+    ])
+
+
+def trial_sources(vdd, offsets):
+    """alter lines for the ref and fb sources, one cycle for each fb offset."""
+    reference = WINDOW_FIRST + PERIOD * np.arange(len(offsets))
+    feedback = reference + np.asarray(offsets, dtype=float)
+    lines = []
+    for name, rises in (("vref", reference), ("vfb", feedback)):
+        text = stimulus.clock_pwl(rises, vdd, 0.5 * PERIOD, EDGE)
+        lines.append("alter @%s[pwl] = [ %s ]" % (name, text[4:-1]))
+    return lines, reference
+
+
+def trial_flags(waves, vdd, count):
+    """(pin offset, late, early) of each of count cycles of one trial."""
+    time = waves["time"]
+    half = vdd / 2
+    ref_edges = measure.crossings(time, waves["v(ref)"], half, "rise")
+    fb_edges = measure.crossings(time, waves["v(fb)"], half, "rise")
+    if ref_edges.size != count or fb_edges.size != count:
+        raise PfdError("trial of %d cycles has %d ref and %d fb edges" % (count, ref_edges.size, fb_edges.size))
+    cycles = []
+    for ref_edge, fb_edge in zip(ref_edges, fb_edges):
+        at = max(ref_edge, fb_edge) + WINDOW_READ
+        cycles.append((float(fb_edge - ref_edge), flag(time, waves["v(late)"], at, vdd),
+                       flag(time, waves["v(early)"], at, vdd)))
+    return cycles
+
+
+def window_trials(name, body, vdd):
+    """Run function of one session: offsets in, trial_flags out."""
+    vectors = ["v(ref)", "v(fb)", "v(late)", "v(early)"]
+    session = spice.Session(name, body, vectors)
+
+    def trial(offsets):
+        lines, reference = trial_sources(vdd, offsets)
+        stop = reference[-1] + max(0.0, offsets[-1]) + WINDOW_READ + 0.2e-9
+        said = session.command(*lines)
+        if any(not re.match(r"\s*(ngspice \d+ ->.*)?$", line) for line in said.splitlines()):
+            raise PfdError("ngspice refused the trial's sources: %s" % said.strip()[-200:])
+        session.command("tran 10p %.6g 0 %g" % (stop, WINDOW_MAX_STEP))
+        waves = session.waves()
+        session.command("destroy all")
+        return trial_flags(waves, vdd, len(offsets))
+
+    return session, trial
+
+
+def bisect_window(trial, bracket=WINDOW_BRACKET, step=WINDOW_STEP):
+    """Late and early window edges in seconds at the PFD's pins.
+
+    Each edge is the pin offset of the smallest source offset found to read
+    unclean, once the source offsets that read clean and unclean lie within
+    step of each other. Both sides are bisected in the same trials, and an
+    edge that no trial has bounded from both sides is refused.
+    """
+    sides = {name: {"clean": bracket[0], "unclean": bracket[1], "pin": None, "tested": set()}
+             for name in ("late", "early")}
+    while any(side["unclean"] - side["clean"] > step for side in sides.values()):
+        middle = {name: 0.5 * (side["clean"] + side["unclean"]) for name, side in sides.items()}
+        late, early = led(trial, [middle["late"], -middle["early"]])
+        if late[2] or early[1]:
+            raise PfdError("flag on the wrong side: late trial %s, early trial %s" % (late, early))
+        for name, cycle, unclean in (("late", late, late[1]), ("early", early, early[2])):
+            side = sides[name]
+            if unclean:
+                side.update(unclean=middle[name], pin=abs(cycle[0]))
+                side["tested"].add("unclean")
+            else:
+                side["clean"] = middle[name]
+                side["tested"].add("clean")
+    for name, side in sides.items():
+        if side["tested"] != {"clean", "unclean"}:
+            raise PfdError("%s edge lies outside %.0f to %.0f ps" % (name, bracket[0] * 1e12, bracket[1] * 1e12))
+    return sides["late"]["pin"], sides["early"]["pin"]
+
+
+def led(trial, offsets):
+    """Flags of each offset's cycle, after one cycle at zero offset.
+
+    The cycle after the operating point read 13 to 20 ps narrower than
+    later cycles (tt, schematic), so the trial starts with a cycle that is
+    not read. Each flip-flop then samples after a clean cycle of its own,
+    as in lock, because a cycle set to read one flag leaves the other clean.
+    """
+    cycles = trial([0.0] + list(offsets))
+    if cycles[0][1:] != (0, 0):
+        raise PfdError("the cycle at zero offset reads unclean: %s" % (cycles[0],))
+    return cycles[1:]
+
+
+def window_edges(name, body, vdd, bracket=WINDOW_BRACKET):
+    session, trial = window_trials(name, body, vdd)
+    with session:
+        return bisect_window(trial, bracket)
+
+
 # ---------------------------------------------------------------- measures
 def pulse_after(time, value, level, start, stop):
     """Width of the first high pulse that starts in [start, stop), or 0 if none."""
@@ -169,6 +312,11 @@ def main():
     spice.figure("early_500ps", flags["early_500"][1])
     clean = all(late == 0 and early == 0 for late, early in (flags["late_100"], flags["early_100"]))
     spice.figure("clean_100ps", 1 if clean else 0)
+
+    # window edges by bisection
+    late, early = window_edges("window", window_body(vdd), vdd)
+    spice.figure("window_late_ps", late * 1e12)
+    spice.figure("window_early_ps", early * 1e12)
 
     # wake from rst, pulses of the first cycle less the reset pulse
     for name, _ in WAKE:

@@ -8,6 +8,7 @@ import re
 import numpy as np
 
 from albiq import measure, oscillator, spice, stimulus
+from bench import pfd
 
 PERIOD = 10e-9
 EDGE = 60e-12
@@ -560,6 +561,47 @@ def pulse_table(charges, response, lags):
     return np.linalg.lstsq(matrix, response[windows], rcond=None)[0]
 
 
+# ---------------------------------------------------------------- lock window
+def window_body(vdd):
+    """The static-phase deck's refbuf and PFD alone, for the lock window.
+
+    Mismatch is drawn for the kit's devices in deck order, and loop_front
+    has only the refbuf ahead of the PFD, so this deck draws the same PFD
+    as the static-phase deck of the sample. Its fb is driven as there.
+    """
+    quiet = stimulus.clock_pwl([pfd.WINDOW_FIRST], vdd, 0.5 * PERIOD, EDGE)
+    return "\n".join([
+        supplies(vdd),
+        "Vrst    rst  0  pwl(0 %g %.6g %g %.6g 0)" % (vdd, pfd.WINDOW_FIRST - 2e-9, vdd, pfd.WINDOW_FIRST - 1.9e-9),
+        "Vref    ref_source 0  %s" % quiet,
+        "Rref    ref_source ref_in %g" % SOURCE_OHMS,
+        "Vfb     fb_source  0  %s" % quiet,
+        "Rfb     fb_source  fb  %g" % SOURCE_OHMS,
+        "Cwfb    fb vss 5f $ wire, estimate",
+        "Xrefbuf ref_in ref vdd vss refbuf",
+        "Xpfd    ref fb rst up upb dn dnb early late vdd vss pfd",
+        "Cwflags early vss 5f $ wire, estimate: logic input",
+        "Cwflag2 late  vss 5f $ wire, estimate: logic input",
+        pfd.SWITCH_LOADS,
+        ".tran 10p %.6g 0 %g" % (pfd.WINDOW_FIRST + PERIOD, pfd.WINDOW_MAX_STEP),
+    ])
+
+
+def window_margin(late, early, phases):
+    """Least distance from any static phase to the window's edges.
+
+    A static phase is fb less ref at the pins, so it must lie between
+    -early and late, and the margin is the least of late - phase and
+    early + phase over all phases.
+    """
+    phases = np.asarray(phases, dtype=float).ravel()
+    if phases.size < 1 or not np.all(np.isfinite(phases)):
+        raise PumpError("no finite static phases to judge")
+    if not (np.isfinite(late) and np.isfinite(early) and late > 0 and early > 0):
+        raise PumpError("window edges must be finite and positive")
+    return float(min(np.min(late - phases), np.min(early + phases)))
+
+
 # ---------------------------------------------------------------- start
 def pump_start(vdd):
     """Time from the pump's enable to 90% of its up and down current, the slower."""
@@ -780,6 +822,12 @@ def main():
     spice.figure("dump_error_mv", abs(largest(dumps)) * 1e3)
     spice.figure("static_phase_ps", largest(phases) * 1e12)
     spice.figure("spur_dbc", max(spurs_dbc))
+
+    # lock window of this sample's PFD about its static phases
+    late, early = pfd.window_edges("window", window_body(vdd), vdd)
+    spice.figure("window_late_ps", late * 1e12)
+    spice.figure("window_early_ps", early * 1e12)
+    spice.figure("window_margin_ps", window_margin(late, early, phases) * 1e12)
 
 
 if __name__ == "__main__":

@@ -63,52 +63,78 @@ Xdelay_r   reset_fast reset vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ about 3
 Xdelay_c   reset vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ about 2 fF beside the flip-flops' gates
 Cwreset    reset vss 4f $ wire, estimate
 
-* late is not fb sampled at ref plus 300 ps, early is not ref sampled at fb plus 300 ps
+* late is fb not yet high at ref plus the window, early is ref not yet high
+* at fb plus the window. The clock side delays by a poly resistor into a gate
+* capacitance through two inverters, and the sampled input passes four
+* inverters. The spare two slow down at ss by about what the resistor adds,
+* so the window moves much less over the corners than either delay.
 
 * -------------------------------------------------- late sense
-Xlate_dly1_p late_dly_in ref      vdd      vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ drives the delay resistor
-Xlate_dly1_n late_dly_in ref      vss      vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the delay resistor
-Xsense_late_r late_dly_in late_dly_rc vss sky130_fd_pr__res_high_po w=0.35 l=5 $ RC holds the 300 ps window over corners
-Xsense_late_c late_dly_rc vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ RC holds the 300 ps window over corners
-Xlate_dly2_p late_clk late_dly_rc vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ squares the slow RC edge, clocks the sampling flip-flop
-Xlate_dly2_n late_clk late_dly_rc vss      vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ squares the slow RC edge, clocks the sampling flip-flop
-Xlate_a_p1  late_a_m fb       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ data stage, minimum plus
-Xlate_a_p2  late_s1  late_clk late_a_m vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ data stage, minimum plus
-Xlate_a_n   late_s1  fb       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-Xlate_b_p   late_s2  late_clk vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ precharge stage
-Xlate_b_n1  late_s2  late_s1  late_b_m vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78     $ evaluate stack
-Xlate_b_n2  late_b_m late_clk vss      vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78     $ evaluate stack
-Xlate_c_p   late_s3  late_s2  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output stage
-Xlate_c_n1  late_s3  late_clk late_c_m vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78     $ output stack
-Xlate_c_n2  late_c_m late_s2  vss      vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78     $ output stack
-Xlate_q1_p  late_q   late_s3  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, flag is read once a cycle
-Xlate_q1_n  late_q   late_s3  vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, flag is read once a cycle
-Xlate_keep_p late_s3  late_q   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ weak keeper, flag holds while the other clock stops
-Xlate_keep_n late_s3  late_q   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ weak keeper, flag holds while the other clock stops
-Xlate_q2_p  late     late_q   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98     $ drives the logic input
-Xlate_q2_n  late     late_q   vss      vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78     $ drives the logic input
+Xlate_dly1_p   late_dly_in    ref            vdd        vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the RC node, edge not timed
+Xlate_dly1_n   late_dly_in    ref            vss        vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down, so the resistor sets the edge
+Xsense_late_r late_dly_in late_dly_rc vss sky130_fd_pr__res_high_po w=0.35 l=4.1 $ about 5.0 kOhm, with the capacitor sets the window
+Xsense_late_c  vss            late_dly_rc    vss        vss  sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate capacitance, about 23 fF, drops slightly at ss
+Cwlate_rc late_dly_rc vss 1f $ wire, estimate
+Xlate_dly2_p   late_clk       late_dly_rc    vdd        vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ switches near mid-supply, clocks the flip-flop
+Xlate_dly2_n   late_clk       late_dly_rc    vss        vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ switches near mid-supply, clocks the flip-flop
+Cwlate_clk late_clk vss 2f $ wire, estimate
+Xlate_data1_p  late_data1     fb             vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum plus, one of four gate delays
+Xlate_data1_n  late_data1     fb             vss        vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one of four gate delays
+Xlate_data2_p  late_data2     late_data1     vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum plus, one of four gate delays
+Xlate_data2_n  late_data2     late_data1     vss        vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one of four gate delays
+Xlate_data3_p  late_data3     late_data2     vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum plus, one of four gate delays
+Xlate_data3_n  late_data3     late_data2     vss        vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one of four gate delays
+Xlate_data4_p  late_data      late_data3     vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum plus, one of four gate delays
+Xlate_data4_n  late_data      late_data3     vss        vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one of four gate delays
+Cwlate_data late_data vss 1f $ wire, estimate
+Xlate_a_p1     late_a_m       late_data      vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ data stage, minimum plus
+Xlate_a_p2     late_s1        late_clk       late_a_m   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ data stage, minimum plus
+Xlate_a_n      late_s1        late_data      vss        vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+Xlate_b_p      late_s2        late_clk       vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ precharge stage
+Xlate_b_n1     late_s2        late_s1        late_b_m   vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78     $ evaluate stack
+Xlate_b_n2     late_b_m       late_clk       vss        vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78     $ evaluate stack
+Xlate_c_p      late_s3        late_s2        vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output stage
+Xlate_c_n1     late_s3        late_clk       late_c_m   vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78     $ output stack
+Xlate_c_n2     late_c_m       late_s2        vss        vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78     $ output stack
+Xlate_q1_p     late_q         late_s3        vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, flag is read once a cycle
+Xlate_q1_n     late_q         late_s3        vss        vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, flag is read once a cycle
+Xlate_keep_p   late_s3        late_q         vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ weak keeper, flag holds while the other clock stops
+Xlate_keep_n   late_s3        late_q         vss        vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ weak keeper, flag holds while the other clock stops
+Xlate_q2_p     late           late_q         vdd        vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98     $ drives the logic input
+Xlate_q2_n     late           late_q         vss        vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78     $ drives the logic input
 
 * ------------------------------------------------- early sense
-Xearly_dly1_p early_dly_in fb       vdd      vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives the delay resistor
-Xearly_dly1_n early_dly_in fb       vss      vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the delay resistor
-Xsense_early_r early_dly_in early_dly_rc vss sky130_fd_pr__res_high_po w=0.35 l=5 $ RC holds the 300 ps window over corners
-Xsense_early_c early_dly_rc vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ RC holds the 300 ps window over corners
-Xearly_dly2_p early_clk early_dly_rc vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ squares the slow RC edge, clocks the sampling flip-flop
-Xearly_dly2_n early_clk early_dly_rc vss      vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ squares the slow RC edge, clocks the sampling flip-flop
-Xearly_a_p1 early_a_m ref      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ data stage, minimum plus
-Xearly_a_p2 early_s1 early_clk early_a_m vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ data stage, minimum plus
-Xearly_a_n  early_s1 ref      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-Xearly_b_p  early_s2 early_clk vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stage
-Xearly_b_n1 early_s2 early_s1 early_b_m vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78    $ evaluate stack
-Xearly_b_n2 early_b_m early_clk vss      vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ evaluate stack
-Xearly_c_p  early_s3 early_s2 vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output stage
-Xearly_c_n1 early_s3 early_clk early_c_m vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ output stack
-Xearly_c_n2 early_c_m early_s2 vss      vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78    $ output stack
-Xearly_q1_p early_q  early_s3 vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, flag is read once a cycle
-Xearly_q1_n early_q  early_s3 vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, flag is read once a cycle
-Xearly_keep_p early_s3 early_q  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper, flag holds while the other clock stops
-Xearly_keep_n early_s3 early_q  vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper, flag holds while the other clock stops
-Xearly_q2_p early    early_q  vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98     $ drives the logic input
-Xearly_q2_n early    early_q  vss      vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78     $ drives the logic input
+Xearly_dly1_p  early_dly_in   fb             vdd        vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the RC node, edge not timed
+Xearly_dly1_n  early_dly_in   fb             vss        vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down, so the resistor sets the edge
+Xsense_early_r early_dly_in early_dly_rc vss sky130_fd_pr__res_high_po w=0.35 l=4.1 $ about 5.0 kOhm, with the capacitor sets the window
+Xsense_early_c vss            early_dly_rc   vss        vss  sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate capacitance, about 23 fF, drops slightly at ss
+Cwearly_rc early_dly_rc vss 1f $ wire, estimate
+Xearly_dly2_p  early_clk      early_dly_rc   vdd        vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ switches near mid-supply, clocks the flip-flop
+Xearly_dly2_n  early_clk      early_dly_rc   vss        vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ switches near mid-supply, clocks the flip-flop
+Cwearly_clk early_clk vss 2f $ wire, estimate
+Xearly_data1_p early_data1    ref            vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum plus, one of four gate delays
+Xearly_data1_n early_data1    ref            vss        vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one of four gate delays
+Xearly_data2_p early_data2    early_data1    vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum plus, one of four gate delays
+Xearly_data2_n early_data2    early_data1    vss        vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one of four gate delays
+Xearly_data3_p early_data3    early_data2    vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum plus, one of four gate delays
+Xearly_data3_n early_data3    early_data2    vss        vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one of four gate delays
+Xearly_data4_p early_data     early_data3    vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum plus, one of four gate delays
+Xearly_data4_n early_data     early_data3    vss        vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one of four gate delays
+Cwearly_data early_data vss 1f $ wire, estimate
+Xearly_a_p1    early_a_m      early_data     vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ data stage, minimum plus
+Xearly_a_p2    early_s1       early_clk      early_a_m  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ data stage, minimum plus
+Xearly_a_n     early_s1       early_data     vss        vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+Xearly_b_p     early_s2       early_clk      vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge stage
+Xearly_b_n1    early_s2       early_s1       early_b_m  vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78    $ evaluate stack
+Xearly_b_n2    early_b_m      early_clk      vss        vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ evaluate stack
+Xearly_c_p     early_s3       early_s2       vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output stage
+Xearly_c_n1    early_s3       early_clk      early_c_m  vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ output stack
+Xearly_c_n2    early_c_m      early_s2       vss        vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78    $ output stack
+Xearly_q1_p    early_q        early_s3       vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, flag is read once a cycle
+Xearly_q1_n    early_q        early_s3       vss        vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, flag is read once a cycle
+Xearly_keep_p  early_s3       early_q        vdd        vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper, flag holds while the other clock stops
+Xearly_keep_n  early_s3       early_q        vss        vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper, flag holds while the other clock stops
+Xearly_q2_p    early          early_q        vdd        vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98     $ drives the logic input
+Xearly_q2_n    early          early_q        vss        vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78     $ drives the logic input
 
 .ends pfd

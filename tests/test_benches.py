@@ -232,6 +232,76 @@ def test_overlap_in_both_orders():
         pfd.overlap(None, 0.0, 150e-12, 200e-12)
 
 
+def edge_trial(late_edge, early_edge, skew=3e-12, log=None):
+    """Fake trial: a cycle reads late past late_edge and early past early_edge, at the pins."""
+    def trial(offsets):
+        if log is not None:
+            log.append(list(offsets))
+        cycles = []
+        for offset in offsets:
+            pin = offset + skew
+            cycles.append((pin, int(pin >= late_edge), int(-pin >= early_edge)))
+        return cycles
+    return trial
+
+
+@pytest.mark.parametrize("late_edge, early_edge", [(131.3e-12, 117.7e-12), (117.7e-12, 131.3e-12)])
+def test_bisect_window_finds_each_edge_within_a_step(late_edge, early_edge):
+    log = []
+    late, early = pfd.bisect_window(edge_trial(late_edge, early_edge, log=log))
+    assert late_edge <= late <= late_edge + pfd.WINDOW_STEP
+    assert early_edge <= early <= early_edge + pfd.WINDOW_STEP
+    assert all(offsets[0] == 0.0 and len(offsets) == 3 for offsets in log)
+    assert len(log) == 7
+
+
+def test_bisect_window_refuses_an_edge_outside_the_bracket():
+    with pytest.raises(pfd.PfdError):
+        pfd.bisect_window(edge_trial(400e-12, 120e-12))
+    with pytest.raises(pfd.PfdError):
+        pfd.bisect_window(edge_trial(120e-12, 20e-12))
+
+
+def test_bisect_window_refuses_flags_on_the_wrong_side():
+    def swapped(offsets):
+        return [(pin, flags[1], flags[0]) for pin, *flags in edge_trial(130e-12, 130e-12)(offsets)]
+    with pytest.raises(pfd.PfdError):
+        pfd.bisect_window(swapped)
+
+
+def test_led_drops_the_first_cycle_and_refuses_it_unclean():
+    assert pfd.led(edge_trial(130e-12, 130e-12, skew=0.0), [150e-12, -50e-12]) == [
+        (150e-12, 1, 0), (-50e-12, 0, 0)]
+    with pytest.raises(pfd.PfdError):
+        pfd.led(edge_trial(130e-12, 130e-12, skew=200e-12), [0.0])
+
+
+def test_trial_sources_one_cycle_an_offset():
+    lines, reference = pfd.trial_sources(VDD, [0.0, 140e-12, -120e-12])
+    assert reference == pytest.approx(pfd.WINDOW_FIRST + pfd.PERIOD * np.arange(3))
+    assert lines[0].startswith("alter @vref[pwl] = [ 0 0 ") and lines[1].startswith("alter @vfb[pwl] = [ 0 0 ")
+    fb = [float(word) for word in lines[1].split("[")[2].split("]")[0].split()]
+    rises = fb[2::8]
+    assert rises == pytest.approx(reference + np.array([0.0, 140e-12, -120e-12]), abs=1e-15)
+
+
+def test_trial_flags_signs_and_levels():
+    time = np.linspace(0.0, 30e-9, 30001)
+    offsets = [0.0, 150e-12, -140e-12]
+    reference = 3e-9 + 10e-9 * np.arange(3)
+    ref = sum(np.where((time > edge) & (time < edge + 5e-9), VDD, 0.0) for edge in reference)
+    fb = sum(np.where((time > edge + offset) & (time < edge + offset + 5e-9), VDD, 0.0)
+             for edge, offset in zip(reference, offsets))
+    late = np.where((time > 14e-9) & (time < 22e-9), VDD, 0.0)
+    early = np.where(time > 24e-9, VDD, 0.0)
+    waves = {"time": time, "v(ref)": ref, "v(fb)": fb, "v(late)": late, "v(early)": early}
+    cycles = pfd.trial_flags(waves, VDD, 3)
+    assert [cycle[1:] for cycle in cycles] == [(0, 0), (1, 0), (0, 1)]
+    assert [cycle[0] for cycle in cycles] == pytest.approx(offsets, abs=2e-12)
+    with pytest.raises(pfd.PfdError):
+        pfd.trial_flags(waves, VDD, 4)
+
+
 # ---------------------------------------------------------------- fbdiv
 def fbdiv_edges(period=2e-9, release=20.5e-9, first=30.1e-9, count=5):
     clock = np.arange(40) * period

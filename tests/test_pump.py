@@ -406,6 +406,27 @@ def test_static_phase_deck_draws_the_spur_decks_pump():
     assert spur.index("Xcp") == len(spur) - 1
 
 
+def test_window_deck_draws_the_static_phase_decks_pfd():
+    # the window deck must open with the same kit instances as the static-phase deck, up to its PFD
+    def instances(text):
+        return [line.split()[0] for line in text.splitlines() if line.startswith("X")]
+    edges = pump.START + np.arange(3) * pump.PERIOD
+    static = instances(pump.loop_front(1.8, edges, edges))
+    window = instances(pump.window_body(1.8))
+    assert window[:window.index("Xpfd") + 1] == static[:static.index("Xpfd") + 1] == ["Xrefbuf", "Xpfd"]
+
+
+def test_window_margin_takes_the_nearer_edge():
+    assert pump.window_margin(130e-12, 120e-12, [-30e-12, -10e-12, 5e-12]) == pytest.approx(90e-12)
+    assert pump.window_margin(120e-12, 130e-12, [30e-12]) == pytest.approx(90e-12)
+    assert pump.window_margin(130e-12, 120e-12, [30e-12]) == pytest.approx(100e-12)
+    assert pump.window_margin(130e-12, 120e-12, [-150e-12]) == pytest.approx(-30e-12)
+    for late, early, phases in ((130e-12, 120e-12, []), (130e-12, np.nan, [0.0]), (-1e-12, 120e-12, [0.0]),
+                                (130e-12, 120e-12, [np.nan])):
+        with pytest.raises(pump.PumpError):
+            pump.window_margin(late, early, phases)
+
+
 def near(expected, rel=1e-9, abs=0.0):
     """pytest.approx without its 1e-12 absolute tolerance, which passes any charge in C."""
     return pytest.approx(expected, rel=rel, abs=abs)
