@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# pfd.py : reset pulse, lock-sense flags and wake from reset
+# pfd.py : reset pulse, lock-sense flags and window, wake from reset
 # ----------------------------------------------------------------------------
 import re
 
@@ -140,10 +140,11 @@ def window_body(vdd):
     ])
 
 
-def trial_sources(vdd, offsets):
-    """alter lines for the ref and fb sources, one cycle for each fb offset."""
+def trial_sources(vdd, offsets, skew=0.0):
+    """alter lines for the ref and fb sources, one cycle for each fb offset,
+    fb's source moved later by skew to meet ref's extra delay to the pins."""
     reference = WINDOW_FIRST + PERIOD * np.arange(len(offsets))
-    feedback = reference + np.asarray(offsets, dtype=float)
+    feedback = reference + np.asarray(offsets, dtype=float) + skew
     lines = []
     for name, rises in (("vref", reference), ("vfb", feedback)):
         text = stimulus.clock_pwl(rises, vdd, 0.5 * PERIOD, EDGE)
@@ -167,14 +168,14 @@ def trial_flags(waves, vdd, count):
     return cycles
 
 
-def window_trials(name, body, vdd):
+def window_trials(name, body, vdd, skew=0.0):
     """Run function of one session: offsets in, trial_flags out."""
     vectors = ["v(ref)", "v(fb)", "v(late)", "v(early)"]
     session = spice.Session(name, body, vectors)
 
     def trial(offsets):
-        lines, reference = trial_sources(vdd, offsets)
-        stop = reference[-1] + max(0.0, offsets[-1]) + WINDOW_READ + 0.2e-9
+        lines, reference = trial_sources(vdd, offsets, skew)
+        stop = reference[-1] + max(0.0, offsets[-1] + skew) + WINDOW_READ + 0.2e-9
         said = session.command(*lines)
         if any(not re.match(r"\s*(ngspice \d+ ->.*)?$", line) for line in said.splitlines()):
             raise PfdError("ngspice refused the trial's sources: %s" % said.strip()[-200:])
@@ -229,8 +230,8 @@ def led(trial, offsets):
     return cycles[1:]
 
 
-def window_edges(name, body, vdd, bracket=WINDOW_BRACKET):
-    session, trial = window_trials(name, body, vdd)
+def window_edges(name, body, vdd, skew=0.0, bracket=WINDOW_BRACKET):
+    session, trial = window_trials(name, body, vdd, skew)
     with session:
         return bisect_window(trial, bracket)
 

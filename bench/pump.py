@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# pump.py : pump current, dump node, static phase error and reference spur
+# pump.py : pump current, dump node, static phase, spur, window margin
 # ----------------------------------------------------------------------------
 import contextlib
 import os
@@ -328,6 +328,8 @@ def phase_transfers(vdd, points, name="static_phase"):
 
 
 OFFSETS = (-90e-12, -45e-12, 0.0, 45e-12, 90e-12)
+# fb's source leads by about the refbuf's delay, so that offsets land near zero at the PFD.
+REFBUF_SKEW = 0.16e-9
 PER_OFFSET = 4
 
 
@@ -337,8 +339,7 @@ def phase_edges():
     reference = START + np.arange(count) * PERIOD
     feedback = np.concatenate([reference[k * PER_OFFSET:(k + 1) * PER_OFFSET] + offset
                                for k, offset in enumerate(OFFSETS)])
-    # The refbuf's delay is matched roughly so the offsets land near zero at the PFD.
-    return reference, feedback + 0.16e-9
+    return reference, feedback + REFBUF_SKEW
 
 
 def transfer(vdd, waves, reference, feedback):
@@ -824,7 +825,7 @@ def main():
     spice.figure("spur_dbc", max(spurs_dbc))
 
     # lock window of this sample's PFD about its static phases
-    late, early = pfd.window_edges("window", window_body(vdd), vdd)
+    late, early = pfd.window_edges("window", window_body(vdd), vdd, REFBUF_SKEW)
     spice.figure("window_late_ps", late * 1e12)
     spice.figure("window_early_ps", early * 1e12)
     spice.figure("window_margin_ps", window_margin(late, early, phases) * 1e12)

@@ -66,8 +66,13 @@ Cwreset    reset vss 4f $ wire, estimate
 * late is fb not yet high at ref plus the window, early is ref not yet high
 * at fb plus the window. The clock side delays by a poly resistor into a gate
 * capacitance through two inverters, and the sampled input passes four
-* inverters. The spare two slow down at ss by about what the resistor adds,
-* so the window moves much less over the corners than either delay.
+* inverters. The kit's poly resistors and MIM capacitors are both high at ss
+* and low at ff, and high_po's temperature coefficient is positive, so an RC
+* of the two moves to 1.37 and 0.72 times its tt value (the devices alone,
+* kit models at ss and ff). A gate capacitance moves about 2% against the
+* resistor, and the two spare inverters take back at ss about what the RC
+* adds, so the window is 136, 132 and 124 ps at tt, ss and ff on both sides
+* (pfd bench, schematic, 2026-12-24).
 
 * -------------------------------------------------- late sense
 Xlate_dly1_p   late_dly_in    ref            vdd        vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the RC node, edge not timed

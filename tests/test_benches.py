@@ -283,6 +283,9 @@ def test_trial_sources_one_cycle_an_offset():
     fb = [float(word) for word in lines[1].split("[")[2].split("]")[0].split()]
     rises = fb[2::8]
     assert rises == pytest.approx(reference + np.array([0.0, 140e-12, -120e-12]), abs=1e-15)
+    lines, _ = pfd.trial_sources(VDD, [0.0, 140e-12], skew=160e-12)
+    fb = [float(word) for word in lines[1].split("[")[2].split("]")[0].split()]
+    assert fb[2::8] == pytest.approx(reference[:2] + np.array([160e-12, 300e-12]), abs=1e-15)
 
 
 def test_trial_flags_signs_and_levels():
