@@ -219,9 +219,9 @@ def bisect_window(trial, bracket=WINDOW_BRACKET, step=WINDOW_STEP):
 def led(trial, offsets):
     """Flags of each offset's cycle, after one cycle at zero offset.
 
-    The cycle after the operating point read 13 to 20 ps narrower than
-    later cycles (tt, schematic), so the trial starts with a cycle that is
-    not read. Each flip-flop then samples after a clean cycle of its own,
+    Read in the first cycle after the operating point, the late edge came
+    8 ps early (tt, schematic), so the trial starts with a cycle that is not
+    read. Each flip-flop then samples after a clean cycle of its own,
     as in lock, because a cycle set to read one flag leaves the other clean.
     """
     cycles = trial([0.0] + list(offsets))
