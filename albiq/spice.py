@@ -159,7 +159,8 @@ def run_series(name, body, vectors, steps, analysis, extra_includes=()):
 
 
 # ---------------------------------------------------------------- interactive session
-ERROR_MARKERS = ("Error", "error:", "Timestep too small", "singular matrix")
+# An alter of a long vector answers "too many args" and leaves the old value.
+ERROR_MARKERS = ("Error", "error:", "Timestep too small", "singular matrix", "too many args")
 
 
 class Session:

@@ -355,15 +355,20 @@ below gives each finding with its fix and the rows or runs that cover it. Figure
    * - N4
      - A bank step of 2 counts lets a count off by one move the search's last decision by half a step.
      - serious
-     - Planned: a divide-by-2 prescaler on I read as the count's least significant bit (P2), 10 counts a step,
-       and a tie that decides nothing.
-     - Open (pending ``search-resolution``), for the search and lock detection repairs.
+     - I is counted through a gated TSPC divide-by-2 (prescaler), whose frozen state before and after the
+       window gives the count's least significant bit: 1280 counts a window, 10 a step. A count equal to the target
+       ends the search on the trial code, and search_fail is set only beyond 0.6 step on the finer count.
+     - Logic bench cases count_identity, target_* (30: ten positions across a step, counts off by -1, 0 and +1),
+       beyond_*, below_* and every_code_slow/fast; model bench row cold_start on the path without a retry.
    * - N5
      - The lock flag rises on phase alone, so a loop slipping by up to about 1700 ppm, or held at its tuning
        limit, is flagged locked.
      - serious
-     - Planned: lock needs a slip bound of 250 ppm and vctrl away from a rail (P1).
-     - Open (pending ``lock-slip``), for the search and lock detection repairs.
+     - Lock needs 128 clean cycles in a window of 124 to 136 ps (a slip under 250 ppm), then two decisions of
+       the vkeep monitor that vctrl lies between taps 3 and 30, with the monitor on for the whole acquisition.
+     - Logic bench cases tuning_limit_* (8), slip_500ppm_mid_range, lock_point_117v_at_171v,
+       lock_point_057v_at_189v, wake_far_off_relocks, wake_hot_falls_back and monitor_start; lock bench rows
+       lock_corner_detect and lock_typical_detect on transistors.
    * - N6
      - One CI run took about 170 core-minutes, and the model's block measurements ran ten times in it.
      - serious
@@ -374,7 +379,8 @@ below gives each finding with its fix and the rows or runs that cover it. Figure
        runs cut to 50 and 450 ns.
      - The README's CPU table, from the clean-clone CI run; the model bench at tt, ss and ff (schematic,
        2026-12-24) took 271, 245 and 294 s of CPU against 521, 635 and 686 s, with every model row within 0.002
-       of its unit; pending ``ci-time`` while the sum exceeds its budget.
+       of its unit; pending ``ci-time`` while the sum exceeds its budget, after the three attempts at the lock
+       run's cost in Albiq design failures, section 20.
    * - N7
      - The whole-loop run set its reference period to 20 oscillator periods, so it started in frequency lock and
        never acquired the preset's frequency error.
@@ -385,13 +391,18 @@ below gives each finding with its fix and the rows or runs that cover it. Figure
    * - P1
      - A 100 ppm lock rule needs about 600 clean cycles with a ±300 ps window, beyond the 4 us time-outs.
      - serious
-     - Planned: a 250 ppm bound (M = 128, W up to ±160 ps).
-     - Open (pending ``lock-slip``).
+     - A 250 ppm bound: M = 128 and a window held at 124 to 136 ps over the corners by an RC of high_po into a
+       gate capacitance less two spare gate delays; the static phase is held inside it with a margin of at least
+       45 ps, and the lock and wake time-outs stay above the time to the flag (about 171 cycles on the plant).
+     - Rows pfd_window_late and pfd_window_early (102 to 160 ps) at every corner; pump_window_margin at every
+       corner and pump_window_margin_mismatch in ten samples at tt; the logic bench's flag cases.
    * - P2
      - Counting I directly misses setup at the slow corner, and a longer window breaks the cold start.
      - serious
-     - Planned: the divide-by-2 prescaler of N4.
-     - Open (pending ``search-resolution``).
+     - The divide-by-2 prescaler of N4, with a glitch-free gate on run and its load on I matched on Q, Ib and Qb.
+     - Prescaler bench rows prescaler_count, prescaler_count_far, prescaler_levels, prescaler_edge,
+       prescaler_gate_runts, prescaler_hold, prescaler_fmax, prescaler_power and prescaler_load_match at every
+       corner; the counter's clock is constrained when the flow is written (pending flow rows).
    * - P3
      - A larger pump raises its per-cycle charge errors, because C2 does not scale with the filter.
      - minor

@@ -10,7 +10,8 @@ kept below with its cause and its fix. The runs were the block benches under ``s
 same netlists, all on schematics with estimated wire loads. Sections 2 to 6 are the first cut, sections 7 to 10 the
 repairs, section 11 the loop at every corner, section 12 the loop model against the runs and the oscillator's start,
 section 13 the varactor's bias after the oscillator's enable, sections 14 to 17 the repairs of the review of the
-logic, model and corner loop, section 18 the model against the settled runs, and section 19 what is still open.
+logic, model and corner loop, section 18 the model against the settled runs, section 20 the whole-loop run's cost,
+section 21 the search resolution and lock detection, and section 22 what is still open.
 
 2. Oscillator
 =============
@@ -220,7 +221,7 @@ The following failures were met while the varactor was redesigned for a positive
      - The V/R tail reference is kept.
    * - Three slices at a 0.33 V stagger still peaked at 107.5 MHz/V at ss and -40 C (third attempt).
      - The C-V is steeper cold.
-     - Reverted to two slices. The gain rows at the temperature ends stay open (section 19).
+     - Reverted to two slices. The gain rows at the temperature ends stay open (section 22).
    * - Decks with a bank bit on at -40 C needed source stepping for their operating point (130 of 146 at ff).
      - Not found. It needs an on switch with the plate pull-downs, all at 0 V, and it shows at tt and -40 C with an
        ideal ibias as well. Every deck converges by source stepping.
@@ -268,7 +269,7 @@ findings L4 to L6).
    * - The trim range reached 3.56, 3.37 and 3.32 degrees at base 130 (second attempt), and 3.66 degrees at tt with a
        0.253 degree step with the stronger latch (third attempt).
      - 31 steps of at most 0.25 degree span at most 7.75 degrees.
-     - Base 133 keeps every step under 0.25 degree. The range row was replaced by the trim's headroom (section 19).
+     - Base 133 keeps every step under 0.25 degree. The range row was replaced by the trim's headroom (section 22).
    * - The comparator showed 1.5 mV of memory with its latch disconnected.
      - ngspice's default reltol of 1e-3 and a 1 ns step.
      - The comparator bench runs at reltol 1e-5, vntol 1e-8 and a 0.1 ns maximum step. Under these the first-cut
@@ -739,7 +740,113 @@ figures are from ``signoff sim`` runs of the loop bench at tt, ss and ff on 2026
        since neither overshoot can be told from the wander. With the earlier filter the overshoot was met (-18.2%)
        and the settling time missed (-57.1%).
 
-19. Open
+20. Whole-loop run cost
+=======================
+
+The failures below were met while the co-simulated lock run's CPU time was attacked at its cause (Albiq design
+review table, findings N6 and P5). The run at tt spends 1549 s in its transient: 171 000 time points, 700 000
+Newton iterations of 4578 equations, and 1119 s of it in loading the equations of about 820 transistors. The
+attempts below were ``signoff sim`` runs of the lock bench at tt and of the loop bench at tt, and a scratch deck of
+the lock run's first microsecond, on schematics on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ngspice's ``bypass`` option, which skips the model equations of devices whose voltages have not moved,
+       cut the first microsecond's CPU by 37% (131 against 208 s) but moved the loop bench's figures at tt: the
+       reference matched to the oscillator read 98.87 against 99.65 MHz, and the ten transistor cycles removed
+       57.0 against 152.6 ps (late) and 120.3 against 54.7 ps (early).
+     - A bypassed device keeps its last currents and charges while its voltages move within the Newton
+       tolerance, and over an oscillator cycle that error slows the tank by 0.8%.
+     - Not taken.
+   * - A pacing step near 20 ps in place of 10 ps cut the lock run's CPU by 20% (1389 against 1742 s) and gave a
+       wander of 6.77 ps against the row's 5 ps (0.30 ps at 10 ps) and a start frequency error of -3725 ppm
+       (-496 ppm).
+     - Trapezoidal integration slows the tank by (omega h) squared over 12, 0.53% at 20 ps against 0.13% at the
+       10 ps of the oscillator's tables, and the step's own wobble modulates it. Most time points lie on edges,
+       where the truncation error and not the pacing sets the step, so 2 times the step saves 20%.
+     - Not taken.
+   * - A pacing step near 15 ps cut the lock run's CPU by 6% (1644 against 1742 s) and gave a wander of 1.68 ps
+       and a start frequency error of -1973 ppm.
+     - As above.
+     - Not taken. The Newton tolerances were tried on the first microsecond as well: an abstol of 1e-10 A left
+       the iteration count as it was (111 500 against 112 400), a vntol of 0.1 mV cut it by 4%, and a chgtol of
+       1e-13 C halved the time points by loosening the truncation error, like a coarser step. None was taken.
+   * - The three lock runs take 87 to 95 core-minutes against their budget of 50, and the whole CI 164 to 182
+       against about 130.
+     - The run's cost a simulated microsecond is set by its transistor count and the step that its wander needs,
+       and the run must cover the logic's start, the release and at least 130 settled cycles with the flag. The
+       plan's 12 to 16 minutes a run were measured on runs that started at the release with the tank set going
+       and stopped at 1.3 us.
+     - Open after the three attempts above, with the figures of the last clean-clone CI run in the
+       README.
+
+21. Search resolution and lock detection
+========================================
+
+The failures below were met while the bank search was given a finer count and the lock flag a bound on slip
+(Albiq design review table, findings N4, N5, P1 and P2). The figures are from the logic bench on its plant, and
+from ``signoff sim`` runs of the prescaler, pfd and pump benches at tt, ss and ff on 2026-12-24, on schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - One count of window error moved the search's last decision by half a step, and a count equal to the
+       target was taken as slow.
+     - A 256-cycle window of fb gave 2 counts a bank step of 0.8%.
+     - I is counted through the divide-by-2 prescaler, gated by run, and the count is 2r + s0 - s1 from the
+       prescaler's rising edges r and its frozen state before (s0) and after (s1) the window: 1280 a window, 10 a
+       step. A tie ends the search on the trial code. The 30 target cases of the logic bench (ten positions a
+       tenth of a step apart, counts off by -1, 0 and +1) pick the nearest code with no retry. Cold start is
+       18.91, 18.98 and 18.77 us at tt, ss and ff in the model.
+   * - The lock flag rose while the loop slipped or sat at a rail.
+     - Lock was declared on 32 clean cycles of a window of about 300 ps.
+     - 128 clean cycles (250 ppm with the window at 160 ps or less) and a check that vctrl lies between vkeep's
+       taps 3 and 30. The tuning-limit cases at 100 to 2000 ppm and a 500 ppm slip with vctrl at mid-range raise
+       no flag, and a wake 0.5% off relocks in 175 cycles.
+   * - The tuning-limit cases reached no clean run at the rail in 1350 cycles, so they tested nothing.
+     - The phase crosses the window once a slip period, 10 000 cycles at 100 ppm.
+     - Once vctrl is at the rail the plant places the feedback edge 20 ps outside the window, which gives clean
+       runs of 160 and 159 cycles, and the rail check refuses them.
+   * - The rail check and the kept-code search read their first decision 60 ns after mon_en, from a monitor
+       that had not started.
+     - vkeep's monitor bias rises over about 0.3 us so that its enable kick reaches vctrl slowly, and its output
+       stays low until then, so every clean run would have been refused on transistors.
+     - mon_en is held high, with keep at the low rail tap, whenever the flag is low in a state that can set it,
+       so the first decision follows mon_en by 164 cycles at cold start and 202 after a loss. The kept-code search
+       waits 60 cycles before its first decision. The plant's monitor answers wrongly for 0.3 us after mon_en,
+       and the old logic gave 175 misses on it. The string and monitor draw about 120 uA while the flag is low,
+       estimated from the schematic and not simulated.
+   * - The lock window was about 300 ps at tt, 410 to 440 ps at ss and 210 to 220 ps at ff.
+     - The delay was an inverter's own resistance into high_po and a MIM, mostly gate delay. An RC of the kit's
+       high_po and MIM cannot hold it, because both are high at ss and low at ff (1.37 and 0.72 times tt) and
+       high_po's temperature coefficient is positive.
+     - A strong inverter drives high_po (w 0.35, l 4.1) into an nfet gate capacitance, which moves by about 2%
+       against the resistor, and the sampled input passes four inverters, whose spare two slow down at ss by
+       about what the RC adds. The window is 136.0, 132.0 and 124.1 ps at tt, ss and ff on both sides, and the
+       static phase margin inside it is 115.2, 117.9 and 102.0 ps (105.2 ps in the worst of two mismatch samples
+       run). A coarser step than 10 ps moved the bisected edge by 3 to 12 ps.
+   * - The prescaler drew 43.5 uW and its state reached pre 741 ps after I at ss.
+     - An always-on weak keeper on the TSPC state fought the output stage on every toggle.
+     - The keeper is switched on by the enable latch only while frozen: 37.8 uW and 676 ps at ss (40.6 uW and
+       484 ps at tt).
+   * - Dummies on Q, Ib and Qb matched the prescaler's load on I within 1.08 ps only.
+     - They carried the input devices' gate area but not the 2 fF input wire.
+     - Each dummy is a pfet of 2.52 um and an nfet of 1.48 um with a 2 fF wire: 0.41, 0.52 and 0.31 ps at tt, ss
+       and ff.
+   * - The first near-edge sweep of the prescaler never reached the point where the count changes at ss.
+     - The enable latch needs run 113 ps (rise) and 200 ps (fall) ahead of I's crossing at ss.
+     - The sweep spans -250 to +50 ps and two passes bisect to 0.7 ps, and a sweep with no change fails the run.
+
+22. Open
 ========
 
 The failures below are not mended yet. Each stands in signoff/pending with its figure.

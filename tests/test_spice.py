@@ -173,6 +173,7 @@ def test_run_series_fails_on_a_bad_step(session):
 
 # ---------------------------------------------------------------- interactive session
 CHARGE = "V1 a 0 pulse(0 1 1n 10p 10p 4.99n 10n)\nR1 a b 1k\nC1 b 0 1p\n.tran 10p 30n 0 10p"
+PWL_CHARGE = CHARGE.replace("pulse(0 1 1n 10p 10p 4.99n 10n)", "pwl(0 0 1n 1)")
 
 
 def test_session_stops_alters_and_resumes(session):
@@ -196,6 +197,10 @@ def test_session_fails_on_an_error_and_on_a_lost_process(session):
     with spice.Session("charge", CHARGE, ["v(b)"]) as run:
         with pytest.raises(SimulationError):
             run.command("alter @nosuch[pulse] = [ 0 1 ]")
+    with spice.Session("charge", PWL_CHARGE, ["v(b)"]) as run:
+        long_pwl = " ".join("%.12e %.6f" % (index * 1e-9, index % 2) for index in range(600))
+        with pytest.raises(SimulationError):
+            run.command("alter @v1[pwl] = [ %s ]" % long_pwl)
     run = spice.Session("charge", CHARGE, ["v(b)"])
     run.process.kill()
     run.process.wait()

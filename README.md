@@ -22,16 +22,18 @@ synthesisable SystemVerilog on the reference clock (rtl/albiq_ctrl.rst).
                                                                                     outbuf x4 -> I Q Ib Qb (100 fF)
                                                                                           |
  albiq_ctrl (APB3, sequencer, bank and I/Q searches,                    iqsense <---------+ --> cmp
-             lock detection, standby) drives every enable and code
+             lock detection, standby) drives every enable and code                        |
+             counts pre <-- prescaler /2 (gated by run) <---------------------------------+ I
  bias (beta multiplier, V/R pump current) -> cp, vco, trimdac, iqsense
 ```
 
 At power-up the logic starts the bias, then the oscillator with vctrl preset to a kept voltage, searches the bank
-code by counting feedback cycles over 256-cycle windows, starts the pump and lets the PFD and dividers go through
-the retimer beside them. The ring takes its release through three latches on the oscillator clock, and the PFD
+code by counting I over 256-cycle windows through a gated divide-by-2 prescaler (1280 counts a window, 10 a bank
+step), starts the pump and lets the PFD and dividers go through the retimer beside them. The ring takes its release through three latches on the oscillator clock, and the PFD
 and the logic take the reference through refdly, a transistor copy of the path from the retimer's input to fb, so
-the first feedback edge after a release lands near its reference edge at every corner. Lock is flagged after 32
-clean early/late cycles. In standby every code is kept and vctrl is held at its kept voltage through the preset
+the first feedback edge after a release lands near its reference edge at every corner. Lock is flagged after 128
+clean cycles of the PFD's early/late window (124 to 136 ps over the corners, so the slip is under 250 ppm) and a
+check through the vkeep monitor that vctrl lies away from both rails. In standby every code is kept and vctrl is held at its kept voltage through the preset
 path, so a wake relocks without a search.
 
 ## 2. Results
