@@ -724,7 +724,7 @@ def loop_filter(vctrl):
 
 # ---------------------------------------------------------------- chain run
 TOP_PINS = ("ref_in i q ib qb tank_p tank_n bias_en vco_en cp_en preset pfd_rst div_rst "
-            "b0 b1 b2 b3 t0 t1 t2 t3 t4 k0 k1 k2 k3 k4 mon_en above chop strobe "
+            "b0 b1 b2 b3 t0 t1 t2 t3 t4 k0 k1 k2 k3 k4 mon_en above chop strobe run pre "
             "ref fb early late cmp vdd vss").split()
 TRIM_MID = 16
 LOAD = 100e-15
@@ -804,6 +804,8 @@ def chain_body(code, vctrl, vdd, reference_rises):
         "Rabove   above    0  1meg",
         "Vchop    chop     0  0",
         "Vstrobe  strobe   0  0",
+        "Vrun     run      0  0",
+        "Cpre     pre      0  4f",
     ]
     lines += ["Vb%d       b%d       0  %g" % (k, k, vdd * bit) for k, bit in enumerate(bits)]
     lines += ["Vt%d       t%d       0  %g" % (k, k, vdd * bit) for k, bit in enumerate(trim)]

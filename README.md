@@ -122,8 +122,12 @@ The project's own rows (design-review cases and the repairs' rows) are met at ev
 MHz/V at tt, ss and ff, the tank swing 0.97, 0.83, 1.17 V, and the comparator reverses at 0.25 to 0.5 mV. The divider bench
 prints the trim's range; the trim's headroom row is judged by the quad bench, which is not built yet.
 
-The logic bench (cocotb and Icarus, closed around the Python model of the plant) ran 25 cases with no failure, and the
-reset test in Icarus found no unknown output after reset.
+The logic bench (cocotb and Icarus, closed around the Python model of the plant) ran 65 cases with no failure, and the
+reset test in Icarus found no unknown output after reset. The plant counts I through the prescaler with a random
+phase of the window against the counted clock, and the cases cover the target at ten positions across a bank step
+with counts off by -1, 0 and +1 (the nearest code, no retry), every code too fast or too slow (search_fail), a loop
+held at its tuning limit 100 to 2000 ppm off and one slipping at 500 ppm (no flag), and a wake far off its kept
+frequency. Its cold start takes 1862 reference cycles (18.6 us) on the plant.
 
 doc/tuning.png shows the tuning curves at tt, doc/lock.png the phase error of the whole transistor loop at tt (lock
 bench, schematic, `signoff sim` run of 2026-12-23 with the scaled filter), and doc/phase_noise.png the model's phase
