@@ -163,8 +163,8 @@ def trial_flags(waves, vdd, count):
     cycles = []
     for ref_edge, fb_edge in zip(ref_edges, fb_edges):
         at = max(ref_edge, fb_edge) + WINDOW_READ
-        cycles.append((float(fb_edge - ref_edge), flag(time, waves["v(late)"], at, vdd),
-                       flag(time, waves["v(early)"], at, vdd)))
+        cycles.append((float(fb_edge - ref_edge), flag(time, waves["v(late)"], at, vdd, strict=False),
+                       flag(time, waves["v(early)"], at, vdd, strict=False)))
     return cycles
 
 
@@ -194,15 +194,21 @@ def bisect_window(trial, bracket=WINDOW_BRACKET, step=WINDOW_STEP):
     unclean, once the source offsets that read clean and unclean lie within
     step of each other. Both sides are bisected in the same trials, and an
     edge that no trial has bounded from both sides is refused.
+
+    A flag read between 20% and 80% of the supply (None) has not decided: the
+    offset lies on the flip-flop's aperture, where the dynamic stage holds a
+    level between the rails (tt mismatch sample 5 read 1.41 V). It is taken
+    as unclean for the flag under test, which can only narrow the window
+    found; on the flag not under test it is refused like a set flag.
     """
     sides = {name: {"clean": bracket[0], "unclean": bracket[1], "pin": None, "tested": set()}
              for name in ("late", "early")}
     while any(side["unclean"] - side["clean"] > step for side in sides.values()):
         middle = {name: 0.5 * (side["clean"] + side["unclean"]) for name, side in sides.items()}
         late, early = led(trial, [middle["late"], -middle["early"]])
-        if late[2] or early[1]:
+        if late[2] != 0 or early[1] != 0:
             raise PfdError("flag on the wrong side: late trial %s, early trial %s" % (late, early))
-        for name, cycle, unclean in (("late", late, late[1]), ("early", early, early[2])):
+        for name, cycle, unclean in (("late", late, late[1] != 0), ("early", early, early[2] != 0)):
             side = sides[name]
             if unclean:
                 side.update(unclean=middle[name], pin=abs(cycle[0]))
@@ -250,12 +256,16 @@ def pulse_after(time, value, level, start, stop):
     return float(falls[0] - rises[0]), float(rises[0])
 
 
-def flag(time, value, at, vdd):
+def flag(time, value, at, vdd, strict=True):
+    """1 or 0 for a level beyond 80% or 20% of the supply; between them an
+    error, or None (undecided) where strict is False."""
     level = float(np.interp(at, time, value))
     if level > 0.8 * vdd:
         return 1
     if level < 0.2 * vdd:
         return 0
+    if not strict:
+        return None
     raise PfdError("flag reads %.3f V at %.4g s, neither 0 nor 1" % (level, at))
 
 

@@ -380,7 +380,7 @@ below gives each finding with its fix and the rows or runs that cover it. Figure
      - The README's CPU table, from the clean-clone CI run; the model bench at tt, ss and ff (schematic,
        2026-12-24) took 271, 245 and 294 s of CPU against 521, 635 and 686 s, with every model row within 0.002
        of its unit; pending ``ci-time`` while the sum exceeds its budget, after the three attempts at the lock
-       run's cost in Albiq design failures, section 20.
+       run's cost in Albiq design failures, section 19.
    * - N7
      - The whole-loop run set its reference period to 20 oscillator periods, so it started in frequency lock and
        never acquired the preset's frequency error.

@@ -10,8 +10,8 @@ kept below with its cause and its fix. The runs were the block benches under ``s
 same netlists, all on schematics with estimated wire loads. Sections 2 to 6 are the first cut, sections 7 to 10 the
 repairs, section 11 the loop at every corner, section 12 the loop model against the runs and the oscillator's start,
 section 13 the varactor's bias after the oscillator's enable, sections 14 to 17 the repairs of the review of the
-logic, model and corner loop, section 18 the model against the settled runs, section 20 the whole-loop run's cost,
-section 21 the search resolution and lock detection, and section 22 what is still open.
+logic, model and corner loop, section 18 the model against the settled runs, section 19 the whole-loop run's cost,
+section 20 the search resolution and lock detection, and section 21 what is still open.
 
 2. Oscillator
 =============
@@ -221,7 +221,7 @@ The following failures were met while the varactor was redesigned for a positive
      - The V/R tail reference is kept.
    * - Three slices at a 0.33 V stagger still peaked at 107.5 MHz/V at ss and -40 C (third attempt).
      - The C-V is steeper cold.
-     - Reverted to two slices. The gain rows at the temperature ends stay open (section 22).
+     - Reverted to two slices. The gain rows at the temperature ends stay open (section 21).
    * - Decks with a bank bit on at -40 C needed source stepping for their operating point (130 of 146 at ff).
      - Not found. It needs an on switch with the plate pull-downs, all at 0 V, and it shows at tt and -40 C with an
        ideal ibias as well. Every deck converges by source stepping.
@@ -269,7 +269,7 @@ findings L4 to L6).
    * - The trim range reached 3.56, 3.37 and 3.32 degrees at base 130 (second attempt), and 3.66 degrees at tt with a
        0.253 degree step with the stronger latch (third attempt).
      - 31 steps of at most 0.25 degree span at most 7.75 degrees.
-     - Base 133 keeps every step under 0.25 degree. The range row was replaced by the trim's headroom (section 22).
+     - Base 133 keeps every step under 0.25 degree. The range row was replaced by the trim's headroom (section 21).
    * - The comparator showed 1.5 mV of memory with its latch disconnected.
      - ngspice's default reltol of 1e-3 and a 1 ns step.
      - The comparator bench runs at reltol 1e-5, vntol 1e-8 and a 0.1 ns maximum step. Under these the first-cut
@@ -740,7 +740,7 @@ figures are from ``signoff sim`` runs of the loop bench at tt, ss and ff on 2026
        since neither overshoot can be told from the wander. With the earlier filter the overshoot was met (-18.2%)
        and the settling time missed (-57.1%).
 
-20. Whole-loop run cost
+19. Whole-loop run cost
 =======================
 
 The failures below were met while the co-simulated lock run's CPU time was attacked at its cause (Albiq design
@@ -785,7 +785,7 @@ the lock run's first microsecond, on schematics on 2026-12-24.
      - Open after the three attempts above, with the figures of the last clean-clone CI run in the
        README.
 
-21. Search resolution and lock detection
+20. Search resolution and lock detection
 ========================================
 
 The failures below were met while the bank search was given a finer count and the lock flag a bound on slip
@@ -832,8 +832,14 @@ from ``signoff sim`` runs of the prescaler, pfd and pump benches at tt, ss and f
      - A strong inverter drives high_po (w 0.35, l 4.1) into an nfet gate capacitance, which moves by about 2%
        against the resistor, and the sampled input passes four inverters, whose spare two slow down at ss by
        about what the RC adds. The window is 136.0, 132.0 and 124.1 ps at tt, ss and ff on both sides, and the
-       static phase margin inside it is 115.2, 117.9 and 102.0 ps (105.2 ps in the worst of two mismatch samples
-       run). A coarser step than 10 ps moved the bisected edge by 3 to 12 ps.
+       static phase margin inside it is 115.2, 117.9 and 102.0 ps, and 93.9 to 121.9 ps over the ten mismatch
+       samples at tt. A coarser step than 10 ps moved the bisected edge by 3 to 12 ps.
+   * - The pump bench's window search stopped on mismatch sample 5 at tt with a flag read at 1.41 V.
+     - The bisection reached the late flip-flop's aperture, where its dynamic stage holds a level between the
+       rails until the next clock.
+     - A level between 20% and 80% of the supply is taken as unclean for the flag under test, which can only
+       narrow the window found; on the other flag, and in the lead cycle, it still stops the run. All ten
+       samples then ran.
    * - The prescaler drew 43.5 uW and its state reached pre 741 ps after I at ss.
      - An always-on weak keeper on the TSPC state fought the output stage on every toggle.
      - The keeper is switched on by the enable latch only while frozen: 37.8 uW and 676 ps at ss (40.6 uW and
@@ -846,7 +852,7 @@ from ``signoff sim`` runs of the prescaler, pfd and pump benches at tt, ss and f
      - The enable latch needs run 113 ps (rise) and 200 ps (fall) ahead of I's crossing at ss.
      - The sweep spans -250 to +50 ps and two passes bisect to 0.7 ps, and a sweep with no change fails the run.
 
-22. Open
+21. Open
 ========
 
 The failures below are not mended yet. Each stands in signoff/pending with its figure.

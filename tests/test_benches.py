@@ -212,6 +212,7 @@ def test_flag_levels():
     assert pfd.flag(time, value, 3.0, VDD) == 0
     with pytest.raises(pfd.PfdError):
         pfd.flag(time, value, 2.0, VDD)
+    assert pfd.flag(time, value, 2.0, VDD, strict=False) is None
 
 
 def test_edge_near():
@@ -253,6 +254,26 @@ def test_bisect_window_finds_each_edge_within_a_step(late_edge, early_edge):
     assert early_edge <= early <= early_edge + pfd.WINDOW_STEP
     assert all(offsets[0] == 0.0 and len(offsets) == 3 for offsets in log)
     assert len(log) == 7
+
+
+def test_bisect_window_takes_an_undecided_flag_as_unclean():
+    """A flag on the flip-flop's aperture (None) narrows the window found."""
+    base = edge_trial(131.3e-12, 117.7e-12)
+
+    def trial(offsets):
+        cycles = base(offsets)
+        return [(pin, None if 125e-12 <= pin < 131.3e-12 else late, early) for pin, late, early in cycles]
+    late, early = pfd.bisect_window(trial)
+    assert 125e-12 <= late <= 125e-12 + pfd.WINDOW_STEP
+
+
+def test_bisect_window_refuses_an_undecided_flag_not_under_test():
+    base = edge_trial(131.3e-12, 117.7e-12)
+
+    def trial(offsets):
+        return [(pin, late, None if pin > 0 else early) for pin, late, early in base(offsets)]
+    with pytest.raises(pfd.PfdError):
+        pfd.bisect_window(trial)
 
 
 def test_bisect_window_refuses_an_edge_outside_the_bracket():
