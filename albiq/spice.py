@@ -163,6 +163,22 @@ def run_series(name, body, vectors, steps, analysis, extra_includes=()):
 ERROR_MARKERS = ("Error", "error:", "Timestep too small", "singular matrix", "too many args")
 
 
+# ngspice's last fallback for an operating point is a transient from zero,
+# 10 us long by default. On a top-level deck, whose tank rings, that ran for
+# over 40 minutes (model bench's first-edge session at ff with the planted
+# pump fault, where gmin and source stepping fail). A session keeps the
+# default gmin and source stepping, cuts the fallback to 100 steps of 10 ps,
+# and refuses a point found that way, because the bias block has not
+# started within 1 ns. The decks of the product find their points by
+# stepping at tt, ss and ff, and gave the same points with this line.
+# The first-edge session of that fault found its point by gmin stepping
+# once each step was allowed 1000 Newton iterations instead of 100 (itl1),
+# which is what ITERATIONS gives every session.
+OPTRAN = "1 1 1 10p 1n 0"
+ITERATIONS = "itl1=1000"
+FALLBACK = "Transient op started"
+
+
 class Session:
     """One ngspice process in pipe mode, driven a command at a time.
 
@@ -192,7 +208,7 @@ class Session:
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT)
         self.command("set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-                     "option numdgt=12")
+                     "option numdgt=12", "option %s" % ITERATIONS, "optran %s" % OPTRAN)
 
     def __enter__(self):
         return self
@@ -231,9 +247,15 @@ class Session:
     def advance(self, *conditions):
         """Run or resume the deck's analysis until any of the stop conditions holds."""
         lines = ["delete all"] + ["stop when %s" % condition for condition in conditions]
+        first = not self.started
         lines.append("resume" if self.started else "run")
         self.started = True
-        return self.command(*lines)
+        said = self.command(*lines)
+        if first and FALLBACK in said:
+            self.log.flush()
+            raise SimulationError("%s: operating point found only by the transient fallback, see %s"
+                                  % (self.name, self.logfile))
+        return said
 
     def waves(self):
         """Every saved vector so far, from the start of the analysis."""

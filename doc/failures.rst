@@ -851,6 +851,16 @@ from ``signoff sim`` runs of the prescaler, pfd and pump benches at tt, ss and f
    * - The first near-edge sweep of the prescaler never reached the point where the count changes at ss.
      - The enable latch needs run 113 ps (rise) and 200 ps (fall) ahead of I's crossing at ss.
      - The sweep spans -250 to +50 ps and two passes bisect to 0.7 ps, and a sweep with no change fails the run.
+   * - In the clean-clone CI run of ab3ca8a the planted pump fault's model bench at ff did not end within its
+       40 minutes, so the fault was not shown caught and CI failed.
+     - The first-edge session's operating point failed gmin and source stepping under the fault at ff and -40 C
+       (the product's own deck there needs source stepping), and ngspice fell back to a transient from zero of
+       10 us, on a top level whose tank rings.
+     - Every session allows 1000 Newton iterations a stepping step (itl1) in place of 100, with which dynamic gmin
+       stepping finds the faulted deck's point, and cuts the fallback to 1 ns and refuses a point found by it, so
+       such a deck stops the bench at once. The faulted model bench at ff then ends with bandwidth_low at
+       2.24 MHz. The product's pfd and pump benches at ff gave the same figures, and its model bench at ff the same but for the
+       first-edge range's upper end, 264.617 against 264.631 ps (``signoff sim`` runs of 2026-12-24).
 
 21. Open
 ========
