@@ -187,7 +187,7 @@ The following failures were met while the loop was closed, first on behavioural 
      - Single-finger devices.
 
 7. Oscillator gain
-=================
+==================
 
 The following failures were met while the varactor was redesigned for a positive gain inside the loop's window
 (review findings L1 to L3).
@@ -738,7 +738,8 @@ figures are from ``signoff sim`` runs of the loop bench at tt, ss and ff on 2026
      - The two model repairs above apply here too. In the clean-clone CI run of 2026-12-24 the settling row gives
        -8.3% (110 ns against 120 ns, met) and the overshoot row -92.1% (0.14% against 0.01%), which stays open,
        since neither overshoot can be told from the wander. With the earlier filter the overshoot was met (-18.2%)
-       and the settling time missed (-57.1%).
+       and the settling time missed (-57.1%). With the prescaler and the 128-cycle flag (clean-clone CI run of
+       00c65d2) the rows give -8.3% and -47.8% (0.68% against 0.35%, with a wander of 1.16 ps).
 
 19. Whole-loop run cost
 =======================
@@ -776,10 +777,12 @@ the lock run's first microsecond, on schematics on 2026-12-24.
      - Not taken. The Newton tolerances were tried on the first microsecond as well: an abstol of 1e-10 A left
        the iteration count as it was (111 500 against 112 400), a vntol of 0.1 mV cut it by 4%, and a chgtol of
        1e-13 C halved the time points by loosening the truncation error, like a coarser step. None was taken.
-   * - The three lock runs take 87 to 95 core-minutes against their budget of 50, and the whole CI 164 to 182
-       against about 130.
+   * - The three lock runs took 87 to 95 core-minutes against their budget of 50, and the whole CI 164 to 182
+       against about 130. With the prescaler and the lock flag's 128 clean cycles and rail check they take 136, and
+       the whole CI 242.5 (clean-clone CI run of 00c65d2).
      - The run's cost a simulated microsecond is set by its transistor count and the step that its wander needs,
-       and the run must cover the logic's start, the release and at least 130 settled cycles with the flag. The
+       and the run must cover the logic's start, the release and at least 130 settled cycles with the flag (150 to
+       170 cycles with the 128-cycle flag). The
        plan's 12 to 16 minutes a run were measured on runs that started at the release with the tank set going
        and stopped at 1.3 us.
      - Open after the three attempts above, with the figures of the last clean-clone CI run in the
@@ -874,7 +877,7 @@ The failures below are not mended yet. Each stands in signoff/pending with its f
    * - Failure
      - Cause
      - State
-   * - lock_typical_model_overshoot is -92.1% at tt.
+   * - lock_typical_model_overshoot is -47.8% at tt.
      - The lock run's start frequency error cancels the overshoot of its phase step, so neither record overshoots
        beyond the run's wander (section 18).
      - Open after the attempts of sections 13 and 18.

@@ -40,8 +40,7 @@ path, so a wake relocks without a search.
 
 The tables below give each figure of the specification that is built, from schematics with estimated wire loads;
 none comes from an extracted layout. Every figure is from the `signoff run` of the albiq configuration in the
-clean-clone CI run of 2026-12-24 on commit eda4b82 (`time bash .ci/run`, figures equal to those of the run on
-c07a8dc), except where a note names another run.
+clean-clone CI run of 2026-12-24 on commit 00c65d2 (`time bash .ci/run`), except where a note names another run.
 The model rows are the phase-domain model's estimates from block measurements at the corner. The loop filter is
 4.65 kOhm with 78.4 pF, and the pump gives 880 uA from a 160 uA reference.
 
@@ -54,20 +53,21 @@ list. static_phase, crossover_low and jitter_stretch are stretch rows, which gat
 | osc_high (GHz) | at least 2.05 | 2.193 | 2.112 | 2.273 | osc |
 | osc_overlap (%) | at least 20 | 252 | 235 | 244 | osc |
 | divider_fmax (GHz) | at least 2.3 | 3.60 | 2.80 | 4.00 | divider |
-| spur (dBc) | at most -42 | -62.4 | -61.1 | -66.3 | pump |
-| static_phase (ps, stretch) | -20 to 20 | -20.8 (missed) | -10.4 | -25.2 (missed) | pump |
-| bandwidth_low (MHz) | at least 2.5 | 3.98 | 4.18 | 4.23 | model |
-| bandwidth_high (MHz) | at most 6 | 4.92 | 4.83 | 5.54 | model |
-| phase_margin (deg) | at least 55 | 61.8 | 61.7 | 60.6 | model |
-| crossover_low (MHz, stretch) | at least 2.5 | 2.49 (missed) | 2.62 | 2.64 | model |
-| jitter (ps, 10 kHz to 40 MHz) | at most 1.5 | 0.95 | 0.78 | 0.97 | model |
-| jitter_stretch (ps) | at most 1.2 | 0.95 | 0.78 | 0.97 | model |
-| relock (us) | at most 1.5 | 1.08 | 1.27 | 0.90 | model |
-| cold_start (us) | at most 25 | 17.6 | 17.6 | 17.5 | model |
+| spur (dBc) | at most -42 | -65.5 | -61.2 | -66.6 | pump |
+| static_phase (ps, stretch) | -20 to 20 | -17.2 | -7.0 | -20.6 (missed) | pump |
+| bandwidth_low (MHz) | at least 2.5 | 3.96 | 4.02 | 4.01 | model |
+| bandwidth_high (MHz) | at most 6 | 4.89 | 4.64 | 5.25 | model |
+| phase_margin (deg) | at least 55 | 61.8 | 62.0 | 60.9 | model |
+| crossover_low (MHz, stretch) | at least 2.5 | 2.48 (missed) | 2.54 | 2.53 | model |
+| jitter (ps, 10 kHz to 40 MHz) | at most 1.5 | 0.95 | 0.80 | 1.00 | model |
+| jitter_stretch (ps) | at most 1.2 | 0.95 | 0.80 | 1.00 | model |
+| relock (us) | at most 1.5 | 1.08 | 1.28 | 0.91 | model |
+| cold_start (us) | at most 25 | 18.90 | 18.97 | 18.79 | model |
 
-spur_mismatch is run by the pump bench in ten fixed-seed samples at tt; the worst sample gave -61.2 dBc (limit
+spur_mismatch is run by the pump bench in ten fixed-seed samples at tt; the worst sample gave -64.1 dBc (limit
 -42). The least C1/C2 over the range in use (project row filter_c1_c2, at least
-28) is 36.7, 40.4 and 34.0 at tt, ss and ff.
+28) is 36.7, 40.4 and 34.0 at tt, ss and ff. The cold start follows the logic's own path, with the bank search on the
+prescaled count and the lock flag's 128 clean cycles and rail check.
 
 The loop and lock rows are given below. The loop bench's ten transistor cycles start in lock, 100 ps late and early.
 Its settling run closes the transistor refbuf, PFD, pump, filter and bias around a behavioural oscillator and
@@ -84,26 +84,27 @@ with the oscillator replaced by its vctrl load.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_settled (ps) | at most 5 | 0.21 | 0.85 | 0.14 | loop |
-| lock_frequency (ppm) | -100 to 100 | -1.2 | -3.1 | -0.7 | loop |
+| lock_settled (ps) | at most 5 | 0.27 | 0.55 | 0.12 | loop |
+| lock_frequency (ppm) | -100 to 100 | -1.4 | -1.0 | -0.6 | loop |
 | lock_count | 19.99 to 20.01 | 20.00 | 20.00 | 20.00 | loop |
-| lock_late (ps) | at least 10 | 152.6 | 145.8 | 169.9 | loop |
-| lock_early (ps) | at least 10 | 54.7 | 58.8 | 40.5 | loop |
-| model_settling (%) | -20 to 20 | 0.0 | 5.3 | 0.0 | loop |
-| model_overshoot (%) | -20 to 20 | 1.5 | 2.6 | 4.2 | loop |
-| lock_corner (ps) | at most 5 | 0.30 | 1.56 | 0.83 | lock |
-| lock_corner_frequency (ppm) | -100 to 100 | 1.1 | -8.6 | -1.0 | lock |
+| lock_late (ps) | at least 10 | 152.6 | 149.1 | 171.3 | loop |
+| lock_early (ps) | at least 10 | 57.3 | 56.1 | 48.3 | loop |
+| model_settling (%) | -20 to 20 | 4.2 | 5.3 | 3.2 | loop |
+| model_overshoot (%) | -20 to 20 | 2.1 | 3.8 | 1.9 | loop |
+| lock_corner (ps) | at most 5 | 1.16 | 1.16 | 1.59 | lock |
+| lock_corner_frequency (ppm) | -100 to 100 | -0.6 | -6.0 | -1.4 | lock |
 | lock_corner_detect | 1 | 1 | 1 | 1 | lock |
 | lock_typical_model_settling (%) | -20 to 20 | -8.3 |  |  | lock |
-| lock_typical_model_overshoot (%) | -20 to 20 | -92.1 (missed) |  |  | lock |
-| power (mW) | at most 36 | 14.2 |  |  | lock |
+| lock_typical_model_overshoot (%) | -20 to 20 | -47.8 (missed) |  |  | lock |
+| power (mW) | at most 36 | 14.5 |  |  | lock |
 
 At tt the rows lock_typical, lock_typical_frequency and lock_typical_detect take the same figures as lock_corner.
 The lock bench's model comparison at tt gives -8.3% on settling (the run settles in 120 ns, the model in 110 ns) and
--92.1% on overshoot (0.14% in the run, 0.01% in the model). The run starts 93 ps late and -496 ppm off, read from the
+-47.8% on overshoot (0.68% in the run, 0.35% in the model). The run starts 96 ps late and -489 ppm off, read from the
 tank, and that frequency error pulls the phase the same way as the loop, so neither record overshoots by more than
-the run's wander. The lock runs start -496, +1535, +734 ppm off at tt, ss and ff, raise the flag 345, 325, 345 ns
-after the PFD's release, and stop after 130, 160, 130 cycles.
+about the run's wander of 1.16 ps. The lock runs start -489, +1544, +741 ppm off at tt, ss and ff, raise the flag
+1426, 1406, 1425 ns after the PFD's release (128 clean cycles and the rail check), and stop after 150, 170, 150
+cycles.
 
 The settled runs and the pump bench give the static phases below (ps), each read at the PFD's inputs. In the lock
 bench the reference comes through refdly and fb from the transistor fbdiv, in the settling run fb comes from the
@@ -113,9 +114,15 @@ offsets between them are not yet resolved into their parts.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| lock bench, whole transistor loop | -37.4 | -39.6 | -34.6 |
-| loop bench, settling run | -6.3 | 3.5 | -11.8 |
-| pump bench, static_phase (worst of the range in use) | -20.8 | -10.4 | -25.2 |
+| lock bench, whole transistor loop | -36.6 | -38.4 | -33.6 |
+| loop bench, settling run | -5.9 | 4.5 | -11.7 |
+| pump bench, static_phase (worst of the range in use) | -17.2 | -7.0 | -20.6 |
+
+The PFD's lock window is 136.0, 132.0 and 124.1 ps each way at tt, ss and ff (pfd bench, project rows
+pfd_window_late and pfd_window_early), and the pump bench's static phase lies 115.2, 117.9 and 102.0 ps inside it
+(pump_window_margin, at least 45 ps), and 93.9 ps in the worst of its ten mismatch samples at tt. The prescaler
+counts correctly up to the 2.3 GHz row at every corner and draws 40.6, 37.8 and 43.3 uW; its load on I is matched on
+Q, Ib and Qb within 0.41, 0.52 and 0.31 ps (prescaler bench).
 
 The project's own rows (design-review cases and the repairs' rows) are met at every corner except drift_gain_high
 (95.9 and 106.3 MHz/V at -40 C at tt and ss against 95). Among them, the least gain over the range in use is 72.2, 82.9, 66.3
@@ -130,7 +137,7 @@ held at its tuning limit 100 to 2000 ppm off and one slipping at 500 ppm (no fla
 frequency. Its cold start takes 1862 reference cycles (18.6 us) on the plant.
 
 doc/tuning.png shows the tuning curves at tt, doc/lock.png the phase error of the whole transistor loop at tt (lock
-bench, schematic, `signoff sim` run of 2026-12-23 with the scaled filter), and doc/phase_noise.png the model's phase
+bench, schematic, `signoff sim` run of 2026-12-24 with the prescaler and the 128-cycle lock flag), and doc/phase_noise.png the model's phase
 noise by source at tt. Figures that are not met, and rows not built yet, are printed by CI from `signoff/pending`
 with their reasons.
 
@@ -170,36 +177,37 @@ stops if a tool on the machine is missing.
 
 ## 5. CPU time
 
-The clean-clone CI run of 2026-12-24 on commit eda4b82 (`time HOME=<empty> CI=true bash .ci/run`, on a machine of 8
-cores) took 39 min 12 s of wall time and 179 core-minutes (user 176.9 plus system 2.3 minutes). Two earlier
-clean-clone runs of the same day took 37 min 16 s with 164 core-minutes and 41 min 37 s with 182, with the same
-figures, which shows how much the machine's own load moves the count. The table gives each bench's time a run in
-the run of eda4b82, from signoff's run folders. Each run is one ngspice thread and signoff ran 8 at once on the 8
-cores, so each time is close to that run's CPU time; the lock, loop and model benches also print their own CPU
-time (`cpu_s`).
+The clean-clone CI run of 2026-12-24 on commit 00c65d2 (`time HOME=<empty> CI=true bash .ci/run`, on a machine of 8
+cores) took 58 min 27 s of wall time and 242.5 core-minutes (user 239.9 plus system 2.6 minutes). The table gives
+each bench's time a run in that run, from signoff's run folders. Each run is one ngspice thread and signoff ran 8 at
+once on the 8 cores, so each time is close to that run's CPU time; the lock, loop and model benches also print their
+own CPU time (`cpu_s`). The planted faults took 5 min 36 s of wall time after the spec runs.
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
-| lock | 29 min 5 s | 29 min 32 s | 31 min 47 s | own CPU 1742, 1770, 1904 s |
-| loop | 7 min 31 s | 6 min 46 s | 8 min 7 s | own CPU 450, 405, 486 s |
-| model | 4 min 30 s | 4 min 21 s | 4 min 38 s | own CPU 268, 261, 276 s |
-| pump | 50 s | 43 s | 1 min 8 s | nominal; the ten mismatch samples at tt take 44 s to 49 s each, 7 min 42 s in all |
-| divider | 2 min 48 s | 2 min 38 s | 3 min 3 s |  |
-| osc | 1 min 52 s | 1 min 44 s | 2 min 25 s |  |
-| standby | 56 s | 51 s | 59 s |  |
-| drift | 59 s | 43 s | 39 s |  |
-| comparator | 19 s | 24 s | 25 s |  |
-| fbdiv | 18 s | 19 s | 22 s |  |
-| pfd | 15 s | 15 s | 16 s |  |
-| logic | 24 s |  |  | no corners |
+| lock | 44 min 6 s | 41 min 17 s | 50 min 48 s | own CPU 2644, 2475, 3046 s |
+| loop | 8 min 17 s | 7 min 47 s | 9 min 54 s | own CPU 496, 466, 593 s |
+| model | 5 min 6 s | 4 min 20 s | 5 min 41 s | own CPU 303, 260, 337 s |
+| pump | 1 min 11 s | 1 min 8 s | 1 min 31 s | nominal; the ten mismatch samples at tt take 1 min 7 s to 1 min 20 s each, 12 min 22 s in all |
+| divider | 3 min 16 s | 3 min 35 s | 4 min 6 s |  |
+| osc | 2 min 14 s | 1 min 58 s | 2 min 57 s |  |
+| standby | 53 s | 49 s | 58 s |  |
+| drift | 48 s | 31 s | 33 s |  |
+| pfd | 29 s | 39 s | 36 s |  |
+| fbdiv | 23 s | 18 s | 19 s |  |
+| comparator | 20 s | 18 s | 20 s |  |
+| prescaler | 15 s | 15 s | 17 s |  |
+| logic | 56 s |  |  | no corners |
 
-The sum of the runs is 160 core-minutes, against the plan's budget of about 130 core-minutes for the work built so
-far, so the pending list holds `ci-time`. The three lock runs take 90 core-minutes of it, against their budget of
-50. The tt lock run's transient took 1551 s for 171 000 time points (9 ms each, 72% of it loading the
-devices' equations), most of them near 10 ps over the 1.3 us after the release, because trapezoidal integration
-slows the tank by (omega h) squared over 12 and the oscillator's tables are made at the same step. No cut of that
-cost has been found yet. Because one lock run takes more than 30 minutes, every time-out stays doubled
-(patience = 2).
+The sum of the runs is 222 core-minutes, against the plan's budget of about 130 core-minutes for the work built so
+far, so the pending list holds `ci-time`, out of reach after the three attempts of Albiq design failures, section
+19. The three lock runs take 136 core-minutes of it, against their budget of 50. The tt lock run's transient took
+2433 s for 174 817 time points, most of them near 10 ps over the 1.5 us after the release, because trapezoidal
+integration slows the tank by (omega h) squared over 12 and the oscillator's tables are made at the same step; the
+run covers the logic's start, the release and the 128 clean cycles and rail check that the lock flag needs. The same
+run took 2237 s of CPU alone on a machine running five benches (`signoff sim`, 2026-12-24), so about a sixth of
+CI's figure is the load of 8 runs at once. The pump bench's window search adds about 30 s a run. Because one lock
+run takes more than 30 minutes, every time-out stays doubled (patience = 2).
 
 Each cut of CPU time was checked against the figures of the code before it, on paired runs at the same corner, as
 below (Albiq design failures, section 17, gives the figures).
