@@ -169,11 +169,12 @@ ERROR_MARKERS = ("Error", "error:", "Timestep too small", "singular matrix", "to
 # pump fault, where gmin and source stepping fail). A session keeps the
 # default gmin and source stepping, cuts the fallback to 100 steps of 10 ps,
 # and refuses a point found that way, because the bias block has not
-# started within 1 ns. The decks of the product find their points by
-# stepping at tt, ss and ff, and gave the same points with this line.
-# The first-edge session of that fault found its point by gmin stepping
-# once each step was allowed 1000 Newton iterations instead of 100 (itl1),
-# which is what ITERATIONS gives every session.
+# started within 1 ns. The first-edge session of that fault found its
+# point by gmin stepping once each step was allowed 1000 Newton iterations
+# instead of 100 (itl1), which is what ITERATIONS gives every session. With
+# both lines the product's pfd and pump benches at ff gave the same figures,
+# and its model bench at ff the same but for the first-edge range's upper
+# end, 0.014 ps later (signoff sim runs of 2026-12-24).
 OPTRAN = "1 1 1 10p 1n 0"
 ITERATIONS = "itl1=1000"
 FALLBACK = "Transient op started"

@@ -56,7 +56,7 @@ DUMP_LEVELS = np.round(np.arange(0.35, 1.351, 0.1), 3)
 # decks that defeat the default stepping (and fail on some ss decks that it
 # converges). A deck that needs the fallback both times stops the bench.
 STEPPING = ("optran 1 1 1 10p 1n 0", "optran 1 40 40 10p 1n 0")
-FALLBACK = "Transient op started"
+FALLBACK = spice.FALLBACK
 
 
 class PumpError(RuntimeError):
