@@ -2,19 +2,20 @@
 # Makefile : Albiq benches, tests and sign-off
 # ----------------------------------------------------------------------------
 CORNER   ?= tt
+PDK_ROOT ?= /opt/pdk
 CONFIG   := signoff/albiq.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 JOBS     ?= $(shell nproc)
 BLOCKS   := osc drift divider comparator sensor pump standby pfd fbdiv bias
 
-.PHONY: all test pytest signoff loop lock swap blocks plots model logic layout datasheet \
+.PHONY: all test pytest signoff loop lock swap blocks plots model logic layout layout-plot datasheet \
         sweep-mismatch sweep-temp pending
 
 all: test
 
 # ---------------------------------------------------------------- tests
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -66,9 +67,21 @@ plots:
 	signoff sim $(CONFIG) lock --corner tt
 	$(PYTHON) doc/plots.py
 
-# ---------------------------------------------------------------- not built yet
+# ---------------------------------------------------------------- layout
+# Magic prints a script error and carries on, so its log is checked too.
 layout:
-	@echo "make layout: not built yet, see 'layout' in signoff/pending" >&2; exit 1
+	mkdir -p build/layout
+	rm -f build/layout/divq.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/divq.tcl </dev/null >build/layout/divq.log 2>&1
+	@if grep -q "^Error" build/layout/divq.log || [ ! -s build/layout/divq.gds ]; then \
+	  cat build/layout/divq.log >&2; exit 1; fi
+
+# doc/layout.png from the built layout
+layout-plot: layout
+	$${PYTHON_EXE:-python3} doc/layout_plot.py build/layout/divq.gds doc/layout.png
+
+# ---------------------------------------------------------------- not built yet
 datasheet:
 	@echo "make datasheet: not built yet, see 'datasheet' in signoff/pending" >&2; exit 1
 sweep-mismatch:

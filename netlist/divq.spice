@@ -111,15 +111,4 @@ Xqln      qb    q      vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.243
 Xqrp      q     qb     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ twin of the I block
 Xqrn      q     qb     vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ twin of the I block
 
-* ---------------------------------------------------------------- wiring
-Cwy2     y2   vss  3f    $ wire, estimate
-Cwy4     y4   vss  3f    $ wire, estimate
-Cwi      i    vss  2f    $ wire, estimate
-Cwib     ib   vss  2f    $ wire, estimate
-Cwq      q    vss  2f    $ wire, estimate
-Cwqb     qb   vss  2f    $ wire, estimate
-Cwt2     t2   vss  2f    $ wire, estimate
-Cwu2     u2   vss  2f    $ wire, estimate
-Cwt4     t4   vss  2f    $ wire, estimate
-Cwu4     u4   vss  2f    $ wire, estimate
 .ends divq
