@@ -7,10 +7,10 @@
 set pitch      1.2
 set noffset    0.6
 set ptop       0.0
-set nbottom   -12.5
+set nbottom   -9.5
 set trackpitch 0.7
 set base(top)    [expr {$ptop + 1.3}]
-set base(mid)    [expr {$ptop - 6.9}]
+set base(mid)    [expr {$ptop - 3.9}]
 set base(bottom) [expr {$nbottom - 1.3}]
 
 load divq -force
@@ -50,6 +50,7 @@ proc horizontal {layer y x1 x2 width} {
 set columns_i {
     {tg2p   tg2n}
     {ring2p ring2n}
+    {ring2q -}
     {tap2ap tap2an}
     {tap2bp tap2bn}
     {t2wp   t2wn}
@@ -73,15 +74,19 @@ set columns_i {
 }
 
 set columns_middle {
+    {nor1qb -}
     {nor1pb nor1nb}
     {nor1pa nor1na}
+    {nor1qa -}
     {inv1p  inv1n}
     {tg1p   tg1n}
     {tg3p   tg3n}
     {inv3ap inv3an}
     {inv3bp inv3bn}
+    {nor3qa -}
     {nor3pa nor3na}
     {nor3pb nor3nb}
+    {nor3qb -}
 }
 
 array set device {
@@ -89,8 +94,8 @@ array set device {
     tg1p   {p 2.2  0.15 y4   clkb  x1}
     inv1p  {p 2.8  0.15 n1   x1    vdd}
     inv1n  {n 1.4  0.15 n1   x1    vss}
-    nor1pa {p 6.0  0.15 s1   n1    vdd}
-    nor1pb {p 6.0  0.15 y1   rst   s1}
+    nor1pa {p 3.0  0.15 s1   n1    vdd}
+    nor1pb {p 3.0  0.15 y1   rst   s1}
     nor1na {n 1.05 0.15 y1   n1    vss}
     nor1nb {n 1.05 0.15 y1   rst   vss}
     tg3n   {n 1.0  0.15 y2   clk   x3}
@@ -99,13 +104,13 @@ array set device {
     inv3an {n 1.4  0.15 n3a  x3    vss}
     inv3bp {p 2.8  0.15 n3b  n3a   vdd}
     inv3bn {n 1.4  0.15 n3b  n3a   vss}
-    nor3pa {p 6.0  0.15 s3   n3b   vdd}
-    nor3pb {p 6.0  0.15 y3   rst   s3}
+    nor3pa {p 3.0  0.15 s3   n3b   vdd}
+    nor3pb {p 3.0  0.15 y3   rst   s3}
     nor3na {n 1.05 0.15 y3   n3b   vss}
     nor3nb {n 1.05 0.15 y3   rst   vss}
     tg2n   {n 1.0  0.15 y1   clkb  x2}
     tg2p   {p 2.2  0.15 y1   clk   x2}
-    ring2p {p 4.0  0.15 y2   x2    vdd}
+    ring2p {p 2.0  0.15 y2   x2    vdd}
     ring2n {n 2.0  0.15 y2   x2    vss}
     tap2ap {p 2.0  0.15 r2   y2    vdd}
     tap2an {n 1.0  0.15 r2   y2    vss}
@@ -127,6 +132,11 @@ array set device {
     iln    {n 0.84 0.15 ib   i     vss}
     irp    {p 0.84 0.15 i    ib    vdd}
     irn    {n 0.84 0.15 i    ib    vss}
+}
+# Pfets over 3 um wide are drawn as two parallel halves, which LVS merges,
+# so the pfet row and the gate drops below it stay short.
+foreach {name half} {nor1pa nor1qa nor1pb nor1qb nor3pa nor3qa nor3pb nor3qb ring2p ring2q} {
+    set device($half) $device($name)
 }
 foreach unit {1 2 3 4} {
     set device(t2sp$unit) {p 1.0 0.3 t2p vbp_i vdd}
@@ -247,7 +257,7 @@ foreach entry $placed {
 # Taps run the whole row, so every device sits within a few um of one.
 set left  -1.3
 set right [expr {$width + 1.3}]
-rect nwell    [expr {$left - 0.4}] [expr {$ptop - 6.7}] [expr {$right + 0.4}] [expr {$ptop + 1.0}]
+rect nwell    [expr {$left - 0.4}] [expr {$ptop - 3.7}] [expr {$right + 0.4}] [expr {$ptop + 1.0}]
 rect nsd      $left [expr {$ptop + 0.4}] $right [expr {$ptop + 0.81}]
 rect nsc      [expr {$left + 0.2}] [expr {$ptop + 0.52}] [expr {$right - 0.2}] [expr {$ptop + 0.69}]
 rect li       [expr {$left + 0.1}] [expr {$ptop + 0.52}] [expr {$right - 0.1}] [expr {$ptop + 0.69}]
@@ -259,13 +269,15 @@ rect li       [expr {$left + 0.1}] [expr {$nbottom - 0.69}] [expr {$right - 0.1}
 rect mcon     [expr {$left + 0.2}] [expr {$nbottom - 0.69}] [expr {$right - 0.2}] [expr {$nbottom - 0.52}]
 rect m1       [expr {$left + 0.1}] [expr {$nbottom - 0.76}] [expr {$right - 0.1}] [expr {$nbottom - 0.45}]
 
-foreach x [list [expr {$left + 0.3}] [expr {$right - 0.3}]] {
-    via1 $x [expr {$ptop + 0.605}]
-    vertical m2 $x [expr {$ptop + 0.605}] $base(top) 0.14
-    via2 $x $base(top)
-    via1 $x [expr {$nbottom - 0.605}]
-    vertical m2 $x [expr {$nbottom - 0.605}] $base(bottom) 0.14
-    via2 $x $base(bottom)
+# Sources on a supply reach their tap rail in metal1 straight from the
+# device, so the supplies take no track.
+foreach pin $pins(vdd) {
+    lassign $pin channel x y
+    rect m1 [expr {$x - 0.115}] [expr {$ptop - 0.3}] [expr {$x + 0.115}] [expr {$ptop + 0.5}]
+}
+foreach pin $pins(vss) {
+    lassign $pin channel x y
+    rect m1 [expr {$x - 0.115}] [expr {$nbottom - 0.5}] [expr {$x + 0.115}] [expr {$nbottom + 0.3}]
 }
 
 # ---------------------------------------------------------------- wiring
@@ -275,52 +287,50 @@ foreach x [list [expr {$left + 0.3}] [expr {$right - 0.3}]] {
 # tracks across the rows. Tracks count outward from the devices; I and Q
 # twins share track numbers and mirrored links.
 set routes {
-    vdd       0    -      -     -
-    vss       -    -      0     -
-    clk       -    1      -     -
-    clkb      -    2      -     -
-    rst       -    0      -     -
-    x1        3    4      3  30.3
-    n1        2    3      2  29.1
-    s1        4    -      -     -
-    y1        3    -      3  26.7
-    x2        2    0      2  25.5
-    y2        1    1      1  24.3
-    x3        2    3      2  32.7
-    n3a       1    4      1  33.9
-    n3b       2    3      2  35.1
-    s3        1    -      -     -
-    y3        3    -      3  36.9
-    x4        2    0      2  38.1
-    y4        4    1      4  39.9
-    r2        1    0      3  21.9
-    s2        2    4      2  20.7
-    t2        1    1      1  19.5
-    t2p       3    -      -     -
-    t2n       -    -      3     -
-    u2        1    0      1  13.5
-    u2p       2    -      -     -
-    u2n       -    -      2     -
+    clk       -    2      -     -
+    clkb      -    3      -     -
+    rst       -    4      -     -
+    x1        1    0      2  33.9
+    n1        2    0      1  31.5
+    s1        1    -      -     -
+    y1        2    -      2  29.1
+    x2        1    1      1  25.5
+    y2        0    0      0  24.3
+    x3        2    0      1  36.3
+    n3a       0    1      0  37.5
+    n3b       1    0      1  38.7
+    s3        0    -      -     -
+    y3        2    -      2  41.7
+    x4        1    1      1  45.3
+    y4        3    0      3  47.1
+    r2        0    1      2  21.9
+    s2        1    4      1  20.7
+    t2        0    1      0  19.5
+    t2p       2    -      -     -
+    t2n       -    -      2     -
+    u2        0    0      0  13.5
+    u2p       1    -      -     -
+    u2n       -    -      1     -
     vbp_i     -    3      -     -
     vbn_i     -    2      -     -
-    ia        1    2      2   6.3
-    ic        1    1      1   1.5
-    i         1    2      1   3.9
-    ib        2    1      2   2.7
-    r4        1    0      3  41.7
-    s4        2    4      2  42.9
-    t4        1    1      1  44.1
-    t4p       3    -      -     -
-    t4n       -    -      3     -
-    u4        1    0      1  50.1
-    u4p       2    -      -     -
-    u4n       -    -      2     -
+    ia        0    2      1   6.3
+    ic        0    1      0   1.5
+    i         0    2      0   3.9
+    ib        1    1      1   2.7
+    r4        0    1      2  48.9
+    s4        1    4      1  50.1
+    t4        0    1      0  51.3
+    t4p       2    -      -     -
+    t4n       -    -      2     -
+    u4        0    0      0  57.3
+    u4p       1    -      -     -
+    u4n       -    -      1     -
     vbp_q     -    3      -     -
     vbn_q     -    2      -     -
-    qa        1    2      2  57.3
-    qc        1    1      1  62.1
-    q         1    2      1  59.7
-    qb        2    1      2  60.9
+    qa        0    2      1  64.5
+    qc        0    1      0  69.3
+    q         0    2      0  66.9
+    qb        1    1      1  68.1
 }
 
 proc track_y {channel index} {
@@ -340,10 +350,6 @@ foreach {net top mid bottom link} $routes {
         vertical m2 $x $y $ty 0.14
         via2 $x $ty
         lappend reach($channel) $x
-    }
-    if {$net eq "vdd" || $net eq "vss"} {
-        set channel [expr {$net eq "vdd" ? "top" : "bottom"}]
-        lappend reach($channel) [expr {$left + 0.3}] [expr {$right - 0.3}]
     }
     set levels {}
     foreach channel [array names reach] {
@@ -391,12 +397,16 @@ set ports {
     ib    top    left
     q     top    right
     qb    top    right
-    vdd   top    left
-    vss   bottom left
 }
 set index 1
 foreach {net channel end} $ports {
     mark $net $channel $end
+    port make $index
+    incr index
+}
+foreach {net y} [list vdd [expr {$ptop + 0.48}] vss [expr {$nbottom - 0.48}]] {
+    box [um [expr {$left + 0.4}]] [um $y] [um [expr {$left + 0.4}]] [um $y]
+    label $net c metal1
     port make $index
     incr index
 }
