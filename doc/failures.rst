@@ -11,7 +11,8 @@ same netlists, all on schematics with estimated wire loads. Sections 2 to 6 are 
 repairs, section 11 the loop at every corner, section 12 the loop model against the runs and the oscillator's start,
 section 13 the varactor's bias after the oscillator's enable, sections 14 to 17 the repairs of the review of the
 logic, model and corner loop, section 18 the model against the settled runs, section 19 the whole-loop run's cost,
-section 20 the search resolution and lock detection, and section 21 what is still open.
+section 20 the search resolution and lock detection, section 21 what is still open, and section 22 the layout of the
+quadrature divider, whose runs are ``signoff run signoff/divq.toml`` on its extracted netlist.
 
 2. Oscillator
 =============
@@ -894,3 +895,48 @@ The failures below are not mended yet. Each stands in signoff/pending with its f
    * - Decks with a bank bit on at -40 C need source stepping for their operating point.
      - Not found (section 7).
      - Every deck converges by source stepping.
+
+22. Quadrature divider layout
+=============================
+
+divq is drawn by layout/divq.tcl in Magic, in one pfet row and one nfet row with metal3 tracks above, between and
+below them. The failures below were met on the way. The figures come from ``signoff run signoff/divq.toml`` on
+2026-12-24, on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS refused the schematic.
+     - The schematic still held its estimated wire capacitors, which are ideal elements.
+     - They are removed, and the extraction supplies the wiring.
+   * - LVS found y2 and y4 merged.
+     - The I and Q twins share track numbers, which assumes that their tracks lie on separate halves. y2 and y4
+       both cross the middle to reach stages 3 and 1, so their tracks overlapped.
+     - y2 and y4 are given tracks of their own.
+   * - DRC: nwell spacing (nwell.2a, hvi.5) under the 6 um pfets.
+     - The kit's generator draws each pfet's own well 0.5 um beyond its diffusion, below the well drawn for the row,
+       which left notches.
+     - The row's well encloses every device's well.
+   * - DRC: metal3 spacing (m3.2) and area (m3.6).
+     - Via pads 0.37 um wide on 0.3 um tracks left notches, and a net with one pin and its link gave a stub.
+     - Tracks are as wide as the via pads (0.38 um) and at least 0.7 um long.
+   * - The first planted layout fault (y4's metal4 link left out) broke the build.
+     - The ring nodes' labels are placed on their links, so a missing link stopped the script, which is no catch.
+     - The fault puts clkb on clk's track, which LVS reports as shorted ports.
+   * - divq_fmax: 2.3 GHz at tt, 2.8 at ff, no figure at ss, where the bench stops at 2.0 GHz with q off its phase
+       by 22 deg (first layout, 1412 um2, 297 fF of wiring).
+     - The ring nodes carry 6.7 to 12.7 fF of wiring. Every ring node has pins in all three channels and a metal4 link
+       of up to 19 um across both rows, and the 6 um NOR pfets stretched the pfet row.
+     - Pfets over 3 um are drawn as two parallel halves, the supply sources reach the tap rails in metal1 so the
+       supplies take no track, and the ring nodes take the tracks nearest the rows.
+   * - divq_fmax after that fix: 2.3 GHz at tt, 2.8 at ff, no figure at ss, where q is off its phase by 15.0 deg
+       at 2.0 GHz (1238 um2, 238 fF of wiring).
+     - The ring nodes still carry 5.4 to 11.9 fF each, and about half of it is coupling to other ring nets on
+       neighbouring tracks and links (y2 5.9 of 11.7 fF, x2 3.8 of 6.0 fF). Q's phase fails before the division
+       does.
+     - Open. Stacking each stage's pfet over its nfet, with drains joined straight across and the ring nets kept
+       in the cell, should remove the links from the ring.
