@@ -940,3 +940,8 @@ below them. The failures below were met on the way. The figures come from ``sign
        does.
      - Open. Stacking each stage's pfet over its nfet, with drains joined straight across and the ring nets kept
        in the cell, should remove the links from the ring.
+   * - The divider bench of the whole design at tt, which now loads the extracted divider, stops at trim code 30
+       with qb off its phase by 10.1 deg at 2.0 GHz, so its rows give no figure (``signoff sim`` of the divider
+       bench at tt on 2026-12-24; ss and ff not run).
+     - The same slow ring as the row above.
+     - Open with it.
