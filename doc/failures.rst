@@ -11,8 +11,8 @@ same netlists, all on schematics with estimated wire loads. Sections 2 to 6 are 
 repairs, section 11 the loop at every corner, section 12 the loop model against the runs and the oscillator's start,
 section 13 the varactor's bias after the oscillator's enable, sections 14 to 17 the repairs of the review of the
 logic, model and corner loop, section 18 the model against the settled runs, section 19 the whole-loop run's cost,
-section 20 the search resolution and lock detection, section 21 what is still open, and section 22 the layout of the
-quadrature divider, whose runs are ``signoff run signoff/divq.toml`` on its extracted netlist.
+section 20 the search resolution and lock detection, section 21 the layout of the quadrature divider, whose runs
+are ``signoff run signoff/divq.toml`` on its extracted netlist, and section 22 what is still open.
 
 2. Oscillator
 =============
@@ -222,7 +222,7 @@ The following failures were met while the varactor was redesigned for a positive
      - The V/R tail reference is kept.
    * - Three slices at a 0.33 V stagger still peaked at 107.5 MHz/V at ss and -40 C (third attempt).
      - The C-V is steeper cold.
-     - Reverted to two slices. The gain rows at the temperature ends stay open (section 21).
+     - Reverted to two slices. The gain rows at the temperature ends stay open (section 22).
    * - Decks with a bank bit on at -40 C needed source stepping for their operating point (130 of 146 at ff).
      - Not found. It needs an on switch with the plate pull-downs, all at 0 V, and it shows at tt and -40 C with an
        ideal ibias as well. Every deck converges by source stepping.
@@ -270,7 +270,7 @@ findings L4 to L6).
    * - The trim range reached 3.56, 3.37 and 3.32 degrees at base 130 (second attempt), and 3.66 degrees at tt with a
        0.253 degree step with the stronger latch (third attempt).
      - 31 steps of at most 0.25 degree span at most 7.75 degrees.
-     - Base 133 keeps every step under 0.25 degree. The range row was replaced by the trim's headroom (section 21).
+     - Base 133 keeps every step under 0.25 degree. The range row was replaced by the trim's headroom (section 22).
    * - The comparator showed 1.5 mV of memory with its latch disconnected.
      - ngspice's default reltol of 1e-3 and a 1 ns step.
      - The comparator bench runs at reltol 1e-5, vntol 1e-8 and a 0.1 ns maximum step. Under these the first-cut
@@ -866,37 +866,7 @@ from ``signoff sim`` runs of the prescaler, pfd and pump benches at tt, ss and f
        2.24 MHz. The product's pfd and pump benches at ff gave the same figures, and its model bench at ff the same but for the
        first-edge range's upper end, 264.617 against 264.631 ps (``signoff sim`` runs of 2026-12-24).
 
-21. Open
-========
-
-The failures below are not mended yet. Each stands in signoff/pending with its figure.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Failure
-     - Cause
-     - State
-   * - lock_typical_model_overshoot is -47.8% at tt.
-     - The lock run's start frequency error cancels the overshoot of its phase step, so neither record overshoots
-       beyond the run's wander (section 18).
-     - Open after the attempts of sections 13 and 18.
-   * - static_phase, a stretch row, is missed at some corners, and crossover_low, a stretch row, at tt (2.49 MHz
-       against 2.5).
-     - static_phase: not found; it is smaller at the low end of the range in use than at mid-range or the high end.
-       crossover_low: the pump was cut so that bandwidth_high stays under 6 MHz with the pulse gain (section 12),
-       and the control lag lowers the crossover a little more.
-     - Open, no attempt yet on either.
-   * - drift_gain_high is 96.0 and 106.3 MHz/V at tt and ss and -40 C against 95 (103.8 at ss before the
-       varactor's bias was changed in section 13).
-     - The varactor's C-V is steeper cold.
-     - Open after three attempts (section 7).
-   * - Decks with a bank bit on at -40 C need source stepping for their operating point.
-     - Not found (section 7).
-     - Every deck converges by source stepping.
-
-22. Quadrature divider layout
+21. Quadrature divider layout
 =============================
 
 divq is drawn by layout/divq.tcl in Magic, in one pfet row and one nfet row with metal3 tracks above, between and
@@ -944,4 +914,35 @@ below them. The failures below were met on the way. The figures come from ``sign
        with qb off its phase by 10.1 deg at 2.0 GHz, so its rows give no figure (``signoff sim`` of the divider
        bench at tt on 2026-12-24; ss and ff not run).
      - The same slow ring as the row above.
-     - Open with it.
+     - Open with it. Until the drawn divider meets its rows, divq has no layout key in the albiq configuration, so
+       its benches simulate the schematic, which no longer holds the estimated wire loads.
+
+22. Open
+========
+
+The failures below are not mended yet. Each stands in signoff/pending with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - State
+   * - lock_typical_model_overshoot is -47.8% at tt.
+     - The lock run's start frequency error cancels the overshoot of its phase step, so neither record overshoots
+       beyond the run's wander (section 18).
+     - Open after the attempts of sections 13 and 18.
+   * - static_phase, a stretch row, is missed at some corners, and crossover_low, a stretch row, at tt (2.49 MHz
+       against 2.5).
+     - static_phase: not found; it is smaller at the low end of the range in use than at mid-range or the high end.
+       crossover_low: the pump was cut so that bandwidth_high stays under 6 MHz with the pulse gain (section 12),
+       and the control lag lowers the crossover a little more.
+     - Open, no attempt yet on either.
+   * - drift_gain_high is 96.0 and 106.3 MHz/V at tt and ss and -40 C against 95 (103.8 at ss before the
+       varactor's bias was changed in section 13).
+     - The varactor's C-V is steeper cold.
+     - Open after three attempts (section 7).
+   * - Decks with a bank bit on at -40 C need source stepping for their operating point.
+     - Not found (section 7).
+     - Every deck converges by source stepping.
