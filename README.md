@@ -136,6 +136,14 @@ with counts off by -1, 0 and +1 (the nearest code, no retry), every code too fas
 held at its tuning limit 100 to 2000 ppm off and one slipping at 500 ppm (no flag), and a wake far off its kept
 frequency. Its cold start takes 1862 reference cycles (18.6 us) on the plant.
 
+divq is drawn (layout/divq.tcl, run by `make layout` in Magic, doc/layout.png), in one pfet row and one nfet row with
+the I and Q halves as mirrored twins and stages 1 and 3 between them. Its own configuration, signoff/divq.toml,
+finds no DRC error, an LVS match, 1237.7 um2 and 237.6 fF of extracted wiring, and on the extracted netlist
+divq_fmax reaches 2.3 and 2.8 GHz at tt and ff and gives no figure at ss, where the divider bench stops at 2.0 GHz
+with Q 15.0 degrees off quadrature (`signoff run signoff/divq.toml`, 2026-12-24, extracted layout), against 3.6,
+2.8 and 4.0 GHz on the schematic. Its ring nodes carry 5.4 to 11.9 fF of wiring each, so the albiq configuration
+still simulates divq's schematic, which has lost its estimated wire loads to LVS (pending row `layout`).
+
 doc/tuning.png shows the tuning curves at tt, doc/lock.png the phase error of the whole transistor loop at tt (lock
 bench, schematic, `signoff sim` run of 2026-12-24 with the prescaler and the 128-cycle lock flag), and doc/phase_noise.png the model's phase
 noise by source at tt. Figures that are not met, and rows not built yet, are printed by CI from `signoff/pending`
@@ -154,10 +162,12 @@ make loop CORNER=ff       # settling run, ten transistor cycles and the model co
 make lock CORNER=tt       # the whole transistor loop with albiq_ctrl co-simulated
 make logic                # logic bench
 make swap                 # behavioural loop with transistor blocks swapped in
+make layout               # divq's layout in Magic, build/layout/divq.gds
+make layout-plot          # doc/layout.png from it, with $PYTHON_EXE's klayout module
 ```
 
-`layout`, `datasheet`, `sweep-mismatch` and `sweep-temp` are not built yet and stop with a message that names their
-pending row.
+`datasheet`, `sweep-mismatch` and `sweep-temp` are not built yet and stop with a message that names their pending
+row.
 
 ## 4. Tools
 
@@ -172,6 +182,8 @@ stops if a tool on the machine is missing.
 | Verilator and g++ | albiq_ctrl compiled for d_cosim (vlnggen) |
 | Icarus Verilog 13 | logic bench and reset test |
 | Yosys | synthesis check of albiq_ctrl in the logic bench |
+| Magic | divq's layout (`make layout`), and signoff's extraction |
+| KLayout's Python module ($PYTHON_EXE) | doc/layout.png |
 | Python 3.11 with numpy, scipy, control, pytest, matplotlib, cocotb | benches, the model, measurements and tests |
 | GNU make | targets |
 
@@ -235,6 +247,7 @@ The repository holds the files below.
 | albiq/ | ngspice runs, measurements, oscillator runs, the release measurement, the control constants and the loop model |
 | bench/ | command benches of the configurations (Python modules that write and run ngspice decks) |
 | bench/behavioural/ | the loop closed on behavioural blocks (`python3 -m bench.behavioural.run`) and the swap stages (`make swap`) |
+| layout/ | divq.tcl, the Magic script that draws divq |
 | tests/ | pytest tests, the planted faults (tests/faults/) and test inputs (tests/cases/) |
 | signoff/ | the configurations, the locked limits (copies, never edited) and the pending list |
 | doc/ | the design review table, the failure log, the plots and their scripts |
