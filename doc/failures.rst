@@ -910,6 +910,23 @@ below them. The failures below were met on the way. The figures come from ``sign
        does.
      - Open. Stacking each stage's pfet over its nfet, with drains joined straight across and the ring nets kept
        in the cell, should remove the links from the ring.
+   * - Drawing TG3 ahead of TG1 in the middle, so that y2 and y4 could take mirrored tracks nearest the rows,
+       moved q 19.1 deg off its phase at 2.0 GHz at ss (1186 um2, signoff run of the trial layout).
+     - x1 and x3 each grew by a column, and n3a and s3 were pushed to outer tracks. Stage 3's chain of x3, n3a,
+       n3b and y3 is the slow path into stage 4, which launches Q, and each of its nodes gained 0.3 to 0.9 fF.
+     - Reverted. Stages 1 and 3 keep their order.
+   * - The largest coupling of x2, x3 and x4 was to the output of their own inverter (x2 to y2 2.4 fF, x3 to
+       n3a 1.4 fF), which the inverter's gain multiplies.
+     - Each inverter's input and output links were 1.2 um apart on metal4 over the whole height of both rows.
+     - The links of x2 and x4 are moved out to 2.4 um from those of y2 and y4, x3's and n3b's out to 1.8 and
+       2.4 um from n3a's, and y3's out to 2.4 um from n3b's. x3 to n3a falls to 1.0 fF and n3a to n3b from 1.3
+       to 1.0 fF, but y3 to x4 rises from 1.4 to 1.8 fF.
+   * - divq_fmax after that fix: 2.3 GHz at tt, 3.2 at ff, no figure at ss, where q is off its phase by 13.5 deg
+       at 2.0 GHz (1238 um2, 237 fF of wiring, signoff run on 3d0c417).
+     - The ring nodes still carry 5.2 to 11.6 fF each (y2 11.3 fF, y4 11.6 fF), because every ring node still has
+       pins in all three channels and a metal4 link across both rows.
+     - Open. Stacking each stage's pfet over its nfet, with drains joined straight across and the ring nets kept
+       in the stage, is not drawn yet.
    * - The divider bench of the whole design at tt, which now loads the extracted divider, stops at trim code 30
        with qb off its phase by 10.1 deg at 2.0 GHz, so its rows give no figure (``signoff sim`` of the divider
        bench at tt on 2026-12-24; ss and ff not run).
