@@ -49,8 +49,9 @@ test yet names its row in the pending list.
      - I and Q paths are twins whose high times match within 5 ps, and the trim moves both edges of each
        launching stage from one DAC current.
      - divider bench, row divider_high_time (I high time less Q high time within 5 ps at every corner), with
-       trim_rise_ps and trim_fall_ps printed. The quad bench and its planted 20 ps fault are not built yet
-       (pending: ``quad``, ``albiq:spec:iq_trimmed``).
+       trim_rise_ps and trim_fall_ps printed. The quad bench prints both spacings and the high-time difference, and
+       its planted fault makes I fall 22.9 ps late, but both are on the branch quad and not yet in CI because of
+       the bench's run time (pending: ``quad``, ``fault-circuit``, ``albiq:spec:iq_trimmed``).
    * - R4
      - Two chopped comparator decisions a bit leave up to 0.73 degree of offset, and ripple sampled at a fixed
        phase does not average.
@@ -58,7 +59,8 @@ test yet names its row in the pending list.
      - The whole 5-bit search runs once straight and once chopped, and the trim is set to the mean. The filter has
        two poles, with ripple under 0.05 degree.
      - Logic bench cases sensor_offset_plus15mv and sensor_offset_minus15mv (averaged code within one step). The
-       quad bench's printout of both codes is not built yet (pending: ``quad``, ``albiq:spec:iq_trimmed``).
+       quad bench prints both codes (15 and 15, 15 and 15, 16 and 16 at tt, ss and ff, and 5 and 3 on mismatch
+       sample 1), on the branch quad and not yet in CI (pending: ``quad``, ``albiq:spec:iq_trimmed``).
    * - R5
      - Lock from two exact 256-cycle window counts takes 5.12 us, and a synchronised count in lock reads 255 or 257.
      - serious
@@ -78,7 +80,9 @@ test yet names its row in the pending list.
      - serious
      - The quad bench is clocked from a source, faults aim at short benches, and the budget is about 260
        core-minutes.
-     - CPU time of each bench at tt is recorded in the README beside the plan's budget.
+     - CPU time of each bench at tt is recorded in the README beside the plan's budget. A quad run takes 29 to 35
+       CPU minutes against the plan's 3, so the bench is not yet in CI (pending: ``quad``, ``ci-time``; Albiq
+       design failures, section 22).
    * - R8
      - A code found cold and kept through standby can need 0.68 V of vctrl when woken hot.
      - serious
@@ -201,7 +205,9 @@ from ``signoff sim`` runs on schematics with estimated wire loads.
      - The divider bench loads each phase as the top level does (fbdiv on I, dummies on Q, Ib and Qb). Every bench
        takes the preset from a run of the preset DAC. The tank is started by a current kick after the operating
        point, since an .ic across the coil made the operating point fail at -40 C.
-     - divider bench at every corner (duty 49.4 to 50.2%); osc bench at ff runs every code and point.
+     - divider bench at every corner (duty 49.4 to 50.2%); osc bench at ff runs every code and point. The quad bench
+       loads the phases the same way and gives duty 49.38 to 50.16% at tt, ss and ff, on the branch quad and not
+       yet in CI (pending: ``quad``).
    * - L6
      - The sensor's comparator repeated its last decision for inputs up to 5 mV.
      - serious

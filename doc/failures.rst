@@ -12,7 +12,7 @@ repairs, section 11 the loop at every corner, section 12 the loop model against 
 section 13 the varactor's bias after the oscillator's enable, sections 14 to 17 the repairs of the review of the
 logic, model and corner loop, section 18 the model against the settled runs, section 19 the whole-loop run's cost,
 section 20 the search resolution and lock detection, section 21 the layout of the quadrature divider, whose runs
-are ``signoff run signoff/divq.toml`` on its extracted netlist, and section 22 what is still open.
+are ``signoff run signoff/divq.toml`` on its extracted netlist, section 22 the quadrature bench, and section 23 what is still open.
 
 2. Oscillator
 =============
@@ -222,7 +222,7 @@ The following failures were met while the varactor was redesigned for a positive
      - The V/R tail reference is kept.
    * - Three slices at a 0.33 V stagger still peaked at 107.5 MHz/V at ss and -40 C (third attempt).
      - The C-V is steeper cold.
-     - Reverted to two slices. The gain rows at the temperature ends stay open (section 22).
+     - Reverted to two slices. The gain rows at the temperature ends stay open (section 23).
    * - Decks with a bank bit on at -40 C needed source stepping for their operating point (130 of 146 at ff).
      - Not found. It needs an on switch with the plate pull-downs, all at 0 V, and it shows at tt and -40 C with an
        ideal ibias as well. Every deck converges by source stepping.
@@ -270,7 +270,7 @@ findings L4 to L6).
    * - The trim range reached 3.56, 3.37 and 3.32 degrees at base 130 (second attempt), and 3.66 degrees at tt with a
        0.253 degree step with the stronger latch (third attempt).
      - 31 steps of at most 0.25 degree span at most 7.75 degrees.
-     - Base 133 keeps every step under 0.25 degree. The range row was replaced by the trim's headroom (section 22).
+     - Base 133 keeps every step under 0.25 degree. The range row was replaced by the trim's headroom (section 23).
    * - The comparator showed 1.5 mV of memory with its latch disconnected.
      - ngspice's default reltol of 1e-3 and a 1 ns step.
      - The comparator bench runs at reltol 1e-5, vntol 1e-8 and a 0.1 ns maximum step. Under these the first-cut
@@ -934,7 +934,58 @@ below them. The failures below were met on the way. The figures come from ``sign
      - Open with it. Until the drawn divider meets its rows, divq has no layout key in the albiq configuration, so
        its benches simulate the schematic, which no longer holds the estimated wire loads.
 
-22. Open
+22. Quadrature bench
+====================
+
+The quad bench runs the logic's straight and chopped I/Q searches on divq, its output buffers, the trim DAC and the
+sensor, clocked at 2.0 GHz. It is built on the branch quad (be7bb2b) and is not yet in the albiq configuration,
+because of its run time (below). At tt, ss and ff every row is met (``signoff sim`` runs of 2026-12-24, schematic). On
+mismatch sample 1 at tt the spacings at mid code were far apart, as the following table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Mid code
+     - Final code 4
+     - Row
+   * - I-to-Q spacing (deg)
+     - 89.77
+     - 86.04
+     - iq_trimmed_mismatch
+   * - Ib-to-Qb spacing (deg)
+     - 93.65
+     - 90.66
+     - iq_trimmed_mismatch
+   * - High time of I less that of Q (ps)
+     - -41.2
+     - -47.0
+     -
+   * - Lowest duty cycle (%)
+     - 47.49
+     -
+     - duty_low_mismatch
+
+The trim moved the two spacings by 0.31 and 0.25 degrees a code from code 16 to code 4, both the same way, so it
+cannot close the 3.9 degree gap between them. The two searches gave codes 5 and 3, so the comparator's offset is
+about one code. The sensor balanced at a mean spacing of 88.35 degrees rather than 90. The XOR and XNOR gates read
+the falling edges as well as the rising ones, and I's high time is 41 ps short, which can account for that, but no
+run has separated the two yet. The spread comes from mismatch of the small devices of divq's skew block and launchers (0.5 to 1 um at
+0.15 um length), which set each output's edges separately. The mend is larger devices in those stages, or a
+duty and Ib-to-Qb correction of their own. No attempt has been made yet, and samples 2 to 10 have not been run.
+
+A run takes 29 to 35 minutes of CPU (1993, 1713 and 2114 s at tt, ss and ff, 1851 s on sample 1), against the
+plan's 3 minutes. The run covers about 4.8 us at about 135 time points a nanosecond, of which 4.3 us are the two
+searches at the product's 40 reference cycles a bit, and each point costs about 2.5 ms. A run at a 5 ps maximum step
+moved the spacings by 0.04 and 0.18 degree against the bench's 100 ps, under one trim step, so the simulator's own
+step control holds the edges and the step is not the cause. Thirteen runs and the planted fault's three reruns,
+which start after the spec runs, would take CI past its 120-minute limit, so the bench has not landed. The wait a
+bit follows the sensor's filter, whose poles near 50 and 20 ns settle in 322 ns at ss (sensor bench). Two poles
+near 10 and 5 ns would still hold the ripple at 1 GHz to about 0.03 degree by calculation, and would let the wait
+shrink to about a quarter. That change to iqsense and to the logic's wait is the next attempt; none has been made.
+
+23. Open
 ========
 
 The failures below are not mended yet. Each stands in signoff/pending with its figure.
@@ -960,6 +1011,9 @@ The failures below are not mended yet. Each stands in signoff/pending with its f
        varactor's bias was changed in section 13).
      - The varactor's C-V is steeper cold.
      - Open after three attempts (section 7).
+   * - On mismatch sample 1 at tt the phase error after trim is -3.96 degrees and the lowest duty cycle 47.49%.
+     - Mismatch between the I and Ib chains of divq, which the one trim cannot take out (section 22).
+     - Open, no attempt yet.
    * - Decks with a bank bit on at -40 C need source stepping for their operating point.
      - Not found (section 7).
      - Every deck converges by source stepping.

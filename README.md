@@ -138,10 +138,10 @@ frequency. Its cold start takes 1862 reference cycles (18.6 us) on the plant.
 
 divq is drawn (layout/divq.tcl, run by `make layout` in Magic, doc/layout.png), in one pfet row and one nfet row with
 the I and Q halves as mirrored twins and stages 1 and 3 between them. Its own configuration, signoff/divq.toml,
-finds no DRC error, an LVS match, 1237.7 um2 and 237.6 fF of extracted wiring, and on the extracted netlist
-divq_fmax reaches 2.3 and 2.8 GHz at tt and ff and gives no figure at ss, where the divider bench stops at 2.0 GHz
-with Q 15.0 degrees off quadrature (`signoff run signoff/divq.toml`, 2026-12-24, extracted layout), against 3.6,
-2.8 and 4.0 GHz on the schematic. Its ring nodes carry 5.4 to 11.9 fF of wiring each, so the albiq configuration
+finds no DRC error, an LVS match, 1237.7 um2 and 237.4 fF of extracted wiring, and on the extracted netlist
+divq_fmax reaches 2.3 and 3.2 GHz at tt and ff and gives no figure at ss, where the divider bench stops at 2.0 GHz
+with Q 13.5 degrees off quadrature (`signoff run signoff/divq.toml` on 3d0c417, 2026-12-24, extracted layout),
+against 3.6, 2.8 and 4.0 GHz on the schematic. Its ring nodes carry 5.2 to 11.6 fF of wiring each, so the albiq configuration
 still simulates divq's schematic, which has lost its estimated wire loads to LVS (pending row `layout`).
 
 doc/tuning.png shows the tuning curves at tt, doc/lock.png the phase error of the whole transistor loop at tt (lock
