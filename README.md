@@ -127,7 +127,9 @@ Q, Ib and Qb within 0.41, 0.52 and 0.31 ps (prescaler bench).
 The project's own rows (design-review cases and the repairs' rows) are met at every corner except drift_gain_high
 (95.9 and 106.3 MHz/V at -40 C at tt and ss against 95). Among them, the least gain over the range in use is 72.2, 82.9, 66.3
 MHz/V at tt, ss and ff, the tank swing 0.97, 0.83, 1.17 V, and the comparator reverses at 0.25 to 0.5 mV. The divider bench
-prints the trim's range; the trim's headroom row is judged by the quad bench, which is not built yet.
+prints the trim's range. The quad rows and the trim's headroom row are judged by the quad bench, which is built on the
+branch quad but not yet in CI, because a run takes 29 to 35 CPU minutes (Albiq design failures, section 22); the
+pending list gives its figures.
 
 The logic bench (cocotb and Icarus, closed around the Python model of the plant) ran 65 cases with no failure, and the
 reset test in Icarus found no unknown output after reset. The plant counts I through the prescaler with a random
