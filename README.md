@@ -38,9 +38,10 @@ path, so a wake relocks without a search.
 
 ## 2. Results
 
-The tables below give each figure of the specification that is built, from schematics with estimated wire loads;
-none comes from an extracted layout. Every figure is from the `signoff run` of the albiq configuration in the
-clean-clone CI run of 2026-12-24 on commit 00c65d2 (`time bash .ci/run`), except where a note names another run.
+The tables below give each figure of the specification that is built, from schematics with estimated wire loads,
+except divq, whose schematic has lost them to LVS; none comes from an extracted layout. Every figure is from the
+`signoff run` of the albiq configuration in the clean-clone CI run of 2026-12-24 on commit 2a68971 (`time bash
+.ci/run`), except where a note names another run.
 The model rows are the phase-domain model's estimates from block measurements at the corner. The loop filter is
 4.65 kOhm with 78.4 pF, and the pump gives 880 uA from a 160 uA reference.
 
@@ -52,17 +53,17 @@ list. static_phase, crossover_low and jitter_stretch are stretch rows, which gat
 | osc_low (GHz) | at most 1.95 | 1.855 | 1.773 | 1.938 | osc |
 | osc_high (GHz) | at least 2.05 | 2.193 | 2.112 | 2.273 | osc |
 | osc_overlap (%) | at least 20 | 252 | 235 | 244 | osc |
-| divider_fmax (GHz) | at least 2.3 | 3.60 | 2.80 | 4.00 | divider |
+| divider_fmax (GHz) | at least 2.3 | 4.00 | 2.80 | 4.00 | divider |
 | spur (dBc) | at most -42 | -65.5 | -61.2 | -66.6 | pump |
 | static_phase (ps, stretch) | -20 to 20 | -17.2 | -7.0 | -20.6 (missed) | pump |
 | bandwidth_low (MHz) | at least 2.5 | 3.96 | 4.02 | 4.01 | model |
 | bandwidth_high (MHz) | at most 6 | 4.89 | 4.64 | 5.25 | model |
-| phase_margin (deg) | at least 55 | 61.8 | 62.0 | 60.9 | model |
+| phase_margin (deg) | at least 55 | 61.9 | 62.1 | 61.0 | model |
 | crossover_low (MHz, stretch) | at least 2.5 | 2.48 (missed) | 2.54 | 2.53 | model |
 | jitter (ps, 10 kHz to 40 MHz) | at most 1.5 | 0.95 | 0.80 | 1.00 | model |
 | jitter_stretch (ps) | at most 1.2 | 0.95 | 0.80 | 1.00 | model |
 | relock (us) | at most 1.5 | 1.08 | 1.28 | 0.91 | model |
-| cold_start (us) | at most 25 | 18.90 | 18.97 | 18.79 | model |
+| cold_start (us) | at most 25 | 18.89 | 18.96 | 18.79 | model |
 
 spur_mismatch is run by the pump bench in ten fixed-seed samples at tt; the worst sample gave -64.1 dBc (limit
 -42). The least C1/C2 over the range in use (project row filter_c1_c2, at least
@@ -84,25 +85,28 @@ with the oscillator replaced by its vctrl load.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_settled (ps) | at most 5 | 0.27 | 0.55 | 0.12 | loop |
-| lock_frequency (ppm) | -100 to 100 | -1.4 | -1.0 | -0.6 | loop |
+| lock_settled (ps) | at most 5 | 0.26 | 4.22 | 0.12 | loop |
+| lock_frequency (ppm) | -100 to 100 | -1.4 | -5.5 | -0.6 | loop |
 | lock_count | 19.99 to 20.01 | 20.00 | 20.00 | 20.00 | loop |
-| lock_late (ps) | at least 10 | 152.6 | 149.1 | 171.3 | loop |
-| lock_early (ps) | at least 10 | 57.3 | 56.1 | 48.3 | loop |
-| model_settling (%) | -20 to 20 | 4.2 | 5.3 | 3.2 | loop |
-| model_overshoot (%) | -20 to 20 | 2.1 | 3.8 | 1.9 | loop |
-| lock_corner (ps) | at most 5 | 1.16 | 1.16 | 1.59 | lock |
-| lock_corner_frequency (ppm) | -100 to 100 | -0.6 | -6.0 | -1.4 | lock |
+| lock_late (ps) | at least 10 | 145.4 | 155.8 | 145.1 | loop |
+| lock_early (ps) | at least 10 | 57.9 | 53.8 | 63.7 | loop |
+| model_settling (%) | -20 to 20 | 4.2 | 11.1 | 3.2 | loop |
+| model_overshoot (%) | -20 to 20 | 2.0 | 12.1 | 1.8 | loop |
+| lock_corner (ps) | at most 5 | 1.17 | 1.07 | 1.38 | lock |
+| lock_corner_frequency (ppm) | -100 to 100 | 0.2 | -5.7 | -1.7 | lock |
 | lock_corner_detect | 1 | 1 | 1 | 1 | lock |
-| lock_typical_model_settling (%) | -20 to 20 | -8.3 |  |  | lock |
-| lock_typical_model_overshoot (%) | -20 to 20 | -47.8 (missed) |  |  | lock |
-| power (mW) | at most 36 | 14.5 |  |  | lock |
+| lock_typical_model_settling (%) | -20 to 20 | -15.4 |  |  | lock |
+| lock_typical_model_overshoot (%) | -20 to 20 | -29.3 (missed) |  |  | lock |
+| power (mW) | at most 36 | 14.4 |  |  | lock |
 
-At tt the rows lock_typical, lock_typical_frequency and lock_typical_detect take the same figures as lock_corner.
-The lock bench's model comparison at tt gives -8.3% on settling (the run settles in 120 ns, the model in 110 ns) and
--47.8% on overshoot (0.68% in the run, 0.35% in the model). The run starts 96 ps late and -489 ppm off, read from the
+At ss the loop bench's settled wander rose from 0.55 ps in the CI run of 00c65d2 to 4.22 ps here, and its model
+comparison from 5.3 and 3.8% to 11.1 and 12.1%, in the first run with divq's estimated wire loads gone from its
+schematic; no run has separated the cause yet. At tt the rows lock_typical, lock_typical_frequency and
+lock_typical_detect take the same figures as lock_corner.
+The lock bench's model comparison at tt gives -15.4% on settling (the run settles in 130 ns, the model in 110 ns)
+and -29.3% on overshoot (0.63% in the run, 0.45% in the model). The run starts 96 ps late and -489 ppm off, read from the
 tank, and that frequency error pulls the phase the same way as the loop, so neither record overshoots by more than
-about the run's wander of 1.16 ps. The lock runs start -489, +1544, +741 ppm off at tt, ss and ff, raise the flag
+about the run's wander of 1.17 ps. The lock runs start -489, +1538, +744 ppm off at tt, ss and ff, raise the flag
 1426, 1406, 1425 ns after the PFD's release (128 clean cycles and the rail check), and stop after 150, 170, 150
 cycles.
 
@@ -114,8 +118,8 @@ offsets between them are not yet resolved into their parts.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| lock bench, whole transistor loop | -36.6 | -38.4 | -33.6 |
-| loop bench, settling run | -5.9 | 4.5 | -11.7 |
+| lock bench, whole transistor loop | -36.7 | -39.5 | -34.4 |
+| loop bench, settling run | -5.9 | 4.2 | -11.7 |
 | pump bench, static_phase (worst of the range in use) | -17.2 | -7.0 | -20.6 |
 
 The PFD's lock window is 136.0, 132.0 and 124.1 ps each way at tt, ss and ff (pfd bench, project rows
@@ -191,32 +195,38 @@ stops if a tool on the machine is missing.
 
 ## 5. CPU time
 
-The clean-clone CI run of 2026-12-24 on commit 00c65d2 (`time HOME=<empty> CI=true bash .ci/run`, on a machine of 8
-cores) took 58 min 27 s of wall time and 242.5 core-minutes (user 239.9 plus system 2.6 minutes). The table gives
+The clean-clone CI run of 2026-12-24 on commit 2a68971 (`time HOME=<empty> CI=true bash .ci/run`, on a machine of 8
+cores) took 57 min 3 s of wall time and 249.9 core-minutes (user 247.2 plus system 2.7 minutes). The table gives
 each bench's time a run in that run, from signoff's run folders. Each run is one ngspice thread and signoff ran 8 at
 once on the 8 cores, so each time is close to that run's CPU time; the lock, loop and model benches also print their
-own CPU time (`cpu_s`). The planted faults took 5 min 36 s of wall time after the spec runs.
+own CPU time (`cpu_s`). The planted faults of the albiq configuration took 6 min 11 s of wall time after the spec
+runs. The divq configuration (`make layout` in 2.6 s, then DRC, LVS, extraction, the divider bench at three corners
+and its layout fault) took about 2 min (116 s for the divider bench's three runs).
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
-| lock | 44 min 6 s | 41 min 17 s | 50 min 48 s | own CPU 2644, 2475, 3046 s |
-| loop | 8 min 17 s | 7 min 47 s | 9 min 54 s | own CPU 496, 466, 593 s |
-| model | 5 min 6 s | 4 min 20 s | 5 min 41 s | own CPU 303, 260, 337 s |
-| pump | 1 min 11 s | 1 min 8 s | 1 min 31 s | nominal; the ten mismatch samples at tt take 1 min 7 s to 1 min 20 s each, 12 min 22 s in all |
-| divider | 3 min 16 s | 3 min 35 s | 4 min 6 s |  |
-| osc | 2 min 14 s | 1 min 58 s | 2 min 57 s |  |
-| standby | 53 s | 49 s | 58 s |  |
-| drift | 48 s | 31 s | 33 s |  |
-| pfd | 29 s | 39 s | 36 s |  |
-| fbdiv | 23 s | 18 s | 19 s |  |
-| comparator | 20 s | 18 s | 20 s |  |
-| prescaler | 15 s | 15 s | 17 s |  |
-| logic | 56 s |  |  | no corners |
+| lock | 41 min 10 s | 40 min 25 s | 48 min 6 s | own CPU 2467, 2423, 2883 s |
+| loop | 9 min 49 s | 9 min 0 s | 12 min 16 s | own CPU 587, 538, 731 s |
+| model | 5 min 44 s | 5 min 22 s | 5 min 44 s | own CPU 343, 322, 343 s |
+| pump | 1 min 9 s | 1 min 8 s | 1 min 39 s | nominal; the ten mismatch samples at tt take 1 min 10 s to 1 min 26 s each, 13 min 24 s in all |
+| divider | 4 min 8 s | 3 min 59 s | 4 min 28 s |  |
+| osc | 2 min 32 s | 2 min 2 s | 2 min 52 s |  |
+| standby | 58 s | 55 s | 1 min 7 s |  |
+| drift | 51 s | 30 s | 31 s |  |
+| pfd | 39 s | 38 s | 47 s |  |
+| fbdiv | 25 s | 18 s | 24 s |  |
+| comparator | 19 s | 23 s | 26 s |  |
+| prescaler | 17 s | 17 s | 17 s |  |
+| logic | 57 s |  |  | no corners |
 
-The sum of the runs is 222 core-minutes, against the plan's budget of about 130 core-minutes for the work built so
+The quad bench is not in the table: a run took 1993, 1713 and 2114 s of CPU at tt, ss and ff, and 1851 s on a
+mismatch sample (`signoff sim` runs of 2026-12-24 on the branch quad), so its thirteen runs and its fault's reruns
+would take CI past its 120-minute limit (Albiq design failures, section 22).
+
+The sum of the runs is 226 core-minutes, against the plan's budget of about 130 core-minutes for the work built so
 far, so the pending list holds `ci-time`, out of reach after the three attempts of Albiq design failures, section
-19. The three lock runs take 136 core-minutes of it, against their budget of 50. The tt lock run's transient took
-2433 s for 174 817 time points, most of them near 10 ps over the 1.5 us after the release, because trapezoidal
+19. The three lock runs take 130 core-minutes of it, against their budget of 50. In the CI run of 00c65d2 the tt lock run's
+transient took 2433 s for 174 817 time points, most of them near 10 ps over the 1.5 us after the release, because trapezoidal
 integration slows the tank by (omega h) squared over 12 and the oscillator's tables are made at the same step; the
 run covers the logic's start, the release and the 128 clean cycles and rail check that the lock flag needs. The same
 run took 2237 s of CPU alone on a machine running five benches (`signoff sim`, 2026-12-24), so about a sixth of
