@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # spice.py : ngspice runs for command benches
 # ----------------------------------------------------------------------------
+import io
 import os
 import pathlib
 import re
@@ -180,6 +181,23 @@ ITERATIONS = "itl1=1000"
 FALLBACK = "Transient op started"
 
 
+# ngspice in pipe mode still echoes every command through readline. Where
+# TERM is unset or dumb, readline scrolls a long line sideways and echoes
+# it after a carriage return, so the session names a terminal that has
+# cursor motion, keeps any user's inputrc out, and splits ngspice's output
+# at line feeds only. The echo is then always one line behind the prompt.
+PROMPT = re.compile(r"\s*ngspice \d+ ->")
+SESSION_TERMINAL = "xterm"
+
+
+def session_environment():
+    """Environment of a session's ngspice, independent of the caller's terminal."""
+    environment = dict(os.environ)
+    environment["TERM"] = SESSION_TERMINAL
+    environment["INPUTRC"] = os.devnull
+    return environment
+
+
 class Session:
     """One ngspice process in pipe mode, driven a command at a time.
 
@@ -205,9 +223,12 @@ class Session:
         deckfile = self.folder / ("%s.sp" % name)
         deckfile.write_text("\n".join(lines) + "\n")
         self.log = open(self.logfile, "w")
-        self.process = subprocess.Popen(["ngspice", "-p", deckfile.name], cwd=self.folder, text=True,
+        self.process = subprocess.Popen(["ngspice", "-p", deckfile.name], cwd=self.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT)
+                                        stderr=subprocess.STDOUT, env=session_environment())
+        self.input = io.TextIOWrapper(self.process.stdin, encoding="utf-8")
+        self.output = io.TextIOWrapper(self.process.stdout, encoding="utf-8", errors="replace",
+                                       newline="\n")
         self.command("set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
                      "option numdgt=12", "option %s" % ITERATIONS, "optran %s" % OPTRAN)
 
@@ -222,13 +243,13 @@ class Session:
         if self.process.poll() is not None:
             raise SimulationError("%s: ngspice has ended, see %s" % (self.name, self.logfile))
         try:
-            self.process.stdin.write("".join(line + "\n" for line in lines) + "echo %s\n" % self.MARKER)
-            self.process.stdin.flush()
+            self.input.write("".join(line + "\n" for line in lines) + "echo %s\n" % self.MARKER)
+            self.input.flush()
         except BrokenPipeError:
             raise SimulationError("%s: ngspice has ended, see %s" % (self.name, self.logfile)) from None
-        output = []
+        said = []
         while True:
-            line = self.process.stdout.readline()
+            line = self.output.readline()
             if not line:
                 self.log.flush()
                 raise SimulationError("%s: ngspice ended before its commands were done, see %s"
@@ -236,14 +257,13 @@ class Session:
             self.log.write(line)
             if line.strip() == self.MARKER:
                 break
-            output.append(line)
-        # The prompt repeats each command, which must not be taken for its output.
-        said = [line for line in output if not re.match(r"\s*ngspice \d+ ->", line)]
+            if not PROMPT.match(line):
+                said.append(line)
         for marker in ERROR_MARKERS:
             if any(marker in line for line in said):
                 self.log.flush()
                 raise SimulationError("%s: '%s' from ngspice, see %s" % (self.name, marker, self.logfile))
-        return "".join(output)
+        return "".join(said)
 
     def advance(self, *conditions):
         """Run or resume the deck's analysis until any of the stop conditions holds."""
@@ -271,11 +291,11 @@ class Session:
         if self.process.poll() is None:
             try:
                 # the session's time and iteration counts, for the log
-                self.process.stdin.write("rusage all\nquit\n")
-                self.process.stdin.flush()
+                self.input.write("rusage all\nquit\n")
+                self.input.flush()
             except BrokenPipeError:
                 pass
-            self.log.write(self.process.stdout.read())
+            self.log.write(self.output.read())
         self.process.wait()
         self.log.close()
 

@@ -177,7 +177,7 @@ def window_trials(name, body, vdd, skew=0.0):
         lines, reference = trial_sources(vdd, offsets, skew)
         stop = reference[-1] + max(0.0, offsets[-1] + skew) + WINDOW_READ + 0.2e-9
         said = session.command(*lines)
-        if any(not re.match(r"\s*(ngspice \d+ ->.*)?$", line) for line in said.splitlines()):
+        if said.strip():
             raise PfdError("ngspice refused the trial's sources: %s" % said.strip()[-200:])
         session.command("tran 10p %.6g 0 %g" % (stop, WINDOW_MAX_STEP))
         waves = session.waves()

@@ -211,3 +211,30 @@ def test_session_fails_on_an_error_and_on_a_lost_process(session):
         with spice.Session("charge", CHARGE, ["v(nosuch)"]) as run:
             run.advance("time > 3e-9")
             run.waves()
+
+
+# A long alter line comes back from readline scrolled behind a carriage
+# return where the terminal has no cursor motion.
+SCROLLED_PWL = " ".join("%de-12 %g" % (index, 0.001 * index) for index in range(60))
+
+
+@pytest.mark.parametrize("terminal", [None, "dumb", "xterm"])
+def test_session_does_not_depend_on_the_callers_terminal(session, monkeypatch, terminal):
+    if terminal is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", terminal)
+    with spice.Session("charge", PWL_CHARGE, ["v(a)"]) as run:
+        assert run.command("alter @v1[pwl] = [ %s ]" % SCROLLED_PWL) == ""
+        run.advance("time > 50e-12")
+        assert run.waves()["v(a)"][-1] == pytest.approx(0.05, abs=0.003)
+
+
+def test_session_reads_a_scrolled_echo_as_the_prompt(session, monkeypatch):
+    monkeypatch.setattr(spice, "SESSION_TERMINAL", "dumb")
+    with spice.Session("charge", PWL_CHARGE, ["v(a)"]) as run:
+        assert run.command("alter @v1[pwl] = [ %s ]" % SCROLLED_PWL) == ""
+        run.log.flush()
+        assert b"\r<" in run.logfile.read_bytes()
+        with pytest.raises(SimulationError):
+            run.command("alter @nosuch[pwl] = [ %s ]" % SCROLLED_PWL)
