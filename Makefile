@@ -10,19 +10,19 @@ JOBS     ?= $(shell nproc)
 BLOCKS   := osc drift divider comparator sensor pump standby pfd fbdiv bias
 
 .PHONY: all test pytest signoff loop lock swap blocks plots model logic layout layout-plot datasheet \
-        sweep-mismatch sweep-temp pending
+        sweep-mismatch sweep-temp pending wired
 
 all: test
 
 # ---------------------------------------------------------------- tests
-test: pytest layout signoff
+test: pytest layout wired signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole. signoff exits 1 on FAIL and 2 on ERROR,
 # and the pending list is printed either way.
-signoff:
+signoff: wired
 	status=0; for config in $(CONFIGS); do \
 	  signoff run $$config -j $(JOBS) || status=1; done; \
 	  echo "---------------------------------------------------------------- signoff/pending"; \
@@ -31,38 +31,45 @@ signoff:
 pending:
 	@cat signoff/pending
 
+# ---------------------------------------------------------------- wired divq view
+# The albiq benches simulate divq with its planned layout's wire loads
+# (signoff/albiq.toml, [[cell]] divq). Always rebuilt, so that a patch to the
+# schematic (a planted fault among them) reaches the view.
+wired:
+	$(PYTHON) -m albiq.wired netlist/divq.spice build/netlist/divq_wired.spice
+
 # ---------------------------------------------------------------- loop
 # loop: model, settling run and ten transistor cycles at one corner
 # lock: the whole transistor loop with the logic co-simulated
-loop:
+loop: wired
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-lock:
+lock: wired
 	signoff sim $(CONFIG) lock --corner $(CORNER)
 
 # behavioural loop with transistor blocks swapped in, stages a to c
-swap:
+swap: wired
 	signoff sim $(CONFIG) swap --corner tt
 
 # ---------------------------------------------------------------- blocks and model
 # blocks ends with the model bench, which writes the model's parameters to
 # build/signoff/albiq.sim.model/spec/model/CORNER/model_parameters.json.
-blocks:
+blocks: wired
 	@for bench in $(BLOCKS) model; do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
-model:
+model: wired
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	$(PYTHON) doc/phase_noise.py build/signoff/albiq.sim.model/spec/model/$(CORNER)/model_parameters.json
 
 # ---------------------------------------------------------------- logic
 # The logic bench now; the OpenROAD flow is not built yet.
-logic:
+logic: wired
 	signoff sim $(CONFIG) logic --corner tt
 
 # ---------------------------------------------------------------- plots
 # doc/tuning.png and doc/lock.png, from the tt runs of the osc and lock benches
-plots:
+plots: wired
 	signoff sim $(CONFIG) osc --corner tt
 	signoff sim $(CONFIG) lock --corner tt
 	$(PYTHON) doc/plots.py

@@ -450,7 +450,7 @@ def spice_number(text):
 
 def cells():
     """Every subcircuit that the run's decks can use."""
-    text = pathlib.Path(spice.corner()["netlist"]).read_text()
+    text = spice.netlist_text(spice.corner()["netlist"])
     for path in ("netlist/albiq.spice", "netlist/coil.spice"):
         text += "\n" + (spice.ROOT / path).read_text()
     return subcircuits(text)

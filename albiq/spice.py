@@ -309,13 +309,36 @@ def mismatch_sample():
     return found[0] == "1"
 
 
+def netlist_text(path, depth=0):
+    """Text of a netlist with each .include line replaced by the file it names.
+
+    signoff's cells netlist includes a cell given by its own netlist key (the
+    wired divq view) rather than copying it, so the subcircuits it defines
+    are only seen through its includes. A missing file is an error.
+    """
+    path = pathlib.Path(path)
+    if depth > 8:
+        raise SimulationError("includes nested too deep at %s" % path)
+    if not path.exists():
+        raise SimulationError("netlist %s does not exist" % path)
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\"[^\"]+\"|'[^']+'|\S+)", line, flags=re.IGNORECASE)
+        if match:
+            name = pathlib.Path(match.group(1).strip("\"'"))
+            lines.append(netlist_text(name if name.is_absolute() else path.parent / name, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def schematics_missing(cells):
     """Schematic files of the cells that the signoff netlist does not define.
 
     A configuration that lists one block alone (divq) still needs the blocks
     around it in its benches, and those are taken from netlist/.
     """
-    text = pathlib.Path(corner()["netlist"]).read_text().lower()
+    text = netlist_text(corner()["netlist"]).lower()
     defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, flags=re.MULTILINE))
     paths = []
     for cell in cells:
