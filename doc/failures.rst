@@ -985,7 +985,33 @@ bit follows the sensor's filter, whose poles near 50 and 20 ns settle in 322 ns 
 near 10 and 5 ns would still hold the ripple at 1 GHz to about 0.03 degree by calculation, and would let the wait
 shrink to about a quarter. That change to iqsense and to the logic's wait is the next attempt; none has been made.
 
-23. Open
+23. Sessions without a terminal
+===============================
+
+A clean-clone CI run started with TERM unset failed every row of the pfd bench and the spur rows of the pump bench,
+while the same clone passed with TERM set. ngspice in pipe mode still runs its line editor, which without a
+terminal type echoes a long ``alter`` line in scrolled form, a carriage return and a ``<`` before the line's tail.
+The pfd bench read that echo as ngspice refusing the command. The session now starts ngspice with a terminal of
+its own (TERM=xterm and an empty readline set-up), splits its output at line feeds only, so a scrolled echo stays
+on the prompt's line, and returns only ngspice's own messages. A test runs a session with TERM unset, set to dumb
+and set to xterm, and one reads a scrolled echo as the prompt. Both fail on the old session.
+
+24. Wired divider view
+======================
+
+Once the estimated wire capacitors had left divq's schematic for its LVS (section 21), every albiq bench simulated
+a bare ring. The divider bench at ss on a view that carries the planned tile layout's wiring (3 fF on each ring
+node with its coupling to the neighbouring links, 2 fF on the outputs and launcher nodes, 4 fF on each clock track)
+divides to 2.3 GHz against 2.8 bare, and I's high time is 19.2 ps longer than Q's against the ±5 ps row
+(``signoff sim`` of the divider bench at ss, 2026-12-24, wired view of 6e44dd9). The bare figures had hidden a ring
+with no speed to lose to its layout.
+
+The albiq configuration now takes divq from that view, which ``make wired`` builds from the schematic and a table of
+loads, so that a patch to the schematic reaches it. The model bench's netlist reader had read signoff's cell
+netlist as plain text and would not have seen a cell that the netlist includes from another file. It now follows
+each include, and a missing file stops the bench with its name.
+
+25. Open
 ========
 
 The failures below are not mended yet. Each stands in signoff/pending with its figure.

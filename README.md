@@ -157,11 +157,13 @@ with their reasons.
 
 ## 3. Use
 
-The test command runs pytest and then `signoff run` on every configuration in signoff/, and prints the pending
-list. A bench can be run alone at one corner with the targets below.
+The test command runs pytest, builds divq's layout and its wired view, then runs `signoff run` on every
+configuration in signoff/, and prints the pending list. A bench can be run alone at one corner with the targets
+below, or with `signoff sim signoff/albiq.toml BENCH --corner CORNER` after `make wired`.
 
 ```
 make test
+make wired                # divq's wired view, which the albiq benches simulate
 make blocks CORNER=ss     # block benches, then the model bench
 make model CORNER=tt      # model bench and doc/phase_noise.png
 make loop CORNER=ff       # settling run, ten transistor cycles and the model comparison
