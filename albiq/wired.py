@@ -18,7 +18,7 @@ import sys
 CELL = "divq"
 
 # (node, other node, capacitance in fF, reason); other node "vss" is ground.
-RING = ["x1", "n1", "y1", "x2", "y2", "x3", "n3a", "n3b", "y3", "x4", "y4"]
+RING = ["x1", "n1", "y1", "x2", "y2", "x3", "y3", "x4", "y4"]
 WIRES = (
     [(node, "vss", 2.0, "ring node: a link within one stage tile") for node in RING]
     + [(a, b, 0.5, "neighbouring ring links run side by side")

@@ -33,7 +33,7 @@ TRIM_CODES = [0, 1, 7, 8, 15, 16, 23, 24, 30, 31]   # both ends and the major ca
 MID_CODE = 16
 LAST_CODE = 31
 
-RING_NODES = ["x1", "x2", "x3", "x4", "y1", "y2", "y3", "y4", "n1", "n3a", "n3b"]
+RING_NODES = ["x1", "x2", "x3", "x4", "y1", "y2", "y3", "y4", "n1"]
 SENSOR_NODES = ["xor_f1", "xor_f", "xnor_f1", "xnor_f"]
 OUTPUTS = ["i", "q", "ib", "qb"]
 PHASE_DEG = {"i": 0.0, "q": 90.0, "ib": 180.0, "qb": 270.0}

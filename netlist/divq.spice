@@ -15,20 +15,22 @@
 .subckt divq clk clkb vbp_i vbn_i vbp_q vbn_q rst i ib q qb vdd vss
 
 * ---------------------------------------------------------------- stage 1 (clk)
-Xtg1n    y4   clk   x1   vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ passes the low level
-Xtg1p    y4   clkb  x1   vdd  sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98   $ 2.2x the nfet so x rises as fast as it falls
-Xinv1p   n1   x1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.8  l=0.15 ad=0.812 as=0.812 pd=6.18  ps=6.18   $ same gate load on x1 as the inverter on x3
-Xinv1n   n1   x1    vss  vss  sky130_fd_pr__nfet_01v8 w=1.4  l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38  $ about half the pfet drive, fast fall into n1
-Xnor1pa  s1   n1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58   $ series pair recharges the next x through its TG
-Xnor1pb  y1   rst   s1   vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58   $ reset opens the pull-up
-Xnor1na  y1   n1    vss  vss  sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68  ps=2.68   $ fall about equal to the series rise
-Xnor1nb  y1   rst   vss  vss  sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68  ps=2.68   $ reset holds y low
+* The reset pfet sits at the rail, so the data pfet's source is already high
+* when n1 falls and y1 rises through one on device.
+Xtg1n    y4   clk   x1   vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58        $ passes the low level
+Xtg1p    y4   clkb  x1   vdd  sky130_fd_pr__pfet_01v8 w=4.4  l=0.15 ad=1.276  as=1.276  pd=9.38  ps=9.38        $ 2.2x the nfet so x rises as fast as it falls
+Xinv1p   n1   x1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=5.6  l=0.15 ad=1.624  as=1.624  pd=11.78 ps=11.78       $ twice the first cut
+Xinv1n   n1   x1    vss  vss  sky130_fd_pr__nfet_01v8 w=1.4  l=0.15 m=2 mult=2 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ two fingers, about half the pfet drive
+Xnor1pb  s1   rst   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ reset opens the pull-up
+Xnor1pa  y1   n1    s1   vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ late input next to the output
+Xnor1na  y1   n1    vss  vss  sky130_fd_pr__nfet_01v8 w=2.1  l=0.15 ad=0.609  as=0.609  pd=4.78  ps=4.78        $ fall about equal to the series rise
+Xnor1nb  y1   rst   vss  vss  sky130_fd_pr__nfet_01v8 w=2.1  l=0.15 ad=0.609  as=0.609  pd=4.78  ps=4.78        $ reset holds y low
 
 * ---------------------------------------------------------------- stage 2 (clkb), launches I
-Xtg2n    y1   clkb  x2   vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ twin of TG1
-Xtg2p    y1   clk   x2   vdd  sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98  $ twin of TG1
-Xring2p   y2    x2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ sharp edge into stage 3, which limits f_max at ss
-Xring2n   y2    x2     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ half the pfet for a mid-rail trip point
+Xtg2n    y1   clkb  x2   vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58        $ twin of TG1
+Xtg2p    y1   clk   x2   vdd  sky130_fd_pr__pfet_01v8 w=4.4  l=0.15 ad=1.276  as=1.276  pd=9.38  ps=9.38        $ twin of TG1
+Xring2p  y2   x2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ carries the taps and their wire
+Xring2n  y2   x2    vss  vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ half the pfet for a mid-rail trip point
 
 * output taps
 Xtap2ap   r2    y2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ sharp edge into the true launcher
@@ -49,24 +51,20 @@ Xu2wn     u2    s2     u2n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435
 Xu2sn     u2n   vbn_i  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.3  m=5 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ five units of the DAC nfet diode, rise and fall delays equal
 
 * ---------------------------------------------------------------- stage 3 (clk)
-* Two inverters ahead of the NOR give the ring its odd inversion and drive
-* NOR3 exactly as the static n1 drives NOR1.
-Xtg3n    y2   clk   x3   vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ twin of TG1
-Xtg3p    y2   clkb  x3   vdd  sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98  $ twin of TG1
-Xinv3ap  n3a  x3    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.8  l=0.15 ad=0.812 as=0.812 pd=6.18  ps=6.18   $ twin of the stage 1 inverter
-Xinv3an  n3a  x3    vss  vss  sky130_fd_pr__nfet_01v8 w=1.4  l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38  $ twin of the stage 1 inverter
-Xinv3bp  n3b  n3a   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.8  l=0.15 ad=0.812 as=0.812 pd=6.18  ps=6.18   $ loads n3a as NOR1 loads n1
-Xinv3bn  n3b  n3a   vss  vss  sky130_fd_pr__nfet_01v8 w=1.4  l=0.15 ad=0.406 as=0.406 pd=3.38  ps=3.38  $ twin of the stage 1 inverter
-Xnor3pa  s3   n3b   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58  $ twin of the stage 1 NOR
-Xnor3pb  y3   rst   s3   vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58  $ twin of the stage 1 NOR
-Xnor3na  y3   n3b   vss  vss  sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68  ps=2.68  $ twin of the stage 1 NOR
-Xnor3nb  y3   rst   vss  vss  sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68  ps=2.68  $ twin of the stage 1 NOR
+* The NOR takes x3 straight, which gives the ring its odd inversion with
+* five gates in all. y3 is the complement of x3 with rst low, as before.
+Xtg3n    y2   clk   x3   vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58        $ twin of TG1
+Xtg3p    y2   clkb  x3   vdd  sky130_fd_pr__pfet_01v8 w=4.4  l=0.15 ad=1.276  as=1.276  pd=9.38  ps=9.38        $ twin of TG1
+Xnor3pb  s3   rst   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twin of the stage 1 NOR
+Xnor3pa  y3   x3    s3   vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twin of the stage 1 NOR
+Xnor3na  y3   x3    vss  vss  sky130_fd_pr__nfet_01v8 w=2.1  l=0.15 ad=0.609  as=0.609  pd=4.78  ps=4.78        $ twin of the stage 1 NOR
+Xnor3nb  y3   rst   vss  vss  sky130_fd_pr__nfet_01v8 w=2.1  l=0.15 ad=0.609  as=0.609  pd=4.78  ps=4.78        $ twin of the stage 1 NOR
 
 * ---------------------------------------------------------------- stage 4 (clkb), launches Q
-Xtg4n    y3   clkb  x4   vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ twin of TG1
-Xtg4p    y3   clk   x4   vdd  sky130_fd_pr__pfet_01v8 w=2.2  l=0.15 ad=0.638 as=0.638 pd=4.98  ps=4.98  $ twin of TG1
-Xring4p   y4    x4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ twin of stage 2
-Xring4n   y4    x4     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
+Xtg4n    y3   clkb  x4   vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58        $ twin of TG1
+Xtg4p    y3   clk   x4   vdd  sky130_fd_pr__pfet_01v8 w=4.4  l=0.15 ad=1.276  as=1.276  pd=9.38  ps=9.38        $ twin of TG1
+Xring4p  y4   x4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ twin of stage 2
+Xring4n  y4   x4    vss  vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ twin of stage 2
 
 Xtap4ap   r4    y4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
 Xtap4an   r4    y4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of stage 2

@@ -40,8 +40,8 @@ def test_loads_sit_inside_the_subcircuit():
 
 
 def test_a_missing_node_fails_the_build():
-    text = SCHEMATIC.read_text().replace("n3b", "n3c")
-    with pytest.raises(wired.WiredError, match="n3b"):
+    text = re.sub(r"\bn1\b", "n1c", SCHEMATIC.read_text())
+    with pytest.raises(wired.WiredError, match="n1"):
         wired.wired(text)
 
 
