@@ -8,7 +8,7 @@ import numpy as np
 from albiq import measure
 from albiq.spice import SimulationError, corner, figure, run, run_series, schematics_missing
 
-SWEEP_GHZ = [0.5, 1.0, 2.0, 2.3, 2.6, 2.8, 3.2, 3.6, 4.0]
+SWEEP_GHZ = [0.5, 1.0, 2.0, 2.3, 2.6, 2.7, 2.8, 2.9, 3.0, 3.1, 3.2, 3.3, 3.4, 3.5, 3.6, 4.0]
 STARTS = 2                # at TIMING_GHZ, one start elsewhere
 SEED = 20261
 TIMING_GHZ = 2.0
@@ -309,12 +309,18 @@ def main(speed_only=False):
     level = vdd / 2.0
     rng = np.random.default_rng(SEED)
 
+    # f_max is the top of the unbroken passing run, so the sweep stops at the
+    # first miss above the timing frequency. Every point still draws its
+    # starts, so the trim runs start alike whatever f_max is.
     results = {}
     for frequency_ghz in SWEEP_GHZ:
         frequency = frequency_ghz * 1e9
+        starts = [rng.uniform(0.0, vdd, len(RING_NODES)) for _ in range(STARTS if frequency_ghz == TIMING_GHZ else 1)]
+        if frequency_ghz > TIMING_GHZ and not all(results[f] for f in results if f > TIMING_GHZ):
+            print("%-14s %5.2f GHz: not run, above the first miss" % ("", frequency_ghz), flush=True)
+            continue
         passed = True
-        for index in range(STARTS if frequency_ghz == TIMING_GHZ else 1):
-            start = rng.uniform(0.0, vdd, len(RING_NODES))
+        for index, start in enumerate(starts):
             name = "sweep_%03.0f_%d" % (frequency_ghz * 100, index)
             data, settle, _ = simulate(name, frequency, MID_CODE, start, 50, SWEEP_SETTLE_CYCLES)
             ok, reason = divides(data, frequency, level, settle)
