@@ -19,8 +19,8 @@
 * when n1 falls and y1 rises through one on device.
 Xtg1n    y4   clk   x1   vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58        $ passes the low level
 Xtg1p    y4   clkb  x1   vdd  sky130_fd_pr__pfet_01v8 w=4.4  l=0.15 ad=1.276  as=1.276  pd=9.38  ps=9.38        $ 2.2x the nfet so x rises as fast as it falls
-Xinv1p   n1   x1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=5.6  l=0.15 ad=1.624  as=1.624  pd=11.78 ps=11.78       $ twice the first cut
-Xinv1n   n1   x1    vss  vss  sky130_fd_pr__nfet_01v8 w=1.4  l=0.15 m=2 mult=2 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ two fingers, about half the pfet drive
+Xinv1p   n1   x1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=5.6  l=0.15 ad=1.624  as=1.624  pd=11.78 ps=11.78       $ drives the NOR's 12 um data pfet
+Xinv1n   n1   x1    vss  vss  sky130_fd_pr__nfet_01v8 w=1.4  l=0.15 m=2 mult=2 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ two fingers, half the pfet drive
 Xnor1pb  s1   rst   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ reset opens the pull-up
 Xnor1pa  y1   n1    s1   vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ late input next to the output
 Xnor1na  y1   n1    vss  vss  sky130_fd_pr__nfet_01v8 w=2.1  l=0.15 ad=0.609  as=0.609  pd=4.78  ps=4.78        $ fall about equal to the series rise
@@ -52,7 +52,7 @@ Xu2sn     u2n   vbn_i  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.3  m=5 ad=0
 
 * ---------------------------------------------------------------- stage 3 (clk)
 * The NOR takes x3 straight, which gives the ring its odd inversion with
-* five gates in all. y3 is the complement of x3 with rst low, as before.
+* five gates in all. y3 is the complement of x3 while rst is low.
 Xtg3n    y2   clk   x3   vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58        $ twin of TG1
 Xtg3p    y2   clkb  x3   vdd  sky130_fd_pr__pfet_01v8 w=4.4  l=0.15 ad=1.276  as=1.276  pd=9.38  ps=9.38        $ twin of TG1
 Xnor3pb  s3   rst   vdd  vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twin of the stage 1 NOR
