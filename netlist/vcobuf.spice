@@ -12,10 +12,10 @@ Xfirst_pp   first_p   in_p      vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 a
 Xfirst_np   first_p   in_p      foot_p vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ small gate on the tank
 Xfoot_p     foot_p    en        vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 4x the inverter so it adds little resistance
 Xpark_p     first_p   en        vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ switch only, parks the chain in standby
-Xsecond_pp  second_p  first_p   vdd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ fan-out 2
-Xsecond_np  second_p  first_p   vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ fan-out 2
-Xthird_pp   clkb      second_p  vdd    vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ 40 fF divider input in about 25 ps
-Xthird_np   clkb      second_p  vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 40 fF divider input in about 25 ps
+Xsecond_pp  second_p  first_p   vdd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ fan-out 3, into the last stage
+Xsecond_np  second_p  first_p   vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ fan-out 3, into the last stage
+Xthird_pp   clkb      second_p  vdd    vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5x for the ring's doubled gates and 4 fF track
+Xthird_np   clkb      second_p  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 1.5x for the ring's doubled gates and 4 fF track
 
 * ---------------------------------------------------------------- tank_n to clk
 Xcouple_n   tank_n    in_n      sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                        $ twin of Xcouple_p
@@ -26,7 +26,7 @@ Xfoot_n     foot_n    en        vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 a
 Xpark_n     first_n   en        vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ switch only
 Xsecond_pn  second_n  first_n   vdd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ twin of Xsecond_pp
 Xsecond_nn  second_n  first_n   vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ twin of Xsecond_np
-Xthird_pn   clk       second_n  vdd    vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ twin of Xthird_pp
-Xthird_nn   clk       second_n  vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ twin of Xthird_np
+Xthird_pn   clk       second_n  vdd    vdd  sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twin of Xthird_pp
+Xthird_nn   clk       second_n  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ twin of Xthird_np
 
 .ends vcobuf
