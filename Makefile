@@ -10,7 +10,7 @@ JOBS     ?= $(shell nproc)
 BLOCKS   := osc drift divider comparator sensor pump standby pfd fbdiv bias
 
 .PHONY: all test pytest signoff loop lock swap blocks plots model logic layout layout-plot datasheet \
-        sweep-mismatch sweep-temp pending wired
+        sweep-mismatch sweep-temp sweep-divq pending wired
 
 all: test
 
@@ -87,6 +87,16 @@ layout:
 # doc/layout.png from the built layout
 layout-plot: layout
 	$${PYTHON_EXE:-python3} doc/layout_plot.py build/layout/divq.gds doc/layout.png
+
+# ---------------------------------------------------------------- divq mismatch
+# 40 mismatch seeds of divq's wired view with trimdac and the output buffers
+# at tt, recorded under LABEL into doc/divq_mismatch.csv and .rst. Not in CI:
+# the bench prints no row, so signoff run leaves it out.
+LABEL ?= $(shell git rev-parse --short HEAD)
+SIZES ?=
+sweep-divq: wired
+	signoff sim $(CONFIG) divq_mismatch --corner tt --samples 40 -j 4
+	$(PYTHON) doc/divq_mismatch.py record "$(LABEL)" "$(SIZES)"
 
 # ---------------------------------------------------------------- not built yet
 datasheet:
