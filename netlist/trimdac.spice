@@ -7,13 +7,13 @@
 .subckt trimdac t0 t1 t2 t3 t4 ibias vbp_i vbn_i vbp_q vbn_q vdd vss
 
 * ---------------------------------------------------------------- reference
-Xref       ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=160 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 160 units of 0.125 uA from the 20 uA input
+Xref       ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=160 mult=160 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 160 units of 0.125 uA from the 20 uA input
 
 * ---------------------------------------------------------------- base currents
 * A base of 133 units keeps each side within 11% of its mid-code current, so
 * the 1/I delay law bends the steps by under 3%.
-Xbase_i    vbn_i  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=133 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ unit width matches the reference, no narrow-width error
-Xbase_q    vbn_q  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=134 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ one extra unit balances code 16
+Xbase_i    vbn_i  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=133 mult=133 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ unit width matches the reference, no narrow-width error
+Xbase_q    vbn_q  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=134 mult=134 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ one extra unit balances code 16
 
 * ---------------------------------------------------------------- bit inverters
 Xinv0p     t0b    t0     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ static levels only
@@ -28,11 +28,11 @@ Xinv4p     t4b    t4     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15      
 Xinv4n     t4b    t4     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ static levels only
 
 * ---------------------------------------------------------------- binary cells
-Xcell0     tail0  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=1   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ LSB, 0.125 uA
-Xcell1     tail1  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=2   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ binary weight
-Xcell2     tail2  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=4   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ binary weight
-Xcell3     tail3  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=8   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ binary weight
-Xcell4     tail4  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=16  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ MSB, 2 uA
+Xcell0     tail0  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=1 mult=1   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ LSB, 0.125 uA
+Xcell1     tail1  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=2 mult=2   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ binary weight
+Xcell2     tail2  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=4 mult=4   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ binary weight
+Xcell3     tail3  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=8 mult=8   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ binary weight
+Xcell4     tail4  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=16 mult=16  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ MSB, 2 uA
 
 * ---------------------------------------------------------------- steering
 Xsteer0i   vbn_i  t0b    tail0  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ switch only, bit high steers to I
@@ -47,16 +47,16 @@ Xsteer4i   vbn_i  t4b    tail4  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      
 Xsteer4q   vbn_q  t4     tail4  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I switch
 
 * ---------------------------------------------------------------- I side bias
-Xdiode_ni  vbn_i  vbn_i  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58  ps=4.58  $ one unit of the launcher sink
-Xcopy_i    vbp_i  vbn_i  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 1:1 copy into the pfet diode
-Xdiode_pi  vbp_i  vbp_i  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58  ps=4.58  $ one unit of the launcher source
+Xdiode_ni  vbn_i  vbn_i  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit of the launcher sink
+Xcopy_i    vbp_i  vbn_i  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1:1 copy into the pfet diode
+Xdiode_pi  vbp_i  vbp_i  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit of the launcher source
 Xdec_ni    vbn_i  vss    sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 0.4 pF holds vbn against the launchers' kickback
 Xdec_pi    vbp_i  vdd    sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 0.4 pF holds vbp against the launchers' kickback
 
 * ---------------------------------------------------------------- Q side bias
-Xdiode_nq  vbn_q  vbn_q  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of the I side
-Xcopy_q    vbp_q  vbn_q  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of the I side
-Xdiode_pq  vbp_q  vbp_q  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.5        ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of the I side
+Xdiode_nq  vbn_q  vbn_q  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twin of the I side
+Xcopy_q    vbp_q  vbn_q  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twin of the I side
+Xdiode_pq  vbp_q  vbp_q  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twin of the I side
 Xdec_nq    vbn_q  vss    sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ twin of the I side
 Xdec_pq    vbp_q  vdd    sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ twin of the I side
 .ends trimdac
