@@ -33,20 +33,20 @@ Xring2n   y2    x2     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 
 * output taps
 Xtap2ap   r2    y2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ sharp edge into the true launcher
 Xtap2an   r2    y2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ half the pfet
-Xtap2bp   s2    r2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.3  m=2  mult=2  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ same edge for the complement launcher
-Xtap2bn   s2    r2     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ half the pfet
+Xtap2bp   s2    r2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ same edge for the complement launcher
+Xtap2bn   s2    r2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ half the pfet
 
 * true launcher
-Xt2sp     t2p   vbp_i  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=8  mult=8  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ four units a DAC pfet diode unit, a draw each
+Xt2sp     t2p   vbp_i  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=8  mult=8  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ four to one against the DAC's pfet diode, a draw per unit
 Xt2wp     t2    r2     t2p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ switch far stronger than the source
 Xt2wn     t2    r2     t2n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ switch far stronger than the sink
-Xt2sn     t2n   vbn_i  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=10 mult=10 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ five units a DAC nfet diode unit, a draw each
+Xt2sn     t2n   vbn_i  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=10 mult=10 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ five to one against the DAC's nfet diode, a draw per unit
 
 * complement launcher
-Xu2sp     u2p   vbp_i  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=8  mult=8  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ four units a DAC pfet diode unit, a draw each
+Xu2sp     u2p   vbp_i  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=8  mult=8  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ four to one against the DAC's pfet diode, a draw per unit
 Xu2wp     u2    s2     u2p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ switch far stronger than the source
 Xu2wn     u2    s2     u2n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ switch far stronger than the sink
-Xu2sn     u2n   vbn_i  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=10 mult=10 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ five units a DAC nfet diode unit, a draw each
+Xu2sn     u2n   vbn_i  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=10 mult=10 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ five to one against the DAC's nfet diode, a draw per unit
 
 * ---------------------------------------------------------------- stage 3 (clk)
 * Two inverters ahead of the NOR give the ring its odd inversion and drive
@@ -70,8 +70,8 @@ Xring4n   y4    x4     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 
 
 Xtap4ap   r4    y4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
 Xtap4an   r4    y4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of stage 2
-Xtap4bp   s4    r4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.3  m=2  mult=2  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ twin of stage 2
-Xtap4bn   s4    r4     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ twin of stage 2
+Xtap4bp   s4    r4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twin of stage 2
+Xtap4bn   s4    r4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ twin of stage 2
 
 Xt4sp     t4p   vbp_q  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=8  mult=8  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ twin of stage 2
 Xt4wp     t4    r4     t4p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of stage 2
@@ -84,28 +84,28 @@ Xu4wn     u4    s4     u4n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435
 Xu4sn     u4n   vbn_q  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=10 mult=10 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ twin of stage 2
 
 * ---------------------------------------------------------------- skew block, I
-Xia1p     ia    t2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.3  m=2  mult=2  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ twice the nfet's W/L, trip point near mid-rail
+Xia1p     ia    t2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twice the nfet's W/L, trip point near mid-rail
 Xia1n     ia    t2     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ sets the rising edges, sized for 6 mV sigma
-Xia2p     i     ia     vdd   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.3  m=2  mult=2  ad=0.87   as=0.87   pd=6.58  ps=6.58   $ drives the output buffer, sets 50% duty
-Xia2n     i     ia     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ drives the output buffer
-Xib1p     ic    u2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.3  m=2  mult=2  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ twice the nfet's W/L, trip point near mid-rail
+Xia2p     i     ia     vdd   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 m=2  mult=2  ad=0.87   as=0.87   pd=6.58  ps=6.58    $ drives the output buffer, sets 50% duty
+Xia2n     i     ia     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ drives the output buffer
+Xib1p     ic    u2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twice the nfet's W/L, trip point near mid-rail
 Xib1n     ic    u2     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ sets the rising edges, sized for 6 mV sigma
-Xib2p     ib    ic     vdd   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.3  m=2  mult=2  ad=0.87   as=0.87   pd=6.58  ps=6.58   $ twin of the true path
-Xib2n     ib    ic     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ twin of the true path
+Xib2p     ib    ic     vdd   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 m=2  mult=2  ad=0.87   as=0.87   pd=6.58  ps=6.58    $ twin of the true path
+Xib2n     ib    ic     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twin of the true path
 Xilp      ib    i      vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.3  ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ cross-coupled pair ties each fall to the complement rise
 Xiln      ib    i      vss   vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.3  ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ twin of Xilp
 Xirp      i     ib     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.3  ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ twin of Xilp
 Xirn      i     ib     vss   vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.3  ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ twin of Xilp
 
 * ---------------------------------------------------------------- skew block, Q
-Xqa1p     qa    t4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.3  m=2  mult=2  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ twin of the I block
+Xqa1p     qa    t4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twin of the I block
 Xqa1n     qa    t4     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of the I block
-Xqa2p     q     qa     vdd   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.3  m=2  mult=2  ad=0.87   as=0.87   pd=6.58  ps=6.58   $ twin of the I block
-Xqa2n     q     qa     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ twin of the I block
-Xqb1p     qc    u4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.3  m=2  mult=2  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ twin of the I block
+Xqa2p     q     qa     vdd   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 m=2  mult=2  ad=0.87   as=0.87   pd=6.58  ps=6.58    $ twin of the I block
+Xqa2n     q     qa     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twin of the I block
+Xqb1p     qc    u4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twin of the I block
 Xqb1n     qc    u4     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of the I block
-Xqb2p     qb    qc     vdd   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.3  m=2  mult=2  ad=0.87   as=0.87   pd=6.58  ps=6.58   $ twin of the I block
-Xqb2n     qb    qc     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ twin of the I block
+Xqb2p     qb    qc     vdd   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 m=2  mult=2  ad=0.87   as=0.87   pd=6.58  ps=6.58    $ twin of the I block
+Xqb2n     qb    qc     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twin of the I block
 Xqlp      qb    q      vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.3  ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ twin of the I block
 Xqln      qb    q      vss   vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.3  ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ twin of the I block
 Xqrp      q     qb     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.3  ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ twin of the I block

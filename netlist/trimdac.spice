@@ -47,9 +47,9 @@ Xsteer4i   vbn_i  t4b    tail4  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      
 Xsteer4q   vbn_q  t4     tail4  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I switch
 
 * ---------------------------------------------------------------- I side bias
-Xdiode_ni  vbn_i  vbn_i  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit of the launcher sink
+Xdiode_ni  vbn_i  vbn_i  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two launcher sink units, a draw each
 Xcopy_i    vbp_i  vbn_i  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1:1 copy into the pfet diode
-Xdiode_pi  vbp_i  vbp_i  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit of the launcher source
+Xdiode_pi  vbp_i  vbp_i  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two launcher source units, a draw each
 Xdec_ni    vbn_i  vss    sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 0.4 pF holds vbn against the launchers' kickback
 Xdec_pi    vbp_i  vdd    sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 0.4 pF holds vbp against the launchers' kickback
 
