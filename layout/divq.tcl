@@ -45,26 +45,64 @@ proc horizontal {layer y x1 x2 width} {
 }
 
 # ---------------------------------------------------------------- devices
-# Each entry: name, type, w, l, drain, gate, source. I and Q twins differ in
-# net names only; the Q side is drawn mirrored, drain on the left.
+# Each entry: type, w, l, m, drain, gate, source, as in the schematic. I and
+# Q twins differ in net names only; the Q side is drawn mirrored, drain on
+# the left.
+array set device {
+    tg1n   {n 2.0  0.15 1  y4   clk   x1}
+    tg1p   {p 4.4  0.15 1  y4   clkb  x1}
+    inv1p  {p 5.6  0.15 1  n1   x1    vdd}
+    inv1n  {n 1.4  0.15 2  n1   x1    vss}
+    nor1pb {p 6.0  0.15 2  s1   rst   vdd}
+    nor1pa {p 6.0  0.15 2  y1   n1    s1}
+    nor1na {n 2.1  0.15 1  y1   n1    vss}
+    nor1nb {n 2.1  0.15 1  y1   rst   vss}
+    tg3n   {n 2.0  0.15 1  y2   clk   x3}
+    tg3p   {p 4.4  0.15 1  y2   clkb  x3}
+    nor3pb {p 6.0  0.15 2  s3   rst   vdd}
+    nor3pa {p 6.0  0.15 2  y3   x3    s3}
+    nor3na {n 2.1  0.15 1  y3   x3    vss}
+    nor3nb {n 2.1  0.15 1  y3   rst   vss}
+    tg2n   {n 2.0  0.15 1  y1   clkb  x2}
+    tg2p   {p 4.4  0.15 1  y1   clk   x2}
+    ring2p {p 4.0  0.15 2  y2   x2    vdd}
+    ring2n {n 2.0  0.15 2  y2   x2    vss}
+    tap2ap {p 2.0  0.15 1  r2   y2    vdd}
+    tap2an {n 1.0  0.15 1  r2   y2    vss}
+    tap2bp {p 2.0  0.15 1  s2   r2    vdd}
+    tap2bn {n 1.0  0.15 1  s2   r2    vss}
+    t2sp   {p 2.0  1.0  8  t2p  vbp_i vdd}
+    t2wp   {p 3.0  0.15 1  t2   r2    t2p}
+    t2wn   {n 1.5  0.15 1  t2   r2    t2n}
+    t2sn   {n 2.0  1.0  10 t2n  vbn_i vss}
+    u2sp   {p 2.0  1.0  8  u2p  vbp_i vdd}
+    u2wp   {p 3.0  0.15 1  u2   s2    u2p}
+    u2wn   {n 1.5  0.15 1  u2   s2    u2n}
+    u2sn   {n 2.0  1.0  10 u2n  vbn_i vss}
+    ia1p   {p 2.0  0.15 1  ia   t2    vdd}
+    ia1n   {n 2.0  0.3  1  ia   t2    vss}
+    ia2p   {p 3.0  0.15 2  i    ia    vdd}
+    ia2n   {n 2.0  0.15 1  i    ia    vss}
+    ib1p   {p 2.0  0.15 1  ic   u2    vdd}
+    ib1n   {n 2.0  0.3  1  ic   u2    vss}
+    ib2p   {p 3.0  0.15 2  ib   ic    vdd}
+    ib2n   {n 2.0  0.15 1  ib   ic    vss}
+    ilp    {p 1.68 0.3  1  ib   i     vdd}
+    iln    {n 1.68 0.3  1  ib   i     vss}
+    irp    {p 1.68 0.3  1  i    ib    vdd}
+    irn    {n 1.68 0.3  1  i    ib    vss}
+}
+
+# Columns pair a pfet with the nfet below it, inner first on the I side.
 set columns_i {
     {tg2p   tg2n}
     {ring2p ring2n}
-    {ring2q -}
     {tap2ap tap2an}
     {tap2bp tap2bn}
     {t2wp   t2wn}
-    {t2sp1  t2sn1}
-    {t2sp2  t2sn2}
-    {t2sp3  t2sn3}
-    {t2sp4  t2sn4}
-    {-      t2sn5}
+    {t2sp   t2sn}
     {u2wp   u2wn}
-    {u2sp1  u2sn1}
-    {u2sp2  u2sn2}
-    {u2sp3  u2sn3}
-    {u2sp4  u2sn4}
-    {-      u2sn5}
+    {u2sp   u2sn}
     {ia1p   ia1n}
     {ia2p   ia2n}
     {irp    irn}
@@ -72,79 +110,45 @@ set columns_i {
     {ib2p   ib2n}
     {ib1p   ib1n}
 }
-
 set columns_middle {
-    {nor1qb -}
     {nor1pb nor1nb}
     {nor1pa nor1na}
-    {nor1qa -}
     {inv1p  inv1n}
     {tg1p   tg1n}
     {tg3p   tg3n}
-    {inv3ap inv3an}
-    {inv3bp inv3bn}
-    {nor3qa -}
     {nor3pa nor3na}
     {nor3pb nor3nb}
-    {nor3qb -}
 }
 
-array set device {
-    tg1n   {n 1.0  0.15 y4   clk   x1}
-    tg1p   {p 2.2  0.15 y4   clkb  x1}
-    inv1p  {p 2.8  0.15 n1   x1    vdd}
-    inv1n  {n 1.4  0.15 n1   x1    vss}
-    nor1pa {p 3.0  0.15 s1   n1    vdd}
-    nor1pb {p 3.0  0.15 y1   rst   s1}
-    nor1na {n 1.05 0.15 y1   n1    vss}
-    nor1nb {n 1.05 0.15 y1   rst   vss}
-    tg3n   {n 1.0  0.15 y2   clk   x3}
-    tg3p   {p 2.2  0.15 y2   clkb  x3}
-    inv3ap {p 2.8  0.15 n3a  x3    vdd}
-    inv3an {n 1.4  0.15 n3a  x3    vss}
-    inv3bp {p 2.8  0.15 n3b  n3a   vdd}
-    inv3bn {n 1.4  0.15 n3b  n3a   vss}
-    nor3pa {p 3.0  0.15 s3   n3b   vdd}
-    nor3pb {p 3.0  0.15 y3   rst   s3}
-    nor3na {n 1.05 0.15 y3   n3b   vss}
-    nor3nb {n 1.05 0.15 y3   rst   vss}
-    tg2n   {n 1.0  0.15 y1   clkb  x2}
-    tg2p   {p 2.2  0.15 y1   clk   x2}
-    ring2p {p 2.0  0.15 y2   x2    vdd}
-    ring2n {n 2.0  0.15 y2   x2    vss}
-    tap2ap {p 2.0  0.15 r2   y2    vdd}
-    tap2an {n 1.0  0.15 r2   y2    vss}
-    tap2bp {p 2.0  0.15 s2   r2    vdd}
-    tap2bn {n 1.0  0.15 s2   r2    vss}
-    t2wp   {p 3.0  0.15 t2   r2    t2p}
-    t2wn   {n 1.5  0.15 t2   r2    t2n}
-    u2wp   {p 3.0  0.15 u2   s2    u2p}
-    u2wn   {n 1.5  0.15 u2   s2    u2n}
-    ia1p   {p 1.0  0.15 ia   t2    vdd}
-    ia1n   {n 0.5  0.15 ia   t2    vss}
-    ia2p   {p 3.0  0.15 i    ia    vdd}
-    ia2n   {n 1.0  0.15 i    ia    vss}
-    ib1p   {p 1.0  0.15 ic   u2    vdd}
-    ib1n   {n 0.5  0.15 ic   u2    vss}
-    ib2p   {p 3.0  0.15 ib   ic    vdd}
-    ib2n   {n 1.0  0.15 ib   ic    vss}
-    ilp    {p 0.84 0.15 ib   i     vdd}
-    iln    {n 0.84 0.15 ib   i     vss}
-    irp    {p 0.84 0.15 i    ib    vdd}
-    irn    {n 0.84 0.15 i    ib    vss}
+# Each device is drawn as m fingers, and a finger wider than 3 um (pfet) or
+# 2.2 um (nfet) as equal parts, so the rows keep their height; LVS merges
+# the parallel devices. A pair takes as many columns as its device with more
+# fingers, the other standing in the first of them.
+array set widest {p 3.0 n 2.2}
+proc fingers {name} {
+    global device widest
+    if {$name eq "-"} { return {} }
+    lassign $device($name) type w l m drain gate source
+    set parts [expr {int(ceil($w / $widest($type) - 1e-6))}]
+    set count [expr {$m * $parts}]
+    set spec [list $type [format %.3f [expr {$w / $parts}]] $l $drain $gate $source]
+    if {$count == 1} { return [list [list $name $spec]] }
+    set result {}
+    for {set k 1} {$k <= $count} {incr k} { lappend result [list $name$k $spec] }
+    return $result
 }
-# Pfets over 3 um wide are drawn as two parallel halves, which LVS merges,
-# so the pfet row and the gate drops below it stay short.
-foreach {name half} {nor1pa nor1qa nor1pb nor1qb nor3pa nor3qa nor3pb nor3qb ring2p ring2q} {
-    set device($half) $device($name)
-}
-foreach unit {1 2 3 4} {
-    set device(t2sp$unit) {p 1.0 0.3 t2p vbp_i vdd}
-    set device(u2sp$unit) {p 1.0 0.3 u2p vbp_i vdd}
-}
-foreach unit {1 2 3 4 5} {
-    set device(t2sn$unit) {n 0.5 0.3 t2n vbn_i vss}
-    set device(u2sn$unit) {n 0.5 0.3 u2n vbn_i vss}
+proc expand {pairs} {
+    set result {}
+    foreach pair $pairs {
+        lassign $pair p n
+        set pfingers [fingers $p]
+        set nfingers [fingers $n]
+        set count [expr {max([llength $pfingers], [llength $nfingers])}]
+        for {set k 0} {$k < $count} {incr k} {
+            lappend result [list [lindex $pfingers $k] [lindex $nfingers $k]]
+        }
+    }
+    return $result
 }
 
 # Q twins: stage 4, its taps, launchers and skew block
@@ -165,35 +169,41 @@ proc qname {name} {
 # ---------------------------------------------------------------- placement
 # Columns left to right: I side (outermost first), stages 1 and 3, a spare
 # column, Q side mirrored. pfets hang from ptop, nfets stand on nbottom.
+# Columns of devices longer than 0.3 um are wider by the extra length.
+set order {}
+foreach column [lreverse [expand $columns_i]] { lappend order [list 0 $column] }
+foreach column [expand $columns_middle] { lappend order [list 0 $column] }
+lappend order {0 {{} {}}}
+foreach column [expand $columns_i] { lappend order [list 1 $column] }
+
 set placed {}
-set column 0
-foreach pair [lreverse $columns_i] {
-    foreach name $pair row {p n} {
-        if {$name ne "-"} { lappend placed [list $name $column $row 0 $device($name)] }
+set x [expr {-$pitch}]
+set previous 0.0
+foreach entry $order {
+    lassign $entry mirrored column
+    set extra 0.0
+    foreach finger $column {
+        if {$finger ne ""} { set extra [expr {max($extra, [lindex $finger 1 2] - 0.3)}] }
     }
-    incr column
-}
-foreach pair $columns_middle {
-    foreach name $pair row {p n} {
-        if {$name ne "-"} { lappend placed [list $name $column $row 0 $device($name)] }
-    }
-    incr column
-}
-incr column
-foreach pair $columns_i {
-    foreach name $pair row {p n} {
-        if {$name eq "-"} continue
-        lassign $device($name) type w l drain gate source
-        set nets {}
-        foreach net [list $drain $gate $source] {
-            lappend nets [expr {[info exists twin($net)] ? $twin($net) : $net}]
+    set x [format %.3f [expr {$x + $pitch + ($previous + $extra) / 2.0}]]
+    set previous $extra
+    foreach finger $column row {p n} {
+        if {$finger eq ""} continue
+        lassign $finger name spec
+        if {$mirrored} {
+            set name [qname $name]
+            lassign $spec type w l drain gate source
+            set nets {}
+            foreach net [list $drain $gate $source] {
+                lappend nets [expr {[info exists twin($net)] ? $twin($net) : $net}]
+            }
+            set spec [concat $type $w $l $nets]
         }
-        lappend placed [list [qname $name] $column $row 1 [concat $type $w $l $nets]]
+        lappend placed [list $name $x $row $mirrored $spec]
+        set anchor($name) $x
     }
-    incr column
 }
-set columns $column
-set width [expr {($columns - 1) * $pitch}]
+set width $x
 
 proc place {name type w l x y} {
     if {$type eq "p"} {
@@ -222,9 +232,9 @@ proc place {name type w l x y} {
 # pins: net -> list of {channel x y}
 array set pins {}
 foreach entry $placed {
-    lassign $entry name column row mirrored spec
+    lassign $entry name x row mirrored spec
     lassign $spec type w l drain gate source
-    set x [expr {$column * $pitch + ($row eq "n" ? ($mirrored ? -$noffset : $noffset) : 0)}]
+    if {$row eq "n"} { set x [expr {$x + ($mirrored ? -$noffset : $noffset)}] }
     if {$row eq "p"} {
         set y [expr {$ptop - $w / 2.0}]
     } else {
@@ -283,54 +293,60 @@ foreach pin $pins(vss) {
 # ---------------------------------------------------------------- wiring
 # Three channels of metal3 tracks: above the pfets (their drains and
 # sources), between the rows (gates) and below the nfets. Metal2 drops from
-# each pin to its net's track, and a metal4 link at the given x joins a net's
-# tracks across the rows. Tracks count outward from the devices; I and Q
-# twins share track numbers and mirrored links.
+# each pin to its net's track, and a metal4 link joins a net's tracks across
+# the rows, set off from the column of the device named. Tracks count
+# outward from the devices; I and Q twins share track numbers and mirrored
+# links.
 set routes {
     clk       -    2      -     -
     clkb      -    3      -     -
     rst       -    4      -     -
-    x1        1    0      2  33.9
-    n1        2    0      1  31.5
-    s1        1    -      -     -
-    y1        2    -      2  29.1
-    x2        1    1      1  26.7
-    y2        0    0      0  24.3
-    x3        2    0      1  35.7
-    n3a       0    1      0  37.5
-    n3b       1    0      1  39.9
+    x1        2    1      2     tg1p1+0.3
+    n1        1    0      1     inv1p1+0.3
+    s1        2    -      -     -
+    y1        1    -      2     nor1pb1+0.3
+    x2        2    0      1     tg2p2+0.3
+    y2        0    1      0     ring2p4+0.3
+    x3        2    0      2     tg3p2+0.3
     s3        0    -      -     -
-    y3        2    -      2  42.3
-    x4        1    1      1  44.1
-    y4        3    0      3  47.1
-    r2        0    1      2  21.9
-    s2        1    4      1  20.7
-    t2        0    1      0  19.5
-    t2p       2    -      -     -
-    t2n       -    -      2     -
-    u2        0    0      0  13.5
-    u2p       1    -      -     -
-    u2n       -    -      1     -
+    y3        2    -      0     nor3pb1+0.3
+    x4        0    0      2     tg4p1-0.3
+    y4        1    1      1     ring4p4-0.3
+    r2        1    0      1     tap2ap+0.3
+    s2        0    4      0     tap2bp+0.3
+    t2        1    1      1     t2wp+0.3
+    t2p       0    -      -     -
+    t2n       -    -      0     -
+    u2        1    0      1     u2wp+0.3
+    u2p       0    -      -     -
+    u2n       -    -      0     -
     vbp_i     -    3      -     -
     vbn_i     -    2      -     -
-    ia        0    2      1   6.3
-    ic        0    1      0   1.5
-    i         0    2      0   3.9
-    ib        1    1      1   2.7
-    r4        0    1      2  48.9
-    s4        1    4      1  50.1
-    t4        0    1      0  51.3
-    t4p       2    -      -     -
-    t4n       -    -      2     -
-    u4        0    0      0  57.3
-    u4p       1    -      -     -
-    u4n       -    -      1     -
+    ia        0    4      0     ia1p+0.3
+    ic        0    1      0     ib1p+0.3
+    i         0    3      1     irp+0.3
+    ib        0    2      0     ilp+0.3
+    r4        1    0      1     tap4ap-0.3
+    s4        0    4      0     tap4bp-0.3
+    t4        1    1      1     t4wp-0.3
+    t4p       0    -      -     -
+    t4n       -    -      0     -
+    u4        1    0      1     u4wp-0.3
+    u4p       0    -      -     -
+    u4n       -    -      0     -
     vbp_q     -    3      -     -
     vbn_q     -    2      -     -
-    qa        0    2      1  64.5
-    qc        0    1      0  69.3
-    q         0    2      0  66.9
-    qb        1    1      1  68.1
+    qa        0    4      0     qa1p-0.3
+    qc        0    1      0     qb1p-0.3
+    q         0    3      1     qrp-0.3
+    qb        0    2      0     qlp-0.3
+}
+
+proc link_x {link} {
+    global anchor
+    if {$link eq "-"} { return - }
+    regexp {^(\w+)([+-][0-9.]+)$} $link -> name offset
+    return [expr {$anchor($name) + $offset}]
 }
 
 proc track_y {channel index} {
@@ -341,13 +357,16 @@ proc track_y {channel index} {
 
 array set span {}
 foreach {net top mid bottom link} $routes {
+    set link [link_x $link]
     array set track [list top $top mid $mid bottom $bottom]
     array unset reach
     foreach pin $pins($net) {
         lassign $pin channel x y
         set ty [track_y $channel $track($channel)]
         via1 $x $y
-        vertical m2 $x $y $ty 0.14
+        # A drop shorter than its two vias' pads would leave a notch between
+        # them, so it is drawn as wide as the via1 pad.
+        vertical m2 $x $y $ty [expr {abs($ty - $y) < 0.6 ? 0.26 : 0.14}]
         via2 $x $ty
         lappend reach($channel) $x
     }
@@ -411,9 +430,10 @@ foreach {net y} [list vdd [expr {$ptop + 0.48}] vss [expr {$nbottom - 0.48}]] {
     incr index
 }
 foreach {net top mid bottom link} $routes {
-    if {$net ni {x1 x2 x3 x4 y1 y2 y3 y4 n1 n3a n3b}} continue
+    if {$net ni {x1 x2 x3 x4 y1 y2 y3 y4 n1}} continue
+    set x [link_x $link]
     set y [expr {[lindex $span($net,top) 2] - 0.4}]
-    box [um $link] [um $y] [um $link] [um $y]
+    box [um $x] [um $y] [um $x] [um $y]
     label $net c metal4
 }
 
