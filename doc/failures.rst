@@ -933,6 +933,20 @@ below them. The failures below were met on the way. The figures come from ``sign
      - The same slow ring as the row above.
      - Open with it. Until the drawn divider meets its rows, divq has no layout key in the albiq configuration, so
        its benches simulate the schematic, which no longer holds the estimated wire loads.
+   * - After the ring was resized (widths doubled, stage 3 a single NOR, devices with mult), LVS of the old drawing
+       failed, and the redrawn one gave DRC m2.2 errors under the nfets' gates.
+     - The script drew the first cut's sizes. Once redrawn, the 2.0 and 2.1 um nfets' gate vias sit 0.015 to
+       0.115 um from the via pads of the track nearest them, and the 0.14 um drop between left a notch.
+     - The script draws each device as m fingers, splits fingers over 3 um (pfet) or 2.2 um (nfet) into equal
+       parts, widens the columns of the 1 um launcher units and places each link beside a named device. A drop
+       shorter than its two vias is drawn as wide as the via1 pad.
+   * - divq_fmax on the redrawn divider: 3.6 GHz at tt, 2.9 at ss (ib off its phase by 18.2 deg at 3.0 GHz),
+       4.0 at ff (2277 um2, 424 fF of wiring, signoff run on 9fa7267).
+     - Met, although the ring nodes carry 8.0 to 19.2 fF of wiring (y2 18.6, y4 19.2 fF): the wider ring devices
+       drive it. The launcher outputs t2 and u2 carry 13.8 and 10.1 fF, because each switch sits across its
+       partner's ten 1 um source units from the skew block.
+     - The launcher wiring is left for the tiled drawing; the trim step of the albiq configuration does not see
+       it yet, since its benches simulate the schematic.
 
 22. Quadrature bench
 ====================
