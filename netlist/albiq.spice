@@ -28,7 +28,7 @@ Xvco    tank_p tank_n vctrl b0 b1 b2 b3 ibias_vco vco_en vdd vss  vco
 Xvcobuf tank_p tank_n clk clkb vco_en vdd vss  vcobuf
 
 * ---------------------------------------------------------------- quadrature divider and trim
-Xtrim   t0 t1 t2 t3 t4 ibias_trim vbp_i vbn_i vbp_q vbn_q vdd vss  trimdac
+Xtrim   t0 t1 t2 t3 t4 chop ibias_trim vbp_i vbn_i vbp_q vbn_q vdd vss  trimdac
 Xdivq   clk clkb vbp_i vbn_i vbp_q vbn_q ring_hold ri rib rq rqb vdd vss  divq
 
 * ---------------------------------------------------------------- output buffers

@@ -12,6 +12,12 @@
 * code. Each true and complement output is launched by its own current-source
 * inverter, and every measured spacing is a rising edge of one of them, so the
 * I-to-Q and Ib-to-Qb spacings see the same pull-up current.
+*
+* The launchers' current devices always conduct and switch pairs steer their
+* current into the output or into the other rail. A source or sink switched
+* off at its drain rests in triode at the rail, and its channel charge then
+* sets the next edge in place of the DAC's current. Each pair's second gate
+* lags its first by one tap inverter, so the current is never left unsteered.
 .subckt divq clk clkb vbp_i vbn_i vbp_q vbn_q rst i ib q qb vdd vss
 
 * ---------------------------------------------------------------- stage 1 (clk)
@@ -37,18 +43,24 @@ Xtap2ap   r2    y2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 
 Xtap2an   r2    y2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ half the pfet
 Xtap2bp   s2    r2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ same edge for the complement launcher
 Xtap2bn   s2    r2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ half the pfet
+Xtap2cp   d2    s2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ d2 for the complement launcher's dump switches
+Xtap2cn   d2    s2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ half the pfet
 
 * true launcher
-Xt2sp     t2p   vbp_i  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=8  mult=8  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ four to one against the DAC's pfet diode, a draw per unit
-Xt2wp     t2    r2     t2p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ switch far stronger than the source
-Xt2wn     t2    r2     t2n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ switch far stronger than the sink
-Xt2sn     t2n   vbn_i  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=10 mult=10 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ five to one against the DAC's nfet diode, a draw per unit
+Xt2sp     t2p   vbp_i  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=12 mult=12 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ always on, four to one against the DAC's pfet diode, a draw per unit
+Xt2wp     t2    r2     t2p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15              ad=0.87   as=0.87   pd=6.58  ps=6.58  $ steers the source into t2 while r2 is low
+Xt2dp     vss   s2     t2p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15              ad=0.87   as=0.87   pd=6.58  ps=6.58  $ dumps it while r2 is high, so t2p never rests at the rail
+Xt2wn     t2    r2     t2n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15              ad=0.435  as=0.435  pd=3.58  ps=3.58  $ steers the sink out of t2 while r2 is high
+Xt2dn     vdd   s2     t2n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15              ad=0.435  as=0.435  pd=3.58  ps=3.58  $ dumps it while r2 is low, so t2n never rests at the rail
+Xt2sn     t2n   vbn_i  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=15 mult=15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ always on, five to one against the DAC's nfet diode, a draw per unit
 
 * complement launcher
-Xu2sp     u2p   vbp_i  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=8  mult=8  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ four to one against the DAC's pfet diode, a draw per unit
-Xu2wp     u2    s2     u2p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ switch far stronger than the source
-Xu2wn     u2    s2     u2n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ switch far stronger than the sink
-Xu2sn     u2n   vbn_i  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=10 mult=10 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ five to one against the DAC's nfet diode, a draw per unit
+Xu2sp     u2p   vbp_i  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=12 mult=12 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of the true launcher
+Xu2wp     u2    s2     u2p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15              ad=0.87   as=0.87   pd=6.58  ps=6.58  $ steers the source into u2 while s2 is low
+Xu2dp     vss   d2     u2p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15              ad=0.87   as=0.87   pd=6.58  ps=6.58  $ d2 lags s2, so the source is never left unsteered
+Xu2wn     u2    s2     u2n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15              ad=0.435  as=0.435  pd=3.58  ps=3.58  $ steers the sink out of u2 while s2 is high
+Xu2dn     vdd   d2     u2n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15              ad=0.435  as=0.435  pd=3.58  ps=3.58  $ d2 lags s2, so the sink is never left unsteered
+Xu2sn     u2n   vbn_i  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=15 mult=15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of the true launcher
 
 * ---------------------------------------------------------------- stage 3 (clk)
 * The NOR takes x3 straight, which gives the ring its odd inversion with
@@ -70,16 +82,22 @@ Xtap4ap   r4    y4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 
 Xtap4an   r4    y4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of stage 2
 Xtap4bp   s4    r4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twin of stage 2
 Xtap4bn   s4    r4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ twin of stage 2
+Xtap4cp   d4    s4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twin of stage 2
+Xtap4cn   d4    s4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ twin of stage 2
 
-Xt4sp     t4p   vbp_q  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=8  mult=8  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ twin of stage 2
-Xt4wp     t4    r4     t4p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of stage 2
-Xt4wn     t4    r4     t4n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ twin of stage 2
-Xt4sn     t4n   vbn_q  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=10 mult=10 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ twin of stage 2
+Xt4sp     t4p   vbp_q  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=12 mult=12 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
+Xt4wp     t4    r4     t4p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15              ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of stage 2
+Xt4dp     vss   s4     t4p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15              ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of stage 2
+Xt4wn     t4    r4     t4n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15              ad=0.435  as=0.435  pd=3.58  ps=3.58  $ twin of stage 2
+Xt4dn     vdd   s4     t4n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15              ad=0.435  as=0.435  pd=3.58  ps=3.58  $ twin of stage 2
+Xt4sn     t4n   vbn_q  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=15 mult=15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
 
-Xu4sp     u4p   vbp_q  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=8  mult=8  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ twin of stage 2
-Xu4wp     u4    s4     u4p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of stage 2
-Xu4wn     u4    s4     u4n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ twin of stage 2
-Xu4sn     u4n   vbn_q  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=10 mult=10 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ twin of stage 2
+Xu4sp     u4p   vbp_q  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=12 mult=12 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
+Xu4wp     u4    s4     u4p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15              ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of stage 2
+Xu4dp     vss   d4     u4p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15              ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of stage 2
+Xu4wn     u4    s4     u4n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15              ad=0.435  as=0.435  pd=3.58  ps=3.58  $ twin of stage 2
+Xu4dn     vdd   d4     u4n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15              ad=0.435  as=0.435  pd=3.58  ps=3.58  $ twin of stage 2
+Xu4sn     u4n   vbn_q  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=15 mult=15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
 
 * ---------------------------------------------------------------- skew block, I
 Xia1p     ia    t2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twice the nfet's W/L, trip point near mid-rail

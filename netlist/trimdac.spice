@@ -4,16 +4,23 @@
 * Raising the code moves current from the Q side to the I side, so I is
 * launched earlier and the I-to-Q spacing widens. The Q side carries one
 * extra unit so that code 16 balances the two sides.
-.subckt trimdac t0 t1 t2 t3 t4 ibias vbp_i vbn_i vbp_q vbn_q vdd vss
+*
+* A half unit goes to I while chop is low and to Q while it is high, against
+* a fixed half unit on Q. One code moves two units of difference, so chop
+* high runs the DAC half a code low: the chopped search then ends half a code
+* above the straight one, and the logic's rounded mean of the two codes is
+* the code nearest the balance point.
+.subckt trimdac t0 t1 t2 t3 t4 chop ibias vbp_i vbn_i vbp_q vbn_q vdd vss
 
 * ---------------------------------------------------------------- reference
 Xref       ibias  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=160 mult=160 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 160 units of 0.125 uA from the 20 uA input
 
 * ---------------------------------------------------------------- base currents
-* A base of 133 units keeps each side within 11% of its mid-code current, so
-* the 1/I delay law bends the steps by under 3%.
-Xbase_i    vbn_i  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=133 mult=133 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ unit width matches the reference, no narrow-width error
-Xbase_q    vbn_q  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=134 mult=134 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ one extra unit balances code 16
+* A base of 211 units sets the launchers' current and so the step, which
+* falls as the square of the side's current. Each side stays within 7% of its
+* mid-code current.
+Xbase_i    vbn_i  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=211 mult=211 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ unit width matches the reference, no narrow-width error
+Xbase_q    vbn_q  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2    m=212 mult=212 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ one extra unit balances code 16
 
 * ---------------------------------------------------------------- bit inverters
 Xinv0p     t0b    t0     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ static levels only
@@ -46,17 +53,25 @@ Xsteer3q   vbn_q  t3     tail3  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      
 Xsteer4i   vbn_i  t4b    tail4  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ switch only, bit high steers to I
 Xsteer4q   vbn_q  t4     tail4  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ twin of the I switch
 
+* ---------------------------------------------------------------- chop half unit
+Xinvcp     chopb  chop   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ static levels only
+Xinvcn     chopb  chop   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ static levels only
+Xhalf      tailh  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=4          ad=0.145  as=0.145  pd=1.58  ps=1.58  $ the unit at twice its length, half its current
+Xhalf_q    vbn_q  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=4          ad=0.145  as=0.145  pd=1.58  ps=1.58  $ balances the switched half while chop is low
+Xsteerhi   vbn_i  chop   tailh  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ chop low steers to I
+Xsteerhq   vbn_q  chopb  tailh  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ chop high steers to Q
+
 * ---------------------------------------------------------------- I side bias
-Xdiode_ni  vbn_i  vbn_i  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two launcher sink units, a draw each
-Xcopy_i    vbp_i  vbn_i  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1:1 copy into the pfet diode
-Xdiode_pi  vbp_i  vbp_i  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two launcher source units, a draw each
+Xdiode_ni  vbn_i  vbn_i  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ three launcher sink units, a draw each
+Xcopy_i    vbp_i  vbn_i  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1:1 copy into the pfet diode
+Xdiode_pi  vbp_i  vbp_i  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ three launcher source units, a draw each
 Xdec_ni    vbn_i  vss    sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 0.4 pF holds vbn against the launchers' kickback
 Xdec_pi    vbp_i  vdd    sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 0.4 pF holds vbp against the launchers' kickback
 
 * ---------------------------------------------------------------- Q side bias
-Xdiode_nq  vbn_q  vbn_q  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twin of the I side
-Xcopy_q    vbp_q  vbn_q  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twin of the I side
-Xdiode_pq  vbp_q  vbp_q  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twin of the I side
+Xdiode_nq  vbn_q  vbn_q  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twin of the I side
+Xcopy_q    vbp_q  vbn_q  vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twin of the I side
+Xdiode_pq  vbp_q  vbp_q  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twin of the I side
 Xdec_nq    vbn_q  vss    sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ twin of the I side
 Xdec_pq    vbp_q  vdd    sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ twin of the I side
 .ends trimdac
