@@ -71,7 +71,7 @@ def body(frequency, code, start, points, settle_cycles=SETTLE_CYCLES, measure_cy
     ]
     lines += ["Vt%d t%d 0 %g" % (k, k, vdd * bit) for k, bit in enumerate(bits)]
     lines += [
-        "Xtrim t0 t1 t2 t3 t4 ibias_trim vbp_i vbn_i vbp_q vbn_q vdd vss trimdac",
+        "Xtrim t0 t1 t2 t3 t4 chop ibias_trim vbp_i vbn_i vbp_q vbn_q vdd vss trimdac",
         "",
         "* clock through the vcobuf output resistance",
         "Vclk clk_src 0 pulse(0 %g 0 %g %g %g %g)" % (vdd, edge, edge, high, period),
@@ -139,20 +139,20 @@ def simulate(name, frequency, code, start, points, settle_cycles=SETTLE_CYCLES, 
     return data, settle, stop
 
 
-def trim_settings(code):
+def trim_settings(code, chop=0):
     vdd = corner()["vdd"]
-    return ["alter vt%d dc = %g" % (k, vdd * ((code >> k) & 1)) for k in range(5)]
+    return ["alter vt%d dc = %g" % (k, vdd * ((code >> k) & 1)) for k in range(5)] + ["alter vchop dc = %g" % (vdd * chop)]
 
 
 def simulate_codes(name, frequency, codes, start, points, settle_cycles, measure_cycles):
-    """simulate() at each trim code from one start, all in one ngspice session."""
-    text, release, stop = body(frequency, codes[0], start, points, settle_cycles, measure_cycles)
+    """simulate() at each (code, chop) setting from one start, all in one ngspice session."""
+    text, release, stop = body(frequency, codes[0][0], start, points, settle_cycles, measure_cycles)
     lines = text.splitlines()
     analysis = [line for line in lines if line.startswith(".tran ")]
     if len(analysis) != 1:
         raise DividerError("divider deck has %d .tran lines" % len(analysis))
     text = "\n".join(line for line in lines if not line.startswith(".tran "))
-    runs = run_series(name, text, VECTORS, [trim_settings(code) for code in codes], analysis[0][1:],
+    runs = run_series(name, text, VECTORS, [trim_settings(code, chop) for code, chop in codes], analysis[0][1:],
                       extra_includes=schematics_missing(CELLS))
     settle = release + settle_cycles * 4.0 / frequency
     return [(data, settle, stop) for data in runs]
@@ -259,6 +259,14 @@ def trim_figures(spacings):
     }
 
 
+def half_step_ratio(low, high, slopes):
+    """Move of the mean spacing from chop low to chop high at one code, in steps."""
+    step = 0.5 * (slopes[0] + slopes[1])
+    if step <= 0.0:
+        raise DividerError("the trim does not widen the mean spacing")
+    return (0.5 * (low[0] + low[1]) - 0.5 * (high[0] + high[1])) / step
+
+
 def passing_range(results, anchor_ghz):
     """Lowest and highest frequency of the unbroken passing run around the anchor."""
     if not results.get(anchor_ghz):
@@ -342,23 +350,34 @@ def main(speed_only=False):
     spacings = {}
     edges = {}
     start = rng.uniform(0.0, vdd, len(RING_NODES))
-    runs = simulate_codes("trim", frequency, TRIM_CODES, start, TRIM_POINTS, TRIM_SETTLE_CYCLES, TRIM_MEASURE_CYCLES)
-    for code, (data, settle, _) in zip(TRIM_CODES, runs):
+    settings = [(code, 0) for code in TRIM_CODES] + [(MID_CODE, 1)]
+    runs = simulate_codes("trim", frequency, settings, start, TRIM_POINTS, TRIM_SETTLE_CYCLES, TRIM_MEASURE_CYCLES)
+    chopped = None
+    for (code, chop), (data, settle, _) in zip(settings, runs):
         ok, reason = divides(data, frequency, level, settle, cycles=TRIM_MEASURE_CYCLES)
         if not ok:
-            raise DividerError("trim code %d does not divide: %s" % (code, reason))
+            raise DividerError("trim code %d, chop %d, does not divide: %s" % (code, chop, reason))
+        pair = (figure_spacing(data, "i", "q", level, settle, output_period, FBDIV_RATIO),
+                figure_spacing(data, "ib", "qb", level, settle, output_period, FBDIV_RATIO))
+        if chop:
+            chopped = pair
+            continue
         if code == MID_CODE:
             timing_figures(data, level, settle, output_period)
-        spacings[code] = (figure_spacing(data, "i", "q", level, settle, output_period, FBDIV_RATIO),
-                          figure_spacing(data, "ib", "qb", level, settle, output_period, FBDIV_RATIO))
+        spacings[code] = pair
         if code in (0, LAST_CODE):
             edges[code] = (spacing(data, "i", "q", level, settle, "rise", FBDIV_RATIO),
                            spacing(data, "i", "q", level, settle, "fall", FBDIV_RATIO))
     for code in sorted(spacings):
         print("trim code %2d: I-to-Q %.3f deg, Ib-to-Qb %.3f deg" % ((code,) + spacings[code]), flush=True)
 
-    for name, value in trim_figures(spacings).items():
+    print("trim code %2d, chop high: I-to-Q %.3f deg, Ib-to-Qb %.3f deg" % ((MID_CODE,) + chopped), flush=True)
+
+    trims = trim_figures(spacings)
+    for name, value in trims.items():
         figure(name, value)
+    slopes = (trims["trim_iq_slope_deg"], trims["trim_ibqb_slope_deg"])
+    figure("trim_half_step_ratio", half_step_ratio(spacings[MID_CODE], chopped, slopes))
     figure("trim_rise_ps", 1e12 * (edges[LAST_CODE][0] - edges[0][0]))
     figure("trim_fall_ps", 1e12 * (edges[LAST_CODE][1] - edges[0][1]))
 

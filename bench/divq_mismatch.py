@@ -46,7 +46,8 @@ def body(vdd):
     ]
     lines += ["Vt%d t%d 0 %g" % (k, k, vdd * ((CODE >> k) & 1)) for k in range(5)]
     lines += [
-        "Xtrim t0 t1 t2 t3 t4 ibias_trim vbp_i vbn_i vbp_q vbn_q vdd vss trimdac",
+        "Vchop chop 0 0",
+        "Xtrim t0 t1 t2 t3 t4 chop ibias_trim vbp_i vbn_i vbp_q vbn_q vdd vss trimdac",
         "",
         "* clock through the vcobuf output resistance",
         "Vclk clk_src 0 pulse(0 %g 0 %g %g %g %g)" % (vdd, edge, edge, high, period),

@@ -192,5 +192,12 @@ def test_strobe_pacing_keeps_the_waveform():
 def test_trim_settings_set_each_bit_least_first(monkeypatch):
     monkeypatch.setattr(divider, "corner", lambda: {"vdd": 1.8})
     assert divider.trim_settings(16) == ["alter vt0 dc = 0", "alter vt1 dc = 0", "alter vt2 dc = 0",
-                                         "alter vt3 dc = 0", "alter vt4 dc = 1.8"]
+                                         "alter vt3 dc = 0", "alter vt4 dc = 1.8", "alter vchop dc = 0"]
     assert divider.trim_settings(3)[:3] == ["alter vt0 dc = 1.8", "alter vt1 dc = 1.8", "alter vt2 dc = 0"]
+    assert divider.trim_settings(16, chop=1)[-1] == "alter vchop dc = 1.8"
+
+
+def test_half_step_ratio_is_the_mean_spacing_move_in_mean_steps():
+    assert divider.half_step_ratio((90.0, 91.0), (89.9, 90.9), (0.2, 0.2)) == pytest.approx(0.5)
+    with pytest.raises(divider.DividerError):
+        divider.half_step_ratio((90.0, 90.0), (90.0, 90.0), (-0.1, 0.05))
