@@ -71,14 +71,20 @@ array set device {
     tap2an {n 1.0  0.15 1  r2   y2    vss}
     tap2bp {p 2.0  0.15 1  s2   r2    vdd}
     tap2bn {n 1.0  0.15 1  s2   r2    vss}
-    t2sp   {p 2.0  1.0  8  t2p  vbp_i vdd}
+    tap2cp {p 2.0  0.15 1  d2   s2    vdd}
+    tap2cn {n 1.0  0.15 1  d2   s2    vss}
+    t2sp   {p 2.0  1.0  12 t2p  vbp_i vdd}
     t2wp   {p 3.0  0.15 1  t2   r2    t2p}
+    t2dp   {p 3.0  0.15 1  vss  s2    t2p}
     t2wn   {n 1.5  0.15 1  t2   r2    t2n}
-    t2sn   {n 2.0  1.0  10 t2n  vbn_i vss}
-    u2sp   {p 2.0  1.0  8  u2p  vbp_i vdd}
+    t2dn   {n 1.5  0.15 1  vdd  s2    t2n}
+    t2sn   {n 2.0  1.0  15 t2n  vbn_i vss}
+    u2sp   {p 2.0  1.0  12 u2p  vbp_i vdd}
     u2wp   {p 3.0  0.15 1  u2   s2    u2p}
+    u2dp   {p 3.0  0.15 1  vss  d2    u2p}
     u2wn   {n 1.5  0.15 1  u2   s2    u2n}
-    u2sn   {n 2.0  1.0  10 u2n  vbn_i vss}
+    u2dn   {n 1.5  0.15 1  vdd  d2    u2n}
+    u2sn   {n 2.0  1.0  15 u2n  vbn_i vss}
     ia1p   {p 2.0  0.15 1  ia   t2    vdd}
     ia1n   {n 2.0  0.3  1  ia   t2    vss}
     ia2p   {p 3.0  0.15 2  i    ia    vdd}
@@ -99,8 +105,11 @@ set columns_i {
     {ring2p ring2n}
     {tap2ap tap2an}
     {tap2bp tap2bn}
+    {tap2cp tap2cn}
     {t2wp   t2wn}
+    {t2dp   t2dn}
     {t2sp   t2sn}
+    {u2dp   u2dn}
     {u2wp   u2wn}
     {u2sp   u2sn}
     {ia1p   ia1n}
@@ -153,7 +162,7 @@ proc expand {pairs} {
 
 # Q twins: stage 4, its taps, launchers and skew block
 array set twin {
-    y1 y3  x2 x4  y2 y4  r2 r4  s2 s4  t2 t4  t2p t4p  t2n t4n  u2 u4  u2p u4p  u2n u4n
+    y1 y3  x2 x4  y2 y4  r2 r4  s2 s4  d2 d4  t2 t4  t2p t4p  t2n t4n  u2 u4  u2p u4p  u2n u4n
     vbp_i vbp_q  vbn_i vbn_q  ia qa  ic qc  i q  ib qb
 }
 proc qname {name} {
@@ -234,6 +243,11 @@ array set pins {}
 foreach entry $placed {
     lassign $entry name x row mirrored spec
     lassign $spec type w l drain gate source
+    # A dump switch's drain on the far rail is routed like a signal, as a
+    # net of its own that its link ties to that rail.
+    if {$row eq "p" && $drain eq "vss" || $row eq "n" && $drain eq "vdd"} {
+        set drain ${drain}_[string range $name 0 1]
+    }
     if {$row eq "n"} { set x [expr {$x + ($mirrored ? -$noffset : $noffset)}] }
     if {$row eq "p"} {
         set y [expr {$ptop - $w / 2.0}]
@@ -312,28 +326,38 @@ set routes {
     y3        2    -      0     nor3pb1+0.3
     x4        0    0      2     tg4p1-0.3
     y4        1    1      1     ring4p4-0.3
-    r2        1    0      1     tap2ap+0.3
+    r2        1    3      1     tap2ap+0.3
     s2        0    4      0     tap2bp+0.3
+    d2        0    0      2     tap2cp+0.3
     t2        1    1      1     t2wp+0.3
     t2p       0    -      -     -
     t2n       -    -      0     -
+    vss_t2    1    -      -     t2sn1+0.6
+    vdd_t2    -    -      1     t2sp2+0
     u2        1    0      1     u2wp+0.3
     u2p       0    -      -     -
     u2n       -    -      0     -
+    vss_u2    1    -      -     t2sn15+0.6
+    vdd_u2    -    -      1     t2sp12+0
     vbp_i     -    3      -     -
     vbn_i     -    2      -     -
     ia        0    4      0     ia1p+0.3
     ic        0    1      0     ib1p+0.3
     i         0    3      1     irp+0.3
     ib        0    2      0     ilp+0.3
-    r4        1    0      1     tap4ap-0.3
+    r4        1    3      1     tap4ap-0.3
     s4        0    4      0     tap4bp-0.3
+    d4        0    0      2     tap4cp-0.3
     t4        1    1      1     t4wp-0.3
     t4p       0    -      -     -
     t4n       -    -      0     -
+    vss_t4    1    -      -     t4sn1-0.6
+    vdd_t4    -    -      1     t4sp2+0
     u4        1    0      1     u4wp-0.3
     u4p       0    -      -     -
     u4n       -    -      0     -
+    vss_u4    1    -      -     t4sn15-0.6
+    vdd_u4    -    -      1     t4sp12+0
     vbp_q     -    3      -     -
     vbn_q     -    2      -     -
     qa        0    4      0     qa1p-0.3
@@ -386,6 +410,16 @@ foreach {net top mid bottom link} $routes {
             via3 $link $ty
             lappend levels $ty
         }
+    }
+    # A dump net's link ends on its rail over the middle of a 1 um unit,
+    # where no metal2 drop crosses the rail.
+    if {[regexp {^(vdd|vss)_} $net -> supply]} {
+        set rail [expr {$supply eq "vdd" ? $ptop + 0.605 : $nbottom - 0.605}]
+        via1 $link $rail
+        via2 $link $rail
+        via3 $link $rail
+        horizontal m3 $rail [expr {$link - 0.35}] [expr {$link + 0.35}] 0.38
+        lappend levels $rail
     }
     if {$link ne "-"} {
         set levels [lsort -real $levels]
