@@ -28,7 +28,7 @@ WIRES = (
     + [(node, "vss", 2.0, "launcher node: into the skew block")
        for node in ("t2", "u2", "t4", "u4")]
     + [(node, "vss", 1.0, "tap or skew-block node: inside one tile")
-       for node in ("r2", "s2", "r4", "s4", "ia", "ic", "qa", "qc")]
+       for node in ("r2", "s2", "d2", "e2", "r4", "s4", "d4", "e4", "ia", "ic", "qa", "qc")]
     + [(node, "vss", 4.0, "clock track across the four tiles")
        for node in ("clk", "clkb")]
 )

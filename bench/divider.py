@@ -259,12 +259,43 @@ def trim_figures(spacings):
     }
 
 
-def half_step_ratio(low, high, slopes):
-    """Move of the mean spacing from chop low to chop high at one code, in steps."""
-    step = 0.5 * (slopes[0] + slopes[1])
+DAC_NODES = ["vbn_i", "vbn_q"]
+
+
+def dac_body(vdd):
+    lines = [
+        "Vdd vdd 0 %g" % vdd,
+        "Vss vss 0 0",
+        "Ven en 0 %g" % vdd,
+        "Xbias en ibias_cp ibias_vco ibias_trim ibias_iq vdd vss bias",
+        "Vcp ibias_cp 0 %g" % (vdd / 2),
+        "Vvco ibias_vco 0 %g" % (vdd / 2),
+        "Viq ibias_iq 0 %g" % (vdd / 2),
+        "Vchop chop 0 0",
+        "Vsweep sweep 0 0",
+    ]
+    lines += ["Vt%d t%d 0 0" % (k, k) for k in range(5)]
+    lines.append("Xtrim t0 t1 t2 t3 t4 chop ibias_trim vbp_i vbn_i vbp_q vbn_q vdd vss trimdac")
+    return "\n".join(lines)
+
+
+def half_step_ratio():
+    """Move of the DAC's side difference from chop low to high at mid code, in mid-code LSB steps.
+
+    Taken from operating points, because half a step is about 0.15 ps of
+    spacing, near the resolution of the transient runs. The side difference
+    is vbn_i less vbn_q, linear in the side currents over so small a move.
+    """
+    vdd = corner()["vdd"]
+    settings = [(MID_CODE, 0), (MID_CODE + 1, 0), (MID_CODE, 1)]
+    vectors = ["v(%s)" % node for node in DAC_NODES]
+    runs = run_series("dac", dac_body(vdd), vectors, [trim_settings(code, chop) for code, chop in settings],
+                      "dc vsweep 0 0 1", extra_includes=schematics_missing(["trimdac", "bias"]))
+    difference = [float(data["v(vbn_i)"][0] - data["v(vbn_q)"][0]) for data in runs]
+    step = difference[1] - difference[0]
     if step <= 0.0:
-        raise DividerError("the trim does not widen the mean spacing")
-    return (0.5 * (low[0] + low[1]) - 0.5 * (high[0] + high[1])) / step
+        raise DividerError("one code up does not move current to the I side")
+    return (difference[0] - difference[2]) / step
 
 
 def passing_range(results, anchor_ghz):
@@ -350,18 +381,14 @@ def main(speed_only=False):
     spacings = {}
     edges = {}
     start = rng.uniform(0.0, vdd, len(RING_NODES))
-    settings = [(code, 0) for code in TRIM_CODES] + [(MID_CODE, 1)]
+    settings = [(code, 0) for code in TRIM_CODES]
     runs = simulate_codes("trim", frequency, settings, start, TRIM_POINTS, TRIM_SETTLE_CYCLES, TRIM_MEASURE_CYCLES)
-    chopped = None
     for (code, chop), (data, settle, _) in zip(settings, runs):
         ok, reason = divides(data, frequency, level, settle, cycles=TRIM_MEASURE_CYCLES)
         if not ok:
             raise DividerError("trim code %d, chop %d, does not divide: %s" % (code, chop, reason))
         pair = (figure_spacing(data, "i", "q", level, settle, output_period, FBDIV_RATIO),
                 figure_spacing(data, "ib", "qb", level, settle, output_period, FBDIV_RATIO))
-        if chop:
-            chopped = pair
-            continue
         if code == MID_CODE:
             timing_figures(data, level, settle, output_period)
         spacings[code] = pair
@@ -371,13 +398,10 @@ def main(speed_only=False):
     for code in sorted(spacings):
         print("trim code %2d: I-to-Q %.3f deg, Ib-to-Qb %.3f deg" % ((code,) + spacings[code]), flush=True)
 
-    print("trim code %2d, chop high: I-to-Q %.3f deg, Ib-to-Qb %.3f deg" % ((MID_CODE,) + chopped), flush=True)
-
     trims = trim_figures(spacings)
     for name, value in trims.items():
         figure(name, value)
-    slopes = (trims["trim_iq_slope_deg"], trims["trim_ibqb_slope_deg"])
-    figure("trim_half_step_ratio", half_step_ratio(spacings[MID_CODE], chopped, slopes))
+    figure("trim_half_step_ratio", half_step_ratio())
     figure("trim_rise_ps", 1e12 * (edges[LAST_CODE][0] - edges[0][0]))
     figure("trim_fall_ps", 1e12 * (edges[LAST_CODE][1] - edges[0][1]))
 

@@ -45,13 +45,17 @@ Xtap2bp   s2    r2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 
 Xtap2bn   s2    r2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ half the pfet
 Xtap2cp   d2    s2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ d2 for the complement launcher's dump switches
 Xtap2cn   d2    s2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ half the pfet
+Xtap2dp   e2    r2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ e2 for the true launcher's dump switches, so s2 carries only its own launcher
+Xtap2dn   e2    r2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ half the pfet
+Xtap2ep   f2    s2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ dummy, loads s2 as s2's inverter loads r2
+Xtap2en   f2    s2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ dummy, half the pfet
 
 * true launcher
 Xt2sp     t2p   vbp_i  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=12 mult=12 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ always on, four to one against the DAC's pfet diode, a draw per unit
 Xt2wp     t2    r2     t2p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15              ad=0.87   as=0.87   pd=6.58  ps=6.58  $ steers the source into t2 while r2 is low
-Xt2dp     vss   s2     t2p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15              ad=0.87   as=0.87   pd=6.58  ps=6.58  $ dumps it while r2 is high, so t2p never rests at the rail
+Xt2dp     vss   e2     t2p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15              ad=0.87   as=0.87   pd=6.58  ps=6.58  $ dumps it while r2 is high, so t2p never rests at the rail
 Xt2wn     t2    r2     t2n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15              ad=0.435  as=0.435  pd=3.58  ps=3.58  $ steers the sink out of t2 while r2 is high
-Xt2dn     vdd   s2     t2n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15              ad=0.435  as=0.435  pd=3.58  ps=3.58  $ dumps it while r2 is low, so t2n never rests at the rail
+Xt2dn     vdd   e2     t2n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15              ad=0.435  as=0.435  pd=3.58  ps=3.58  $ dumps it while r2 is low, so t2n never rests at the rail
 Xt2sn     t2n   vbn_i  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=15 mult=15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ always on, five to one against the DAC's nfet diode, a draw per unit
 
 * complement launcher
@@ -84,12 +88,16 @@ Xtap4bp   s4    r4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 
 Xtap4bn   s4    r4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ twin of stage 2
 Xtap4cp   d4    s4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twin of stage 2
 Xtap4cn   d4    s4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ twin of stage 2
+Xtap4dp   e4    r4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twin of stage 2
+Xtap4dn   e4    r4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ twin of stage 2
+Xtap4ep   f4    s4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twin of stage 2
+Xtap4en   f4    s4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ twin of stage 2
 
 Xt4sp     t4p   vbp_q  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=12 mult=12 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
 Xt4wp     t4    r4     t4p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15              ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of stage 2
-Xt4dp     vss   s4     t4p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15              ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of stage 2
+Xt4dp     vss   e4     t4p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15              ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of stage 2
 Xt4wn     t4    r4     t4n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15              ad=0.435  as=0.435  pd=3.58  ps=3.58  $ twin of stage 2
-Xt4dn     vdd   s4     t4n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15              ad=0.435  as=0.435  pd=3.58  ps=3.58  $ twin of stage 2
+Xt4dn     vdd   e4     t4n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15              ad=0.435  as=0.435  pd=3.58  ps=3.58  $ twin of stage 2
 Xt4sn     t4n   vbn_q  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=15 mult=15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
 
 Xu4sp     u4p   vbp_q  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=12 mult=12 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
