@@ -73,11 +73,15 @@ array set device {
     tap2bn {n 1.0  0.15 1  s2   r2    vss}
     tap2cp {p 2.0  0.15 1  d2   s2    vdd}
     tap2cn {n 1.0  0.15 1  d2   s2    vss}
+    tap2dp {p 2.0  0.15 1  e2   r2    vdd}
+    tap2dn {n 1.0  0.15 1  e2   r2    vss}
+    tap2ep {p 2.0  0.15 1  f2   s2    vdd}
+    tap2en {n 1.0  0.15 1  f2   s2    vss}
     t2sp   {p 2.0  1.0  12 t2p  vbp_i vdd}
     t2wp   {p 3.0  0.15 1  t2   r2    t2p}
-    t2dp   {p 3.0  0.15 1  vss  s2    t2p}
+    t2dp   {p 3.0  0.15 1  vss  e2    t2p}
     t2wn   {n 1.5  0.15 1  t2   r2    t2n}
-    t2dn   {n 1.5  0.15 1  vdd  s2    t2n}
+    t2dn   {n 1.5  0.15 1  vdd  e2    t2n}
     t2sn   {n 2.0  1.0  15 t2n  vbn_i vss}
     u2sp   {p 2.0  1.0  12 u2p  vbp_i vdd}
     u2wp   {p 3.0  0.15 1  u2   s2    u2p}
@@ -106,6 +110,8 @@ set columns_i {
     {tap2ap tap2an}
     {tap2bp tap2bn}
     {tap2cp tap2cn}
+    {tap2dp tap2dn}
+    {tap2ep tap2en}
     {t2wp   t2wn}
     {t2dp   t2dn}
     {t2sp   t2sn}
@@ -162,7 +168,7 @@ proc expand {pairs} {
 
 # Q twins: stage 4, its taps, launchers and skew block
 array set twin {
-    y1 y3  x2 x4  y2 y4  r2 r4  s2 s4  d2 d4  t2 t4  t2p t4p  t2n t4n  u2 u4  u2p u4p  u2n u4n
+    y1 y3  x2 x4  y2 y4  r2 r4  s2 s4  d2 d4  e2 e4  f2 f4  t2 t4  t2p t4p  t2n t4n  u2 u4  u2p u4p  u2n u4n
     vbp_i vbp_q  vbn_i vbn_q  ia qa  ic qc  i q  ib qb
 }
 proc qname {name} {
@@ -328,7 +334,9 @@ set routes {
     y4        1    1      1     ring4p4-0.3
     r2        1    3      1     tap2ap+0.3
     s2        0    4      0     tap2bp+0.3
-    d2        0    0      2     tap2cp+0.3
+    d2        0    0      1     tap2cp+0.3
+    e2        1    2      2     tap2dp+0.3
+    f2        0    -      0     tap2ep+0.3
     t2        1    1      1     t2wp+0.3
     t2p       0    -      -     -
     t2n       -    -      0     -
@@ -347,7 +355,9 @@ set routes {
     ib        0    2      0     ilp+0.3
     r4        1    3      1     tap4ap-0.3
     s4        0    4      0     tap4bp-0.3
-    d4        0    0      2     tap4cp-0.3
+    d4        0    0      1     tap4cp-0.3
+    e4        1    2      2     tap4dp-0.3
+    f4        0    -      0     tap4ep-0.3
     t4        1    1      1     t4wp-0.3
     t4p       0    -      -     -
     t4n       -    -      0     -
