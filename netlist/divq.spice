@@ -39,16 +39,16 @@ Xring2p  y2   x2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 m=2 mult=2 a
 Xring2n  y2   x2    vss  vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ half the pfet for a mid-rail trip point
 
 * output taps
-Xtap2ap   r2    y2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ sharp edge into the true launcher
-Xtap2an   r2    y2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ half the pfet
-Xtap2bp   s2    r2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ same edge for the complement launcher
-Xtap2bn   s2    r2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ half the pfet
+Xtap2ap   r2    y2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=2 mult=2 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ drives the true launcher, s2's and e2's inverters
+Xtap2an   r2    y2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 m=2 mult=2 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ half the pfet
+Xtap2bp   s2    r2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=2 mult=2 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ drives the complement launcher, d2's inverter and the dummy
+Xtap2bn   s2    r2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 m=2 mult=2 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ half the pfet
 Xtap2cp   d2    s2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ d2 for the complement launcher's dump switches
 Xtap2cn   d2    s2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ half the pfet
-Xtap2dp   e2    r2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ e2 for the true launcher's dump switches, so s2 carries only its own launcher
+Xtap2dp   e2    r2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ e2 for the true launcher's dump switches, kept off s2
 Xtap2dn   e2    r2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ half the pfet
-Xtap2ep   f2    s2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ dummy, loads s2 as s2's inverter loads r2
-Xtap2en   f2    s2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ dummy, half the pfet
+Xtap2ep   f2    s2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=2 mult=2 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ dummy, loads s2 as s2's own inverter loads r2
+Xtap2en   f2    s2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 m=2 mult=2 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ dummy, half the pfet
 
 * true launcher
 Xt2sp     t2p   vbp_i  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=12 mult=12 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ always on, four to one against the DAC's pfet diode, a draw per unit
@@ -82,16 +82,16 @@ Xtg4p    y3   clk   x4   vdd  sky130_fd_pr__pfet_01v8 w=4.4  l=0.15 ad=1.276  as
 Xring4p  y4   x4    vdd  vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ twin of stage 2
 Xring4n  y4   x4    vss  vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ twin of stage 2
 
-Xtap4ap   r4    y4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
-Xtap4an   r4    y4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of stage 2
-Xtap4bp   s4    r4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twin of stage 2
-Xtap4bn   s4    r4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ twin of stage 2
+Xtap4ap   r4    y4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=2 mult=2 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
+Xtap4an   r4    y4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 m=2 mult=2 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ twin of stage 2
+Xtap4bp   s4    r4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=2 mult=2 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twin of stage 2
+Xtap4bn   s4    r4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 m=2 mult=2 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ twin of stage 2
 Xtap4cp   d4    s4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twin of stage 2
 Xtap4cn   d4    s4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ twin of stage 2
 Xtap4dp   e4    r4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twin of stage 2
 Xtap4dn   e4    r4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ twin of stage 2
-Xtap4ep   f4    s4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twin of stage 2
-Xtap4en   f4    s4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ twin of stage 2
+Xtap4ep   f4    s4     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=2 mult=2 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ twin of stage 2
+Xtap4en   f4    s4     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 m=2 mult=2 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ twin of stage 2
 
 Xt4sp     t4p   vbp_q  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=12 mult=12 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of stage 2
 Xt4wp     t4    r4     t4p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15              ad=0.87   as=0.87   pd=6.58  ps=6.58  $ twin of stage 2

@@ -56,8 +56,13 @@ Xsteer4q   vbn_q  t4     tail4  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15      
 * ---------------------------------------------------------------- chop half unit
 Xinvcp     chopb  chop   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ static levels only
 Xinvcn     chopb  chop   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ static levels only
-Xhalf      tailh  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=4          ad=0.145  as=0.145  pd=1.58  ps=1.58  $ the unit at twice its length, half its current
-Xhalf_q    vbn_q  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=4          ad=0.145  as=0.145  pd=1.58  ps=1.58  $ balances the switched half while chop is low
+* Two units in series rather than one at twice the length: the kit's
+* threshold moves with length, which made a 0.5/4 device 0.45 to 0.83 of a
+* unit over the corners.
+Xhalfa     halfm  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2          ad=0.145  as=0.145  pd=1.58  ps=1.58  $ upper unit of the switched half
+Xhalfb     tailh  ibias  halfm  vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2          ad=0.145  as=0.145  pd=1.58  ps=1.58  $ lower unit, the pair carries half a unit
+Xhalfqa    halfqm ibias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2          ad=0.145  as=0.145  pd=1.58  ps=1.58  $ fixed half on Q while chop is low
+Xhalfqb    vbn_q  ibias  halfqm vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=2          ad=0.145  as=0.145  pd=1.58  ps=1.58  $ lower unit of the fixed half
 Xsteerhi   vbn_i  chop   tailh  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ chop low steers to I
 Xsteerhq   vbn_q  chopb  tailh  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ chop high steers to Q
 
