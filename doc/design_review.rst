@@ -426,3 +426,78 @@ below gives each finding with its fix and the rows or runs that cover it. Figure
      - minor
      - One summed table, recounted at every landing.
      - The README's CPU table.
+
+6. Findings from the review of the drawn divider, the quad bench and the landed loop
+====================================================================================
+
+The first drawing of divq, the quad bench and the landed loop were reviewed by reading, by reruns of the loop and
+pfd benches, by a mismatch analysis of the quadrature path and by a timed clean-clone CI run, and the planned
+repairs were reviewed again before work began. The table below gives the findings repaired so far with the runs
+that cover them. Figures are from ``signoff sim`` runs of 2026-12-24 on divq's wired view unless a row says
+otherwise. D2, D5, D6, D8, D9, D10 and E1 are not repaired yet; the pending list carries them under layout, quad,
+fault-circuit and crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With its estimated wire loads gone to LVS, every albiq bench simulated a bare divq. On a view with the
+       planned layout's wiring the divider divided to 2.3 GHz at ss against 2.8 bare, with I's high time 19.2 ps
+       longer than Q's.
+     - serious
+     - ``make wired`` builds divq's wired view from the schematic and a table of wire loads (3 fF a ring node with
+       its coupling to the neighbouring links, 2 fF on the outputs and launcher nodes, 1 fF on the tap and skew
+       nodes, 4 fF on each clock track), and the albiq configuration takes divq from it. The divq configuration's
+       LVS still sees the schematic. The benches' netlist reader follows the include that carries the view.
+     - Every albiq bench that holds divq; divider rows at tt, ss and ff; tests/test_wired.py (table, missing node,
+       missing include).
+   * - D3
+     - 40 mismatch seeds at tt spread the spacing difference 3.0 degrees (sigma), which no trim can change.
+     - serious
+     - The launchers steer currents from sources and sinks of 2/1 um units with mult (15 sinks, 12 sources), the
+       skew block's first nfets are 2/0.3, outbuf's first nfets 1.7/0.3 twice, and trimdac's cells carry mult.
+       Five attempts are recorded. The difference is 0.74 degree sigma and the mean spacing 0.92 against 3.91 and
+       3.66 before on the wired view (0.6 and 0.9 aimed for).
+     - ``make sweep-divq`` and the divq mismatch record (not in CI); the quad rows stay pending (quad).
+   * - D4
+     - The ring divided to 2.8 GHz at ss on its schematic, with no speed to lose to a layout.
+     - serious
+     - Twice the ring's widths, stage 3 a single NOR, the NORs' reset pfets at the rail, vcobuf's last stage 1.5
+       times wider.
+     - divider_fmax: 3.6 GHz at ss and 4.0 GHz or more at tt and ff, wired view; osc rows at every corner.
+   * - D7
+     - With TERM unset, the pfd and pump benches read ngspice's scrolled echo of a long alter as a refusal.
+     - serious
+     - The session starts ngspice with a terminal of its own and splits its output at line feeds only, and returns
+       only ngspice's own messages.
+     - tests/test_spice.py (TERM unset, dumb and xterm, a scrolled echo); the clean-clone CI run with TERM unset.
+   * - E2
+     - Resizing the schematic alone breaks divq's LVS before it is redrawn.
+     - serious
+     - layout/divq.tcl's device table follows the resize in the present floorplan.
+     - The divq configuration's DRC, LVS and layout fault at every landing.
+   * - E3
+     - The trim step was at its limit and rises with wiring, and trimdac's single diodes put their mismatch into the
+       mean spacing.
+     - serious
+     - trimdac's diode, copy and pfet diode are three launcher units with mult, its base is 211 units so the step
+       is 0.229, 0.212 and 0.224 degree at tt, ss and ff, and a half unit steered by chop makes the search round
+       to the nearest code (0.49 to 0.50 of a code).
+     - Rows divider_trim_step and divider_trim_half_step at every corner; the sweep's mean-spacing sigma.
+   * - E4
+     - A planted fault in the schematic would not reach a second divq view.
+     - serious
+     - The wired view is rebuilt from the schematic on every make, before signoff runs.
+     - The Makefile's test target; the circuit fault itself lands with the quad bench (fault-circuit).
+   * - E5
+     - Doubling the widths alone gives about 3.05 GHz bare, because stage 3's chain carries no fixed load.
+     - serious
+     - Stage 3's two inverters are removed; the wired and bare maximum frequencies were measured before the sizes
+       were fixed.
+     - divider_fmax on the wired view at ss.

@@ -12,7 +12,8 @@ repairs, section 11 the loop at every corner, section 12 the loop model against 
 section 13 the varactor's bias after the oscillator's enable, sections 14 to 17 the repairs of the review of the
 logic, model and corner loop, section 18 the model against the settled runs, section 19 the whole-loop run's cost,
 section 20 the search resolution and lock detection, section 21 the layout of the quadrature divider, whose runs
-are ``signoff run signoff/divq.toml`` on its extracted netlist, section 22 the quadrature bench, and section 23 what is still open.
+are ``signoff run signoff/divq.toml`` on its extracted netlist, section 22 the quadrature bench, section 23 the sessions without a terminal, sections 24 to 26 the wired divider
+view, the ring's speed and the quadrature mismatch and trim, and section 27 what is still open.
 
 2. Oscillator
 =============
@@ -222,7 +223,7 @@ The following failures were met while the varactor was redesigned for a positive
      - The V/R tail reference is kept.
    * - Three slices at a 0.33 V stagger still peaked at 107.5 MHz/V at ss and -40 C (third attempt).
      - The C-V is steeper cold.
-     - Reverted to two slices. The gain rows at the temperature ends stay open (section 23).
+     - Reverted to two slices. The gain rows at the temperature ends stay open (section 27).
    * - Decks with a bank bit on at -40 C needed source stepping for their operating point (130 of 146 at ff).
      - Not found. It needs an on switch with the plate pull-downs, all at 0 V, and it shows at tt and -40 C with an
        ideal ibias as well. Every deck converges by source stepping.
@@ -270,7 +271,7 @@ findings L4 to L6).
    * - The trim range reached 3.56, 3.37 and 3.32 degrees at base 130 (second attempt), and 3.66 degrees at tt with a
        0.253 degree step with the stronger latch (third attempt).
      - 31 steps of at most 0.25 degree span at most 7.75 degrees.
-     - Base 133 keeps every step under 0.25 degree. The range row was replaced by the trim's headroom (section 23).
+     - Base 133 keeps every step under 0.25 degree. The range row was replaced by the trim's headroom (section 27).
    * - The comparator showed 1.5 mV of memory with its latch disconnected.
      - ngspice's default reltol of 1e-3 and a 1 ns step.
      - The comparator bench runs at reltol 1e-5, vntol 1e-8 and a 0.1 ns maximum step. Under these the first-cut
@@ -1011,7 +1012,125 @@ loads, so that a patch to the schematic reaches it. The model bench's netlist re
 netlist as plain text and would not have seen a cell that the netlist includes from another file. It now follows
 each include, and a missing file stops the bench with its name.
 
-25. Open
+25. Ring speed
+==============
+
+The ring was sped up on the wired view before its sizes were fixed. Its widths were doubled and stage 3's chain of
+two inverters ahead of the NOR was removed. The NOR takes x3 straight, which leaves y3 the complement of x3 while
+rst is low, so the division, the reset state and the I-before-Q order are unchanged with five inversions in the
+ring. The NORs' reset pfets sit at the rail, so the data pfet's source is already high when its input falls.
+vcobuf's last stage is 1.5 times wider for the doubled transmission gates and the 4 fF clock tracks. The divider
+bench's sweep now steps by 0.1 GHz from 2.6 to 3.6 GHz and stops at the first miss above 2.0 GHz.
+
+The figures below are from ``signoff sim`` runs of the divider bench on 2026-12-24, each on the view named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Ring
+     - ss, wired (GHz)
+     - ss, bare (GHz)
+     - I less Q high time, ss, wired (ps)
+   * - as first cut
+     - 2.3
+     - 2.8
+     - 19.2
+   * - doubled widths, stage 3 a single NOR
+     - 3.6
+     - 4.0 or more
+     - -1.1
+
+The failures below were met on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the current-steering launchers of section 26, the divider divided only to 2.3 GHz at ss, where Ib fell
+       10.1 degrees off its phase at 2.6 GHz, and stopped at trim code 31 at 2.0 GHz with Qb 10.0 degrees off.
+     - The taps (2/1 um) drove the launchers' steering switches, the next tap and the dump switches' inverters,
+       about 10.5 um of gate on r2 and s2, so the complement path's edges were slow.
+     - The r and s taps are twice as wide, the true launcher's dump switches take a tap of their own (e2), and a
+       dummy inverter loads s2 as s2's inverter loads r2. The ring divides to 3.6 GHz at ss and 4.0 GHz or more
+       at tt and ff.
+   * - A second ``signoff sim`` of one bench at another corner was refused while the first ran.
+     - Both used the same run folder.
+     - Runs made at once take their own ``--out``.
+
+26. Quadrature mismatch and trim
+================================
+
+The I/Q row cannot be met by the one trim while the spacing difference (Ib-to-Qb less I-to-Q), on which the trim
+does not act, spreads 3.9 degrees (sigma), so the devices that set each output edge were enlarged and trimdac was
+redrawn in the launchers' units. Each attempt is a ``make sweep-divq`` run of 40 fixed seeds at tt on the wired view,
+recorded with its commit in the divq mismatch record, which gives every figure. The sigma of the two figures that
+matter is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Sweep
+     - Difference (deg)
+     - Mean spacing (deg)
+   * - before
+     - 3.91
+     - 3.66
+   * - attempt 1, launcher units 2/0.5 with mult, skew-block first nfets 2/0.3, outbuf's first nfet 1.7/0.3 twice
+     - 1.28
+     - 2.28
+   * - attempt 2, launcher units 2/1, trimdac's cells with mult
+     - 1.20
+     - 0.73
+   * - attempt 3, attempt 2 with a wider skew block (trim collapsed, below)
+     - 0.76
+     - 0.47
+   * - attempt 4, current-steering launchers
+     - 0.88
+     - 0.74
+   * - attempt 5, taps of section 25 and the half unit in series
+     - 0.74
+     - 0.92
+
+The failures below were met on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The mean spacing kept 2.3 degrees of sigma after the launchers were enlarged (attempt 1).
+     - trimdac's base sources were 133 units written with m= alone, which the kit draws as one device, about 1.3
+       degrees a side.
+     - Every multi-unit device carries mult equal to m.
+   * - With launcher units of 2/1 um the trim step fell from about 0.23 to 0.03 to 0.06 degree and the range to
+       0.4 to 0.85 degree (attempts 2 and 3).
+     - The current device rested in triode at the rail while its switch was off, and its channel charge jumped
+       onto the launcher node when the switch closed: t2 rose 1.1 V in about 40 ps while t2p fell only 0.3 V. That
+       charge grows with the area that mismatch needs, whatever the units' shape, and putting the switch at the
+       rail instead moved it to the device's source.
+     - The launchers steer their currents: the sources and sinks always conduct, into the output or into the
+       other rail through dump switches, so no current device rests at a rail.
+   * - With the steering the Ib-to-Qb slope was 0.73 to 0.85 of the I-to-Q slope.
+     - The complement launcher's pair was left unsteered for a moment while its dump switches turned.
+     - The dump switches of each launcher turn one inverter after its steering switches.
+   * - The chopped half unit, one unit device at twice its length, moved the DAC by 0.45, 0.58 and 0.84 of a code
+       at ss, tt and ff.
+     - The kit's threshold moves with length, most at -40 C.
+     - Two unit devices in series: 0.50, 0.49 and 0.49 of a code, from operating points, because half a step is
+       about 0.15 ps of spacing, near the resolution of the transient runs.
+   * - A static half-step offset in the DAC would not make the search round to the nearest code.
+     - The searched and the applied codes see the same offset.
+     - The half unit is steered by chop, so the chopped search alone runs half a code low and the logic's rounded
+       mean of its two searches ends on the nearest code.
+
+27. Open
 ========
 
 The failures below are not mended yet. Each stands in signoff/pending with its figure.
@@ -1039,7 +1158,9 @@ The failures below are not mended yet. Each stands in signoff/pending with its f
      - Open after three attempts (section 7).
    * - On mismatch sample 1 at tt the phase error after trim is -3.96 degrees and the lowest duty cycle 47.49%.
      - Mismatch between the I and Ib chains of divq, which the one trim cannot take out (section 22).
-     - Open, no attempt yet.
+     - divq's edge stages and trimdac were resized in five recorded attempts (section 26). The spacing difference
+       is 0.74 degree sigma over 40 seeds against 3.91 before, above the 0.6 aimed for, and the quad bench that
+       judges the row has not run on the new sizes.
    * - Decks with a bank bit on at -40 C need source stepping for their operating point.
      - Not found (section 7).
      - Every deck converges by source stepping.
