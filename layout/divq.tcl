@@ -67,16 +67,16 @@ array set device {
     tg2p   {p 4.4  0.15 1  y1   clk   x2}
     ring2p {p 4.0  0.15 2  y2   x2    vdd}
     ring2n {n 2.0  0.15 2  y2   x2    vss}
-    tap2ap {p 2.0  0.15 1  r2   y2    vdd}
-    tap2an {n 1.0  0.15 1  r2   y2    vss}
-    tap2bp {p 2.0  0.15 1  s2   r2    vdd}
-    tap2bn {n 1.0  0.15 1  s2   r2    vss}
+    tap2ap {p 2.0  0.15 2  r2   y2    vdd}
+    tap2an {n 1.0  0.15 2  r2   y2    vss}
+    tap2bp {p 2.0  0.15 2  s2   r2    vdd}
+    tap2bn {n 1.0  0.15 2  s2   r2    vss}
     tap2cp {p 2.0  0.15 1  d2   s2    vdd}
     tap2cn {n 1.0  0.15 1  d2   s2    vss}
     tap2dp {p 2.0  0.15 1  e2   r2    vdd}
     tap2dn {n 1.0  0.15 1  e2   r2    vss}
-    tap2ep {p 2.0  0.15 1  f2   s2    vdd}
-    tap2en {n 1.0  0.15 1  f2   s2    vss}
+    tap2ep {p 2.0  0.15 2  f2   s2    vdd}
+    tap2en {n 1.0  0.15 2  f2   s2    vss}
     t2sp   {p 2.0  1.0  12 t2p  vbp_i vdd}
     t2wp   {p 3.0  0.15 1  t2   r2    t2p}
     t2dp   {p 3.0  0.15 1  vss  e2    t2p}
@@ -332,11 +332,11 @@ set routes {
     y3        2    -      0     nor3pb1+0.3
     x4        0    0      2     tg4p1-0.3
     y4        1    1      1     ring4p4-0.3
-    r2        1    3      1     tap2ap+0.3
-    s2        0    4      0     tap2bp+0.3
-    d2        0    0      1     tap2cp+0.3
-    e2        1    2      2     tap2dp+0.3
-    f2        0    -      0     tap2ep+0.3
+    r2        0    3      2     tap2ap2+0.3
+    s2        1    4      1     tap2bp2+0.3
+    d2        0    0      0     tap2cp+0.3
+    e2        1    2      1     tap2dp+0.3
+    f2        0    -      0     tap2ep1+0.3
     t2        1    1      1     t2wp+0.3
     t2p       0    -      -     -
     t2n       -    -      0     -
@@ -353,11 +353,11 @@ set routes {
     ic        0    1      0     ib1p+0.3
     i         0    3      1     irp+0.3
     ib        0    2      0     ilp+0.3
-    r4        1    3      1     tap4ap-0.3
-    s4        0    4      0     tap4bp-0.3
-    d4        0    0      1     tap4cp-0.3
-    e4        1    2      2     tap4dp-0.3
-    f4        0    -      0     tap4ep-0.3
+    r4        0    3      2     tap4ap2-0.3
+    s4        1    4      1     tap4bp2-0.3
+    d4        0    0      0     tap4cp-0.3
+    e4        1    2      1     tap4dp-0.3
+    f4        0    -      0     tap4ep1-0.3
     t4        1    1      1     t4wp-0.3
     t4p       0    -      -     -
     t4n       -    -      0     -
