@@ -944,10 +944,26 @@ below them. The failures below were met on the way. The figures come from ``sign
    * - divq_fmax on the redrawn divider: 3.6 GHz at tt, 2.9 at ss (ib off its phase by 18.2 deg at 3.0 GHz),
        4.0 at ff (2277 um2, 424 fF of wiring, signoff run on 9fa7267).
      - Met, although the ring nodes carry 8.0 to 19.2 fF of wiring (y2 18.6, y4 19.2 fF): the wider ring devices
-       drive it. The launcher outputs t2 and u2 carry 13.8 and 10.1 fF, because each switch sits across its
-       partner's ten 1 um source units from the skew block.
+       drive it. The launcher outputs t2 and u2 carry 13.8 and 10.1 fF: t2's switch sits by the taps, across both
+       launchers' 1 um source units from the skew block, and u2's across its own.
      - The launcher wiring is left for the tiled drawing; the trim step of the albiq configuration does not see
        it yet, since its benches simulate the schematic.
+   * - The current-steering launchers' dump switches drain into the far rail (the pfet into vss, the nfet into
+       vdd), which no pin of the drawing could reach.
+     - Supplies take no track: a source reaches its own row's tap rail in metal1 only.
+     - Such a drain is routed as a net of its own (vss_t2, vdd_t2 and their twins) on a track of its channel,
+       and its metal4 link ends on the far rail over the middle of a 1 um source unit, where no metal2 drop
+       crosses the rail.
+   * - divq_fmax with the launchers: 2.0 GHz at tt, 2.6 at ss, no figure at ff with the dump switches on s2
+       (2967 um2, signoff run on 610fd27); 3.6, 2.9 and 4.0 GHz with them on e2 (3041 um2, 588 fF, on 25c0275);
+       2.6 at tt (qb 10.5 deg off at 2.7 GHz), 2.3 at ss and no figure at ff (ib 10.1 deg off at 2.0 GHz) with
+       the taps doubled (3151 um2, 604 fF, on 1797e7a).
+     - In the last run ib and qb lead i and q by 8 to 10 deg at 2.0 GHz at tt and ff, against a tolerance of
+       10. t2 and t4 carry 20.3 fF of wiring and u2 and u4 12.3 fF (63 and 40 um of metal3), and the launcher
+       nodes are charged by the source current alone, so i and q are likely the late ones; not yet confirmed
+       on the schematic.
+     - Open. Bringing both switches beside the skew block needs more tracks between the rows than the source
+       units leave free (bias, launcher and tap nets already fill all five), so it waits for the tiled drawing.
 
 22. Quadrature bench
 ====================
