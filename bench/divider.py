@@ -279,23 +279,31 @@ def dac_body(vdd):
     return "\n".join(lines)
 
 
-def half_step_ratio():
-    """Move of the DAC's side difference from chop low to high at mid code, in mid-code LSB steps.
+def half_step_ratio(mid, above, chopped):
+    """Move of the DAC's side difference from chop low to high at mid code, in steps of one code there.
 
-    Taken from operating points, because half a step is about 0.15 ps of
-    spacing, near the resolution of the transient runs. The side difference
-    is vbn_i less vbn_q, linear in the side currents over so small a move.
+    Arguments are the side difference at mid code, one code above, and at mid
+    code with chop high.
+    """
+    step = above - mid
+    if step <= 0.0:
+        raise DividerError("one code up does not move current to the I side")
+    return (mid - chopped) / step
+
+
+def dac_half_step():
+    """half_step_ratio() from the DAC's operating points.
+
+    Half a step is about 0.15 ps of spacing, near the resolution of the
+    transient runs. The side difference is vbn_i less vbn_q, linear in the
+    side currents over so small a move.
     """
     vdd = corner()["vdd"]
     settings = [(MID_CODE, 0), (MID_CODE + 1, 0), (MID_CODE, 1)]
     vectors = ["v(%s)" % node for node in DAC_NODES]
     runs = run_series("dac", dac_body(vdd), vectors, [trim_settings(code, chop) for code, chop in settings],
                       "dc vsweep 0 0 1", extra_includes=schematics_missing(["trimdac", "bias"]))
-    difference = [float(data["v(vbn_i)"][0] - data["v(vbn_q)"][0]) for data in runs]
-    step = difference[1] - difference[0]
-    if step <= 0.0:
-        raise DividerError("one code up does not move current to the I side")
-    return (difference[0] - difference[2]) / step
+    return half_step_ratio(*[float(data["v(vbn_i)"][0] - data["v(vbn_q)"][0]) for data in runs])
 
 
 def passing_range(results, anchor_ghz):
@@ -401,7 +409,7 @@ def main(speed_only=False):
     trims = trim_figures(spacings)
     for name, value in trims.items():
         figure(name, value)
-    figure("trim_half_step_ratio", half_step_ratio())
+    figure("trim_half_step_ratio", dac_half_step())
     figure("trim_rise_ps", 1e12 * (edges[LAST_CODE][0] - edges[0][0]))
     figure("trim_fall_ps", 1e12 * (edges[LAST_CODE][1] - edges[0][1]))
 

@@ -197,7 +197,8 @@ def test_trim_settings_set_each_bit_least_first(monkeypatch):
     assert divider.trim_settings(16, chop=1)[-1] == "alter vchop dc = 1.8"
 
 
-def test_half_step_ratio_is_the_mean_spacing_move_in_mean_steps():
-    assert divider.half_step_ratio((90.0, 91.0), (89.9, 90.9), (0.2, 0.2)) == pytest.approx(0.5)
+def test_half_step_ratio_is_the_chopped_move_in_codes():
+    assert divider.half_step_ratio(0.0, 0.8e-3, -0.4e-3) == pytest.approx(0.5)
+    assert divider.half_step_ratio(1e-4, 0.9e-3, -0.5e-3) == pytest.approx(0.75)
     with pytest.raises(divider.DividerError):
-        divider.half_step_ratio((90.0, 90.0), (90.0, 90.0), (-0.1, 0.05))
+        divider.half_step_ratio(0.0, -0.8e-3, -0.4e-3)
