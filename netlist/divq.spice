@@ -51,12 +51,12 @@ Xtap2ep   f2    s2     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 m=2 mult
 Xtap2en   f2    s2     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 m=2 mult=2 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ dummy, half the pfet
 
 * true launcher
-Xt2sp     t2p   vbp_i  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=12 mult=12 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ always on, four to one against the DAC's pfet diode, a draw per unit
+Xt2sp     t2p   vbp_i  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=12 mult=12 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ always on, twice the DAC's pfet diode, a draw per unit
 Xt2wp     t2    r2     t2p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15              ad=0.87   as=0.87   pd=6.58  ps=6.58  $ steers the source into t2 while r2 is low
 Xt2dp     vss   e2     t2p   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15              ad=0.87   as=0.87   pd=6.58  ps=6.58  $ dumps it while r2 is high, so t2p never rests at the rail
 Xt2wn     t2    r2     t2n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15              ad=0.435  as=0.435  pd=3.58  ps=3.58  $ steers the sink out of t2 while r2 is high
 Xt2dn     vdd   e2     t2n   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15              ad=0.435  as=0.435  pd=3.58  ps=3.58  $ dumps it while r2 is low, so t2n never rests at the rail
-Xt2sn     t2n   vbn_i  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=15 mult=15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ always on, five to one against the DAC's nfet diode, a draw per unit
+Xt2sn     t2n   vbn_i  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    m=15 mult=15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ always on, 2.5 times the DAC's nfet diode, a draw per unit
 
 * complement launcher
 Xu2sp     u2p   vbp_i  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    m=12 mult=12 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ twin of the true launcher
