@@ -462,8 +462,8 @@ fault-circuit and crossings.
      - serious
      - The launchers steer currents from sources and sinks of 2/1 um units with mult (15 sinks, 12 sources), the
        skew block's first nfets are 2/0.3, outbuf's first nfets 1.7/0.3 twice, and trimdac's cells carry mult.
-       Five attempts are recorded. The difference is 0.74 degree sigma and the mean spacing 0.92 against 3.91 and
-       3.66 before on the wired view (0.6 and 0.9 aimed for).
+       Six attempts are recorded. The difference is 0.61 degree sigma and the mean spacing 0.44 against 3.96 and
+       3.71 before on the wired view (0.6 and 0.9 aimed for).
      - ``make sweep-divq`` and the divq mismatch record (not in CI); the quad rows stay pending (quad).
    * - D4
      - The ring divided to 2.8 GHz at ss on its schematic, with no speed to lose to a layout.
@@ -486,9 +486,9 @@ fault-circuit and crossings.
      - The trim step was at its limit and rises with wiring, and trimdac's single diodes put their mismatch into the
        mean spacing.
      - serious
-     - trimdac's diode, copy and pfet diode are three launcher units with mult, its base is 211 units so the step
-       is 0.229, 0.212 and 0.224 degree at tt, ss and ff, and a half unit steered by chop makes the search round
-       to the nearest code (0.49 to 0.50 of a code).
+     - trimdac's diode, copy and pfet diode are six launcher units with mult, and its reference and base (36 and
+       137 units) set the step under 0.25 degree at every corner. A half unit steered by chop makes the search
+       round to the nearest code.
      - Rows divider_trim_step and divider_trim_half_step at every corner; the sweep's mean-spacing sigma.
    * - E4
      - A planted fault in the schematic would not reach a second divq view.

@@ -1108,23 +1108,33 @@ matter is given below.
      - Difference (deg)
      - Mean spacing (deg)
    * - before
-     - 3.91
-     - 3.66
+     - 3.96
+     - 3.71
    * - attempt 1, launcher units 2/0.5 with mult, skew-block first nfets 2/0.3, outbuf's first nfet 1.7/0.3 twice
-     - 1.28
-     - 2.28
+     - 1.29
+     - 2.31
    * - attempt 2, launcher units 2/1, trimdac's cells with mult
-     - 1.20
+     - 1.21
      - 0.73
    * - attempt 3, attempt 2 with a wider skew block (trim collapsed, below)
-     - 0.76
+     - 0.77
      - 0.47
    * - attempt 4, current-steering launchers
-     - 0.88
-     - 0.74
+     - 0.89
+     - 0.75
    * - attempt 5, taps of section 25 and the half unit in series
      - 0.74
      - 0.92
+   * - attempt 6, trimdac's diode and copy at six launcher units and 1.5 times the launcher current
+     - 0.61
+     - 0.44
+
+A run that shifts each device's threshold alone by its sigma (tt, mismatch off, 153 runs of the sweep's deck)
+accounts for 0.75 degree of the difference before attempt 6, 0.71 of it in divq: the launcher switches, the skew
+block's first stage, the taps and the launchers' current devices, then outbuf's output pfet at 0.20. trimdac's
+diode, copy and pfet diode carried 80% of the mean's variance, which attempt 6 halved. No outbuf resize tried lowered
+the difference on the 40 seeds. The difference stays 0.01 degree over the 0.6 aimed for, and the same run predicts
+about 0.60 with the launchers at 1.7 to 2 times their current, at more power.
 
 The failures below were met on the way.
 
@@ -1189,8 +1199,8 @@ The failures below are not mended yet. Each stands in signoff/pending with its f
    * - On mismatch sample 1 at tt the phase error after trim is -3.96 degrees and the lowest duty cycle 47.49%.
      - Mismatch between the I and Ib chains of divq, which the one trim cannot take out (section 22).
      - divq's edge stages and trimdac were resized in five recorded attempts (section 26). The spacing difference
-       is 0.74 degree sigma over 40 seeds against 3.91 before, above the 0.6 aimed for, and the quad bench that
-       judges the row has not run on the new sizes.
+       is 0.61 degree sigma over 40 seeds against 3.96 before, just above the 0.6 aimed for, and the quad bench
+       that judges the row has not run on the new sizes.
    * - Decks with a bank bit on at -40 C need source stepping for their operating point.
      - Not found (section 7).
      - Every deck converges by source stepping.
