@@ -38,8 +38,10 @@ path, so a wake relocks without a search.
 
 ## 2. Results
 
-The tables below give each figure of the specification that is built, from schematics with estimated wire loads,
-except divq, whose schematic has lost them to LVS; none comes from an extracted layout. Every figure is from the
+The tables below give each figure of the specification that is built, from schematics with estimated wire loads.
+divq is simulated as its wired view, the schematic with the planned tile layout's wire loads (3 fF a ring node with
+its coupling to the neighbouring links, 2 fF on the outputs and launcher nodes, 4 fF on each clock track), which
+`make wired` builds from netlist/divq.spice. No figure comes from an extracted layout. Every figure is from the
 `signoff run` of the albiq configuration in the clean-clone CI run of 2026-12-24 on commit 2a68971 (`time bash
 .ci/run`), except where a note names another run.
 The model rows are the phase-domain model's estimates from block measurements at the corner. The loop filter is
@@ -142,13 +144,36 @@ with counts off by -1, 0 and +1 (the nearest code, no retry), every code too fas
 held at its tuning limit 100 to 2000 ppm off and one slipping at 500 ppm (no flag), and a wake far off its kept
 frequency. Its cold start takes 1862 reference cycles (18.6 us) on the plant.
 
-divq is drawn (layout/divq.tcl, run by `make layout` in Magic, doc/layout.png), in one pfet row and one nfet row with
-the I and Q halves as mirrored twins and stages 1 and 3 between them. Its own configuration, signoff/divq.toml,
-finds no DRC error, an LVS match, 1237.7 um2 and 237.4 fF of extracted wiring, and on the extracted netlist
-divq_fmax reaches 2.3 and 3.2 GHz at tt and ff and gives no figure at ss, where the divider bench stops at 2.0 GHz
-with Q 13.5 degrees off quadrature (`signoff run signoff/divq.toml` on 3d0c417, 2026-12-24, extracted layout),
-against 3.6, 2.8 and 4.0 GHz on the schematic. Its ring nodes carry 5.2 to 11.6 fF of wiring each, so the albiq configuration
-still simulates divq's schematic, which has lost its estimated wire loads to LVS (pending row `layout`).
+The quadrature path was resized for speed and mismatch on the wired view. The ring's widths are doubled and stage 3
+is a single NOR, the launchers steer the currents of always-on sources and sinks drawn in units with their own
+mismatch draws, and trimdac's mirrors are drawn in the same units, with a half unit steered by chop so that the
+logic's two searches round to the nearest code. The divider bench gives the figures below (`signoff sim` runs of
+2026-12-24 on 07cd3ec, wired view); the clean-clone CI run gives the same rows.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| divider f_max (GHz, highest sweep point 4.0) | 4.0 | 3.6 | 4.0 |
+| I high time less Q's (ps, row ±5) | -0.60 | -1.30 | -0.01 |
+| duty cycle (%) | 50.23 to 50.46 | 51.03 to 51.17 | 49.73 to 49.96 |
+| trim step (deg, row at most 0.25) | 0.235 | 0.182 | 0.239 |
+| Ib-to-Qb over I-to-Q trim slope (row 0.9 to 1.1) | 0.943 | 0.921 | 0.982 |
+| chopped half step (codes, row 0.35 to 0.65) | 0.472 | 0.475 | 0.470 |
+| trim range (deg) | 3.25 | 2.43 | 3.44 |
+| divq power (mW) | 2.49 | 2.31 | 2.72 |
+
+Over 40 fixed mismatch seeds at tt (`make sweep-divq`, wired view, doc/divq_mismatch.rst) the I-to-Q and Ib-to-Qb
+spacings spread 0.55 and 0.53 degree, their difference, which no trim can change, 0.61 degree (3.96 before the
+resize, 0.6 aimed for) and their mean 0.44 degree (sigma). The quad rows that judge the trimmed error are not in CI
+yet (pending row `quad`).
+
+divq is drawn (layout/divq.tcl, run by `make layout` in Magic, doc/layout.png) in one pfet row and one nfet row,
+with the I and Q halves as mirrored twins and stages 1 and 3 between them, and its device table follows the resized
+schematic. Its own configuration, signoff/divq.toml, finds no DRC error, an LVS match, 3150.7 um2 and 603.9 fF of
+extracted wiring, and catches its layout fault. On the extracted netlist divq_fmax reaches 2.6 and 2.3 GHz at tt and ss
+and gives no figure at ff, where Ib falls 10.1 degrees off its phase at 2.0 GHz (`signoff run signoff/divq.toml` on
+1797e7a, 2026-12-24, extracted layout), because the true launcher's output carries 20.3 fF of wiring against the
+complement's 12.3 fF in this floorplan. The albiq configuration simulates the wired view until the tiled drawing
+replaces it (pending rows `layout` and `divq:spec:divq_fmax`).
 
 doc/tuning.png shows the tuning curves at tt, doc/lock.png the phase error of the whole transistor loop at tt (lock
 bench, schematic, `signoff sim` run of 2026-12-24 with the prescaler and the 128-cycle lock flag), and doc/phase_noise.png the model's phase
