@@ -18,6 +18,7 @@ CONTROL_AT = 130e-9         # the start's common-mode step has settled by then
 CONTROL_STOP = 380e-9
 CONTROL_EDGE = 0.5e-9
 CONTROL_WINDOW = 5e-9       # frequency windows of the step response
+CONTROL_TIME_STEP = 5e-12   # see control_response()
 CONTROL_FIT_ERROR = 0.02    # largest rms misfit, share of the final change
 
 
@@ -32,7 +33,7 @@ def bits(code):
     return [(int(code) >> k) & 1 for k in range(4)]
 
 
-def body(code, vctrl_source, stop=STOP, temperature=None, kick=True):
+def body(code, vctrl_source, stop=STOP, temperature=None, kick=True, step=STEP):
     """Bias, oscillator, coil and loaded buffer with vctrl from a bench source.
 
     vctrl_source is the value part of the Vctrl source line (a DC value or
@@ -68,7 +69,7 @@ def body(code, vctrl_source, stop=STOP, temperature=None, kick=True):
         "",
         "* start-up kick",
         start_kick() if kick else "",
-        ".tran %g %g 0 %g" % (STEP, stop, STEP),
+        ".tran %g %g 0 %g" % (step, stop, step),
     ] + ([] if temperature is None else [".temp %g" % temperature]))
 
 
@@ -703,7 +704,10 @@ def control_response(code, vctrl, name="control_step"):
     """
     source = "pwl(0 %.6g %.6g %.6g %.6g %.6g)" % (vctrl, CONTROL_AT, vctrl, CONTROL_AT + CONTROL_EDGE,
                                                  vctrl + CONTROL_STEP)
-    waves = spice.run(name, body(code, source, CONTROL_STOP), ["v(clk)"])
+    # At the 10 ps step the clock edges scatter by about 0.1 ps, which reads as
+    # 2.8% of a 20 mV step's change at ss with the wider vcobuf and fails the
+    # fit. 5 ps leaves 0.7%.
+    waves = spice.run(name, body(code, source, CONTROL_STOP, step=CONTROL_TIME_STEP), ["v(clk)"])
     vdd = spice.corner()["vdd"]
     edges = measure.crossings(waves["time"], waves["v(clk)"], vdd / 2, "rise")
     final, ratio, tau = step_response_fit(edges[edges > SETTLE], CONTROL_AT + CONTROL_EDGE / 2,
