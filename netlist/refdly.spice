@@ -43,10 +43,10 @@ Xring2_p   y2       x2       vdd      vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=
 Xring2_n   y2       x2       vss      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twin of the stage 2 inverter
 
 * ---------------------------------------------------------------- tap copy
-Xtap2_p    r2       y2       vdd      vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twin of the true tap
-Xtap2_n    r2       y2       vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ twin of the true tap
-Xtap2b_p   s2       r2       vdd      vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twin of the complement tap, load on r2
-Xtap2b_n   s2       r2       vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ twin of the complement tap, load on r2
+Xtap2_p    r2       y2       vdd      vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twin of the true tap
+Xtap2_n    r2       y2       vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ twin of the true tap
+Xtap2b_p   s2       r2       vdd      vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twin of the complement tap, load on r2
+Xtap2b_n   s2       r2       vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ twin of the complement tap, load on r2
 Xtap2d_p   e2       r2       vdd      vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twin of the dump tap, load on r2
 Xtap2d_n   e2       r2       vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ twin of the dump tap, load on r2
 
