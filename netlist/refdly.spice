@@ -94,7 +94,7 @@ Xy_n       y        fbb      vss      vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 * link's coupling to its neighbours is counted to ground, which the top
 * level's operating point at ff needs.
 Cw_c2    c2    vss  6f     $ wire and latch gates, estimate
-Cw_hold  hold  vss  16f    $ trimmed
+Cw_hold  hold  vss  0f     $ trimmed, now empty
 Cw_y7    y7    vss  3f     $ ring link with its two neighbours' coupling
 Cw_x2    x2    vss  3f     $ ring link with its two neighbours' coupling
 Cw_y2    y2    vss  3f     $ ring link with its two neighbours' coupling
