@@ -1087,6 +1087,22 @@ The failures below were met on the way.
      - The r and s taps are twice as wide, the true launcher's dump switches take a tap of their own (e2), and a
        dummy inverter loads s2 as s2's inverter loads r2. The ring divides to 3.6 GHz at ss and 4.0 GHz or more
        at tt and ff.
+   * - After vcobuf's last stage was widened, the model bench stopped at ss and ff with the oscillator's control
+       step misfit by 2.8% of its change against the fit's 2%.
+     - At the 10 ps step of the oscillator runs the clock's edges scatter by about 0.1 ps, which the 5 ns
+       frequency windows read as 50 kHz on a 1.8 MHz change. The scatter moves with anything that moves the
+       simulator's steps.
+     - The control step alone runs at a 5 ps step, which leaves 0.7% at ss. The gain it gives moved from 1.76 to
+       1.81 MHz for the 20 mV step at ss.
+   * - refdly's copy of the path to fb still had the first cut's ring, launcher and buffer, so the first-edge
+       range was centred at +52, +48 and +62 ps at tt, ss and ff.
+     - The ring, taps, launchers and outbuf had been resized. The launchers' delay now hardly moves over the
+       corners (136, 135 and 138 ps from r2 to t2 at tt, ss and ff), because their source current stays within
+       about 4%, while the copy's launcher, held fully on, slows with its gates.
+     - The copy follows the new sizes and the wired view's loads, with stage 1's pull-down in the release latch
+       copy and its hold trim emptied. The centres are -17.8, +8.5 and -13.7 ps and relock 1.07, 1.27 and 0.90 us
+       at tt, ss and ff (model bench, ``signoff sim`` of 2026-12-25 on bf3e987, wired view). A copy biased by the
+       DAC would track better, but needs its bias brought into refdly.
    * - A second ``signoff sim`` of one bench at another corner was refused while the first ran.
      - Both used the same run folder.
      - Runs made at once take their own ``--out``.
