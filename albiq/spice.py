@@ -176,8 +176,15 @@ ERROR_MARKERS = ("Error", "error:", "Timestep too small", "singular matrix", "to
 # both lines the product's pfd and pump benches at ff gave the same figures,
 # and its model bench at ff the same but for the first-edge range's upper
 # end, 0.014 ps later (signoff sim runs of 2026-12-24).
+#
+# After divq's resize and refdly's retune, the first-edge session at ff with
+# that fault failed gmin and source stepping again even so, and its transient
+# fallback settled the bias block's beta multiplier in its other state. A
+# shunt of 1e12 Ohm on every node (rshunt, under 2 pA at the rails) lets
+# source stepping find the started state, the same as with the earlier
+# refdly (first-edge deck of the clean-clone CI run of 2026-12-25).
 OPTRAN = "1 1 1 10p 1n 0"
-ITERATIONS = "itl1=1000"
+ITERATIONS = "itl1=1000 rshunt=1e12"
 FALLBACK = "Transient op started"
 
 
