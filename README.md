@@ -42,8 +42,8 @@ The tables below give each figure of the specification that is built, from schem
 divq is simulated as its wired view, the schematic with the planned tile layout's wire loads (3 fF a ring node with
 its coupling to the neighbouring links, 2 fF on the outputs and launcher nodes, 4 fF on each clock track), which
 `make wired` builds from netlist/divq.spice. No figure comes from an extracted layout. Every figure is from the
-`signoff run` of the albiq configuration in the clean-clone CI run of 2026-12-24 on commit 2a68971 (`time bash
-.ci/run`), except where a note names another run.
+`signoff run` of the albiq configuration in the clean-clone CI run of 2026-12-25 on commit ccdcf7a (`time bash
+.ci/run` with TERM unset), except where a note names another run.
 The model rows are the phase-domain model's estimates from block measurements at the corner. The loop filter is
 4.65 kOhm with 78.4 pF, and the pump gives 880 uA from a 160 uA reference.
 
@@ -54,22 +54,22 @@ list. static_phase, crossover_low and jitter_stretch are stretch rows, which gat
 |---|---|---|---|---|---|
 | osc_low (GHz) | at most 1.95 | 1.855 | 1.773 | 1.938 | osc |
 | osc_high (GHz) | at least 2.05 | 2.193 | 2.112 | 2.273 | osc |
-| osc_overlap (%) | at least 20 | 252 | 235 | 244 | osc |
-| divider_fmax (GHz) | at least 2.3 | 4.00 | 2.80 | 4.00 | divider |
-| spur (dBc) | at most -42 | -65.5 | -61.2 | -66.6 | pump |
+| osc_overlap (%) | at least 20 | 262 | 231 | 244 | osc |
+| divider_fmax (GHz, wired divq) | at least 2.3 | 4.00 | 3.60 | 4.00 | divider |
+| spur (dBc) | at most -42 | -65.6 | -61.2 | -66.8 | pump |
 | static_phase (ps, stretch) | -20 to 20 | -17.2 | -7.0 | -20.6 (missed) | pump |
-| bandwidth_low (MHz) | at least 2.5 | 3.96 | 4.02 | 4.01 | model |
-| bandwidth_high (MHz) | at most 6 | 4.89 | 4.64 | 5.25 | model |
-| phase_margin (deg) | at least 55 | 61.9 | 62.1 | 61.0 | model |
-| crossover_low (MHz, stretch) | at least 2.5 | 2.48 (missed) | 2.54 | 2.53 | model |
-| jitter (ps, 10 kHz to 40 MHz) | at most 1.5 | 0.95 | 0.80 | 1.00 | model |
-| jitter_stretch (ps) | at most 1.2 | 0.95 | 0.80 | 1.00 | model |
-| relock (us) | at most 1.5 | 1.08 | 1.28 | 0.91 | model |
-| cold_start (us) | at most 25 | 18.89 | 18.96 | 18.79 | model |
+| bandwidth_low (MHz) | at least 2.5 | 3.88 | 3.98 | 4.03 | model |
+| bandwidth_high (MHz) | at most 6 | 4.82 | 4.66 | 5.78 | model |
+| phase_margin (deg) | at least 55 | 62.2 | 62.1 | 60.4 | model |
+| crossover_low (MHz, stretch) | at least 2.5 | 2.45 (missed) | 2.55 | 2.54 | model |
+| jitter (ps, 10 kHz to 40 MHz) | at most 1.5 | 0.94 | 0.79 | 1.01 | model |
+| jitter_stretch (ps) | at most 1.2 | 0.94 | 0.79 | 1.01 | model |
+| relock (us) | at most 1.5 | 1.07 | 1.27 | 0.90 | model |
+| cold_start (us) | at most 25 | 18.90 | 18.96 | 18.79 | model |
 
 spur_mismatch is run by the pump bench in ten fixed-seed samples at tt; the worst sample gave -64.1 dBc (limit
 -42). The least C1/C2 over the range in use (project row filter_c1_c2, at least
-28) is 36.7, 40.4 and 34.0 at tt, ss and ff. The cold start follows the logic's own path, with the bank search on the
+28) is 36.7, 40.2 and 34.1 at tt, ss and ff. The cold start follows the logic's own path, with the bank search on the
 prescaled count and the lock flag's 128 clean cycles and rail check.
 
 The loop and lock rows are given below. The loop bench's ten transistor cycles start in lock, 100 ps late and early.
@@ -87,30 +87,31 @@ with the oscillator replaced by its vctrl load.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lock_settled (ps) | at most 5 | 0.26 | 4.22 | 0.12 | loop |
-| lock_frequency (ppm) | -100 to 100 | -1.4 | -5.5 | -0.6 | loop |
+| lock_settled (ps) | at most 5 | 0.25 | 2.67 | 0.14 | loop |
+| lock_frequency (ppm) | -100 to 100 | -1.4 | -3.3 | -0.6 | loop |
 | lock_count | 19.99 to 20.01 | 20.00 | 20.00 | 20.00 | loop |
-| lock_late (ps) | at least 10 | 145.4 | 155.8 | 145.1 | loop |
-| lock_early (ps) | at least 10 | 57.9 | 53.8 | 63.7 | loop |
-| model_settling (%) | -20 to 20 | 4.2 | 11.1 | 3.2 | loop |
-| model_overshoot (%) | -20 to 20 | 2.0 | 12.1 | 1.8 | loop |
-| lock_corner (ps) | at most 5 | 1.17 | 1.07 | 1.38 | lock |
-| lock_corner_frequency (ppm) | -100 to 100 | 0.2 | -5.7 | -1.7 | lock |
+| lock_late (ps) | at least 10 | 162.6 | 166.7 | 150.2 | loop |
+| lock_early (ps) | at least 10 | 50.7 | 37.6 | 59.5 | loop |
+| model_settling (%) | -20 to 20 | 4.0 | 0.0 | 3.3 | loop |
+| model_overshoot (%) | -20 to 20 | 1.4 | 3.3 | 2.2 | loop |
+| lock_corner (ps) | at most 5 | 1.14 | 1.17 | 1.08 | lock |
+| lock_corner_frequency (ppm) | -100 to 100 | 0.3 | -6.2 | -0.4 | lock |
 | lock_corner_detect | 1 | 1 | 1 | 1 | lock |
-| lock_typical_model_settling (%) | -20 to 20 | -15.4 |  |  | lock |
-| lock_typical_model_overshoot (%) | -20 to 20 | -29.3 (missed) |  |  | lock |
-| power (mW) | at most 36 | 14.4 |  |  | lock |
+| lock_typical_model_settling (%) | -20 to 20 | -8.3 |  |  | lock |
+| lock_typical_model_overshoot (%) | -20 to 20 | -44.0 (missed) |  |  | lock |
+| power (mW) | at most 36 | 17.4 |  |  | lock |
 
-At ss the loop bench's settled wander rose from 0.55 ps in the CI run of 00c65d2 to 4.22 ps here, and its model
-comparison from 5.3 and 3.8% to 11.1 and 12.1%, in the first run with divq's estimated wire loads gone from its
-schematic; no run has separated the cause yet. At tt the rows lock_typical, lock_typical_frequency and
-lock_typical_detect take the same figures as lock_corner.
-The lock bench's model comparison at tt gives -15.4% on settling (the run settles in 130 ns, the model in 110 ns)
-and -29.3% on overshoot (0.63% in the run, 0.45% in the model). The run starts 96 ps late and -489 ppm off, read from the
-tank, and that frequency error pulls the phase the same way as the loop, so neither record overshoots by more than
-about the run's wander of 1.17 ps. The lock runs start -489, +1538, +744 ppm off at tt, ss and ff, raise the flag
-1426, 1406, 1425 ns after the PFD's release (128 clean cycles and the rail check), and stop after 150, 170, 150
-cycles.
+At ss the loop bench's settled wander is 2.67 ps on the wired view, against 4.22 ps on the bare schematic in the CI
+run of 2a68971 and 0.55 ps with the old estimated loads; the review traced it to time-step alignment on ref, which is
+not repaired yet (crossings). At tt the rows lock_typical, lock_typical_frequency and lock_typical_detect take the
+same figures as lock_corner.
+The lock bench's model comparison at tt gives -8.3% on settling (the run settles in 120 ns, the model in 110 ns)
+and -44.0% on overshoot (0.64% in the run, 0.36% in the model). The run starts 100 ps late and -509 ppm off, read from
+the tank, and that frequency error pulls the phase the same way as the loop, so neither record overshoots by more
+than about the run's wander of 1.14 ps. The lock runs start -509, +1544, +711 ppm off at tt, ss and ff, raise the flag
+1426, 1405, 1425 ns after the PFD's release (128 clean cycles and the rail check), and stop after 150, 170, 150
+cycles. The power in lock is 17.4 mW against 14.4 before the quadrature path's resize, most of the rise in divq's
+always-on launcher currents.
 
 The settled runs and the pump bench give the static phases below (ps), each read at the PFD's inputs. In the lock
 bench the reference comes through refdly and fb from the transistor fbdiv, in the settling run fb comes from the
@@ -120,22 +121,23 @@ offsets between them are not yet resolved into their parts.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| lock bench, whole transistor loop | -36.7 | -39.5 | -34.4 |
-| loop bench, settling run | -5.9 | 4.2 | -11.7 |
+| lock bench, whole transistor loop | -36.6 | -38.4 | -32.2 |
+| loop bench, settling run | -5.9 | 4.4 | -11.7 |
 | pump bench, static_phase (worst of the range in use) | -17.2 | -7.0 | -20.6 |
 
 The PFD's lock window is 136.0, 132.0 and 124.1 ps each way at tt, ss and ff (pfd bench, project rows
 pfd_window_late and pfd_window_early), and the pump bench's static phase lies 115.2, 117.9 and 102.0 ps inside it
 (pump_window_margin, at least 45 ps), and 93.9 ps in the worst of its ten mismatch samples at tt. The prescaler
-counts correctly up to the 2.3 GHz row at every corner and draws 40.6, 37.8 and 43.3 uW; its load on I is matched on
-Q, Ib and Qb within 0.41, 0.52 and 0.31 ps (prescaler bench).
+counts correctly up to the 2.3 GHz row at every corner and draws 40.3, 37.7 and 43.7 uW; its load on I is matched on
+Q, Ib and Qb within 0.44, 0.60 and 0.36 ps (prescaler bench).
 
 The project's own rows (design-review cases and the repairs' rows) are met at every corner except drift_gain_high
-(95.9 and 106.3 MHz/V at -40 C at tt and ss against 95). Among them, the least gain over the range in use is 72.2, 82.9, 66.3
-MHz/V at tt, ss and ff, the tank swing 0.97, 0.83, 1.17 V, and the comparator reverses at 0.25 to 0.5 mV. The divider bench
-prints the trim's range. The quad rows and the trim's headroom row are judged by the quad bench, which is built on the
-branch quad but not yet in CI, because a run takes 29 to 35 CPU minutes (Albiq design failures, section 22); the
-pending list gives its figures.
+(95.3 and 103.6 MHz/V at -40 C at tt and ss against 95). Among them, the least gain over the range in use is 71.6, 83.4, 66.8
+MHz/V at tt, ss and ff and the greatest 89.2, 95.0 and 94.2 against 95 (osc_gain_use_high, 94.98 at ss, moved from
+94.1 with vcobuf's wider last stage), the tank swing 0.97, 0.83, 1.17 V, and the comparator reverses at 0.25 to 0.5 mV.
+The divider rows on the wired view are given with the quadrature path below. The quad rows and the trim's headroom
+row are judged by the quad bench, which is built on the branch quad but not yet in CI, because a run takes 29 to 35
+CPU minutes (Albiq design failures, section 22); the pending list gives its figures.
 
 The logic bench (cocotb and Icarus, closed around the Python model of the plant) ran 65 cases with no failure, and the
 reset test in Icarus found no unknown output after reset. The plant counts I through the prescaler with a random
