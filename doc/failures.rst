@@ -1103,6 +1103,14 @@ The failures below were met on the way.
        copy and its hold trim emptied. The centres are -17.8, +8.5 and -13.7 ps and relock 1.07, 1.27 and 0.90 us
        at tt, ss and ff (model bench, ``signoff sim`` of 2026-12-25 on bf3e987, wired view). A copy biased by the
        DAC would track better, but needs its bias brought into refdly.
+   * - In the first clean-clone CI run of this resize (a021cae) the planted pump fault was not caught: its model
+       bench at ff stopped at the first-edge operating point, which gmin and source stepping failed to find and
+       the transient fallback found with the bias block's beta multiplier in its other state. tt and ss read
+       bandwidth_low at 2.12 and 1.97 MHz, under the row.
+     - The top-level deck's operating point is marginal at ff under that fault, and the retuned refdly tipped it,
+       while the earlier refdly converged by gmin stepping.
+     - Sessions add a shunt of 1e12 Ohm on every node (rshunt). The faulted model bench at ff then finds its
+       operating point and reads bandwidth_low at 2.26 MHz (``signoff sim`` on a patched copy of 44c92f0).
    * - A second ``signoff sim`` of one bench at another corner was refused while the first ran.
      - Both used the same run folder.
      - Runs made at once take their own ``--out``.
