@@ -171,11 +171,12 @@ yet (pending row `quad`).
 divq is drawn (layout/divq.tcl, run by `make layout` in Magic, doc/layout.png) in one pfet row and one nfet row,
 with the I and Q halves as mirrored twins and stages 1 and 3 between them, and its device table follows the resized
 schematic. Its own configuration, signoff/divq.toml, finds no DRC error, an LVS match, 3150.7 um2 and 603.9 fF of
-extracted wiring, and catches its layout fault. On the extracted netlist divq_fmax reaches 2.6 and 2.3 GHz at tt and ss
-and gives no figure at ff, where Ib falls 10.1 degrees off its phase at 2.0 GHz (`signoff run signoff/divq.toml` on
-1797e7a, 2026-12-24, extracted layout), because the true launcher's output carries 20.3 fF of wiring against the
-complement's 12.3 fF in this floorplan. The albiq configuration simulates the wired view until the tiled drawing
-replaces it (pending rows `layout` and `divq:spec:divq_fmax`).
+extracted wiring, and catches its layout fault. On the extracted netlist divq_fmax reaches 3.5, 2.8 and 4.0 GHz at
+tt, ss and ff (clean-clone CI run of 2026-12-25 on ccdcf7a, extracted layout), with the launchers at the trim DAC's
+final current; with the DAC's earlier current it gave 2.6 and 2.3 GHz and no figure at ff (Albiq design failures,
+section 21). The true launcher's output carries 20.3 fF of wiring against the complement's 12.3 fF in this
+floorplan, so the albiq configuration simulates the wired view until the tiled drawing replaces it (pending row
+`layout`).
 
 doc/tuning.png shows the tuning curves at tt, doc/lock.png the phase error of the whole transistor loop at tt (lock
 bench, schematic, `signoff sim` run of 2026-12-24 with the prescaler and the 128-cycle lock flag), and doc/phase_noise.png the model's phase
@@ -224,37 +225,39 @@ stops if a tool on the machine is missing.
 
 ## 5. CPU time
 
-The clean-clone CI run of 2026-12-24 on commit 2a68971 (`time HOME=<empty> CI=true bash .ci/run`, on a machine of 8
-cores) took 57 min 3 s of wall time and 249.9 core-minutes (user 247.2 plus system 2.7 minutes). The table gives
+The clean-clone CI run of 2026-12-25 on commit ccdcf7a (`time env -u TERM HOME=<empty> CI=true bash .ci/run`, on a
+machine of 8 cores) took 66 min 36 s of wall time and 308.6 core-minutes (user 305.3 plus system 3.4 minutes). The table gives
 each bench's time a run in that run, from signoff's run folders. Each run is one ngspice thread and signoff ran 8 at
 once on the 8 cores, so each time is close to that run's CPU time; the lock, loop and model benches also print their
-own CPU time (`cpu_s`). The planted faults of the albiq configuration took 6 min 11 s of wall time after the spec
-runs. The divq configuration (`make layout` in 2.6 s, then DRC, LVS, extraction, the divider bench at three corners
-and its layout fault) took about 2 min (116 s for the divider bench's three runs).
+own CPU time (`cpu_s`). The planted faults of the albiq configuration took 6 min 43 s of wall time after the spec
+runs. A scratch model run of about 8 CPU minutes shared the machine for part of this run. The earlier clean-clone run
+of the same design on a021cae (whose pump fault was not caught, Albiq design failures, section 25) took 60 min 39 s
+and 273.3 core-minutes with nothing beside it.
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
-| lock | 41 min 10 s | 40 min 25 s | 48 min 6 s | own CPU 2467, 2423, 2883 s |
-| loop | 9 min 49 s | 9 min 0 s | 12 min 16 s | own CPU 587, 538, 731 s |
-| model | 5 min 44 s | 5 min 22 s | 5 min 44 s | own CPU 343, 322, 343 s |
-| pump | 1 min 9 s | 1 min 8 s | 1 min 39 s | nominal; the ten mismatch samples at tt take 1 min 10 s to 1 min 26 s each, 13 min 24 s in all |
-| divider | 4 min 8 s | 3 min 59 s | 4 min 28 s |  |
-| osc | 2 min 32 s | 2 min 2 s | 2 min 52 s |  |
-| standby | 58 s | 55 s | 1 min 7 s |  |
-| drift | 51 s | 30 s | 31 s |  |
-| pfd | 39 s | 38 s | 47 s |  |
-| fbdiv | 25 s | 18 s | 24 s |  |
-| comparator | 19 s | 23 s | 26 s |  |
-| prescaler | 17 s | 17 s | 17 s |  |
-| logic | 57 s |  |  | no corners |
+| lock | 53 min 0 s | 51 min 3 s | 53 min 34 s | own CPU 3151, 3006, 3120 s |
+| loop | 13 min 13 s | 12 min 10 s | 16 min 14 s | own CPU 789, 726, 957 s |
+| model | 7 min 29 s | 7 min 4 s | 7 min 42 s | own CPU 458, 422, 446 s |
+| divider | 6 min 3 s | 6 min 55 s | 7 min 20 s | wired divq, 0.1 GHz sweep steps |
+| osc | 2 min 35 s | 2 min 18 s | 3 min 20 s |  |
+| pump | 1 min 41 s | 1 min 26 s | 1 min 48 s | nominal; the ten mismatch samples at tt take 1 min 21 s to 1 min 45 s each, 15 min 1 s in all |
+| standby | 1 min 17 s | 1 min 21 s | 1 min 20 s |  |
+| drift | 59 s | 37 s | 44 s |  |
+| pfd | 41 s | 35 s | 52 s |  |
+| fbdiv | 26 s | 26 s | 27 s |  |
+| comparator | 27 s | 28 s | 22 s |  |
+| prescaler | 21 s | 20 s | 24 s |  |
+| logic | 1 min 3 s |  |  | no corners |
 
 The quad bench is not in the table: a run took 1993, 1713 and 2114 s of CPU at tt, ss and ff, and 1851 s on a
 mismatch sample (`signoff sim` runs of 2026-12-24 on the branch quad), so its thirteen runs and its fault's reruns
 would take CI past its 120-minute limit (Albiq design failures, section 22).
 
-The sum of the runs is 226 core-minutes, against the plan's budget of about 130 core-minutes for the work built so
+The sum of the runs is 283 core-minutes, against the plan's budget of about 130 core-minutes for the work built so
 far, so the pending list holds `ci-time`, out of reach after the three attempts of Albiq design failures, section
-19. The three lock runs take 130 core-minutes of it, against their budget of 50. In the CI run of 00c65d2 the tt lock run's
+19. The three lock runs take 158 core-minutes of it, against their budget of 50 (130 in the CI run of 2a68971; the tt
+lock run's own CPU rose from 2467 to 3151 s with the resized divq on its wired view, a cause not yet separated). In the CI run of 00c65d2 the tt lock run's
 transient took 2433 s for 174 817 time points, most of them near 10 ps over the 1.5 us after the release, because trapezoidal
 integration slows the tank by (omega h) squared over 12 and the oscillator's tables are made at the same step; the
 run covers the logic's start, the release and the 128 clean cycles and rail check that the lock flag needs. The same
