@@ -964,6 +964,11 @@ below them. The failures below were met on the way. The figures come from ``sign
        on the schematic.
      - Open. Bringing both switches beside the skew block needs more tracks between the rows than the source
        units leave free (bias, launcher and tap nets already fill all five), so it waits for the tiled drawing.
+   * - With trimdac's final current (1.5 times the launchers' earlier current), divq_fmax is 3.5, 2.8 and 4.0 GHz
+       at tt, ss and ff on the same drawing (clean-clone CI run of 2026-12-25 on ccdcf7a), so its pending row was
+       left with nothing to cover and failed the divq configuration.
+     - The stronger launchers drive the uneven launcher wiring fast enough.
+     - The pending row is removed. The uneven wiring stays open under the row layout.
 
 22. Quadrature bench
 ====================
