@@ -477,6 +477,12 @@ fault-circuit and crossings.
      - The session starts ngspice with a terminal of its own and splits its output at line feeds only, and returns
        only ngspice's own messages.
      - tests/test_spice.py (TERM unset, dumb and xterm, a scrolled echo); the clean-clone CI run with TERM unset.
+   * - D9
+     - The pump bench's static phase is not the product's: the whole transistor loop settles at -36.6, -38.4 and
+       -32.2 ps at tt, ss and ff, outside the stretch row.
+     - minor
+     - Not made yet.
+     - Pending row static-phase.
    * - E2
      - Resizing the schematic alone breaks divq's LVS before it is redrawn.
      - serious

@@ -1215,12 +1215,24 @@ The failures below are not mended yet. Each stands in signoff/pending with its f
      - The lock run's start frequency error cancels the overshoot of its phase step, so neither record overshoots
        beyond the run's wander (section 18).
      - Open after the attempts of sections 13 and 18.
-   * - static_phase, a stretch row, is missed at some corners, and crossover_low, a stretch row, at tt (2.49 MHz
-       against 2.5).
-     - static_phase: not found; it is smaller at the low end of the range in use than at mid-range or the high end.
-       crossover_low: the pump was cut so that bandwidth_high stays under 6 MHz with the pulse gain (section 12),
-       and the control lag lowers the crossover a little more.
-     - Open, no attempt yet on either.
+   * - static_phase, a stretch row, is missed by the whole transistor loop at every corner. The lock bench
+       settles at -36.6, -38.4 and -32.2 ps at tt, ss and ff (clean-clone CI run of ccdcf7a, schematic with the
+       wired divq view), while the pump bench gives -17.2, -7.0 and -20.6 ps.
+     - Not found. The pump bench drives fb through 50 Ohm and ref through refbuf alone, with vctrl held, so its PFD
+       does not see the product's edges and its figure does not stand for the loop.
+     - Open, no attempt yet.
+   * - crossover_low, a stretch row, is missed at tt (2.45 MHz against 2.5, clean-clone CI run of ccdcf7a).
+     - The pump was cut so that bandwidth_high stays under 6 MHz with the pulse gain (section 12), and the control
+       lag lowers the crossover a little more.
+     - Open, no attempt yet.
+   * - At ff, 125 C and 1.71 V the drawn divq misses duty_low for I and Q, which its wired view meets. The case is
+       the extracted divq clocked by the oscillator through vcobuf at the bank code nearest 2.0 GHz, vctrl at the
+       preset, trimdac at code 16 with chop low, the sensor, fbdiv and prescaler as albiq wires them, and the four
+       buffers into 100 fF. I and Q are high for just under 48% of the period and Ib and Qb near 49.5%, and a
+       finer time step gives the same (transient run outside CI).
+     - The two-row floorplan loads the true launchers with 20.3 fF of wiring and the complements with 12.3 fF
+       (section 21).
+     - Open until the tiled drawing replaces the floorplan. The albiq benches simulate the wired view until then.
    * - drift_gain_high is 96.0 and 106.3 MHz/V at tt and ss and -40 C against 95 (103.8 at ss before the
        varactor's bias was changed in section 13).
      - The varactor's C-V is steeper cold.

@@ -57,7 +57,7 @@ list. static_phase, crossover_low and jitter_stretch are stretch rows, which gat
 | osc_overlap (%) | at least 20 | 262 | 231 | 244 | osc |
 | divider_fmax (GHz, wired divq) | at least 2.3 | 4.00 | 3.60 | 4.00 | divider |
 | spur (dBc) | at most -42 | -65.6 | -61.2 | -66.8 | pump |
-| static_phase (ps, stretch) | -20 to 20 | -17.2 | -7.0 | -20.6 (missed) | pump |
+| static_phase (ps, stretch) | -20 to 20 | -17.2 (pump bench); -36.6 whole loop (missed) | -7.0 (pump bench); -38.4 whole loop (missed) | -20.6 (pump bench, missed); -32.2 whole loop (missed) | pump, lock |
 | bandwidth_low (MHz) | at least 2.5 | 3.88 | 3.98 | 4.03 | model |
 | bandwidth_high (MHz) | at most 6 | 4.82 | 4.66 | 5.78 | model |
 | phase_margin (deg) | at least 55 | 62.2 | 62.1 | 60.4 | model |
@@ -175,8 +175,9 @@ extracted wiring, and catches its layout fault. On the extracted netlist divq_fm
 tt, ss and ff (clean-clone CI run of 2026-12-25 on ccdcf7a, extracted layout), with the launchers at the trim DAC's
 final current; with the DAC's earlier current it gave 2.6 and 2.3 GHz and no figure at ff (Albiq design failures,
 section 21). The true launcher's output carries 20.3 fF of wiring against the complement's 12.3 fF in this
-floorplan, so the albiq configuration simulates the wired view until the tiled drawing replaces it (pending row
-`layout`).
+floorplan, and with it the drawn divq misses duty_low at ff, 125 C and 1.71 V for I and Q, which its wired view
+meets. The albiq configuration therefore simulates the wired view until the tiled drawing replaces it (pending rows
+`layout` and duty_low).
 
 doc/tuning.png shows the tuning curves at tt, doc/lock.png the phase error of the whole transistor loop at tt (lock
 bench, schematic, `signoff sim` run of 2026-12-24 with the prescaler and the 128-cycle lock flag), and doc/phase_noise.png the model's phase
