@@ -42,7 +42,7 @@ The tables below give each figure of the specification that is built, from schem
 divq is simulated as its wired view, the schematic with the planned tile layout's wire loads (3 fF a ring node with
 its coupling to the neighbouring links, 2 fF on the outputs and launcher nodes, 4 fF on each clock track), which
 `make wired` builds from netlist/divq.spice. No figure comes from an extracted layout. Every figure is from the
-`signoff run` of the albiq configuration in the clean-clone CI run of 2026-12-25 on commit ccdcf7a (`time bash
+`signoff run` of the albiq configuration in the clean-clone CI run of 2026-12-25 on commit 25638d5 (`time bash
 .ci/run` with TERM unset), except where a note names another run.
 The model rows are the phase-domain model's estimates from block measurements at the corner. The loop filter is
 4.65 kOhm with 78.4 pF, and the pump gives 880 uA from a 160 uA reference.
@@ -172,7 +172,7 @@ divq is drawn (layout/divq.tcl, run by `make layout` in Magic, doc/layout.png) i
 with the I and Q halves as mirrored twins and stages 1 and 3 between them, and its device table follows the resized
 schematic. Its own configuration, signoff/divq.toml, finds no DRC error, an LVS match, 3150.7 um2 and 603.9 fF of
 extracted wiring, and catches its layout fault. On the extracted netlist divq_fmax reaches 3.5, 2.8 and 4.0 GHz at
-tt, ss and ff (clean-clone CI run of 2026-12-25 on ccdcf7a, extracted layout), with the launchers at the trim DAC's
+tt, ss and ff (clean-clone CI run of 2026-12-25 on 25638d5, extracted layout), with the launchers at the trim DAC's
 final current; with the DAC's earlier current it gave 2.6 and 2.3 GHz and no figure at ff (Albiq design failures,
 section 21). The true launcher's output carries 20.3 fF of wiring against the complement's 12.3 fF in this
 floorplan, and with it the drawn divq misses duty_low at ff, 125 C and 1.71 V for I and Q, which its wired view
@@ -226,45 +226,46 @@ stops if a tool on the machine is missing.
 
 ## 5. CPU time
 
-The clean-clone CI run of 2026-12-25 on commit ccdcf7a (`time env -u TERM HOME=<empty> CI=true bash .ci/run`, on a
-machine of 8 cores) took 66 min 36 s of wall time and 308.6 core-minutes (user 305.3 plus system 3.4 minutes). The table gives
-each bench's time a run in that run, from signoff's run folders. Each run is one ngspice thread and signoff ran 8 at
-once on the 8 cores, so each time is close to that run's CPU time; the lock, loop and model benches also print their
-own CPU time (`cpu_s`). The planted faults of the albiq configuration took 6 min 43 s of wall time after the spec
-runs. A scratch model run of about 8 CPU minutes shared the machine for part of this run. The earlier clean-clone run
-of the same design on a021cae (whose pump fault was not caught, Albiq design failures, section 25) took 60 min 39 s
-and 273.3 core-minutes with nothing beside it.
+The clean-clone CI run of 2026-12-25 on commit 25638d5 (`time env -u TERM HOME=<empty> CI=true bash .ci/run`, on a
+machine of 8 cores) took 45 min 49 s of wall time and 218.0 core-minutes (user 215.2 plus system 2.8 minutes). The
+table gives each bench's time a run in that run, from signoff's run folders. Each run is one ngspice thread and
+signoff ran 8 at once on the 8 cores, so each time is close to that run's CPU time; the lock, loop and model benches
+also print their own CPU time (`cpu_s`). The planted faults of the albiq configuration took 4 min 49 s of wall time
+after the spec runs.
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
-| lock | 53 min 0 s | 51 min 3 s | 53 min 34 s | own CPU 3151, 3006, 3120 s |
-| loop | 13 min 13 s | 12 min 10 s | 16 min 14 s | own CPU 789, 726, 957 s |
-| model | 7 min 29 s | 7 min 4 s | 7 min 42 s | own CPU 458, 422, 446 s |
-| divider | 6 min 3 s | 6 min 55 s | 7 min 20 s | wired divq, 0.1 GHz sweep steps |
-| osc | 2 min 35 s | 2 min 18 s | 3 min 20 s |  |
-| pump | 1 min 41 s | 1 min 26 s | 1 min 48 s | nominal; the ten mismatch samples at tt take 1 min 21 s to 1 min 45 s each, 15 min 1 s in all |
-| standby | 1 min 17 s | 1 min 21 s | 1 min 20 s |  |
-| drift | 59 s | 37 s | 44 s |  |
-| pfd | 41 s | 35 s | 52 s |  |
-| fbdiv | 26 s | 26 s | 27 s |  |
-| comparator | 27 s | 28 s | 22 s |  |
-| prescaler | 21 s | 20 s | 24 s |  |
-| logic | 1 min 3 s |  |  | no corners |
+| lock | 33 min 16 s | 33 min 8 s | 36 min 7 s | own CPU 1993, 1985, 2163 s |
+| loop | 8 min 52 s | 8 min 32 s | 11 min 29 s | own CPU 531, 511, 688 s |
+| model | 5 min 54 s | 5 min 36 s | 5 min 47 s | own CPU 353, 334, 344 s |
+| divider | 4 min 2 s | 4 min 23 s | 5 min 14 s | wired divq, 0.1 GHz sweep steps |
+| osc | 1 min 53 s | 1 min 39 s | 2 min 17 s |  |
+| pump | 1 min 13 s | 1 min 5 s | 1 min 44 s | nominal; the ten mismatch samples at tt take 1 min 3 s to 1 min 10 s each, 11 min 6 s in all |
+| standby | 1 min 4 s | 55 s | 58 s |  |
+| drift | 1 min 0 s | 43 s | 46 s |  |
+| pfd | 27 s | 27 s | 39 s |  |
+| comparator | 25 s | 32 s | 22 s |  |
+| fbdiv | 17 s | 19 s | 22 s |  |
+| prescaler | 18 s | 15 s | 18 s |  |
+| logic | 44 s |  |  | no corners |
+| divider, divq configuration | 2 min 47 s | 1 min 41 s | 3 min 57 s | extracted divq |
 
 The quad bench is not in the table: a run took 1993, 1713 and 2114 s of CPU at tt, ss and ff, and 1851 s on a
-mismatch sample (`signoff sim` runs of 2026-12-24 on the branch quad), so its thirteen runs and its fault's reruns
-would take CI past its 120-minute limit (Albiq design failures, section 22).
+mismatch sample (`signoff sim` runs of 2026-12-24 on the branch quad), against its budget of 12 minutes a run
+(Albiq design failures, section 22).
 
-The sum of the runs is 283 core-minutes, against the plan's budget of about 130 core-minutes for the work built so
-far, so the pending list holds `ci-time`, out of reach after the three attempts of Albiq design failures, section
-19. The three lock runs take 158 core-minutes of it, against their budget of 50 (130 in the CI run of 2a68971; the tt
-lock run's own CPU rose from 2467 to 3151 s with the resized divq on its wired view, a cause not yet separated). In the CI run of 00c65d2 the tt lock run's
-transient took 2433 s for 174 817 time points, most of them near 10 ps over the 1.5 us after the release, because trapezoidal
-integration slows the tank by (omega h) squared over 12 and the oscillator's tables are made at the same step; the
-run covers the logic's start, the release and the 128 clean cycles and rail check that the lock flag needs. The same
-run took 2237 s of CPU alone on a machine running five benches (`signoff sim`, 2026-12-24), so about a sixth of
-CI's figure is the load of 8 runs at once. The pump bench's window search adds about 30 s a run. Because one lock
-run takes more than 30 minutes, every time-out stays doubled (patience = 2).
+The albiq configuration's runs sum to 194.1 core-minutes, 102.5 of them the three lock runs. The whole CI run lies
+inside the plan's budget for the work built so far (about 250 core-minutes before the faults' reruns, without the
+quad bench and the flow) and its wall time inside the plan's 75 minutes, but three runs exceed their own budget:
+the loop bench at ff (11.5 minutes against 10), the divider bench at ff (5.2 against 4.5) and the divq
+configuration's divider runs (8.4 minutes for the three corners against 3). These stand in the pending list (`ci-time`). The same design took 308.6
+core-minutes and 66 min 36 s in the CI run of ccdcf7a, with the tt lock run's own CPU at 3151 s against 1993 s
+here; a scratch model run shared the machine for part of that run, and this one ran alone. In the CI run of 00c65d2
+the tt lock run's transient took 2433 s for 174 817 time points, most of them near 10 ps over the 1.5 us after the
+release, because trapezoidal integration slows the tank by (omega h) squared over 12 and the oscillator's tables
+are made at the same step; the run covers the logic's start, the release and the 128 clean cycles and rail check
+that the lock flag needs. The pump bench's window search adds about 30 s a run. Because one lock run takes more
+than 30 minutes, every time-out stays doubled (patience = 2).
 
 Each cut of CPU time was checked against the figures of the code before it, on paired runs at the same corner, as
 below (Albiq design failures, section 17, gives the figures).
